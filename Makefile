@@ -1,0 +1,53 @@
+# Chobrel build
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+XSCHEM_HOME := build/xschem-home
+
+LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
+LEVELS := $(basename $(notdir $(wildcard spice/*.spice)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(LEVELS:%=build/netlist/%.spice)
+SYMBOLS := $(wildcard xschem/asap7/*.sym) xschem/xschemrc
+
+.PHONY: all netlists venv test pytest signoff pending loop-tt clean
+.SECONDARY:
+
+all: netlists venv
+
+netlists: $(NETLISTS)
+
+# Netlist a leaf schematic, then add its wire loads
+build/netlist/%.spice: cells/%.sch $(SYMBOLS) tools/wireload.py
+	@mkdir -p build/xschem/$* $(XSCHEM_HOME)/.xschem $(@D)
+	@rm -f build/xschem/$*/$*.spice
+	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory' -o $(abspath build/xschem/$*) -N $*.spice $<
+	@test -s build/xschem/$*/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
+	$(PYTHON) tools/wireload.py build/xschem/$*/$*.spice $@
+
+# Add wire loads to a hand-written level
+build/netlist/%.spice: spice/%.spice tools/wireload.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/wireload.py $< $@
+
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+pytest: all
+	$(PY) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/chobrel.toml
+
+pending:
+	@echo "Open items in signoff/pending:"
+	@cat signoff/pending
+
+test: pytest pending signoff
+
+clean:
+	rm -rf build
