@@ -1,0 +1,21 @@
+Dump node runaway
+=================
+
+While the gate was low, the pump's dump node rose from vctrl to 0.6 V. When
+the gate opened, the output node's charge ran into vctrl as a 4 to 6 uA spike.
+Later, with a 4 uA follower, the charge at code 31 for a 20 ps error at ff was
+2.00 times the charge at code 16, 3 % over the code ratio.
+
+The follower that holds the dump node at vctrl had a 1.6 uA tail. It could
+not sink the 2.3 uA that the pump dumped for a 20 ps error, so the node drifted
+until the pump's output devices left saturation. At code 31 the same happened
+with the 4 uA tail, and the extra charge at each gate edge grew faster than
+the code.
+
+The follower tail now carries 6.4 uA, more than the pump's output at code 31
+for a 20 ps error. The dump node stays within 36 mV of vctrl for a 20 ps error
+at code 16, and the ratio of the charges at codes 31 and 16 is within 2 % of
+31/16 at every corner.
+
+Seen in scratch runs of the sampler, pump and pulser at tt, and in the pump
+bench at ff.
