@@ -23,7 +23,8 @@ rring_n ring_n in_n 200
 
 * Tap through 200 Ohm, a quarter period ahead of the crossing plus one
 * inverter, as the first stage's tap leads the third stage's outputs in the vco
-.param tap_at={crossing-0.25/ring+12p}
+.param tap_shift=0
+.param tap_at={crossing-0.25/ring+12p+tap_shift/ring}
 vtap tap_source 0 pulse(0 {vdd} {tap_at-10p-floor((tap_at-10p)*ring)/ring} 20p 20p {0.5/ring-20p} {1/ring})
 rtap tap_source tap 200
 
@@ -37,8 +38,8 @@ Nclock_pin_p clock_pin ref_buf vdd vdd pmos_lvt l=20n nfin=2
 Nclock_pin_n clock_pin ref_buf 0 0 nmos_lvt l=20n nfin=2
 clogic ref_buf 0 {1f*cscale}
 
-* The single-phase flops leave nodes with no DC path, and the operating point
-* fails without a shunt. 10 GOhm to ground on every node is enough.
+* The sampler's dummy switches, which have drain and source on one node, make
+* the operating point singular at ff. 10 GOhm to ground on every node is enough.
 .options method=trap rshunt=1e10
 
 .control
@@ -74,6 +75,18 @@ foreach frequency 4.2g 5.76g 3.6g
   let gate_after_ps = (gate_rise - close)*1e12
   let gate_middle_ns = ((gate_rise + gate_fall)/2 - close)*1e9
   print width_ps skew_ps close_delay_ps gate_periods gate_b_periods gate_after_ps gate_middle_ns
+end
+
+* Move the tap to seven other phases at the highest frequency, as before lock
+alterparam ring = 5.76g
+foreach phase 0.125 0.25 0.375 0.5 0.625 0.75 0.875
+  alterparam tap_shift = $phase
+  reset
+  tran 1p 2.9n
+  meas tran gate_rise when v(gate)=$half rise=1 td=1.3n
+  meas tran gate_fall when v(gate)=$half fall=1 td=1.3n
+  let unlocked_periods = (gate_fall - gate_rise)*5.76g
+  print unlocked_periods
 end
 .endc
 .end

@@ -42,8 +42,8 @@ Nclock_pin_p clock_pin ref_buf vdd vdd pmos_lvt l=20n nfin=2
 Nclock_pin_n clock_pin ref_buf 0 0 nmos_lvt l=20n nfin=2
 clogic ref_buf 0 {1f*cscale}
 
-* The single-phase flops leave nodes with no DC path, and the operating point
-* fails without a shunt. 10 GOhm to ground on every node is enough.
+* The sampler's dummy switches, which have drain and source on one node, make
+* the operating point singular at ff. 10 GOhm to ground on every node is enough.
 .options method=trap rshunt=1e10
 
 .control

@@ -48,6 +48,17 @@ op
 let gm_uav = (i(vvctrl) - $above)/0.04*1e6
 let offset_na = $worst_offset
 print gm_uav offset_na
+set small = "$&gm_uav"
+
+* Large-signal gm at 0.4 V of input against gm at 20 mV
+alter vdifference = 0.4
+op
+let above_large = i(vvctrl)
+set above_large = "$&above_large"
+alter vdifference = -0.4
+op
+let linearity = (i(vvctrl) - ($above_large))/0.8*1e6/$small
+print linearity
 
 * Leakage with the gate shut and a full-scale input
 alter vgate = 0

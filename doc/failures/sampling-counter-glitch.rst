@@ -16,3 +16,5 @@ gives ``count5`` that polarity.
 
 Seen in a scratch transient of the pulser at tt, 4.2 GHz tap, with the first
 flop chain and a nand window.
+
+The pulser was later rebuilt with pass-gate latches to cut its device count, so these flops no longer exist.

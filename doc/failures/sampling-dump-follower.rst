@@ -12,10 +12,13 @@ until the pump's output devices left saturation. At code 31 the same happened
 with the 4 uA tail, and the extra charge at each gate edge grew faster than
 the code.
 
-The follower tail now carries 6.4 uA, more than the pump's output at code 31
-for a 20 ps error. The dump node stays within 36 mV of vctrl for a 20 ps error
-at code 16, and the ratio of the charges at codes 31 and 16 is within 2 % of
-31/16 at every corner.
+The follower is now an nmos pair with a 20 uA tail from ``tail_bias``, whose
+diode side is the dump node and is loaded by a 10 uA pfet copy of the pump's
+reference. It takes or gives 10 uA, twice the pump's output at code 31. A
+35 kOhm resistor load was tried first. It left dump up to 66 mV from vctrl at
+ff, and at ss it can give only 4.5 uA at the top of the control range. The
+dump node now sits within 35 mV of vctrl at zero input, and the ratio of the
+charges at codes 31 and 16 is within 1.3 % of 31/16 at every corner.
 
-Seen in scratch runs of the sampler, pump and pulser at tt, and in the pump
-bench at ff.
+Seen in scratch runs of the sampler, pump and pulser at tt, in the pump bench
+at ff, and in a scratch operating point of the pump across the control range.

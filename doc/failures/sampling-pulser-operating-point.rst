@@ -1,20 +1,24 @@
 Pulser operating point
 ======================
 
-Every deck that contained ``ref_pulser`` failed its operating point. Gmin and
-source stepping both ended in NaN node voltages, and the transient never
-started. Removing the flops one at a time did not locate a single culprit.
+Every deck that contained the first ``ref_pulser`` failed its operating
+point. Gmin and source stepping both ended in NaN node voltages, and the
+transient never started. Removing the flops one at a time did not locate a
+single culprit.
 
-The single-phase flops leave several nodes without a DC path whatever the
-clock level, since each stage holds its state on a node capacitance. The
+The single-phase flops left several nodes without a DC path whatever the
+clock level, since each stage held its state on a node capacitance. The
 BSIM-CMG devices add no conductance across these nodes, so the operating point
-matrix is close to singular.
+matrix was close to singular.
 
-The benches that contain the pulser set ``.options rshunt=1e10``, which puts
-10 GOhm from every node to ground. It draws 35 pA from a node at vdd/2, which
-changes the held value on the 3 fF hold capacitors by 0.04 mV over a
-reference period. A loop deck that contains ``ref_pulser`` needs the same
-option or an ``.ic`` on the flop nodes.
+The counter now shifts through pass-gate latches, and a 100 MOhm resistor
+joins each stored node to the node that feeds it. The resistor changes a
+stored level by under 1 % in a ring period, and every node of ``ref_pulser``
+has a DC path. The pulser alone, with capacitors for its loads, converges
+without ``rshunt`` at tt, ss and ff by gmin stepping. In a copy of the loop
+deck at tt, the transient operating point takes 1916 Newton iterations
+without ``rshunt``, against 3186 for the earlier cells with ``rshunt``.
 
-Seen in the first scratch deck of the pulser at tt, and again with the
-netlist built from ``cells/ref_pulser.sch``.
+Seen in the first scratch deck of the pulser at tt, in a scratch operating
+point of the new pulser at tt, ss and ff, and in a scratch copy of the loop
+deck at tt cut to 1.5 ns.

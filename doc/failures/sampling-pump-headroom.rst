@@ -8,9 +8,8 @@ The 0.27 V held difference drives the input on the high side to 0.48 V. At
 code 31 the pfet loads carry 6 uA each, their gate voltage drops, and the
 high-side input device sat at 0.08 V of drain to source voltage.
 
-The loads and their mirrors are now slvt self-cascodes with 32 fins over 16,
-whose lower gate voltage leaves the input devices more drain voltage. Together
-with the larger dump follower, this brings the ratio at ss to 1.90, 2 % under
-the code ratio. The rest of the loss is in the low-side tails.
+The loads and their mirrors are slvt self-cascodes with 32 fins over 16,
+whose lower gate voltage leaves the input devices more drain voltage. The
+ratio at ss is now 1.96, within 1.3 % of the code ratio.
 
 Seen in the pump bench at ss, and in a DC sweep of the pump at 0.3 V input.

@@ -14,3 +14,5 @@ Each trim foot now has 1 GOhm to vss. A disabled weight then carries under
 point converges at every corner without a shunt option.
 
 Seen in the pump static bench at ff.
+
+The pump was later rebuilt around one shared input pair to cut its device count, so these weights no longer exist in this form.

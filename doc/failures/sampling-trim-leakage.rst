@@ -12,3 +12,5 @@ The trim switches and their replica are now rvt. The code 1 gm at ss is
 0.59 uA/V, and the ratios at every corner are within 4 % of the code ratio.
 
 Seen in a scratch DC sweep of gm against trim code at ss.
+
+The pump was later rebuilt around one shared input pair to cut its device count, so these weights no longer exist in this form.
