@@ -49,5 +49,10 @@ pending:
 
 test: pytest pending signoff
 
+# Run the locked loop at the typical corner and plot its lock transient
+loop-tt: all
+	signoff sim signoff/chobrel.toml loop --corner tt
+	$(PY) -m chobrel.plot_lock build/signoff/chobrel.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
 clean:
 	rm -rf build

@@ -1,0 +1,328 @@
+"""Locked-loop bench on transistors."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from chobrel import MeasurementError, lock, power, rawfile, spectrum, waveform
+
+REFERENCE_HZ = 300e6
+RATIO = 14
+INITIAL_ERROR = 20e-12
+SOURCE_OHMS = 200
+EDGE = 30e-12
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+RING_PERIOD = REFERENCE_PERIOD / RATIO
+
+# Timeline of the pre-run and the main run (s)
+RING_ENABLE = 0.1e-9
+RING_SETTLED = 8.0e-9
+FIRST_EDGE_EARLIEST = RING_SETTLED + 0.5e-9
+PRE_RUN_EDGE = RING_SETTLED + 4.5e-9
+PRE_RUN_STOP = PRE_RUN_EDGE + 0.6e-9
+FREQUENCY_WINDOW = (PRE_RUN_EDGE - 3.2e-9, PRE_RUN_EDGE - 0.2e-9)
+MAIN_CYCLES = 120
+SPUR_PERIODS = 16
+SETTLED_CYCLES = 20
+MAX_STEP = RING_PERIOD / 50
+
+# Gain step: the trim scales the pump's gm against the measured oscillator gain
+TRIM_MIDDLE = 16
+KVCO_NOMINAL = 1.41e9
+
+# The logic's inputs that load the IP's digital outputs
+LOGIC_LOAD = "INVx1_ASAP7_75t_R"
+STROBE_LOAD = "50f"
+
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                    r"unable to open|no such vector|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+class Bench:
+    """One corner's runs, in its own folder."""
+
+    def __init__(self):
+        self.root = Path.cwd()
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.cpu_seconds = 0.0
+        self.runs = 0
+
+    def say(self, text):
+        print(f"[loop {self.corner}] {text}", flush=True)
+
+    def simulate(self, name, body, saved):
+        """Run one deck and return its raw file."""
+        deck = self.folder / f"{name}.sp"
+        raw = self.folder / f"{name}.raw"
+        log = self.folder / f"{name}.log"
+        lines = [f"* {name} at {self.corner}",
+                 f".include {self.header}",
+                 f".include {self.netlist}",
+                 f".include {self.root}/build/netlist/vco.spice",
+                 f".include {self.root}/build/netlist/chobrel_pll.spice",
+                 ".options method=trap rshunt=1e10",
+                 body,
+                 ".save " + " ".join(saved),
+                 ".end"]
+        deck.write_text("\n".join(lines) + "\n")
+        raw.unlink(missing_ok=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], stdout=output,
+                                  stderr=subprocess.STDOUT, cwd=self.folder)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        self.cpu_seconds += seconds
+        self.runs += 1
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or ERRORS.search(text):
+            found = ERRORS.search(text)
+            raise MeasurementError(f"ngspice failed on {deck.name} (exit {done.returncode}"
+                                   f"{', ' + found.group(0).strip() if found else ''}); see {log}")
+        return rawfile.read(raw), seconds
+
+    def codes(self, prefix, value, bits):
+        """Static code inputs, each through 1 kOhm."""
+        lines = []
+        for bit in range(bits):
+            level = "{vdd}" if value >> bit & 1 else "0"
+            lines.append(f"v{prefix}{bit} {prefix}{bit}_source 0 {level}")
+            lines.append(f"r{prefix}{bit} {prefix}{bit}_source {prefix}{bit} 1k")
+        return lines
+
+    def level(self, name, high):
+        return [f"v{name} {name}_source 0 {'{vdd}' if high else '0'}", f"r{name} {name}_source {name} 1k"]
+
+    def edge(self, name, at, rising=True):
+        """A control input that switches once, through 1 kOhm."""
+        start, end = ("0", "{vdd}") if rising else ("{vdd}", "0")
+        return [f"v{name} {name}_source 0 pwl(0 {start} {at:.6e} {start} {at + EDGE:.6e} {end})",
+                f"r{name} {name}_source {name} 1k"]
+
+
+def diff(raw, positive, negative):
+    return raw[positive] - raw[negative]
+
+
+class Loop(Bench):
+    """The whole transistor loop, started in lock with a phase error."""
+
+    def ring_deck(self, band, vctrl, stop):
+        """Bias, oscillator and the oscillator's loads, with the control voltage held by the filter."""
+        lines = ["vdd vdd 0 {vdd}",
+                 "xbias vdd 0 vdd bias_n bias_p bias",
+                 "xvco vdd 0 en_ring vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap vco",
+                 "xsampler vdd 0 out_p out_n 0 vdd hold_p hold_n sampler",
+                 "xbuffer vdd 0 out_p out_n clk_out out_buffer",
+                 f"cstrobe clk_out 0 {STROBE_LOAD}",
+                 "xpulser vdd 0 0 tap ref_buf sample sample_b gate gate_b ref_pulser",
+                 "xdivider vdd 0 en_ring tap 0 vdd 0 div divider",
+                 "xprescaler vdd 0 0 tap count_clk prescaler",
+                 f"xload_div 0 vdd div div_load {LOGIC_LOAD}",
+                 f"xload_ref 0 vdd ref_buf ref_load {LOGIC_LOAD}",
+                 f"vctrl vctrl 0 {vctrl:.6f}",
+                 *self.codes("band", band, 5),
+                 *self.edge("en_ring", RING_ENABLE),
+                 f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}"]
+        return "\n".join(lines)
+
+    def ring_frequency(self, band, vctrl):
+        raw, _ = self.simulate(f"ring_band{band}_{vctrl:.4f}", self.ring_deck(band, vctrl, RING_SETTLED + 2e-9),
+                               ["v(out_p)", "v(out_n)"])
+        times = waveform.crossings(raw.time, diff(raw, "v(out_p)", "v(out_n)"), 0.0, "rise")
+        times = times[times > RING_SETTLED]
+        if len(times) < 5:
+            raise MeasurementError(f"the ring does not run in band {band} at {vctrl:.3f} V")
+        return (len(times) - 1) / (times[-1] - times[0])
+
+    def choose_band(self):
+        """Binary search at the middle control voltage, then the nearer of two neighbours, as the logic does."""
+        middle = self.vdd / 2
+        target = RATIO * REFERENCE_HZ
+        measured = {}
+        low, high = 0, 31
+        while low < high:
+            band = (low + high) // 2
+            measured[band] = self.ring_frequency(band, middle)
+            self.say(f"band {band} at {middle:.3f} V runs at {measured[band] / 1e9:.4f} GHz")
+            if measured[band] < target:
+                low = band + 1
+            else:
+                high = band
+        for band in {max(low - 1, 0), low}:
+            measured.setdefault(band, self.ring_frequency(band, middle))
+        band = min((max(low - 1, 0), low), key=lambda one: abs(measured[one] - target))
+
+        # Guess the lock voltage from a second point of the chosen band
+        upper = self.ring_frequency(band, middle + 0.05)
+        slope = (upper - measured[band]) / 0.05
+        return band, middle + (target - measured[band]) / slope
+
+    def loop_deck(self, band, trim, vctrl, first_edge, stop, fll_on, clear_until):
+        """The whole loop: reference through its source impedance, static codes, preset filter."""
+        period = REFERENCE_PERIOD
+        lines = ["vdd vdd 0 {vdd}",
+                 f"vref ref_source 0 pulse(0 {{vdd}} {first_edge:.6e} {EDGE:.3e} {EDGE:.3e} "
+                 f"{period / 2 - EDGE:.6e} {period:.6e})",
+                 f"rref ref_source ref {SOURCE_OHMS}",
+                 "xdut vdd 0 ref en_bias en_ring en_divider en_prescaler en_fll en_pump"
+                 " band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4 ratio0 ratio1 ratio2"
+                 " wide fired_clear preset_low preset_mid preset_high"
+                 " clk_out ref_buf div count_clk fired chobrel_pll",
+                 f"cstrobe clk_out 0 {STROBE_LOAD}",
+                 *[f"xload_{name} 0 vdd {name} {name}_load {LOGIC_LOAD}" for name in ("ref_buf", "div", "count_clk", "fired")],
+                 *self.codes("band", band, 5),
+                 *self.codes("trim", trim, 5),
+                 *self.codes("ratio", RATIO - 12, 3),
+                 *self.level("en_bias", True),
+                 *self.edge("en_ring", RING_ENABLE),
+                 *self.edge("en_divider", RING_ENABLE),
+                 *self.level("en_prescaler", False),
+                 *self.level("en_pump", True),
+                 *self.edge("en_fll", fll_on),
+                 *self.level("wide", True),
+                 *self.edge("fired_clear", clear_until, rising=False),
+                 *self.level("preset_low", False),
+                 *self.level("preset_mid", False),
+                 *self.level("preset_high", False),
+                 f".ic v(xdut.vctrl)={vctrl:.6f}",
+                 f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}"]
+        return "\n".join(lines)
+
+    def pre_run(self, band, vctrl):
+        """The loop with one late reference edge: ring frequency and slew, crossings, divided edges, pulser delays."""
+        deck = self.loop_deck(band, TRIM_MIDDLE, vctrl, PRE_RUN_EDGE, PRE_RUN_STOP, PRE_RUN_STOP, PRE_RUN_STOP)
+        raw, seconds = self.simulate(f"pre_run_{vctrl:.5f}", deck, SAVED)
+        differential = diff(raw, "v(xdut.out_p)", "v(xdut.out_n)")
+        crossings = waveform.crossings(raw.time, differential, 0.0, "rise")
+        window = crossings[(crossings > FREQUENCY_WINDOW[0]) & (crossings < FREQUENCY_WINDOW[1])]
+        if len(window) < 10:
+            raise MeasurementError("the ring does not run in the pre-run")
+        period = np.polyfit(np.arange(len(window)), window, 1)[0]
+        slew = np.mean(waveform.slew_at(raw.time, differential, window))
+        samples = waveform.crossings(raw.time, raw["v(xdut.sample)"], self.vdd / 2, "fall")
+        buffered = waveform.crossings(raw.time, raw["v(ref_buf)"], self.vdd / 2, "rise")
+        divided = waveform.crossings(raw.time, raw["v(div)"], self.vdd / 2, "rise")
+        samples, buffered = samples[samples > PRE_RUN_EDGE], buffered[buffered > PRE_RUN_EDGE]
+        if not len(samples) or not len(buffered):
+            raise MeasurementError("the pre-run's reference edge gave no sample or no buffered reference")
+
+        # Keep the crossings that come before the first sample, which no pump has moved
+        return {"frequency": 1 / period, "kpd": slew * period / (2 * np.pi),
+                "crossings": crossings[(crossings > FIRST_EDGE_EARLIEST) & (crossings < samples[0])],
+                "sample_delay": samples[0] - PRE_RUN_EDGE, "buffer_delay": buffered[0] - PRE_RUN_EDGE,
+                "divided": divided[divided < PRE_RUN_EDGE], "cpu_per_ns": seconds / (PRE_RUN_STOP * 1e9)}
+
+    def lock_voltage(self, band, guess):
+        """Secant search of the control voltage that puts the loaded ring on N times the reference."""
+        target = RATIO * REFERENCE_HZ
+        points = []
+        vctrl = guess
+        for attempt in range(6):
+            found = self.pre_run(band, vctrl)
+            points.append((vctrl, found["frequency"]))
+            self.say(f"pre-run at {vctrl:.5f} V: {found['frequency'] / 1e9:.5f} GHz, "
+                     f"{found['cpu_per_ns']:.1f} CPU s per simulated ns")
+            if len(points) > 1:
+                (v0, f0), (v1, f1) = points[-2:]
+                if f1 == f0:
+                    raise MeasurementError("the ring's frequency does not follow vctrl")
+                found["kvco"] = (f1 - f0) / (v1 - v0)
+                if abs(f1 / target - 1) < 5e-5:
+                    return vctrl, found
+                vctrl = v1 + (target - f1) / found["kvco"]
+            else:
+                vctrl += 0.01 if found["frequency"] < target else -0.01
+            if not 2 / 7 * self.vdd - 0.05 < vctrl < 5 / 7 * self.vdd + 0.05:
+                raise MeasurementError(f"band {band} needs vctrl = {vctrl:.3f} V, outside the control range")
+        raise MeasurementError("the control voltage search did not converge in six pre-runs")
+
+    def first_edge(self, found):
+        """The reference edge that puts the sample INITIAL_ERROR ahead of a ring crossing, next to a divided edge."""
+        if not len(found["divided"]):
+            raise MeasurementError("the divider gives no edge in the pre-run")
+        best = None
+        for crossing in found["crossings"]:
+            edge = crossing - INITIAL_ERROR - found["sample_delay"]
+            if not FIRST_EDGE_EARLIEST <= edge <= PRE_RUN_EDGE - 0.5e-9:
+                continue
+            offset = np.min(np.abs(found["divided"] - edge - found["buffer_delay"]))
+            if best is None or offset < best[1]:
+                best = (edge, offset)
+        if best is None:
+            raise MeasurementError("no ring crossing lies in the window of the first reference edge")
+        return best
+
+    def main_run(self, band, trim, vctrl, edge):
+        stop = edge + MAIN_CYCLES * REFERENCE_PERIOD
+        settle_pfd = edge + 2 * REFERENCE_PERIOD + 0.5e-9
+        deck = self.loop_deck(band, trim, vctrl, edge, stop, settle_pfd, settle_pfd)
+        raw, seconds = self.simulate("main_run", deck, SAVED)
+        return raw, seconds, settle_pfd
+
+
+SAVED = ["v(xdut.out_p)", "v(xdut.out_n)", "v(xdut.sample)", "v(xdut.vctrl)", "v(ref_buf)", "v(div)",
+         "v(clk_out)", "v(fired)", "v(ref)", "i(vdd)"]
+
+
+def measure(bench, raw, edge, settle_pfd):
+    """Figures of the main run."""
+    time = raw.time
+    ring = waveform.crossings(time, diff(raw, "v(xdut.out_p)", "v(xdut.out_n)"), 0.0, "rise")
+    samples = waveform.crossings(time, raw["v(xdut.sample)"], bench.vdd / 2, "fall")
+    samples = samples[samples > edge]
+    errors = lock.edge_errors(ring, samples, RING_PERIOD)
+    counts = lock.cycle_counts(ring, samples)
+    locked = lock.locked_cycles(counts, errors[1:], RATIO, RING_PERIOD)
+    final = float(np.mean(errors[-10:]))
+    settled = lock.settling_time(samples, errors - final, 0.02)
+    after = int(np.sum(samples > settled))
+    if after < SETTLED_CYCLES:
+        raise MeasurementError(f"the run ends {after} cycles after settling to 2 %, fewer than {SETTLED_CYCLES}")
+    window = (samples[-1] - SPUR_PERIODS * REFERENCE_PERIOD, samples[-1])
+    spur = spectrum.spur_dbc(time, raw["v(clk_out)"], REFERENCE_HZ, SPUR_PERIODS)
+    supply = power.average_power_mw(time, raw["i(vdd)"], bench.vdd, *window)
+    fired = waveform.crossings(time, raw["v(fired)"], bench.vdd / 2, "rise")
+    return {"locked_cycles": locked, "spur_dbc": spur.dbc if hasattr(spur, "dbc") else spur[0],
+            "power_mw": supply, "fired_events": int(np.sum(fired > settle_pfd)),
+            "initial_error_ps": errors[0] * 1e12, "final_error_ps": final * 1e12,
+            "settle_ns": (settled - samples[0]) * 1e9, "errors": errors, "samples": samples}
+
+
+def main():
+    bench = Loop()
+    bench.say(f"vdd {bench.vdd} V, folder {bench.folder}")
+    band, guess = bench.choose_band()
+    bench.say(f"band {band} chosen for N = {RATIO}")
+    vctrl, found = bench.lock_voltage(band, guess)
+    print(f"cpu_seconds_per_ns = {found['cpu_per_ns']:.4g}", flush=True)
+    trim = int(np.clip(round(TRIM_MIDDLE * KVCO_NOMINAL / found["kvco"]), 1, 31))
+    edge, offset = bench.first_edge(found)
+    bench.say(f"trim {trim} for Kvco {found['kvco'] / 1e9:.3f} GHz/V; first reference edge at {edge * 1e9:.4f} ns, "
+              f"divided edge {offset * 1e12:.0f} ps from the buffered reference")
+    raw, seconds, settle_pfd = bench.main_run(band, trim, vctrl, edge)
+    figures = measure(bench, raw, edge, settle_pfd)
+    np.savetxt(bench.folder / "edge_errors.txt", np.column_stack([figures.pop("samples"), figures.pop("errors")]),
+               header="sampling instant (s), timing error (s), ring late positive")
+    figures |= {"band": band, "trim": trim, "vctrl_lock": vctrl, "kvco_ghz_per_v": found["kvco"] / 1e9,
+                "kpd_v_per_rad": found["kpd"], "main_run_cpu_minutes": seconds / 60,
+                "cpu_minutes": bench.cpu_seconds / 60}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
