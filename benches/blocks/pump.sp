@@ -20,9 +20,12 @@ vtrim4 trim4 0 {bit4*vdd}
 vref ref_source 0 pulse(0 {vdd} {edge-15p} 30p 30p {1.6667n-30p} 3.3333n)
 rref ref_source ref 200
 
-* Ring stand-in, out_p - out_n = 0.4 V sin(...) rising through zero at crossing
-vring_p ring_p 0 sin({vdd/2} 0.2 {ring} 0 0 {-360*ring*crossing})
-vring_n ring_n 0 sin({vdd/2} -0.2 {ring} 0 0 {-360*ring*crossing})
+* Ring stand-in, rail to rail and rising through zero at crossing
+* The shape tanh(k sin(phase))/tanh(k) with k = 1.405 gives out_p - out_n a
+* slope of 1.585 vdd per radian, 1.11 V/rad at 0.7 V, as the vco measures.
+.param sharpness=1.405
+bring_p ring_p 0 v={vdd/2} + {vdd/2}*tanh({sharpness}*sin(6.2831853*{ring}*(time-{crossing})))/tanh({sharpness})
+bring_n ring_n 0 v={vdd/2} - {vdd/2}*tanh({sharpness}*sin(6.2831853*{ring}*(time-{crossing})))/tanh({sharpness})
 rring_p ring_p in_p 200
 rring_n ring_n in_n 200
 
@@ -90,12 +93,45 @@ tran 2p 6.9n
 let held = v(hold_p) - v(hold_n)
 meas tran charge_early integ i(vvctrl) from=3.5333n to=6.8667n
 meas tran held_early avg held from=3.8n to=4.8n
-let slope = ($late_charge - charge_early)/($late_held - held_early)
 let source_late_fc = $late_charge*1e15
 let sink_early_fc = -charge_early*1e15
+print source_late_fc sink_early_fc
+set early_held = "$&held_early"
+set early_charge = "$&charge_early"
+
+* Place the ring where the held difference is near zero
+* A 20 ps error is past the linear part of the ring's edge, so gm x D comes
+* from two runs 4 ps either side of this point instead. The stand-in's edge
+* rises 1.585 vdd per radian.
+let null = $early + held_early/(1.585*v(vdd)[0]*6.2831853*4.2g)
+let behind = null + 4p
+let ahead = null - 4p
+set behind = "$&behind"
+set ahead = "$&ahead"
+
+* Ring 4 ps behind the null at code 16
+alterparam crossing = $behind
+reset
+tran 2p 6.9n
+let held = v(hold_p) - v(hold_n)
+meas tran charge_behind integ i(vvctrl) from=3.5333n to=6.8667n
+meas tran held_behind avg held from=3.8n to=4.8n
+set behind_charge = "$&charge_behind"
+set behind_held = "$&held_behind"
+
+* Ring 4 ps ahead of the null at code 16
+alterparam crossing = $ahead
+reset
+tran 2p 6.9n
+let held = v(hold_p) - v(hold_n)
+meas tran charge_ahead integ i(vvctrl) from=3.5333n to=6.8667n
+meas tran held_ahead avg held from=3.8n to=4.8n
+let slope = ($behind_charge - charge_ahead)/($behind_held - held_ahead)
 let gmd_uav = -slope/3.3333n*1e6
-let offset_na = abs($late_charge - slope*$late_held)/$gate_length*1e9
-print source_late_fc sink_early_fc gmd_uav offset_na
+let offset_na = abs(charge_ahead - slope*held_ahead)/$gate_length*1e9
+let late_linearity = $late_charge/(slope*$late_held)
+let early_linearity = $early_charge/(slope*$early_held)
+print gmd_uav offset_na late_linearity early_linearity
 
 * Ring 20 ps late at codes 8 and 31
 alterparam crossing = $late

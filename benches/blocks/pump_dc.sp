@@ -6,8 +6,11 @@ vbias_supply bias_supply 0 {vdd}
 ibias bias_supply bias_n 10u
 Nbias bias_n bias_n 0 0 nmos_lvt l=40n nfin=2
 ven en 0 {vdd}
-vtrim_high trim_high 0 {vdd}
-vtrim_low trim_low 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 {vdd}
 
 * Gate held open, held inputs about vdd/2, vctrl from a source
 vgate gate 0 {vdd}
@@ -17,7 +20,7 @@ vdifference difference 0 0
 ehold_p hold_p common difference 0 0.5
 ehold_n hold_n common difference 0 -0.5
 vvctrl vctrl 0 {vdd/2}
-xpump vdd 0 en hold_p hold_n gate gate_b bias_n trim_low trim_low trim_low trim_low trim_high vctrl gm_pump
+xpump vdd 0 en hold_p hold_n gate gate_b bias_n trim0 trim1 trim2 trim3 trim4 vctrl gm_pump
 
 .options method=trap
 
@@ -50,15 +53,66 @@ let offset_na = $worst_offset
 print gm_uav offset_na
 set small = "$&gm_uav"
 
-* Large-signal gm at 0.4 V of input against gm at 20 mV
-alter vdifference = 0.4
-op
-let above_large = i(vvctrl)
-set above_large = "$&above_large"
-alter vdifference = -0.4
-op
-let linearity = (i(vvctrl) - ($above_large))/0.8*1e6/$small
-print linearity
+* Large-signal gm at 0.4, 0.6 and 0.8 V of input against gm at 20 mV
+* The 0.8 V case drives each held input to within 0.05 V of a rail.
+foreach input 0.4 0.6 0.8
+  alter vdifference = $input
+  op
+  let above_large = i(vvctrl)
+  set above_large = "$&above_large"
+  alter vdifference = -$input
+  op
+  let ratio = (i(vvctrl) - ($above_large))/(2*$input)*1e6/$small
+  set ratio_$input = "$&ratio"
+end
+let linearity = $ratio_0.4
+let linearity_600mv = $ratio_0.6
+let linearity_800mv = $ratio_0.8
+print linearity linearity_600mv linearity_800mv
+
+* Gm at every trim code against code 16
+set worst_error = 0
+set worst_code = 16
+foreach b4 0 1
+  foreach b3 0 1
+    foreach b2 0 1
+      foreach b1 0 1
+        foreach b0 0 1
+          let code = 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
+          set code = "$&code"
+          if $code > 0
+            alter vtrim0 = $b0*$supply
+            alter vtrim1 = $b1*$supply
+            alter vtrim2 = $b2*$supply
+            alter vtrim3 = $b3*$supply
+            alter vtrim4 = $b4*$supply
+            alter vdifference = 0.02
+            op
+            let above_code = i(vvctrl)
+            set above_code = "$&above_code"
+            alter vdifference = -0.02
+            op
+            let gm_code = (i(vvctrl) - $above_code)/0.04*1e6
+            let error = abs(gm_code/($small*$code/16) - 1)*100
+            if error > $worst_error
+              set worst_error = "$&error"
+              set worst_code = $code
+            end
+          end
+        end
+      end
+    end
+  end
+end
+let trim_error_pct = $worst_error
+let trim_worst_code = $worst_code
+print trim_error_pct trim_worst_code
+alter vtrim0 = 0
+alter vtrim1 = 0
+alter vtrim2 = 0
+alter vtrim3 = 0
+alter vtrim4 = $supply
+alter vdifference = 0
 
 * Leakage with the gate shut and a full-scale input
 alter vgate = 0
