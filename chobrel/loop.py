@@ -14,6 +14,7 @@ from chobrel import MeasurementError, lock, power, rawfile, spectrum, waveform
 REFERENCE_HZ = 300e6
 RATIO = 14
 INITIAL_ERROR = 20e-12
+EDGE_TOLERANCE = 0.2e-12
 SOURCE_OHMS = 200
 EDGE = 30e-12
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -26,14 +27,16 @@ FIRST_EDGE_EARLIEST = RING_SETTLED + 0.5e-9
 PRE_RUN_EDGE = RING_SETTLED + 4.5e-9
 PRE_RUN_STOP = PRE_RUN_EDGE + 0.6e-9
 FREQUENCY_WINDOW = (PRE_RUN_EDGE - 3.2e-9, PRE_RUN_EDGE - 0.2e-9)
-MAIN_CYCLES = 120
+MAIN_CYCLES = 112
 SPUR_PERIODS = 16
 SETTLED_CYCLES = 20
 MAX_STEP = RING_PERIOD / 50
 
-# Gain step: the trim scales the pump's gm against the measured oscillator gain
+# Gain step: the trim scales the pump's gm against the oscillator gain between the outer presets
+PRESETS = (5 / 14, 1 / 2, 9 / 14)
 TRIM_MIDDLE = 16
 KVCO_NOMINAL = 1.41e9
+RING_RUN_STOP = 7e-9
 
 # The logic's inputs that load the IP's digital outputs
 LOGIC_LOAD = "INVx1_ASAP7_75t_R"
@@ -69,7 +72,7 @@ class Bench:
                  f".include {self.netlist}",
                  f".include {self.root}/build/netlist/vco.spice",
                  f".include {self.root}/build/netlist/chobrel_pll.spice",
-                 ".options method=trap rshunt=1e10",
+                 ".options method=trap rshunt=1e10 abstol=1e-11",
                  body,
                  ".save " + " ".join(saved),
                  ".end"]
@@ -136,42 +139,46 @@ class Loop(Bench):
         return "\n".join(lines)
 
     def ring_frequency(self, band, vctrl):
-        raw, _ = self.simulate(f"ring_band{band}_{vctrl:.4f}", self.ring_deck(band, vctrl, RING_SETTLED + 2e-9),
+        raw, _ = self.simulate(f"ring_band{band}_{vctrl:.4f}", self.ring_deck(band, vctrl, RING_RUN_STOP),
                                ["v(out_p)", "v(out_n)"])
         times = waveform.crossings(raw.time, diff(raw, "v(out_p)", "v(out_n)"), 0.0, "rise")
-        times = times[times > RING_SETTLED]
+        times = times[times > RING_RUN_STOP - 2e-9]
         if len(times) < 5:
             raise MeasurementError(f"the ring does not run in band {band} at {vctrl:.3f} V")
         return (len(times) - 1) / (times[-1] - times[0])
 
     def choose_band(self):
-        """Binary search at the middle control voltage, then the nearer of two neighbours, as the logic does."""
-        middle = self.vdd / 2
+        """Binary search at the middle preset, the nearer of two neighbours, then the gain step."""
+        presets = [fraction * self.vdd for fraction in PRESETS]
         target = RATIO * REFERENCE_HZ
         measured = {}
         low, high = 0, 31
         while low < high:
             band = (low + high) // 2
-            measured[band] = self.ring_frequency(band, middle)
-            self.say(f"band {band} at {middle:.3f} V runs at {measured[band] / 1e9:.4f} GHz")
+            measured[band] = self.ring_frequency(band, presets[1])
+            self.say(f"band {band} at {presets[1]:.3f} V runs at {measured[band] / 1e9:.4f} GHz")
             if measured[band] < target:
                 low = band + 1
             else:
                 high = band
-        for band in {max(low - 1, 0), low}:
-            measured.setdefault(band, self.ring_frequency(band, middle))
-        band = min((max(low - 1, 0), low), key=lambda one: abs(measured[one] - target))
+        neighbours = (max(low - 1, 0), low)
+        for band in neighbours:
+            measured.setdefault(band, self.ring_frequency(band, presets[1]))
+        band = min(neighbours, key=lambda one: abs(measured[one] - target))
 
-        # Guess the lock voltage from a second point of the chosen band
-        upper = self.ring_frequency(band, middle + 0.05)
-        slope = (upper - measured[band]) / 0.05
-        return band, middle + (target - measured[band]) / slope
+        # Count the chosen band at the low and high presets
+        curve = [self.ring_frequency(band, presets[0]), measured[band], self.ring_frequency(band, presets[2])]
+        kvco = (curve[2] - curve[0]) / (presets[2] - presets[0])
+        self.say(f"band {band}: {', '.join(f'{value / 1e9:.4f}' for value in curve)} GHz at the presets")
+        guess = float(np.interp(target, curve, presets)) if curve[0] < target < curve[2] else \
+            presets[1] + (target - curve[1]) / kvco
+        return band, kvco, guess
 
-    def loop_deck(self, band, trim, vctrl, first_edge, stop, fll_on, clear_until):
+    def loop_deck(self, band, trim, vctrl, start, stop, fll_on, clear_until):
         """The whole loop: reference through its source impedance, static codes, preset filter."""
         period = REFERENCE_PERIOD
         lines = ["vdd vdd 0 {vdd}",
-                 f"vref ref_source 0 pulse(0 {{vdd}} {first_edge:.6e} {EDGE:.3e} {EDGE:.3e} "
+                 f"vref ref_source 0 pulse(0 {{vdd}} {start:.6e} {EDGE:.3e} {EDGE:.3e} "
                  f"{period / 2 - EDGE:.6e} {period:.6e})",
                  f"rref ref_source ref {SOURCE_OHMS}",
                  "xdut vdd 0 ref en_bias en_ring en_divider en_prescaler en_fll en_pump"
@@ -222,45 +229,40 @@ class Loop(Bench):
                 "sample_delay": samples[0] - PRE_RUN_EDGE, "buffer_delay": buffered[0] - PRE_RUN_EDGE,
                 "divided": divided[divided < PRE_RUN_EDGE], "cpu_per_ns": seconds / (PRE_RUN_STOP * 1e9)}
 
-    def lock_voltage(self, band, guess):
+    def lock_voltage(self, band, kvco, guess):
         """Secant search of the control voltage that puts the loaded ring on N times the reference."""
         target = RATIO * REFERENCE_HZ
         points = []
         vctrl = guess
-        for attempt in range(6):
+        for attempt in range(5):
             found = self.pre_run(band, vctrl)
             points.append((vctrl, found["frequency"]))
             self.say(f"pre-run at {vctrl:.5f} V: {found['frequency'] / 1e9:.5f} GHz, "
                      f"{found['cpu_per_ns']:.1f} CPU s per simulated ns")
+            if abs(found["frequency"] / target - 1) < 5e-5:
+                return vctrl, found
             if len(points) > 1:
                 (v0, f0), (v1, f1) = points[-2:]
-                if f1 == f0:
-                    raise MeasurementError("the ring's frequency does not follow vctrl")
-                found["kvco"] = (f1 - f0) / (v1 - v0)
-                if abs(f1 / target - 1) < 5e-5:
-                    return vctrl, found
-                vctrl = v1 + (target - f1) / found["kvco"]
-            else:
-                vctrl += 0.01 if found["frequency"] < target else -0.01
+                if f1 != f0:
+                    kvco = (f1 - f0) / (v1 - v0)
+            vctrl += (target - found["frequency"]) / kvco
             if not 2 / 7 * self.vdd - 0.05 < vctrl < 5 / 7 * self.vdd + 0.05:
                 raise MeasurementError(f"band {band} needs vctrl = {vctrl:.3f} V, outside the control range")
-        raise MeasurementError("the control voltage search did not converge in six pre-runs")
+        raise MeasurementError("the control voltage search did not converge in five pre-runs")
 
-    def first_edge(self, found):
-        """The reference edge that puts the sample INITIAL_ERROR ahead of a ring crossing, next to a divided edge."""
-        if not len(found["divided"]):
-            raise MeasurementError("the divider gives no edge in the pre-run")
-        best = None
-        for crossing in found["crossings"]:
-            edge = crossing - INITIAL_ERROR - found["sample_delay"]
-            if not FIRST_EDGE_EARLIEST <= edge <= PRE_RUN_EDGE - 0.5e-9:
-                continue
-            offset = np.min(np.abs(found["divided"] - edge - found["buffer_delay"]))
-            if best is None or offset < best[1]:
-                best = (edge, offset)
-        if best is None:
-            raise MeasurementError("no ring crossing lies in the window of the first reference edge")
-        return best
+    def place_edge(self, band, trim, vctrl, edge):
+        """Short runs up to the first sample, moving the edge until the first error is INITIAL_ERROR."""
+        for attempt in range(3):
+            deck = self.loop_deck(band, trim, vctrl, edge, edge + 0.5e-9, edge + 1e-9, edge + 1e-9)
+            raw, _ = self.simulate(f"edge_check_{attempt}", deck, SAVED)
+            ring = waveform.crossings(raw.time, diff(raw, "v(xdut.out_p)", "v(xdut.out_n)"), 0.0, "rise")
+            samples = waveform.crossings(raw.time, raw["v(xdut.sample)"], self.vdd / 2, "fall")
+            first = lock.edge_errors(ring, samples[samples > edge][:1], RING_PERIOD)[0]
+            self.say(f"first error {first * 1e12:.3f} ps with the reference edge at {edge * 1e9:.5f} ns")
+            if abs(first - INITIAL_ERROR) < EDGE_TOLERANCE:
+                return edge
+            edge += first - INITIAL_ERROR
+        raise MeasurementError("the first sampling error did not come within tolerance in three runs")
 
     def main_run(self, band, trim, vctrl, edge):
         stop = edge + MAIN_CYCLES * REFERENCE_PERIOD
@@ -270,15 +272,39 @@ class Loop(Bench):
         return raw, seconds, settle_pfd
 
 
+def first_edge(found):
+    """The reference edge that puts the sample INITIAL_ERROR ahead of a ring crossing, next to a divided edge."""
+    if not len(found["divided"]):
+        raise MeasurementError("the divider gives no edge in the pre-run")
+    best = None
+    for crossing in found["crossings"]:
+        edge = crossing - INITIAL_ERROR - found["sample_delay"]
+        if not FIRST_EDGE_EARLIEST <= edge <= PRE_RUN_EDGE - 0.5e-9:
+            continue
+        offset = np.min(np.abs(found["divided"] - edge - found["buffer_delay"]))
+        if best is None or offset < best[1]:
+            best = (edge, offset)
+    if best is None:
+        raise MeasurementError("no ring crossing lies in the window of the first reference edge")
+    return best
+
+
+def trim_code(kvco):
+    """The gain step's trim: the pump's gm scaled against the oscillator gain."""
+    if not kvco > 0:
+        raise MeasurementError(f"the oscillator gain is {kvco / 1e9:.3f} GHz/V")
+    return int(np.clip(round(TRIM_MIDDLE * KVCO_NOMINAL / kvco), 1, 31))
+
+
 SAVED = ["v(xdut.out_p)", "v(xdut.out_n)", "v(xdut.sample)", "v(xdut.vctrl)", "v(ref_buf)", "v(div)",
          "v(clk_out)", "v(fired)", "v(ref)", "i(vdd)"]
 
 
-def measure(bench, raw, edge, settle_pfd):
+def measure(raw, vdd, edge, settle_pfd):
     """Figures of the main run."""
     time = raw.time
     ring = waveform.crossings(time, diff(raw, "v(xdut.out_p)", "v(xdut.out_n)"), 0.0, "rise")
-    samples = waveform.crossings(time, raw["v(xdut.sample)"], bench.vdd / 2, "fall")
+    samples = waveform.crossings(time, raw["v(xdut.sample)"], vdd / 2, "fall")
     samples = samples[samples > edge]
     errors = lock.edge_errors(ring, samples, RING_PERIOD)
     counts = lock.cycle_counts(ring, samples)
@@ -290,9 +316,9 @@ def measure(bench, raw, edge, settle_pfd):
         raise MeasurementError(f"the run ends {after} cycles after settling to 2 %, fewer than {SETTLED_CYCLES}")
     window = (samples[-1] - SPUR_PERIODS * REFERENCE_PERIOD, samples[-1])
     spur = spectrum.spur_dbc(time, raw["v(clk_out)"], REFERENCE_HZ, SPUR_PERIODS)
-    supply = power.average_power_mw(time, raw["i(vdd)"], bench.vdd, *window)
-    fired = waveform.crossings(time, raw["v(fired)"], bench.vdd / 2, "rise")
-    return {"locked_cycles": locked, "spur_dbc": spur.dbc if hasattr(spur, "dbc") else spur[0],
+    supply = power.average_power_mw(time, raw["i(vdd)"], vdd, *window)
+    fired = waveform.crossings(time, raw["v(fired)"], vdd / 2, "rise")
+    return {"locked_cycles": locked, "spur_dbc": spur.dbc,
             "power_mw": supply, "fired_events": int(np.sum(fired > settle_pfd)),
             "initial_error_ps": errors[0] * 1e12, "final_error_ps": final * 1e12,
             "settle_ns": (settled - samples[0]) * 1e9, "errors": errors, "samples": samples}
@@ -301,19 +327,19 @@ def measure(bench, raw, edge, settle_pfd):
 def main():
     bench = Loop()
     bench.say(f"vdd {bench.vdd} V, folder {bench.folder}")
-    band, guess = bench.choose_band()
-    bench.say(f"band {band} chosen for N = {RATIO}")
-    vctrl, found = bench.lock_voltage(band, guess)
+    band, kvco, guess = bench.choose_band()
+    trim = trim_code(kvco)
+    bench.say(f"band {band}, Kvco {kvco / 1e9:.3f} GHz/V between the outer presets, trim {trim}")
+    vctrl, found = bench.lock_voltage(band, kvco, guess)
     print(f"cpu_seconds_per_ns = {found['cpu_per_ns']:.4g}", flush=True)
-    trim = int(np.clip(round(TRIM_MIDDLE * KVCO_NOMINAL / found["kvco"]), 1, 31))
-    edge, offset = bench.first_edge(found)
-    bench.say(f"trim {trim} for Kvco {found['kvco'] / 1e9:.3f} GHz/V; first reference edge at {edge * 1e9:.4f} ns, "
-              f"divided edge {offset * 1e12:.0f} ps from the buffered reference")
+    edge, offset = first_edge(found)
+    bench.say(f"first reference edge at {edge * 1e9:.4f} ns, divided edge {offset * 1e12:.0f} ps from the buffered reference")
+    edge = bench.place_edge(band, trim, vctrl, edge)
     raw, seconds, settle_pfd = bench.main_run(band, trim, vctrl, edge)
-    figures = measure(bench, raw, edge, settle_pfd)
+    figures = measure(raw, bench.vdd, edge, settle_pfd)
     np.savetxt(bench.folder / "edge_errors.txt", np.column_stack([figures.pop("samples"), figures.pop("errors")]),
                header="sampling instant (s), timing error (s), ring late positive")
-    figures |= {"band": band, "trim": trim, "vctrl_lock": vctrl, "kvco_ghz_per_v": found["kvco"] / 1e9,
+    figures |= {"band": band, "trim": trim, "vctrl_lock": vctrl, "kvco_ghz_per_v": kvco / 1e9,
                 "kpd_v_per_rad": found["kpd"], "main_run_cpu_minutes": seconds / 60,
                 "cpu_minutes": bench.cpu_seconds / 60}
     for name, value in figures.items():
