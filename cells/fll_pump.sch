@@ -37,13 +37,13 @@ C {lab_pin.sym} 540 267 0 1 {name=l13 lab=up_steer_n}
 C {lab_pin.sym} 500 237 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 540 207 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 540 237 0 1 {name=l16 lab=vdd}
-T {1 fin} 610 227 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 610 227 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 520 408 0 0 {name=N5 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 540 378 0 1 {name=l17 lab=up_steer_n}
 C {lab_pin.sym} 500 408 0 0 {name=l18 lab=up}
 C {lab_pin.sym} 540 438 0 1 {name=l19 lab=enable_foot}
 C {lab_pin.sym} 540 408 0 1 {name=l20 lab=vss}
-T {1 fin} 610 398 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 610 398 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 520 578 0 0 {name=N6 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 540 548 0 1 {name=l21 lab=enable_foot}
 C {lab_pin.sym} 500 578 0 0 {name=l22 lab=en}
@@ -61,32 +61,32 @@ C {lab_pin.sym} 540 948 0 1 {name=l29 lab=up_dump_n}
 C {lab_pin.sym} 500 918 0 0 {name=l30 lab=en}
 C {lab_pin.sym} 540 888 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 540 918 0 1 {name=l32 lab=vdd}
-T {1 fin} 610 908 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 610 908 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 520 1088 0 0 {name=N9 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 540 1058 0 1 {name=l33 lab=up_dump_n}
 C {lab_pin.sym} 500 1088 0 0 {name=l34 lab=up_steer_n}
 C {lab_pin.sym} 540 1118 0 1 {name=l35 lab=enable_foot}
 C {lab_pin.sym} 540 1088 0 1 {name=l36 lab=vss}
-T {1 fin} 610 1078 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 610 1078 0 0 0.2 0.2 {}
 T {down steering} 1000 -60 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 1040 68 0 0 {name=N11 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1060 98 0 1 {name=l37 lab=down_steer_n}
 C {lab_pin.sym} 1020 68 0 0 {name=l38 lab=dn}
 C {lab_pin.sym} 1060 38 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1060 68 0 1 {name=l40 lab=vdd}
-T {1 fin} 1130 58 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 1130 58 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1040 237 0 0 {name=N12 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1060 267 0 1 {name=l41 lab=down_steer_n}
 C {lab_pin.sym} 1020 237 0 0 {name=l42 lab=en}
 C {lab_pin.sym} 1060 207 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1060 237 0 1 {name=l44 lab=vdd}
-T {1 fin} 1130 227 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 1130 227 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1040 408 0 0 {name=N13 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1060 378 0 1 {name=l45 lab=down_steer_n}
 C {lab_pin.sym} 1020 408 0 0 {name=l46 lab=dn}
 C {lab_pin.sym} 1060 438 0 1 {name=l47 lab=enable_foot}
 C {lab_pin.sym} 1060 408 0 1 {name=l48 lab=vss}
-T {1 fin} 1130 398 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 1130 398 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1040 578 0 0 {name=N15 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1060 608 0 1 {name=l49 lab=down_steer}
 C {lab_pin.sym} 1020 578 0 0 {name=l50 lab=down_steer_n}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1060 718 0 1 {name=l53 lab=down_steer}
 C {lab_pin.sym} 1020 748 0 0 {name=l54 lab=down_steer_n}
 C {lab_pin.sym} 1060 778 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1060 748 0 1 {name=l56 lab=vss}
-T {1 fin} 1130 738 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 1130 738 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1040 918 0 0 {name=N17 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1060 948 0 1 {name=l57 lab=down_dump_stack}
 C {lab_pin.sym} 1020 918 0 0 {name=l58 lab=down_steer}
@@ -110,19 +110,19 @@ C {lab_pin.sym} 1060 1118 0 1 {name=l61 lab=down_dump}
 C {lab_pin.sym} 1020 1088 0 0 {name=l62 lab=en_n}
 C {lab_pin.sym} 1060 1058 0 1 {name=l63 lab=down_dump_stack}
 C {lab_pin.sym} 1060 1088 0 1 {name=l64 lab=vdd}
-T {1 fin} 1130 1078 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 1130 1078 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1040 1258 0 0 {name=N19 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1060 1228 0 1 {name=l65 lab=down_dump}
 C {lab_pin.sym} 1020 1258 0 0 {name=l66 lab=down_steer}
 C {lab_pin.sym} 1060 1288 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1060 1258 0 1 {name=l68 lab=vss}
-T {1 fin} 1130 1248 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 1130 1248 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1040 1428 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1060 1398 0 1 {name=l69 lab=down_dump}
 C {lab_pin.sym} 1020 1428 0 0 {name=l70 lab=en_n}
 C {lab_pin.sym} 1060 1458 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1060 1428 0 1 {name=l72 lab=vss}
-T {1 fin} 1130 1418 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 1130 1418 0 0 0.2 0.2 {}
 T {source, two bias units} 1520 -60 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 1560 68 0 0 {name=N21 model=pmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 1580 98 0 1 {name=l73 lab=source_p}

@@ -55,31 +55,31 @@ C {lab_pin.sym} 680 590 0 1 {name=l19 lab=idle_stack1}
 C {lab_pin.sym} 680 530 0 1 {name=l20 lab=idle_stack2}
 C {lab_pin.sym} 680 560 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 640 560 0 0 {name=l22 lab=preset_mid}
-T {1 fin} 600 608 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 600 608 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1120 560 0 0 {name=N_idle_c_pfet model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1140 590 0 1 {name=l23 lab=idle_stack2}
 C {lab_pin.sym} 1140 530 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} 1140 560 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1100 560 0 0 {name=l26 lab=preset_high}
-T {1 fin} 1060 608 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 1060 608 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1580 560 0 0 {name=N_idle_a_nfet model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1600 530 0 1 {name=l27 lab=idle}
 C {lab_pin.sym} 1600 590 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 1600 560 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 1560 560 0 0 {name=l30 lab=preset_low}
-T {1 fin} 1520 608 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 1520 608 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 2040 560 0 0 {name=N_idle_b_nfet model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2060 530 0 1 {name=l31 lab=idle}
 C {lab_pin.sym} 2060 590 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 2060 560 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 2020 560 0 0 {name=l34 lab=preset_mid}
-T {1 fin} 1980 608 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 1980 608 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 200 790 0 0 {name=N_idle_c_nfet model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 220 760 0 1 {name=l35 lab=idle}
 C {lab_pin.sym} 220 820 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 220 790 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 180 790 0 0 {name=l38 lab=preset_high}
-T {1 fin} 140 838 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 140 838 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 660 790 0 0 {name=N_busy_pfet model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 680 820 0 1 {name=l39 lab=busy}
 C {lab_pin.sym} 680 760 0 1 {name=l40 lab=vdd}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1140 760 0 1 {name=l43 lab=busy}
 C {lab_pin.sym} 1140 820 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1140 790 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1100 790 0 0 {name=l46 lab=idle}
-T {1 fin} 1060 838 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 1060 838 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1580 790 0 0 {name=N_high_invert_pfet model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1600 820 0 1 {name=l47 lab=preset_high_b}
 C {lab_pin.sym} 1600 760 0 1 {name=l48 lab=vdd}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 2060 760 0 1 {name=l51 lab=preset_high_b}
 C {lab_pin.sym} 2060 820 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 2060 790 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 2020 790 0 0 {name=l54 lab=preset_high}
-T {1 fin} 1980 838 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 1980 838 0 0 0.2 0.2 {}
 T {Ladder end switches} 140 925 0 0 0.35 0.35 {}
 C {asap7/pfet.sym} 200 1020 0 0 {name=N_top_outer_pfet model=pmos_lvt l=20n nfin=128}
 C {lab_pin.sym} 220 1050 0 1 {name=l55 lab=top_stack}

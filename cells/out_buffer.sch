@@ -46,19 +46,19 @@ C {lab_pin.sym} 540 207 0 1 {name=l21 lab=first_n}
 C {lab_pin.sym} 500 237 0 0 {name=l22 lab=first_p}
 C {lab_pin.sym} 540 267 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 540 237 0 1 {name=l24 lab=vss}
-T {1 fin} 610 227 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 610 227 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 520 408 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 540 438 0 1 {name=l25 lab=first_p}
 C {lab_pin.sym} 500 408 0 0 {name=l26 lab=first_n}
 C {lab_pin.sym} 540 378 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 540 408 0 1 {name=l28 lab=vdd}
-T {1 fin} 610 398 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 610 398 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 520 578 0 0 {name=N8 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 540 548 0 1 {name=l29 lab=first_p}
 C {lab_pin.sym} 500 578 0 0 {name=l30 lab=first_n}
 C {lab_pin.sym} 540 608 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 540 578 0 1 {name=l32 lab=vss}
-T {1 fin} 610 568 0 0 0.2 0.2 {}
+T {1 fin: the kit's minimum} 610 568 0 0 0.2 0.2 {}
 T {second stage} 1000 -60 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 1040 68 0 0 {name=N9 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1060 98 0 1 {name=l33 lab=second_p}
