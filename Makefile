@@ -3,6 +3,7 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 XSCHEM_HOME := build/xschem-home
+JOBS ?= $(shell nproc)
 
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 LEVELS := $(basename $(notdir $(wildcard spice/*.spice)))
@@ -41,7 +42,7 @@ pytest: all
 	$(PY) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/chobrel.toml
+	signoff run signoff/chobrel.toml -j $(JOBS)
 
 pending:
 	@echo "Open items in signoff/pending:"
@@ -50,8 +51,10 @@ pending:
 test: pytest pending signoff
 
 # Run the locked loop at the typical corner and plot its lock transient
+# signoff sim exits 1 while the model_agreement row has no figure, so go on to the plot,
+# which fails where the run wrote no edge errors
 loop-tt: all
-	signoff sim signoff/chobrel.toml loop --corner tt
+	-signoff sim signoff/chobrel.toml loop --corner tt
 	$(PY) -m chobrel.plot_lock build/signoff/chobrel.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
 clean:

@@ -22,7 +22,7 @@ RING_PERIOD = REFERENCE_PERIOD / RATIO
 
 # Timeline of the pre-run and the main run (s)
 RING_ENABLE = 0.1e-9
-RING_SETTLED = 8.0e-9
+RING_SETTLED = 9.5e-9
 FIRST_EDGE_EARLIEST = RING_SETTLED + 0.5e-9
 PRE_RUN_EDGE = RING_SETTLED + 4.5e-9
 PRE_RUN_STOP = PRE_RUN_EDGE + 0.6e-9
@@ -30,13 +30,17 @@ FREQUENCY_WINDOW = (PRE_RUN_EDGE - 3.2e-9, PRE_RUN_EDGE - 0.2e-9)
 MAIN_CYCLES = 112
 SPUR_PERIODS = 16
 SETTLED_CYCLES = 20
+CORNER_MINUTES = 30
 MAX_STEP = RING_PERIOD / 50
+# The kit's models at -40 C lose convergence on the divider's fastest edges with 4.8 ps steps
+# (the step collapses to 1e-23 s); 3 ps steps run through them
+COLD_STEP = 3e-12
 
 # Gain step: the trim scales the pump's gm against the oscillator gain between the outer presets
 PRESETS = (5 / 14, 1 / 2, 9 / 14)
 TRIM_MIDDLE = 16
 KVCO_NOMINAL = 1.41e9
-RING_RUN_STOP = 7e-9
+RING_RUN_STOP = 11e-9
 
 # The logic's inputs that load the IP's digital outputs
 LOGIC_LOAD = "INVx1_ASAP7_75t_R"
@@ -56,6 +60,7 @@ class Bench:
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.step = max_step(float(os.environ["SIGNOFF_TEMP"]))
         self.cpu_seconds = 0.0
         self.runs = 0
 
@@ -68,11 +73,12 @@ class Bench:
         raw = self.folder / f"{name}.raw"
         log = self.folder / f"{name}.log"
         lines = [f"* {name} at {self.corner}",
+                 ".control", "set num_threads=1", ".endc",
                  f".include {self.header}",
                  f".include {self.netlist}",
                  f".include {self.root}/build/netlist/vco.spice",
                  f".include {self.root}/build/netlist/chobrel_pll.spice",
-                 ".options method=trap rshunt=1e10 abstol=1e-11",
+                 ".options method=trap rshunt=1e10 abstol=1e-11 klu acct",
                  body,
                  ".save " + " ".join(saved),
                  ".end"]
@@ -91,6 +97,7 @@ class Bench:
             found = ERRORS.search(text)
             raise MeasurementError(f"ngspice failed on {deck.name} (exit {done.returncode}"
                                    f"{', ' + found.group(0).strip() if found else ''}); see {log}")
+        self.last_split = split_cpu(text, seconds)
         return rawfile.read(raw), seconds
 
     def codes(self, prefix, value, bits):
@@ -135,7 +142,7 @@ class Loop(Bench):
                  f"vctrl vctrl 0 {vctrl:.6f}",
                  *self.codes("band", band, 5),
                  *self.edge("en_ring", RING_ENABLE),
-                 f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}"]
+                 f".tran 1p {stop:.6e} 0 {self.step:.3e}"]
         return "\n".join(lines)
 
     def ring_frequency(self, band, vctrl):
@@ -202,7 +209,7 @@ class Loop(Bench):
                  *self.level("preset_mid", False),
                  *self.level("preset_high", False),
                  f".ic v(xdut.vctrl)={vctrl:.6f}",
-                 f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}"]
+                 f".tran 1p {stop:.6e} 0 {self.step:.3e}"]
         return "\n".join(lines)
 
     def pre_run(self, band, vctrl):
@@ -227,7 +234,8 @@ class Loop(Bench):
         return {"frequency": 1 / period, "kpd": slew * period / (2 * np.pi),
                 "crossings": crossings[(crossings > FIRST_EDGE_EARLIEST) & (crossings < samples[0])],
                 "sample_delay": samples[0] - PRE_RUN_EDGE, "buffer_delay": buffered[0] - PRE_RUN_EDGE,
-                "divided": divided[divided < PRE_RUN_EDGE], "cpu_per_ns": seconds / (PRE_RUN_STOP * 1e9)}
+                "divided": divided[divided < PRE_RUN_EDGE], "operating_point_seconds": self.last_split[0],
+                "cpu_per_ns": self.last_split[1] / (PRE_RUN_STOP * 1e9)}
 
     def lock_voltage(self, band, kvco, guess):
         """Secant search of the control voltage that puts the loaded ring on N times the reference."""
@@ -272,6 +280,23 @@ class Loop(Bench):
         return raw, seconds, settle_pfd
 
 
+def split_cpu(log, seconds):
+    """Share a run's CPU seconds between the operating point and the transient, by ngspice's own account."""
+    total = re.search(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.M)
+    transient = re.search(r"^Transient analysis time = ([0-9.eE+-]+)", log, re.M)
+    if not total or not transient or not float(total.group(1)) > 0:
+        raise MeasurementError("ngspice's log gives no analysis times")
+    share = min(float(transient.group(1)) / float(total.group(1)), 1.0)
+    return seconds * (1 - share), seconds * share
+
+
+def projected_minutes(spent, found, edge):
+    """CPU of the whole corner: what is spent, two edge checks and the main run."""
+    check = found["operating_point_seconds"] + found["cpu_per_ns"] * (edge + 0.5e-9) * 1e9
+    main = found["operating_point_seconds"] + found["cpu_per_ns"] * (edge + MAIN_CYCLES * REFERENCE_PERIOD) * 1e9
+    return (spent + 2 * check + main) / 60
+
+
 def first_edge(found):
     """The reference edge that puts the sample INITIAL_ERROR ahead of a ring crossing, next to a divided edge."""
     if not len(found["divided"]):
@@ -287,6 +312,11 @@ def first_edge(found):
     if best is None:
         raise MeasurementError("no ring crossing lies in the window of the first reference edge")
     return best
+
+
+def max_step(temperature):
+    """Largest time step: 50 a ring cycle, or COLD_STEP below 0 C."""
+    return COLD_STEP if temperature < 0 else MAX_STEP
 
 
 def trim_code(kvco):
@@ -333,6 +363,11 @@ def main():
     vctrl, found = bench.lock_voltage(band, kvco, guess)
     print(f"cpu_seconds_per_ns = {found['cpu_per_ns']:.4g}", flush=True)
     edge, offset = first_edge(found)
+    projected = projected_minutes(bench.cpu_seconds, found, edge)
+    print(f"projected_cpu_minutes = {projected:.4g}", flush=True)
+    if projected > CORNER_MINUTES:
+        raise MeasurementError(f"the whole deck would take {projected:.1f} CPU minutes, over {CORNER_MINUTES}; "
+                               "the two-run form serves there and is not built")
     bench.say(f"first reference edge at {edge * 1e9:.4f} ns, divided edge {offset * 1e12:.0f} ps from the buffered reference")
     edge = bench.place_edge(band, trim, vctrl, edge)
     raw, seconds, settle_pfd = bench.main_run(band, trim, vctrl, edge)

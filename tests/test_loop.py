@@ -104,8 +104,9 @@ def test_first_edge_places_the_sample_ahead_of_the_crossing():
 
 def test_first_edge_takes_the_crossing_nearest_the_divided_edge():
     print("of two crossings, the one that lines the buffered reference up with div wins, in both orders")
-    crossings = [9.5e-9, 10.5e-9]
-    for divided in ([9.5e-9 - 55e-12 + 10e-12], [10.5e-9 - 55e-12 - 10e-12]):
+    first = loop.FIRST_EDGE_EARLIEST + 1e-9
+    crossings = [first, first + 1e-9]
+    for divided in ([first - 55e-12 + 10e-12], [first + 1e-9 - 55e-12 - 10e-12]):
         edge, offset = loop.first_edge(found(crossings, divided))
         chosen = edge + 75e-12 + loop.INITIAL_ERROR
         assert chosen == pytest.approx(min(crossings, key=lambda one: abs(one - 55e-12 - divided[0])))
@@ -126,3 +127,37 @@ def test_trim_follows_the_oscillator_gain():
     assert loop.trim_code(loop.KVCO_NOMINAL * 100) == 1
     with pytest.raises(MeasurementError):
         loop.trim_code(0.0)
+
+
+def test_cold_corner_takes_the_shorter_step():
+    print("50 steps a ring cycle at 25 and 125 C, the 3 ps step at -40 C")
+    assert loop.max_step(25.0) == pytest.approx(loop.RING_PERIOD / 50)
+    assert loop.max_step(125.0) == pytest.approx(loop.RING_PERIOD / 50)
+    assert loop.max_step(-40.0) == pytest.approx(3e-12)
+    assert loop.max_step(-40.0) < loop.max_step(25.0)
+
+
+ACCOUNT = """Total analysis time (seconds) = 40.0
+Transient analysis time = 30.0
+"""
+
+
+def test_cpu_split_follows_the_analysis_times():
+    print("a run of 40 s with 30 s of transient gives 10 s to the operating point, and a log without times fails")
+    assert loop.split_cpu(ACCOUNT, 80.0) == pytest.approx((20.0, 60.0))
+    swapped = "Total analysis time (seconds) = 30.0\nTransient analysis time = 40.0\n"
+    assert loop.split_cpu(swapped, 80.0) == pytest.approx((0.0, 80.0))
+    with pytest.raises(MeasurementError):
+        loop.split_cpu("Total analysis time (seconds) = 40.0\n", 80.0)
+    with pytest.raises(MeasurementError):
+        loop.split_cpu("Total analysis time (seconds) = 0\nTransient analysis time = 0\n", 80.0)
+
+
+def test_projection_counts_two_checks_and_the_main_run():
+    print("projected minutes add what is spent, two short checks and the main run")
+    found = {"operating_point_seconds": 6.0, "cpu_per_ns": 3.0}
+    edge = 11e-9
+    check = 6.0 + 3.0 * 11.5
+    main = 6.0 + 3.0 * (11.0 + loop.MAIN_CYCLES * loop.REFERENCE_PERIOD * 1e9)
+    assert loop.projected_minutes(120.0, found, edge) == pytest.approx((120.0 + 2 * check + main) / 60)
+    assert loop.projected_minutes(120.0, found | {"cpu_per_ns": 6.0}, edge) > loop.CORNER_MINUTES
