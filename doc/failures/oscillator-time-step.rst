@@ -12,8 +12,10 @@ by pulses runs at 4 ps.
 
 No cause was found in the circuit. Every oscillator bench limits the step to
 1 ps, which costs about 1.9 s of CPU for each simulated ns of the oscillator
-with its bias and bench loads at 4.2 GHz. A deck that contains the
-oscillator must do the same.
+with its bias and bench loads at 4.2 GHz. The loop bench cannot afford 1 ps
+over 400 ns. It runs at 4.8 ps at tt and ss, where its runs pass, and at 3 ps
+below 0 °C (Loop decks abort at -40 °C). A deck that fails with a longer step
+must shorten it.
 
 Seen in scratch runs of the oscillator at tt, ss and ff with 1, 2 and 4 ps
 largest steps.
