@@ -30,7 +30,12 @@ FREQUENCY_WINDOW = (PRE_RUN_EDGE - 3.2e-9, PRE_RUN_EDGE - 0.2e-9)
 MAIN_CYCLES = 112
 SPUR_PERIODS = 16
 SETTLED_CYCLES = 20
+
+# The whole deck may take 30 CPU minutes a corner on one core. The bench projects it from counts of
+# device evaluations, since CPU time on a shared machine varies by a factor of two for the same run.
 CORNER_MINUTES = 30
+DEVICE_ITERATION_SECONDS = 5.655e-6
+MAIN_RATE = 1.1
 MAX_STEP = RING_PERIOD / 50
 # The kit's models at -40 C lose convergence on the divider's fastest edges with 4.8 ps steps
 # (the step collapses to 1e-23 s); 3 ps steps run through them
@@ -62,7 +67,11 @@ class Bench:
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.step = max_step(float(os.environ["SIGNOFF_TEMP"]))
         self.cpu_seconds = 0.0
+        self.device_iterations = 0
         self.runs = 0
+        self.library = "\n".join(path.read_text(errors="replace") for path in
+                                 (self.netlist, self.root / "build/netlist/vco.spice",
+                                  self.root / "build/netlist/chobrel_pll.spice"))
 
     def say(self, text):
         print(f"[loop {self.corner}] {text}", flush=True)
@@ -98,6 +107,9 @@ class Bench:
             raise MeasurementError(f"ngspice failed on {deck.name} (exit {done.returncode}"
                                    f"{', ' + found.group(0).strip() if found else ''}); see {log}")
         self.last_split = split_cpu(text, seconds)
+        self.last_iterations = iterations(text)
+        self.last_devices = device_count(body, self.library)
+        self.device_iterations += self.last_iterations[0] * self.last_devices
         return rawfile.read(raw), seconds
 
     def codes(self, prefix, value, bits):
@@ -234,8 +246,10 @@ class Loop(Bench):
         return {"frequency": 1 / period, "kpd": slew * period / (2 * np.pi),
                 "crossings": crossings[(crossings > FIRST_EDGE_EARLIEST) & (crossings < samples[0])],
                 "sample_delay": samples[0] - PRE_RUN_EDGE, "buffer_delay": buffered[0] - PRE_RUN_EDGE,
-                "divided": divided[divided < PRE_RUN_EDGE], "operating_point_seconds": self.last_split[0],
-                "cpu_per_ns": self.last_split[1] / (PRE_RUN_STOP * 1e9)}
+                "divided": divided[divided < PRE_RUN_EDGE], "cpu_per_ns": self.last_split[1] / (PRE_RUN_STOP * 1e9),
+                "devices": self.last_devices,
+                "operating_point_iterations": self.last_iterations[0] - self.last_iterations[1],
+                "iterations_per_ns": self.last_iterations[1] / (PRE_RUN_STOP * 1e9)}
 
     def lock_voltage(self, band, kvco, guess):
         """Secant search of the control voltage that puts the loaded ring on N times the reference."""
@@ -290,11 +304,48 @@ def split_cpu(log, seconds):
     return seconds * (1 - share), seconds * share
 
 
+def iterations(log):
+    """Newton iterations of a run, in all and in the transient, by ngspice's own account."""
+    total = re.search(r"^Total iterations = (\d+)", log, re.M)
+    transient = re.search(r"^Transient iterations = (\d+)", log, re.M)
+    if not total or not transient:
+        raise MeasurementError("ngspice's log gives no iteration counts")
+    return int(total.group(1)), int(transient.group(1))
+
+
+def device_count(body, library):
+    """Transistors that a deck places, through every level of subcircuit."""
+    text = re.sub(r"\n\+", " ", library)
+    subcircuits = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", text):
+        subcircuits[match.group(1).lower()] = match.group(2).splitlines()
+
+    def placed(lines, depth=0):
+        if depth > 20:
+            raise MeasurementError("subcircuits nest more than 20 deep")
+        count = 0
+        for line in lines:
+            words = line.split()
+            if not words or words[0][0] in "*.":
+                continue
+            if words[0][0] in "nNmM":
+                count += 1
+            elif words[0][0] in "xX":
+                name = [word for word in words[1:] if "=" not in word][-1].lower()
+                if name not in subcircuits:
+                    raise MeasurementError(f"no subcircuit {name} for {words[0]}")
+                count += placed(subcircuits[name], depth + 1)
+        return count
+
+    return placed(re.sub(r"\n\+", " ", body).splitlines())
+
+
 def projected_minutes(spent, found, edge):
-    """CPU of the whole corner: what is spent, two edge checks and the main run."""
-    check = found["operating_point_seconds"] + found["cpu_per_ns"] * (edge + 0.5e-9) * 1e9
-    main = found["operating_point_seconds"] + found["cpu_per_ns"] * (edge + MAIN_CYCLES * REFERENCE_PERIOD) * 1e9
-    return (spent + 2 * check + main) / 60
+    """CPU minutes of the whole corner: device evaluations spent, two edge checks and the main run."""
+    check = found["operating_point_iterations"] + found["iterations_per_ns"] * (edge + 0.5e-9) * 1e9
+    main = found["operating_point_iterations"] + \
+        MAIN_RATE * found["iterations_per_ns"] * (edge + MAIN_CYCLES * REFERENCE_PERIOD) * 1e9
+    return (spent + found["devices"] * (2 * check + main)) * DEVICE_ITERATION_SECONDS / 60
 
 
 def first_edge(found):
@@ -363,11 +414,12 @@ def main():
     vctrl, found = bench.lock_voltage(band, kvco, guess)
     print(f"cpu_seconds_per_ns = {found['cpu_per_ns']:.4g}", flush=True)
     edge, offset = first_edge(found)
-    projected = projected_minutes(bench.cpu_seconds, found, edge)
+    projected = projected_minutes(bench.device_iterations, found, edge)
+    print(f"loop_devices = {found['devices']}", flush=True)
     print(f"projected_cpu_minutes = {projected:.4g}", flush=True)
     if projected > CORNER_MINUTES:
-        raise MeasurementError(f"the whole deck would take {projected:.1f} CPU minutes, over {CORNER_MINUTES}; "
-                               "the two-run form serves there and is not built")
+        raise MeasurementError(f"the whole deck would take {projected:.1f} CPU minutes by its device evaluations, "
+                               f"over {CORNER_MINUTES}; the two-run form serves there and is not built")
     bench.say(f"first reference edge at {edge * 1e9:.4f} ns, divided edge {offset * 1e12:.0f} ps from the buffered reference")
     edge = bench.place_edge(band, trim, vctrl, edge)
     raw, seconds, settle_pfd = bench.main_run(band, trim, vctrl, edge)
@@ -376,7 +428,8 @@ def main():
                header="sampling instant (s), timing error (s), ring late positive")
     figures |= {"band": band, "trim": trim, "vctrl_lock": vctrl, "kvco_ghz_per_v": kvco / 1e9,
                 "kpd_v_per_rad": found["kpd"], "main_run_cpu_minutes": seconds / 60,
-                "cpu_minutes": bench.cpu_seconds / 60}
+                "cpu_minutes": bench.cpu_seconds / 60, "device_iterations": bench.device_iterations,
+                "counted_cpu_minutes": bench.device_iterations * DEVICE_ITERATION_SECONDS / 60}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 

@@ -154,10 +154,43 @@ def test_cpu_split_follows_the_analysis_times():
 
 
 def test_projection_counts_two_checks_and_the_main_run():
-    print("projected minutes add what is spent, two short checks and the main run")
-    found = {"operating_point_seconds": 6.0, "cpu_per_ns": 3.0}
+    print("projected minutes add the device evaluations spent, two short checks and the main run")
+    found = {"operating_point_iterations": 1000, "iterations_per_ns": 900.0, "devices": 400}
     edge = 11e-9
-    check = 6.0 + 3.0 * 11.5
-    main = 6.0 + 3.0 * (11.0 + loop.MAIN_CYCLES * loop.REFERENCE_PERIOD * 1e9)
-    assert loop.projected_minutes(120.0, found, edge) == pytest.approx((120.0 + 2 * check + main) / 60)
-    assert loop.projected_minutes(120.0, found | {"cpu_per_ns": 6.0}, edge) > loop.CORNER_MINUTES
+    check = 1000 + 900.0 * 11.5
+    main = 1000 + loop.MAIN_RATE * 900.0 * (11.0 + loop.MAIN_CYCLES * loop.REFERENCE_PERIOD * 1e9)
+    expected = (2e6 + 400 * (2 * check + main)) * loop.DEVICE_ITERATION_SECONDS / 60
+    assert loop.projected_minutes(2e6, found, edge) == pytest.approx(expected)
+    assert loop.projected_minutes(2e6, found | {"iterations_per_ns": 1800.0}, edge) > \
+        loop.projected_minutes(2e6, found, edge)
+
+
+def test_iterations_come_from_the_log():
+    print("total and transient iterations are read, and a log without them fails")
+    log = "Total iterations = 14302\nTransient iterations = 13045\n"
+    assert loop.iterations(log) == (14302, 13045)
+    with pytest.raises(MeasurementError):
+        loop.iterations("Total iterations = 14302\n")
+
+
+LIBRARY = """
+.subckt inverter a y vdd vss
+N1 y a vdd vdd pmos_lvt l=20n nfin=1
+N2 y a vss vss nmos_lvt l=20n nfin=1
+R1 y vss 1k
+.ends
+.subckt pair a y vdd vss
+X1 a mid vdd vss inverter
+X2 mid y vdd vss
++ inverter
+N3 mid vdd vss vss nmos_lvt l=20n nfin=1
+.ends
+"""
+
+
+def test_device_count_goes_through_every_level():
+    print("two inverters and one more device in pair, three pairs and an inverter at the top")
+    body = "vdd vdd 0 0.7\nx1 a b vdd 0 pair\nx2 b c vdd 0 pair\nx3 c d vdd 0 pair\nx4 d e vdd 0 inverter\n.tran 1p 1n"
+    assert loop.device_count(body, LIBRARY) == 3 * 5 + 2
+    with pytest.raises(MeasurementError):
+        loop.device_count("x1 a b vdd 0 missing_cell", LIBRARY)

@@ -44,12 +44,13 @@ Every figure below comes from the schematic netlists with wire loads, run by `si
 | Kvco between the outer presets | | 1.372 GHz/V | 0.983 GHz/V | 1.965 GHz/V |
 | Kpd at the ring's crossing | | 1.139 V/rad | 1.077 V/rad | 1.177 V/rad |
 | transient CPU per simulated ns, last pre-run | | 2.58 s | 2.21 s | 3.21 s |
-| CPU of the corner, projected before the main run | at most 30 min | 21.2 min | 18.4 min | 26.9 min |
-| CPU of the corner (main run) | | 21.3 min (16.8) | 20.6 min (16.3) | 31.0 min (25.2) |
+| CPU of the corner from device evaluations, projected before the main run | at most 30 min | 21.5 min | 20.2 min | 31.6 min |
+| CPU of the corner from device evaluations, counted | | 21.3 min | 19.7 min | 30.1 min |
+| measured CPU of the corner (main run) | | 21.3 min (16.8) | 20.6 min (16.3) | 31.0 min (25.2) |
 
-The three corners ran at the same time as other simulations on the 8-core machine. The final error is the loop's own lock point. The loop nulls the held difference at the instant the switches open, which comes before the 50 % point of `sample` that the bench takes as the sampling instant.
+The three corners ran at the same time as other simulations on the 8-core machine. The figures from device evaluations were computed from these runs' ngspice logs with the bench's present counting. The final error is the loop's own lock point. The loop nulls the held difference at the instant the switches open, which comes before the 50 % point of `sample` that the bench takes as the sampling instant.
 
-At ff the decks need a 3 ps step below 0 °C. The bench projected 26.9 CPU minutes from its quiet pre-run, under the specification's 30 minutes for the whole deck, but the main run was busier and the corner took 31.0 minutes. That figure is on the pending list, and the two-run form that would serve there is not built yet.
+At ff the decks need a 3 ps step below 0 °C, and the whole deck counts 30.1 CPU minutes of device evaluations. The bench projects 31.6 minutes before the main run, over the specification's 30 minutes a corner, where its two-run form serves, and that form is not built yet. In CI the bench therefore stops at ff before its main run, and the ff rows are on the pending list. The ff column comes from a run outside CI, made with the bench's earlier projection from measured CPU time, which let the main run go on.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
