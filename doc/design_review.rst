@@ -46,7 +46,7 @@ The plan was reviewed before any circuit existed, by readers who had only the sp
      - A loop deck of about 450 devices over 0.45 us needs under 3 ms a point to finish in 25 minutes, and faults rerun long benches.
      - major
      - Separate osc, gain, noise and loop benches, settling judged at 2 %, the CPU time printed by the loop bench, and the two-run form where a corner needs more than 25 minutes.
-     - The loop bench counts device evaluations, projects the corner's CPU time from them before the main run (``projected_cpu_minutes``) and stops a corner projected over 30 minutes. It also prints the measured ``cpu_seconds_per_ns`` and ``cpu_minutes``. The whole deck of 474 transistors counts 21.3 CPU minutes at tt and 19.7 at ss, within the plan's 25 minutes. At ff the 3 ps step below 0 °C raises it to 30.1 minutes (projected 31.6), so the bench stops there in CI, and the two-run form that would serve is not built yet.
+     - The loop bench counts device evaluations, projects the corner's CPU time from them before the main run (``projected_cpu_minutes``) and stops a corner projected over 30 minutes. It also prints the measured ``cpu_seconds_per_ns`` and ``cpu_minutes``. The whole deck of 474 transistors counted 21.9 CPU minutes at tt and 20.2 at ss in CI, within the plan's 25 minutes. At ff the 3 ps step below 0 °C projects 32.6 minutes in CI, so the bench stops there in CI, and the two-run form that would serve is not built yet.
    * - minor
      - The first-cut filter gave 9.1 MHz, a ring at -85 dBc/Hz gave 1.8 ps, and a 2.2 fF hold capacitor gives 1.58 mV of kT/C noise at 125 °C.
      - minor

@@ -28,7 +28,7 @@ Chobrel is an integer-N sub-sampling PLL for the write and strobe clocks of a DR
 
 ## Results
 
-Every figure below comes from the schematic netlists with wire loads, run by `signoff sim signoff/chobrel.toml BENCH --corner CORNER` on this tree. The loop figures come from the `loop` bench, the whole transistor loop started 20 ps off lock at N = 14, as described in The locked loop run in `doc/`. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 % and +10 %) and ff (0.735 V, -40 °C, passives -20 % and -10 %).
+Every figure below comes from the schematic netlists with wire loads, run by `signoff sim signoff/chobrel.toml BENCH --corner CORNER` on this tree, and the tt and ss loop figures were repeated, identical, by the whole sign-off run of CI on a clean clone. The loop figures come from the `loop` bench, the whole transistor loop started 20 ps off lock at N = 14, as described in The locked loop run in `doc/`. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 % and +10 %) and ff (0.735 V, -40 °C, passives -20 % and -10 %).
 
 ### Locked loop, schematic, `loop` bench
 
@@ -44,13 +44,14 @@ Every figure below comes from the schematic netlists with wire loads, run by `si
 | Kvco between the outer presets | | 1.372 GHz/V | 0.983 GHz/V | 1.965 GHz/V |
 | Kpd at the ring's crossing | | 1.139 V/rad | 1.077 V/rad | 1.177 V/rad |
 | transient CPU per simulated ns, last pre-run | | 2.58 s | 2.21 s | 3.21 s |
-| CPU of the corner from device evaluations, projected before the main run | at most 30 min | 21.5 min | 20.2 min | 31.6 min |
-| CPU of the corner from device evaluations, counted | | 21.3 min | 19.7 min | 30.1 min |
-| measured CPU of the corner (main run) | | 21.3 min (16.8) | 20.6 min (16.3) | 31.0 min (25.2) |
+| CPU of the corner from device evaluations, projected before the main run (CI) | at most 30 min | 22.2 min | 20.7 min | 32.6 min |
+| CPU of the corner from device evaluations, counted (CI) | | 21.9 min | 20.2 min | stopped |
+| measured CPU of the corner, main run in brackets (CI) | | 21.0 min (16.4) | 19.5 min (15.2) | stopped |
+| measured CPU of the corner, run outside CI | | 21.3 min (16.8) | 20.6 min (16.3) | 31.0 min (25.2) |
 
-The three corners ran at the same time as other simulations on the 8-core machine. The figures from device evaluations were computed from these runs' ngspice logs with the bench's present counting. The final error is the loop's own lock point. The loop nulls the held difference at the instant the switches open, which comes before the 50 % point of `sample` that the bench takes as the sampling instant.
+In both sets of runs other simulations shared the 8-core machine. A whole sign-off took 22 minutes of wall time in CI. The final error is the loop's own lock point. The loop nulls the held difference at the instant the switches open, which comes before the 50 % point of `sample` that the bench takes as the sampling instant.
 
-At ff the decks need a 3 ps step below 0 °C, and the whole deck counts 30.1 CPU minutes of device evaluations. The bench projects 31.6 minutes before the main run, over the specification's 30 minutes a corner, where its two-run form serves, and that form is not built yet. In CI the bench therefore stops at ff before its main run, and the ff rows are on the pending list. The ff column comes from a run outside CI, made with the bench's earlier projection from measured CPU time, which let the main run go on.
+At ff the decks need a 3 ps step below 0 °C. From its device evaluations the bench projects 32.6 CPU minutes for the whole deck, over the specification's 30 minutes a corner, where its two-run form serves, and that form is not built yet. In CI the bench therefore stops at ff before its main run, and the ff rows are on the pending list. The ff column comes from a run outside CI, made with the bench's earlier projection from measured CPU time, which let the main run go on.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
