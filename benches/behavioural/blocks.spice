@@ -19,7 +19,7 @@ Rp source_p bias_p 1k
 .ends
 
 .subckt vco_behavioural vdd vss en vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap
-+ params: f0=4.2g kvco=0.84g v0=0.35 gain=0.5714 edge=8
++ params: f0=4.2g kvco=1.372g v0=0.367 gain=1.629 clip=0.97 edge=8 tap_lead=0.184
 * Input loads
 Cen en vss {0.3f*cscale}
 Cvctrl vctrl vss {0.3f*cscale}
@@ -44,19 +44,26 @@ Bphase vss phase i = (time > 0)*v(level_en,vss)*({f0} + {kvco}*(v(vctrl,vss) - {
 Bwave wave vss v = sin(2*pi*v(phase,vss))
 
 * Differential output
-* gain sets the sampled slope to gain x vdd per radian, 0.4 V/rad at 0.7 V.
-Bout_p drive_p vss v = 0.5*v(vdd,vss)*(1 + tanh({gain}*v(wave,vss)))
-Bout_n drive_n vss v = 0.5*v(vdd,vss)*(1 - tanh({gain}*v(wave,vss)))
+* gain sets the sampled slope to gain x vdd per radian, 1.14 V/rad at 0.7 V.
+* The soft clip at clip x vdd follows the transistor ring, whose difference
+* stays linear to 0.62 V and then flattens, so that large errors are
+* compressed as much as in the ring.
+Bshape shape vss v = {gain}*v(wave,vss)*pow(1 + pow({gain/clip}*v(wave,vss), 8), -0.125)
+Bout_p drive_p vss v = 0.5*v(vdd,vss)*(1 + v(shape,vss))
+Bout_n drive_n vss v = 0.5*v(vdd,vss)*(1 - v(shape,vss))
 Rout_p drive_p out_p 100
 Rout_n drive_n out_n 100
 
-* Rail-to-rail tap in phase with out_p
-Btap drive_tap vss v = 0.5*v(vdd,vss)*(1 + tanh({edge}*v(wave,vss)))
+* Rail-to-rail tap ahead of out_p
+* The transistor ring's tap comes from the first stage and rises 0.184 of a
+* period before the third stage's crossing, and the pulser counts its edges.
+Bwave_tap wave_tap vss v = sin(2*pi*(v(phase,vss) + {tap_lead}))
+Btap drive_tap vss v = 0.5*v(vdd,vss)*(1 + tanh({edge}*v(wave_tap,vss)))
 Rtap drive_tap tap 200
 .ends
 
 .subckt ref_pulser_behavioural vdd vss ref tap ref_buf sample sample_b gate gate_b
-+ params: width=40p first=3 periods=4
++ params: width=38p first=1 periods=4 delay=27p
 * Input loads
 Cref ref vss {1f*cscale}
 Ctap tap vss {0.3f*cscale}
@@ -75,38 +82,50 @@ Rbuf received ref_buf 300
 * Sample pulse from the receiver and its RC-delayed copy
 Rdelay received delayed 1k
 Cdelay delayed vss {width/(1k*ln(2))}
-Bpulse pulse vss v = v(level_ref,vss)*(0.5 + 0.5*tanh(100 - {200/vdd}*v(delayed,vss)))
+Bpulse pulse vss v = v(level_ref,vss)*(0.5 + 0.5*tanh(20 - {40/vdd}*v(delayed,vss)))
+
+* Sample outputs with the transistor pulser's 15 ps closing edge
+* A faster edge rings under trapezoidal integration at a 4.8 ps step and moves
+* the measured sampling instant by up to a picosecond from cycle to cycle.
 Bsample drive_sample vss v = v(vdd,vss)*v(pulse,vss)
 Rsample drive_sample sample 300
+Csample_drive sample vss {20f*cscale}
 Bsample_b drive_sample_b vss v = v(vdd,vss)*(1 - v(pulse,vss))
 Rsample_b drive_sample_b sample_b 300
+Csample_b_drive sample_b vss {20f*cscale}
 
-* Count falling tap edges after the sample
-* Master follows slave plus one while tap is high, slave follows master while
-* tap is low, and the sample pulse clears both. The count stops one past the
+* Count rising tap edges after the sample
+* Master follows slave plus one while tap is low, slave follows master while
+* tap is high, and the sample pulse clears both. The count stops one past the
 * end of the gate.
 Cmaster master vss 1
 Rmaster master vss 1e12
 Cslave slave vss 1
 Rslave slave vss 1e12
-Bmaster vss master i = 2e11*((1 - v(pulse,vss))*v(tap_high,vss)
+Bmaster vss master i = 2e11*((1 - v(pulse,vss))*v(tap_low,vss)
 + * (min(max(floor(v(slave,vss) + 0.5), 0) + 1, {first + periods + 1}) - v(master,vss))
 + - v(pulse,vss)*v(master,vss))
-Bslave vss slave i = 2e11*((1 - v(pulse,vss))*v(tap_low,vss)*(v(master,vss) - v(slave,vss))
+Bslave vss slave i = 2e11*((1 - v(pulse,vss))*v(tap_high,vss)*(v(master,vss) - v(slave,vss))
 + - v(pulse,vss)*v(slave,vss))
 
-* Gate from falling edge first to falling edge first + periods
+* Gate from rising edge first to rising edge first + periods
 * The window is blanked during the sample, because the count passes through
 * the gate's range while it is cleared.
 Bwindow window vss v = (1 - v(pulse,vss))*(0.5 + 0.5*tanh(20*(v(slave,vss) - {first} + 0.5)))
 + * (0.5 + 0.5*tanh(20*({first} + {periods} - 0.5 - v(slave,vss))))
-Bgate drive_gate vss v = v(vdd,vss)*v(window,vss)
+
+* Gate delayed behind the counted edges
+Rwindow window window_delayed 1k
+Cwindow window_delayed vss {delay/(1k*ln(2))}
+Bopen open vss v = (0.5 + 0.5*tanh(20*(v(window_delayed,vss) - 0.5)))
+Bgate drive_gate vss v = v(vdd,vss)*v(open,vss)
 Rgate drive_gate gate 300
-Bgate_b drive_gate_b vss v = v(vdd,vss)*(1 - v(window,vss))
+Bgate_b drive_gate_b vss v = v(vdd,vss)*(1 - v(open,vss))
 Rgate_b drive_gate_b gate_b 300
 .ends
 
-.subckt sampler_behavioural vdd vss in_p in_n sample sample_b hold_p hold_n params: ron=500
+.subckt sampler_behavioural vdd vss in_p in_n sample sample_b hold_p hold_n
++ params: ron=2.8k hold=3f
 * Input loads
 Cin_p in_p vss {0.3f*cscale}
 Cin_n in_n vss {0.3f*cscale}
@@ -114,19 +133,20 @@ Csample sample vss {0.3f*cscale}
 Csample_b sample_b vss {0.3f*cscale}
 
 * Input levels
-Blevel_sample level_sample vss v = (0.5 + 0.5*tanh({40/vdd}*v(sample,vss) - 20))
+Blevel_sample level_sample vss v = (0.5 + 0.5*tanh({16/vdd}*v(sample,vss) - 8))
 
 * Track and hold
-* The off state keeps 1e-9 of the on conductance so the hold nodes have a DC
-* path. The droop time constant is about a millisecond.
-Chold_p hold_p vss {2.5f*cscale}
-Chold_n hold_n vss {2.5f*cscale}
+* The switch turns off over a quarter of the supply, as a transmission gate
+* does, so that its closing spans several time steps. The off state keeps
+* 1e-7 of the on conductance, a droop time constant of about 75 us.
+Chold_p hold_p vss {hold*cscale}
+Chold_n hold_n vss {hold*cscale}
 Bswitch_p in_p hold_p i = (v(level_sample,vss) + 1e-9)*v(in_p,hold_p)/{ron}
 Bswitch_n in_n hold_n i = (v(level_sample,vss) + 1e-9)*v(in_n,hold_n)/{ron}
 .ends
 
 .subckt gm_pump_behavioural vdd vss en hold_p hold_n gate gate_b bias_n
-+ trim0 trim1 trim2 trim3 trim4 vctrl params: gm_unit={8.75u/16}
++ trim0 trim1 trim2 trim3 trim4 vctrl params: gm_unit={1.87u/16}
 * Input loads
 Cen en vss {0.3f*cscale}
 Chold_p hold_p vss {0.3f*cscale}
@@ -236,7 +256,7 @@ Rcount drive_count count_clk 300
 .ends
 
 .subckt pfd_behavioural vdd vss ref div wide fired_clear up dn fired
-+ params: narrow_zone=0.07 wide_zone=0.4 reset_delay=30p
++ params: narrow_zone=0.063 wide_zone=0.508 reset_delay=30p
 * Input loads
 Cref ref vss {0.3f*cscale}
 Cdiv div vss {0.3f*cscale}
@@ -301,7 +321,7 @@ Bfired drive_fired vss v = v(vdd,vss)*(0.5 + 0.5*tanh(20*(v(flag,vss) - 0.5)))
 Rfired drive_fired fired 300
 .ends
 
-.subckt fll_pump_behavioural vdd vss en up dn bias_n bias_p vctrl params: current=20u
+.subckt fll_pump_behavioural vdd vss en up dn bias_n bias_p vctrl params: current=18u
 * Input loads
 Cen en vss {0.3f*cscale}
 Cup up vss {0.3f*cscale}

@@ -3,11 +3,14 @@
 
 import argparse
 import pathlib
+import re
 import sys
 
 BENCH = pathlib.Path(__file__).resolve().parent
 NETLISTS_FOLDER = BENCH.parent.parent / "build" / "netlist"
 MODELS = "/opt/pdk/asap7/models/ngspice/7nm_TT.pm"
+KIT_NETLISTS = pathlib.Path("/opt/pdk/asap7/netlist")
+KIT_CELL = re.compile(r"\b(\w+_ASAP7_75t_(R|L|SL))\s*$", re.M)
 
 PORTS = {
     "bias": "en bias_n bias_p",
@@ -37,6 +40,45 @@ def netlist_paths(transistor, folder=NETLISTS_FOLDER):
     return paths
 
 
+def kit_cells(paths):
+    """Standard cells of the kit that the netlists instantiate, with their text."""
+    names = {}
+    for path in paths:
+        text = path.read_text() if path.is_file() else ""
+        for line in text.splitlines():
+            if line[:1].lower() == "x":
+                found = KIT_CELL.search(line)
+                if found:
+                    names[found.group(1)] = found.group(2)
+
+    # Cut each cell from the kit's netlist, from its design header to the next one
+    cells = []
+    for name, threshold in sorted(names.items()):
+        lines = (KIT_NETLISTS / f"asap7sc7p5t_28_{threshold}.sp").read_text().splitlines()
+        start = next((k for k, line in enumerate(lines) if line.startswith("* Design:") and line.split()[-1] == name), None)
+        if start is None:
+            raise FileNotFoundError(f"kit cell {name} is not in {KIT_NETLISTS}")
+        end = next((k for k in range(start + 1, len(lines)) if lines[k].startswith("* Design:")), len(lines))
+        cells.append("\n".join(osdi_devices(lines[start:end])))
+    return sorted(names), cells
+
+
+def osdi_devices(lines):
+    """Kit cell lines with each M device turned into an OSDI instance."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+
+    # BSIM-CMG takes its width from nfin, and OSDI instances start with N
+    for k, line in enumerate(joined):
+        if line.startswith(("M", "m")):
+            joined[k] = "N" + re.sub(r"\s[Ww]=\S+", "", line)
+    return joined
+
+
 def write_stand_ins(folder):
     """Netlists named like the transistor cells that wrap the behavioural blocks."""
     folder = pathlib.Path(folder)
@@ -49,7 +91,7 @@ def write_stand_ins(folder):
         (folder / f"{leaf}.spice").write_text(f"* Stand-in for {leaf}, unused\n")
 
 
-def selection_text(transistor, vlock=0.35, band=16, folder=NETLISTS_FOLDER):
+def selection_text(transistor, vlock=0.367, band=19, folder=NETLISTS_FOLDER):
     """The text of select.spice for one step."""
     unknown = sorted(set(transistor) - set(PORTS))
     if unknown:
@@ -64,6 +106,11 @@ def selection_text(transistor, vlock=0.35, band=16, folder=NETLISTS_FOLDER):
         lines += ["* Kit models and transistor netlists", f".include {MODELS}", ".temp 25"]
         lines += [f".include {path}" for path in paths]
         lines.append("")
+
+        # Copy in the kit's standard cells, since the kit keeps them all in one large file
+        names, cells = kit_cells(paths)
+        if names:
+            lines += [f"* Kit cells: {', '.join(names)}", *cells, ""]
 
     lines += ["* Lock voltage and band of the ring", f".param vlock={vlock} band_code={band}", ""]
 
@@ -82,8 +129,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("transistor", nargs="*", help="blocks to run as transistors")
     parser.add_argument("--all", action="store_true", help="every block as transistors")
-    parser.add_argument("--vlock", type=float, default=0.35, help="control voltage of the ring at 4.2 GHz")
-    parser.add_argument("--band", type=int, default=16, help="band code of the ring")
+    parser.add_argument("--vlock", type=float, default=0.367, help="control voltage of the ring at 4.2 GHz")
+    parser.add_argument("--band", type=int, default=19, help="band code of the ring")
     parser.add_argument("--netlists", default=str(NETLISTS_FOLDER), help="folder of the transistor netlists")
     parser.add_argument("--stand-ins", help="write behavioural stand-in netlists into this folder and stop")
     parser.add_argument("--output", default=str(BENCH / "select.spice"))

@@ -5,7 +5,10 @@ Chobrel bring-up loop at N = 14
 .include select.spice
 .include placement.spice
 .include blocks.spice
-.options method=trap acct
+* Options of the project's loop bench
+* rshunt gives the transistor cells' floating stack and flop nodes a DC path in
+* the operating point, and abstol lets the kit flop's branch currents settle.
+.options method=trap acct rshunt=1e10 abstol=1e-11
 
 * Supply
 vdd vdd 0 {vdd}
@@ -49,6 +52,24 @@ xprescaler vdd 0 low tap count_clk prescaler_selected
 xpfd vdd 0 ref_buf div high fired_clear up dn fired pfd_selected
 xfll vdd 0 high up dn bias_n bias_p vctrl fll_pump_selected
 xbuffer vdd 0 out_p out_n clk_out out_buffer_selected
+
+* Wire loads of the top level
+* The top level's netlist carries one wire load on each net between blocks,
+* and the transistor ring runs 280 ppm fast without the ones on its outputs.
+Cwire_bias_n bias_n 0 {cwire*cscale}
+Cwire_bias_p bias_p 0 {cwire*cscale}
+Cwire_vctrl vctrl 0 {cwire*cscale}
+Cwire_out_p out_p 0 {cwire*cscale}
+Cwire_out_n out_n 0 {cwire*cscale}
+Cwire_tap tap 0 {cwire*cscale}
+Cwire_sample sample 0 {cwire*cscale}
+Cwire_sample_b sample_b 0 {cwire*cscale}
+Cwire_gate gate 0 {cwire*cscale}
+Cwire_gate_b gate_b 0 {cwire*cscale}
+Cwire_hold_p hold_p 0 {cwire*cscale}
+Cwire_hold_n hold_n 0 {cwire*cscale}
+Cwire_up up 0 {cwire*cscale}
+Cwire_dn dn 0 {cwire*cscale}
 
 * Loads outside the loop
 Cstrobe clk_out 0 {50f*cscale}

@@ -23,7 +23,9 @@ BENCH = pathlib.Path(__file__).resolve().parent
 DECK = BENCH / "loop.sp"
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 REFERENCE = 300e6
-FAILURES = re.compile(r"^[ \t]*(error|fatal)\b|aborted|timestep too small|singular matrix", re.I | re.M)
+# Gmin stepping warns of a singular matrix at the sampler's dummy switches and
+# then solves, so only errors and aborts count as failures
+FAILURES = re.compile(r"^[ \t]*(error|fatal)\b|aborted|timestep too small", re.I | re.M)
 
 
 def write_placement(folder, ref_delay, divider_start, stop_time, max_step):
@@ -58,15 +60,20 @@ def run_ngspice(folder, name):
 
 
 def probe(folder, ref_delay, divider_start, max_step, vdd):
-    """First sampling instant error, ring period and divided edge offset."""
+    """First sampling instant error, ring period, divided edge offset and CPU seconds."""
     write_placement(folder, ref_delay, divider_start, ref_delay + 1.5e-9, max_step)
-    raw, _ = run_ngspice(folder, "probe")
+    raw, cpu = run_ngspice(folder, "probe")
+
+    # Ring period over the last 2 ns before the reference starts
+    ring = lock_check.ring_crossings(raw)
+    quiet = ring[(ring > ref_delay - 2e-9) & (ring < ref_delay)]
+    if len(quiet) < 5:
+        raise MeasurementError("too few ring crossings before the reference starts; raise --start")
+    period = np.polyfit(np.arange(len(quiet)), quiet, 1)[0]
 
     # Error at the first sample, before any pump current reaches the ring
     sample = lock_check.sampling_instants(raw, vdd)[0]
-    ring = lock_check.ring_crossings(raw)
     ring = ring[ring < sample + 0.2e-9]
-    period = np.median(np.diff(ring[-8:]))
     error = lock.edge_errors(ring, np.array([sample]), period)[0]
 
     # First divided edge against the first buffered reference edge
@@ -74,19 +81,26 @@ def probe(folder, ref_delay, divider_start, max_step, vdd):
     divided = waveform.crossings(raw.time, raw["v(div)"], vdd / 2, "rise")
     divided = divided[divided > divider_start]
     offset = divided[0] - reference if len(divided) else np.inf
-    return error, period, offset
+    return error, period, offset, cpu
 
 
-def place(folder, target, start, ratio, max_step, vdd, attempts=4):
+def place(folder, target, start, ratio, max_step, vdd, attempts=6):
     """Move the reference and divider enable until the first error is target."""
     ref_delay = start
     divider_start = start - (ratio - 0.5) / (ratio * REFERENCE)
+    cpu = 0.0
     for attempt in range(1, attempts + 1):
-        error, period, offset = probe(folder, ref_delay, divider_start, max_step, vdd)
+        error, period, offset, seconds = probe(folder, ref_delay, divider_start, max_step, vdd)
+        cpu += seconds
+        offset_ppm = (1 / (period * ratio * REFERENCE) - 1) * 1e6
         print(f"run_loop: probe {attempt}: first error {error * 1e12:.3f} ps, "
-              f"ring period {period * 1e12:.2f} ps, divided edge {offset * 1e12:.1f} ps from reference")
-        if abs(error - target) < 0.05e-12 and abs(offset) < period / 2 + 20e-12:
-            return ref_delay, divider_start
+              f"ring period {period * 1e12:.3f} ps ({round(offset_ppm):+d} ppm), "
+              f"divided edge {offset * 1e12:.1f} ps from reference, {seconds:.1f} s of CPU")
+        if abs(error - target) < 0.2e-12 and abs(offset) < period / 2 + 20e-12:
+            if abs(offset_ppm) > 100:
+                print("run_loop: warning: the ring is off frequency at --vlock, so the run starts "
+                      "with a frequency error as well")
+            return ref_delay, divider_start, cpu
 
         # Move the reference by the error and the divider by whole ring periods
         shift = error - target
@@ -103,12 +117,13 @@ def main():
     parser.add_argument("--run-dir", help="run folder (default /tmp/chobrel/behavioural/STEP)")
     parser.add_argument("--netlists", default=str(choose_blocks.NETLISTS_FOLDER),
                         help="folder of the transistor netlists")
-    parser.add_argument("--vlock", type=float, default=0.35, help="control voltage of the ring at 4.2 GHz")
-    parser.add_argument("--band", type=int, default=16, help="band code of the ring")
+    parser.add_argument("--vlock", type=float, default=0.367, help="control voltage of the ring at 4.2 GHz")
+    parser.add_argument("--band", type=int, default=19, help="band code of the ring")
     parser.add_argument("--error", type=float, default=20e-12, help="timing error at the first sample")
     parser.add_argument("--start", type=float, default=4e-9, help="first reference edge before placement")
-    parser.add_argument("--cycles", type=int, default=135, help="reference cycles after the first edge")
-    parser.add_argument("--max-step", type=float, default=1e-12)
+    parser.add_argument("--cycles", type=int, default=112, help="reference cycles after the first edge")
+    parser.add_argument("--max-step", type=float, default=1 / (14 * REFERENCE) / 50,
+                        help="largest time step, 50 a ring cycle unless given")
     args = parser.parse_args()
 
     ratio, vdd = 14, 0.7
@@ -133,7 +148,7 @@ def main():
 
     try:
         # Place the first reference edge
-        ref_delay, divider_start = place(folder, args.error, args.start, ratio, args.max_step, vdd)
+        ref_delay, divider_start, probe_cpu = place(folder, args.error, args.start, ratio, args.max_step, vdd)
         print(f"run_loop: ref_delay {ref_delay * 1e9:.6f} ns, divider_start {divider_start * 1e9:.6f} ns")
 
         # Run the loop
@@ -144,6 +159,7 @@ def main():
         if raw.time[-1] < stop_time * (1 - 1e-6):
             raise MeasurementError(f"the run stopped at {raw.time[-1] * 1e9:.3f} ns")
         print(f"run_loop: {cpu:.1f} s of CPU, {cpu / (stop_time * 1e9) * 1e3:.1f} ms per simulated ns")
+        print(f"run_loop: {(cpu + probe_cpu) / 60:.2f} CPU minutes with the probes")
 
         # Judge the lock
         passed, _ = lock_check.check(folder / "loop.raw", ratio=ratio, vdd=vdd)

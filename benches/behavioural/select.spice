@@ -1,7 +1,7 @@
 * Block selection
 
 * Lock voltage and band of the ring
-.param vlock=0.35 band_code=16
+.param vlock=0.367 band_code=19
 
 .subckt bias_selected vdd vss en bias_n bias_p
 xblock vdd vss en bias_n bias_p bias_behavioural

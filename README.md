@@ -113,7 +113,7 @@ Each leaf is an xschem schematic in `cells/`, with the reason for each size besi
 
 ## Bring-up
 
-The loop was first closed on behavioural blocks in `benches/behavioural/`, which stay outside the IP, and the blocks were then exchanged for their transistors one at a time. The document Bring-up sequence in `doc/` records each step.
+The loop was first closed on behavioural blocks in `benches/behavioural/`, which stay outside the IP, and the blocks were then exchanged for their transistors one at a time. The document Loop bring-up on behavioural blocks in `doc/` records each step, and every step locked at tt.
 
 ## Design notes
 

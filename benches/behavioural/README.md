@@ -1,26 +1,39 @@
 # Behavioural bring-up loop
 
-Chobrel's sub-sampling loop is first closed on behavioural blocks, and the blocks are then exchanged for their transistor cells one at a time until every analog block is transistors. Everything here is a bring-up aid and stays outside the IP. The deck `loop.sp` runs the loop at N = 14 from a 300 MHz reference, started in lock with a 20 ps timing error, and `lock_check.py` judges the result against the plan's linear loop.
+Chobrel's sub-sampling loop is first closed on behavioural blocks, and the blocks are then exchanged for their transistor cells one at a time until every analog block is transistors. Everything here is a bring-up aid and stays outside the IP. The deck `loop.sp` runs the loop at N = 14 from a 300 MHz reference, started in lock with a 20 ps timing error, and `lock_check.py` judges the result against the plan's linear loop. The whole sequence has been run at tt on the schematics, and its results are in the guide *Loop bring-up on behavioural blocks*.
 
 ## Behavioural blocks
 
 `blocks.spice` holds one `NAME_behavioural` subcircuit for each analog block, with exactly the ports of the transistor cell. The models are B-sources, resistors and capacitors only, because XSPICE gates and bridges add 1 ns default delays and a time step of jitter, and OpenVAF models give wrong answers for event functions such as cross and transition. Inputs carry 0.3 fF (ref 1 fF) so that a transistor block driving them sees a load.
 
-A ring output that swings from rail to rail has a slope of at least 0.7 V/rad at its crossing, so the model's out_p and out_n swing only about ±0.18 V around vdd/2 to give the plan's Kpd. When the transistor ring has been measured, enter its f0, Kvco and v0 as the defaults of `vco_behavioural`.
+The models are fitted to the transistor blocks at tt, so that the all-behavioural loop has the transistor loop's gain. The transistor ring's out_p - out_n has a slope of 1.14 V/rad at its rising crossing, and the gm_pump was scaled to that ring, so the loop gain Kpd · gm · D · Kvco is 0.98 of the plan's although each factor differs from the plan's first cut. The whole transistor loop still fits a lower gain than the behavioural one to the 20 ps step (0.655 against 0.875 of the plan's), as the guide *Loop bring-up on behavioural blocks* records step by step.
 
 | block | behaviour |
 |---|---|
-| vco | Phase integrator at f0 + Kvco (vctrl - v0), with f0 = 4.2 GHz, v0 = 0.35 V and Kvco = 0.84 GHz/V. out_p and out_n are vdd/2 ± (vdd/2) tanh(0.571 sin φ), which gives 0.4 V/rad at the rising zero crossing. tap is a rail-to-rail tanh(8 sin φ) in phase with out_p. en low stops the phase, and the band inputs are loads only. |
-| ref_pulser | Receiver for ref and a 40 ps sample pulse from an RC-delayed copy of it. gate is high from the third to the seventh falling tap edge after the sample, so it lasts exactly 4 ring periods and its middle is 4.5 periods (1.07 ns) after the sample. |
-| sampler | Switches of 500 Ω onto 2.5 fF hold capacitors while sample is high. |
-| gm_pump | Current gm_unit × code × (hold_n - hold_p) into vctrl while gate is high, with gm_unit × 16 = 8.75 uA/V, so gm × D = 2.5 uA/V at code 16. |
+| vco | Phase integrator at f0 + Kvco (vctrl - v0), with f0 = 4.2 GHz, v0 = 0.367 V and Kvco = 1.372 GHz/V. out_p - out_n is vdd · s / (1 + (s/0.97)^8)^(1/8) with s = 1.629 sin φ, which gives 1.14 V/rad at the rising zero crossing and flattens near 0.97 vdd like the transistor ring. tap is a rail-to-rail tanh(8 sin) that leads the crossing by 0.184 of a period, as the first stage's tap leads the third stage's outputs. en low stops the phase, and the band inputs are loads only. |
+| ref_pulser | Receiver for ref and a 38 ps sample pulse from an RC-delayed copy of it, driven through 300 Ω into 20 fF for a 15 ps closing edge. gate is high from the first to the fifth rising tap edge after the sample, 27 ps late, so it lasts exactly 4 ring periods and its middle is about 0.70 ns after the sample. |
+| sampler | Switches of 2.8 kΩ onto 3 fF hold capacitors while sample is high. The switch turns off over a quarter of the supply, like a transmission gate. |
+| gm_pump | Current gm_unit × code × (hold_n - hold_p) into vctrl while gate is high, with gm_unit × 16 = 1.87 uA/V, so gm × D = 0.534 uA/V at code 16. |
 | loop_filter | R = 6.4 kΩ, C1 = 18.6 pF and C2 = 1.44 pF with rscale and cscale, and 1 kΩ preset switches to 5/14, 1/2 and 9/14 of vdd on both capacitor nodes. |
 | divider | Master and slave count of rising clk edges modulo 12 + ratio code. en low clears it, and the first rising div edge comes on the N-th clk edge after en rises. |
 | prescaler | The same count modulo 4, output low while disabled. |
-| pfd | Edge-set flip-flops with a 30 ps delayed reset. Only the part of an up or dn pulse beyond the dead zone (70 ps narrow, 400 ps with wide high) reaches the outputs, and any such pulse sets fired until fired_clear. |
-| fll_pump | 20 uA sourced on up and sunk on dn. |
+| pfd | Edge-set flip-flops with a 30 ps delayed reset. Only the part of an up or dn pulse beyond the dead zone (63 ps narrow, 508 ps with wide high) reaches the outputs, and any such pulse sets fired until fired_clear. |
+| fll_pump | 18 uA sourced on up and sunk on dn. |
 | out_buffer | Differential comparator through 200 Ω into the 50 fF strobe load. |
 | bias | bias_n = 0.369 V and bias_p = vdd - 0.41 V through 1 kΩ, the gate voltages of the unit mirrors at tt and 25 °C, and rails when en is low. |
+
+The fitted values come from these schematic runs at tt:
+
+| value | model | run |
+|---|---|---|
+| band 19 at 4.178 GHz at 0.350 V, Kvco 1.372 GHz/V between the outer presets, 4.19998 GHz at 0.367 V | vco f0, v0, Kvco, and the default `--band` and `--vlock` | `signoff sim signoff/chobrel.toml loop --corner tt` (band search and pre-runs) |
+| Kpd 1.14 V/rad, difference linear to 0.62 V and flat at 0.64 to 0.74 V, tap rising 43.8 ps (0.184 period) before the crossing | vco gain, clip and tap_lead | the same loop bench (`kpd_v_per_rad` 1.139), and a 12 ns scratch run of bias and vco with its sampler, output buffer and divider loads at 0.365 V in band 19 |
+| sample width 38.3 ps, closing edge 12 ps, gate 3.96 periods, gate middle 0.712 ns after the sample at 4.2 GHz | ref_pulser width, first, delay | `signoff sim signoff/chobrel.toml pulser --corner tt`, and a rerun of its deck that saved the edges |
+| 3 fF hold capacitors, switches of about 2.8 kΩ | sampler hold and ron | the sampler schematic and its size notes |
+| gm 1.87 uA/V at code 16 (gm × D 0.541 uA/V in the pump bench) | gm_pump gm_unit | the gm_pump schematic's size notes, and `signoff sim signoff/chobrel.toml pump --corner tt` |
+| dead zones 62.7 to 64.8 ps narrow and 508.0 to 508.6 ps wide | pfd narrow_zone and wide_zone | `signoff sim signoff/chobrel.toml pfd --corner tt` |
+| 15.9 to 19.5 uA, 18.3 uA up at mid range | fll_pump current | `signoff sim signoff/chobrel.toml fll_pump --corner tt` |
+| unit mirror currents 10.17 and 10.33 uA | bias, unchanged | `signoff sim signoff/chobrel.toml bias_start --corner tt` |
 
 ## Running the loop
 
@@ -30,15 +43,15 @@ Build the project's Python environment once with `make venv`, and then run from 
 build/venv/bin/python benches/behavioural/run_loop.py
 ```
 
-The script makes a run folder under `/tmp/chobrel/behavioural/` with a `.spiceinit` that sets one thread, writes `select.spice` and `placement.spice` there, places the first reference edge, runs `loop.sp` for 135 reference cycles, and calls `lock_check.py` on `loop.raw`. ngspice takes included files from the folder it runs in before the deck's own folder, so the run folder's `select.spice` and `placement.spice` replace the ones kept here. You can also run the deck by hand from any folder that holds a `.spiceinit`:
+The script makes a run folder under `/tmp/chobrel/behavioural/` (or the one given with `--run-dir`) with a `.spiceinit` that sets one thread, writes `select.spice` and `placement.spice` there, places the first reference edge, runs `loop.sp` for 112 reference cycles with a largest step of 4.76 ps (50 steps a ring period, as in the loop bench), and calls `lock_check.py` on `loop.raw`. It prints the CPU time of every ngspice run. ngspice takes included files from the folder it runs in before the deck's own folder, so the run folder's `select.spice` and `placement.spice` replace the ones kept here. You can also run the deck by hand from any folder that holds a `.spiceinit`:
 
 ```
 ngspice -b -r loop.raw /path/to/benches/behavioural/loop.sp
 ```
 
-It then uses the `select.spice` and `placement.spice` of this folder, which are all behavioural and placed for a 1 ps step.
+It then uses the `select.spice` and `placement.spice` of this folder, which are all behavioural and placed for the default 4.76 ps step. A `blocks.spice` in the run folder likewise replaces this one, which is a quick way to try a change to a model.
 
-The reference comes from a pulse source through 200 Ω with 30 ps edges. Band, trim (16), ratio (code 2) and wide (high) are static levels through 1 kΩ, the presets are low, and fired_clear is released halfway to the first reference edge. The filter is preset by `.ic v(vctrl)`. The operating point holds vctrl at the lock voltage and C1's node follows it through R, so the same line presets a transistor filter whose internal node names are unknown. The raw file keeps out_p, out_n, tap, ref, ref_buf, sample, gate, vctrl, div, up, dn and fired.
+The reference comes from a pulse source through 200 Ω with 30 ps edges. Band, trim (16), ratio (code 2) and wide (high) are static levels through 1 kΩ, the presets are low, and fired_clear is released halfway to the first reference edge. The filter is preset by `.ic v(vctrl)`. The deck sets the loop bench's options `rshunt=1e10` and `abstol=1e-11`, without which the divider, pfd and fll_pump transistors find no operating point. Each of the 14 nets between blocks that the top level's netlist annotates carries one `{cwire*cscale}` wire load, as it does there, since the transistor ring runs 280 ppm fast without the ones on its outputs. The operating point holds vctrl at the lock voltage and C1's node follows it through R, so the same line presets a transistor filter whose internal node names are unknown. The raw file keeps out_p, out_n, tap, ref, ref_buf, sample, gate, vctrl, div, up, dn and fired.
 
 ## Starting 20 ps off lock
 
@@ -48,9 +61,9 @@ The lock point is a rising zero crossing of out_p - out_n at the sampling instan
 2. Measure the first sampling instant and the nearest rising crossing of out_p - out_n. Nothing in the loop has moved the ring yet, because the pump acts only after the sample.
 3. Move the reference delay by the difference between the measured error and 20 ps. The pulser's delay from ref to sample does not change, so the sample moves with the reference.
 4. Move the divider's enable by a whole number of ring periods so that the first rising div edge lands within half a ring period of the first ref_buf edge, inside the wide dead zone.
-5. Probe again, and stop when the first error is within 0.05 ps of 20 ps and the divided edge is in place.
+5. Probe again, and stop when the first error is within 0.2 ps of 20 ps and the divided edge is in place.
 
-The second probe passes with the behavioural blocks. The probes repeat up to four times for a block that disturbs the ring before the first sample, such as a sampler whose tracking window reaches the crossing.
+With the behavioural pulser and sampler at a 4.76 ps step, the measured first error moves by a few tenths of a picosecond from one probe to the next, so the probes repeat up to six times. Two to six probes were needed in the all-behavioural run and step 1, and three in every step with the transistor divider and pfd. The transistor divider gives its first edge about 7 ring periods sooner after its enable than the model, and the first probe of a step with that divider moves the enable later by that much.
 
 ## Lock check
 
@@ -68,22 +81,22 @@ The second probe passes with the behavioural blocks. The probes repeat up to fou
 
 The model is the plan's loop gain Kpd · gm · D · Z(s) · Kvco / s · e^(-s td) with Kpd = 0.4 V/rad, gm · D = 2.5 uA/V, the filter above, Kvco = 0.84 GHz/V and td measured from the run. It is integrated in the time domain from the same step and read at the sampling instants. Options such as `--kvco` or `--gm-d` replace the plan's numbers when a transistor block has been measured.
 
-The all-behavioural run (`run_loop.py` with no arguments, behavioural models, 1 ps maximum step) gave these results:
+The all-behavioural run (`run_loop.py` with no block names) gave these results with the fitted models, at the default 4.76 ps step and at 1 ps:
 
-| figure | value |
-|---|---|
-| first error | 20.00 ps |
-| final error | -1.73 ps, the sampler's tracking lag |
-| settle_time_ns | 296.7 (89 reference cycles) |
-| cycles_after_settling | 45 |
-| locked_cycles | 134 of 134, 14 ring cycles each |
-| model bandwidth and phase margin | 8.11 MHz and 58.1° with td = 1.075 ns |
-| step_error_pct | 0.63 |
-| fitted_gain_ratio | 1.01 (8.19 MHz) |
-| kpd_v_per_rad, gate_periods | 0.400 and 4.000 |
-| helper pulses, fired | none |
+| figure | 4.76 ps | 1 ps |
+|---|---|---|
+| first error | 19.81 ps | 20.00 ps |
+| final error | -9.25 ps | -9.01 ps |
+| settle_time_ns | 266.7 (80 reference cycles) | 283.3 (85 reference cycles) |
+| cycles_after_settling | 31 | 26 |
+| locked_cycles | 111 of 111, 14 ring cycles each | 111 of 111 |
+| model bandwidth and phase margin | 8.00 MHz and 58.7° with td = 0.695 ns | 8.00 MHz and 58.7° with td = 0.693 ns |
+| step_error_pct | 3.96 | 3.31 |
+| fitted_gain_ratio | 0.875 (7.02 MHz) | 0.885 (7.10 MHz) |
+| kpd_v_per_rad, gate_periods | 1.135 and 4.000 | 1.140 and 4.000 |
+| helper pulses, fired | none | none |
 
-The final error depends on the time step (-1.19 ps at 2 ps and -1.30 ps at 0.5 ps), because the hold is resolved by a few time points only. The step response does not: the settling time, step_error_pct (0.63 to 0.66) and fitted_gain_ratio are the same at all three steps.
+The final error is the sampler's tracking lag, so the ring's crossing settles 9 ps ahead of the 50 % point of sample. The fitted gain ratio lies below the 0.98 of the small-signal product because the first error is 29 ps (0.76 rad) from that lock point, where the ring's difference has flattened to 76 % of its slope times the phase. At 4.76 ps the measured errors scatter by 0.25 ps rms in their second difference, against under 0.01 ps at 1 ps, which moves the settling time by a few reference cycles, so take the settling time of the 1 ps run. From step 2 on, the transistor divider and pfd hold the time step short around every sample, and the scatter falls below 0.01 ps at 4.76 ps as well.
 
 ## Swapping blocks for transistors
 
@@ -96,9 +109,9 @@ make build/netlist/loop_filter.spice build/netlist/gm_pump.spice
 build/venv/bin/python benches/behavioural/run_loop.py loop_filter gm_pump
 ```
 
-The run folder is named after the blocks. For a transistor vco, also build `build/netlist/vco.spice`, `ring_control.spice` and `ring_stage.spice`, and give the ring's lock voltage and band from the oscillator bench with `--vlock` and `--band`. A transistor ring needs a few nanoseconds to settle after its enable at 50 ps, so raise `--start` if the probes see an unsteady period. `--all` swaps every block. To write `select.spice` here instead, for a hand run, use `choose_blocks.py` with the same block names, and run it with no names to restore the all-behavioural file before you commit.
+The run folder is named after the blocks. The pfd instantiates the kit's flip-flop `DFFASRHQNx1_ASAP7_75t_L`, so `choose_blocks.py` copies every kit cell that a chosen netlist uses from the kit's extracted cell netlist into `select.spice`, with each M device turned into an N instance without W. For a transistor vco, also build `build/netlist/vco.spice`, `ring_control.spice` and `ring_stage.spice`. The defaults `--band 19` and `--vlock 0.367` are the ring's band and lock voltage at tt from the loop bench, which runs at the same 4.76 ps step. The transistor ring's frequency moves with the time step (640 ppm faster at 4 ps, where its lock voltage is 0.365 V), so give `--vlock` for the step you run at. Each probe prints the ring's offset from 14 times the reference over the 2 ns before the reference starts, and the accepted probe warns when it exceeds 100 ppm. A transistor ring needs about 9.5 ns to settle after its enable at 50 ps, so pass `--start 9.5e-9` with it. `--all` swaps every block. To write `select.spice` here instead, for a hand run, use `choose_blocks.py` with the same block names, and run it with no names to restore the all-behavioural file before you commit.
 
-Each step keeps the blocks of the steps before it. A suggested order takes the blocks outside the locked path first and then adds the ones that set the loop gain one at a time, so that a change in fitted_gain_ratio points at one block:
+Each step keeps the blocks of the steps before it. The order takes the blocks outside the locked path first and then adds the ones that set the loop gain one at a time, so that a change in fitted_gain_ratio points at one block:
 
 | step | blocks added |
 |---|---|
@@ -112,15 +125,15 @@ Each step keeps the blocks of the steps before it. A suggested order takes the b
 
 ## Checking the mechanism
 
-Until the cells exist, you can check the swap path with stand-in netlists that carry the transistor cells' names and wrap the behavioural models:
+You can check the swap path without transistors, with stand-in netlists that carry the transistor cells' names and wrap the behavioural models:
 
 ```
 build/venv/bin/python benches/behavioural/choose_blocks.py --stand-ins /tmp/chobrel/behavioural/stand_ins
 build/venv/bin/python benches/behavioural/run_loop.py --all --netlists /tmp/chobrel/behavioural/stand_ins
 ```
 
-This includes the kit models, loads the OSDI library and every netlist, and reproduced the all-behavioural figures exactly when it was run.
+This includes the kit models, loads the OSDI library and every netlist, and reproduced the all-behavioural figures exactly, with the first-cut models and again with the fitted ones. The real sequence on the transistor cells at tt, with a table of its steps, is in the guide *Loop bring-up on behavioural blocks*.
 
 ## Run time
 
-The all-behavioural loop took 122 s of CPU for 454 ns, which is 268 ms per simulated nanosecond at a 1 ps maximum step (455,774 time points and 1.38 million Newton iterations). A 2 ps step halves this to 140 ms per nanosecond, and a 0.5 ps step doubles it to 561 ms. Nearly all of the time goes into evaluating the B-sources, at about 1 us each per iteration.
+The all-behavioural loop takes 33 s of CPU for 377 ns at the 4.76 ps step, 86 ms per simulated nanosecond, and 121 s at a 1 ps step. Nearly all of that time goes into evaluating the B-sources, at about 1 us each per iteration. With transistor blocks the CPU time grows with their devices, from 2 minutes at step 1 to 13 to 14 minutes at steps 4 to 6, and the whole transistor loop takes 23.8 minutes at a 4 ps step, like the loop bench's 22.2 minutes at 4.76 ps.
