@@ -68,10 +68,9 @@ class Bench:
         self.step = max_step(float(os.environ["SIGNOFF_TEMP"]))
         self.cpu_seconds = 0.0
         self.device_iterations = 0
-        self.runs = 0
-        self.library = "\n".join(path.read_text(errors="replace") for path in
-                                 (self.netlist, self.root / "build/netlist/vco.spice",
-                                  self.root / "build/netlist/chobrel_pll.spice"))
+        self.subcircuits = subcircuits("\n".join(path.read_text(errors="replace") for path in
+                                                 (self.netlist, self.root / "build/netlist/vco.spice",
+                                                  self.root / "build/netlist/chobrel_pll.spice")))
 
     def say(self, text):
         print(f"[loop {self.corner}] {text}", flush=True)
@@ -100,7 +99,6 @@ class Bench:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
         self.cpu_seconds += seconds
-        self.runs += 1
         text = log.read_text(errors="replace")
         if done.returncode != 0 or ERRORS.search(text):
             found = ERRORS.search(text)
@@ -108,7 +106,7 @@ class Bench:
                                    f"{', ' + found.group(0).strip() if found else ''}); see {log}")
         self.last_split = split_cpu(text, seconds)
         self.last_iterations = iterations(text)
-        self.last_devices = device_count(body, self.library)
+        self.last_devices = device_count(body, self.subcircuits)
         self.device_iterations += self.last_iterations[0] * self.last_devices
         return rawfile.read(raw), seconds
 
@@ -313,13 +311,15 @@ def iterations(log):
     return int(total.group(1)), int(transient.group(1))
 
 
-def device_count(body, library):
-    """Transistors that a deck places, through every level of subcircuit."""
+def subcircuits(library):
+    """Body lines of each subcircuit in a netlist, by lower-case name."""
     text = re.sub(r"\n\+", " ", library)
-    subcircuits = {}
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", text):
-        subcircuits[match.group(1).lower()] = match.group(2).splitlines()
+    return {match.group(1).lower(): match.group(2).splitlines()
+            for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", text)}
 
+
+def device_count(body, subcircuits):
+    """Transistors that a deck places, through every level of subcircuit."""
     def placed(lines, depth=0):
         if depth > 20:
             raise MeasurementError("subcircuits nest more than 20 deep")

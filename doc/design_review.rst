@@ -26,12 +26,12 @@ The plan was reviewed before any circuit existed, by readers who had only the sp
      - A single dead zone lets the helper park up to 200 ps off, where the sampler pulls toward the next lock point and the two pumps fight.
      - serious
      - A two-level dead zone: narrow (40 to 100 ps) during pull-in, wide (300 to 800 ps) after capture.
-     - The ``pfd`` bench measures both zones at every corner. The loop run holds the helper in its wide zone with the helper pump enabled and counts qualified pulses after the start: none at tt and ss while the error swings from +20 ps to -17 ps and settles, so the helper stays silent and does not fight the sampler. The capture sweep over one ring period is not built yet.
+     - The ``pfd`` bench measures both zones at every corner. The loop run holds the helper in its wide zone with the helper pump enabled and counts qualified pulses after the start: none at tt and ss in the CI run of the schematic loop while the error swings from +20 ps to -17 ps and settles, so the helper stays silent and does not fight the sampler. The capture sweep over one ring period is not built yet.
    * - R4
      - With the helper holding the divided edge, every window counts 32 +/- 1 whatever the sampler does, so a dead sampler still asserts lock.
      - major
      - The pfd's qualifier sets a sticky ``fired`` flag, and lock needs it clear.
-     - The ``pfd`` bench sets and clears ``fired``. The loop run reports ``fired_events`` after the start, 0 at tt and ss, so in a good lock the flag stays clear and lock can require it. The logic bench cases (sampler gain at zero, sampler slip after lock) are not built yet.
+     - The ``pfd`` bench sets and clears ``fired``. The loop run reports ``fired_events`` after the start, 0 at tt and ss in the CI run of the schematic loop, so in a good lock the flag stays clear and lock can require it. The logic bench cases (sampler gain at zero, sampler slip after lock) are not built yet.
    * - R5
      - 40 °C at 300 ppm/°C uses the control range from a lock at 10 %, and a constant-gm current with an ideal resistor drifts about 2200 ppm/°C.
      - major
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit existed, by readers who had only the sp
      - A loop deck of about 450 devices over 0.45 us needs under 3 ms a point to finish in 25 minutes, and faults rerun long benches.
      - major
      - Separate osc, gain, noise and loop benches, settling judged at 2 %, the CPU time printed by the loop bench, and the two-run form where a corner needs more than 25 minutes.
-     - The loop bench counts device evaluations, projects the corner's CPU time from them before the main run (``projected_cpu_minutes``) and stops a corner projected over 30 minutes. It also prints the measured ``cpu_seconds_per_ns`` and ``cpu_minutes``. The whole deck of 474 transistors counted 21.9 CPU minutes at tt and 20.2 at ss in CI, within the plan's 25 minutes. At ff the 3 ps step below 0 °C projects 32.6 minutes in CI, so the bench stops there in CI, and the two-run form that would serve is not built yet.
+     - The loop bench counts device evaluations, projects the corner's CPU time from them before the main run (``projected_cpu_minutes``) and stops a corner projected over 30 minutes. It also prints the measured ``cpu_seconds_per_ns`` and ``cpu_minutes``. The whole schematic deck of 474 transistors counted 21.9 CPU minutes at tt and 20.2 at ss in CI, within the plan's 25 minutes. At ff the 3 ps step below 0 °C projects 32.6 minutes in CI, so the bench stops there in CI, and the two-run form that would serve is not built yet.
    * - minor
      - The first-cut filter gave 9.1 MHz, a ring at -85 dBc/Hz gave 1.8 ps, and a 2.2 fF hold capacitor gives 1.58 mV of kT/C noise at 125 °C.
      - minor

@@ -17,7 +17,7 @@ The bench first finds its own preset codes and control voltage for N = 14, as th
 Run time
 --------
 
-The specification allows the whole deck 30 CPU minutes a corner, and above that its two-run form serves. The bench counts what each run costs as Newton iterations times the transistors that the deck places, from ngspice's own account, because CPU time on a shared machine varies by a factor of two for the same run. One device evaluation is taken as 5.655 us of CPU, which the tt main run of 474 transistors and 373,722 iterations took in 1002 s. Before the main run, the bench projects the corner's whole cost from the counts spent so far, two edge checks and a main run at 1.1 times the last pre-run's iterations per nanosecond (the main runs took 6 to 9 % more than their quiet pre-runs at all three corners). Where the projection exceeds 30 minutes, the bench stops with a failure that names it, since the two-run form is not built yet. The bench also prints the measured CPU time (``cpu_seconds_per_ns`` from the last pre-run, ``cpu_minutes`` for the corner) for the record.
+The specification allows the whole deck 30 CPU minutes a corner, and above that its two-run form serves. The bench counts what each run costs as Newton iterations times the transistors that the deck places, from ngspice's own account, because CPU time on a shared machine varies by a factor of two for the same run. One device evaluation is taken as 5.655 us of CPU, which the main run of the schematic loop at tt (474 transistors, 373,722 iterations, run by ``signoff sim`` with KLU outside CI) took in 1002 s. Before the main run, the bench projects the corner's whole cost from the counts spent so far, two edge checks and a main run at 1.1 times the last pre-run's iterations per nanosecond (the main runs took 6 to 9 % more than their quiet pre-runs at all three corners). Where the projection exceeds 30 minutes, the bench stops with a failure that names it, since the two-run form is not built yet. The bench also prints the measured CPU time (``cpu_seconds_per_ns`` from the last pre-run, ``cpu_minutes`` for the corner) for the record.
 
 Every ngspice run has one thread, trapezoidal integration, the KLU solver and a largest step of 1/50 of the ring period at 4.2 GHz (4.8 ps). Below 0 °C the largest step is 3 ps, since the kit's models lose convergence on the divider's fastest edges with longer steps.
 

@@ -191,6 +191,6 @@ N3 mid vdd vss vss nmos_lvt l=20n nfin=1
 def test_device_count_goes_through_every_level():
     print("two inverters and one more device in pair, three pairs and an inverter at the top")
     body = "vdd vdd 0 0.7\nx1 a b vdd 0 pair\nx2 b c vdd 0 pair\nx3 c d vdd 0 pair\nx4 d e vdd 0 inverter\n.tran 1p 1n"
-    assert loop.device_count(body, LIBRARY) == 3 * 5 + 2
+    assert loop.device_count(body, loop.subcircuits(LIBRARY)) == 3 * 5 + 2
     with pytest.raises(MeasurementError):
-        loop.device_count("x1 a b vdd 0 missing_cell", LIBRARY)
+        loop.device_count("x1 a b vdd 0 missing_cell", loop.subcircuits(LIBRARY))

@@ -136,7 +136,7 @@ def main():
     print(f"run_loop: step {step} in {folder}")
 
     # Write the run folder's settings and selection
-    init = ["set num_threads=1"]
+    init = ["set num_threads=1", "set rndseed=1"]
     if transistor:
         init += ["set ng_nomodcheck", f"osdi {OSDI}"]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
