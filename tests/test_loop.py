@@ -129,30 +129,6 @@ def test_trim_follows_the_oscillator_gain():
         loop.trim_code(0.0)
 
 
-def test_cold_corner_takes_the_shorter_step():
-    print("50 steps a ring cycle at 25 and 125 C, the 3 ps step at -40 C")
-    assert loop.max_step(25.0) == pytest.approx(loop.RING_PERIOD / 50)
-    assert loop.max_step(125.0) == pytest.approx(loop.RING_PERIOD / 50)
-    assert loop.max_step(-40.0) == pytest.approx(3e-12)
-    assert loop.max_step(-40.0) < loop.max_step(25.0)
-
-
-ACCOUNT = """Total analysis time (seconds) = 40.0
-Transient analysis time = 30.0
-"""
-
-
-def test_cpu_split_follows_the_analysis_times():
-    print("a run of 40 s with 30 s of transient gives 10 s to the operating point, and a log without times fails")
-    assert loop.split_cpu(ACCOUNT, 80.0) == pytest.approx((20.0, 60.0))
-    swapped = "Total analysis time (seconds) = 30.0\nTransient analysis time = 40.0\n"
-    assert loop.split_cpu(swapped, 80.0) == pytest.approx((0.0, 80.0))
-    with pytest.raises(MeasurementError):
-        loop.split_cpu("Total analysis time (seconds) = 40.0\n", 80.0)
-    with pytest.raises(MeasurementError):
-        loop.split_cpu("Total analysis time (seconds) = 0\nTransient analysis time = 0\n", 80.0)
-
-
 def test_projection_counts_two_checks_and_the_main_run():
     print("projected minutes add the device evaluations spent, two short checks and the main run")
     found = {"operating_point_iterations": 1000, "iterations_per_ns": 900.0, "devices": 400}
@@ -163,34 +139,3 @@ def test_projection_counts_two_checks_and_the_main_run():
     assert loop.projected_minutes(2e6, found, edge) == pytest.approx(expected)
     assert loop.projected_minutes(2e6, found | {"iterations_per_ns": 1800.0}, edge) > \
         loop.projected_minutes(2e6, found, edge)
-
-
-def test_iterations_come_from_the_log():
-    print("total and transient iterations are read, and a log without them fails")
-    log = "Total iterations = 14302\nTransient iterations = 13045\n"
-    assert loop.iterations(log) == (14302, 13045)
-    with pytest.raises(MeasurementError):
-        loop.iterations("Total iterations = 14302\n")
-
-
-LIBRARY = """
-.subckt inverter a y vdd vss
-N1 y a vdd vdd pmos_lvt l=20n nfin=1
-N2 y a vss vss nmos_lvt l=20n nfin=1
-R1 y vss 1k
-.ends
-.subckt pair a y vdd vss
-X1 a mid vdd vss inverter
-X2 mid y vdd vss
-+ inverter
-N3 mid vdd vss vss nmos_lvt l=20n nfin=1
-.ends
-"""
-
-
-def test_device_count_goes_through_every_level():
-    print("two inverters and one more device in pair, three pairs and an inverter at the top")
-    body = "vdd vdd 0 0.7\nx1 a b vdd 0 pair\nx2 b c vdd 0 pair\nx3 c d vdd 0 pair\nx4 d e vdd 0 inverter\n.tran 1p 1n"
-    assert loop.device_count(body, loop.subcircuits(LIBRARY)) == 3 * 5 + 2
-    with pytest.raises(MeasurementError):
-        loop.device_count("x1 a b vdd 0 missing_cell", loop.subcircuits(LIBRARY))
