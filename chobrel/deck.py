@@ -138,6 +138,41 @@ class Bench:
             raise MeasurementError(f"the ring does not run in band {band} at {vctrl:.3f} V")
         return (len(times) - 1) / (times[-1] - times[0])
 
+    def ring_segments(self, segments, settle=1.5e-9, window=1.5e-9, start=9.5e-9, name="ring_segments"):
+        """Frequencies of the loaded ring through a list of (band, vctrl) segments in one run.
+
+        Band bits and the control voltage step at each segment's start; the ring is measured over the
+        last `window` of each segment, after `settle`.
+        """
+        if not segments:
+            raise MeasurementError("no ring segments to run")
+        length = settle + window
+        starts = [start + index * length for index in range(len(segments))]
+        stop = starts[-1] + length
+        lines = self.ring_deck(segments[0][0], segments[0][1], stop).splitlines()
+        lines = [line for line in lines if not line.startswith(("vctrl ", "vband", "rband", ".tran"))]
+        points = ["0", f"{segments[0][1]:.6f}"]
+        for at, (_, vctrl) in zip(starts[1:], segments[1:]):
+            points += [f"{at - EDGE:.6e}", points[-1], f"{at:.6e}", f"{vctrl:.6f}"]
+        lines.append(f"vctrl vctrl 0 pwl({' '.join(points)})")
+        for bit in range(5):
+            level = lambda band: "{vdd}" if band >> bit & 1 else "0"
+            points = ["0", level(segments[0][0])]
+            for at, (band, _) in zip(starts[1:], segments[1:]):
+                points += [f"{at - EDGE:.6e}", points[-1], f"{at:.6e}", level(band)]
+            lines.append(f"vband{bit} band{bit}_source 0 pwl({' '.join(points)})")
+            lines.append(f"rband{bit} band{bit}_source band{bit} 1k")
+        lines.append(f".tran 1p {stop:.6e} 0 {self.step:.3e}")
+        raw, _ = self.simulate(name, "\n".join(lines), ["v(out_p)", "v(out_n)"])
+        times = waveform.crossings(raw.time, diff(raw, "v(out_p)", "v(out_n)"), 0.0, "rise")
+        frequencies = []
+        for at, (band, vctrl) in zip(starts, segments):
+            inside = times[(times > at + settle) & (times < at + length)]
+            if len(inside) < 4:
+                raise MeasurementError(f"the ring does not run in band {band} at {vctrl:.3f} V")
+            frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+        return frequencies
+
     def print_figures(self, figures):
         for name, value in figures.items():
             print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
