@@ -1,0 +1,542 @@
+"""Phase-domain model of the loop."""
+
+import math
+from dataclasses import dataclass, field, replace
+
+import control
+import numpy as np
+from scipy import linalg, optimize
+
+from chobrel import MeasurementError, counting
+
+BOLTZMANN = 1.380649e-23
+JITTER_BAND_HZ = (10e3, 150e6)
+CURVE_SPAN_S = 40e-12
+
+
+@dataclass(frozen=True)
+class LoopParameters:
+    """Loop figures at one corner, band and ratio.
+
+    charge_slope is dQ/de at the lock point in coulombs per second of timing
+    error, per reference cycle. A late ring (e > 0) gives positive charge into
+    vctrl. charge_curve, when given, is (errors in s, charges per cycle in C)
+    measured over at least +/-40 ps.
+    """
+
+    reference_hz: float
+    ratio: int
+    kvco_hz_per_v: float
+    charge_slope: float
+    r_ohm: float
+    c1_farad: float
+    c2_farad: float
+    delay_s: float
+    charge_curve: tuple = None
+
+    def __post_init__(self):
+        for name in ("reference_hz", "kvco_hz_per_v", "charge_slope", "r_ohm", "c1_farad", "c2_farad"):
+            _check_positive(name, getattr(self, name))
+        if not (isinstance(self.ratio, (int, np.integer)) and self.ratio > 0):
+            raise MeasurementError(f"ratio is {self.ratio!r}")
+        if not (math.isfinite(self.delay_s) and 0 <= self.delay_s < 1 / self.reference_hz):
+            raise MeasurementError(f"delay of {self.delay_s} s is outside one reference period")
+        if self.charge_curve is not None:
+            object.__setattr__(self, "charge_curve", _check_curve(self.charge_curve))
+
+    @property
+    def ring_hz(self):
+        return self.ratio * self.reference_hz
+
+    @property
+    def current_per_radian(self):
+        """Kpd * gm * D, the pump's average current per radian of ring phase."""
+        return self.reference_hz * self.charge_slope / (2 * math.pi * self.ring_hz)
+
+    @property
+    def kvco_rad(self):
+        return 2 * math.pi * self.kvco_hz_per_v
+
+    def scaled(self, factor):
+        """The same loop with the pump's current scaled, as a trim step does."""
+        curve = None
+        if self.charge_curve is not None:
+            curve = (self.charge_curve[0], factor * self.charge_curve[1])
+        return replace(self, charge_slope=factor * self.charge_slope, charge_curve=curve)
+
+    def charge(self, error_s):
+        """Charge per cycle for a timing error, Q(e).
+
+        The sampler cannot tell one ring cycle from the next, so the error is
+        first wrapped into half a ring period either side. Outside the
+        measured span the charge is taken down linearly to zero at half a
+        period, where the sampled waveform crosses back.
+        """
+        period = 1 / self.ring_hz
+        wrapped = (np.asarray(error_s, dtype=float) + period / 2) % period - period / 2
+        if self.charge_curve is None:
+            return self.charge_slope * wrapped
+
+        errors, charges = self.charge_curve
+        half = period / 2
+        inside = np.interp(wrapped, errors, charges)
+        high = charges[-1] * np.clip((half - wrapped) / max(half - errors[-1], 1e-18), 0, 1)
+        low = charges[0] * np.clip((wrapped + half) / max(errors[0] + half, 1e-18), 0, 1)
+        return np.where(wrapped > errors[-1], high, np.where(wrapped < errors[0], low, inside))
+
+
+def _check_positive(name, value):
+    if not (isinstance(value, (int, float, np.number)) and math.isfinite(value) and value > 0):
+        raise MeasurementError(f"{name} is {value!r}, not a positive number")
+
+
+def _check_curve(curve):
+    if len(curve) != 2:
+        raise MeasurementError("charge curve must be (errors, charges)")
+    errors, charges = (np.asarray(part, dtype=float) for part in curve)
+    if errors.ndim != 1 or errors.shape != charges.shape:
+        raise MeasurementError(f"charge curve has {errors.size} errors against {charges.size} charges")
+    if errors.size < 3:
+        raise MeasurementError(f"charge curve has {errors.size} points")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("charge curve holds non-finite values")
+    if np.any(np.diff(errors) <= 0):
+        raise MeasurementError("charge curve errors do not rise")
+    if errors[0] > -CURVE_SPAN_S * (1 - 1e-6) or errors[-1] < CURVE_SPAN_S * (1 - 1e-6):
+        raise MeasurementError(
+            f"charge curve spans {errors[0] * 1e12:.1f} to {errors[-1] * 1e12:.1f} ps, short of +/-40 ps")
+    if not charges[-1] > charges[0]:
+        raise MeasurementError("charge curve falls with the timing error, so its sign is swapped")
+    return errors, charges
+
+
+# Continuous loop
+
+def filter_impedance(parameters, s):
+    """Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))."""
+    r, c1, c2 = parameters.r_ohm, parameters.c1_farad, parameters.c2_farad
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def open_loop_gain(parameters, frequency_hz):
+    """G(jw) = Kpd gm D Z(jw) 2 pi Kvco / jw exp(-jw td), ring phase in radians."""
+    s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
+    return (parameters.current_per_radian * filter_impedance(parameters, s)
+            * parameters.kvco_rad / s * np.exp(-s * parameters.delay_s))
+
+
+def open_loop_phase_deg(parameters, frequency_hz):
+    """Phase of G, unwrapped: -180 + atan(w R C1) - atan(w R C1 C2 / (C1 + C2)) - w td."""
+    r, c1, c2 = parameters.r_ohm, parameters.c1_farad, parameters.c2_farad
+    omega = 2 * math.pi * np.asarray(frequency_hz, dtype=float)
+    radians = (np.arctan(omega * r * c1) - np.arctan(omega * r * c1 * c2 / (c1 + c2))
+               - omega * parameters.delay_s)
+    return -180 + np.degrees(radians)
+
+
+def crossover(parameters):
+    """Unity-gain frequency in Hz and phase margin in degrees."""
+    def excess(log_frequency):
+        return np.log(abs(open_loop_gain(parameters, 10 ** log_frequency)))
+
+    low, high = 0.0, 12.0
+    if not (excess(low) > 0 > excess(high)):
+        raise MeasurementError("the open-loop gain does not cross unity between 1 Hz and 1 THz")
+    frequency = 10 ** optimize.brentq(excess, low, high, xtol=1e-12)
+    return frequency, 180 + float(open_loop_phase_deg(parameters, frequency))
+
+
+def closed_loop(parameters, frequency_hz):
+    gain = open_loop_gain(parameters, frequency_hz)
+    return gain / (1 + gain)
+
+
+def bandwidth(parameters):
+    """First frequency at which |G / (1 + G)| falls 3 dB below its low-frequency value."""
+    grid = np.logspace(2, 11, 3601)
+    level = abs(closed_loop(parameters, grid[0])) / math.sqrt(2)
+    below = np.flatnonzero(np.abs(closed_loop(parameters, grid)) < level)
+    if len(below) == 0 or below[0] == 0:
+        raise MeasurementError("the closed loop has no -3 dB point between 100 Hz and 100 GHz")
+    first = below[0]
+    return optimize.brentq(lambda f: abs(closed_loop(parameters, f)) - level,
+                           grid[first - 1], grid[first], xtol=1e-6)
+
+
+def open_loop_transfer(parameters, pade_order=4):
+    """G(s) as a control.TransferFunction, with a Pade delay, for plots."""
+    r, c1, c2 = parameters.r_ohm, parameters.c1_farad, parameters.c2_farad
+    gain = parameters.current_per_radian * parameters.kvco_rad / (c1 + c2)
+    rational = control.tf([gain * r * c1, gain], [r * c1 * c2 / (c1 + c2), 1, 0, 0])
+    delay = control.tf(*control.pade(parameters.delay_s, pade_order)) if parameters.delay_s > 0 else 1
+    return rational * delay
+
+
+# Sampled loop
+
+@dataclass
+class SampledRun:
+    """Timing error at each sampling instant and the filter state after the last cycle."""
+
+    errors: np.ndarray
+    vctrl: float
+    c1_voltage: float
+
+
+def _system(parameters, current):
+    """State matrix with a constant pump current.
+
+    The state is the vctrl and C1 voltages from the lock voltage, the
+    integral of the vctrl deviation, and 1 for the current's column.
+    """
+    r, c1, c2 = parameters.r_ohm, parameters.c1_farad, parameters.c2_farad
+    return np.array([
+        [-1 / (r * c2), 1 / (r * c2), 0, current / c2],
+        [1 / (r * c1), -1 / (r * c1), 0, 0],
+        [1, 0, 0, 0],
+        [0, 0, 0, 0],
+    ])
+
+
+def _propagator(parameters, duration, current=0.0):
+    return linalg.expm(_system(parameters, current) * duration)
+
+
+def sampled_loop(parameters, initial_error_s, cycles, vctrl=0.0, c1_voltage=0.0):
+    """Timing error at each reference edge, cycle by cycle.
+
+    Each cycle the detector sees e_k and the pump delivers Q(e_k) into vctrl
+    at td after the sample. The filter is propagated exactly over the cycle,
+    and e_{k+1} = e_k - Kvco * integral(vctrl - v_lock) / f_ring, because a
+    faster ring arrives earlier. vctrl and c1_voltage start as deviations
+    from the lock voltage.
+    """
+    if not (math.isfinite(initial_error_s) and isinstance(cycles, int) and cycles > 0):
+        raise MeasurementError(f"step of {initial_error_s} s over {cycles} cycles")
+    period = 1 / parameters.reference_hz
+    before = _propagator(parameters, parameters.delay_s)
+    after = _propagator(parameters, period - parameters.delay_s)
+    c2 = parameters.c2_farad
+
+    errors = np.empty(cycles + 1)
+    errors[0] = initial_error_s
+    state = np.array([vctrl, c1_voltage, 0.0, 1.0])
+    for k in range(cycles):
+        state[2] = 0.0
+        state = before @ state
+        state[0] += parameters.charge(errors[k]) / c2
+        state = after @ state
+        errors[k + 1] = errors[k] - parameters.kvco_hz_per_v * state[2] / parameters.ring_hz
+    return SampledRun(errors, float(state[0]), float(state[1]))
+
+
+def step_response(parameters, step_s, cycles):
+    """Timing error at each reference edge after a phase step from lock."""
+    return sampled_loop(parameters, step_s, cycles).errors
+
+
+# Noise to output phase (one-sided, rad^2/Hz at the ring)
+
+def _oscillator_path(parameters, frequency_hz):
+    """Output phase per volt at vctrl: 2 pi Kvco / s / (1 + G)."""
+    s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
+    return parameters.kvco_rad / s / (1 + open_loop_gain(parameters, frequency_hz))
+
+
+def ring_noise_transfer(parameters, frequency_hz):
+    """|1 / (1 + G)|^2 on the ring's own phase noise."""
+    return np.abs(1 / (1 + open_loop_gain(parameters, frequency_hz))) ** 2
+
+
+def reference_noise_transfer(parameters, frequency_hz):
+    """N^2 |G / (1 + G)|^2 on the reference's phase noise."""
+    return parameters.ratio ** 2 * np.abs(closed_loop(parameters, frequency_hz)) ** 2
+
+
+def sampler_noise_transfer(parameters, frequency_hz, kpd_v_per_rad):
+    """|G / (1 + G)|^2 / Kpd^2 on the held voltage's noise in V^2/Hz."""
+    _check_positive("kpd_v_per_rad", kpd_v_per_rad)
+    return np.abs(closed_loop(parameters, frequency_hz)) ** 2 / kpd_v_per_rad ** 2
+
+
+def pump_noise_transfer(parameters, frequency_hz):
+    """|Z 2 pi Kvco / s / (1 + G)|^2 on the pump's output current noise in A^2/Hz."""
+    s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
+    return np.abs(filter_impedance(parameters, s) * _oscillator_path(parameters, frequency_hz)) ** 2
+
+
+def resistor_noise(parameters, frequency_hz, temperature_k):
+    """Output phase noise of the filter resistor, 4kTR in series with C1.
+
+    The source reaches vctrl through C1 / (C1 + C2) / (1 + s R C1 C2 / (C1 + C2)).
+    """
+    _check_positive("temperature_k", temperature_k)
+    r, c1, c2 = parameters.r_ohm, parameters.c1_farad, parameters.c2_farad
+    s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
+    divider = c1 / (c1 + c2) / (1 + s * r * c1 * c2 / (c1 + c2))
+    return 4 * BOLTZMANN * temperature_k * r * np.abs(divider * _oscillator_path(parameters, frequency_hz)) ** 2
+
+
+def control_noise_transfer(parameters, frequency_hz):
+    """|2 pi Kvco / s / (1 + G)|^2 on noise at vctrl in V^2/Hz, such as the bias's."""
+    return np.abs(_oscillator_path(parameters, frequency_hz)) ** 2
+
+
+def phase_psd_from_dbc(level_dbc_per_hz):
+    """One-sided phase PSD S(f) = 2 * 10^(L(f) / 10) from single-sideband L(f)."""
+    return 2 * 10 ** (np.asarray(level_dbc_per_hz, dtype=float) / 10)
+
+
+def integrated_jitter(frequency_hz, phase_psd, ring_hz, band_hz=JITTER_BAND_HZ):
+    """Rms jitter in seconds from a one-sided phase PSD in rad^2/Hz.
+
+    The rms phase is sqrt(integral of S(f) df) over the band, which equals
+    sqrt(2 * integral of L(f) df) for the single-sideband L(f) = S(f) / 2.
+    The PSD is integrated as a power law between neighbouring points, and the
+    band's ends are interpolated the same way.
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    psd = np.asarray(phase_psd, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != psd.shape or frequency.size < 2:
+        raise MeasurementError("frequencies and phase PSD must be matching series of two or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd)) and np.all(psd > 0)):
+        raise MeasurementError("phase PSD holds non-finite or non-positive values")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("frequencies must be positive and rising")
+    low, high = band_hz
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasurementError(
+            f"phase PSD covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, short of {low:.3g} to {high:.3g} Hz")
+    _check_positive("ring_hz", ring_hz)
+
+    # Clip to the band on log axes
+    log_f, log_s = np.log(frequency), np.log(psd)
+    inner = (frequency > low) & (frequency < high)
+    log_f_band = np.concatenate(([math.log(low)], log_f[inner], [math.log(high)]))
+    log_s_band = np.interp(log_f_band, log_f, log_s)
+
+    # Integrate each power-law segment
+    f1, f2 = np.exp(log_f_band[:-1]), np.exp(log_f_band[1:])
+    s1 = np.exp(log_s_band[:-1])
+    slope = np.diff(log_s_band) / np.diff(log_f_band)
+    ratio = f2 / f1
+    near_minus_one = np.abs(slope + 1) < 1e-9
+    exponent = np.where(near_minus_one, 1.0, slope + 1)
+    segments = np.where(near_minus_one, s1 * f1 * np.log(ratio),
+                        s1 * f1 * (ratio ** exponent - 1) / exponent)
+    return math.sqrt(segments.sum()) / (2 * math.pi * ring_hz)
+
+
+# Cold start
+
+@dataclass
+class ColdStart:
+    """The sequence's steps in reference cycles and the lock time.
+
+    failure names the step that stopped the sequence, and lock_time_s is
+    infinite when lock was not reached.
+    """
+
+    locked: bool
+    lock_time_s: float
+    steps: dict
+    band: int = None
+    trim: int = None
+    search: counting.SearchResult = None
+    gain_counts: tuple = ()
+    vctrl_lock: float = None
+    loop: LoopParameters = None
+    failure: str = None
+    pull_in_errors: np.ndarray = field(default_factory=lambda: np.empty(0))
+    capture_errors: np.ndarray = field(default_factory=lambda: np.empty(0))
+
+
+class _Ring:
+    """Filter, ring and divided edge of the cold start, cycle by cycle.
+
+    offset is the divided edge's time from its reference edge, never wrapped,
+    so that the windows can count slipped cycles. Over each cycle the ring's
+    frequency offset is the table's secant slope from the lock voltage times
+    the vctrl deviation, which is exact at the lock point and at the cycle's
+    start.
+    """
+
+    def __init__(self, frequency, band, vctrl_lock, loop, vctrl):
+        self.frequency = frequency
+        self.band = band
+        self.vctrl_lock = vctrl_lock
+        self.loop = loop
+        self.period = 1 / loop.reference_hz
+        self.state = np.array([vctrl - vctrl_lock, vctrl - vctrl_lock, 0.0, 1.0])
+        self.offset = 0.0
+
+    @property
+    def vctrl(self):
+        return self.vctrl_lock + self.state[0]
+
+    def slope(self):
+        deviation = self.state[0]
+        if abs(deviation) < 1e-6:
+            return self.loop.kvco_hz_per_v
+        return (self.frequency(self.band, self.vctrl) - self.loop.ring_hz) / deviation
+
+    def cycle(self, pulse=None, charge=None):
+        """Advance one reference period.
+
+        pulse is (stop, current) for a helper pump pulse from the cycle's
+        start, and charge is (time, coulombs) for the sampler's charge.
+        """
+        slope = self.slope()
+        events = [(self.period, None)]
+        if pulse is not None:
+            events.append((pulse[0], "pulse end"))
+        if charge is not None:
+            events.append((charge[0], "charge"))
+        events.sort(key=lambda event: event[0])
+
+        current = pulse[1] if pulse is not None else 0.0
+        self.state[2] = 0.0
+        now = 0.0
+        for time, kind in events:
+            self.state = _propagator(self.loop, time - now, current) @ self.state
+            now = time
+            if kind == "pulse end":
+                current = 0.0
+            elif kind == "charge":
+                self.state[0] += charge[1] / self.loop.c2_farad
+        self.offset -= slope * self.state[2] / self.loop.ring_hz
+
+
+def _pfd_pulse(offset, period, zone, up_current, down_current):
+    """Qualified helper pulse for a divided edge offset from its reference edge.
+
+    The tri-state detector sees the offset within one reference period, and
+    keeps its sign across a slip. A pulse of width w passes w - zone.
+    """
+    seen = math.copysign(abs(offset) % period, offset)
+    width = abs(seen) - zone
+    if width <= 0:
+        return None
+    if seen > 0:
+        return width, up_current
+    return width, -down_current
+
+
+def _divided_counts(offsets, windows, window_offset):
+    """Divided edges inside each window of LOCK_WINDOW_CYCLES reference periods.
+
+    Edge j falls at j + offsets[j] in reference periods, and the windows start
+    window_offset periods after the reference edges.
+    """
+    positions = np.arange(len(offsets)) + np.asarray(offsets)
+    counts = []
+    for window in range(windows):
+        start = window * counting.LOCK_WINDOW_CYCLES + window_offset
+        stop = start + counting.LOCK_WINDOW_CYCLES
+        counts.append(int(np.count_nonzero((positions >= start) & (positions < stop))))
+    return counts
+
+
+def lock_voltage(frequency, band, vdd, ratio, reference_hz):
+    """Control voltage in the control range at which the band runs at ratio times the reference."""
+    low, high = (share * vdd for share in counting.CONTROL_RANGE)
+    target = ratio * reference_hz
+
+    def excess(vctrl):
+        return frequency(band, vctrl) - target
+
+    if excess(low) * excess(high) > 0:
+        return None
+    return optimize.brentq(excess, low, high, xtol=1e-7)
+
+
+def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s, wide_zone_s,
+               measured_trim=16, t0=counting.T0, worst=True, phase=0.5, start_offset_s=None,
+               window_offset=0.5):
+    """Walk the start-up sequence from bias to lock.
+
+    frequency(band, vctrl) is the ring's measured frequency. loop carries the
+    filter, td and the pump's charge slope and curve measured at
+    measured_trim; its ratio and Kvco are replaced by ratio and the table's
+    slope at the lock voltage, and its pump is scaled to the trim the gain
+    step finds. phase places the count windows, and start_offset_s is the
+    divided edge's offset from the reference when pull-in begins (half a
+    reference period if not given).
+
+    The lock windows are read window_offset reference periods after the
+    reference edge. In lock the divided edge sits on the reference edge, so
+    windows read on that edge would see it on either side and count 31 or 33.
+    """
+    _check_positive("vdd", vdd)
+    for name, value in (("fll_up_a", fll_up_a), ("fll_down_a", fll_down_a),
+                        ("narrow_zone_s", narrow_zone_s), ("wide_zone_s", wide_zone_s)):
+        _check_positive(name, value)
+    counting._check_ratio(ratio)
+    reference_hz = loop.reference_hz
+    period = 1 / reference_hz
+    steps = {"bias": counting.BIAS_STEP_CYCLES}
+
+    def result(failure, **found):
+        return ColdStart(False, math.inf, steps, failure=failure, **found)
+
+    # Search the bands at the mid preset
+    mid = counting.PRESETS[1] * vdd
+    search = counting.search(lambda band, cycles: counting.count_bounds(frequency(band, mid), cycles),
+                             ratio, worst)
+    band = search.band
+    steps["search"] = counting.SEARCH_STEP_CYCLES
+
+    # Count at the low and high presets and trim
+    count_low, count_high = (counting.window_count(frequency(band, share * vdd), counting.GAIN_CYCLES, phase)
+                             for share in (counting.PRESETS[0], counting.PRESETS[2]))
+    steps["gain"] = counting.GAIN_STEP_CYCLES
+    found = {"band": band, "search": search, "gain_counts": (count_low, count_high)}
+    if counting.search_failed(count_low, count_high, ratio):
+        return result("search failed", **found)
+    trim = counting.trim_code(count_high - count_low, ratio, t0)
+    found["trim"] = trim
+
+    # Place the lock point
+    vctrl_lock = lock_voltage(frequency, band, vdd, ratio, reference_hz)
+    if vctrl_lock is None:
+        return result("no lock voltage in the control range", **found)
+    step = 0.005 * vdd
+    kvco = (frequency(band, vctrl_lock + step) - frequency(band, vctrl_lock - step)) / (2 * step)
+    trimmed = replace(loop, ratio=ratio, kvco_hz_per_v=kvco).scaled(trim / measured_trim)
+    found |= {"vctrl_lock": vctrl_lock, "loop": trimmed}
+
+    # Pull in on the helper with the narrow zone
+    ring = _Ring(frequency, band, vctrl_lock, trimmed, mid)
+    ring.offset = period / 2 if start_offset_s is None else start_offset_s
+    pull_in, quiet = [ring.offset], 0
+    while quiet < counting.PULL_IN_QUIET_CYCLES:
+        if len(pull_in) > counting.PULL_IN_LIMIT_CYCLES:
+            steps["pull_in"] = counting.PULL_IN_LIMIT_CYCLES
+            return result("pull-in did not settle", pull_in_errors=np.array(pull_in), **found)
+        pulse = _pfd_pulse(ring.offset, period, narrow_zone_s, fll_up_a, fll_down_a)
+        quiet = 0 if pulse else quiet + 1
+        ring.cycle(pulse=pulse)
+        pull_in.append(ring.offset)
+    steps["pull_in"] = len(pull_in) - 1
+    found["pull_in_errors"] = np.array(pull_in)
+
+    # Capture on the sampler with the wide zone
+    windows = counting.CAPTURE_LIMIT_CYCLES // counting.LOCK_WINDOW_CYCLES
+    capture, fired = [ring.offset], []
+    for k in range(windows * counting.LOCK_WINDOW_CYCLES + 1):
+        pulse = _pfd_pulse(ring.offset, period, wide_zone_s, fll_up_a, fll_down_a)
+        fired.append(pulse is not None)
+        ring.cycle(pulse=pulse, charge=(trimmed.delay_s, float(trimmed.charge(ring.offset))))
+        capture.append(ring.offset)
+    found["capture_errors"] = np.array(capture)
+
+    # Detect lock by windows
+    counts = _divided_counts(np.array(capture) / period, windows, window_offset)
+    fired_windows = [any(fired[w * counting.LOCK_WINDOW_CYCLES:(w + 1) * counting.LOCK_WINDOW_CYCLES])
+                     for w in range(windows)]
+    window = counting.lock_window(counts, fired_windows)
+    if window is None:
+        steps["capture"] = windows * counting.LOCK_WINDOW_CYCLES
+        return result("lock not reached in capture", **found)
+    steps["capture"] = (window + 1) * counting.LOCK_WINDOW_CYCLES
+    return ColdStart(True, sum(steps.values()) / reference_hz, steps, **found)
