@@ -73,11 +73,11 @@ def count_bounds(frequency_hz, cycles):
 
 def target_count(ratio, cycles):
     """Count of a ring at exactly ratio times the reference."""
-    _check_ratio(ratio)
+    check_ratio(ratio)
     return Fraction(ratio * cycles, PRESCALE)
 
 
-def _check_ratio(ratio):
+def check_ratio(ratio):
     if ratio not in RATIOS:
         raise MeasurementError(f"ratio {ratio} is outside {RATIOS[0]} to {RATIOS[-1]}")
 
@@ -204,7 +204,7 @@ def trim_code(delta_count, ratio, t0=T0):
 
     t0 is taken exactly as written in decimal, as the logic holds it.
     """
-    _check_ratio(ratio)
+    check_ratio(ratio)
     if isinstance(delta_count, bool) or not isinstance(delta_count, (numbers.Integral, Fraction)):
         raise MeasurementError(f"gain count difference {delta_count!r} is not an integer count")
     if delta_count <= 0:

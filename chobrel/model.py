@@ -471,7 +471,7 @@ def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s,
     for name, value in (("fll_up_a", fll_up_a), ("fll_down_a", fll_down_a),
                         ("narrow_zone_s", narrow_zone_s), ("wide_zone_s", wide_zone_s)):
         _check_positive(name, value)
-    counting._check_ratio(ratio)
+    counting.check_ratio(ratio)
     reference_hz = loop.reference_hz
     period = 1 / reference_hz
     steps = {"bias": counting.BIAS_STEP_CYCLES}
