@@ -282,6 +282,36 @@ def control_noise_transfer(parameters, frequency_hz):
     return np.abs(_oscillator_path(parameters, frequency_hz)) ** 2
 
 
+def phase_noise_by_source(parameters, frequency_hz, ring=None, reference=None, sampler=None, kpd_v_per_rad=None,
+                          pump=None, control_voltage=None, temperature_k=None):
+    """Output phase noise of each source given, one-sided rad^2/Hz at the ring.
+
+    ring and reference are phase PSDs in rad^2/Hz, sampler the held voltage's
+    in V^2/Hz, pump the output current's in A^2/Hz and control_voltage the
+    noise at vctrl in V^2/Hz. The resistor's is added when temperature_k is
+    given.
+    """
+    found = {}
+    if ring is not None:
+        found["ring"] = np.asarray(ring) * ring_noise_transfer(parameters, frequency_hz)
+    if reference is not None:
+        found["reference"] = np.asarray(reference) * reference_noise_transfer(parameters, frequency_hz)
+    if sampler is not None:
+        if kpd_v_per_rad is None:
+            raise MeasurementError("sampler noise needs the detector gain kpd_v_per_rad")
+        found["sampler"] = np.asarray(sampler) * sampler_noise_transfer(parameters, frequency_hz, kpd_v_per_rad)
+    if pump is not None:
+        found["pump"] = np.asarray(pump) * pump_noise_transfer(parameters, frequency_hz)
+    if control_voltage is not None:
+        found["control"] = np.asarray(control_voltage) * control_noise_transfer(parameters, frequency_hz)
+    if temperature_k is not None:
+        found["resistor"] = resistor_noise(parameters, frequency_hz, temperature_k)
+    for name, psd in found.items():
+        if not np.all(np.isfinite(psd)) or np.any(psd < 0):
+            raise MeasurementError(f"{name} noise holds non-finite or negative values")
+    return found
+
+
 def phase_psd_from_dbc(level_dbc_per_hz):
     """One-sided phase PSD S(f) = 2 * 10^(L(f) / 10) from single-sideband L(f)."""
     return 2 * 10 ** (np.asarray(level_dbc_per_hz, dtype=float) / 10)
@@ -345,6 +375,7 @@ class ColdStart:
     search: counting.SearchResult = None
     gain_counts: tuple = ()
     vctrl_lock: float = None
+    vctrl_range: tuple = ()
     loop: LoopParameters = None
     failure: str = None
     pull_in_errors: np.ndarray = field(default_factory=lambda: np.empty(0))
@@ -369,6 +400,7 @@ class _Ring:
         self.period = 1 / loop.reference_hz
         self.state = np.array([vctrl - vctrl_lock, vctrl - vctrl_lock, 0.0, 1.0])
         self.offset = 0.0
+        self.lowest = self.highest = vctrl
 
     @property
     def vctrl(self):
@@ -383,8 +415,8 @@ class _Ring:
     def cycle(self, pulse=None, charge=None):
         """Advance one reference period.
 
-        pulse is (stop, current) for a helper pump pulse from the cycle's
-        start, and charge is (time, coulombs) for the sampler's charge.
+        pulse is (stop, current) for a helper pump pulse, placed at the
+        cycle's start, and charge is (time, coulombs) for the sampler's charge.
         """
         slope = self.slope()
         events = [(self.period, None)]
@@ -405,6 +437,8 @@ class _Ring:
             elif kind == "charge":
                 self.state[0] += charge[1] / self.loop.c2_farad
         self.offset -= slope * self.state[2] / self.loop.ring_hz
+        self.lowest = min(self.lowest, self.vctrl)
+        self.highest = max(self.highest, self.vctrl)
 
 
 def _pfd_pulse(offset, period, zone, up_current, down_current):
@@ -512,7 +546,8 @@ def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s,
     while quiet < counting.PULL_IN_QUIET_CYCLES:
         if len(pull_in) > counting.PULL_IN_LIMIT_CYCLES:
             steps["pull_in"] = counting.PULL_IN_LIMIT_CYCLES
-            return result("pull-in did not settle", pull_in_errors=np.array(pull_in), **found)
+            return result("pull-in did not settle", pull_in_errors=np.array(pull_in),
+                          vctrl_range=(ring.lowest, ring.highest), **found)
         pulse = _pfd_pulse(ring.offset, period, narrow_zone_s, fll_up_a, fll_down_a)
         quiet = 0 if pulse else quiet + 1
         ring.cycle(pulse=pulse)
@@ -529,6 +564,7 @@ def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s,
         ring.cycle(pulse=pulse, charge=(trimmed.delay_s, float(trimmed.charge(ring.offset))))
         capture.append(ring.offset)
     found["capture_errors"] = np.array(capture)
+    found["vctrl_range"] = (ring.lowest, ring.highest)
 
     # Detect lock by windows
     counts = _divided_counts(np.array(capture) / period, windows, window_offset)
@@ -540,3 +576,16 @@ def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s,
         return result("lock not reached in capture", **found)
     steps["capture"] = (window + 1) * counting.LOCK_WINDOW_CYCLES
     return ColdStart(True, sum(steps.values()) / reference_hz, steps, **found)
+
+
+def slowest_cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s, wide_zone_s,
+                       offsets=16, **options):
+    """The slowest cold start over pull-in start offsets spread over one reference period.
+
+    A run that does not lock is slower than any that does.
+    """
+    period = 1 / loop.reference_hz
+    runs = [cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s, wide_zone_s,
+                       start_offset_s=(k / offsets - 0.5) * period, **options)
+            for k in range(offsets)]
+    return max(runs, key=lambda run: run.lock_time_s)

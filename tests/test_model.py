@@ -286,3 +286,49 @@ def test_cold_start_refuses_bad_input():
         model.cold_start(bands(), math.nan, 14, loop(), 20e-6, 20e-6, 63e-12, 500e-12)
     with pytest.raises(MeasurementError):
         model.cold_start(bands(), 0.7, 14, loop(), -20e-6, 20e-6, 63e-12, 500e-12)
+
+
+def test_cold_start_flags_a_slow_pull_in():
+    started = model.cold_start(bands(), 0.7, 14, loop(), 1e-9, 1e-9, 63e-12, 500e-12)
+    assert started.failure == "pull-in did not settle"
+    assert started.steps["pull_in"] == counting.PULL_IN_LIMIT_CYCLES
+    assert not started.locked and started.lock_time_s == math.inf
+
+
+def test_slowest_cold_start_over_offsets():
+    parameters = loop(charge_curve=compressed_curve())
+    slowest = model.slowest_cold_start(bands(), 0.7, 14, parameters, 20e-6, 20e-6, 63e-12, 500e-12, offsets=4)
+    runs = [model.cold_start(bands(), 0.7, 14, parameters, 20e-6, 20e-6, 63e-12, 500e-12,
+                             start_offset_s=(k / 4 - 0.5) / REFERENCE_HZ) for k in range(4)]
+    times = sorted(run.lock_time_s for run in runs)
+    print(f"lock times {[round(time * 1e6, 3) for time in times]} us")
+    assert times[0] < times[-1]
+    assert slowest.lock_time_s == times[-1]
+
+
+# Listed miss: after pull-in the helper can leave a drift under 1.7 ps a cycle, which a dead sampler
+# does not carry out of a 500 ps wide zone within the eight lock windows, so lock is asserted
+@pytest.mark.xfail(reason="listed miss: the lock rule cannot see a dead sampler at low residual drift",
+                   strict=False)
+def test_cold_start_with_a_dead_sampler_stays_unlocked():
+    dead = loop().scaled(1e-6)
+    for k in range(16):
+        started = model.cold_start(bands(), 0.7, 14, dead, 20e-6, 20e-6, 63e-12, 500e-12,
+                                   start_offset_s=(k / 16 - 0.5) / REFERENCE_HZ)
+        print(f"start {k}/16 of a period: {started.failure or 'locked'}")
+        assert not started.locked
+
+
+def test_noise_by_source():
+    parameters = loop()
+    frequency = np.logspace(4, 8, 9)
+    found = model.phase_noise_by_source(parameters, frequency, ring=1e-10, reference=1e-15, sampler=1e-12,
+                                        kpd_v_per_rad=1.14, pump=1e-24, control_voltage=1e-16, temperature_k=300)
+    assert sorted(found) == ["control", "pump", "reference", "resistor", "ring", "sampler"]
+    np.testing.assert_allclose(found["ring"], 1e-10 * model.ring_noise_transfer(parameters, frequency))
+    np.testing.assert_allclose(found["pump"], 1e-24 * model.pump_noise_transfer(parameters, frequency))
+    assert set(model.phase_noise_by_source(parameters, frequency, ring=1e-10)) == {"ring"}
+    with pytest.raises(MeasurementError):
+        model.phase_noise_by_source(parameters, frequency, sampler=1e-12)
+    with pytest.raises(MeasurementError):
+        model.phase_noise_by_source(parameters, frequency, ring=-1e-10)
