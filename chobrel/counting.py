@@ -219,42 +219,50 @@ def trim_code(delta_count, ratio, t0=T0):
 class LockDetector:
     """Lock and loss of lock from the divided count of each window.
 
-    Out of lock, a window is good when its count is within 1 of
-    LOCK_WINDOW_CYCLES, the running drift (sum of the windows' differences)
-    is within 1 and fired is clear; any other window restarts the run and the
-    drift. Lock is asserted after LOCK_WINDOWS good windows in a row that end
-    with no net drift. In lock, fired, a window 2 or more off or a running
-    drift of 2 loses lock.
+    In capture, fired ends the attempt and the sequencer starts again from
+    bias. A window is good when its count is within 1 of LOCK_WINDOW_CYCLES
+    and the running drift (the sum of the windows' differences) stays within
+    1. Any other window restarts the run and the drift. Lock is asserted at
+    the end of the LOCK_WINDOWS-th good window in a row, or of a later one,
+    once the drift is zero. In lock, fired, a window 2 or more off or a drift
+    of 2 loses lock, and the sequencer searches again.
     """
 
     def __init__(self):
         self.locked = False
         self.lost = False
+        self.ended = None
         self.good = 0
         self.drift = 0
 
     def window(self, count, fired):
+        if self.ended:
+            raise MeasurementError(f"window after the attempt ended ({self.ended})")
         if not _is_count(count):
             raise MeasurementError(f"window count {count!r}")
         difference = count - LOCK_WINDOW_CYCLES
-        self.drift += difference
+        drift = self.drift + difference
 
         # Watch a held lock
         if self.locked:
-            if fired or abs(difference) >= 2 or abs(self.drift) >= 2:
+            if fired or abs(difference) >= 2 or abs(drift) >= 2:
                 self.locked = False
                 self.lost = True
-                self.good = 0
-                self.drift = 0
+                self.ended = "lock lost"
+            self.drift = drift
             return self.locked
 
         # Build a run of good windows
-        if fired or abs(difference) > 1 or abs(self.drift) > 1:
+        if fired:
+            self.ended = "fired in capture"
+            return False
+        if abs(difference) > 1 or abs(drift) > 1:
             self.good = 0
             self.drift = 0
             return False
         self.good += 1
-        if self.good >= LOCK_WINDOWS and self.drift == 0:
+        self.drift = drift
+        if self.good >= LOCK_WINDOWS and drift == 0:
             self.locked = True
         return self.locked
 
@@ -267,4 +275,6 @@ def lock_window(counts, fired):
     for index, (count, flag) in enumerate(zip(counts, fired)):
         if detector.window(count, flag):
             return index
+        if detector.ended:
+            return None
     return None

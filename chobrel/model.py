@@ -456,19 +456,17 @@ def _pfd_pulse(offset, period, zone, up_current, down_current):
     return width, -down_current
 
 
-def _divided_counts(offsets, windows, window_offset):
-    """Divided edges inside each window of LOCK_WINDOW_CYCLES reference periods.
+def _window_count(offsets, start, window_offset):
+    """Divided edges inside the window of LOCK_WINDOW_CYCLES reference periods from start.
 
-    Edge j falls at j + offsets[j] in reference periods, and the windows start
-    window_offset periods after the reference edges.
+    Edge j falls at j + offsets[j] in reference periods, and the window opens
+    window_offset periods after reference edge start. Edges past the last
+    offset known take that offset.
     """
-    positions = np.arange(len(offsets)) + np.asarray(offsets)
-    counts = []
-    for window in range(windows):
-        start = window * counting.LOCK_WINDOW_CYCLES + window_offset
-        stop = start + counting.LOCK_WINDOW_CYCLES
-        counts.append(int(np.count_nonzero((positions >= start) & (positions < stop))))
-    return counts
+    stop = start + counting.LOCK_WINDOW_CYCLES
+    edges = np.arange(start - 2, stop + 3)
+    positions = edges + np.asarray(offsets)[np.clip(edges, 0, len(offsets) - 1)]
+    return int(np.count_nonzero((positions >= start + window_offset) & (positions < stop + window_offset)))
 
 
 def lock_voltage(frequency, band, vdd, ratio, reference_hz):
@@ -539,42 +537,47 @@ def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s,
     trimmed = replace(loop, ratio=ratio, kvco_hz_per_v=kvco).scaled(trim / measured_trim)
     found |= {"vctrl_lock": vctrl_lock, "loop": trimmed}
 
-    # Pull in on the helper with the narrow zone
+    # Pull in on the helper with the narrow zone, handing over after a quiet window
+    window = counting.LOCK_WINDOW_CYCLES
     ring = _Ring(frequency, band, vctrl_lock, trimmed, mid)
     ring.offset = period / 2 if start_offset_s is None else start_offset_s
-    pull_in, quiet = [ring.offset], 0
-    while quiet < counting.PULL_IN_QUIET_CYCLES:
-        if len(pull_in) > counting.PULL_IN_LIMIT_CYCLES:
+    pull_in, fired = [ring.offset], []
+    while True:
+        if len(fired) == counting.PULL_IN_LIMIT_CYCLES:
             steps["pull_in"] = counting.PULL_IN_LIMIT_CYCLES
             return result("pull-in did not settle", pull_in_errors=np.array(pull_in),
                           vctrl_range=(ring.lowest, ring.highest), **found)
         pulse = _pfd_pulse(ring.offset, period, narrow_zone_s, fll_up_a, fll_down_a)
-        quiet = 0 if pulse else quiet + 1
+        fired.append(pulse is not None)
         ring.cycle(pulse=pulse)
         pull_in.append(ring.offset)
-    steps["pull_in"] = len(pull_in) - 1
+        if len(fired) % window == 0:
+            count = _window_count(np.array(pull_in) / period, len(fired) - window, window_offset)
+            if abs(count - window) <= 1 and not any(fired[-window:]):
+                break
+    steps["pull_in"] = len(fired)
     found["pull_in_errors"] = np.array(pull_in)
 
     # Capture on the sampler with the wide zone
-    windows = counting.CAPTURE_LIMIT_CYCLES // counting.LOCK_WINDOW_CYCLES
-    capture, fired = [ring.offset], []
-    for k in range(windows * counting.LOCK_WINDOW_CYCLES + 1):
-        pulse = _pfd_pulse(ring.offset, period, wide_zone_s, fll_up_a, fll_down_a)
-        fired.append(pulse is not None)
-        ring.cycle(pulse=pulse, charge=(trimmed.delay_s, float(trimmed.charge(ring.offset))))
-        capture.append(ring.offset)
+    detector = counting.LockDetector()
+    capture = [ring.offset]
+    while not detector.locked and detector.ended is None:
+        if len(capture) - 1 + window > counting.CAPTURE_LIMIT_CYCLES:
+            detector.ended = "lock not reached in capture"
+            break
+        fired = False
+        for k in range(window):
+            pulse = _pfd_pulse(ring.offset, period, wide_zone_s, fll_up_a, fll_down_a)
+            fired = fired or pulse is not None
+            ring.cycle(pulse=pulse, charge=(trimmed.delay_s, float(trimmed.charge(ring.offset))))
+            capture.append(ring.offset)
+        count = _window_count(np.array(capture) / period, len(capture) - 1 - window, window_offset)
+        detector.window(count, fired)
+    steps["capture"] = len(capture) - 1
     found["capture_errors"] = np.array(capture)
     found["vctrl_range"] = (ring.lowest, ring.highest)
-
-    # Detect lock by windows
-    counts = _divided_counts(np.array(capture) / period, windows, window_offset)
-    fired_windows = [any(fired[w * counting.LOCK_WINDOW_CYCLES:(w + 1) * counting.LOCK_WINDOW_CYCLES])
-                     for w in range(windows)]
-    window = counting.lock_window(counts, fired_windows)
-    if window is None:
-        steps["capture"] = windows * counting.LOCK_WINDOW_CYCLES
-        return result("lock not reached in capture", **found)
-    steps["capture"] = (window + 1) * counting.LOCK_WINDOW_CYCLES
+    if not detector.locked:
+        return result(detector.ended, **found)
     return ColdStart(True, sum(steps.values()) / reference_hz, steps, **found)
 
 

@@ -241,10 +241,18 @@ def test_lock_waits_for_the_drift_to_close():
     assert counting.lock_window(counts, [False] * len(counts)) == 10
 
 
-def test_lock_restarts_on_a_bad_window():
+def test_fired_in_capture_ends_the_attempt():
     fired = [False] * 12
     fired[3] = True
-    assert counting.lock_window([32] * 12, fired) == 11
+    assert counting.lock_window([32] * 12, fired) is None
+    detector = counting.LockDetector()
+    detector.window(32, True)
+    assert detector.ended == "fired in capture"
+    with pytest.raises(MeasurementError):
+        detector.window(32, False)
+
+
+def test_lock_restarts_on_a_bad_window():
     assert counting.lock_window([32, 32, 34] + [32] * 9, [False] * 12) == 10
     assert counting.lock_window([33, 33] + [32] * 8, [False] * 10) == 9
 
@@ -256,7 +264,7 @@ def test_lock_is_lost(after, fired):
     states = [detector.window(32, False) for _ in range(8)]
     assert states[-1]
     states = [detector.window(count, flag) for count, flag in zip(after, fired)]
-    assert not states[-1] and detector.lost
+    assert not states[-1] and detector.lost and detector.ended == "lock lost"
 
 
 def test_lock_holds_through_single_count_jitter():
