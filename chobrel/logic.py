@@ -1,0 +1,135 @@
+"""Logic bench: chobrel_ctrl around the plant, and its reset test."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+from chobrel import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TESTS = ROOT / "tests" / "logic"
+TOPLEVEL = "chobrel_ctrl"
+TEST_MODULE = "test_ctrl"
+PACKAGE = "chobrel_pkg.sv"
+
+
+def say(text):
+    print(f"[logic] {text}", flush=True)
+
+
+def sources(rtl=RTL):
+    """The RTL files with the package first."""
+    files = sorted(rtl.glob("*.sv"))
+    if not any(path.name == PACKAGE for path in files):
+        raise MeasurementError(f"no {PACKAGE} in {rtl}")
+    return sorted(files, key=lambda path: path.name != PACKAGE)
+
+
+def expected_cases(module=TESTS / f"{TEST_MODULE}.py"):
+    """Names of the cocotb tests in the test module."""
+    text = module.read_text()
+    return re.findall(r"^@cocotb\.test\(\)\s*\nasync def (\w+)", text, re.M)
+
+
+def case_results(results_xml, expected):
+    """Pass or fail of each expected case from cocotb's results file.
+
+    A case missing from the file, or a file that cannot be read, is an error,
+    because the simulation then stopped before it ran.
+    """
+    try:
+        tree = ElementTree.parse(results_xml)
+    except (OSError, ElementTree.ParseError) as error:
+        raise MeasurementError(f"cannot read cocotb results {results_xml}: {error}") from None
+    found = {}
+    for case in tree.iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        found[case.get("name")] = not failed
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise MeasurementError(f"cocotb results lack {', '.join(missing)}")
+    return {name: found[name] for name in expected}
+
+
+def reset_unknown_outputs(log_text):
+    """The reset test's count of unknown output bits."""
+    found = re.findall(r"^reset_unknown_outputs = (\d+)\s*$", log_text, re.M)
+    checks = re.findall(r"^reset_checks = (\d+)\s*$", log_text, re.M)
+    if len(found) != 1 or len(checks) != 1 or int(checks[0]) < 4:
+        raise MeasurementError("the reset test did not finish its checks")
+    return int(found[0])
+
+
+def run_cases(folder, rtl=RTL):
+    """Build the logic for cocotb, run every case and return their results."""
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    build = folder / "cocotb"
+    runner.build(sources=sources(rtl), hdl_toplevel=TOPLEVEL, build_args=["-g2012"], build_dir=build,
+                 always=True)
+    results = build / "results.xml"
+    results.unlink(missing_ok=True)
+
+    # The runner hands its own sys.path to the simulator as PYTHONPATH
+    for path in (str(ROOT), str(TESTS)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, build_dir=build, test_dir=build,
+                results_xml=str(results), seed=1)
+    return case_results(results, expected_cases())
+
+
+def run_reset(folder, rtl=RTL):
+    """Compile and run the reset test in Icarus and return its log."""
+    image = folder / "reset.vvp"
+    image.unlink(missing_ok=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources(rtl)),
+                               str(TESTS / "reset_tb.sv")], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise MeasurementError(f"iverilog failed on the reset test:\n{compiled.stderr}")
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "reset.log").write_text(log)
+    if done.returncode != 0:
+        raise MeasurementError(f"vvp exited {done.returncode} on the reset test")
+    return log
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Reset test
+    say("reset test in Icarus")
+    log = run_reset(folder)
+    for line in log.splitlines():
+        if line.startswith("unknown output"):
+            say(line)
+    unknown = reset_unknown_outputs(log)
+
+    # Cases around the plant
+    say("cases in cocotb around the plant")
+    results = run_cases(folder)
+    for name, passed in results.items():
+        print(f"case {name} = {'pass' if passed else 'fail'}")
+    failures = sum(not passed for passed in results.values())
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cases = {len(results)}")
+    print(f"failures = {failures}")
+    print(f"reset_unknown_outputs = {unknown}")
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,324 @@
+"""Analog IP as the control logic sees it."""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from chobrel import MeasurementError, counting, model
+
+BANDS = counting.BANDS
+TRIM_MEASURED = 16
+
+NUMBERS = ("vdd", "preset_tau_s", "r_ohm", "c1_farad", "c2_farad", "charge_slope", "delay_s",
+           "pump_offset_a", "gate_periods", "fll_up_a", "fll_down_a", "narrow_zone_s", "wide_zone_s",
+           "trim_measured")
+PAIRS = ("band0_hz", "band31_hz")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    band0_hz: tuple
+    band31_hz: tuple
+    presets_v: tuple
+    preset_tau_s: float
+    r_ohm: float
+    c1_farad: float
+    c2_farad: float
+    charge_slope: float
+    trim_measured: int
+    delay_s: float
+    pump_offset_a: float
+    gate_periods: int
+    fll_up_a: float
+    fll_down_a: float
+    narrow_zone_s: float
+    wide_zone_s: float
+
+
+def load_corner(path):
+    """Read a plant_<corner>.json written by chobrel.plant_cases."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read plant parameters from {path}: {error}") from None
+    if not isinstance(data, dict) or next(iter(data), None) != "generated":
+        raise MeasurementError(f"{path} is not a generated plant file")
+
+    # Check every figure
+    values = {}
+    for key in NUMBERS:
+        value = data.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"{path}: {key} is {value!r}, not a positive number")
+        values[key] = value
+    for key in PAIRS:
+        pair = data.get(key)
+        if (not isinstance(pair, list) or len(pair) != 2
+                or not all(isinstance(value, (int, float)) and value > 0 for value in pair)):
+            raise MeasurementError(f"{path}: {key} is {pair!r}, not two frequencies")
+        if not pair[1] > pair[0]:
+            raise MeasurementError(f"{path}: {key} does not rise with vctrl")
+        values[key] = tuple(float(value) for value in pair)
+    presets = data.get("presets_v")
+    if (not isinstance(presets, list) or len(presets) != 3
+            or not all(isinstance(value, (int, float)) for value in presets)
+            or not 0 < presets[0] < presets[1] < presets[2] < values["vdd"]):
+        raise MeasurementError(f"{path}: presets_v is {presets!r}, not three rising levels inside vdd")
+    if not values["band31_hz"][0] > values["band0_hz"][0]:
+        raise MeasurementError(f"{path}: band 31 is not above band 0")
+    values["presets_v"] = tuple(float(value) for value in presets)
+    values["trim_measured"] = int(values["trim_measured"])
+    values["gate_periods"] = int(values["gate_periods"])
+    return Corner(name=str(data.get("corner", path.stem)), **values)
+
+
+def frequency(corner, band, vctrl):
+    """Ring frequency: geometric between bands, linear in vctrl through the control range's ends."""
+    if not 0 <= band < BANDS:
+        raise MeasurementError(f"band {band} is outside 0 to {BANDS - 1}")
+    low, high = (share * corner.vdd for share in counting.CONTROL_RANGE)
+    share = band / (BANDS - 1)
+    at_low = corner.band0_hz[0] * (corner.band31_hz[0] / corner.band0_hz[0]) ** share
+    at_high = corner.band0_hz[1] * (corner.band31_hz[1] / corner.band0_hz[1]) ** share
+    vctrl = min(max(vctrl, 0.0), corner.vdd)
+    return at_low + (at_high - at_low) * (vctrl - low) / (high - low)
+
+
+@dataclass
+class Codes:
+    """The logic's outputs during one reference cycle."""
+
+    band: int = 0
+    trim: int = 16
+    ratio_code: int = 2
+    en_bias: bool = False
+    en_ring: bool = False
+    en_divider: bool = False
+    en_prescaler: bool = False
+    en_fll: bool = False
+    en_pump: bool = False
+    wide: bool = False
+    fired_clear: bool = False
+    preset_low: bool = False
+    preset_mid: bool = False
+    preset_high: bool = False
+
+    @property
+    def ratio(self):
+        return self.ratio_code + 12
+
+
+@dataclass
+class Cycle:
+    """Clock edges of one reference period, as (time from the period's start in s, level)."""
+
+    count_clk: list
+    div_clk: list
+    fired: list
+    vctrl: float
+    offset_s: float
+
+
+class Plant:
+    """Ring, dividers, helper, sampler and filter, one reference period at a time.
+
+    The filter and its pumps follow the model's sampled loop: the helper's
+    qualified pulse from the period's start, the sampler's charge at td. The
+    ring's phase is kept in ring cycles, so the edges it hands to the logic
+    are counted exactly. sampler_null_cycles places the sampler's lock point
+    after the divided edge, in ring cycles.
+    """
+
+    def __init__(self, corner, reference_hz=counting.REFERENCE_HZ, sampler_gain=1.0,
+                 sampler_null_cycles=0.0, offset_sign=1.0):
+        self.corner = corner
+        self.reference_hz = reference_hz
+        self.period = 1 / reference_hz
+        self.sampler_gain = sampler_gain
+        self.sampler_null_cycles = sampler_null_cycles
+        self.offset_sign = offset_sign
+        self.vctrl = 0.0
+        self.c1_voltage = 0.0
+        self.theta = 0.0
+        self.running = False
+        self.prescaler_origin = None
+        self.divider_origin = None
+        self.divided_edge = None
+        self.fll_on = False
+        self.fired = False
+        self.count_level = 0
+        self.div_level = 0
+        self.loops = {}
+        self.propagators = {}
+
+    def loop(self, ratio):
+        if ratio not in self.loops:
+            self.loops[ratio] = model.LoopParameters(
+                reference_hz=self.reference_hz, ratio=ratio, kvco_hz_per_v=1e9,
+                charge_slope=self.corner.charge_slope, r_ohm=self.corner.r_ohm,
+                c1_farad=self.corner.c1_farad, c2_farad=self.corner.c2_farad,
+                delay_s=min(self.corner.delay_s, 0.5 * self.period))
+        return self.loops[ratio]
+
+    def propagate(self, state, duration, current, ratio):
+        if duration <= 0:
+            return state
+        key = (round(duration * 1e18), current)
+        if key not in self.propagators:
+            self.propagators[key] = model._propagator(self.loop(ratio), duration, current)
+        return self.propagators[key] @ state
+
+    def frequency(self, band, vctrl):
+        return frequency(self.corner, band, vctrl)
+
+    def slip(self, ring_cycles):
+        """Move the ring's phase back by whole ring cycles, as a sampler slip does."""
+        self.theta -= ring_cycles
+
+    def divided_offset(self, codes):
+        """Time of the divided edge that the detector pairs with this reference edge, from it."""
+        edge = self.divider_origin + self.divided_edge * codes.ratio
+        return (edge - self.theta) / self.frequency(codes.band, self.vctrl)
+
+    def step(self, codes, reference=True):
+        """Advance one reference period with the given codes and return its edges."""
+        corner = self.corner
+        ratio = codes.ratio
+        if not 0 <= codes.ratio_code <= 4:
+            raise MeasurementError(f"ratio code {codes.ratio_code} is outside 0 to 4")
+
+        # Start and stop the ring and its dividers
+        running = codes.en_bias and codes.en_ring
+        if not running:
+            self.prescaler_origin = self.divider_origin = None
+        else:
+            if codes.en_prescaler and self.prescaler_origin is None:
+                self.prescaler_origin = self.theta
+            if codes.en_divider and self.divider_origin is None:
+                self.divider_origin = self.theta
+                self.divided_edge = 1
+        if not codes.en_prescaler:
+            self.prescaler_origin = None
+        if not codes.en_divider:
+            self.divider_origin = None
+        self.running = running
+
+        # Pair the detector with the nearest divided edge when the helper starts
+        if codes.en_fll and not self.fll_on and self.divider_origin is not None:
+            self.divided_edge = round((self.theta - self.divider_origin) / ratio)
+        self.fll_on = codes.en_fll
+
+        # Helper pulse and the sticky fired flag
+        pulse, offset = None, 0.0
+        zone = corner.wide_zone_s if codes.wide else corner.narrow_zone_s
+        fired_at = None
+        if self.divider_origin is not None and running:
+            if reference:
+                offset = self.divided_offset(codes)
+                pulse = model._pfd_pulse(offset, self.period, zone, corner.fll_up_a, corner.fll_down_a)
+            else:
+                # Divided edges with no reference hold the detector down
+                pulse = (self.period, -corner.fll_down_a)
+            if pulse is not None:
+                fired_at = min(pulse[0], 0.5 * self.period)
+        pump = pulse if (pulse is not None and codes.en_fll) else None
+
+        # Sampler charge at td, with the pump's own offset through its gate
+        charge = None
+        if codes.en_pump and reference and running and self.divider_origin is not None:
+            loop = self.loop(ratio)
+            error = offset + self.sampler_null_cycles / loop.ring_hz
+            scale = codes.trim / corner.trim_measured
+            gate = corner.gate_periods / loop.ring_hz
+            coulombs = (self.sampler_gain * scale * float(loop.charge(error))
+                        + self.offset_sign * corner.pump_offset_a * gate)
+            charge = (loop.delay_s, coulombs)
+
+        # Move the filter through the period
+        integral = self.filter(codes, pump, charge)
+        average = integral / self.period
+
+        # Advance the ring and place its edges
+        count_edges, div_edges = [], []
+        if running:
+            rate = self.frequency(codes.band, average)
+            start = self.theta
+            stop = start + rate * self.period
+            if self.prescaler_origin is not None:
+                count_edges = self.edges(self.prescaler_origin, 2.0, start, stop, rate, "count_level")
+            if self.divider_origin is not None:
+                div_edges = self.edges(self.divider_origin, ratio / 2, start, stop, rate, "div_level")
+                if reference:
+                    self.divided_edge += 1
+            self.theta = stop
+        if self.prescaler_origin is None and self.count_level:
+            count_edges, self.count_level = [(0.0, 0)], 0
+        if self.divider_origin is None and self.div_level:
+            div_edges, self.div_level = [(0.0, 0)], 0
+
+        # Update fired: clear dominates a pulse in the same period
+        fired_edges = []
+        if codes.fired_clear:
+            if self.fired:
+                fired_edges.append((0.0, 0))
+            self.fired = False
+        elif fired_at is not None and not self.fired:
+            self.fired = True
+            fired_edges.append((fired_at, 1))
+
+        return Cycle(count_edges, div_edges, fired_edges, self.vctrl, offset)
+
+    def edges(self, origin, half_period, start, stop, rate, level_name):
+        """Toggles of a divided clock that rises at origin + 2 k half_period ring cycles."""
+        found = []
+        index = math.floor((start - origin) / half_period) + 1
+        level = getattr(self, level_name)
+        while origin + index * half_period <= stop:
+            level = 1 if index % 2 == 0 else 0
+            found.append(((origin + index * half_period - start) / rate, level))
+            index += 1
+        setattr(self, level_name, level)
+        return found
+
+    def filter(self, codes, pump, charge):
+        """Propagate vctrl and the C1 node over one period and return the integral of vctrl."""
+        corner = self.corner
+        levels = [level for flag, level in zip((codes.preset_low, codes.preset_mid, codes.preset_high),
+                                               corner.presets_v) if flag]
+        if levels:
+            # A preset pulls both nodes toward its ladder level
+            target = float(np.mean(levels))
+            decay = math.exp(-self.period / corner.preset_tau_s)
+            integral = target * self.period + (self.vctrl - target) * corner.preset_tau_s * (1 - decay)
+            self.vctrl = target + (self.vctrl - target) * decay
+            self.c1_voltage = target + (self.c1_voltage - target) * decay
+            return integral
+
+        # Events inside the period: end of the helper pulse and the sampler's charge
+        events = [(self.period, None)]
+        current = 0.0
+        if pump is not None:
+            width, current = min(pump[0], self.period), pump[1]
+            events.append((width, "pulse"))
+        if charge is not None:
+            events.append((charge[0], "charge"))
+        events.sort(key=lambda event: event[0])
+
+        ratio = codes.ratio
+        state = np.array([self.vctrl, self.c1_voltage, 0.0, 1.0])
+        now = 0.0
+        for time, kind in events:
+            state = self.propagate(state, time - now, current, ratio)
+            now = time
+            if kind == "pulse":
+                current = 0.0
+            elif kind == "charge":
+                state[0] += charge[1] / corner.c2_farad
+        self.vctrl, self.c1_voltage = float(state[0]), float(state[1])
+        return float(state[2])

@@ -1,0 +1,401 @@
+"""Control logic closed around the plant."""
+
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+
+from chobrel import counting, plant
+
+CASES = Path(__file__).resolve().parents[1] / "cases"
+
+# Registers
+CONTROL = 0x00
+STATUS = 0x04
+RESULT = 0x08
+GAIN_COUNTS = 0x0C
+BAND_COUNTS = 0x10
+
+# Status bits and states
+LOCK = 1 << 0
+SEARCH_FAILED = 1 << 1
+START_FAILED = 1 << 2
+REFERENCE_LOST = 1 << 3
+LOSS_OF_LOCK = 1 << 4
+RATIO_ERROR = 1 << 5
+STATES = ("idle", "bias", "search", "select", "gain_low", "gain_high", "trim", "pull_in", "capture",
+          "locked", "wait_reference", "search_failed", "start_failed")
+
+T0_TENTHS = round(counting.T0 * 10)
+RETRY = 3
+PCLK_NS = 10
+POLL_CYCLES = 32
+
+CODE_PORTS = ("en_bias", "en_ring", "en_divider", "en_prescaler", "en_fll", "en_pump", "wide",
+              "fired_clear", "preset_low", "preset_mid", "preset_high")
+
+
+def say(text):
+    print(f"[logic] {text}", flush=True)
+
+
+def corner(name):
+    return plant.load_corner(CASES / f"plant_{name}.json")
+
+
+def control_word(ratio, start=False, stop=False, t0_tenths=T0_TENTHS, retry=RETRY):
+    return int(start) | int(stop) << 1 | ratio << 4 | t0_tenths << 10 | retry << 20
+
+
+class Harness:
+    """Clocks of the analog IP, made by the plant from the logic's codes."""
+
+    def __init__(self, dut, plant_model):
+        self.dut = dut
+        self.plant = plant_model
+        self.period_ps = 1e12 / plant_model.reference_hz
+        self.reference = True
+        self.cycle = 0
+        self.start_ps = 0
+        self.codes = plant.Codes()
+        self.trace = []
+
+    def read_codes(self):
+        dut = self.dut
+        band = sum(int(getattr(dut, f"band{bit}").value) << bit for bit in range(5))
+        trim = sum(int(getattr(dut, f"trim{bit}").value) << bit for bit in range(5))
+        ratio = sum(int(getattr(dut, f"ratio{bit}").value) << bit for bit in range(3))
+        flags = {name: bool(int(getattr(dut, name).value)) for name in CODE_PORTS}
+        return plant.Codes(band=band, trim=trim, ratio_code=ratio, **flags)
+
+    async def run(self):
+        dut = self.dut
+        while True:
+            # Raise the reference and read the codes it clocked out
+            begin = round(self.cycle * self.period_ps)
+            end = round((self.cycle + 1) * self.period_ps)
+            length = end - begin
+            if self.reference:
+                dut.ref_clk.value = 1
+            await ReadOnly()
+            self.codes = self.read_codes()
+            step = self.plant.step(self.codes, reference=self.reference)
+
+            # Merge this period's edges
+            events = []
+            for signal, edges in ((dut.count_clk, step.count_clk), (dut.div_clk, step.div_clk),
+                                  (dut.fired, step.fired)):
+                for time, level in edges:
+                    events.append((min(max(round(time * 1e12), 1), length - 1), signal, level))
+            if self.reference:
+                events.append((length // 2, dut.ref_clk, 0))
+            events.sort(key=lambda event: event[0])
+
+            now = 0
+            for time, signal, level in events:
+                if time > now:
+                    await Timer(time - now, unit="ps")
+                    now = time
+                signal.value = level
+            await Timer(length - now, unit="ps")
+            self.cycle += 1
+
+    async def cycles(self, count):
+        target = self.cycle + count
+        while self.cycle < target:
+            await Timer(round(self.period_ps * (target - self.cycle)), unit="ps")
+
+
+class Bus:
+    """APB master on pclk."""
+
+    def __init__(self, dut):
+        self.dut = dut
+
+    async def access(self, address, write, data=0):
+        dut = self.dut
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 1
+        dut.penable.value = 0
+        dut.pwrite.value = int(write)
+        dut.paddr.value = address
+        dut.pwdata.value = data
+        await RisingEdge(dut.pclk)
+        dut.penable.value = 1
+        await ReadOnly()
+        value = int(dut.prdata.value) if not write else None
+        error = int(dut.pslverr.value)
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        return value, error
+
+    async def write(self, address, data):
+        return (await self.access(address, True, data))[1]
+
+    async def read(self, address):
+        return (await self.access(address, False))[0]
+
+
+async def reset(dut):
+    dut.presetn.value = 0
+    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "ref_clk", "div_clk", "count_clk", "fired"):
+        getattr(dut, name).value = 0
+    await Timer(50, unit="ns")
+    dut.presetn.value = 1
+    await Timer(50, unit="ns")
+
+
+async def bring_up(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ, **options):
+    """Reset, start the clocks and the plant, and write start."""
+    await reset(dut)
+    cocotb.start_soon(Clock(dut.pclk, PCLK_NS, unit="ns").start())
+    harness = Harness(dut, plant.Plant(corner(corner_name), reference_hz, **options))
+    cocotb.start_soon(harness.run())
+    bus = Bus(dut)
+    await harness.cycles(4)
+    error = await bus.write(CONTROL, control_word(ratio, start=True))
+    assert error == 0, f"start with ratio {ratio} was refused"
+    harness.start_cycle = harness.cycle
+    return harness, bus
+
+
+async def wait_status(harness, bus, condition, limit):
+    """Poll the status register until condition(status) holds or limit cycles pass."""
+    status = await bus.read(STATUS)
+    while not condition(status):
+        if harness.cycle - harness.start_cycle > limit:
+            return status, False
+        await harness.cycles(POLL_CYCLES)
+        status = await bus.read(STATUS)
+    return status, True
+
+
+def state_name(status):
+    code = status >> 8 & 0xF
+    return STATES[code] if code < len(STATES) else f"state {code}"
+
+
+def describe(status):
+    flags = [name for bit, name in ((LOCK, "lock"), (SEARCH_FAILED, "search_failed"),
+                                    (START_FAILED, "start_failed"), (REFERENCE_LOST, "ref_lost"),
+                                    (LOSS_OF_LOCK, "loss_of_lock"), (RATIO_ERROR, "ratio_error"))
+             if status & bit]
+    return f"{state_name(status)} [{', '.join(flags) or 'no flags'}]"
+
+
+async def check_results(harness, bus, ratio):
+    """Check the search's and trim's arithmetic against the counting rules."""
+    result = await bus.read(RESULT)
+    band, trim = result & 0x1F, result >> 8 & 0x1F
+    gain = await bus.read(GAIN_COUNTS)
+    count_low, count_high = gain & 0xFFF, gain >> 16 & 0xFFF
+    finals = await bus.read(BAND_COUNTS)
+    count_band, count_upper = finals & 0xFFF, finals >> 16 & 0xFFF
+    expected_trim = counting.trim_code(count_high - count_low, ratio)
+    target = counting.target_count(ratio, counting.FINAL_CYCLES)
+    say(f"  band {band}, trim {trim} (rule {expected_trim}), gain counts {count_low} and {count_high}, "
+        f"final counts {count_band} and {count_upper} against {float(target):.0f}")
+    assert trim == expected_trim, f"trim {trim} against the rule's {expected_trim}"
+    nearer_upper = abs(count_upper - target) < abs(count_band - target)
+    assert counting.search_failed(count_low, count_high, ratio) is False
+    return band, trim, nearer_upper
+
+
+async def lock_case(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ, hold=512, **options):
+    name = f"lock {corner_name} N = {ratio}"
+    if reference_hz != counting.REFERENCE_HZ:
+        name += f", reference {reference_hz / 1e6:.2f} MHz"
+    say(f"case {name}: start")
+    harness, bus = await bring_up(dut, corner_name, ratio, reference_hz, **options)
+    status, done = await wait_status(harness, bus, lambda s: s & (LOCK | SEARCH_FAILED | START_FAILED), 8000)
+    cycles = harness.cycle - harness.start_cycle
+    say(f"  after {cycles} reference cycles ({cycles / reference_hz * 1e6:.2f} us): {describe(status)}")
+    assert done and status & LOCK, f"no lock: {describe(status)}"
+    band, trim, _ = await check_results(harness, bus, ratio)
+
+    # Hold lock and check the ring sits on the ratio
+    await harness.cycles(hold)
+    status = await bus.read(STATUS)
+    corner_data = harness.plant.corner
+    low, high = (share * corner_data.vdd for share in counting.CONTROL_RANGE)
+    share = (harness.plant.vctrl - low) / (high - low)
+    ring = plant.frequency(corner_data, harness.codes.band, harness.plant.vctrl)
+    say(f"  after {hold} more cycles: {describe(status)}, vctrl {harness.plant.vctrl:.4f} V "
+        f"({100 * share:.1f} % of the control range), ring {ring / 1e9:.5f} GHz")
+    assert status & LOCK and not status & LOSS_OF_LOCK, f"lock not held: {describe(status)}"
+    assert int(dut.lock.value) == 1, "lock port is low while the status reads lock"
+    assert abs(ring / (ratio * reference_hz) - 1) < 1e-3, "ring is off its ratio in lock"
+    say(f"case {name}: pass")
+    return harness, bus
+
+
+@cocotb.test()
+async def lock_tt_12(dut):
+    await lock_case(dut, "tt", 12)
+
+
+@cocotb.test()
+async def lock_tt_16(dut):
+    await lock_case(dut, "tt", 16)
+
+
+@cocotb.test()
+async def lock_ss_12(dut):
+    await lock_case(dut, "ss", 12)
+
+
+@cocotb.test()
+async def lock_ss_16(dut):
+    await lock_case(dut, "ss", 16)
+
+
+@cocotb.test()
+async def lock_ff_12(dut):
+    await lock_case(dut, "ff", 12)
+
+
+@cocotb.test()
+async def lock_ff_16(dut):
+    await lock_case(dut, "ff", 16)
+
+
+async def search_failed_case(dut, ratio, reference_hz):
+    name = f"target outside the bands, N = {ratio} on {reference_hz / 1e6:.0f} MHz at tt"
+    say(f"case {name}: start")
+    harness, bus = await bring_up(dut, "tt", ratio, reference_hz)
+    status, done = await wait_status(harness, bus, lambda s: s & (LOCK | SEARCH_FAILED | START_FAILED), 4000)
+    say(f"  after {harness.cycle - harness.start_cycle} reference cycles: {describe(status)}")
+    gain = await bus.read(GAIN_COUNTS)
+    say(f"  gain counts {gain & 0xFFF} and {gain >> 16 & 0xFFF} against "
+        f"{float(counting.target_count(ratio, counting.GAIN_CYCLES)):.0f}")
+    assert done and status & SEARCH_FAILED and not status & LOCK, f"search did not fail: {describe(status)}"
+    await harness.cycles(64)
+    assert not harness.codes.en_ring and not harness.codes.en_pump, "the sequence did not stop"
+    say(f"case {name}: pass")
+
+
+@cocotb.test()
+async def search_failed_above(dut):
+    await search_failed_case(dut, 16, 400e6)
+
+
+@cocotb.test()
+async def search_failed_below(dut):
+    await search_failed_case(dut, 12, 200e6)
+
+
+@cocotb.test()
+async def low_in_band0(dut):
+    """C4: a target inside band 0's range but below its middle must lock."""
+    corner_data = corner("tt")
+    middle = plant.frequency(corner_data, 0, corner_data.presets_v[1])
+    low = plant.frequency(corner_data, 0, corner_data.presets_v[0])
+    target = 0.5 * (low + middle)
+    say(f"case target below band 0's middle: {target / 1e9:.4f} GHz between {low / 1e9:.4f} and "
+        f"{middle / 1e9:.4f} GHz")
+    harness, bus = await lock_case(dut, "tt", 12, reference_hz=target / 12, hold=256)
+    assert harness.codes.band == 0, f"band {harness.codes.band} chosen, not band 0"
+
+
+@cocotb.test()
+async def sampler_gain_zero(dut):
+    """R4 and C3: with no sampler gain lock stays low and start_failed follows."""
+    name = "sampler gain at zero at tt, N = 14"
+    say(f"case {name}: start")
+    harness, bus = await bring_up(dut, "tt", 14, sampler_gain=0.0)
+    locked_seen = False
+    status = await bus.read(STATUS)
+    while not status & (START_FAILED | SEARCH_FAILED) and harness.cycle - harness.start_cycle < 12000:
+        await harness.cycles(POLL_CYCLES)
+        status = await bus.read(STATUS)
+        locked_seen |= bool(status & LOCK)
+    say(f"  after {harness.cycle - harness.start_cycle} reference cycles: {describe(status)}, "
+        f"lock seen {locked_seen}")
+    assert not locked_seen, "lock was asserted with no sampler gain"
+    assert status & START_FAILED and not status & SEARCH_FAILED, f"no start_failed: {describe(status)}"
+    say(f"case {name}: pass")
+
+
+@cocotb.test()
+async def sampler_slip(dut):
+    """R4: a slip after lock drops lock and starts a new search."""
+    corner_data = corner("tt")
+    ratio = 14
+    ring_period = 1 / (ratio * counting.REFERENCE_HZ)
+    slips = math.ceil(corner_data.wide_zone_s / ring_period) + 1
+    harness, bus = await lock_case(dut, "tt", ratio, hold=128)
+    name = f"sampler slip of {slips} ring cycles after lock at tt, N = 14"
+    say(f"case {name}: start")
+    harness.plant.slip(slips)
+    states = set()
+    lost = False
+    for _ in range(40):
+        await harness.cycles(8)
+        status = await bus.read(STATUS)
+        states.add(state_name(status))
+        if not status & LOCK:
+            lost = True
+            break
+    say(f"  lock dropped {lost}, {describe(status)}")
+    assert lost and status & LOSS_OF_LOCK, f"lock held through the slip: {describe(status)}"
+    status, done = await wait_status(harness, bus, lambda s: state_name(s) in ("search", "select"), 12000)
+    say(f"  new search: {describe(status)}")
+    assert done, "no new search after the loss of lock"
+    status, done = await wait_status(harness, bus, lambda s: s & LOCK, 20000)
+    say(f"  relocked {bool(done)}: {describe(status)}")
+    assert done, "no lock after the new search"
+    say(f"case {name}: pass")
+
+
+@cocotb.test()
+async def ratio_out_of_range(dut):
+    """A ratio outside 12 to 16 is refused with an error bit and changes nothing."""
+    harness, bus = await lock_case(dut, "tt", 14, hold=64)
+    name = "ratio out of range while locked at tt, N = 14"
+    say(f"case {name}: start")
+    before = await bus.read(CONTROL)
+    codes_before = harness.codes
+    for ratio in (17, 11, 0, 31):
+        error = await bus.write(CONTROL, control_word(ratio, start=True))
+        await harness.cycles(16)
+        status = await bus.read(STATUS)
+        after = await bus.read(CONTROL)
+        say(f"  ratio {ratio}: pslverr {error}, {describe(status)}, control 0x{after:08x}")
+        assert error == 1, f"ratio {ratio} accepted"
+        assert status & RATIO_ERROR, "ratio_error not set"
+        assert after == before, f"control changed from 0x{before:08x} to 0x{after:08x}"
+        assert status & LOCK and not status & LOSS_OF_LOCK, f"lock disturbed: {describe(status)}"
+        assert harness.codes.ratio_code == codes_before.ratio_code, "ratio pins changed"
+        await bus.write(STATUS, RATIO_ERROR)
+        status = await bus.read(STATUS)
+        assert not status & RATIO_ERROR, "ratio_error did not clear"
+    say(f"case {name}: pass")
+
+
+@cocotb.test()
+async def reference_lost(dut):
+    """The watchdog flags a missing reference and the sequence restarts when it returns."""
+    harness, bus = await lock_case(dut, "tt", 13, hold=64)
+    name = "reference lost for 200 periods while locked at tt, N = 13"
+    say(f"case {name}: start")
+    harness.reference = False
+    await harness.cycles(200)
+    status = await bus.read(STATUS)
+    say(f"  reference missing: {describe(status)}, lock port {int(dut.lock.value)}")
+    assert status & REFERENCE_LOST, "ref_lost not set"
+    assert not status & LOCK and int(dut.lock.value) == 0, "lock reads high with no reference"
+    harness.reference = True
+    harness.start_cycle = harness.cycle
+    status, done = await wait_status(harness, bus, lambda s: state_name(s) in ("bias", "search"), 400)
+    say(f"  reference back: {describe(status)}")
+    assert done, "the sequence did not restart"
+    await bus.write(STATUS, REFERENCE_LOST)
+    status, done = await wait_status(harness, bus, lambda s: s & LOCK, 8000)
+    say(f"  after {harness.cycle - harness.start_cycle} reference cycles: {describe(status)}")
+    assert done, "no lock after the reference returned"
+    assert not status & REFERENCE_LOST, "ref_lost set again with the reference present"
+    say(f"case {name}: pass")
