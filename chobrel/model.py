@@ -235,6 +235,24 @@ def step_response(parameters, step_s, cycles):
     return sampled_loop(parameters, step_s, cycles).errors
 
 
+def capture_excursion(parameters, start_offset_s, null_offset_s, drift_s_per_cycle=0.0,
+                      cycles=counting.CAPTURE_LIMIT_CYCLES):
+    """Largest offset of the divided edge from the reference during capture.
+
+    The helper leaves the divided edge at start_offset_s, drifting by
+    drift_s_per_cycle, and the sampler's nulls sit at null_offset_s plus any
+    whole ring period. The helper stays silent while the result is inside the
+    wide zone.
+    """
+    if not (math.isfinite(null_offset_s) and math.isfinite(drift_s_per_cycle)):
+        raise MeasurementError(f"null at {null_offset_s} s, drift {drift_s_per_cycle} s a cycle")
+
+    # Turn the drift into a vctrl deviation on both capacitors
+    deviation = -drift_s_per_cycle * parameters.reference_hz * parameters.ring_hz / parameters.kvco_hz_per_v
+    run = sampled_loop(parameters, start_offset_s - null_offset_s, cycles, deviation, deviation)
+    return float(np.max(np.abs(run.errors + null_offset_s)))
+
+
 # Noise to output phase (one-sided, rad^2/Hz at the ring)
 
 def _oscillator_path(parameters, frequency_hz):

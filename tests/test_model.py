@@ -332,3 +332,40 @@ def test_noise_by_source():
         model.phase_noise_by_source(parameters, frequency, sampler=1e-12)
     with pytest.raises(MeasurementError):
         model.phase_noise_by_source(parameters, frequency, ring=-1e-10)
+
+
+def worst_capture_excursion(ratio, drift_s_per_cycle, narrow_zone_s=63e-12):
+    """Largest excursion over both start sides, both drift signs and nulls swept over a ring period."""
+    parameters = loop(ratio=ratio, charge_curve=compressed_curve())
+    period = 1 / parameters.ring_hz
+    return max(model.capture_excursion(parameters, side * (narrow_zone_s - 20e-12), k * period / 16, sign * drift_s_per_cycle)
+               for side in (-1, 1) for sign in (-1, 1) for k in range(16))
+
+
+def test_capture_excursion_follows_the_null():
+    parameters = loop(charge_curve=compressed_curve())
+    assert model.capture_excursion(parameters, 0.0, 0.0) == 0.0
+    assert model.capture_excursion(parameters, 43e-12, 0.0) == pytest.approx(43e-12)
+    assert 60e-12 < model.capture_excursion(parameters, 0.0, 60e-12) < 1.3 * 60e-12
+    drifting = model.sampled_loop(parameters, 0.0, 2, -4e-12 * REFERENCE_HZ * RING_HZ / 1.37e9,
+                                  -4e-12 * REFERENCE_HZ * RING_HZ / 1.37e9)
+    assert drifting.errors[1] == pytest.approx(4e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("ratio", [12, 16])
+@pytest.mark.parametrize("drift", [0.0, 2e-12])
+def test_capture_stays_inside_the_wide_zone(ratio, drift):
+    # Design review R3: start at the narrow zone less 20 ps with the null anywhere in a ring period
+    worst = worst_capture_excursion(ratio, drift)
+    print(f"N = {ratio}, drift {drift * 1e12:.0f} ps a cycle: excursion {worst * 1e12:.0f} ps")
+    assert worst < 300e-12
+
+
+# Listed miss: a quiet 32-cycle window inside a 63 ps zone admits up to about 4 ps a cycle of drift,
+# and at that drift at N = 16 the compressed pump slips ring cycles past an 800 ps wide zone
+@pytest.mark.xfail(reason="listed miss: capture slips past the wide zone at the drift the hand-over admits",
+                   strict=False)
+def test_capture_at_the_admitted_drift():
+    worst = worst_capture_excursion(16, 2 * 63e-12 / counting.LOCK_WINDOW_CYCLES)
+    print(f"N = 16: excursion {worst * 1e12:.0f} ps")
+    assert worst < 800e-12
