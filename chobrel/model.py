@@ -37,9 +37,9 @@ class LoopParameters:
     def __post_init__(self):
         for name in ("reference_hz", "kvco_hz_per_v", "charge_slope", "r_ohm", "c1_farad", "c2_farad"):
             _check_positive(name, getattr(self, name))
-        if not (isinstance(self.ratio, (int, np.integer)) and self.ratio > 0):
+        if not (isinstance(self.ratio, (int, np.integer)) and not isinstance(self.ratio, bool) and self.ratio > 0):
             raise MeasurementError(f"ratio is {self.ratio!r}")
-        if not (math.isfinite(self.delay_s) and 0 <= self.delay_s < 1 / self.reference_hz):
+        if not (_is_number(self.delay_s) and 0 <= self.delay_s < 1 / self.reference_hz):
             raise MeasurementError(f"delay of {self.delay_s} s is outside one reference period")
         if self.charge_curve is not None:
             object.__setattr__(self, "charge_curve", _check_curve(self.charge_curve))
@@ -85,8 +85,12 @@ class LoopParameters:
         return np.where(wrapped > errors[-1], high, np.where(wrapped < errors[0], low, inside))
 
 
+def _is_number(value):
+    return isinstance(value, (int, float, np.number)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def _check_positive(name, value):
-    if not (isinstance(value, (int, float, np.number)) and math.isfinite(value) and value > 0):
+    if not (_is_number(value) and value > 0):
         raise MeasurementError(f"{name} is {value!r}, not a positive number")
 
 
@@ -211,7 +215,7 @@ def sampled_loop(parameters, initial_error_s, cycles, vctrl=0.0, c1_voltage=0.0)
     faster ring arrives earlier. vctrl and c1_voltage start as deviations
     from the lock voltage.
     """
-    if not (math.isfinite(initial_error_s) and isinstance(cycles, int) and cycles > 0):
+    if not (_is_number(initial_error_s) and isinstance(cycles, int) and cycles > 0):
         raise MeasurementError(f"step of {initial_error_s} s over {cycles} cycles")
     period = 1 / parameters.reference_hz
     before = _propagator(parameters, parameters.delay_s)
@@ -244,7 +248,7 @@ def capture_excursion(parameters, start_offset_s, null_offset_s, drift_s_per_cyc
     whole ring period. The helper stays silent while the result is inside the
     wide zone.
     """
-    if not (math.isfinite(null_offset_s) and math.isfinite(drift_s_per_cycle)):
+    if not (_is_number(null_offset_s) and _is_number(drift_s_per_cycle)):
         raise MeasurementError(f"null at {null_offset_s} s, drift {drift_s_per_cycle} s a cycle")
 
     # Turn the drift into a vctrl deviation on both capacitors

@@ -220,7 +220,7 @@ def test_pump_scales_with_trim():
 @pytest.mark.parametrize("changes", [
     {"reference_hz": math.nan}, {"c1_farad": -18.6e-12}, {"c2_farad": 0.0}, {"r_ohm": math.inf},
     {"kvco_hz_per_v": -1.37e9}, {"charge_slope": -SLOPE}, {"ratio": 0}, {"ratio": 14.5},
-    {"delay_s": -1e-12}, {"delay_s": 4e-9}, {"delay_s": math.nan},
+    {"delay_s": -1e-12}, {"delay_s": 4e-9}, {"delay_s": math.nan}, {"delay_s": None}, {"ratio": True},
     {"charge_curve": ([], [])},
     {"charge_curve": (np.linspace(-50e-12, 50e-12, 11), np.linspace(-1e-15, 1e-15, 10))},
     {"charge_curve": (np.linspace(-30e-12, 30e-12, 11), np.linspace(-1e-15, 1e-15, 11))},
