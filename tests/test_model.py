@@ -369,3 +369,17 @@ def test_capture_at_the_admitted_drift():
     worst = worst_capture_excursion(16, 2 * 63e-12 / counting.LOCK_WINDOW_CYCLES)
     print(f"N = 16: excursion {worst * 1e12:.0f} ps")
     assert worst < 800e-12
+
+
+def test_ring_jitter_of_a_first_order_loop():
+    # a / f^2 through f^2 / (f^2 + fc^2) integrates to a (atan(f2 / fc) - atan(f1 / fc)) / fc
+    corner = 5e6
+    parameters = first_order_loop(corner)
+    frequency = np.logspace(4, math.log10(150e6), 2001)
+    level = 2 * 10 ** (-8.8) * 1e12
+    found = model.phase_noise_by_source(parameters, frequency, ring=level / frequency ** 2)
+    jitter = model.integrated_jitter(frequency, found["ring"], parameters.ring_hz)
+    expected = math.sqrt(level * (math.atan(150e6 / corner) - math.atan(10e3 / corner)) / corner)
+    expected /= 2 * math.pi * parameters.ring_hz
+    print(f"ring jitter {jitter * 1e12:.3f} ps against {expected * 1e12:.3f} ps")
+    assert jitter == pytest.approx(expected, rel=1e-3)
