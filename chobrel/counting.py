@@ -27,13 +27,13 @@ T0 = 66.9
 
 # Start-up steps in reference cycles
 BIAS_STEP_CYCLES = 64
-SEARCH_DECISION_STEP_CYCLES = SEARCH_CYCLES + 4
-SEARCH_FINAL_STEP_CYCLES = FINAL_CYCLES + 4
+BAND_SETTLE_CYCLES = 4
+SEARCH_DECISION_STEP_CYCLES = BAND_SETTLE_CYCLES + SEARCH_CYCLES
+SEARCH_FINAL_STEP_CYCLES = BAND_SETTLE_CYCLES + FINAL_CYCLES
 SEARCH_STEP_CYCLES = BAND_BITS * SEARCH_DECISION_STEP_CYCLES + 2 * SEARCH_FINAL_STEP_CYCLES
 GAIN_PRESET_STEP_CYCLES = SETTLE_CYCLES + GAIN_CYCLES
 GAIN_STEP_CYCLES = 2 * GAIN_PRESET_STEP_CYCLES
 PULL_IN_LIMIT_CYCLES = 600
-PULL_IN_QUIET_CYCLES = 32
 CAPTURE_LIMIT_CYCLES = 300
 
 # Counts this close to an integer are taken as that integer, to keep float noise off exact targets
@@ -41,7 +41,7 @@ INTEGER_TOLERANCE = 1e-9
 
 
 def _count_clk_periods(frequency_hz, cycles):
-    if not (math.isfinite(frequency_hz) and frequency_hz > 0):
+    if not (isinstance(frequency_hz, numbers.Real) and math.isfinite(frequency_hz) and frequency_hz > 0):
         raise MeasurementError(f"ring frequency is {frequency_hz}")
     if not (isinstance(cycles, int) and cycles > 0):
         raise MeasurementError(f"gate of {cycles} reference cycles")
@@ -59,7 +59,7 @@ def window_count(frequency_hz, cycles, phase):
     count_clk edge falls after the gate opens, as a share of a count_clk
     period, so phase 0 puts an edge exactly on the opening and counts it.
     """
-    if not (math.isfinite(phase) and 0 <= phase < 1):
+    if not (isinstance(phase, numbers.Real) and math.isfinite(phase) and 0 <= phase < 1):
         raise MeasurementError(f"window phase {phase} is outside [0, 1)")
     periods = _count_clk_periods(frequency_hz, cycles)
     return max(0, math.ceil(periods - phase))

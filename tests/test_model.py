@@ -338,7 +338,8 @@ def worst_capture_excursion(ratio, drift_s_per_cycle, narrow_zone_s=63e-12):
     """Largest excursion over both start sides, both drift signs and nulls swept over a ring period."""
     parameters = loop(ratio=ratio, charge_curve=compressed_curve())
     period = 1 / parameters.ring_hz
-    return max(model.capture_excursion(parameters, side * (narrow_zone_s - 20e-12), k * period / 16, sign * drift_s_per_cycle)
+    start = narrow_zone_s - 20e-12
+    return max(model.capture_excursion(parameters, side * start, k * period / 16, sign * drift_s_per_cycle)
                for side in (-1, 1) for sign in (-1, 1) for k in range(16))
 
 
