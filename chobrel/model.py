@@ -423,6 +423,13 @@ class _Ring:
         self.state = np.array([vctrl - vctrl_lock, vctrl - vctrl_lock, 0.0, 1.0])
         self.offset = 0.0
         self.lowest = self.highest = vctrl
+        self.propagators = {}
+
+    def propagate(self, duration, current):
+        key = (duration, current)
+        if key not in self.propagators:
+            self.propagators[key] = _propagator(self.loop, duration, current)
+        return self.propagators[key] @ self.state
 
     @property
     def vctrl(self):
@@ -452,7 +459,7 @@ class _Ring:
         self.state[2] = 0.0
         now = 0.0
         for time, kind in events:
-            self.state = _propagator(self.loop, time - now, current) @ self.state
+            self.state = self.propagate(time - now, current)
             now = time
             if kind == "pulse end":
                 current = 0.0
