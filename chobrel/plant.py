@@ -320,5 +320,7 @@ class Plant:
                 current = 0.0
             elif kind == "charge":
                 state[0] += charge[1] / corner.c2_farad
-        self.vctrl, self.c1_voltage = float(state[0]), float(state[1])
+        # The pumps cannot drive the filter past the rails
+        self.vctrl = min(max(float(state[0]), 0.0), corner.vdd)
+        self.c1_voltage = min(max(float(state[1]), 0.0), corner.vdd)
         return float(state[2])

@@ -13,10 +13,11 @@ package chobrel_pkg;
         TRIM            = 4'd6,
         PULL_IN         = 4'd7,
         CAPTURE         = 4'd8,
-        LOCKED          = 4'd9,
-        WAIT_REFERENCE  = 4'd10,
-        SEARCH_FAILED   = 4'd11,
-        START_FAILED    = 4'd12
+        CONFIRM         = 4'd9,
+        LOCKED          = 4'd10,
+        WAIT_REFERENCE  = 4'd11,
+        SEARCH_FAILED   = 4'd12,
+        START_FAILED    = 4'd13
     } state_t;
 
     localparam int COUNT_WIDTH = 12;
@@ -33,6 +34,7 @@ package chobrel_pkg;
     localparam int CAPTURE_LIMIT_CYCLES = 300;
     localparam int LOCK_WINDOW_CYCLES = 32;
     localparam int LOCK_WINDOWS = 8;
+    localparam int CONFIRM_WINDOWS = 12;
 
     // Reset values of the control fields
     localparam logic [4:0] RATIO_DEFAULT = 5'd14;

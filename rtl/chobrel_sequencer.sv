@@ -71,6 +71,9 @@ module chobrel_sequencer
     logic              reference_lost_seen;
     logic [1:0]        guard;
     logic              fired_window;
+    logic [5:0]        quiet;
+    logic              windows_valid;
+    logic              window_done;
     logic [3:0]        good_windows;
     logic signed [9:0] drift;
     logic signed [9:0] difference;
@@ -108,6 +111,7 @@ module chobrel_sequencer
                         || {1'b0, final_target} > {1'b0, count} + 2'd2;
 
     assign last_attempt = {1'b0, attempts} + 4'd1 >= {1'b0, retry};
+    assign window_done = cycle_done && windows_valid && !cycle_restart;
     assign difference = $signed({2'b0, cycle_count}) - 10'sd32;
     assign drift_next = drift + difference;
 
@@ -172,6 +176,8 @@ module chobrel_sequencer
             fired_clear <= 1'b0;
             guard <= '0;
             fired_window <= 1'b0;
+            quiet <= '0;
+            windows_valid <= 1'b0;
             good_windows <= '0;
             drift <= '0;
         end else begin
@@ -184,6 +190,13 @@ module chobrel_sequencer
             fired_clear <= guard == 2'd3;
             if (guard != '0) guard <= guard - 1'b1;
             if (guard == '0 && fired_seen) fired_window <= 1'b1;
+
+            // Count cycles since the helper last fired
+            if (guard != '0 || fired_seen) quiet <= '0;
+            else if (quiet != '1) quiet <= quiet + 1'b1;
+
+            // A window that ends before the restart has taken effect is stale
+            if (cycle_restart) windows_valid <= 1'b1;
 
             if (command_arrived && start_command) begin
                 state <= BIAS;
@@ -277,21 +290,22 @@ module chobrel_sequencer
                         state <= PULL_IN;
                         elapsed <= '0;
                         cycle_restart <= 1'b1;
+                        windows_valid <= 1'b0;
                         guard <= 2'd3;
                         fired_clear <= 1'b1;
-                        fired_window <= 1'b0;
                     end
 
-                    // Hand over once a window holds its count with the helper quiet
+                    // Hand over once a window holds its count and the helper has been quiet
+                    // for a window's length. Fired is cleared each time it is seen.
                     PULL_IN: begin
-                        if (cycle_done) begin
-                            if (difference >= -10'sd1 && difference <= 10'sd1 && !fired_window) begin
-                                state <= CAPTURE;
-                                elapsed <= '0;
-                                cycle_restart <= 1'b1;
-                                good_windows <= '0;
-                                drift <= '0;
-                            end
+                        if (window_done && difference >= -10'sd1 && difference <= 10'sd1
+                            && quiet >= 6'(LOCK_WINDOW_CYCLES)) begin
+                            state <= CAPTURE;
+                            elapsed <= '0;
+                            cycle_restart <= 1'b1;
+                            windows_valid <= 1'b0;
+                            good_windows <= '0;
+                            drift <= '0;
                             guard <= 2'd3;
                             fired_clear <= 1'b1;
                             fired_window <= 1'b0;
@@ -302,6 +316,9 @@ module chobrel_sequencer
                             attempts <= attempts + 1'b1;
                             elapsed <= '0;
                             band <= 5'b10000;
+                        end else if (guard == '0 && fired_seen) begin
+                            guard <= 2'd3;
+                            fired_clear <= 1'b1;
                         end
                     end
 
@@ -314,7 +331,7 @@ module chobrel_sequencer
                             attempts <= attempts + 1'b1;
                             elapsed <= '0;
                             band <= 5'b10000;
-                        end else if (cycle_done) begin
+                        end else if (window_done) begin
                             if (difference < -10'sd1 || difference > 10'sd1
                                 || drift_next < -10'sd1 || drift_next > 10'sd1) begin
                                 good_windows <= '0;
@@ -323,22 +340,44 @@ module chobrel_sequencer
                                 drift <= drift_next;
                                 if (good_windows != 4'd15) good_windows <= good_windows + 1'b1;
                                 if (good_windows >= 4'(LOCK_WINDOWS - 1) && drift_next == '0) begin
-                                    state <= LOCKED;
-                                    attempts <= '0;
+                                    state <= CONFIRM;
+                                    good_windows <= '0;
                                 end
+                            end
+                        end
+                    end
+
+                    // Hold the qualified lock with lock low before it counts as a success.
+                    // A dead sampler leaves the phase to the helper's residual error, which can
+                    // take longer than the qualifying windows to reach the wide zone.
+                    CONFIRM: begin
+                        if (fired_window || (window_done && (difference <= -10'sd2 || difference >= 10'sd2
+                                             || drift_next <= -10'sd2 || drift_next >= 10'sd2))) begin
+                            if (last_attempt) state <= START_FAILED;
+                            else state <= BIAS;
+                            start_failed <= last_attempt;
+                            attempts <= attempts + 1'b1;
+                            elapsed <= '0;
+                            band <= 5'b10000;
+                        end else if (window_done) begin
+                            drift <= drift_next;
+                            good_windows <= good_windows + 1'b1;
+                            if (good_windows == 4'(CONFIRM_WINDOWS - 1)) begin
+                                state <= LOCKED;
+                                attempts <= '0;
                             end
                         end
                     end
 
                     // R4: fired, a window off by two or a drift of two loses lock
                     LOCKED: begin
-                        if (fired_window || (cycle_done && (difference <= -10'sd2 || difference >= 10'sd2
+                        if (fired_window || (window_done && (difference <= -10'sd2 || difference >= 10'sd2
                                              || drift_next <= -10'sd2 || drift_next >= 10'sd2))) begin
                             state <= BIAS;
                             loss_toggle <= ~loss_toggle;
                             elapsed <= '0;
                             band <= 5'b10000;
-                        end else if (cycle_done) begin
+                        end else if (window_done) begin
                             drift <= drift_next;
                         end
                     end
@@ -372,7 +411,7 @@ module chobrel_sequencer
                 decoded = {1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0};
             PULL_IN:
                 decoded = {1'b1, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
-            CAPTURE:
+            CAPTURE, CONFIRM:
                 decoded = {1'b1, 1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
             LOCKED:
                 decoded = {1'b1, 1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1};

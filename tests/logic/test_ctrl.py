@@ -27,7 +27,7 @@ REFERENCE_LOST = 1 << 3
 LOSS_OF_LOCK = 1 << 4
 RATIO_ERROR = 1 << 5
 STATES = ("idle", "bias", "search", "select", "gain_low", "gain_high", "trim", "pull_in", "capture",
-          "locked", "wait_reference", "search_failed", "start_failed")
+          "confirm", "locked", "wait_reference", "search_failed", "start_failed")
 
 T0_TENTHS = round(counting.T0 * 10)
 RETRY = 3
@@ -61,7 +61,7 @@ class Harness:
         self.cycle = 0
         self.start_ps = 0
         self.codes = plant.Codes()
-        self.trace = []
+        self.lock_cycle = None
 
     def read_codes(self):
         dut = self.dut
@@ -82,6 +82,8 @@ class Harness:
                 dut.ref_clk.value = 1
             await ReadOnly()
             self.codes = self.read_codes()
+            if self.lock_cycle is None and int(dut.lock.value):
+                self.lock_cycle = self.cycle
             step = self.plant.step(self.codes, reference=self.reference)
 
             # Merge this period's edges
@@ -160,6 +162,7 @@ async def bring_up(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ, 
     error = await bus.write(CONTROL, control_word(ratio, start=True))
     assert error == 0, f"start with ratio {ratio} was refused"
     harness.start_cycle = harness.cycle
+    harness.lock_cycle = None
     return harness, bus
 
 
@@ -212,9 +215,11 @@ async def lock_case(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ,
     say(f"case {name}: start")
     harness, bus = await bring_up(dut, corner_name, ratio, reference_hz, **options)
     status, done = await wait_status(harness, bus, lambda s: s & (LOCK | SEARCH_FAILED | START_FAILED), 8000)
-    cycles = harness.cycle - harness.start_cycle
-    say(f"  after {cycles} reference cycles ({cycles / reference_hz * 1e6:.2f} us): {describe(status)}")
+    say(f"  after {harness.cycle - harness.start_cycle} reference cycles: {describe(status)}")
     assert done and status & LOCK, f"no lock: {describe(status)}"
+    cycles = harness.lock_cycle - harness.start_cycle
+    say(f"  lock asserted {cycles} reference cycles after the start was written "
+        f"({cycles / reference_hz * 1e6:.2f} us)")
     band, trim, _ = await check_results(harness, bus, ratio)
 
     # Hold lock and check the ring sits on the ratio
