@@ -5,6 +5,6 @@ A cold start in the model with the sampler's charge scaled by 1e-6 asserted lock
 
 The lock is lost later, when the edge reaches the wide zone and `fired` is set, so the sequencer searches again. A dead or badly mistrimmed sampler can therefore show lock for a few microseconds after each search.
 
-This is not fixed. A fix must give the rule a drift it can see, for example a fixed kick from `fll_pump` at the start of capture that a working sampler absorbs and that carries the edge out of the wide zone within 256 cycles when the sampler is dead (about 5 ps a cycle, against the residual drifts above). The test of this case is kept as a listed miss.
+This is not fixed. A charge of 60 fC from `fll_pump` into vctrl at the start of capture was tried in a scratch copy of the model, to give the rule a drift that it can see. It jumps vctrl by about 40 mV before C1 takes the charge, so capture with a working sampler also fired, at all 16 offsets at N = 12, and it is no fix as sized. Two quiet windows before the hand-over did not help either. The test of this case is kept as a listed miss.
 
 Seen in `test_cold_start_with_a_dead_sampler_stays_unlocked` (synthetic band table, 20 uA helper currents, 63 ps and 500 ps zones).
