@@ -5,6 +5,6 @@ The pull-in hands over to capture after one 32-cycle window in which the helper 
 
 The sampler's pump compresses past about 10 ps of timing error, so it gives at most about 0.8 fC a cycle. At 4 ps a cycle of drift it needs close to 100 cycles to take out the frequency error, and the divided edge slips whole ring periods meanwhile. Swept over the sampler's null across one ring period, with the start at the narrow zone less 20 ps, the edge went out to 568 ps at N = 12, 727 ps at N = 14 and 862 ps at N = 16. At 2 ps a cycle it stayed within 257 ps, inside the wide zone's lower bound of 300 ps.
 
-An edge past the wide zone sets `fired`, which ends the attempt, and a second attempt takes the cold start past 10 us. This is not fixed. A hand-over window of 64 quiet cycles would halve the admitted drift to about 2 ps a cycle for 32 more cycles of pull-in. The case at N = 16 is kept as a listed miss.
+An edge past the wide zone sets `fired`, which ends the attempt, and a second attempt takes the cold start past 10 us. This is not fixed. A hand-over after two quiet windows would halve the admitted drift to about 2 ps a cycle. In a scratch copy of the model it lowered the largest drift left at N = 16 from 1.95 to 1.67 ps a cycle and moved the slowest lock from 7.03 to 7.35 us. The case at N = 16 is kept as a listed miss.
 
 Seen in `test_capture_stays_inside_the_wide_zone` and `test_capture_at_the_admitted_drift`, with the tt loop figures and a pump curve compressed to 0.65 of its slope at 20 ps.
