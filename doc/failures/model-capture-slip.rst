@@ -3,8 +3,8 @@ Capture slips at the drift the hand-over admits
 
 The pull-in hands over to capture after one 32-cycle window in which the helper stayed quiet inside the narrow zone. With a 63 ps zone that admits a drift of up to about 4 ps a cycle, and the cold starts in the model left between 0.23 and 2.8 ps a cycle.
 
-The sampler's pump compresses past about 10 ps of timing error, so it gives at most about 0.8 fC a cycle. At 4 ps a cycle of drift it needs close to 100 cycles to take out the frequency error, and the divided edge slips whole ring periods meanwhile. Swept over the sampler's null across one ring period, with the start at the narrow zone less 20 ps, the edge went out to 568 ps at N = 12, 727 ps at N = 14 and 862 ps at N = 16. At 2 ps a cycle it stayed within 257 ps, inside the wide zone's lower bound of 300 ps.
+The sampler's pump compresses past about 10 ps of timing error, so it gives at most about 0.8 fC a cycle. At 4 ps a cycle of drift it needs close to 100 cycles to take out the frequency error, and the divided edge slips whole ring periods meanwhile. With the sampler's null swept over 32 points of one ring period and the start at the narrow zone less 20 ps, the edge went out to 568 ps at N = 12, 727 ps at N = 14 and 862 ps at N = 16 at 4 ps a cycle. The listed-miss test, with 16 points and 3.9 ps a cycle, gives 849 ps at N = 16. At 2 ps a cycle it stayed within 257 ps, inside the wide zone's lower bound of 300 ps.
 
 An edge past the wide zone sets `fired`, which ends the attempt, and a second attempt takes the cold start past 10 us. This is not fixed. A hand-over after two quiet windows would halve the admitted drift to about 2 ps a cycle. In a scratch copy of the model it lowered the largest drift left at N = 16 from 1.95 to 1.67 ps a cycle and moved the slowest lock from 7.03 to 7.35 us. The case at N = 16 is kept as a listed miss.
 
-Seen in `test_capture_stays_inside_the_wide_zone` and `test_capture_at_the_admitted_drift`, with the tt loop figures and a pump curve compressed to 0.65 of its slope at 20 ps.
+Seen in a scratch sweep of `chobrel.model.capture_excursion` and in `test_capture_stays_inside_the_wide_zone` and `test_capture_at_the_admitted_drift`, with the tt loop figures and a pump curve compressed to 0.65 of its slope at 20 ps.
