@@ -117,7 +117,7 @@ def main():
     say("cases in cocotb around the plant")
     results = run_cases(folder)
     for name, passed in results.items():
-        print(f"case {name} = {'pass' if passed else 'fail'}")
+        print(f"case {name}: {'pass' if passed else 'fail'}")
     failures = sum(not passed for passed in results.values())
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

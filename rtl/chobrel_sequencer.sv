@@ -98,12 +98,16 @@ module chobrel_sequencer
     logic [COUNT_WIDTH:0]   band_distance;
     logic [COUNT_WIDTH:0]   upper_distance;
     logic                   band_fails;
+    logic                   trial_fast;
 
     assign {start_command, stop_command, command_ratio, command_t0, command_retry} = command;
     assign search_target = COUNT_WIDTH'(ratio_n) * COUNT_WIDTH'(SEARCH_CYCLES / 4);
     assign final_target = COUNT_WIDTH'(ratio_n) * COUNT_WIDTH'(FINAL_CYCLES / 4);
     assign band_distance = count_band > final_target ? count_band - final_target : final_target - count_band;
     assign upper_distance = count > final_target ? count - final_target : final_target - count;
+
+    // Keep a trial bit when its band counts at most the target
+    assign trial_fast = count > search_target;
 
     // C4: fail only when the target lies more than two counts outside the gain step's counts
     assign band_fails = count <= count_low
@@ -227,12 +231,12 @@ module chobrel_sequencer
 
                     // Keep each bit whose trial band counts at most the target
                     SEARCH: if (count_done) begin
-                        if (count > search_target) band[bit_index] <= 1'b0;
+                        if (trial_fast) band[bit_index] <= 1'b0;
                         count_start <= 1'b1;
                         settle_cycles <= 9'(BAND_SETTLE_CYCLES);
                         if (bit_index == '0) begin
                             state <= SELECT;
-                            chosen <= count > search_target ? band & ~(5'b1 << bit_index) : band;
+                            chosen <= trial_fast ? band & ~(5'b1 << bit_index) : band;
                             upper_step <= 1'b0;
                             length_cycles <= 9'(FINAL_CYCLES);
                         end else begin
