@@ -10,7 +10,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.spice)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(LEVELS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard xschem/asap7/*.sym) xschem/xschemrc
 
-.PHONY: all netlists venv test pytest signoff pending loop-tt clean
+.PHONY: all netlists venv test pytest signoff pending loop-tt logic rtl-lint clean
 .SECONDARY:
 
 all: netlists venv
@@ -56,6 +56,14 @@ test: pytest pending signoff
 loop-tt: all
 	-signoff sim signoff/chobrel.toml loop --corner tt
 	$(PY) -m chobrel.plot_lock build/signoff/chobrel.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+# Run the logic bench (cocotb cases around the plant and the reset test)
+logic: venv
+	$(PY) -m chobrel.logic
+
+# Synthesise the control logic with yosys to show that it maps
+rtl-lint:
+	yosys -q -p "read_slang rtl/chobrel_pkg.sv $(filter-out rtl/chobrel_pkg.sv,$(wildcard rtl/*.sv)) --top chobrel_ctrl; synth -top chobrel_ctrl; check -assert"
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
 TOPLEVEL = "chobrel_ctrl"
-TEST_MODULE = "test_ctrl"
+TEST_MODULE = "ctrl_cases"
 PACKAGE = "chobrel_pkg.sv"
 
 
