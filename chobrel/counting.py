@@ -20,6 +20,7 @@ BAND_BITS = 5
 RATIOS = (12, 13, 14, 15, 16)
 LOCK_WINDOW_CYCLES = 32
 LOCK_WINDOWS = 8
+CONFIRM_WINDOWS = 12
 TRIM_RANGE = (1, 31)
 
 # First cut: trim 16 at N = 14 for 1.372 GHz/V at 0.70 V (58.54 counts); the gain bench's bandwidth centring may move it
@@ -222,13 +223,21 @@ class LockDetector:
     In capture, fired ends the attempt and the sequencer starts again from
     bias. A window is good when its count is within 1 of LOCK_WINDOW_CYCLES
     and the running drift (the sum of the windows' differences) stays within
-    1. Any other window restarts the run and the drift. Lock is asserted at
-    the end of the LOCK_WINDOWS-th good window in a row, or of a later one,
-    once the drift is zero. In lock, fired, a window 2 or more off or a drift
-    of 2 loses lock, and the sequencer searches again.
+    1. Any other window restarts the run and the drift. The capture qualifies
+    at the end of the LOCK_WINDOWS-th good window in a row, or of a later one,
+    once the drift is zero. It is then confirmed for confirm_windows more
+    windows with lock still low, and lock is asserted after them. In
+    confirmation and in lock, fired, a window 2 or more off or a drift of 2
+    ends it: the attempt starts again from bias, or lock is lost and the
+    sequencer searches again.
     """
 
-    def __init__(self):
+    def __init__(self, confirm_windows=CONFIRM_WINDOWS):
+        if not (isinstance(confirm_windows, int) and confirm_windows >= 0):
+            raise MeasurementError(f"{confirm_windows!r} confirmation windows")
+        self.confirm_windows = confirm_windows
+        self.qualified = False
+        self.confirmed = 0
         self.locked = False
         self.lost = False
         self.ended = None
@@ -242,14 +251,25 @@ class LockDetector:
             raise MeasurementError(f"window count {count!r}")
         difference = count - LOCK_WINDOW_CYCLES
         drift = self.drift + difference
+        held = not fired and abs(difference) < 2 and abs(drift) < 2
 
         # Watch a held lock
         if self.locked:
-            if fired or abs(difference) >= 2 or abs(drift) >= 2:
+            if not held:
                 self.locked = False
                 self.lost = True
                 self.ended = "lock lost"
             self.drift = drift
+            return self.locked
+
+        # Confirm a qualified capture
+        if self.qualified:
+            if not held:
+                self.ended = "lost in confirmation"
+                return False
+            self.drift = drift
+            self.confirmed += 1
+            self.locked = self.confirmed >= self.confirm_windows
             return self.locked
 
         # Build a run of good windows
@@ -263,15 +283,16 @@ class LockDetector:
         self.good += 1
         self.drift = drift
         if self.good >= LOCK_WINDOWS and drift == 0:
-            self.locked = True
+            self.qualified = True
+            self.locked = self.confirm_windows == 0
         return self.locked
 
 
-def lock_window(counts, fired):
+def lock_window(counts, fired, confirm_windows=CONFIRM_WINDOWS):
     """Index of the window in which lock is first asserted, or None."""
     if len(counts) != len(fired):
         raise MeasurementError(f"{len(counts)} window counts against {len(fired)} fired flags")
-    detector = LockDetector()
+    detector = LockDetector(confirm_windows)
     for index, (count, flag) in enumerate(zip(counts, fired)):
         if detector.window(count, flag):
             return index

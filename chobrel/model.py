@@ -513,7 +513,7 @@ def lock_voltage(frequency, band, vdd, ratio, reference_hz):
 
 def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s, wide_zone_s,
                measured_trim=16, t0=counting.T0, worst=True, phase=0.5, start_offset_s=None,
-               window_offset=0.5):
+               window_offset=0.5, confirm_windows=counting.CONFIRM_WINDOWS):
     """Walk the start-up sequence from bias to lock.
 
     frequency(band, vctrl) is the ring's measured frequency. loop carries the
@@ -524,8 +524,9 @@ def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s,
     divided edge's offset from the reference when pull-in begins (half a
     reference period if not given).
 
-    The lock windows are read window_offset reference periods after the
-    reference edge. In lock the divided edge sits on the reference edge, so
+    confirm_windows sets the windows that confirm a qualified capture before
+    lock is asserted. The lock windows are read window_offset reference
+    periods after the reference edge. In lock the divided edge sits on the reference edge, so
     windows read on that edge would see it on either side and count 31 or 33.
     """
     _check_positive("vdd", vdd)
@@ -587,11 +588,12 @@ def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s,
     steps["pull_in"] = len(fired)
     found["pull_in_errors"] = np.array(pull_in)
 
-    # Capture on the sampler with the wide zone
-    detector = counting.LockDetector()
+    # Capture on the sampler with the wide zone, then confirm
+    detector = counting.LockDetector(confirm_windows)
     capture = [ring.offset]
+    qualified_at = None
     while not detector.locked and detector.ended is None:
-        if len(capture) - 1 + window > counting.CAPTURE_LIMIT_CYCLES:
+        if not detector.qualified and len(capture) - 1 + window > counting.CAPTURE_LIMIT_CYCLES:
             detector.ended = "lock not reached in capture"
             break
         fired = False
@@ -602,7 +604,10 @@ def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s,
             capture.append(ring.offset)
         count = _window_count(np.array(capture) / period, len(capture) - 1 - window, window_offset)
         detector.window(count, fired)
-    steps["capture"] = len(capture) - 1
+        if detector.qualified and qualified_at is None:
+            qualified_at = len(capture) - 1
+    steps["capture"] = qualified_at if qualified_at is not None else len(capture) - 1
+    steps["confirm"] = len(capture) - 1 - steps["capture"]
     found["capture_errors"] = np.array(capture)
     found["vctrl_range"] = (ring.lowest, ring.highest)
     if not detector.locked:

@@ -231,20 +231,43 @@ def test_sequence_fits_its_budget():
 
 
 def test_lock_after_eight_good_windows():
-    assert counting.lock_window([32] * 8, [False] * 8) == 7
-    assert counting.lock_window([33, 31, 32, 32, 31, 33, 32, 32], [False] * 8) == 7
-    assert counting.lock_window([32] * 7, [False] * 7) is None
+    assert counting.lock_window([32] * 8, [False] * 8, confirm_windows=0) == 7
+    assert counting.lock_window([33, 31, 32, 32, 31, 33, 32, 32], [False] * 8, confirm_windows=0) == 7
+    assert counting.lock_window([32] * 7, [False] * 7, confirm_windows=0) is None
+
+
+def test_lock_after_confirmation():
+    windows = counting.LOCK_WINDOWS + counting.CONFIRM_WINDOWS
+    assert counting.lock_window([32] * windows, [False] * windows) == windows - 1
+    assert counting.lock_window([32] * (windows - 1), [False] * (windows - 1)) is None
+
+
+@pytest.mark.parametrize("count, fired", [(34, False), (30, False), (32, True)])
+def test_confirmation_ends_the_attempt(count, fired):
+    detector = counting.LockDetector()
+    for _ in range(counting.LOCK_WINDOWS + 3):
+        detector.window(32, False)
+    assert detector.qualified and not detector.locked
+    detector.window(count, fired)
+    assert detector.ended == "lost in confirmation" and not detector.locked
+
+
+def test_confirmation_holds_through_single_count_jitter():
+    detector = counting.LockDetector()
+    for count in [32] * counting.LOCK_WINDOWS + [33, 31] * (counting.CONFIRM_WINDOWS // 2):
+        detector.window(count, False)
+    assert detector.locked
 
 
 def test_lock_waits_for_the_drift_to_close():
     counts = [33] + [32] * 9 + [31, 32]
-    assert counting.lock_window(counts, [False] * len(counts)) == 10
+    assert counting.lock_window(counts, [False] * len(counts), confirm_windows=0) == 10
 
 
 def test_fired_in_capture_ends_the_attempt():
     fired = [False] * 12
     fired[3] = True
-    assert counting.lock_window([32] * 12, fired) is None
+    assert counting.lock_window([32] * 12, fired, confirm_windows=0) is None
     detector = counting.LockDetector()
     detector.window(32, True)
     assert detector.ended == "fired in capture"
@@ -253,28 +276,30 @@ def test_fired_in_capture_ends_the_attempt():
 
 
 def test_lock_restarts_on_a_bad_window():
-    assert counting.lock_window([32, 32, 34] + [32] * 9, [False] * 12) == 10
-    assert counting.lock_window([33, 33] + [32] * 8, [False] * 10) == 9
+    assert counting.lock_window([32, 32, 34] + [32] * 9, [False] * 12, confirm_windows=0) == 10
+    assert counting.lock_window([33, 33] + [32] * 8, [False] * 10, confirm_windows=0) == 9
 
 
 @pytest.mark.parametrize("after, fired", [([34], [False]), ([30], [False]), ([32], [True]),
                                           ([33, 32, 33], [False] * 3), ([31, 31], [False] * 2)])
 def test_lock_is_lost(after, fired):
     detector = counting.LockDetector()
-    states = [detector.window(32, False) for _ in range(8)]
+    states = [detector.window(32, False) for _ in range(counting.LOCK_WINDOWS + counting.CONFIRM_WINDOWS)]
     assert states[-1]
     states = [detector.window(count, flag) for count, flag in zip(after, fired)]
     assert not states[-1] and detector.lost and detector.ended == "lock lost"
 
 
 def test_lock_holds_through_single_count_jitter():
-    detector = counting.LockDetector()
+    detector = counting.LockDetector(confirm_windows=0)
     for count in [32] * 8 + [33, 31, 31, 33, 32]:
         detector.window(count, False)
     assert detector.locked and not detector.lost
 
 
 def test_lock_refuses_garbled_windows():
+    with pytest.raises(MeasurementError):
+        counting.LockDetector(confirm_windows=-1)
     with pytest.raises(MeasurementError):
         counting.lock_window([32, 32], [False])
     with pytest.raises(MeasurementError):

@@ -255,9 +255,10 @@ def test_cold_start_locks_in_time(ratio, offset):
           f"band {started.band}, trim {started.trim}, {started.lock_time_s * 1e6:.2f} us")
     assert started.locked and started.failure is None
     assert started.lock_time_s == pytest.approx(sum(started.steps.values()) / REFERENCE_HZ)
-    assert started.lock_time_s < 8.0e-6
+    assert started.lock_time_s < 10e-6
     assert started.steps["search"] == counting.SEARCH_STEP_CYCLES
     assert started.steps["capture"] == counting.LOCK_WINDOWS * counting.LOCK_WINDOW_CYCLES
+    assert started.steps["confirm"] == counting.CONFIRM_WINDOWS * counting.LOCK_WINDOW_CYCLES
     frequency = bands()(started.band, started.vctrl_lock)
     assert frequency == pytest.approx(ratio * REFERENCE_HZ, rel=1e-6)
     assert abs(started.capture_errors[-1]) < 1e-12
@@ -306,8 +307,8 @@ def test_slowest_cold_start_over_offsets():
     assert slowest.lock_time_s == times[-1]
 
 
-# Listed miss: after pull-in the helper can leave a drift under 1.7 ps a cycle, which a dead sampler
-# does not carry out of a 500 ps wide zone within the eight lock windows, so lock is asserted
+# Listed miss: after pull-in the helper can leave a drift under 0.7 ps a cycle, which a dead sampler
+# does not carry out of a 500 ps wide zone within the lock and confirmation windows, so lock is asserted
 @pytest.mark.xfail(reason="listed miss: the lock rule cannot see a dead sampler at low residual drift",
                    strict=False)
 def test_cold_start_with_a_dead_sampler_stays_unlocked():
