@@ -229,6 +229,13 @@ def test_sequence_fits_its_budget():
              + counting.PULL_IN_LIMIT_CYCLES + counting.CAPTURE_LIMIT_CYCLES)
     assert total / counting.REFERENCE_HZ == pytest.approx(8.0e-6, rel=1e-3)
 
+    # Confirmation after the last capture window that fits the limit must still end within 10 us
+    capture = counting.CAPTURE_LIMIT_CYCLES // counting.LOCK_WINDOW_CYCLES * counting.LOCK_WINDOW_CYCLES
+    confirmed = (total - counting.CAPTURE_LIMIT_CYCLES + capture
+                 + counting.CONFIRM_WINDOWS * counting.LOCK_WINDOW_CYCLES)
+    print(f"longest sequence with confirmation {confirmed / counting.REFERENCE_HZ * 1e6:.2f} us")
+    assert confirmed / counting.REFERENCE_HZ < 10e-6
+
 
 def test_lock_after_eight_good_windows():
     assert counting.lock_window([32] * 8, [False] * 8, confirm_windows=0) == 7
