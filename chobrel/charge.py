@@ -1,0 +1,346 @@
+"""Detector and pump charge per reference cycle."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from chobrel import MeasurementError, lock, waveform
+from chobrel.deck import EDGE, LOGIC_LOAD, REFERENCE_PERIOD, RING_ENABLE, SOURCE_OHMS, STROBE_LOAD, diff
+
+RATIO = 14
+TRIM = 16
+
+# Timing error of each reference cycle in ps, ring late positive. Each level is held for two cycles, so
+# the second gives the settled charge and the first the charge that follows a step in held value. The
+# levels near the lock point come first, and +20 ps is held for a third cycle to show that the second one
+# has settled.
+LEVELS_PS = (-9, -9, -3, -3, -15, -15, 20, 20, 20, -30, -30, -55, -55, 55, 55)
+
+# The ring's period settles to 3e-5 by about 7.5 ns after its enable at tt and later at ss. The pre-run
+# checks the last two windows of PERIOD_WINDOW before the first edge and moves the edge later if they
+# differ by more than PERIOD_SETTLED, since 1e-4 would walk the edges 0.3 ps a cycle.
+FIRST_EDGE = 9.5e-9
+FIRST_EDGE_LATEST = 13.5e-9
+PERIOD_WINDOW = 1.0e-9
+PERIOD_SETTLED = 1e-4
+PRE_RUN_AFTER = 0.5e-9
+RUN_AFTER = 0.3e-9
+
+# Slope of Q(e) from the settled points this close to the null
+SLOPE_SPAN = 12e-12
+# Steps in held value whose both ends lie this close to the null give the small-signal share of the
+# first cycle after a step; larger steps reach into the pump's compression
+STEP_SPAN = 15e-12
+
+SAVED = ["v(out_p)", "v(out_n)", "v(sample)", "v(gate)", "v(hold_p)", "v(hold_n)", "i(vpump)"]
+
+
+@dataclass
+class ChargeCurve:
+    """Q(e) of the detector and pump at one corner, band and trim."""
+
+    errors: np.ndarray
+    charges: np.ndarray
+    null_s: float
+    slope: float
+    share: float
+    large_share: float
+    centre_s: float
+    delay_s: float
+    gate_periods: float
+    gate_centre_s: float
+    kpd_v_per_rad: float
+    ring_hz: float
+    reference_period_s: float
+    settled_error: float
+
+
+# Waveform measurements
+
+def cycle_charges(time, current, boundaries):
+    """Charge of current over each interval between successive boundaries."""
+    time, current = waveform.as_series(time, current)
+    boundaries = np.asarray(boundaries, dtype=float)
+    if boundaries.ndim != 1 or len(boundaries) < 2:
+        raise MeasurementError("cycle charges need at least two boundaries")
+    if not np.all(np.isfinite(boundaries)) or np.any(np.diff(boundaries) <= 0):
+        raise MeasurementError("cycle boundaries do not increase")
+    if boundaries[0] < time[0] or boundaries[-1] > time[-1]:
+        raise MeasurementError(
+            f"cycles from {boundaries[0]:.4g} to {boundaries[-1]:.4g} s run outside the waveform "
+            f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+
+    # Interpolate the running integral inside the step, with the current taken as linear there
+    index = np.clip(np.searchsorted(time, boundaries, side="right") - 1, 0, len(time) - 2)
+    width = boundaries - time[index]
+    step = time[index + 1] - time[index]
+    at = current[index] + (current[index + 1] - current[index]) * width / step
+    integral = cumulative[index] + width * (current[index] + at) / 2
+    return np.diff(integral)
+
+
+def settled_curve(errors, charges, levels):
+    """Q(e) from the cycles whose level equals the one before, sorted by error, equal errors averaged."""
+    errors, charges, levels = _cycles(errors, charges, levels)
+    settled = [k for k in range(1, len(levels)) if levels[k] == levels[k - 1]]
+    if len(settled) < 3:
+        raise MeasurementError(f"{len(settled)} settled cycles, too few for Q(e)")
+    curve_errors, inverse = np.unique(errors[settled], return_inverse=True)
+    curve_charges = np.bincount(inverse, weights=charges[settled]) / np.bincount(inverse)
+    return curve_errors, curve_charges
+
+
+def null_and_slope(errors, charges, span=SLOPE_SPAN):
+    """Error at which Q(e) crosses zero going up, and dQ/de there.
+
+    The slope is a straight-line fit to the points within span of the null.
+    """
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or len(errors) < 2:
+        raise MeasurementError("Q(e) needs matching errors and charges, two or more")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("Q(e) holds non-finite values")
+    if np.any(np.diff(errors) <= 0):
+        raise MeasurementError("Q(e) errors do not rise")
+    rising = np.flatnonzero((charges[:-1] < 0) & (charges[1:] >= 0))
+    if len(rising) != 1:
+        raise MeasurementError(f"Q(e) crosses zero going up {len(rising)} times, not once")
+    low = rising[0]
+    null = errors[low] - charges[low] * (errors[low + 1] - errors[low]) / (charges[low + 1] - charges[low])
+    near = np.abs(errors - null) <= span
+    if np.count_nonzero(near) < 2:
+        raise MeasurementError(f"fewer than two points of Q(e) lie within {span * 1e12:.0f} ps of its null")
+    slope = np.polyfit(errors[near], charges[near], 1)[0]
+    if not slope > 0:
+        raise MeasurementError(f"Q(e) falls through its null (slope {slope:.3g} C/s), so its sign is swapped")
+    return float(null), float(slope)
+
+
+def settling_share(errors, charges, levels, curve, null, span=STEP_SPAN):
+    """Share of a step in settled charge that the first cycle after the step delivers.
+
+    Each step cycle k is compared with the settled charge of its own error,
+    read from the curve, and the settled charge of cycle k - 1. The share is
+    the least-squares ratio over the steps whose both ends lie within span
+    of the null, where the pump is linear.
+    """
+    errors, charges, levels = _cycles(errors, charges, levels)
+    curve_errors, curve_charges = curve
+    found, wanted = [], []
+    for k in range(2, len(levels)):
+        if levels[k] == levels[k - 1] or levels[k - 1] != levels[k - 2]:
+            continue
+        if abs(errors[k] - null) > span or abs(errors[k - 1] - null) > span:
+            continue
+        found.append(charges[k] - charges[k - 1])
+        wanted.append(np.interp(errors[k], curve_errors, curve_charges) - charges[k - 1])
+    found, wanted = np.array(found), np.array(wanted)
+    if len(found) == 0:
+        raise MeasurementError(f"no step in held value lies within {span * 1e12:.0f} ps of the null")
+    share = float(np.sum(found * wanted) / np.sum(wanted ** 2))
+    if not 0 < share < 3:
+        raise MeasurementError(f"the first cycle after a step delivers {share:.2f} of the step's charge")
+    return share
+
+
+def charge_delay(share, gate_centre_s, reference_period_s):
+    """Sample to the centre of the charge that one held value delivers.
+
+    A pump whose memory lasts one cycle delivers the share in the cycle's
+    own gate and the rest in the next gate, a reference period later. A
+    share above 1 overshoots and is made up in the next gate, so the centre
+    moves ahead of the gate's own and can fall before the sample.
+    """
+    if not 0 < share < 3:
+        raise MeasurementError(f"settling share {share}")
+    return gate_centre_s + (1 - share) * reference_period_s
+
+
+def model_delay(share, gate_centre_s, reference_period_s):
+    """td for the model, which delays every charge by one time and has no lead.
+
+    A lagging pump gives the centre of its charge. An overshooting one gives
+    the gate's own centre, which drops the lead and so understates the
+    phase margin.
+    """
+    if share <= 1:
+        return charge_delay(share, gate_centre_s, reference_period_s)
+    return gate_centre_s
+
+
+def settled_error(errors, charges, levels):
+    """Change from the second to the third cycle of a level held three times, against the step into it."""
+    errors, charges, levels = _cycles(errors, charges, levels)
+    for k in range(3, len(levels)):
+        if levels[k] == levels[k - 1] == levels[k - 2] != levels[k - 3]:
+            step = charges[k - 1] - charges[k - 3]
+            if step == 0:
+                raise MeasurementError("the step into the held level moves no charge")
+            return float((charges[k] - charges[k - 1]) / step)
+    raise MeasurementError("no level is held for three cycles")
+
+
+def _cycles(errors, charges, levels):
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or len(levels) != len(errors):
+        raise MeasurementError(f"{len(errors)} errors, {len(charges)} charges and {len(levels)} levels")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("cycle errors or charges hold non-finite values")
+    return errors, charges, list(levels)
+
+
+# Placement of the reference edges
+
+def ring_period(crossings, end, window=PERIOD_WINDOW):
+    """Ring period from a straight-line fit to the crossings in the window before end."""
+    crossings = np.asarray(crossings, dtype=float)
+    inside = crossings[(crossings < end) & (crossings > end - window)]
+    if len(inside) < 4:
+        raise MeasurementError(f"{len(inside)} ring crossings in the {window * 1e9:.1f} ns before {end * 1e9:.2f} ns")
+    period, start = np.polyfit(np.arange(len(inside)), inside, 1)
+    return period, start
+
+
+def period_settled(crossings, end, window=PERIOD_WINDOW, tolerance=PERIOD_SETTLED):
+    """True when the ring's period in the last window before end matches the window before it."""
+    late, _ = ring_period(crossings, end, window)
+    early, _ = ring_period(crossings, end - window, window)
+    return abs(late / early - 1) <= tolerance
+
+
+def place_edges(crossings, sample_delay, levels_s, first_edge, reference_period=REFERENCE_PERIOD,
+                window=PERIOD_WINDOW):
+    """Reference edges that put each sample levels_s[k] ahead of a ring crossing.
+
+    The ring's crossings are extrapolated from those of the pre-run in the
+    window before the first edge, so the edges follow the ring's own period.
+    """
+    period, start = ring_period(crossings, first_edge, window)
+    edges = []
+    for k, level in enumerate(levels_s):
+        wanted = first_edge + k * reference_period + sample_delay + level
+        crossing = start + period * round((wanted - start) / period)
+        edges.append(crossing - level - sample_delay)
+    return np.array(edges), 1 / period
+
+
+# Decks
+
+def reference_source(edges, stop):
+    """A reference through SOURCE_OHMS with 30 ps edges, rising at each edge and falling half a period later."""
+    points = ["0", "0"]
+    for edge in edges:
+        for at, level in ((edge - EDGE / 2, "0"), (edge + EDGE / 2, "{vdd}"),
+                          (edge + REFERENCE_PERIOD / 2 - EDGE / 2, "{vdd}"),
+                          (edge + REFERENCE_PERIOD / 2 + EDGE / 2, "0")):
+            if at < stop:
+                points += [f"{at:.6e}", level]
+    lines = [f"vref ref_source 0 pwl({' '.join(points)})", f"rref ref_source ref {SOURCE_OHMS}"]
+    return lines
+
+
+def deck(bench, band, vctrl, edges, stop, trim=TRIM):
+    """Bias, ring, pulser, sampler and pump, with vctrl and the pump's output held at vctrl."""
+    ratio = RATIO - 12
+    lines = ["vdd vdd 0 {vdd}",
+             "xbias vdd 0 vdd bias_n bias_p bias",
+             "xvco vdd 0 en_ring ring_control bias_n band0 band1 band2 band3 band4 out_p out_n tap vco",
+             "xpulser vdd 0 ref tap ref_buf sample sample_b gate gate_b ref_pulser",
+             "xsampler vdd 0 out_p out_n sample sample_b hold_p hold_n sampler",
+             "xpump vdd 0 en_pump hold_p hold_n gate gate_b bias_n trim0 trim1 trim2 trim3 trim4 pump_out gm_pump",
+             "xbuffer vdd 0 out_p out_n clk_out out_buffer",
+             f"cstrobe clk_out 0 {STROBE_LOAD}",
+             f"xdivider vdd 0 en_ring tap ratio0 ratio1 ratio2 div divider",
+             "xprescaler vdd 0 0 tap count_clk prescaler",
+             f"xload_div 0 vdd div div_load {LOGIC_LOAD}",
+             f"xload_ref 0 vdd ref_buf ref_load {LOGIC_LOAD}",
+             f"vcontrol ring_control 0 {vctrl:.6f}",
+             f"vpump pump_out 0 {vctrl:.6f}",
+             *reference_source(edges, stop),
+             *bench.codes("band", band, 5),
+             *bench.codes("trim", trim, 5),
+             *bench.codes("ratio", ratio, 3),
+             *bench.level("en_pump", True),
+             *bench.edge("en_ring", RING_ENABLE),
+             f".tran 1p {stop:.6e} 0 {bench.step:.3e}"]
+    return "\n".join(lines)
+
+
+# Runs
+
+def measure(bench, band, vctrl, levels_ps=LEVELS_PS):
+    """Pre-run to the first sample, then the run of levels, and Q(e), its slope, td, gate and Kpd."""
+    vdd = bench.vdd
+    levels = [level * 1e-12 for level in levels_ps]
+
+    # Find the ring's phase and the sample's delay with one edge, after the ring has settled
+    first_edge = FIRST_EDGE
+    while True:
+        stop = first_edge + PRE_RUN_AFTER
+        raw, _ = bench.simulate("charge_pre_run", deck(bench, band, vctrl, [first_edge], stop), SAVED)
+        crossings = waveform.crossings(raw.time, diff(raw, "v(out_p)", "v(out_n)"), 0.0, "rise")
+        if period_settled(crossings, first_edge):
+            break
+        if first_edge + 2e-9 > FIRST_EDGE_LATEST:
+            raise MeasurementError(f"the ring's period is still moving at {first_edge * 1e9:.1f} ns")
+        bench.say(f"ring still settling at {first_edge * 1e9:.1f} ns, so the first edge moves 2 ns later")
+        first_edge += 2e-9
+    samples = waveform.crossings(raw.time, raw["v(sample)"], vdd / 2, "fall")
+    samples = samples[samples > first_edge]
+    if not len(samples):
+        raise MeasurementError("the pre-run's reference edge gave no sample")
+    sample_delay = samples[0] - first_edge
+    edges, ring_hz = place_edges(crossings, sample_delay, levels + [levels[-1]], first_edge)
+    bench.say(f"ring at {ring_hz / 1e9:.5f} GHz before the first edge, sample {sample_delay * 1e12:.1f} ps "
+              f"after the reference")
+
+    # Run every level and one closing edge
+    stop = edges[-1] + sample_delay + RUN_AFTER
+    raw, _ = bench.simulate("charge_run", deck(bench, band, vctrl, edges, stop), SAVED)
+    return analyse(raw, vdd, levels, edges[0])
+
+
+def analyse(raw, vdd, levels, first_edge):
+    """Q(e), its null and slope, the settling share, td, gate and Kpd from one charge run."""
+    time = raw.time
+    differential = diff(raw, "v(out_p)", "v(out_n)")
+    crossings = waveform.crossings(time, differential, 0.0, "rise")
+    samples = waveform.crossings(time, raw["v(sample)"], vdd / 2, "fall")
+    samples = samples[samples > first_edge - EDGE]
+    if len(samples) != len(levels) + 1:
+        raise MeasurementError(f"the charge run gives {len(samples)} samples for {len(levels) + 1} reference edges")
+    ring_period = float(np.median(np.diff(crossings[crossings > first_edge - 2e-9])))
+    errors = lock.edge_errors(crossings, samples[:-1], ring_period)
+    charges = cycle_charges(time, raw["i(vpump)"], samples)
+
+    # Gate length and centre, each from its own sample
+    rises = waveform.crossings(time, raw["v(gate)"], vdd / 2, "rise")
+    falls = waveform.crossings(time, raw["v(gate)"], vdd / 2, "fall")
+    lengths, centres = [], []
+    for start, end in zip(samples[:-1], samples[1:]):
+        rise = rises[(rises > start) & (rises < end)]
+        fall = falls[(falls > start) & (falls < end)]
+        if len(rise) != 1 or len(fall) != 1 or not fall[0] > rise[0]:
+            raise MeasurementError(f"the gate after the sample at {start * 1e9:.3f} ns is not one pulse")
+        lengths.append((fall[0] - rise[0]) / ring_period)
+        centres.append((rise[0] + fall[0]) / 2 - start)
+
+    # Kpd from the ring's slew at the crossings nearest each sample
+    nearest = crossings[np.argmin(np.abs(crossings[None, :] - samples[:-1, None]), axis=1)]
+    kpd = float(np.mean(waveform.slew_at(time, differential, nearest))) * ring_period / (2 * math.pi)
+
+    curve = settled_curve(errors, charges, levels)
+    null, slope = null_and_slope(*curve)
+    share = settling_share(errors, charges, levels, curve, null)
+    large_share = settling_share(errors, charges, levels, curve, null, span=math.inf)
+    reference_period = float(np.mean(np.diff(samples)))
+    gate_centre = float(np.mean(centres))
+    return ChargeCurve(errors=curve[0], charges=curve[1], null_s=null, slope=slope, share=share,
+                       large_share=large_share,
+                       centre_s=charge_delay(share, gate_centre, reference_period),
+                       delay_s=model_delay(share, gate_centre, reference_period),
+                       gate_periods=float(np.mean(lengths)), gate_centre_s=gate_centre, kpd_v_per_rad=kpd,
+                       ring_hz=1 / ring_period, reference_period_s=reference_period,
+                       settled_error=settled_error(errors, charges, levels))

@@ -1,0 +1,270 @@
+"""Tests of the detector and pump charge measurements."""
+
+import numpy as np
+import pytest
+
+from chobrel import MeasurementError, charge
+
+PERIOD = 1 / 300e6
+GATE = (0.05e-9, 1.0e-9)
+LEVELS = [level * 1e-12 for level in charge.LEVELS_PS]
+
+
+def gated_pulses(time_grid, charges, start=1e-9):
+    """Current pulses of known charge, one in each reference cycle's gate."""
+    boundaries = start + PERIOD * np.arange(len(charges) + 1)
+    time = time_grid(boundaries[-1] + 0.5e-9, step=5e-12)
+    current = np.zeros_like(time)
+    for boundary, amount in zip(boundaries, charges):
+        inside = (time >= boundary + GATE[0]) & (time <= boundary + GATE[1])
+        current[inside] = amount / (GATE[1] - GATE[0])
+    return time, current, boundaries
+
+
+def test_cycle_charges_known(time_grid):
+    print("integrating gated pulses of 0.9, -0.44 and 0.2 fC")
+    wanted = np.array([0.9e-15, -0.44e-15, 0.2e-15])
+    time, current, boundaries = gated_pulses(time_grid, wanted)
+    found = charge.cycle_charges(time, current, boundaries)
+    # The pulses' square edges on a 5 ps grid cost at most one step of current each
+    assert found == pytest.approx(wanted, abs=0.02e-15)
+    assert found[0] / found[2] == pytest.approx(4.5, rel=0.03)
+    assert np.sign(found).tolist() == [1, -1, 1]
+
+
+def test_cycle_charges_doubled_current(time_grid):
+    print("checking that twice the current reads twice the charge")
+    time, current, boundaries = gated_pulses(time_grid, [0.5e-15, 0.5e-15])
+    single = charge.cycle_charges(time, current, boundaries)
+    double = charge.cycle_charges(time, 2 * current, boundaries)
+    assert double == pytest.approx(2 * single, rel=1e-12)
+
+
+def test_cycle_charges_between_points():
+    print("integrating a ramp between boundaries that fall between points")
+    time = np.linspace(0, 10e-9, 11)
+    current = time * 1e3
+    found = charge.cycle_charges(time, current, [0.5e-9, 2.5e-9, 7.25e-9])
+    exact = lambda a, b: 1e3 * (b ** 2 - a ** 2) / 2
+    assert found == pytest.approx([exact(0.5e-9, 2.5e-9), exact(2.5e-9, 7.25e-9)], rel=1e-12)
+
+
+@pytest.mark.parametrize("case", ["outside", "unordered", "single", "nan", "shape"])
+def test_cycle_charges_bad_input(case, time_grid):
+    print(f"refusing {case} input")
+    time, current, boundaries = gated_pulses(time_grid, [0.5e-15, 0.3e-15])
+    if case == "outside":
+        boundaries = np.append(boundaries, time[-1] + 1e-9)
+    elif case == "unordered":
+        boundaries = boundaries[::-1]
+    elif case == "single":
+        boundaries = boundaries[:1]
+    elif case == "nan":
+        current[100] = np.nan
+    elif case == "shape":
+        current = current[:-5]
+    with pytest.raises(MeasurementError):
+        charge.cycle_charges(time, current, boundaries)
+
+
+def compressed(errors, null=-10.5e-12, slope=0.05e-15 / 1e-12):
+    """A pump curve with a known slope at its null that compresses past 20 ps."""
+    offset = np.asarray(errors) - null
+    return slope * 20e-12 * np.tanh(offset / 20e-12)
+
+
+def test_null_and_slope_known():
+    print("finding the null and slope of a tanh curve")
+    errors = np.array([-55, -24, -15, -9, -3, 12, 55]) * 1e-12
+    null, slope = charge.null_and_slope(errors, compressed(errors))
+    assert null == pytest.approx(-10.5e-12, abs=0.3e-12)
+    # A tanh over +/-12 ps fits a line a little under its slope at the centre
+    assert slope == pytest.approx(0.05e-15 / 1e-12, rel=0.05)
+
+
+def test_null_and_slope_linear_exact():
+    print("finding the null and slope of a straight line")
+    errors = np.linspace(-50e-12, 50e-12, 11)
+    null, slope = charge.null_and_slope(errors, 3e-5 * (errors - 7e-12))
+    assert null == pytest.approx(7e-12, abs=1e-18)
+    assert slope == pytest.approx(3e-5, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["swapped", "no_null", "two_nulls", "sparse", "nan", "unordered"])
+def test_null_and_slope_bad_input(case):
+    print(f"refusing a curve that is {case}")
+    errors = np.linspace(-50e-12, 50e-12, 11)
+    charges = 3e-5 * errors
+    if case == "swapped":
+        charges = -charges
+    elif case == "no_null":
+        charges = charges + 1e-14
+    elif case == "two_nulls":
+        charges = 1e-15 * np.sin(2 * np.pi * errors / 30e-12)
+    elif case == "sparse":
+        errors = np.array([-50e-12, -30e-12, 30e-12, 50e-12])
+        charges = 3e-5 * errors
+    elif case == "nan":
+        charges[3] = np.nan
+    elif case == "unordered":
+        errors = errors[::-1]
+    with pytest.raises(MeasurementError):
+        charge.null_and_slope(errors, charges)
+
+
+def settling_run(tau, levels=LEVELS, null=-10e-12, slope=0.05e-15 / 1e-12, step=2e-12):
+    """A pump whose current follows each held value with a first-order lag, gated after each sample.
+
+    Returns the time grid, the output current, the sampling instants and the errors.
+    """
+    samples = 1e-9 + PERIOD * np.arange(len(levels) + 1)
+    errors = np.array(levels) + 0.1e-12 * np.arange(len(levels))
+    target = slope * (errors - null) / (GATE[1] - GATE[0])
+    time = np.arange(0, samples[-1] + 0.2e-9, step)
+    inner = np.zeros_like(time)
+    level = 0.0
+    for k, start in enumerate(samples[:-1]):
+        inside = (time >= start) & (time < samples[k + 1])
+        inner[inside] = target[k] + (level - target[k]) * np.exp(-(time[inside] - start) / tau)
+        level = target[k] + (level - target[k]) * np.exp(-PERIOD / tau)
+    offset = time - samples[np.clip(np.searchsorted(samples, time, side="right") - 1, 0, len(samples) - 1)]
+    gated = (offset >= GATE[0]) & (offset <= GATE[1]) & (time >= samples[0])
+    return time, np.where(gated, inner, 0.0), samples, errors
+
+
+def centroid_delay(tau, step=0.1e-12):
+    """Centre of the gated charge that one held value delivers, from the impulse response itself."""
+    time = np.arange(0, 3 * PERIOD, step)
+    inner = np.where(time < PERIOD, 1 - np.exp(-time / tau),
+                     (1 - np.exp(-PERIOD / tau)) * np.exp(-(time - PERIOD) / tau))
+    offset = time % PERIOD
+    delivered = np.where((offset >= GATE[0]) & (offset <= GATE[1]), inner, 0.0)
+    return np.sum(time * delivered) / np.sum(delivered)
+
+
+# At 0.9 ns the second cycle after a step still holds 2.5 % of it, which the measurement takes as settled
+@pytest.mark.parametrize("tau, tolerance", [(0.3e-9, 0.005), (0.9e-9, 0.03)])
+def test_delay_from_first_order_settling(tau, tolerance):
+    print(f"measuring td of a pump that settles with a {tau * 1e9:.1f} ns time constant")
+    time, current, samples, errors = settling_run(tau)
+    charges = charge.cycle_charges(time, current, samples)
+    curve = charge.settled_curve(errors, charges, LEVELS)
+    null, slope = charge.null_and_slope(*curve)
+    share = charge.settling_share(errors, charges, LEVELS, curve, null)
+    delay = charge.charge_delay(share, sum(GATE) / 2, PERIOD)
+    wanted = centroid_delay(tau)
+    print(f"share {share:.4f}, td {delay * 1e9:.4f} ns against {wanted * 1e9:.4f} ns")
+    assert null == pytest.approx(-10e-12, abs=0.2e-12)
+    assert slope == pytest.approx(0.05e-15 / 1e-12, rel=tolerance)
+    assert delay == pytest.approx(wanted, rel=tolerance)
+    assert charge.settled_error(errors, charges, LEVELS) == pytest.approx(0, abs=tolerance)
+
+
+def test_delay_tells_slow_from_fast():
+    print("checking that a slower pump gives a longer td")
+    delays = []
+    for tau in (0.3e-9, 0.9e-9):
+        time, current, samples, errors = settling_run(tau)
+        charges = charge.cycle_charges(time, current, samples)
+        curve = charge.settled_curve(errors, charges, LEVELS)
+        null, _ = charge.null_and_slope(*curve)
+        share = charge.settling_share(errors, charges, LEVELS, curve, null)
+        delays.append(charge.charge_delay(share, sum(GATE) / 2, PERIOD))
+    assert delays[1] > delays[0] + 0.5e-9
+
+
+def test_settled_error_sees_slow_tail():
+    print("seeing a pump that has not settled by the second cycle")
+    tau = 2.5e-9
+    time, current, samples, errors = settling_run(tau)
+    charges = charge.cycle_charges(time, current, samples)
+    assert abs(charge.settled_error(errors, charges, LEVELS)) > 0.1
+
+
+@pytest.mark.parametrize("case", ["no_pairs", "lengths", "no_triple", "nan"])
+def test_sequence_bad_input(case):
+    print(f"refusing a sequence with {case}")
+    errors = np.array(LEVELS)
+    charges = compressed(errors)
+    levels = list(LEVELS)
+    if case == "no_pairs":
+        levels = list(range(len(levels)))
+        with pytest.raises(MeasurementError):
+            charge.settled_curve(errors, charges, levels)
+    elif case == "lengths":
+        with pytest.raises(MeasurementError):
+            charge.settled_curve(errors[:-1], charges, levels)
+    elif case == "no_triple":
+        with pytest.raises(MeasurementError):
+            charge.settled_error(errors[:8], charges[:8], levels[:8])
+    elif case == "nan":
+        charges[4] = np.nan
+        with pytest.raises(MeasurementError):
+            charge.settled_curve(errors, charges, levels)
+
+
+def test_place_edges_follow_ring():
+    print("placing edges on a ring of 238.1 ps with a 90 ps sample delay")
+    period = 238.1e-12
+    crossings = 0.013e-9 + period * np.arange(40)
+    levels = [-20e-12, 5e-12, 40e-12]
+    edges, ring_hz = charge.place_edges(crossings, 90e-12, levels, 8e-9)
+    assert ring_hz == pytest.approx(1 / period, rel=1e-9)
+    samples = edges + 90e-12
+    for sample, level in zip(samples, levels):
+        nearest = crossings[0] + period * np.round((sample - crossings[0]) / period)
+        assert nearest - sample == pytest.approx(level, abs=1e-15)
+    assert np.diff(edges) == pytest.approx([PERIOD] * 2, abs=period / 2 + 60e-12)
+
+
+def test_place_edges_short_pre_run():
+    print("refusing a pre-run with too few crossings")
+    with pytest.raises(MeasurementError):
+        charge.place_edges(np.arange(3) * 238e-12, 90e-12, [0.0], 8e-9)
+
+
+def overshoot_run(peak, tau=0.6e-9, null=-10e-12, slope=0.05e-15 / 1e-12, step=2e-12):
+    """A pump whose current jumps past each new held value by peak times the step and decays with tau."""
+    samples = 1e-9 + PERIOD * np.arange(len(LEVELS) + 1)
+    errors = np.array(LEVELS)
+    target = slope * (errors - null) / (GATE[1] - GATE[0])
+    time = np.arange(0, samples[-1] + 0.2e-9, step)
+    inner = np.zeros_like(time)
+    for k, start in enumerate(samples[:-1]):
+        inside = (time >= start) & (time < samples[k + 1])
+        before = target[k - 1] if k else target[0]
+        inner[inside] = target[k] + peak * (target[k] - before) * np.exp(-(time[inside] - start) / tau)
+    offset = time - samples[np.clip(np.searchsorted(samples, time, side="right") - 1, 0, len(samples) - 1)]
+    gated = (offset >= GATE[0]) & (offset <= GATE[1]) & (time >= samples[0])
+    return time, np.where(gated, inner, 0.0), samples, errors
+
+
+def test_overshoot_moves_centre_ahead():
+    print("measuring a pump that overshoots each step in held value")
+    time, current, samples, errors = overshoot_run(1.0)
+    charges = charge.cycle_charges(time, current, samples)
+    curve = charge.settled_curve(errors, charges, LEVELS)
+    null, _ = charge.null_and_slope(*curve)
+    share = charge.settling_share(errors, charges, LEVELS, curve, null)
+    tau, centre = 0.6e-9, sum(GATE) / 2
+    extra = tau * (np.exp(-GATE[0] / tau) - np.exp(-GATE[1] / tau)) / (GATE[1] - GATE[0])
+    print(f"share {share:.4f} against {1 + extra:.4f}")
+    assert share == pytest.approx(1 + extra, rel=0.01)
+    assert charge.charge_delay(share, centre, PERIOD) == pytest.approx(centre - extra * PERIOD, rel=0.01)
+    assert charge.charge_delay(share, centre, PERIOD) < 0
+    assert charge.model_delay(share, centre, PERIOD) == centre
+
+
+def test_model_delay_keeps_lag():
+    print("keeping a lagging pump's delay for the model")
+    assert charge.model_delay(0.6, 0.5e-9, PERIOD) == pytest.approx(0.5e-9 + 0.4 * PERIOD)
+
+
+def test_period_settled_sees_settling_ring():
+    print("telling a ring that still speeds up from a settled one")
+    settled = 238e-12 * np.arange(60)
+    speeding = np.cumsum(238e-12 * (1 + 5e-3 * np.exp(-np.arange(60) / 30)))
+    assert charge.period_settled(settled, 12e-9)
+    assert not charge.period_settled(speeding, 12e-9)
+    period, _ = charge.ring_period(settled, 12e-9)
+    assert period == pytest.approx(238e-12, rel=1e-9)
