@@ -526,8 +526,9 @@ def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s,
 
     confirm_windows sets the windows that confirm a qualified capture before
     lock is asserted. The lock windows are read window_offset reference
-    periods after the reference edge. In lock the divided edge sits on the reference edge, so
-    windows read on that edge would see it on either side and count 31 or 33.
+    periods after the reference edge. In lock the divided edge sits on the
+    reference edge, so windows read on that edge would see it on either side
+    and count 31 or 33.
     """
     _check_positive("vdd", vdd)
     for name, value in (("fll_up_a", fll_up_a), ("fll_down_a", fll_down_a),
