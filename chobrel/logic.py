@@ -76,6 +76,10 @@ def run_cases(folder, rtl=RTL):
     results = build / "results.xml"
     results.unlink(missing_ok=True)
 
+    # Keep the plant's linear algebra on one thread, as every simulation here runs on one core
+    for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+        os.environ[name] = "1"
+
     # The runner hands its own sys.path to the simulator as PYTHONPATH
     for path in (str(ROOT), str(TESTS)):
         if path not in sys.path:

@@ -42,6 +42,7 @@ module chobrel_registers
 
     // Status as last published by the reference domain
     logic [3:0]             state;
+    logic [3:0]             shown_state;
     logic                   locked;
     logic                   search_failed;
     logic                   start_failed;
@@ -127,7 +128,7 @@ module chobrel_registers
         if (read) begin
             case (paddr)
                 CONTROL: prdata = {9'b0, retry, t0_tenths, 1'b0, ratio, 4'b0};
-                STATUS: prdata = {20'b0, state, 2'b0, ratio_error, loss_flag, reference_lost_flag,
+                STATUS: prdata = {20'b0, shown_state, 2'b0, ratio_error, loss_flag, reference_lost_flag,
                                   start_failed, search_failed, lock};
                 RESULT: prdata = {19'b0, trim, 3'b0, band};
                 GAIN_COUNTS: prdata = {4'b0, count_high, 4'b0, count_low};
@@ -138,8 +139,9 @@ module chobrel_registers
         end
     end
 
-    // The reference domain cannot clear lock while its clock is missing
+    // The reference domain cannot update its status while its clock is missing
     assign lock = locked && !reference_lost;
+    assign shown_state = reference_lost ? WAIT_REFERENCE : state;
     assign irq = |(irq_enable & {ratio_error, loss_flag, reference_lost_flag, start_failed, search_failed});
 
 endmodule

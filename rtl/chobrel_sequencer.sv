@@ -156,6 +156,7 @@ module chobrel_sequencer
         if (!reset_n) begin
             state <= IDLE;
             ratio_n <= RATIO_DEFAULT;
+            ratio <= 3'(RATIO_DEFAULT - 5'd12);
             t0_tenths <= T0_TENTHS_DEFAULT;
             retry <= RETRY_DEFAULT;
             elapsed <= '0;
@@ -205,6 +206,7 @@ module chobrel_sequencer
             if (command_arrived && start_command) begin
                 state <= BIAS;
                 ratio_n <= command_ratio;
+                ratio <= 3'(command_ratio - 5'd12);
                 t0_tenths <= command_t0;
                 retry <= command_retry == '0 ? 3'd1 : command_retry;
                 attempts <= '0;
@@ -433,8 +435,6 @@ module chobrel_sequencer
              preset_low, preset_mid, preset_high, lock} <= decoded;
         end
     end
-
-    assign ratio = 3'(ratio_n - 5'd12);
 
     assign status = {state, lock, search_failed, start_failed, loss_toggle, band, trim,
                      count_band, count_upper, count_low, count_high};

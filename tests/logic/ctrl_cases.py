@@ -392,6 +392,7 @@ async def reference_lost(dut):
     status = await bus.read(STATUS)
     say(f"  reference missing: {describe(status)}, lock port {int(dut.lock.value)}")
     assert status & REFERENCE_LOST, "ref_lost not set"
+    assert state_name(status) == "wait_reference", "the status does not show the wait for the reference"
     assert not status & LOCK and int(dut.lock.value) == 0, "lock reads high with no reference"
     harness.reference = True
     harness.start_cycle = harness.cycle
