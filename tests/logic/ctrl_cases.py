@@ -62,6 +62,7 @@ class Harness:
         self.start_ps = 0
         self.codes = plant.Codes()
         self.lock_cycle = None
+        self.offset_s = 0.0
 
     def read_codes(self):
         dut = self.dut
@@ -85,6 +86,7 @@ class Harness:
             if self.lock_cycle is None and int(dut.lock.value):
                 self.lock_cycle = self.cycle
             step = self.plant.step(self.codes, reference=self.reference)
+            self.offset_s = step.offset_s
 
             # Merge this period's edges
             events = []
@@ -210,6 +212,8 @@ async def check_results(harness, bus, ratio):
 
 async def lock_case(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ, hold=512, **options):
     name = f"lock {corner_name} N = {ratio}"
+    if options.get("sampler_null_cycles"):
+        name += f", sampler lock point {options['sampler_null_cycles']:+.2f} ring periods from the divided edge"
     if reference_hz != counting.REFERENCE_HZ:
         name += f", reference {reference_hz / 1e6:.2f} MHz"
     say(f"case {name}: start")
@@ -230,7 +234,8 @@ async def lock_case(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ,
     share = (harness.plant.vctrl - low) / (high - low)
     ring = plant.frequency(corner_data, harness.codes.band, harness.plant.vctrl)
     say(f"  after {hold} more cycles: {describe(status)}, vctrl {harness.plant.vctrl:.4f} V "
-        f"({100 * share:.1f} % of the control range), ring {ring / 1e9:.5f} GHz")
+        f"({100 * share:.1f} % of the control range), ring {ring / 1e9:.5f} GHz, "
+        f"divided edge {harness.offset_s * 1e12:+.1f} ps from the reference")
     assert status & LOCK and not status & LOSS_OF_LOCK, f"lock not held: {describe(status)}"
     assert int(dut.lock.value) == 1, "lock port is low while the status reads lock"
     assert abs(ring / (ratio * reference_hz) - 1) < 1e-3, "ring is off its ratio in lock"
@@ -238,34 +243,36 @@ async def lock_case(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ,
     return harness, bus
 
 
+# The sampler's lock point sits up to half a ring period from where the helper parks the
+# divided edge (R3), so the lock cases place it 0.45 and 0.25 ring periods away
 @cocotb.test()
 async def lock_tt_12(dut):
-    await lock_case(dut, "tt", 12)
+    await lock_case(dut, "tt", 12, sampler_null_cycles=0.45)
 
 
 @cocotb.test()
 async def lock_tt_16(dut):
-    await lock_case(dut, "tt", 16)
+    await lock_case(dut, "tt", 16, sampler_null_cycles=-0.25)
 
 
 @cocotb.test()
 async def lock_ss_12(dut):
-    await lock_case(dut, "ss", 12)
+    await lock_case(dut, "ss", 12, sampler_null_cycles=0.45)
 
 
 @cocotb.test()
 async def lock_ss_16(dut):
-    await lock_case(dut, "ss", 16)
+    await lock_case(dut, "ss", 16, sampler_null_cycles=-0.25)
 
 
 @cocotb.test()
 async def lock_ff_12(dut):
-    await lock_case(dut, "ff", 12)
+    await lock_case(dut, "ff", 12, sampler_null_cycles=-0.45)
 
 
 @cocotb.test()
 async def lock_ff_16(dut):
-    await lock_case(dut, "ff", 16)
+    await lock_case(dut, "ff", 16, sampler_null_cycles=0.25)
 
 
 async def search_failed_case(dut, ratio, reference_hz):
