@@ -2,12 +2,13 @@
 
 import json
 import math
+from pathlib import Path
 
 import pytest
 
 from chobrel import MeasurementError, counting, plant, plant_cases
 
-from conftest import CASES
+CASES = Path(__file__).parent / "cases"
 
 
 def corner(name="tt"):
