@@ -103,3 +103,19 @@ def test_trim_divider_follows_the_rule(tmp_path):
             continue
         expected = counting.trim_code(delta, ratio, float(Fraction(t0_tenths, 10)))
         assert trim == expected, f"T0 {t0_tenths / 10}, N {ratio}, delta {delta}: {trim} against {expected}"
+
+
+def test_rtl_synthesises_with_every_flop_reset(tmp_path):
+    need("yosys")
+    print("yosys synthesis of chobrel_ctrl, and the reset of every flip-flop")
+    files = " ".join(str(path) for path in logic.sources())
+    script = f"read_slang {files} --top chobrel_ctrl; synth -top chobrel_ctrl; check -assert; stat"
+    done = subprocess.run(["yosys", "-q", "-p", script, "-l", str(tmp_path / "yosys.log")],
+                          capture_output=True, text=True)
+    log = (tmp_path / "yosys.log").read_text()
+    assert done.returncode == 0, done.stderr[-2000:]
+    cells = dict((name, int(count)) for count, name in re.findall(r"^\s+(\d+)\s+(\$_\w+)\s*$", log, re.M))
+    flops = {name: count for name, count in cells.items() if "DFF" in name}
+    assert sum(flops.values()) > 300, f"too few flip-flops: {flops}"
+    unreset = {name: count for name, count in flops.items() if not re.match(r"\$_DFFE?_[PN][PN][01]", name)}
+    assert not unreset, f"flip-flops without an asynchronous reset: {unreset}"
