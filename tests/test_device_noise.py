@@ -1,0 +1,84 @@
+"""Tests of the .noise reader."""
+
+import math
+
+import numpy as np
+import pytest
+
+from chobrel import MeasurementError, device_noise
+
+DEVICES = ["n.xvco.xstage1.n1", "n.xvco.xstage1.n2"]
+FREQUENCY = np.array([1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9])
+
+
+def write_sweeps(path, sweeps, devices=DEVICES):
+    """ASCII raw file of noise sweeps, as ngspice's write with appendwrite leaves it.
+
+    Each sweep is (white A^2/Hz, flicker coefficients A^2 per device, exponent of f).
+    """
+    names = ["frequency", device_noise.TOTAL] + [device_noise.flicker_vector(device) for device in devices]
+    text = []
+    for white, coefficients, exponent in sweeps:
+        flicker = np.array([coefficient / FREQUENCY ** exponent for coefficient in coefficients])
+        total = white + flicker.sum(axis=0)
+        columns = [FREQUENCY, np.sqrt(total), *np.sqrt(flicker)]
+        text += ["Title: noise test", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+                 f"No. Variables: {len(names)}", f"No. Points: {len(FREQUENCY)}", "Variables:"]
+        text += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+        text.append("Values:")
+        for point in range(len(FREQUENCY)):
+            text.append(f" {point}\t{columns[0][point]:.12e}")
+            text += [f"\t{column[point]:.12e}" for column in columns[1:]]
+            text.append("")
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def test_split_recovers_white_and_flicker(tmp_path):
+    print("two sweeps with known white and flicker parts")
+    path = write_sweeps(tmp_path / "sweeps.raw", [(4e-22, [3e-17, 1e-18], 1), (1e-22, [5e-18, 2e-17], 1)])
+    plots = device_noise.sweeps(path, 2)
+    white, flicker = device_noise.split(plots[0], DEVICES, 1e9, 1e4)
+    assert white == pytest.approx(4e-22, rel=1e-6)
+    assert flicker == pytest.approx([3e-17, 1e-18], rel=1e-6)
+    white, flicker = device_noise.split(plots[1], DEVICES, 1e9, 1e4)
+    assert white == pytest.approx(1e-22, rel=1e-6)
+    assert flicker == pytest.approx([5e-18, 2e-17], rel=1e-6)
+
+
+def test_split_refuses_a_slope_other_than_one_over_f(tmp_path):
+    path = write_sweeps(tmp_path / "steep.raw", [(4e-22, [3e-17, 1e-18], 1.5)])
+    with pytest.raises(MeasurementError, match="1/f"):
+        device_noise.split(device_noise.sweeps(path, 1)[0], DEVICES, 1e9, 1e4)
+
+
+def test_split_refuses_a_missing_device_or_frequency(tmp_path):
+    path = write_sweeps(tmp_path / "sweeps.raw", [(4e-22, [3e-17, 1e-18], 1)])
+    plot = device_noise.sweeps(path, 1)[0]
+    with pytest.raises(MeasurementError, match="no variable"):
+        device_noise.split(plot, DEVICES + ["n.xvco.xstage1.n3"], 1e9, 1e4)
+    with pytest.raises(MeasurementError, match="no point"):
+        device_noise.split(plot, DEVICES, 3e9, 1e4)
+
+
+def test_sweeps_refuses_a_wrong_count_or_garbled_file(tmp_path):
+    path = write_sweeps(tmp_path / "sweeps.raw", [(4e-22, [3e-17, 1e-18], 1)] * 3)
+    with pytest.raises(MeasurementError, match="3 noise sweeps"):
+        device_noise.sweeps(path, 4)
+    text = path.read_text().splitlines()
+    (tmp_path / "cut.raw").write_text("\n".join(text[:len(text) - 12]) + "\n")
+    with pytest.raises(MeasurementError):
+        device_noise.sweeps(tmp_path / "cut.raw", 3)
+    (tmp_path / "nan.raw").write_text(path.read_text().replace("4.000000000000e-22", "nan", 1)
+                                      .replace(f"{math.sqrt(4e-22 + 3e-17 / 1e9 + 1e-18 / 1e9):.12e}", "nan"))
+    with pytest.raises(MeasurementError):
+        device_noise.sweeps(tmp_path / "nan.raw", 3)
+    with pytest.raises(MeasurementError, match="cannot read"):
+        device_noise.sweeps(tmp_path / "missing.raw", 1)
+
+
+def test_interpolate_on_log_axes():
+    assert device_noise.interpolate([1e3, 1e5], [1e-12, 1e-16], [1e4]) == pytest.approx([1e-14])
+    assert device_noise.interpolate([1e3, 1e5], [1e-12, 1e-16], [1e2, 1e6]) == pytest.approx([1e-12, 1e-16])
+    with pytest.raises(MeasurementError):
+        device_noise.interpolate([1e3, 1e5], [1e-12, 0.0], [1e4])
