@@ -10,7 +10,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.spice)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(LEVELS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard xschem/asap7/*.sym) xschem/xschemrc
 
-.PHONY: all netlists venv test pytest signoff pending loop-tt logic rtl-lint clean
+.PHONY: all netlists venv test pytest signoff pending loop-tt osc-tt logic rtl-lint clean
 .SECONDARY:
 
 all: netlists venv
@@ -56,6 +56,11 @@ test: pytest pending signoff
 loop-tt: all
 	-signoff sim signoff/chobrel.toml loop --corner tt
 	$(PY) -m chobrel.plot_lock build/signoff/chobrel.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+# Run the osc bench at the typical corner and plot every band's tuning curve
+osc-tt: all
+	signoff sim signoff/chobrel.toml osc --corner tt
+	$(PY) -m chobrel.plot_tuning build/signoff/chobrel.sim.osc/spec/osc/tt doc/plots/tuning_tt.png
 
 # Run the logic bench (cocotb cases around the plant and the reset test)
 logic: venv

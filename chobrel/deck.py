@@ -142,13 +142,18 @@ class Bench:
         """Frequencies of the loaded ring through a list of (band, vctrl) segments in one run.
 
         Band bits and the control voltage step at each segment's start; the ring is measured over the
-        last `window` of each segment, after `settle`.
+        last `window` of each segment, after `settle`, which is one time or a list with one per segment.
+        The frequency comes from whole periods between rising and between falling crossings.
         """
         if not segments:
             raise MeasurementError("no ring segments to run")
-        length = settle + window
-        starts = [start + index * length for index in range(len(segments))]
-        stop = starts[-1] + length
+        settles = list(settle) if isinstance(settle, (list, tuple)) else [settle] * len(segments)
+        if len(settles) != len(segments) or not all(time > 0 for time in settles):
+            raise MeasurementError(f"{len(settles)} settle times for {len(segments)} segments")
+        starts = [start]
+        for time in settles[:-1]:
+            starts.append(starts[-1] + time + window)
+        stop = starts[-1] + settles[-1] + window
         lines = self.ring_deck(segments[0][0], segments[0][1], stop).splitlines()
         lines = [line for line in lines if not line.startswith(("vctrl ", "vband", "rband", ".tran"))]
         points = ["0", f"{segments[0][1]:.6f}"]
@@ -164,13 +169,15 @@ class Bench:
             lines.append(f"rband{bit} band{bit}_source band{bit} 1k")
         lines.append(f".tran 1p {stop:.6e} 0 {self.step:.3e}")
         raw, _ = self.simulate(name, "\n".join(lines), ["v(out_p)", "v(out_n)"])
-        times = waveform.crossings(raw.time, diff(raw, "v(out_p)", "v(out_n)"), 0.0, "rise")
+        output = diff(raw, "v(out_p)", "v(out_n)")
+        rises = waveform.crossings(raw.time, output, 0.0, "rise")
+        falls = waveform.crossings(raw.time, output, 0.0, "fall")
         frequencies = []
-        for at, (band, vctrl) in zip(starts, segments):
-            inside = times[(times > at + settle) & (times < at + length)]
-            if len(inside) < 4:
+        for at, time, (band, vctrl) in zip(starts, settles, segments):
+            frequency = window_frequency(rises, falls, at + time, at + time + window)
+            if frequency is None:
                 raise MeasurementError(f"the ring does not run in band {band} at {vctrl:.3f} V")
-            frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+            frequencies.append(frequency)
         return frequencies
 
     def print_figures(self, figures):
@@ -180,6 +187,15 @@ class Bench:
 
 def diff(raw, positive, negative):
     return raw[positive] - raw[negative]
+
+
+def window_frequency(rises, falls, begin, end):
+    """Frequency from the rising and falling crossings inside a window, or None without a period of each."""
+    rises = rises[(rises > begin) & (rises < end)]
+    falls = falls[(falls > begin) & (falls < end)]
+    if len(rises) < 2 or len(falls) < 2:
+        return None
+    return (len(rises) + len(falls) - 2) / (rises[-1] - rises[0] + falls[-1] - falls[0])
 
 
 def split_cpu(log, seconds):

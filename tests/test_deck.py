@@ -61,3 +61,16 @@ def test_device_count_goes_through_every_level():
     assert deck.device_count(body, deck.subcircuits(LIBRARY)) == 3 * 5 + 2
     with pytest.raises(MeasurementError):
         deck.device_count("x1 a b vdd 0 missing_cell", deck.subcircuits(LIBRARY))
+
+
+def test_window_frequency_uses_both_edges():
+    print("4 GHz with a 40 % duty cycle reads 4 GHz from a 0.8 ns window, 2 GHz reads 2 GHz, and a window without a period of each edge gives none")
+    import numpy as np
+    period = 250e-12
+    rises = np.arange(40) * period + 3e-12
+    falls = rises + 0.4 * period
+    assert deck.window_frequency(rises, falls, 1.0e-9, 1.8e-9) == pytest.approx(4e9)
+    assert deck.window_frequency(2 * rises, 2 * falls, 1.0e-9, 2.6e-9) == pytest.approx(2e9)
+    assert deck.window_frequency(rises, falls, 1.0e-9, 1.3e-9) is None
+    assert deck.window_frequency(rises, falls, 1.0e-9, 1.45e-9) == pytest.approx(4e9)
+    assert deck.window_frequency(rises, np.array([]), 1.0e-9, 3.0e-9) is None
