@@ -113,7 +113,7 @@ In the bench, lock is asserted 2490 to 2590 reference cycles (8.3 to 8.6 us) aft
 
 Pull-in ends at the end of a 32-cycle window whose divided count is within 1 of 32, provided that ``fired`` has not been seen for the last 32 cycles. Each time ``fired`` is seen during pull-in the logic clears it again.
 
-Lock is decided on windows of 32 reference cycles. A window's count is the number of ``div_clk`` edges in it, read from the Gray counter. The first synchroniser stage samples on the falling edge of ``ref_clk``, because in lock the divided edge sits on the rising edge. During capture, a window is good when its count is within 1 of 32, the running drift (the sum of each window's count less 32) is within 1, and ``fired`` is clear. Any other window restarts the run and the drift. The capture qualifies after 8 good windows in a row that end with zero drift. It is then confirmed for 12 windows, and ``lock`` is set after them. Note that the confirmation is beyond the qualifying windows of the plan. It is there because a dead sampler leaves the phase to the helper's small residual frequency error, which can take longer than the 8 windows to carry the divided edge out of the wide zone.
+Lock is decided on windows of 32 reference cycles. A window's count is the number of ``div_clk`` edges in it, read from the Gray counter. The first synchroniser stage samples on the falling edge of ``ref_clk``, because in lock the divided edge sits on the rising edge. During capture, a window is good when its count is within 1 of 32, the running drift (the sum of each window's count less 32) is within 1, and ``fired`` is clear. Any other window restarts the run and the drift. The capture qualifies after 8 good windows in a row that end with zero drift. It is then confirmed for 12 windows, and ``lock`` is set after them. Note that the confirmation is beyond the qualifying windows of the plan. It is there because a dead sampler leaves the phase to the helper's small residual frequency error, which can take longer than the 8 windows to carry the divided edge out of the wide zone. The confirmation catches a dead sampler only when that error carries the edge out of the wide zone within the 12 windows, and the logic bench keeps three cases where it does not.
 
 Once locked, ``fired``, a window that differs from 32 by 2 or more, or a running drift of 2 loses lock. The logic then sets ``loss_of_lock``, drops ``lock`` and starts again from ``bias``.
 

@@ -119,3 +119,12 @@ def test_rtl_synthesises_with_every_flop_reset(tmp_path):
     assert sum(flops.values()) > 300, f"too few flip-flops: {flops}"
     unreset = {name: count for name, count in flops.items() if not re.match(r"\$_DFFE?_[PN][PN][01]", name)}
     assert not unreset, f"flip-flops without an asynchronous reset: {unreset}"
+
+
+def test_listed_misses_are_counted_apart():
+    print("a listed miss that fails is not a failure, any other failed case is")
+    results = {"lock_tt_12": True, "sampler_slip": False, "sampler_gain_zero_tt_12": False,
+               "sampler_gain_zero_ss_12": True}
+    listed = {"sampler_gain_zero_tt_12": "known", "sampler_gain_zero_ss_12": "known"}
+    assert logic.tally(results, listed) == (["sampler_slip"], ["sampler_gain_zero_tt_12"])
+    assert logic.tally({"sampler_slip": False}, {}) == (["sampler_slip"], [])

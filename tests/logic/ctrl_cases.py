@@ -313,15 +313,15 @@ async def low_in_band0(dut):
     assert harness.codes.band == 0, f"band {harness.codes.band} chosen, not band 0"
 
 
-@cocotb.test()
-async def sampler_gain_zero(dut):
+async def dead_sampler_case(dut, corner_name, ratio, offset_sign):
     """R4 and C3: with no sampler gain lock stays low and start_failed follows."""
-    name = "sampler gain at zero at tt, N = 14"
+    name = f"sampler gain at zero at {corner_name}, N = {ratio}, pump offset sign {offset_sign:+.0f}"
     say(f"case {name}: start")
-    harness, bus = await bring_up(dut, "tt", 14, sampler_gain=0.0)
+    harness, bus = await bring_up(dut, corner_name, ratio, sampler_gain=0.0, offset_sign=offset_sign)
     locked_seen = False
     status = await bus.read(STATUS)
-    while not status & (START_FAILED | SEARCH_FAILED) and harness.cycle - harness.start_cycle < 12000:
+    while (not status & (START_FAILED | SEARCH_FAILED) and not locked_seen
+           and harness.cycle - harness.start_cycle < 12000):
         await harness.cycles(POLL_CYCLES)
         status = await bus.read(STATUS)
         locked_seen |= bool(status & LOCK)
@@ -330,6 +330,28 @@ async def sampler_gain_zero(dut):
     assert not locked_seen, "lock was asserted with no sampler gain"
     assert status & START_FAILED and not status & SEARCH_FAILED, f"no start_failed: {describe(status)}"
     say(f"case {name}: pass")
+
+
+@cocotb.test()
+async def sampler_gain_zero(dut):
+    await dead_sampler_case(dut, "tt", 14, 1.0)
+
+
+# A dead sampler leaves the phase to the helper's residual error, and at these corners and
+# ratios it stays inside the wide zone through the confirmation, so lock is asserted
+@cocotb.test()
+async def sampler_gain_zero_tt_12(dut):
+    await dead_sampler_case(dut, "tt", 12, 1.0)
+
+
+@cocotb.test()
+async def sampler_gain_zero_ss_12(dut):
+    await dead_sampler_case(dut, "ss", 12, -1.0)
+
+
+@cocotb.test()
+async def sampler_gain_zero_ff_14(dut):
+    await dead_sampler_case(dut, "ff", 14, 1.0)
 
 
 @cocotb.test()
