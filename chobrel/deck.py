@@ -57,8 +57,12 @@ class Bench:
     def say(self, text):
         print(f"[{self.name} {self.corner}] {text}", flush=True)
 
-    def simulate(self, name, body, saved, options="klu"):
-        """Run one deck and return its raw file and CPU seconds."""
+    def simulate(self, name, body, saved, options="klu", raw_file=True):
+        """Run one deck and return its raw file and CPU seconds.
+
+        With raw_file False no raw file is written, so that ngspice prints the
+        deck's .meas results in the log, and None is returned in its place.
+        """
         deck = self.folder / f"{name}.sp"
         raw = self.folder / f"{name}.raw"
         log = self.folder / f"{name}.log"
@@ -75,7 +79,8 @@ class Bench:
         raw.unlink(missing_ok=True)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], stdout=output,
+            command = ["ngspice", "-b", *(["-r", str(raw)] if raw_file else []), str(deck)]
+            done = subprocess.run(command, stdout=output,
                                   stderr=subprocess.STDOUT, cwd=self.folder)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
@@ -89,7 +94,7 @@ class Bench:
         self.last_iterations = iterations(text, transient=".tran" in body)
         self.last_devices = device_count(body, self.subcircuits)
         self.device_iterations += self.last_iterations[0] * self.last_devices
-        return rawfile.read(raw), seconds
+        return (rawfile.read(raw) if raw_file else None), seconds
 
     def codes(self, prefix, value, bits):
         """Static code inputs, each through 1 kOhm."""
