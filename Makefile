@@ -10,7 +10,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.spice)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(LEVELS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard xschem/asap7/*.sym) xschem/xschemrc
 
-.PHONY: all netlists venv test pytest signoff pending loop-tt osc-tt logic rtl-lint clean
+.PHONY: all netlists venv test pytest signoff pending loop-tt loop-ff-whole osc-tt logic rtl-lint clean
 .SECONDARY:
 
 all: netlists venv
@@ -50,12 +50,15 @@ pending:
 
 test: pytest pending signoff
 
-# Run the locked loop at the typical corner and plot its lock transient
-# signoff sim exits 1 while the model_agreement row has no figure, so go on to the plot,
-# which fails where the run wrote no edge errors
+# Run the locked loop at the typical corner and plot its lock transient beside the model's
+# signoff sim exits 1 where a row misses, so go on to the plot, which fails where the run wrote no edge errors
 loop-tt: all
 	-signoff sim signoff/chobrel.toml loop --corner tt
 	$(PY) -m chobrel.plot_lock build/signoff/chobrel.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+# Run the whole transistor deck at ff, where the bench takes the two-run form, outside CI
+loop-ff-whole: all
+	CHOBREL_LOOP_FORM=whole signoff sim signoff/chobrel.toml loop --corner ff
 
 # Run the osc bench at the typical corner and plot every band's tuning curve
 osc-tt: all

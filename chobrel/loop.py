@@ -1,16 +1,17 @@
 """Locked-loop bench on transistors."""
 
+import os
 import sys
 
 import numpy as np
 
-from chobrel import MeasurementError, lock, power, spectrum, waveform
+from chobrel import MeasurementError, charge, counting, filter_fit, lock, model, power, spectrum, two_run, waveform
 from chobrel.deck import (EDGE, LOGIC_LOAD, REFERENCE_HZ, REFERENCE_PERIOD, RING_ENABLE, SOURCE_OHMS,
                           STROBE_LOAD, Bench, diff, split_cpu)
 
 RATIO = 14
 INITIAL_ERROR = 20e-12
-EDGE_TOLERANCE = 0.2e-12
+INITIAL_ERROR_TOLERANCE = 3e-12
 RING_PERIOD = REFERENCE_PERIOD / RATIO
 
 # Timeline of the pre-run and the main run (s)
@@ -22,6 +23,7 @@ FREQUENCY_WINDOW = (PRE_RUN_EDGE - 3.2e-9, PRE_RUN_EDGE - 0.2e-9)
 MAIN_CYCLES = 112
 SPUR_PERIODS = 16
 SETTLED_CYCLES = 20
+SETTLED_FRACTION = 0.02
 
 # The whole deck may take 30 CPU minutes a corner on one core. The bench projects it from counts of
 # device evaluations, since CPU time on a shared machine varies by a factor of two for the same run.
@@ -29,10 +31,26 @@ CORNER_MINUTES = 30
 DEVICE_ITERATION_SECONDS = 5.655e-6
 MAIN_RATE = 1.1
 
-# Gain step: the trim scales the pump's gm against the oscillator gain between the outer presets
-PRESETS = (5 / 14, 1 / 2, 9 / 14)
-TRIM_MIDDLE = 16
-KVCO_NOMINAL = 1.41e9
+# Ring runs: the first two levels of the search, band steps, and control voltage steps
+FIRST_BANDS = (16, 8, 24)
+SEARCH_RUNS = 3
+BAND_SETTLE = 1.5e-9
+CONTROL_SETTLE = 5e-9
+KVCO_SPAN = 0.01
+WINDOW_PHASE = 0.5
+LOCK_PPM = 50
+
+SAVED = ["v(xdut.out_p)", "v(xdut.out_n)", "v(xdut.sample)", "v(xdut.vctrl)", "v(ref_buf)", "v(div)",
+         "v(clk_out)", "v(fired)", "v(ref)", "i(vdd)"]
+
+
+class Unmeasured(Exception):
+    """The search asked for a band that no ring run has measured yet."""
+
+    def __init__(self, band):
+        super().__init__(f"band {band}")
+        self.band = band
+
 
 class Loop(Bench):
     """The whole transistor loop, started in lock with a phase error."""
@@ -40,43 +58,66 @@ class Loop(Bench):
     name = "loop"
 
     def choose_band(self):
-        """Binary search at the middle preset, the nearer of two neighbours, then the gain step."""
-        presets = [fraction * self.vdd for fraction in PRESETS]
+        """The logic's search on the ring's frequencies at the mid preset, in as few ring runs as it needs."""
+        mid = counting.PRESETS[1] * self.vdd
         target = RATIO * REFERENCE_HZ
         measured = {}
-        low, high = 0, 31
-        while low < high:
-            band = (low + high) // 2
-            measured[band] = self.ring_frequency(band, presets[1])
-            self.say(f"band {band} at {presets[1]:.3f} V runs at {measured[band] / 1e9:.4f} GHz")
-            if measured[band] < target:
-                low = band + 1
-            else:
-                high = band
-        neighbours = (max(low - 1, 0), low)
-        for band in neighbours:
-            measured.setdefault(band, self.ring_frequency(band, presets[1]))
-        band = min(neighbours, key=lambda one: abs(measured[one] - target))
+        bands = list(FIRST_BANDS)
+        for attempt in range(SEARCH_RUNS):
+            frequencies = self.ring_segments([(band, mid) for band in bands], settle=BAND_SETTLE,
+                                             name=f"search_{attempt}")
+            measured.update(zip(bands, frequencies))
+            for band in bands:
+                self.say(f"band {band} at {mid:.4f} V runs at {measured[band] / 1e9:.4f} GHz")
+            try:
+                return search(measured, RATIO), measured
+            except Unmeasured as missing:
+                bands = [band for band in search_bands(predicted_band(measured, target)) if band not in measured]
+                if missing.band not in bands:
+                    bands.insert(0, missing.band)
+                self.say(f"search needs band {missing.band}; running bands {bands}")
+        raise MeasurementError(f"the band search needed more than {SEARCH_RUNS} ring runs")
 
-        # Count the chosen band at the low and high presets
-        curve = [self.ring_frequency(band, presets[0]), measured[band], self.ring_frequency(band, presets[2])]
-        kvco = (curve[2] - curve[0]) / (presets[2] - presets[0])
-        self.say(f"band {band}: {', '.join(f'{value / 1e9:.4f}' for value in curve)} GHz at the presets")
-        guess = float(np.interp(target, curve, presets)) if curve[0] < target < curve[2] else \
-            presets[1] + (target - curve[1]) / kvco
-        return band, kvco, guess
+    def gain_step(self, band, mid_frequency):
+        """Counts of the chosen band at the low and high presets, and the trim from their difference."""
+        low, high = (share * self.vdd for share in (counting.PRESETS[0], counting.PRESETS[2]))
+        frequencies = self.ring_segments([(band, low), (band, high)], settle=CONTROL_SETTLE, name="gain_step")
+        counts = [counting.window_count(frequency, counting.GAIN_CYCLES, WINDOW_PHASE) for frequency in frequencies]
+        if counting.search_failed(*counts, RATIO):
+            raise MeasurementError(f"band {band} counts {counts[0]} and {counts[1]} at the outer presets, "
+                                   f"so the search failed for N = {RATIO}")
+        trim = gain_trim(*counts, RATIO)
+        curve = [frequencies[0], mid_frequency, frequencies[1]]
+        self.say(f"band {band}: {', '.join(f'{value / 1e9:.4f}' for value in curve)} GHz at the presets, "
+                 f"counts {counts[0]} and {counts[1]}, trim {trim}")
+        return trim, counts, curve
 
-    def loop_deck(self, band, trim, vctrl, start, stop, fll_on, clear_until):
+    def local_gain(self, band, curve):
+        """Oscillator gain across a span around the lock voltage that the preset curve gives."""
+        presets = [share * self.vdd for share in counting.PRESETS]
+        guess = curve_voltage(presets, curve, RATIO * REFERENCE_HZ)
+        low, high = guess - KVCO_SPAN, guess + KVCO_SPAN
+        frequencies = self.ring_segments([(band, low), (band, high)], settle=CONTROL_SETTLE, name="local_gain")
+        kvco = (frequencies[1] - frequencies[0]) / (high - low)
+        if not kvco > 0:
+            raise MeasurementError(f"band {band} does not tune up around {guess:.3f} V")
+        vctrl = low + (RATIO * REFERENCE_HZ - frequencies[0]) / kvco
+        self.say(f"band {band}: {frequencies[0] / 1e9:.5f} and {frequencies[1] / 1e9:.5f} GHz at "
+                 f"{low:.4f} and {high:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, lock near {vctrl:.4f} V")
+        return kvco, vctrl
+
+    def loop_deck(self, band, trim, vctrl, start, stop, fll_on, clear_until, top="chobrel_pll", extra=()):
         """The whole loop: reference through its source impedance, static codes, preset filter."""
         period = REFERENCE_PERIOD
-        lines = ["vdd vdd 0 {vdd}",
+        lines = [*extra,
+                 "vdd vdd 0 {vdd}",
                  f"vref ref_source 0 pulse(0 {{vdd}} {start:.6e} {EDGE:.3e} {EDGE:.3e} "
                  f"{period / 2 - EDGE:.6e} {period:.6e})",
                  f"rref ref_source ref {SOURCE_OHMS}",
                  "xdut vdd 0 ref en_bias en_ring en_divider en_prescaler en_fll en_pump"
                  " band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4 ratio0 ratio1 ratio2"
                  " wide fired_clear preset_low preset_mid preset_high"
-                 " clk_out ref_buf div count_clk fired chobrel_pll",
+                 f" clk_out ref_buf div count_clk fired {top}",
                  f"cstrobe clk_out 0 {STROBE_LOAD}",
                  *[f"xload_{name} 0 vdd {name} {name}_load {LOGIC_LOAD}" for name in ("ref_buf", "div", "count_clk", "fired")],
                  *self.codes("band", band, 5),
@@ -97,10 +138,10 @@ class Loop(Bench):
                  f".tran 1p {stop:.6e} 0 {self.step:.3e}"]
         return "\n".join(lines)
 
-    def pre_run(self, band, vctrl):
+    def pre_run(self, band, trim, vctrl, name="pre_run", **top):
         """The loop with one late reference edge: ring frequency and slew, crossings, divided edges, pulser delays."""
-        deck = self.loop_deck(band, TRIM_MIDDLE, vctrl, PRE_RUN_EDGE, PRE_RUN_STOP, PRE_RUN_STOP, PRE_RUN_STOP)
-        raw, seconds = self.simulate(f"pre_run_{vctrl:.5f}", deck, SAVED)
+        deck = self.loop_deck(band, trim, vctrl, PRE_RUN_EDGE, PRE_RUN_STOP, PRE_RUN_STOP, PRE_RUN_STOP, **top)
+        raw, seconds = self.simulate(f"{name}_{vctrl:.5f}", deck, SAVED + ["v(xdut.tap)"])
         differential = diff(raw, "v(xdut.out_p)", "v(xdut.out_n)")
         crossings = waveform.crossings(raw.time, differential, 0.0, "rise")
         window = crossings[(crossings > FREQUENCY_WINDOW[0]) & (crossings < FREQUENCY_WINDOW[1])]
@@ -123,74 +164,167 @@ class Loop(Bench):
                 "cpu_per_ns": split_cpu(self.last_log, seconds)[1] / (PRE_RUN_STOP * 1e9),
                 "devices": self.last_devices,
                 "operating_point_iterations": self.last_iterations[0] - self.last_iterations[1],
-                "iterations_per_ns": self.last_iterations[1] / (PRE_RUN_STOP * 1e9)}
+                "iterations_per_ns": self.last_iterations[1] / (PRE_RUN_STOP * 1e9), "raw": raw}
 
-    def lock_voltage(self, band, kvco, guess):
+    def lock_voltage(self, band, trim, kvco, guess):
         """Secant search of the control voltage that puts the loaded ring on N times the reference."""
         target = RATIO * REFERENCE_HZ
         points = []
         vctrl = guess
-        for attempt in range(5):
-            found = self.pre_run(band, vctrl)
+        for attempt in range(4):
+            found = self.pre_run(band, trim, vctrl)
             points.append((vctrl, found["frequency"]))
             self.say(f"pre-run at {vctrl:.5f} V: {found['frequency'] / 1e9:.5f} GHz, "
                      f"{found['cpu_per_ns']:.1f} CPU s per simulated ns")
-            if abs(found["frequency"] / target - 1) < 5e-5:
+            if abs(found["frequency"] / target - 1) < LOCK_PPM * 1e-6:
                 return vctrl, found
             if len(points) > 1:
                 (v0, f0), (v1, f1) = points[-2:]
-                if f1 != f0:
+                if f1 != f0 and abs(v1 - v0) > 1e-3:
                     kvco = (f1 - f0) / (v1 - v0)
             vctrl += (target - found["frequency"]) / kvco
             if not 2 / 7 * self.vdd - 0.05 < vctrl < 5 / 7 * self.vdd + 0.05:
                 raise MeasurementError(f"band {band} needs vctrl = {vctrl:.3f} V, outside the control range")
-        raise MeasurementError("the control voltage search did not converge in five pre-runs")
+        raise MeasurementError("the control voltage search did not converge in four pre-runs")
 
-    def place_edge(self, band, trim, vctrl, edge):
-        """Short runs up to the first sample, moving the edge until the first error is INITIAL_ERROR."""
-        for attempt in range(3):
-            deck = self.loop_deck(band, trim, vctrl, edge, edge + 0.5e-9, edge + 1e-9, edge + 1e-9)
-            raw, _ = self.simulate(f"edge_check_{attempt}", deck, SAVED)
-            ring = waveform.crossings(raw.time, diff(raw, "v(xdut.out_p)", "v(xdut.out_n)"), 0.0, "rise")
-            samples = waveform.crossings(raw.time, raw["v(xdut.sample)"], self.vdd / 2, "fall")
-            first = lock.edge_errors(ring, samples[samples > edge][:1], RING_PERIOD)[0]
-            self.say(f"first error {first * 1e12:.3f} ps with the reference edge at {edge * 1e9:.5f} ns")
-            if abs(first - INITIAL_ERROR) < EDGE_TOLERANCE:
-                return edge
-            edge += first - INITIAL_ERROR
-        raise MeasurementError("the first sampling error did not come within tolerance in three runs")
-
-    def main_run(self, band, trim, vctrl, edge):
-        stop = edge + MAIN_CYCLES * REFERENCE_PERIOD
+    def main_run(self, band, trim, vctrl, edge, cycles=MAIN_CYCLES, tail=0.0, name="main_run", **top):
+        stop = edge + cycles * REFERENCE_PERIOD + tail
         settle_pfd = edge + 2 * REFERENCE_PERIOD + 0.5e-9
-        deck = self.loop_deck(band, trim, vctrl, edge, stop, settle_pfd, settle_pfd)
-        raw, seconds = self.simulate("main_run", deck, SAVED)
+        deck = self.loop_deck(band, trim, vctrl, edge, stop, settle_pfd, settle_pfd, **top)
+        raw, seconds = self.simulate(name, deck, SAVED)
         return raw, seconds, settle_pfd
 
+    def whole_deck(self, band, trim, vctrl, found):
+        """The main run of the whole transistor loop from the placed first edge."""
+        edge, offset = first_edge(found)
+        self.say(f"first reference edge at {edge * 1e9:.4f} ns, divided edge {offset * 1e12:.0f} ps "
+                 f"from the buffered reference")
+        raw, seconds, settle_pfd = self.main_run(band, trim, vctrl, edge)
+        figures = measure(raw, self.vdd, edge, settle_pfd)
+        figures["main_run_cpu_minutes"] = seconds / 60
+        return figures
+
+    def two_runs(self, band, trim, vctrl, kvco, found, lock_error, projection):
+        """The settling run on behavioural oscillator and dividers, then ten transistor cycles from lock."""
+        oscillator = two_run.oscillator_fit(found["raw"], self.vdd, found["frequency"], vctrl, kvco, FREQUENCY_WINDOW)
+        self.say("behavioural ring: " + ", ".join(f"{name} {value:.5g}" for name, value in oscillator.items()))
+        top_text = two_run.settling_top((self.root / "build/netlist/chobrel_pll.spice").read_text(), oscillator)
+        top_path = self.folder / "settling_top.spice"
+        top_path.write_text(f"* Settling top written by chobrel.two_run\n{top_text}")
+        two_run.add_blocks(self, top_text)
+        settling = {"top": two_run.SETTLING_TOP, "extra": two_run.includes(top_path)}
+
+        # Settling run from the placed first edge
+        placed = self.pre_run(band, trim, vctrl, name="settling_pre_run", **settling)
+        self.device_iterations += self.last_iterations[0] * two_run.BEHAVIOURAL_DEVICES
+        projected = projection(self.device_iterations, placed, found)
+        print(f"projected_two_run_cpu_minutes = {projected:.4g}", flush=True)
+        if projected > CORNER_MINUTES:
+            raise MeasurementError(f"the two-run form would take {projected:.1f} CPU minutes by its device "
+                                   f"evaluations, over {CORNER_MINUTES}")
+        edge, offset = first_edge(placed)
+        self.say(f"settling run: first edge at {edge * 1e9:.4f} ns, divided edge {offset * 1e12:.0f} ps away")
+        raw, seconds, settle_pfd = self.main_run(band, trim, vctrl, edge, name="settling_run", **settling)
+        self.device_iterations += self.last_iterations[0] * two_run.BEHAVIOURAL_DEVICES
+        figures = measure(raw, self.vdd, edge, settle_pfd)
+        figures["settling_run_cpu_minutes"] = seconds / 60
+        for name in ("spur_dbc", "power_mw"):
+            figures[f"settling_{name}"] = figures.pop(name)
+
+        # Ten cycles on transistors alone, started just late of the lock point
+        edge, offset = first_edge(found, lock_error + two_run.LOCK_OFFSET)
+        raw, seconds, settle_pfd = self.main_run(band, trim, vctrl, edge, two_run.TRANSISTOR_CYCLES,
+                                                 two_run.GATE_WAIT, name="transistor_run")
+        ten = two_run.ten_cycles(raw, self.vdd, edge, lock_error, RATIO)
+        np.savetxt(self.folder / "transistor_errors.txt", np.column_stack([ten.pop("samples"), ten.pop("errors")]),
+                   header="transistor run: sampling instant (s), timing error (s), ring late positive")
+        figures |= ten
+        figures["transistor_run_cpu_minutes"] = seconds / 60
+        figures["settling_locked_cycles"] = figures["locked_cycles"]
+        if ten["transistor_cycles_at_ratio"] != two_run.TRANSISTOR_CYCLES or ten["transistor_correction_sign"] != 1:
+            self.say("the transistor run misses the count or the sign of its correction, so lock is not shown")
+            figures["locked_cycles"] = 0
+        return figures
 
 
+def search(measured, ratio):
+    """counting.search on measured frequencies, raising Unmeasured for a band not run yet."""
+    def count(band, cycles):
+        if band not in measured:
+            raise Unmeasured(band)
+        return counting.count_bounds(measured[band], cycles)
+
+    return counting.search(count, ratio, worst=True)
 
 
+def search_bands(band):
+    """Bands that the search counts on its way to band, then band and its upper neighbour."""
+    bands, prefix = [], 0
+    for bit in reversed(range(counting.BAND_BITS)):
+        trial = prefix | 1 << bit
+        bands.append(trial)
+        if band & 1 << bit:
+            prefix = trial
+    for extra in (band, min(band + 1, counting.BANDS - 1)):
+        if extra not in bands:
+            bands.append(extra)
+    return bands
 
 
+def predicted_band(measured, target):
+    """The highest band at or below the target, from frequencies of a few bands, linear between them."""
+    bands = sorted(measured)
+    frequencies = np.array([measured[band] for band in bands])
+    if len(bands) < 2 or np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError(f"band frequencies {frequencies} do not rise with the band code")
+
+    # Extend the end segments beyond the measured bands
+    if target <= frequencies[0]:
+        pair = slice(0, 2)
+    elif target >= frequencies[-1]:
+        pair = slice(-2, None)
+    else:
+        code = float(np.interp(target, frequencies, bands))
+        return int(np.clip(np.floor(code), 0, counting.BANDS - 1))
+    (b0, b1), (f0, f1) = bands[pair], frequencies[pair]
+    code = b0 + (target - f0) * (b1 - b0) / (f1 - f0)
+    return int(np.clip(np.floor(code), 0, counting.BANDS - 1))
 
 
+def gain_trim(count_low, count_high, ratio):
+    """The logic's trim from the gain step's integer counts: round(T0 N / delta_count)."""
+    return counting.trim_code(count_high - count_low, ratio)
 
-def projected_minutes(spent, found, edge):
-    """CPU minutes of the whole corner: device evaluations spent, two edge checks and the main run."""
-    check = found["operating_point_iterations"] + found["iterations_per_ns"] * (edge + 0.5e-9) * 1e9
+
+def curve_voltage(presets, frequencies, target):
+    """Control voltage at the target on the parabola through three preset points."""
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError(f"frequencies {np.asarray(frequencies) / 1e9} GHz do not rise with the presets")
+    coefficients = np.polyfit(presets, frequencies, 2)
+    coefficients[-1] -= target
+    roots = [root.real for root in np.roots(coefficients) if abs(root.imag) < 1e-12]
+    span = presets[-1] - presets[0]
+    inside = [root for root in roots if presets[0] - span / 2 <= root <= presets[-1] + span / 2
+              and np.polyval(np.polyder(np.polyfit(presets, frequencies, 2)), root) > 0]
+    if not inside:
+        return float(np.interp(target, frequencies, presets))
+    return float(min(inside, key=lambda root: abs(root - presets[1])))
+
+
+def projected_minutes(spent, found):
+    """CPU minutes of the whole corner: device evaluations spent, then the main run."""
     main = found["operating_point_iterations"] + \
-        MAIN_RATE * found["iterations_per_ns"] * (edge + MAIN_CYCLES * REFERENCE_PERIOD) * 1e9
-    return (spent + found["devices"] * (2 * check + main)) * DEVICE_ITERATION_SECONDS / 60
+        MAIN_RATE * found["iterations_per_ns"] * (PRE_RUN_EDGE + MAIN_CYCLES * REFERENCE_PERIOD) * 1e9
+    return (spent + found["devices"] * main) * DEVICE_ITERATION_SECONDS / 60
 
 
-def first_edge(found):
-    """The reference edge that puts the sample INITIAL_ERROR ahead of a ring crossing, next to a divided edge."""
+def first_edge(found, error=INITIAL_ERROR):
+    """The reference edge that puts the sample error ahead of a ring crossing, next to a divided edge."""
     if not len(found["divided"]):
         raise MeasurementError("the divider gives no edge in the pre-run")
     best = None
     for crossing in found["crossings"]:
-        edge = crossing - INITIAL_ERROR - found["sample_delay"]
+        edge = crossing - error - found["sample_delay"]
         if not FIRST_EDGE_EARLIEST <= edge <= PRE_RUN_EDGE - 0.5e-9:
             continue
         offset = np.min(np.abs(found["divided"] - edge - found["buffer_delay"]))
@@ -199,19 +333,6 @@ def first_edge(found):
     if best is None:
         raise MeasurementError("no ring crossing lies in the window of the first reference edge")
     return best
-
-
-
-
-def trim_code(kvco):
-    """The gain step's trim: the pump's gm scaled against the oscillator gain."""
-    if not kvco > 0:
-        raise MeasurementError(f"the oscillator gain is {kvco / 1e9:.3f} GHz/V")
-    return int(np.clip(round(TRIM_MIDDLE * KVCO_NOMINAL / kvco), 1, 31))
-
-
-SAVED = ["v(xdut.out_p)", "v(xdut.out_n)", "v(xdut.sample)", "v(xdut.vctrl)", "v(ref_buf)", "v(div)",
-         "v(clk_out)", "v(fired)", "v(ref)", "i(vdd)"]
 
 
 def measure(raw, vdd, edge, settle_pfd):
@@ -224,8 +345,9 @@ def measure(raw, vdd, edge, settle_pfd):
     counts = lock.cycle_counts(ring, samples)
     locked = lock.locked_cycles(counts, errors[1:], RATIO, RING_PERIOD)
     final = float(np.mean(errors[-10:]))
-    settled = lock.settling_time(samples, errors - final, 0.02)
-    after = int(np.sum(samples > settled))
+    settled = lock.settling_time(samples, errors - final, SETTLED_FRACTION)
+    settled_index = int(np.searchsorted(samples, settled))
+    after = len(samples) - 1 - settled_index
     if after < SETTLED_CYCLES:
         raise MeasurementError(f"the run ends {after} cycles after settling to 2 %, fewer than {SETTLED_CYCLES}")
     window = (samples[-1] - SPUR_PERIODS * REFERENCE_PERIOD, samples[-1])
@@ -235,32 +357,109 @@ def measure(raw, vdd, edge, settle_pfd):
     return {"locked_cycles": locked, "spur_dbc": spur.dbc,
             "power_mw": supply, "fired_events": int(np.sum(fired > settle_pfd)),
             "initial_error_ps": errors[0] * 1e12, "final_error_ps": final * 1e12,
-            "settle_ns": (settled - samples[0]) * 1e9, "errors": errors, "samples": samples}
+            "settle_ns": (settled - samples[0]) * 1e9, "settled_index": settled_index,
+            "errors": errors, "samples": samples}
+
+
+def step_error_pct(transistor_errors, model_errors, model_final, settled_index):
+    """100 x rms(e_transistor - e_model) / rms(e_model - e_final), up to 20 cycles after settling."""
+    transistor = np.asarray(transistor_errors, dtype=float)
+    predicted = np.asarray(model_errors, dtype=float)
+    stop = settled_index + SETTLED_CYCLES + 1
+    if transistor.ndim != 1 or predicted.shape != transistor.shape or stop > len(transistor):
+        raise MeasurementError(f"{transistor.shape} transistor and {predicted.shape} model errors do not cover "
+                               f"{stop} cycles")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(predicted)) and np.isfinite(model_final)):
+        raise MeasurementError("errors hold non-finite values")
+    response = np.sqrt(np.mean((predicted[:stop] - model_final) ** 2))
+    if not response > 0:
+        raise MeasurementError("the model gives no response to the step")
+    return 100 * np.sqrt(np.mean((transistor[:stop] - predicted[:stop]) ** 2)) / response
+
+
+def model_response(parameters, first_error, cycles, vctrl_offset=0.0):
+    """The model's errors at the same sampling instants, and the error it settles to."""
+    run = model.sampled_loop(parameters, first_error, max(cycles, 4 * MAIN_CYCLES),
+                             vctrl=vctrl_offset, c1_voltage=vctrl_offset)
+    return run.errors[:cycles], float(run.errors[-1])
+
+
+def loop_parameters(curve, fit, kvco, trim):
+    """The model's loop from this bench's own runs, with the pump scaled from the charge run's trim."""
+    parameters = model.LoopParameters(reference_hz=REFERENCE_HZ, ratio=RATIO, kvco_hz_per_v=kvco,
+                                      charge_slope=curve.slope, r_ohm=fit.r_ohm, c1_farad=fit.c1_farad,
+                                      c2_farad=fit.c2_farad, delay_s=curve.delay_s,
+                                      charge_curve=(curve.errors, curve.charges))
+    return parameters.scaled(trim / charge.TRIM)
+
+
+def projected_two_run(spent, placed, found):
+    """CPU minutes of the corner in the two-run form, from the settling pre-run and the transistor pre-run."""
+    settling = (placed["devices"] + two_run.BEHAVIOURAL_DEVICES) * (
+        placed["operating_point_iterations"]
+        + MAIN_RATE * placed["iterations_per_ns"] * (PRE_RUN_EDGE + MAIN_CYCLES * REFERENCE_PERIOD) * 1e9)
+    transistor = found["devices"] * (
+        found["operating_point_iterations"] + MAIN_RATE * found["iterations_per_ns"]
+        * (PRE_RUN_EDGE + two_run.TRANSISTOR_CYCLES * REFERENCE_PERIOD + two_run.GATE_WAIT) * 1e9)
+    return (spent + settling + transistor) * DEVICE_ITERATION_SECONDS / 60
 
 
 def main():
     bench = Loop()
-    bench.say(f"vdd {bench.vdd} V, folder {bench.folder}")
-    band, kvco, guess = bench.choose_band()
-    trim = trim_code(kvco)
-    bench.say(f"band {band}, Kvco {kvco / 1e9:.3f} GHz/V between the outer presets, trim {trim}")
-    vctrl, found = bench.lock_voltage(band, kvco, guess)
+    form = os.environ.get("CHOBREL_LOOP_FORM", "auto")
+    if form not in ("auto", "whole"):
+        raise MeasurementError(f"CHOBREL_LOOP_FORM is '{form}', not 'auto' or 'whole'")
+    bench.say(f"vdd {bench.vdd} V, step {bench.step * 1e12:.2f} ps, folder {bench.folder}")
+
+    # Search, gain step and lock voltage
+    result, measured = bench.choose_band()
+    band = result.band
+    bench.say(f"search chose band {band} (decisions {[(d.trial, d.count, d.kept) for d in result.decisions]}, "
+              f"final counts {result.final_counts})")
+    trim, counts, curve = bench.gain_step(band, measured[band])
+    kvco, guess = bench.local_gain(band, curve)
+    vctrl, found = bench.lock_voltage(band, trim, kvco, guess)
     print(f"cpu_seconds_per_ns = {found['cpu_per_ns']:.4g}", flush=True)
-    edge, offset = first_edge(found)
-    projected = projected_minutes(bench.device_iterations, found, edge)
+
+    # Measure the filter and the detector's charge for the model
+    fit = filter_fit.measure(bench)
+    charges = charge.measure(bench, band, vctrl)
+    parameters = loop_parameters(charges, fit, kvco, trim)
+    bench.say(f"model: R {fit.r_ohm / 1e3:.3f} kOhm, C1 {fit.c1_farad * 1e12:.3f} pF, C2 {fit.c2_farad * 1e12:.3f} pF, "
+              f"Q(e) null {charges.null_s * 1e12:.2f} ps, slope {charges.slope * 1e3:.4f} fC/ps at trim {charge.TRIM}, "
+              f"td {charges.delay_s * 1e9:.3f} ns")
+
+    # Choose the form by the whole deck's projected cost
+    projected = projected_minutes(bench.device_iterations, found)
     print(f"loop_devices = {found['devices']}", flush=True)
     print(f"projected_cpu_minutes = {projected:.4g}", flush=True)
-    if projected > CORNER_MINUTES:
-        raise MeasurementError(f"the whole deck would take {projected:.1f} CPU minutes by its device evaluations, "
-                               f"over {CORNER_MINUTES}; the two-run form serves there and is not built")
-    bench.say(f"first reference edge at {edge * 1e9:.4f} ns, divided edge {offset * 1e12:.0f} ps from the buffered reference")
-    edge = bench.place_edge(band, trim, vctrl, edge)
-    raw, seconds, settle_pfd = bench.main_run(band, trim, vctrl, edge)
-    figures = measure(raw, bench.vdd, edge, settle_pfd)
-    np.savetxt(bench.folder / "edge_errors.txt", np.column_stack([figures.pop("samples"), figures.pop("errors")]),
-               header="sampling instant (s), timing error (s), ring late positive")
-    figures |= {"band": band, "trim": trim, "vctrl_lock": vctrl, "kvco_ghz_per_v": kvco / 1e9,
-                "kpd_v_per_rad": found["kpd"], "main_run_cpu_minutes": seconds / 60,
+    if projected <= CORNER_MINUTES or form == "whole":
+        bench.say("whole transistor deck")
+        figures = bench.whole_deck(band, trim, vctrl, found)
+        run = "main_run"
+    else:
+        bench.say(f"the whole deck would take {projected:.1f} CPU minutes by its device evaluations, over "
+                  f"{CORNER_MINUTES}, so the two-run form serves")
+        figures = bench.two_runs(band, trim, vctrl, kvco, found, charges.null_s, projected_two_run)
+        run = "settling_run"
+
+    # Run the model from the same first error
+    errors, samples = figures.pop("errors"), figures.pop("samples")
+    offset = (found["frequency"] - RATIO * REFERENCE_HZ) / kvco
+    predicted, model_final = model_response(parameters, float(errors[0]), len(errors), offset)
+    figures["step_error_pct"] = step_error_pct(errors, predicted, model_final, figures.pop("settled_index"))
+    np.savetxt(bench.folder / "edge_errors.txt", np.column_stack([samples, errors, predicted]),
+               header=f"{run}: sampling instant (s), timing error (s), model's timing error (s), ring late positive")
+    if abs(errors[0] - INITIAL_ERROR) > INITIAL_ERROR_TOLERANCE:
+        raise MeasurementError(f"the first error is {errors[0] * 1e12:.2f} ps, not {INITIAL_ERROR * 1e12:.0f} ps")
+
+    figures |= {"band": band, "trim": trim, "gain_count_low": counts[0], "gain_count_high": counts[1],
+                "vctrl_lock": vctrl, "kvco_ghz_per_v": kvco / 1e9, "kpd_v_per_rad": found["kpd"],
+                "lock_frequency_ppm": (found["frequency"] / (RATIO * REFERENCE_HZ) - 1) * 1e6,
+                "filter_r_kohm": fit.r_ohm / 1e3, "filter_c1_pf": fit.c1_farad * 1e12,
+                "filter_c2_pf": fit.c2_farad * 1e12, "charge_null_ps": charges.null_s * 1e12,
+                "charge_slope_fc_per_ps": parameters.charge_slope * 1e3, "delay_ns": charges.delay_s * 1e9,
+                "model_final_error_ps": model_final * 1e12,
                 "cpu_minutes": bench.cpu_seconds / 60, "device_iterations": bench.device_iterations,
                 "counted_cpu_minutes": bench.device_iterations * DEVICE_ITERATION_SECONDS / 60}
     bench.print_figures(figures)

@@ -44,6 +44,8 @@ def oscillator_fit(raw, vdd, frequency, vctrl, kvco, window):
     The differential output of vco_behavioural is vdd * gain * sin(phase),
     soft-clipped at vdd * clip, so the slope at its rising crossing is
     vdd * gain per radian and its peak vdd * gain / (1 + (gain / clip)^8)^(1/8).
+    The tap is vdd (1 + tanh(edge sin(phase + 2 pi tap_lead))) / 2, whose slew
+    at vdd/2 is pi vdd edge / period.
     """
     time = raw.time
     differential = diff(raw, "v(xdut.out_p)", "v(xdut.out_n)")
@@ -60,7 +62,9 @@ def oscillator_fit(raw, vdd, frequency, vctrl, kvco, window):
     peak = float(np.mean([np.max(differential[inside]), -np.min(differential[inside])])) / vdd
     clip = gain / ((gain / peak) ** 8 - 1) ** 0.125 if gain > peak * 1.001 else 10.0
 
-    # Tap edge ahead of each crossing, as a share of the period
+    # Tap slew at vdd/2, which sets the pulser's counting edges, and its lead on each crossing
+    tap_slew = float(np.mean(waveform.slew_at(time, raw["v(xdut.tap)"], taps[(taps > window[0]) & (taps < window[1])])))
+    edge = tap_slew * period / (math.pi * vdd)
     leads = []
     for crossing in crossings:
         before = taps[(taps < crossing) & (taps > crossing - period)]
@@ -68,7 +72,7 @@ def oscillator_fit(raw, vdd, frequency, vctrl, kvco, window):
             leads.append((crossing - before[-1]) / period)
     if not leads:
         raise MeasurementError("no tap edge lies within a period ahead of a ring crossing")
-    return {"f0": frequency, "kvco": kvco, "v0": vctrl, "gain": gain, "clip": clip,
+    return {"f0": frequency, "kvco": kvco, "v0": vctrl, "gain": gain, "clip": clip, "edge": edge,
             "tap_lead": float(np.mean(leads))}
 
 

@@ -1,32 +1,54 @@
 The locked loop run
 ===================
 
-The ``loop`` bench runs the whole transistor loop, every analog block as its schematic with wire loads, at one corner. It starts the loop in lock with a phase error and checks that the loop pulls the error out and holds lock. ``chobrel/loop.py`` writes and runs its decks from the corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so ``signoff`` runs it as a command bench at tt, ss and ff.
+The ``loop`` bench runs the closed loop at one corner, every analog block as its schematic with wire loads. It starts the loop in lock with a 20 ps phase error, checks that the loop pulls the error out and holds lock, and compares the transistor response with the phase-domain model's response to the same start. ``chobrel/loop.py`` writes and runs its decks from the corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so ``signoff`` runs it as a command bench at tt, ss and ff. Every figure comes from the schematic, except ``step_error_pct``, which compares the model with the schematic.
 
 Set-up runs
 -----------
 
-The bench first finds its own preset codes and control voltage for N = 14, as the logic's start-up sequence would.
+The bench first finds its own codes and control voltage for N = 14 with the logic's rules in ``chobrel.counting``, as the start-up sequence would.
 
-1. Band search. Runs of 11 ns of the bias, the oscillator and its real loads (sampler, pulser, divider, prescaler, output buffer) search the five band bits at vctrl = vdd/2, measuring the ring over the last 2 ns. The nearer of the two bands around the boundary is kept.
-2. Gain step. Two more runs of the chosen band at the outer presets, 5/14 and 9/14 of vdd, give the oscillator gain Kvco between them and a first guess of the lock voltage.
-3. Trim. The pump trim follows the gain step's rule, trim = round(16 x 1.41 GHz/V / Kvco), where 1.41 GHz/V is the ring's gain at tt.
-4. Control voltage. Pre-runs of the whole loop hold vctrl at a trial value by an initial condition, with the pumps idle because the reference stays low until 14 ns. The ring's frequency is fitted between 10.8 and 13.8 ns, after its enable at 0.1 ns. A secant search moves vctrl until the ring runs at 14 x 300 MHz within 50 ppm.
-5. Phase. The last pre-run gives the ring's rising zero crossings of out_p - out_n before any pump has acted, the divider's edges, and the delays from the reference to the sampling instant and to ``ref_buf``. The first reference edge of the main run is placed so that the sample closes 20 ps ahead of a ring crossing (the ring is 20 ps late), choosing the crossing whose divided edge lies nearest the buffered reference. Short runs up to the first sample then move the edge until the first error is within 0.2 ps of 20 ps.
-
-Run time
---------
-
-The specification allows the whole deck 30 CPU minutes a corner, and above that its two-run form serves. The bench counts what each run costs as Newton iterations times the transistors that the deck places, from ngspice's own account, because CPU time on a shared machine varies by a factor of two for the same run. One device evaluation is taken as 5.655 us of CPU, which the main run of the schematic loop at tt (474 transistors, 373,722 iterations, run by ``signoff sim`` with KLU outside CI) took in 1002 s. Before the main run, the bench projects the corner's whole cost from the counts spent so far, two edge checks and a main run at 1.1 times the last pre-run's iterations per nanosecond (the main runs took 6 to 9 % more than their quiet pre-runs at all three corners). Where the projection exceeds 30 minutes, the bench stops with a failure that names it, since the two-run form is not built yet. The bench also prints the measured CPU time (``cpu_seconds_per_ns`` from the last pre-run, ``cpu_minutes`` for the corner) for the record.
-
-Every ngspice run has one thread, trapezoidal integration, the KLU solver and a largest step of 1/50 of the ring period at 4.2 GHz (4.8 ps). Below 0 °C the largest step is 3 ps, since the kit's models lose convergence on the divider's fastest edges with longer steps.
+1. Band search. The ring with its bias and its real loads (sampler, pulser, divider, prescaler, output buffer) runs through a list of (band, vctrl) segments in one run (``Bench.ring_segments``). The first run measures bands 16, 8 and 24 at the mid preset, which the first two decisions of the search always need. The bench then predicts the band from these frequencies and runs the other bands that the search counts on its way there, with 1.5 ns to settle and 1.5 ns to measure after each band step. ``counting.search`` makes its decisions on integer counts at the worst window phase. Where it asks for a band that no run has measured, the bench runs the missing bands and searches again, at most three times.
+2. Gain step. One run of the chosen band at the low and high presets (5/14 and 9/14 of vdd, 5 ns to settle after each step of vctrl) gives the ring's frequencies there. Their counts of ``count_clk`` over 256 reference cycles (``counting.window_count`` with the window's first edge half a count period after it opens) set the trim, trim = round(T0 N / (count_high - count_low)), as in the logic and the model.
+3. Oscillator gain. A parabola through the three preset points gives a first lock voltage, and one run at 10 mV either side of it gives Kvco at the lock voltage and a better guess.
+4. Control voltage. Pre-runs of the whole loop hold vctrl at a trial value by an initial condition, with the pumps idle because the reference stays low until 14 ns. The ring's frequency is fitted between 10.8 and 13.8 ns, after its enable at 0.1 ns. A secant search moves vctrl until the ring runs at 14 x 300 MHz within 50 ppm. The ring in the loop runs about 300 ppm slower than in the ring runs at the same vctrl, so two pre-runs are usual.
+5. Model parameters. ``filter_fit`` fits R, C1 and C2 of ``loop_filter`` from an .ac run, and ``charge`` measures the detector and pump's charge per reference cycle against timing error, Q(e), over -55 to +55 ps with the ring held at the lock voltage, together with its null, its slope and the delay td. The charge run uses trim 16, and the model scales its charges by trim / 16.
+6. Phase. The last pre-run gives the ring's rising zero crossings of out_p - out_n before any pump has acted, the divider's edges, and the delays from the reference to the sampling instant and to ``ref_buf``. The first reference edge of the main run is placed so that the sample closes 20 ps ahead of a ring crossing (the ring is 20 ps late), choosing the crossing whose divided edge lies nearest the buffered reference. The pulser's delay moves by about 2 ps with the phase of the tap, so the first error lies within 3 ps of 20 ps, and the bench fails where it does not. The model starts from the measured first error, so no further run is spent on placing the edge.
 
 The main run
 ------------
 
 The main run repeats the last pre-run with the reference moved to that edge and runs for 112 reference cycles. The helper pump is enabled and ``fired_clear`` is released 0.5 ns after the second reference edge, when the pfd has seen both inputs. The wide dead zone is selected throughout.
 
-The timing error e is the nearest rising crossing of out_p - out_n minus the sampling instant (the falling edge of ``sample`` at vdd/2), so a late ring is positive. The loop settles to its own lock point, which lies a few picoseconds from the nominal crossing because the switch opens before the 50 % point of ``sample`` and the pump has an offset current. Settling is therefore judged on e minus its mean over the last ten cycles.
+The timing error e is the nearest rising crossing of out_p - out_n minus the sampling instant (the falling edge of ``sample`` at vdd/2), so a late ring is positive. The loop settles to its own lock point, which lies about 10 ps early of the nominal crossing because the switch opens before the 50 % point of ``sample``. Settling is therefore judged on e minus its mean over the last ten cycles.
+
+The model
+---------
+
+The model's loop (``chobrel.model.LoopParameters``) is built from this bench's own runs at the corner: Kvco of the chosen band at its lock voltage, Q(e) with its slope and td from the charge run, R, C1 and C2 from the .ac fit, the trim and N. Its discrete step (``model.sampled_loop``) starts from the transistor run's first error, with both filter nodes offset by the pre-run's frequency error over Kvco, and gives the error at each reference edge. The agreement is
+
+``step_error_pct`` = 100 x rms(e_transistor - e_model) / rms(e_model - e_final)
+
+over the cycles from the first sample until 20 cycles after the transistor error has settled to 2 %, where e_final is the error the model settles to. A model with half the loop gain reads over 20 % against a full-gain response (``tests/test_loop.py``), and a longer run after settling does not lower the figure.
+
+The bench writes ``edge_errors.txt`` in its run folder, with each sampling instant, the transistor error and the model's error. ``make loop-tt`` runs the bench at tt and draws ``doc/plots/lock_tt.png`` from that file and the main run's control voltage.
+
+Run time and the two-run form
+-----------------------------
+
+The specification allows the whole deck 30 CPU minutes a corner, and above that its two-run form serves. The bench counts what each run costs as Newton iterations times the transistors that the deck places, from ngspice's own account, because CPU time on a shared machine varies by a factor of two for the same run. One device evaluation is taken as 5.655 us of CPU, which the main run of the schematic loop at tt (474 transistors, 373,722 iterations) took in 1002 s. Before the main run, the bench projects the corner's whole cost from the counts spent so far and a main run at 1.1 times the last pre-run's iterations per nanosecond.
+
+Every ngspice run has one thread, trapezoidal integration, the KLU solver and a largest step of 1/50 of the ring period at 4.2 GHz (4.76 ps). Below 0 °C the largest step is 3 ps, since the kit's models lose convergence with longer steps. At ff (-40 °C) the whole deck therefore projects over 30 minutes, and the bench takes the two-run form:
+
+1. The settling run. The top level is written again with ``vco_behavioural``, ``divider_behavioural`` and ``prescaler_behavioural`` from ``benches/behavioural/blocks.spice`` in place of the oscillator, divider and prescaler, and every other block stays transistors. The behavioural ring is fitted to the last transistor pre-run at the corner: it runs at the pre-run's frequency at the lock voltage with the measured Kvco, its differential output has the measured slope at the crossing (Kpd) and peak, and its tap leads the crossing by the measured share of a period. The divider and prescaler models count the tap's edges. The run has its own pre-run for the edge placement and then runs 112 reference cycles from a 20 ps error, like the main run.
+2. The transistor run. The whole transistor deck starts at the lock voltage with the sample 5 ps late of the lock point that Q(e) gives and runs ten reference cycles. Each cycle must hold exactly 14 ring cycles, the first gate must raise vctrl, and the error must end closer to the lock point than it started.
+
+In this form ``locked_cycles`` and ``step_error_pct`` come from the settling run, and ``locked_cycles`` reads 0 where the transistor run misses its count or the sign of its correction. ``spur_dbc`` and ``power_mw`` come from the last eight reference periods of the transistor run. The settling run's spur and power are printed as ``settling_spur_dbc`` and ``settling_power_mw`` for the record. The behavioural blocks cost as much as 48 transistors a Newton iteration, which the bench adds to its count, and it stops the corner where the two-run form projects over 30 minutes too.
+
+``make loop-ff-whole`` runs the whole transistor deck at ff outside CI, by setting ``CHOBREL_LOOP_FORM=whole``, so that you can compare it with the two-run form.
+
+Figures
+-------
 
 .. list-table::
    :header-rows: 1
@@ -38,18 +60,22 @@ The timing error e is the nearest rising crossing of out_p - out_n minus the sam
    * - ``settle_ns``
      - time from the first sample until the error stays within 2 % of its initial step; the bench fails if fewer than 20 cycles follow
    * - ``spur_dbc``
-     - larger sideband at +/-300 MHz on ``clk_out`` (50 fF), by FFT over the last 16 reference periods
+     - larger sideband at +/-300 MHz on ``clk_out`` (50 fF), by FFT over the last 16 reference periods (8 in the transistor run of the two-run form)
    * - ``power_mw``
-     - supply power of every analog block over the same 16 periods
+     - supply power of every analog block over the same periods
+   * - ``step_error_pct``
+     - the model's agreement with the transistor (or settling) run, defined above
    * - ``fired_events``
      - qualified helper pulses after ``fired_clear`` is released
-   * - ``cpu_seconds_per_ns``
-     - transient CPU time of the last pre-run per simulated ns, printed before the main run starts
+   * - ``trim``, ``gain_count_low``, ``gain_count_high``
+     - the gain step's counts and the trim they give
+   * - ``kvco_ghz_per_v``, ``charge_slope_fc_per_ps``, ``charge_null_ps``, ``delay_ns``, ``filter_r_kohm``, ``filter_c1_pf``, ``filter_c2_pf``
+     - the model's parameters, the slope at the trim of the run
+   * - ``transistor_cycles_at_ratio``, ``transistor_correction_sign``
+     - two-run form only: cycles of the transistor run that hold 14 ring cycles, and +1 where its correction has the right sign
    * - ``projected_cpu_minutes``
-     - the corner's whole CPU time projected from device evaluations before the main run
+     - the corner's whole CPU time in the whole-deck form, projected from device evaluations before the main run
    * - ``counted_cpu_minutes``
      - the corner's device evaluations at the end, in CPU minutes
    * - ``cpu_minutes``
      - CPU time of every ngspice run of the corner
-
-The bench also writes ``edge_errors.txt`` (each sampling instant and its error) in its run folder. ``make loop-tt`` runs the bench at tt and draws ``doc/plots/lock_tt.png`` from that file and the main run's control voltage.

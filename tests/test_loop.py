@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from chobrel import MeasurementError, loop
+from chobrel import MeasurementError, counting, loop, model
 
 VDD = 0.7
 STEP = 1e-12
@@ -118,24 +118,165 @@ def test_first_edge_fails_without_a_divided_edge():
         loop.first_edge(found([10e-9], []))
 
 
-def test_trim_follows_the_oscillator_gain():
-    print("trim is 16 at the nominal gain, scales inversely and stays in 1 to 31")
-    assert loop.trim_code(loop.KVCO_NOMINAL) == 16
-    assert loop.trim_code(loop.KVCO_NOMINAL * 2) == 8
-    assert loop.trim_code(loop.KVCO_NOMINAL / 1.5) == 24
-    assert loop.trim_code(loop.KVCO_NOMINAL / 10) == 31
-    assert loop.trim_code(loop.KVCO_NOMINAL * 100) == 1
+
+def test_measure_gives_the_settled_cycle():
+    print("the settled index points at the first sample inside 2 % of the step")
+    raw = Synthetic(decaying(110))
+    figures = loop.measure(raw, VDD, raw.start - 1e-9, raw.start)
+    errors = figures["errors"] - figures["final_error_ps"] * 1e-12
+    index = figures["settled_index"]
+    assert abs(errors[index - 1]) > 0.02 * abs(errors[0]) >= np.max(np.abs(errors[index:]))
+
+
+def counts_for(kvco, vdd=0.7, phase=0.5):
+    low, high = (share * vdd for share in (counting.PRESETS[0], counting.PRESETS[2]))
+    mid = 4.2e9
+    return [counting.window_count(mid + kvco * (level - 0.35), counting.GAIN_CYCLES, phase) for level in (low, high)]
+
+
+def test_trim_carries_the_ratio():
+    print("the gain step's trim is round(T0 N / delta_count) at N = 12 and 16")
+    count_low, count_high = counts_for(1.372e9)
+    delta = count_high - count_low
+    for ratio in (12, 16):
+        trim = loop.gain_trim(count_low, count_high, ratio)
+        print(f"N = {ratio}: delta_count {delta}, trim {trim}")
+        assert trim == round(counting.T0 * ratio / delta)
+    assert loop.gain_trim(count_low, count_high, 12) == 14
+    assert loop.gain_trim(count_low, count_high, 16) == 18
+
+    # The gate duty 4/N times the trim stays within one trim step of constant
+    products = [loop.gain_trim(count_low, count_high, ratio) * 4 / ratio for ratio in (12, 14, 16)]
+    assert max(products) - min(products) <= 4 / 12
+
+
+def test_trim_falls_as_the_oscillator_gain_rises():
+    print("twice the oscillator gain halves the trim, in both orders")
+    slow, fast = counts_for(1.0e9), counts_for(2.0e9)
+    assert loop.gain_trim(*slow, 14) == pytest.approx(2 * loop.gain_trim(*fast, 14), abs=1)
+    assert loop.gain_trim(*fast, 14) < loop.gain_trim(*slow, 14)
+
+
+def test_trim_refuses_counts_that_do_not_rise():
     with pytest.raises(MeasurementError):
-        loop.trim_code(0.0)
+        loop.gain_trim(1000, 1000, 14)
+    with pytest.raises(MeasurementError):
+        loop.gain_trim(1010, 1000, 14)
 
 
-def test_projection_counts_two_checks_and_the_main_run():
-    print("projected minutes add the device evaluations spent, two short checks and the main run")
+def test_search_bands_follow_the_path_to_a_band():
+    print("the bands counted on the way to band 19 are 16, 24, 20, 18 and 19, and its neighbour 20 is among them")
+    assert loop.search_bands(19) == [16, 24, 20, 18, 19]
+    assert loop.search_bands(20) == [16, 24, 20, 22, 21]
+    assert loop.search_bands(0) == [16, 8, 4, 2, 1, 0]
+    assert loop.search_bands(31) == [16, 24, 28, 30, 31]
+
+
+def ring(band, vctrl=0.35):
+    """A ring whose frequency rises 2.5 % a band and 1.4 GHz/V."""
+    return 3.0e9 * 1.025 ** band + 1.4e9 * (vctrl - 0.35)
+
+
+def test_search_on_measured_bands_matches_the_logic():
+    print("a search fed measured bands picks the band that counting.search picks on the full table")
+    for target_band in (3, 13, 19, 27):
+        target = ring(target_band) * 1.004
+        ratio = 14
+        scale = ratio * 300e6 / target
+        measured = {band: ring(band) * scale for band in loop.search_bands(target_band)}
+        full = {band: ring(band) * scale for band in range(32)}
+        found = loop.search(measured, ratio)
+        assert found.band == loop.search(full, ratio).band
+        assert found.band in (target_band, target_band + 1)
+
+
+def test_search_asks_for_an_unmeasured_band():
+    print("a band the runs have not measured stops the search with that band")
+    with pytest.raises(loop.Unmeasured) as missing:
+        loop.search({16: 4.0e9, 8: 3.5e9}, 14)
+    assert missing.value.band == 24
+
+
+def test_predicted_band_interpolates_and_extends():
+    print("prediction between, below and above the measured bands")
+    measured = {band: ring(band) for band in (8, 16, 24)}
+    assert loop.predicted_band(measured, ring(13) * 1.001) in (12, 13)
+    assert loop.predicted_band(measured, ring(16) * 1.001) == 16
+    assert loop.predicted_band(measured, ring(16) * 0.999) == 15
+    assert loop.predicted_band(measured, ring(2)) in (1, 2, 3)
+    assert loop.predicted_band(measured, ring(29) * 1.001) in (28, 29, 30)
+    assert loop.predicted_band(measured, 1e9) == 0
+    assert loop.predicted_band(measured, 1e12) == 31
+    with pytest.raises(MeasurementError):
+        loop.predicted_band({8: 4e9, 16: 3e9}, 3.5e9)
+
+
+def test_curve_voltage_finds_the_root_between_presets():
+    print("the lock voltage guess lies on the parabola through the presets")
+    presets = [0.25, 0.35, 0.45]
+    curve = [4.0e9 + 1.4e9 * (v - 0.25) + 1e9 * (v - 0.25) ** 2 for v in presets]
+    target = 4.0e9 + 1.4e9 * 0.13 + 1e9 * 0.13 ** 2
+    assert loop.curve_voltage(presets, curve, target) == pytest.approx(0.38, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        loop.curve_voltage(presets, curve[::-1], target)
+
+
+def loop_parameters(gain=1.0):
+    return model.LoopParameters(reference_hz=300e6, ratio=14, kvco_hz_per_v=1.372e9, charge_slope=gain * 5.27e-5,
+                                r_ohm=6.4e3, c1_farad=18.6e-12, c2_farad=1.44e-12, delay_s=0.9e-9)
+
+
+def test_step_error_is_zero_for_the_same_response():
+    errors, final = loop.model_response(loop_parameters(), 20e-12, 112)
+    assert final == pytest.approx(0, abs=1e-15)
+    assert loop.step_error_pct(errors, errors, final, 80) == 0
+
+
+def test_step_error_reads_a_gain_of_half_over_twenty_percent():
+    print("a model with half the loop gain must read over 20 %, in both orders")
+    full, final = loop.model_response(loop_parameters(), 20e-12, 200)
+    half, half_final = loop.model_response(loop_parameters(0.5), 20e-12, 200)
+    settled = int(np.flatnonzero(np.abs(full) > 0.02 * 20e-12)[-1]) + 1
+    forward = loop.step_error_pct(full, half, half_final, settled)
+    backward = loop.step_error_pct(half, full, final, settled)
+    print(f"half-gain model {forward:.1f} %, half-gain transistors {backward:.1f} %")
+    assert forward > 20 and backward > 20
+    slight, slight_final = loop.model_response(loop_parameters(0.95), 20e-12, 200)
+    assert loop.step_error_pct(full, slight, slight_final, settled) < 10
+
+
+def test_step_error_sees_a_swapped_sign():
+    full, final = loop.model_response(loop_parameters(), 20e-12, 112)
+    assert loop.step_error_pct(-full, full, final, 60) > 150
+
+
+def test_step_error_normalises_by_the_response_not_the_run():
+    print("a longer quiet tail after settling does not dilute the error, since the window ends 20 cycles after it")
+    full, final = loop.model_response(loop_parameters(), 20e-12, 300)
+    half, half_final = loop.model_response(loop_parameters(0.5), 20e-12, 300)
+    short = loop.step_error_pct(full[:112], half[:112], half_final, 80)
+    long = loop.step_error_pct(full, half, half_final, 80)
+    assert long == pytest.approx(short)
+
+
+def test_step_error_fails_on_short_or_garbled_input():
+    full, final = loop.model_response(loop_parameters(), 20e-12, 112)
+    with pytest.raises(MeasurementError):
+        loop.step_error_pct(full[:90], full[:90], final, 80)
+    with pytest.raises(MeasurementError):
+        loop.step_error_pct(full, full[:100], final, 60)
+    garbled = full.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasurementError):
+        loop.step_error_pct(garbled, full, final, 60)
+    with pytest.raises(MeasurementError):
+        loop.step_error_pct(full, np.zeros_like(full), 0.0, 60)
+
+
+def test_projection_counts_the_main_run():
+    print("projected minutes add the device evaluations spent and the main run")
     found = {"operating_point_iterations": 1000, "iterations_per_ns": 900.0, "devices": 400}
-    edge = 11e-9
-    check = 1000 + 900.0 * 11.5
-    main = 1000 + loop.MAIN_RATE * 900.0 * (11.0 + loop.MAIN_CYCLES * loop.REFERENCE_PERIOD * 1e9)
-    expected = (2e6 + 400 * (2 * check + main)) * loop.DEVICE_ITERATION_SECONDS / 60
-    assert loop.projected_minutes(2e6, found, edge) == pytest.approx(expected)
-    assert loop.projected_minutes(2e6, found | {"iterations_per_ns": 1800.0}, edge) > \
-        loop.projected_minutes(2e6, found, edge)
+    main = 1000 + loop.MAIN_RATE * 900.0 * (loop.PRE_RUN_EDGE + loop.MAIN_CYCLES * loop.REFERENCE_PERIOD) * 1e9
+    expected = (2e6 + 400 * main) * loop.DEVICE_ITERATION_SECONDS / 60
+    assert loop.projected_minutes(2e6, found) == pytest.approx(expected)
+    assert loop.projected_minutes(2e6, found | {"iterations_per_ns": 1800.0}) > loop.projected_minutes(2e6, found)

@@ -35,11 +35,11 @@ def shape(wave, gain, clip):
     return gain * wave * (1 + (gain / clip * wave) ** 8) ** -0.125
 
 
-def free_ring(gain=1.6, clip=0.95, lead=0.18, stop=6e-9):
+def free_ring(gain=1.6, clip=0.95, lead=0.18, stop=6e-9, edge=8):
     time = np.arange(0, stop, STEP / 4)
     phase = 2 * np.pi * time / RING_PERIOD
     differential = VDD * shape(np.sin(phase), gain, clip)
-    tap = VDD / 2 * (1 + np.tanh(8 * np.sin(phase + 2 * np.pi * lead)))
+    tap = VDD / 2 * (1 + np.tanh(edge * np.sin(phase + 2 * np.pi * lead)))
     return Raw(time, {"v(xdut.out_p)": VDD / 2 + differential / 2, "v(xdut.out_n)": VDD / 2 - differential / 2,
                       "v(xdut.tap)": tap})
 
@@ -68,13 +68,14 @@ def test_settling_top_refuses_a_top_it_cannot_swap():
 
 def test_oscillator_fit_reads_the_behavioural_ring_back():
     print("slope, clip and tap lead of a synthetic behavioural ring come back, in two settings")
-    for gain, clip, lead in ((1.6, 0.95, 0.18), (1.2, 0.7, 0.3)):
-        raw = free_ring(gain, clip, lead)
+    for gain, clip, lead, edge in ((1.6, 0.95, 0.18, 8), (1.2, 0.7, 0.3, 5)):
+        raw = free_ring(gain, clip, lead, edge=edge)
         fit = two_run.oscillator_fit(raw, VDD, 1 / RING_PERIOD, 0.36, 1.5e9, (1e-9, 5e-9))
         print(fit)
         assert fit["gain"] == pytest.approx(gain, rel=0.01)
         assert fit["clip"] == pytest.approx(clip, rel=0.02)
         assert fit["tap_lead"] == pytest.approx(lead, abs=0.01)
+        assert fit["edge"] == pytest.approx(edge, rel=0.02)
         assert (fit["f0"], fit["v0"], fit["kvco"]) == (1 / RING_PERIOD, 0.36, 1.5e9)
 
 
