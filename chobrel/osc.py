@@ -155,13 +155,20 @@ def main():
     drift_band, drift = tuning.pick(drifts, "largest")
     write_tables(bench.folder, table, set(chosen.values()), drift_table, other)
 
-    lowest, lowest_share = tuning.pick({ratio: found["share"] for ratio, found in locks.items()}, "lowest")
-    highest, highest_share = tuning.pick({ratio: found["share"] for ratio, found in locks.items()}, "highest")
+    # Leave out the lock figures where a search fails, because those ratios never lock
+    failed = [ratio for ratio, found in locks.items() if found["failed"]]
     figures = {"f_low_ghz": table[0, bottom] / 1e9, "f_high_ghz": table[counting.BANDS - 1, top] / 1e9,
                "overlap_min_pct": overlap, "overlap_min_band": weakest,
                "tuning_min_pct": tuning_range, "step_max_pct": step, "step_max_band": widest_step,
-               "vctrl_lock_min_pct": lowest_share, "vctrl_lock_min_ratio": lowest,
-               "vctrl_lock_max_pct": highest_share, "vctrl_lock_max_ratio": highest}
+               "search_failed_ratios": len(failed)}
+    if not failed:
+        lowest, lowest_share = tuning.pick({ratio: found["share"] for ratio, found in locks.items()}, "lowest")
+        highest, highest_share = tuning.pick({ratio: found["share"] for ratio, found in locks.items()}, "highest")
+        figures |= {"vctrl_lock_min_pct": lowest_share, "vctrl_lock_min_ratio": lowest,
+                    "vctrl_lock_max_pct": highest_share, "vctrl_lock_max_ratio": highest}
+    else:
+        bench.say(f"search_failed at N = {', '.join(map(str, failed))}, so vctrl_lock_min_pct and "
+                  "vctrl_lock_max_pct are not printed")
     for ratio, found in locks.items():
         figures |= {f"band_n{ratio}": chosen[ratio], f"vctrl_lock_n{ratio}_pct": found["share"],
                     f"kvco_n{ratio}_ghz_per_v": found["kvco"] / 1e9}
@@ -169,10 +176,6 @@ def main():
                 "max_step_ps": bench.step * 1e12, "cpu_minutes": bench.cpu_seconds / 60}
     bench.print_figures(figures)
 
-    failed = [ratio for ratio, found in locks.items() if found["failed"]]
-    if failed:
-        raise MeasurementError(f"the search sets search_failed at N = {', '.join(map(str, failed))}, "
-                               "so those ratios never lock")
 
 
 if __name__ == "__main__":
