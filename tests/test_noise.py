@@ -1,0 +1,116 @@
+"""Tests of the noise bench's arithmetic."""
+
+import math
+
+import numpy as np
+import pytest
+
+from chobrel import MeasurementError, counting, noise
+
+
+@pytest.mark.parametrize("text, value", [
+    ("{3f*cscale}", 3.3e-15), ("2.5f", 2.5e-15), ("{cwire*cscale}", 0.165e-15), ("{7.76meg*rscale}", 9.312e6),
+    ("1e-15", 1e-15), ("{(2f+1f)/2}", 1.5e-15),
+])
+def test_spice_value(text, value):
+    assert noise.spice_value(text, {"cscale": 1.1, "cwire": 0.15e-15, "rscale": 1.2}) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{3f*nokit}", "no parameter"), ("{3q*cscale}", "unknown scale"), ("{3f*cscale", "cannot read"),
+    ("{3f**}", "cannot evaluate"), ("{__import__}", "no parameter"),
+])
+def test_spice_value_refuses_garbled_text(text, message):
+    with pytest.raises(MeasurementError, match=message):
+        noise.spice_value(text, {"cscale": 1.0})
+
+
+def test_hold_capacitance_reads_the_sampler():
+    lines = ["N_switch_p_nfet in_p sample hold_p vss nmos_lvt l=20n nfin=4",
+             "C_hold_p hold_p vss {3f*cscale}", "C_extra vss hold_p 0.5f", "C_hold_n hold_n vss {3f*cscale}"]
+    assert noise.hold_capacitance(lines, "hold_p", {"cscale": 1.1}) == pytest.approx(3.8e-15)
+    assert noise.hold_capacitance(lines, "hold_n", {"cscale": 0.9}) == pytest.approx(2.7e-15)
+    with pytest.raises(MeasurementError, match="no capacitor"):
+        noise.hold_capacitance(lines, "hold_x", {"cscale": 1.0})
+    with pytest.raises(MeasurementError, match="not to vss"):
+        noise.hold_capacitance(["C_bridge hold_p hold_n 1f"], "hold_p", {})
+
+
+def test_sampled_density():
+    print("kT/C samples held for a reference period")
+    variance = 2 * 1.380649e-23 * 300 / 3e-15
+    density = noise.sampled_density(variance, 300e6, np.array([1.0, 150e6]))
+    assert density[0] == pytest.approx(2 * variance / 300e6, rel=1e-9)
+    assert density[1] == pytest.approx(2 * variance / 300e6 * (2 / math.pi) ** 2, rel=1e-9)
+    # the one-sided density integrates to the variance
+    frequency = np.linspace(0, 300e6 * 200, 2_000_001)
+    assert np.trapezoid(noise.sampled_density(variance, 300e6, frequency), frequency) == \
+        pytest.approx(variance, rel=0.01)
+
+
+def test_gated_density():
+    frequency = np.array([1e4, 1e6])
+    found = noise.gated_density(1e-22, 1e-16, 4 / 14, frequency)
+    assert found == pytest.approx(4 / 14 * 1e-22 + (4 / 14) ** 2 * 1e-16 / frequency)
+    with pytest.raises(MeasurementError, match="duty"):
+        noise.gated_density(1e-22, 1e-16, 1.5, frequency)
+
+
+def test_worst_ratio_in_both_orders():
+    print("worst ratio with unequal jitter, both orders")
+    assert noise.worst_ratio({12: 1.4, 13: 1.2, 14: 1.1, 15: 1.0, 16: 0.9}) == 12
+    assert noise.worst_ratio({12: 0.9, 13: 1.0, 14: 1.1, 15: 1.2, 16: 1.4}) == 16
+    assert noise.worst_ratio({16: 1.4, 12: 1.3}) == 16
+    assert noise.worst_ratio({16: 1.3, 12: 1.4}) == 12
+    assert noise.worst_ratio({13: 1.3, 14: 1.3}) == 13
+    for bad in ({}, {12: float("nan")}, {12: 0.0}, {12: None}):
+        with pytest.raises(MeasurementError):
+            noise.worst_ratio(bad)
+
+
+def ring_table(vdd=0.7):
+    """A ring whose period grows linearly with the band's capacitance and falls with vctrl."""
+    presets = np.array(counting.PRESETS) * vdd
+
+    def frequency(band, vctrl):
+        return 4.2e9 * (1 + 0.9 * (vctrl - 0.35)) / (1 - 0.011 * (band - 16))
+
+    table = np.array([[frequency(band, vctrl) for band in noise.BAND_PROBES] for vctrl in presets])
+    return table, frequency
+
+
+def test_band_choice_lands_on_the_target():
+    print("band, lock voltage, Kvco and trim from a synthetic band table")
+    table, frequency = ring_table()
+    curves = noise.band_curves(table, np.arange(32))
+    assert curves[1] == pytest.approx([frequency(band, 0.35) for band in range(32)], rel=1e-9)
+    for ratio in counting.RATIOS:
+        choice = noise.choose_band(curves, ratio, 0.7)
+        target = ratio * 300e6
+        assert frequency(choice.band, choice.vctrl) == pytest.approx(target, rel=1e-6)
+        assert choice.kvco == pytest.approx(4.2e9 * 0.9 / (1 - 0.011 * (choice.band - 16)), rel=1e-6)
+        assert abs(frequency(choice.band, 0.35) / target - 1) < 0.011
+        low, high = (counting.window_count(frequency(choice.band, share * 0.7), 256, 0.5)
+                     for share in (counting.PRESETS[0], counting.PRESETS[2]))
+        assert choice.trim == counting.trim_code(high - low, ratio)
+
+
+def test_band_choice_refuses_a_falling_band():
+    table, _ = ring_table()
+    curves = noise.band_curves(table[::-1], np.arange(32))
+    with pytest.raises(MeasurementError, match="tune up"):
+        noise.choose_band(curves, 14, 0.7)
+
+
+def test_kick_source_carries_its_charge():
+    print("kick pulses of 2 fC")
+    times = noise.kick_times(1 / 4.2e9)
+    line = noise.kick_source(times, "xvco_kicked.ring1_p")
+    words = line.split(None, 3)
+    assert words[:3] == ["ikick", "0", "xvco_kicked.ring1_p"]
+    values = np.array(words[3][4:-1].split(), dtype=float).reshape(-1, 2)
+    charge = np.trapezoid(values[:, 1], values[:, 0])
+    assert charge == pytest.approx(noise.KICKS * noise.KICK_CHARGE, rel=1e-6)
+    centres = [np.average(values[4 * k + 1:4 * k + 5, 0]) for k in range(noise.KICKS)]
+    assert centres == pytest.approx(times, abs=1e-14)
+    assert len(times) == noise.KICKS and np.all(np.diff(times) > 3 / 4.2e9)
