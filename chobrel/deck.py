@@ -29,6 +29,14 @@ RING_RUN_STOP = 11e-9
 LOGIC_LOAD = "INVx1_ASAP7_75t_R"
 STROBE_LOAD = "50f"
 
+# Bias, oscillator and its output loads, as every ring deck places them
+RING_CORE = ("vdd vdd 0 {vdd}",
+             "xbias vdd 0 vdd bias_n bias_p bias",
+             "xvco vdd 0 en_ring vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap vco",
+             "xsampler vdd 0 out_p out_n 0 vdd hold_p hold_n sampler",
+             "xbuffer vdd 0 out_p out_n clk_out out_buffer",
+             f"cstrobe clk_out 0 {STROBE_LOAD}")
+
 LEVELS = ("build/netlist/vco.spice", "build/netlist/chobrel_pll.spice")
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -116,12 +124,7 @@ class Bench:
 
     def ring_deck(self, band, vctrl, stop):
         """Bias, oscillator and the oscillator's loads, with the control voltage held by a source."""
-        lines = ["vdd vdd 0 {vdd}",
-                 "xbias vdd 0 vdd bias_n bias_p bias",
-                 "xvco vdd 0 en_ring vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap vco",
-                 "xsampler vdd 0 out_p out_n 0 vdd hold_p hold_n sampler",
-                 "xbuffer vdd 0 out_p out_n clk_out out_buffer",
-                 f"cstrobe clk_out 0 {STROBE_LOAD}",
+        lines = [*RING_CORE,
                  "xpulser vdd 0 0 tap ref_buf sample sample_b gate gate_b ref_pulser",
                  "xdivider vdd 0 en_ring tap 0 vdd 0 div divider",
                  "xprescaler vdd 0 0 tap count_clk prescaler",

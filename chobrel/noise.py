@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from chobrel import MeasurementError, charge, counting, device_noise, filter_fit, isf, model, waveform
-from chobrel.deck import LOGIC_LOAD, REFERENCE_HZ, STROBE_LOAD, Bench, diff
+from chobrel.deck import LOGIC_LOAD, REFERENCE_HZ, RING_CORE, STROBE_LOAD, Bench, diff
 
 BOLTZMANN = 1.380649e-23
 RING_RATIO = 14
@@ -296,12 +296,7 @@ class Noise(Bench):
 
     def noise_lines(self, choice, held):
         """Bias, oscillator and its loads on the ring nodes, every node in held tied by a source with a current sense."""
-        lines = ["vdd vdd 0 {vdd}",
-                 "xbias vdd 0 vdd bias_n bias_p bias",
-                 "xvco vdd 0 en_ring vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap vco",
-                 "xsampler vdd 0 out_p out_n 0 vdd hold_p hold_n sampler",
-                 "xbuffer vdd 0 out_p out_n clk_out out_buffer",
-                 f"cstrobe clk_out 0 {STROBE_LOAD}",
+        lines = [*RING_CORE,
                  f"vctrl vctrl 0 dc {choice.vctrl:.6f} ac 1",
                  *self.codes("band", choice.band, 5), *self.level("en_ring", True)]
         for node, level in held.items():
