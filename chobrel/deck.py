@@ -37,6 +37,10 @@ RING_CORE = ("vdd vdd 0 {vdd}",
              "xbuffer vdd 0 out_p out_n clk_out out_buffer",
              f"cstrobe clk_out 0 {STROBE_LOAD}")
 
+# Every node gets 1 aF to ground, over a hundred times below its wire load, because without it the
+# band sweeps abort now and then with the step falling to 1e-24 s in one point at a static node
+CSHUNT = "1e-18"
+
 LEVELS = ("build/netlist/vco.spice", "build/netlist/chobrel_pll.spice")
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -79,7 +83,7 @@ class Bench:
                  f".include {self.header}",
                  f".include {self.netlist}",
                  *(f".include {self.root / level}" for level in LEVELS),
-                 f".options method=trap rshunt=1e10 abstol=1e-11 acct {options}",
+                 f".options method=trap rshunt=1e10 cshunt={CSHUNT} abstol=1e-11 acct {options}",
                  body,
                  ".save " + " ".join(saved),
                  ".end"]

@@ -1,11 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by readers who had only the specification and the plan. Each finding below gives the failing case they worked, its severity, the fix now in the plan or the design, and the test or run that covers it. A later reading of the plan and the specification added cases C1 to C4. Where a test is not built yet, the row says so, and the item is on the pending list (``signoff/pending``).
+The plan was reviewed before any circuit existed, by readers who had only the specification and the plan. Their cases are R1 to R7 and the minor row (Design review of the plan, sections R1 to R7 and Minor). A later reading of the plan and the specification added C1 to C4. Once the first transistor loop had landed, its netlists, benches, loop run and notes were read the same way, which gave R8 to R11 (Design review of the plan, part Review of the first transistor loop). F1 to F4 are faults of the same kind that the work itself met.
+
+Each row gives the failing case, its severity, the fix, and the test or run that covers it. A bench is run as ``signoff sim signoff/chobrel.toml BENCH --corner C``, and each figure says whether it comes from the model or the schematic. Where a test is not built or a run has not been made yet, the row says so, and the item stands in the pending list (``signoff/pending``). Design failure notes are cited by their titles and are in ``doc/failures/``.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 28 28
+   :widths: 6 28 8 28 30
 
    * - Ref
      - Failing case
@@ -15,43 +20,43 @@ The plan was reviewed before any circuit existed, by readers who had only the sp
    * - R1
      - Kvco from two counts of divided cycles over 128 reference cycles reads 2.67 counts at N = 16 and 0.5 GHz/V, so the trimmed gain is x1.33 or x0.67 and the bandwidth 10.6 or 5.5 MHz. The untrimmed gate moves it further and Kpd is never measured.
      - serious
-     - The prescaler counts the ring divided by 4 over 256 cycles at each preset (at least 21 counts). The pump gate lasts k = 4 ring periods, so D = k/N is exact. Presets and control range are fractions of vdd.
-     - The gate length is measured on ref_pulser by the ``pulser`` bench at every corner. The gain bench (bandwidth and phase margin with each count at its worst, and kpd) is not built yet.
+     - The prescaler counts the ring divided by 4 over 256 cycles at each preset (at least 21 counts). The pump gate lasts k = 4 ring periods, so D = k/N is exact, and trim = round(T0 · N / ΔC). Presets and control range are fractions of vdd.
+     - The gain bench trims each ratio from 12 to 16 with each gain count at its worst by one and prints ``bw_mhz`` and ``pm_deg`` for both count differences, and ``kpd``. At tt the model gives 7.81 to 8.33 MHz and at least 58.7°, from a Kpd of 1.132 V/rad and a gate of 3.96 ring periods on the schematic. The bench gives no figure at ss and ff yet. The trim arithmetic is covered by ``test_first_cut_gives_trim_sixteen``, ``test_trim_scales_with_ratio`` and ``test_trim_rounds_half_up``, and the logic's divider by ``test_trim_divider_follows_the_rule``. The ``pulser`` bench measures the gate at every corner.
    * - R2
      - One divided count is 0.78 % against a 2.5 % band step, so lock lands at 9.4 % or 90.6 % of the control range at tt and outside it at ss and ff.
      - serious
-     - Counts of the ring divided by 4, a final choice between neighbours over 256 cycles, a ratiometric control range, bands that tune at least 6 % with steps of at most 0.6 of the smallest range.
-     - The ``vco_bands`` bench measures band 0 and band 31 at the ends of the control range. The osc bench (all 32 bands, overlap, the search with integer counts) is not built yet.
+     - Counts of the ring divided by 4, a final choice between neighbours over 256 cycles, a ratiometric control range, and bands that tune at least 6 % with steps of at most 0.6 of the smallest range.
+     - The osc bench measures all 32 bands at 2/7, 1/2 and 5/7 of the corner's vdd, runs the logic's search with integer counts at the worst window phase for N = 12 to 16, and prints the overlap of each pair of neighbours and the lock voltage of each ratio. On the schematic the least overlap is 69.7 % at tt, 46.5 % at ss and 84.8 % at ff (bands 29 and 30), and the lock voltages lie between 32.3 % and 72.2 % of the control range over the three corners. The latest tt run stopped with timestep too small in the band sweep, so the tt figures come from the run before it. ``test_decision_on_a_boundary_takes_the_wrong_way_bound`` and ``test_worst_search_goes_wrong_on_a_boundary`` put a target on a decision boundary.
    * - R3
      - A single dead zone lets the helper park up to 200 ps off, where the sampler pulls toward the next lock point and the two pumps fight.
      - serious
-     - A two-level dead zone: narrow (40 to 100 ps) during pull-in, wide (300 to 800 ps) after capture.
-     - The ``pfd`` bench measures both zones at every corner. The loop run holds the helper in its wide zone with the helper pump enabled and counts qualified pulses after the start: none at tt and ss in the CI run of the schematic loop while the error swings from +20 ps to -17 ps and settles, so the helper stays silent and does not fight the sampler. The capture sweep over one ring period is not built yet.
+     - A two-level dead zone, narrow (40 to 100 ps) during pull-in and wide (300 to 800 ps) after capture.
+     - The ``pfd`` bench measures both zones at every corner, and the gain bench reads 63 to 65 ps and 508 ps at tt on the schematic. In the model, ``test_capture_stays_inside_the_wide_zone`` starts capture at plus and minus the narrow zone less 20 ps with the sampler's null at 16 points of a ring period, at N = 12 and 16 and drifts of 0 and 2 ps a cycle, and the edge stays within 300 ps. The loop bench counts qualified helper pulses after the start (``fired_events``) with the wide zone set, and read 0 at tt and ss in the whole sign-off run of its earlier form. The short transistor run of the capture sweep is not built yet. The slip at larger drift is F2.
    * - R4
      - With the helper holding the divided edge, every window counts 32 +/- 1 whatever the sampler does, so a dead sampler still asserts lock.
      - major
-     - The pfd's qualifier sets a sticky ``fired`` flag, and lock needs it clear.
-     - The ``pfd`` bench sets and clears ``fired``. The loop run reports ``fired_events`` after the start, 0 at tt and ss in the CI run of the schematic loop, so in a good lock the flag stays clear and lock can require it. The logic bench cases (sampler gain at zero, sampler slip after lock) are not built yet.
+     - The pfd's qualifier sets a sticky ``fired`` flag, and lock needs it clear. The sequencer also confirms a qualified capture for 12 more windows with lock low (F1).
+     - The ``pfd`` bench sets and clears ``fired``. The logic bench passes ``sampler_gain_zero`` (tt, N = 14, lock stays low and ``start_failed`` follows) and ``sampler_slip`` (lock drops, a new search runs and the loop locks again). Three dead-sampler cases still assert lock and stay in as listed misses, so R4 is open (F1).
    * - R5
      - 40 °C at 300 ppm/°C uses the control range from a lock at 10 %, and a constant-gm current with an ideal resistor drifts about 2200 ppm/°C.
      - major
      - A CTAT share in ring_control, a drift measurement on the osc bench, and ramps sized from it.
-     - Not built yet: the osc bench's drift figure and the ramp cases of the bring-up library.
+     - The osc bench prints ``drift_ppm_per_c``, the largest drift of the chosen bands at the mid preset over 20 °C toward the middle of the temperature range. On the schematic it is +231 ppm/°C at tt, +106 at ss and +58 at ff, inside the 300 ppm/°C budget. The bring-up library and its ramp cases are not built yet.
    * - R6
      - The model's R, C1 and C2 were typed in, so a planted filter fault could not move a model row.
      - major
      - The gain bench fits R, C1 and C2 from an .ac run of loop_filter at each corner.
-     - The ``filter`` bench fits the filter from an .ac run at every corner. The gain bench and the fault are not built yet.
+     - The gain bench fits the filter and hands the fit to the model's bandwidth and phase margin (6.400 kOhm, 18.603 pF and 1.440 pF at tt on the schematic). The ``filter`` bench checks the same values at every corner. The fault ``filter_resistor`` enters R ten times low and must fail ``phase_margin``. Its patch and entry exist, and it has not been run on a copy yet.
    * - R7
      - A loop deck of about 450 devices over 0.45 us needs under 3 ms a point to finish in 25 minutes, and faults rerun long benches.
      - major
      - Separate osc, gain, noise and loop benches, settling judged at 2 %, the CPU time printed by the loop bench, and the two-run form where a corner needs more than 25 minutes.
-     - The loop bench counts device evaluations, projects the corner's CPU time from them before the main run (``projected_cpu_minutes``) and stops a corner projected over 30 minutes. It also prints the measured ``cpu_seconds_per_ns`` and ``cpu_minutes``. The whole schematic deck of 474 transistors counted 21.9 CPU minutes at tt and 20.2 at ss in CI, within the plan's 25 minutes. At ff the 3 ps step below 0 °C projects 32.6 minutes in CI, so the bench stops there in CI, and the two-run form that would serve is not built yet.
+     - The loop bench counts device evaluations, projects the corner's CPU time from them before the main run (``projected_cpu_minutes``) and takes the two-run form where the whole deck projects over 30 minutes. The tt development run counted 22.4 CPU minutes. At ff the whole deck projects 33.6 minutes, and the two-run form (27.95 minutes projected) aborted in its settling run with timestep too small at 163 ns. The short benches are over the plan's 5 CPU minutes a corner (osc 5.6 to 9.8, gain 7.3 at tt). A whole sign-off has not been timed on this tree.
    * - minor
      - The first-cut filter gave 9.1 MHz, a ring at -85 dBc/Hz gave 1.8 ps, and a 2.2 fF hold capacitor gives 1.58 mV of kT/C noise at 125 °C.
      - minor
      - The filter now gives 8.1 MHz with 58° including the 1 ns sampling delay, the ring budget is -88 dBc/Hz, and the hold capacitors are at least 2.5 fF.
-     - The ``filter`` bench checks R, C1 and C2. The hold capacitors are 2.5 fF or more in the sampler schematic. The noise bench is not built yet.
+     - The gain bench gives 7.81 to 8.33 MHz and 58.7° at tt (model). The noise bench gives -94.2 dBc/Hz at 1 MHz for the ring alone (model estimate from the schematic's sensitivity and device noise). The hold capacitors are 3 fF each in the sampler schematic, and the noise bench reads them from the netlist for the kT/C term.
    * - C1
      - Four inverting stages give positive common-mode feedback, so the ring can rest at 0/0, 1/1 around the loop when ``en`` rises, and every count is then 0.
      - serious
@@ -60,15 +65,81 @@ The plan was reviewed before any circuit existed, by readers who had only the sp
    * - C2
      - ``step_error_pct`` divides the rms difference by the initial step, so a long run hides a loop gain that is off by two (12 % for a 67 % error).
      - major
-     - The model comparison also prints the rms difference over the rms of the model's own response, which reads about 67 % in that case.
-     - ``chobrel.lock.step_error_vs_response_pct`` and its test. The model and the comparison run are not built yet.
+     - The comparison divides the rms difference by the rms of the model's own response from its final error, which reads about 67 % in that case.
+     - The loop bench's ``step_error_pct`` uses that normalisation up to 20 cycles after settling, with ``test_step_error_normalises_by_the_response_not_the_run`` and ``test_step_error_reads_a_gain_of_half_over_twenty_percent``. ``chobrel.lock.step_error_vs_response_pct`` has its own test. The tt development run gave 14.9 % against the 20 % of ``model_agreement``. The comparison has not been run at ss and ff.
    * - C3
      - Pull-in and capture have no time-out, so a reference that misses edges at handover leaves the sequencer waiting with lock and ``search_failed`` both low.
      - major
-     - Pull-in and capture time out, or end on ``fired``, into a new search, and a fixed number of failed attempts sets ``start_failed``.
-     - Not built yet: the sequencer and its logic bench cases.
+     - Pull-in (600 reference cycles) and capture (300) time out, and ``fired`` in capture or confirmation ends the attempt. A new attempt starts from bias, and the last of the programmed attempts sets ``start_failed``.
+     - The sequencer and the model's cold start both end each step this way. ``test_cold_start_flags_a_slow_pull_in`` covers the pull-in limit in the model. The logic bench reaches ``start_failed`` after three failed attempts in ``sampler_gain_zero``, and ``reference_lost`` checks that a reference missing in lock is flagged and the sequence restarts when it returns. No case drops reference edges at the handover itself.
    * - C4
      - The search counts only at the middle preset, so a target inside band 0's range but below its middle is refused with ``search_failed``.
      - major
      - The search always takes the nearest band, and ``search_failed`` is set only when the target count lies more than two counts outside the gain step's counts at the low and high presets. The osc bench uses the same rule.
-     - Not built yet: the logic and the osc bench.
+     - The rule is ``chobrel.counting.search_failed`` in the model and the benches and ``band_fails`` in the sequencer. ``test_search_failed_only_two_counts_outside_the_range``, ``test_end_band_rule`` and ``test_cold_start_takes_band_zero_within_two_counts`` cover it in Python, and the logic bench passes ``low_in_band0``, ``search_failed_above`` and ``search_failed_below``. The osc bench prints ``search_failed_ratios`` and leaves out the lock voltages where a search fails.
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8
+     - The loop run starts 30 ps from the loop's own lock point, a held difference of 0.6 to 0.9 V, past the pump's 0.4 V linear range. At tt a ring 20 ps late gives 0.903 fC a cycle and 20 ps early 0.437 fC, an average slope of 0.64 of the small-signal one, which matches the 0.655 of the predicted gain that the transistor step fits. A linear model of the block gains disagrees with the transistors although both are right.
+     - major
+     - The model's step uses the charge per cycle against timing error, Q(e), measured at the corner over at least +/-40 ps. Bandwidth and phase margin use its slope at the lock point.
+     - The gain bench and the loop bench measure Q(e) on the schematic from -55 to +55 ps at trim 16. At tt the slope at the null is 1.05 of the block prediction and a ring 25 ps late gets 0.63 of it (Loop gain short in the 20 ps step). The loop bench compares its step with the model's Q(e) step in ``step_error_pct``, 14.9 % at tt in a development run and not run at ss and ff. ``test_compressed_pump_slows_the_step`` shows that the slope alone misses the 20 ps response.
+   * - R9
+     - The loop bench's trim leaves out N, so the loop gain is x1.167 at N = 12 and x0.875 at N = 16 against N = 14, which uses 29 % of the +/-25 % budget. Only N = 14 is run, so nothing shows it.
+     - major
+     - trim = round(T0 · N / ΔC) in bench, model and logic.
+     - ``chobrel.counting.trim_code`` carries N and serves the gain, loop and noise benches and the model, and the sequencer's divider takes the ratio. ``test_trim_scales_with_ratio`` checks N = 12 and 16 at 0.98, 1.372 and 1.97 GHz/V and shows that leaving N out misses by more than a trim step. The logic bench checks each trim that it reads against the rule. The gain bench gives 7.81 to 8.33 MHz over N = 12 to 16 at tt (model), with no figure yet at ss and ff.
+   * - R10
+     - With the gate shut, dump less vctrl is 35 mV at tt, 39.7 mV at ss and 30 mV at ff at 2/7 of vdd, because the follower's tail leaves saturation as vctrl falls. Each gate opening then moves an estimated 0.04 to 0.08 fC into vctrl, 1 to 1.5 ps of extra static phase offset. The pump benches switch the gate only at vdd/2.
+     - minor
+     - Run the pump's null and zero-input charge at 2/7 and 5/7 of vdd, and mend the follower if the charge matters.
+     - Not built yet. No pump bench row measures the charge at zero input at the ends of the control range.
+   * - R11
+     - Each pump mirror carries about 0.4 uA a side, an estimated pole near 0.9 ns against a 0.95 ns gate, so part of each gate's charge would follow the previous held value. That delay lies beyond the plan's td and lowers the phase margin, and a bench with a steady input cannot see it.
+     - minor
+     - The gain bench measures the charge of the cycle that follows a step in held value, and the model takes td from it.
+     - The gain bench holds each timing error for two cycles. At tt the first cycle after a step within 15 ps of the null delivers 1.14 of the settled charge on the schematic, so the pump overshoots rather than lags (Pump overshoots after a step in held value). The model has no lead, so it takes td as the gate's centre, 0.673 ns at tt, which understates the phase margin by about 1°. The 58.7° at tt includes it. The run has not been made at ss and ff.
+
+Findings of later work
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - With the sampler's gain at zero, the helper's residual drift after the handover (0.23 to 2.8 ps a cycle in the model) does not carry the divided edge out of the 500 ps wide zone within the 8 lock windows, so ``fired`` stays clear, every window counts 32 and lock is asserted.
+     - major
+     - Partial. A qualified capture is confirmed for 12 more windows with lock low, and a loss during them is a failed attempt. This adds 1.28 us to the cold start. A drift below about 0.7 ps a cycle still goes unseen, and a handover test that only a working sampler passes is not designed (Lock asserted with a dead sampler, in the model and in the logic).
+     - The logic bench's plant asserted lock in 11 of 18 dead-sampler runs (tt, ss and ff, N = 12, 14 and 16, both signs of the pump's offset). ``sampler_gain_zero_tt_12``, ``sampler_gain_zero_ss_12`` and ``sampler_gain_zero_ff_14`` are kept as listed misses, and ``test_cold_start_with_a_dead_sampler_stays_unlocked`` is a listed miss in the model's tests.
+   * - F2
+     - The pull-in hands over after one quiet 32-cycle window inside the 63 ps narrow zone, which admits up to about 4 ps a cycle of drift. The compressed pump gives at most about 0.8 fC a cycle, so at that drift the divided edge goes out to 862 ps at N = 16, past the wide zone. ``fired`` then ends the attempt, and the second attempt takes the cold start past 10 us.
+     - major
+     - Not fixed. A handover after two quiet windows halves the admitted drift and, in a scratch copy of the model, moved the slowest lock at N = 16 from 7.03 to 7.35 us. It is not adopted (Capture slips at the drift the hand-over admits).
+     - ``test_capture_at_the_admitted_drift`` (N = 16, 3.9 ps a cycle, 849 ps) is a listed miss. At 2 ps a cycle ``test_capture_stays_inside_the_wide_zone`` passes with at most 257 ps.
+   * - F3
+     - The lock windows were read on the reference edge, where the sampler puts the divided edge in lock. The first window counted 33, later ones 32, and the drift stayed at +1, so lock was asserted only at N = 14 and one start offset. In silicon the counts would be 31 or 33 at random.
+     - serious
+     - The model reads each window half a reference period after the reference edge (``window_offset``), and the sequencer's first synchroniser stage samples the Gray count on the falling edge of ``ref_clk`` (Lock windows read on the divided edge).
+     - ``test_cold_start_locks_in_time`` locks at N = 12, 14 and 16 from three start offsets, and the logic bench's lock cases lock at tt, ss and ff, N = 12 and 16, with the sampler's null up to 0.45 ring periods from the divided edge.
+   * - F4
+     - The noise bench's estimate of random jitter (model, from the schematic's sensitivities and BSIM-CMG's default device noise) is 21.2 ps at tt and 16.9 ps at ss against the specification's 4 ps. The ring alone gives -94.2 dBc/Hz at 1 MHz, inside its budget. The noise of bias and ring_control referred to vctrl sets the figure, because vctrl moves the starve nodes by only about 0.03 V/V.
+     - serious
+     - Not fixed yet. Either the noise that ring_control and its bias current put on the starve nodes must come down, or the gain from vctrl to the starve nodes must rise.
+     - The noise bench prints ``rj_ps`` for each ratio and the worst ratio's share of each source (``bias_ps`` for this path). At ff it gives no figure yet, because the noise deck's operating point fails at -40 °C. The ``jitter`` row stands in the pending list.

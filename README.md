@@ -28,32 +28,86 @@ Chobrel is an integer-N sub-sampling PLL for the write and strobe clocks of a DR
 
 ## Results
 
-Every figure below comes from the schematic netlists with wire loads, run by `signoff sim signoff/chobrel.toml BENCH --corner CORNER` on this tree, and the tt and ss loop figures were repeated, identical, by the whole sign-off run of CI on a clean clone. The loop figures come from the `loop` bench, the whole transistor loop started 20 ps off lock at N = 14, as described in The locked loop run in `doc/`. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 % and +10 %) and ff (0.735 V, -40 °C, passives -20 % and -10 %).
+Each figure below names the bench that made it, run as `signoff sim signoff/chobrel.toml BENCH --corner CORNER`, and says whether it comes from the schematic netlists with wire loads or from the phase-domain model. Model figures take their parameters from the same bench's schematic runs at that corner. A cell reads "not run" where this tree has no run at that corner, and "stopped" where the bench ran and ended without the figure. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 % and +10 %) and ff (0.735 V, -40 °C, passives -20 % and -10 %). The whole sign-off (`signoff run signoff/chobrel.toml`) has not been run on this tree, and every row that is not met yet stands with its reason in `signoff/pending`.
+
+### Oscillator, schematic, `osc` bench
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| band 0 at the bottom of the control range (`f_low_ghz`) | at most 3.6 GHz | 2.751 GHz | 2.164 GHz | 3.409 GHz |
+| band 31 at the top of the control range (`f_high_ghz`) | at least 4.8 GHz | 6.073 GHz | 5.084 GHz | 7.014 GHz |
+| least overlap of neighbouring bands, bands 29 and 30 (`overlap_min_pct`) | at least 30 % | 69.6 % | 46.5 % | 84.8 % |
+| lock voltage after the search over N = 12 to 16, share of the control range | 10 to 90 % | 47.2 to 63.5 % | 49.8 to 72.2 % | 32.3 to 55.2 % |
+| bands chosen for N = 12, 13, 14, 15, 16 | | 12, 16, 19, 22, 24 | 21, 24, 26, 28, 30 | 0, 4, 9, 13, 16 |
+| Kvco at the lock voltages | | 1.19 to 1.59 GHz/V | 0.88 to 1.13 GHz/V | 1.72 to 2.22 GHz/V |
+| drift at fixed codes over 20 °C (`drift_ppm_per_c`) | 300 ppm/°C budget | +231 ppm/°C | +106 ppm/°C | +55 ppm/°C |
+| CPU of the bench | 5 min budget | 4.28 min | 3.81 min | 6.40 min |
+
+The tt and ss columns come from one run, `signoff sim signoff/chobrel.toml osc --corner tt,ss`, and the ff column from `--corner ff`. With the 4.76 ps step that the benches use at 0 °C and above, the ring reads 0.2 to 0.3 % slow at tt, so you should read the tt lock voltages as 2 to 3 points of the control range high (Ring frequency read low by the largest time step).
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+The plot was drawn by `python -m chobrel.plot_tuning` from the tt run above (`make osc-tt` runs both).
+
+### Loop gain, `gain` bench
+
+| Figure | From | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| bandwidth after trim, N = 12 to 16, each gain count at its worst by one (`bw_mhz`) | model | 5.6 to 10.4 MHz | 7.81 to 8.33 MHz | stopped | stopped |
+| least phase margin after trim (`pm_deg`) | model | at least 50° | 58.7° | stopped | stopped |
+| cold start to lock, band search included, slowest start (`lock_time_us`) | model | at most 10 us | 8.20 to 8.41 us | stopped | stopped |
+| Kpd at the ring's crossing | schematic | | 1.132 V/rad | stopped | stopped |
+| pump gate in ring periods | schematic | | 3.96 | stopped | stopped |
+| td, the gate's centre after the sample | schematic | | 0.673 ns | stopped | stopped |
+| fll_pump current, up and down at mid-rail | schematic | | 18.3 uA, 19.3 uA | stopped | stopped |
+| pfd narrow and wide dead zones | schematic | | 63 to 65 ps, 508 ps | stopped | stopped |
+| filter R, C1, C2 fitted from .ac | schematic | | 6.400 kOhm, 18.603 pF, 1.440 pF | stopped | stopped |
+| CPU of the bench | | 5 min budget | 7.3 min | stopped | stopped |
+
+At ss the bench stops in the model's cold start, where N = 12 ends lost in confirmation. At ff its pfd dead-zone run aborts with timestep too small at -40 °C.
+
+### Phase noise, model estimate, `noise` bench
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| random jitter from 10 kHz to 150 MHz, worst ratio (`rj_ps`) | at most 4 ps | 21.2 ps | 16.9 ps | stopped |
+| free-running ring at 1 MHz from 4.2 GHz | -88 dBc/Hz budget | -94.2 dBc/Hz | not recorded | stopped |
+| CPU of the bench | | 4.43 min | 5.79 min | stopped |
+
+ngspice has no periodic noise analysis and its devices are silent in transient. The bench therefore estimates phase noise from the ring's impulse sensitivity (charge kicks in a schematic transient) and from `.noise` of the schematic at the cycle's bias points, with BSIM-CMG's default noise parameters because the kit's cards set none. The model then carries each source through the loop. The noise of bias and ring_control referred to vctrl sets the jitter, because vctrl moves the ring's starve nodes by only about 0.03 V/V. At ff the noise deck's operating point fails at -40 °C.
 
 ### Locked loop, schematic, `loop` bench
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| locked reference cycles at the end of the run | at least 20 | 111 | 111 | 111 |
-| larger reference spur on clk_out | at most -32 dBc | -70.5 dBc | -80.5 dBc | -85.9 dBc |
-| supply power of all analog blocks | at most 20 mW (tt) | 3.20 mW | 2.33 mW | 4.61 mW |
-| settling to 2 % of the step | | 273 ns | 293 ns | 273 ns |
-| first and final timing error | | 19.96 ps, -10.53 ps | 19.81 ps, -15.24 ps | 19.97 ps, -5.72 ps |
-| helper pulses after the start (`fired_events`) | | 0 | 0 | 0 |
-| band, trim, lock voltage | | 19, 16, 0.367 V | 26, 23, 0.387 V | 9, 11, 0.356 V |
-| Kvco between the outer presets | | 1.372 GHz/V | 0.983 GHz/V | 1.965 GHz/V |
-| Kpd at the ring's crossing | | 1.139 V/rad | 1.077 V/rad | 1.177 V/rad |
-| transient CPU per simulated ns, last pre-run | | 2.58 s | 2.21 s | 3.21 s |
-| CPU of the corner from device evaluations, projected before the main run (CI) | at most 30 min | 22.2 min | 20.7 min | 32.6 min |
-| CPU of the corner from device evaluations, counted (CI) | | 21.9 min | 20.2 min | stopped |
-| measured CPU of the corner, main run in brackets (CI) | | 21.0 min (16.4) | 19.5 min (15.2) | stopped |
-| measured CPU of the corner, run outside CI | | 21.3 min (16.8) | 20.6 min (16.3) | 31.0 min (25.2) |
+| form of the run | | whole deck | not run | two-run form (the whole deck projects 33.6 min) |
+| locked reference cycles at the end of the run (`locked_cycles`) | at least 20 | 111 | not run | not run |
+| larger reference spur on clk_out (`spur_dbc`) | at most -32 dBc | -70.53 dBc | not run | not run |
+| supply power of all analog blocks (`power_mw`) | at most 20 mW (tt) | 3.204 mW | not run | not run |
+| model against schematic on the 20 ps step (`step_error_pct`) | at most 20 % | 14.9 % | not run | not run |
+| CPU of the corner, counted from device evaluations | at most 30 min | 22.4 min | not run | not run |
 
-In both sets of runs other simulations shared the 8-core machine. A whole sign-off took 22 minutes of wall time in CI. The final error is the loop's own lock point. The loop nulls the held difference at the instant the switches open, which comes before the 50 % point of `sample` that the bench takes as the sampling instant.
+The loop bench runs the whole transistor loop at N = 14, started in lock with a 20 ps phase error, as described in The locked loop run in `doc/`. The tt column comes from a development run of the bench, not from `signoff sim`. Where the whole deck projects over 30 CPU minutes, the bench takes the specification's two-run form, a settling run on behavioural oscillator and dividers and ten reference cycles on transistors alone. At ff the settling run of that form last aborted with timestep too small at 163 ns. `make loop-ff-whole` runs the whole deck at ff outside CI.
 
-At ff the decks need a 3 ps step below 0 °C. From its device evaluations the bench projects 32.6 CPU minutes for the whole deck, over the specification's 30 minutes a corner, where its two-run form serves, and that form is not built yet. In CI the bench therefore stops at ff before its main run, and the ff rows are on the pending list. The ff column comes from a run outside CI, made with the bench's earlier projection from measured CPU time, which let the main run go on.
+Before the bench searched and trimmed by the logic's counting rules and compared its step with the model, its whole deck locked 111 cycles at all three corners, with spurs of -80.5 dBc at ss (whole sign-off run in CI) and -85.9 dBc at ff (run outside CI). Those runs are not repeated on this tree.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
+
+The plot was drawn by `make loop-tt` with the bench's earlier form and is redrawn by the same target.
+
+### Control logic, `logic` bench
+
+The logic bench runs `chobrel_ctrl` in Icarus under cocotb, closed around the plant, which carries the tt, ss and ff block figures itself, so the bench has no corner.
+
+| Figure | Limit | Result |
+|---|---|---|
+| cases | | 16 |
+| failures outside the listed misses (`failures`) | 0 | 0 |
+| listed misses (dead sampler, lock still asserted) | | 3 |
+| unknown outputs after reset (`reset_unknown_outputs`) | 0 | 0 |
+| CPU of the bench | | 0.73 min |
+
+The logic's OpenROAD flow, its slack and routing rows, and the bring-up library in C are not built yet.
 
 ### Blocks, schematic, block benches
 
@@ -75,11 +129,11 @@ At ff the decks need a 3 ps step below 0 °C. From its device evaluations the be
 | divider ratio at code 2, 5.76 GHz clock | `divider` | 14 | 14 | 14 |
 | out_buffer duty error on 50 fF | `out_buffer` | 0.47 points | 0.11 points | 0.53 points |
 
-The rows of the specification that are not met yet, and every part that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+These figures were made by the block benches on the same cells and block decks as this tree. The buffer bench with ten mismatch seeds, which holds the stretch duty-cycle row, is not built yet.
 
 ## Tools
 
-The project needs the machine's ngspice 45 with the ASAP7 kit under `PDK_ROOT` (BSIM-CMG through OSDI), xschem, GNU make, Python 3.11 and the sign-off command `signoff`. `signoff run signoff/chobrel.toml` judges the project's benches against the specification's locked limits. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the machine's ngspice 45 with the ASAP7 kit under `PDK_ROOT` (BSIM-CMG through OSDI), xschem, Icarus Verilog 13, Yosys with its built-in `read_slang`, GNU make, Python 3.11 and the sign-off command `signoff`. The Python packages, cocotb among them, are listed in `requirements.txt` and installed into `build/venv`. `signoff run signoff/chobrel.toml` judges the project's benches against the specification's locked limits. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` that something failed outside it.
 
 ## Set-up and commands
 
@@ -95,7 +149,21 @@ Run every test, as CI does (netlists, Python tests, the pending list and the who
 make test
 ```
 
-Both commands build the netlists and a Python environment in `build/` first. `.ci/run` installs what the machine lacks and calls `make test`.
+Both commands build the netlists and a Python environment in `build/` first. `.ci/run` installs what the machine lacks and calls `make test`. The other targets run one part at a time.
+
+| Target | What it runs |
+|---|---|
+| `make netlists` | the leaf netlists with their wire loads, and the SPICE levels |
+| `make pytest` | the Python tests |
+| `make signoff` | the whole sign-off, one job a core |
+| `make pending` | prints the pending list |
+| `make loop-tt` | the loop bench at tt and the plot `doc/plots/lock_tt.png` |
+| `make loop-ff-whole` | the whole transistor deck at ff, outside CI, where the bench would take the two-run form |
+| `make osc-tt` | the osc bench at tt and the tuning curves of the bands in `doc/plots/tuning_tt.png` |
+| `make logic` | the logic bench, its cocotb cases around the plant and the reset test |
+| `make rtl-lint` | synthesises `chobrel_ctrl` with Yosys and checks the result |
+
+To work on one bench, you can run it alone at one corner, for example `signoff sim signoff/chobrel.toml gain --corner ss`. Each run empties `build/signoff/chobrel.sim.BENCH` first.
 
 ## How the design is built
 
@@ -105,11 +173,13 @@ Each leaf is an xschem schematic in `cells/`, with the reason for each size besi
 |---|---|
 | `cells/` | the twelve leaf schematics |
 | `spice/` | `vco` and `chobrel_pll` |
+| `rtl/` | the control logic `chobrel_ctrl` in SystemVerilog |
 | `benches/blocks/` | one short deck for each block, run by `signoff` at every corner |
 | `benches/behavioural/` | behavioural blocks and the bring-up loop, outside the IP |
-| `chobrel/` | measurement code and the loop bench |
+| `chobrel/` | the measurement code, the phase-domain model and the osc, gain, noise, loop and logic benches |
+| `tests/` | the Python tests, the logic's cocotb cases and reset test, the fault patches and the test inputs |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table, design failure notes and plots |
+| `doc/` | the design review table, the guides, design failure notes and plots |
 
 ## Bring-up
 
@@ -117,4 +187,4 @@ The loop was first closed on behavioural blocks in `benches/behavioural/`, which
 
 ## Design notes
 
-The Design review in `doc/` holds the review of the plan, each finding with the test or run that covers it. Each design failure met on the way has a short note in `doc/failures/`, with its cause and fix.
+The Design review in `doc/` holds the review of the plan and of the first transistor loop, and the faults found later, each with the test or run that covers it. Control logic and registers in `doc/` describes the sequencer and its registers. Each design failure met on the way has a short note in `doc/failures/`, with its cause and fix.
