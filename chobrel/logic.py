@@ -15,6 +15,7 @@ RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
 TOPLEVEL = "chobrel_ctrl"
 TEST_MODULE = "ctrl_cases"
+SWEEP_MODULE = "sweep_cases"
 PACKAGE = "chobrel_pkg.sv"
 
 # Cases known to fail, with the reason. They are printed and counted apart from the failures.
@@ -79,8 +80,8 @@ def reset_unknown_outputs(log_text):
     return int(found[0])
 
 
-def run_cases(folder, rtl=RTL):
-    """Build the logic for cocotb, run every case and return their results."""
+def run_cases(folder, rtl=RTL, module=TEST_MODULE):
+    """Build the logic for cocotb, run every case of a test module and return their results."""
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
@@ -98,9 +99,9 @@ def run_cases(folder, rtl=RTL):
     for path in (str(ROOT), str(TESTS)):
         if path not in sys.path:
             sys.path.insert(0, path)
-    runner.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, build_dir=build, test_dir=build,
+    runner.test(test_module=module, hdl_toplevel=TOPLEVEL, build_dir=build, test_dir=build,
                 results_xml=str(results), seed=1)
-    return case_results(results, expected_cases())
+    return case_results(results, expected_cases(TESTS / f"{module}.py"))
 
 
 def run_reset(folder, rtl=RTL):
@@ -119,9 +120,28 @@ def run_reset(folder, rtl=RTL):
     return log
 
 
-def main():
+def sweep(folder):
+    """Run the lock sweep of a dead and a working sampler over corners, ratios and lock points."""
+    say("lock sweep in cocotb around the plant")
+    run_cases(folder, module=SWEEP_MODULE)
+
+    # Every generated run must have finished, not only the summary
+    tree = ElementTree.parse(folder / "cocotb" / "results.xml")
+    names = [case.get("name") for case in tree.iter("testcase")]
+    failed = [case.get("name") for case in tree.iter("testcase")
+              if case.find("failure") is not None or case.find("error") is not None]
+    if failed or len(names) < 2:
+        raise MeasurementError(f"sweep runs stopped: {', '.join(failed) or 'no runs'}")
+
+
+def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    if arguments == ["sweep"]:
+        sweep(folder / "sweep")
+        return
+    if arguments:
+        raise MeasurementError(f"unknown arguments {' '.join(arguments)}, only sweep is known")
 
     # Reset test
     say("reset test in Icarus")
@@ -151,7 +171,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except MeasurementError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -109,11 +109,13 @@ To start the PLL, write ``CONTROL`` with the ratio N in ``ratio`` and a one in `
      - ``lock`` is set, and the lock detector keeps watching.
      -
 
-In the bench, lock is asserted 2490 to 2590 reference cycles (8.3 to 8.6 us) after the start is written. The end-band check sets ``search_failed`` when the target N * 256 / 4 lies more than two counts below C_low or more than two counts above C_high, or when C_high is not above C_low. The search always takes the nearest band, so a target inside band 0 but below its middle still locks.
+In the bench, lock is asserted 2490 to 2590 reference cycles (8.3 to 8.6 us) after the start is written. The end-band check sets ``search_failed`` when the target N * 256 / 4 lies more than two counts below C_low or more than two counts above C_high, or when C_high is not above C_low. The search always takes the nearest band, so a target inside band 0 but below its middle still locks (case low_in_band0).
 
 Pull-in ends at the end of a 32-cycle window whose divided count is within 1 of 32, provided that ``fired`` has not been seen for the last 32 cycles. Each time ``fired`` is seen during pull-in the logic clears it again.
 
-Lock is decided on windows of 32 reference cycles. A window's count is the number of ``div_clk`` edges in it, read from the Gray counter. The first synchroniser stage samples on the falling edge of ``ref_clk``, because in lock the divided edge sits on the rising edge. During capture, a window is good when its count is within 1 of 32, the running drift (the sum of each window's count less 32) is within 1, and ``fired`` is clear. Any other window restarts the run and the drift. The capture qualifies after 8 good windows in a row that end with zero drift. It is then confirmed for 12 windows, and ``lock`` is set after them. Note that the confirmation is beyond the qualifying windows of the plan. It is there because a dead sampler leaves the phase to the helper's small residual frequency error, which can take longer than the 8 windows to carry the divided edge out of the wide zone. The confirmation catches a dead sampler only when that error carries the edge out of the wide zone within the 12 windows, and the logic bench keeps three cases where it does not.
+Lock is decided on windows of 32 reference cycles. A window's count is the number of ``div_clk`` edges in it, read from the Gray counter. The first synchroniser stage samples on the falling edge of ``ref_clk``, because in lock the divided edge sits on the rising edge. During capture, a window is good when its count is within 1 of 32, the running drift (the sum of each window's count less 32) is within 1, and ``fired`` is clear. Any other window restarts the run and the drift. The capture qualifies after 8 good windows in a row that end with zero drift. It is then confirmed for 12 more windows with ``lock`` still low, so ``lock`` is set 20 windows (640 reference cycles) after capture begins, not after the 8 windows of the plan's capture step.
+
+The confirmation is kept because a dead sampler leaves the phase to the helper's small residual frequency error, which seldom carries the divided edge out of the wide zone within 8 windows. In the lock sweep below, lock was asserted with a dead sampler in 11 of 18 runs, and in 17 of them in a copy of the RTL without the confirmation. The confirmation costs 384 reference cycles (1.28 us). With a working sampler the sweep asserts lock 2445 to 2553 reference cycles (8.15 to 8.51 us) after the start is written, against 2061 to 2169 cycles without the confirmation, so the specification's 10 us still holds with 1.5 us to spare. No working capture left the wide zone in either form, so the capture slip does not decide the choice. A capture that slips during the confirmation ends the attempt instead of asserting a ``lock`` that is lost soon after. The remaining dead-sampler cases are described in the failure note "Lock asserted with a dead sampler", and three of them stay in the logic bench as listed misses.
 
 Once locked, ``fired``, a window that differs from 32 by 2 or more, or a running drift of 2 loses lock. The logic then sets ``loss_of_lock``, drops ``lock`` and starts again from ``bias``.
 
@@ -277,4 +279,8 @@ The logic bench runs ``chobrel_ctrl`` in Icarus Verilog under cocotb, closed aro
 
     make logic
 
-It prints a line for each case, ``failures`` and ``reset_unknown_outputs``. ``make rtl-lint`` synthesises the RTL with yosys. The fault ``tests/faults/search_compare.patch`` inverts the search comparison, which makes the lock cases fail.
+It prints a line for each case, ``failures`` and ``reset_unknown_outputs``. ``make rtl-lint`` synthesises the RTL with yosys.
+
+The lock sweep runs the same logic around the plant at tt, ss and ff with N = 12, 14 and 16. It starts 18 runs with the sampler's gain at zero (both signs of the pump's offset current) and 45 with a working sampler whose lock point lies 0, ±0.25 and ±0.45 ring periods from the divided edge. It prints a line for each run and then ``dead_runs_locked``, ``working_runs_not_held`` and the range of lock times. It is not part of sign-off. To run it, use::
+
+    python -m chobrel.logic sweep The fault ``tests/faults/search_compare.patch`` inverts the search comparison, which makes the lock cases fail.

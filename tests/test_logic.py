@@ -128,3 +128,10 @@ def test_listed_misses_are_counted_apart():
     listed = {"sampler_gain_zero_tt_12": "known", "sampler_gain_zero_ss_12": "known"}
     assert logic.tally(results, listed) == (["sampler_slip"], ["sampler_gain_zero_tt_12"])
     assert logic.tally({"sampler_slip": False}, {}) == (["sampler_slip"], [])
+
+
+def test_unknown_argument_fails(tmp_path, monkeypatch):
+    print("an argument other than sweep stops the bench")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError, match="unknown arguments"):
+        logic.main(["sweeps"])

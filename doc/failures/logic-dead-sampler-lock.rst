@@ -7,6 +7,19 @@ When pull-in hands over, the helper has held the divided edge inside its narrow 
 
 The qualified capture is now confirmed for 12 more windows with lock low, and a loss during them is a failed attempt. This adds 384 reference cycles (1.28 us) to the cold start. At tt and N = 14 each attempt now fails in confirmation, and ``start_failed`` follows after 3.
 
-The fix is partial. A scratch sweep of the dead sampler over tt, ss and ff, N = 12, 14 and 16 and both signs of the pump's offset current caught it in 7 of the 18 runs. In the other 11 the residual error was too small for the edge to reach the wide zone within the confirmation, and lock was asserted. The logic has no detector finer than the pfd's zones, so no confirmation that fits the 10 us cold start can catch every case. Three of the missed runs stay in the logic bench as listed misses, and R4 stays open until the sequence gives the sampler a test it can fail, for example a known frequency offset at handover that only a working sampler removes.
+The fix is partial. The logic bench's lock sweep (``python -m chobrel.logic sweep``, plant model) runs the dead sampler at tt, ss and ff, N = 12, 14 and 16, with both signs of the pump's offset current. Lock is still asserted in 11 of the 18 runs. In a copy of the RTL without the confirmation it was asserted in 17. The drift left by the helper over the first 200 cycles of capture ranged from -1.34 to +2.56 ps a cycle, and in the runs that still lock it was as small as 0.06 ps a cycle. Three of the missed runs stay in the logic bench as listed misses (sampler_gain_zero_tt_12, _ss_12 and _ff_14).
 
-Seen in the logic bench, cases sampler_gain_zero and sampler_gain_zero_tt_12, _ss_12 and _ff_14 (``python -m chobrel.logic``), and in the scratch sweep run the same way.
+Why no handover test closes it
+------------------------------
+
+A handover test that only a working sampler passes was sought, and none fits the specification's 10 us cold start with the present pfd and helper. The logic sees the phase only through ``fired``, which tells whether the divided edge lies outside the narrow or the wide zone but not on which side. Note the following:
+
+- A test that only watches cannot tell a dead sampler whose residual drift is near zero from a working one, because in both the divided edge stands still. A longer watch only narrows the drift that goes unseen.
+- A hold in the narrow zone with the helper's pump off fails working samplers. The sampler's lock point lies up to half a ring period from where the helper parks the divided edge (R3), and the lock cases place it 0.25 and 0.45 ring periods away, which is 52 to 125 ps against a narrow zone of 44 to 88 ps.
+- A known kick must move a dead sampler's edge out of the wide zone, yet a working sampler must remove it without slipping. The compressed pump gives at most about 0.9 fC a cycle, so a working sampler takes out about 2 ps a cycle of drift and slips beyond that (see "Capture slips at the drift the hand-over admits"). The sign of the residual drift is unknown, so the kick must be tried both ways. With Zw and Zn the wide and narrow zones, that takes about (2.3 Zw + Zn) / (2 ps) reference cycles. That is 625 cycles at tt (509 ps wide zone) and 854 at ss (695 ps). Added to the 2157 cycles of the ss sequence without confirmation, it gives 3011 cycles (10.04 us).
+- Phase kicks, such as a band held one step up for one reference cycle, are no help. The sampler cannot tell one ring cycle from the next, so a working sampler returns to the nearest lock point and the divided edge keeps the kick, as it does with a dead sampler.
+- The logic has no small charge source of known size. A reference period of helper current is about 60 fC, and a preset pulse moves vctrl by 10 to 20 % of its distance to the ladder level, both far beyond what a working sampler can absorb.
+
+R4 therefore stays open on the logic's side. Closing it needs a change to the architecture, for example a pfd output that tells the logic on which side the divided edge lies, or a divided edge placed within the narrow zone of the sampler's lock point, so that a test against the narrow zone can be used.
+
+Seen in the logic bench, cases sampler_gain_zero and sampler_gain_zero_tt_12, _ss_12 and _ff_14 (``python -m chobrel.logic``), and in its lock sweep.
