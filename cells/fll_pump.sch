@@ -12,19 +12,8 @@ C {ipin.sym} -200 -140 0 0 {name=p5 lab=dn}
 C {ipin.sym} -200 -120 0 0 {name=p6 lab=bias_n}
 C {ipin.sym} -200 -100 0 0 {name=p7 lab=bias_p}
 C {iopin.sym} -200 -80 0 0 {name=p8 lab=vctrl}
-T {enable} -40 -60 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 0 68 0 0 {name=N1 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 98 0 1 {name=l1 lab=en_n}
-C {lab_pin.sym} -20 68 0 0 {name=l2 lab=en}
-C {lab_pin.sym} 20 38 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 68 0 1 {name=l4 lab=vdd}
-T {1 fin: static} 90 58 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 0 237 0 0 {name=N2 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 207 0 1 {name=l5 lab=en_n}
-C {lab_pin.sym} -20 237 0 0 {name=l6 lab=en}
-C {lab_pin.sym} 20 267 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 237 0 1 {name=l8 lab=vss}
-T {1 fin: static} 90 227 0 0 0.2 0.2 {}
+T {The dumps follow the switches alone, so both sources stay parked while en is low.
+Swinging them at enable couples into bias_n and bias_p, which kicks the ring.} 480 -160 0 0 0.25 0.25 {}
 T {up steering} 480 -60 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 520 68 0 0 {name=N3 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 540 98 0 1 {name=l9 lab=up_steer_n}
@@ -49,23 +38,17 @@ C {lab_pin.sym} 540 548 0 1 {name=l21 lab=enable_foot}
 C {lab_pin.sym} 500 578 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 540 608 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 540 578 0 1 {name=l24 lab=vss}
-T {2 fins: shared foot of three gates, no node floats when disabled} 610 568 0 0 0.2 0.2 {}
+T {2 fins: shared foot of both steering gates} 610 568 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 520 748 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 540 778 0 1 {name=l25 lab=up_dump_n}
 C {lab_pin.sym} 500 748 0 0 {name=l26 lab=up_steer_n}
 C {lab_pin.sym} 540 718 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 540 748 0 1 {name=l28 lab=vdd}
 T {1 fin: dump opens one gate after the switch} 610 738 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 520 918 0 0 {name=N8 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 540 948 0 1 {name=l29 lab=up_dump_n}
-C {lab_pin.sym} 500 918 0 0 {name=l30 lab=en}
-C {lab_pin.sym} 540 888 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 540 918 0 1 {name=l32 lab=vdd}
-T {1 fin: the kit's minimum} 610 908 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 520 1088 0 0 {name=N9 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 540 1058 0 1 {name=l33 lab=up_dump_n}
 C {lab_pin.sym} 500 1088 0 0 {name=l34 lab=up_steer_n}
-C {lab_pin.sym} 540 1118 0 1 {name=l35 lab=enable_foot}
+C {lab_pin.sym} 540 1118 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 540 1088 0 1 {name=l36 lab=vss}
 T {1 fin: the kit's minimum} 610 1078 0 0 0.2 0.2 {}
 T {down steering} 1000 -60 0 0 0.3 0.3 {}
@@ -100,29 +83,17 @@ C {lab_pin.sym} 1060 778 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1060 748 0 1 {name=l56 lab=vss}
 T {1 fin: the kit's minimum} 1130 738 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1040 918 0 0 {name=N17 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1060 948 0 1 {name=l57 lab=down_dump_stack}
+C {lab_pin.sym} 1060 948 0 1 {name=l57 lab=down_dump}
 C {lab_pin.sym} 1020 918 0 0 {name=l58 lab=down_steer}
 C {lab_pin.sym} 1060 888 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1060 918 0 1 {name=l60 lab=vdd}
 T {1 fin: dump opens one gate after the switch} 1130 908 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1040 1088 0 0 {name=N18 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1060 1118 0 1 {name=l61 lab=down_dump}
-C {lab_pin.sym} 1020 1088 0 0 {name=l62 lab=en_n}
-C {lab_pin.sym} 1060 1058 0 1 {name=l63 lab=down_dump_stack}
-C {lab_pin.sym} 1060 1088 0 1 {name=l64 lab=vdd}
-T {1 fin: the kit's minimum} 1130 1078 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1040 1258 0 0 {name=N19 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1060 1228 0 1 {name=l65 lab=down_dump}
 C {lab_pin.sym} 1020 1258 0 0 {name=l66 lab=down_steer}
 C {lab_pin.sym} 1060 1288 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1060 1258 0 1 {name=l68 lab=vss}
 T {1 fin: the kit's minimum} 1130 1248 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1040 1428 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1060 1398 0 1 {name=l69 lab=down_dump}
-C {lab_pin.sym} 1020 1428 0 0 {name=l70 lab=en_n}
-C {lab_pin.sym} 1060 1458 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1060 1428 0 1 {name=l72 lab=vss}
-T {1 fin: the kit's minimum} 1130 1418 0 0 0.2 0.2 {}
 T {source, two bias units} 1520 -60 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 1560 68 0 0 {name=N21 model=pmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 1580 98 0 1 {name=l73 lab=source_p}
@@ -141,7 +112,7 @@ C {lab_pin.sym} 1580 438 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1540 408 0 0 {name=l82 lab=up_dump_n}
 C {lab_pin.sym} 1580 378 0 1 {name=l83 lab=source_p}
 C {lab_pin.sym} 1580 408 0 1 {name=l84 lab=vdd}
-T {4 fins: parks source_p near 0.35 V when idle} 1650 398 0 0 0.2 0.2 {}
+T {4 fins: parks source_p near 0.35 V when idle or disabled} 1650 398 0 0 0.2 0.2 {}
 T {sink, two bias units} 2040 -60 0 0 0.3 0.3 {}
 C {asap7/nfet.sym} 2080 68 0 0 {name=N24 model=nmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 2100 38 0 1 {name=l85 lab=source_n}
@@ -160,4 +131,4 @@ C {lab_pin.sym} 2100 378 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 2060 408 0 0 {name=l94 lab=down_dump}
 C {lab_pin.sym} 2100 438 0 1 {name=l95 lab=source_n}
 C {lab_pin.sym} 2100 408 0 1 {name=l96 lab=vss}
-T {4 fins: parks source_n near 0.35 V when idle} 2170 398 0 0 0.2 0.2 {}
+T {4 fins: parks source_n near 0.35 V when idle or disabled} 2170 398 0 0 0.2 0.2 {}
