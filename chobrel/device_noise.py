@@ -76,3 +76,27 @@ def interpolate(frequency, density, at):
     if np.any(np.diff(frequency) <= 0) or not np.all(density > 0):
         raise MeasurementError("frequencies must rise and densities be positive")
     return np.exp(np.interp(np.log(np.asarray(at, dtype=float)), np.log(frequency), np.log(density)))
+
+
+def shares(plots, devices):
+    """Each device's share of the output noise power in each sweep, as an array of sweeps, devices and frequencies."""
+    found = []
+    for plot in plots:
+        total = _density(plot, TOTAL)
+        if not np.all(total > 0):
+            raise MeasurementError(f"{plot.path}: the output noise is zero at some frequency")
+        parts = np.array([_density(plot, f"onoise_{device}") for device in devices])
+        if np.any(parts.sum(axis=0) > total * (1 + 1e-3)):
+            raise MeasurementError(f"{plot.path}: the devices' noise adds up to more than the output's")
+        found.append(parts / total)
+    return np.array(found)
+
+
+def interpolate_share(frequency, share, at):
+    """A share of noise power read at other frequencies, linearly in share on a log axis of frequency."""
+    frequency, share = np.asarray(frequency, dtype=float), np.asarray(share, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != share.shape or len(frequency) < 2:
+        raise MeasurementError("a share needs matching frequencies, two or more")
+    if np.any(np.diff(frequency) <= 0) or np.any(share < 0) or np.any(share > 1 + 1e-3):
+        raise MeasurementError("frequencies must rise and shares lie between 0 and 1")
+    return np.interp(np.log(np.asarray(at, dtype=float)), np.log(frequency), share)

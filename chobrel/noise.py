@@ -30,6 +30,11 @@ KICK_EDGE = 1e-12
 KICK_START = 6e-9
 KICK_NODE = "ring1_p"
 
+# The two stopped rings at ff and -40 C leave the kicked run with no operating point, so the
+# supply ramps up from zero and the ring is enabled once it has settled
+SUPPLY_RAMP = 0.1e-9
+KICK_ENABLE = 0.2e-9
+
 # Bias points over one cycle and the noise sweep read at them
 BIAS_POINTS = 16
 RING_NODES = ("ring1_p", "ring1_n", "ring2_p", "ring2_n", "out_p", "out_n", "ring4_p", "ring4_n")
@@ -38,10 +43,13 @@ NOISE_SWEEP = "dec 1 1e3 1e9"
 WHITE_HZ = 1e9
 FLICKER_HZ = 1e4
 CONTROL_SWEEP = "dec 5 1e3 1e9"
+CONTROL_KINDS = "nr"
 
 # The noise decks find their operating point by source stepping, which converges where the
 # default gmin stepping takes ten times the iterations; KLU is left out because it breaks .noise
 NOISE_OPTIONS = "noopiter gminsteps=0 itl1=1000"
+# Below 0 C source stepping fails on the held ring at ff, and gmin stepping solves it
+COLD_NOISE_OPTIONS = "noopiter itl1=1000"
 
 # Levels of the charge run: enough settled points round the null for the slope, steps for td, one level held three times
 CHARGE_LEVELS_PS = (-15, -15, -9, -9, -3, -3, 12, 12, 12)
@@ -217,19 +225,23 @@ class Noise(Bench):
 
     name = "noise"
 
-    def devices(self, path, cell):
-        """Vector names of every transistor under an instance, as ngspice's noise analysis gives them."""
+    def devices(self, path, cell, kinds="n"):
+        """Vector names of every device of the given kinds under an instance, as ngspice's noise analysis gives them."""
         found = []
         for line in self.subcircuits[cell]:
             words = line.split()
             if not words or words[0][0] in "*.":
                 continue
-            if words[0][0] in "nN":
-                found.append(f"n.{path}.{words[0].lower()}")
-            elif words[0][0] in "xX":
+            kind = words[0][0].lower()
+            if kind in kinds:
+                found.append(f"{kind}.{path}.{words[0].lower()}")
+            elif kind == "x":
                 child = [word for word in words[1:] if "=" not in word][-1].lower()
-                found += self.devices(f"{path}.{words[0].lower()}", child)
+                found += self.devices(f"{path}.{words[0].lower()}", child, kinds)
         return found
+
+    def noise_options(self):
+        return COLD_NOISE_OPTIONS if self.temperature < 0 else NOISE_OPTIONS
 
     # Band table
 
@@ -250,9 +262,9 @@ class Noise(Bench):
         period = 1 / (choice.ratio * REFERENCE_HZ)
         times = kick_times(period)
         stop = times[-1] + (KICK_SPACING + 2.5) * period
-        lines = ["vdd vdd 0 {vdd}", *ring_copy("quiet"), *ring_copy("kicked"),
+        lines = [f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})", *ring_copy("quiet"), *ring_copy("kicked"),
                  f"vctrl vctrl 0 {choice.vctrl:.6f}", *self.codes("band", choice.band, 5),
-                 *self.edge("en_ring", 1e-10), kick_source(times, top_node(KICK_NODE, "kicked")),
+                 *self.edge("en_ring", KICK_ENABLE), kick_source(times, top_node(KICK_NODE, "kicked")),
                  f".tran 1p {stop:.6e} 0 {self.step:.3e}"]
         saved = [f"v({top_node(node, 'quiet')})" for node in RING_NODES + STARVE_NODES]
         saved += ["v(out_p_kicked)", "v(out_n_kicked)", f"v({top_node(KICK_NODE, 'kicked')})", "v(bias_n_quiet)"]
@@ -320,7 +332,7 @@ class Noise(Bench):
                             "destroy all"]
         control += ["rusage all", ".endc"]
         self.simulate("ring_noise", "\n".join(self.noise_lines(choice, held) + control), ["all"],
-                      options=NOISE_OPTIONS, raw_file=False)
+                      options=self.noise_options(), raw_file=False)
         plots = device_noise.sweeps(path, BIAS_POINTS * len(RING_NODES))
         white = np.zeros((len(RING_NODES), BIAS_POINTS))
         flicker = np.zeros((len(RING_NODES), len(devices), BIAS_POINTS))
@@ -332,18 +344,21 @@ class Noise(Bench):
         return white, flicker
 
     def control_noise(self, choice, values, bias_n):
-        """Noise of bias and ring_control referred to vctrl, the larger of the two starve nodes'."""
+        """Noise of bias and ring_control referred to vctrl, the larger of the two starve nodes', and each device's share."""
         held = {node: values[node][0] for node in RING_NODES}
+        devices = self.devices("xbias", "bias", CONTROL_KINDS) + self.devices("xvco.xcontrol", "ring_control",
+                                                                              CONTROL_KINDS)
         path = self.folder / "control_noise_sweeps.raw"
         path.unlink(missing_ok=True)
         control = [".control", "set appendwrite", "op",
                    f"write {path.name} v(bias_n) v(xvco.starve_n) v(xvco.starve_p)", "destroy all"]
         for node in STARVE_NODES:
-            control += [f"noise v(xvco.{node}) vctrl {CONTROL_SWEEP}", "setplot noise1",
-                        f"write {path.name} frequency {device_noise.TOTAL} {device_noise.INPUT}", "destroy all"]
+            control += [f"noise v(xvco.{node}) vctrl {CONTROL_SWEEP} 1", "setplot noise1",
+                        f"write {path.name} frequency {device_noise.TOTAL} {device_noise.INPUT} "
+                        + " ".join(f"onoise_{device}" for device in devices), "destroy all"]
         control += ["rusage all", ".endc"]
         self.simulate("control_noise", "\n".join(self.noise_lines(choice, held) + control), ["all"],
-                      options=NOISE_OPTIONS, raw_file=False)
+                      options=self.noise_options(), raw_file=False)
         plots = list(device_noise.rawfile.read_all(path))
         if len(plots) != 3:
             raise MeasurementError(f"{path}: {len(plots)} plots, expected an operating point and two sweeps")
@@ -357,8 +372,10 @@ class Noise(Bench):
                 raise MeasurementError(f"{name} is {found:.4f} V at the noise run's operating point "
                                        f"against {wanted:.4f} V in the ring run")
         frequency = np.real(sweeps[0]["frequency"])
-        densities = [np.real(plot[device_noise.INPUT]) ** 2 for plot in sweeps]
-        return frequency, np.maximum(*densities)
+        densities = np.array([np.real(plot[device_noise.INPUT]) ** 2 for plot in sweeps])
+        larger = np.argmax(densities, axis=0)
+        shares = device_noise.shares(sweeps, devices)[larger, :, np.arange(len(frequency))].T
+        return frequency, densities.max(axis=0), dict(zip(devices, shares))
 
     def pump_noise(self, level, vctrl, trims):
         """Output current noise of gm_pump with its gate open, at each trim code, into vctrl held by a source."""
@@ -381,7 +398,7 @@ class Noise(Bench):
                         f"write {path.name} frequency {device_noise.TOTAL} {device_noise.INPUT} "
                         + " ".join(device_noise.flicker_vector(device) for device in devices), "destroy all"]
         control += ["rusage all", ".endc"]
-        self.simulate("pump_noise", "\n".join(lines + control), ["all"], options=NOISE_OPTIONS, raw_file=False)
+        self.simulate("pump_noise", "\n".join(lines + control), ["all"], options=self.noise_options(), raw_file=False)
         found = {}
         for trim, plot in zip(trims, device_noise.sweeps(path, len(trims))):
             white, flicker = device_noise.split(plot, devices, WHITE_HZ, FLICKER_HZ)
@@ -417,6 +434,23 @@ def source_densities(loop, frequency, ring, ring_scale, pump, hold_variance, kpd
         "reference": model.phase_psd_from_dbc(np.full_like(frequency, REFERENCE_FLOOR_DBC))
         * model.reference_noise_transfer(loop, frequency),
     }
+
+
+def device_jitter(loop, frequency, control, shares):
+    """Jitter of each device of bias and ring_control, from its share of the noise referred to vctrl."""
+    transfer = control * model.control_noise_transfer(loop, frequency)
+    return {device: model.integrated_jitter(frequency, np.maximum(share, 1e-30) * transfer, loop.ring_hz) * 1e12
+            for device, share in shares.items()}
+
+
+def group_jitter(jitter):
+    """Devices' jitter summed in power by the block that holds them (bias, ring_control)."""
+    groups = {}
+    for device, value in jitter.items():
+        block = device.split(".")[-2]
+        name = {"xbias": "bias", "xcontrol": "ring_control"}.get(block, block)
+        groups[name] = groups.get(name, 0.0) + value ** 2
+    return {name: math.sqrt(power) for name, power in groups.items()}
 
 
 def main():
@@ -460,7 +494,7 @@ def main():
     white, flicker = bench.ring_noise(ring_choice, values)
     nodes = [isf.NodeNoise(phases, delays[node], white[index], flicker[index]) for index, node in enumerate(RING_NODES)]
     ring = isf.phase_noise(sensitivity, nodes)
-    control_frequency, control_density = bench.control_noise(ring_choice, values, bias_n)
+    control_frequency, control_density, control_shares = bench.control_noise(ring_choice, values, bias_n)
 
     # Measure the detector and pump's charge per cycle
     curve = charge.measure(bench, ring_choice.band, ring_choice.vctrl, CHARGE_LEVELS_PS)
@@ -490,8 +524,20 @@ def main():
                   + ", ".join(f"{name} {value:.3f}" for name, value in shares[ratio].items()))
     worst = worst_ratio(jitter)
 
-    # Write the worst ratio's curves for the plot
+    # Name the devices that set the bias source at the worst ratio
     densities, total, loop = curves_at[worst]
+    control = device_noise.interpolate(control_frequency, control_density, GRID)
+    by_device = device_jitter(loop, GRID, control,
+                              {device: device_noise.interpolate_share(control_frequency, share, GRID)
+                               for device, share in control_shares.items()})
+    by_group = group_jitter(by_device)
+    ranked = sorted(shares[worst].items(), key=lambda item: -item[1])
+    bench.say(f"N = {worst}, largest sources: " + ", ".join(f"{name} {value:.3f} ps" for name, value in ranked[:3]))
+    bench.say("bias source by block: " + ", ".join(f"{name} {value:.3f} ps" for name, value in by_group.items()))
+    for device, value in sorted(by_device.items(), key=lambda item: -item[1])[:10]:
+        bench.say(f"  {device} {value:.3f} ps")
+
+    # Write the worst ratio's curves for the plot
     columns = [GRID, ring.dbc(GRID) + 20 * math.log10(worst * REFERENCE_HZ / ring_hz)]
     columns += [10 * np.log10(densities[name] / 2) for name in SOURCES] + [10 * np.log10(total / 2)]
     np.savetxt(bench.folder / "phase_noise.txt", np.column_stack(columns),
@@ -503,6 +549,7 @@ def main():
         print(f"rj_ps = {jitter[ratio]:.4f}", flush=True)
     figures = {"worst_ratio": worst, "rj_worst_ps": jitter[worst]}
     figures |= {f"{name}_ps": value for name, value in shares[worst].items()}
+    figures |= {f"bias_from_{name}_ps": value for name, value in by_group.items()}
     figures |= {f"rj_n{ratio}_ps": jitter[ratio] for ratio in counting.RATIOS}
     figures |= {"ring_pn_1mhz_dbc": float(ring.dbc(1e6) + 20 * math.log10(RING_RATIO * REFERENCE_HZ / ring_hz)),
                 "ring_ghz": ring_hz / 1e9, "ring_flicker_corner_khz": ring.corner_hz / 1e3,

@@ -82,3 +82,48 @@ def test_interpolate_on_log_axes():
     assert device_noise.interpolate([1e3, 1e5], [1e-12, 1e-16], [1e2, 1e6]) == pytest.approx([1e-12, 1e-16])
     with pytest.raises(MeasurementError):
         device_noise.interpolate([1e3, 1e5], [1e-12, 0.0], [1e4])
+
+
+def write_parts(path, parts, extra=0.0):
+    """One noise sweep whose output is the devices' densities plus extra, each written as onoise_DEVICE."""
+    names = ["frequency", device_noise.TOTAL] + [f"onoise_{device}" for device in DEVICES]
+    total = sum(parts) + extra
+    columns = [FREQUENCY, np.sqrt(total), *np.sqrt(parts)]
+    text = ["Title: noise test", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(FREQUENCY)}", "Variables:"]
+    text += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    text.append("Values:")
+    for point in range(len(FREQUENCY)):
+        text.append(f" {point}\t{columns[0][point]:.12e}")
+        text += [f"\t{column[point]:.12e}" for column in columns[1:]]
+        text.append("")
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def test_shares_of_two_devices(tmp_path):
+    print("a flicker device and a white one share the output")
+    parts = [1e-10 / FREQUENCY, np.full(FREQUENCY.shape, 3e-18)]
+    plots = device_noise.sweeps(write_parts(tmp_path / "parts.raw", parts, extra=1e-18), 1)
+    found = device_noise.shares(plots, DEVICES)
+    assert found.shape == (1, 2, len(FREQUENCY))
+    total = parts[0] + parts[1] + 1e-18
+    assert found[0, 0] == pytest.approx(parts[0] / total, rel=1e-6)
+    assert found[0, 1] == pytest.approx(parts[1] / total, rel=1e-6)
+    assert found[0, 0, 0] > found[0, 1, 0] and found[0, 0, -1] < found[0, 1, -1]
+
+
+def test_shares_refuse_parts_over_the_total(tmp_path):
+    parts = [np.full(FREQUENCY.shape, 2e-18), np.full(FREQUENCY.shape, 2e-18)]
+    path = write_parts(tmp_path / "parts.raw", parts)
+    path.write_text(path.read_text().replace(f"{math.sqrt(4e-18):.12e}", f"{math.sqrt(2e-18):.12e}"))
+    with pytest.raises(MeasurementError, match="more than"):
+        device_noise.shares(device_noise.sweeps(path, 1), DEVICES)
+
+
+def test_interpolate_share():
+    assert device_noise.interpolate_share([1e3, 1e5], [0.2, 0.6], [1e4, 1e2, 1e6]) == pytest.approx([0.4, 0.2, 0.6])
+    with pytest.raises(MeasurementError):
+        device_noise.interpolate_share([1e3, 1e5], [0.2, 1.5], [1e4])
+    with pytest.raises(MeasurementError):
+        device_noise.interpolate_share([1e5, 1e3], [0.2, 0.6], [1e4])

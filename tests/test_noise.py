@@ -114,3 +114,25 @@ def test_kick_source_carries_its_charge():
     centres = [np.average(values[4 * k + 1:4 * k + 5, 0]) for k in range(noise.KICKS)]
     assert centres == pytest.approx(times, abs=1e-14)
     assert len(times) == noise.KICKS and np.all(np.diff(times) > 3 / 4.2e9)
+
+
+def test_group_jitter_adds_in_power():
+    print("device jitter summed by block")
+    found = noise.group_jitter({"n.xbias.n3": 3.0, "n.xbias.n5": 4.0, "n.xvco.xcontrol.n11": 1.0,
+                                "r.xvco.xcontrol.r1": 1.0})
+    assert found == pytest.approx({"bias": 5.0, "ring_control": math.sqrt(2)})
+
+
+def test_device_jitter_splits_the_bias_source():
+    print("two devices sharing the noise at vctrl 3:1")
+    from chobrel import model
+    loop = model.LoopParameters(reference_hz=300e6, ratio=14, kvco_hz_per_v=1.37e9, charge_slope=5.3e-5,
+                                r_ohm=6.4e3, c1_farad=18.6e-12, c2_farad=1.44e-12, delay_s=1e-9)
+    control = np.full(noise.GRID.shape, 1e-13)
+    whole = model.integrated_jitter(noise.GRID, control * model.control_noise_transfer(loop, noise.GRID),
+                                    loop.ring_hz) * 1e12
+    found = noise.device_jitter(loop, noise.GRID, control, {"a": np.full(noise.GRID.shape, 0.75),
+                                                            "b": np.full(noise.GRID.shape, 0.25)})
+    assert found["a"] == pytest.approx(whole * math.sqrt(0.75), rel=1e-9)
+    assert found["b"] == pytest.approx(whole * 0.5, rel=1e-9)
+    assert math.hypot(found["a"], found["b"]) == pytest.approx(whole, rel=1e-9)
