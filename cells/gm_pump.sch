@@ -317,7 +317,7 @@ C {lab_pin.sym} 1560 2630 0 0 {name=l156 lab=gate}
 T {1 fin: matches the nfet} 1520 2678 0 0 0.2 0.2 {}
 T {Dump follower} 140 2765 0 0 0.35 0.35 {}
 C {asap7/nfet.sym} 200 2860 0 0 {name=N_follow_in_nfet model=nmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 220 2830 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 220 2830 0 1 {name=l157 lab=follow_mirror}
 C {lab_pin.sym} 220 2890 0 1 {name=l158 lab=follow_tail}
 C {lab_pin.sym} 220 2860 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 180 2860 0 0 {name=l160 lab=vctrl}
@@ -336,13 +336,22 @@ C {lab_pin.sym} 1100 2860 0 0 {name=l168 lab=tail_bias}
 T {132 fins, 200 nm: 20 uA, so the
 follower takes or gives 10 uA, over three
 times the pump's output at code 31} 1060 2908 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1580 2860 0 0 {name=N_follow_load_pfet model=pmos_lvt l=40n nfin=4}
+C {asap7/pfet.sym} 1580 2860 0 0 {name=N_follow_load_pfet model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 1600 2830 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 1600 2890 0 1 {name=l170 lab=dump}
 C {lab_pin.sym} 1600 2860 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 1560 2860 0 0 {name=l172 lab=reference}
-T {4 fins, 40 nm: 10 uA, half the tail, so
-dump settles within 35 mV of vctrl} 1520 2908 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1560 2860 0 0 {name=l172 lab=follow_mirror}
+T {copies the input side's current, so the
+pair stays balanced when the tail leaves
+saturation at the bottom of the range} 1520 2908 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2040 2860 0 0 {name=N_follow_mirror_pfet model=pmos_slvt l=40n nfin=8}
+C {lab_pin.sym} 2060 2830 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 2060 2890 0 1 {name=l178 lab=follow_mirror}
+C {lab_pin.sym} 2060 2860 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 2020 2860 0 0 {name=l180 lab=follow_mirror}
+T {8 fins slvt, 40 nm: the low diode
+voltage leaves the input device
+saturated at the top of the range} 1980 2908 0 0 0.2 0.2 {}
 T {Operating point} 140 2995 0 0 0.35 0.35 {}
 C {asap7/res.sym} 200 3090 0 0 {name=R_hold_p_keep value="\{10g*rscale\}"}
 C {lab_pin.sym} 200 3060 0 1 {name=l173 lab=hold_p}

@@ -13,8 +13,12 @@ vtrim3 trim3 0 0
 vtrim4 trim4 0 {vdd}
 
 * Gate held open, held inputs about vdd/2, vctrl from a source
-vgate gate 0 {vdd}
-vgate_b gate_b 0 0
+* The zero-input runs switch the gate instead, 0.95 ns in every 3.33 ns, through 200 Ohm.
+.param switched=0
+vgate gate_source 0 dc {vdd} pulse({vdd*(1-switched)} {vdd} 1n 30p 30p 0.92n 3.3333n)
+vgate_b gate_b_source 0 dc 0 pulse({vdd*switched} 0 1n 30p 30p 0.92n 3.3333n)
+rgate gate_source gate 200
+rgate_b gate_b_source gate_b 200
 vcommon common 0 {vdd/2}
 vdifference difference 0 0
 ehold_p hold_p common difference 0 0.5
@@ -148,5 +152,26 @@ alter vdifference = 0
 op
 let supply_ua = abs(i(vdd))*1e6
 print supply_ua
+
+* Charge of one gated cycle at zero input, vctrl at both ends and the middle
+* The dump node's offset from vctrl moves the output node's charge into vctrl at each gate edge.
+alterparam switched = 1
+set worst_charge = 0
+foreach fraction 0.2857 0.5 0.7143
+  reset
+  alter vvctrl = $fraction*$supply
+  tran 2p 7.9n
+  meas tran zero_charge integ i(vvctrl) from=4.3333n to=7.6667n
+  meas tran dump_offset find v(xpump.dump) at=4.3n
+  let dump_mv = (dump_offset - $fraction*$supply)*1e3
+  let charge_fc = zero_charge*1e15
+  echo "vctrl at $fraction of vdd: $&charge_fc fC a cycle, dump $&dump_mv mV from vctrl"
+  let magnitude = abs(charge_fc)
+  if magnitude > $worst_charge
+    set worst_charge = "$&magnitude"
+  end
+end
+let zero_charge_fc = $worst_charge
+print zero_charge_fc
 .endc
 .end
