@@ -103,8 +103,8 @@ Review of the first transistor loop
    * - R10
      - With the gate shut, dump less vctrl is 35 mV at tt, 39.7 mV at ss and 30 mV at ff at 2/7 of vdd, because the follower's tail leaves saturation as vctrl falls. Each gate opening then moves an estimated 0.04 to 0.08 fC into vctrl, 1 to 1.5 ps of extra static phase offset. The pump benches switch the gate only at vdd/2.
      - minor
-     - Run the pump's null and zero-input charge at 2/7 and 5/7 of vdd, and mend the follower if the charge matters.
-     - Not built yet. No pump bench row measures the charge at zero input at the ends of the control range.
+     - The charge mattered, so the dump follower is now a mirror-loaded pair, and the dump node stays within 11.3 mV of vctrl over the control range.
+     - The ``pump_dc`` bench switches the gate at 2/7, 1/2 and 5/7 of vdd and prints the worst charge into vctrl over one cycle at zero input, judged by the project's row ``pump_zero_charge`` (at most 0.05 fC, the charge that moves lock by 1 ps). Schematic, ``signoff sim signoff/chobrel.toml pump_dc`` at each corner: 0.017 fC at tt, 0.020 fC at ss and 0.022 fC at ff, against 0.043, 0.048 and 0.037 fC before the change (Dump node off vctrl at the ends of the control range).
    * - R11
      - Each pump mirror carries about 0.4 uA a side, an estimated pole near 0.9 ns against a 0.95 ns gate, so part of each gate's charge would follow the previous held value. That delay lies beyond the plan's td and lowers the phase margin, and a bench with a steady input cannot see it.
      - minor

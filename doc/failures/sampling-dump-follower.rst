@@ -22,3 +22,7 @@ charges at codes 31 and 16 is within 1.3 % of 31/16 at every corner.
 
 Seen in scratch runs of the sampler, pump and pulser at tt, in the pump bench
 at ff, and in a scratch operating point of the pump across the control range.
+
+The 10 uA pfet load was later replaced by a mirror of the pair's input side,
+because the fixed load left the dump node up to 40 mV from vctrl at the bottom
+of the control range (Dump node off vctrl at the ends of the control range).
