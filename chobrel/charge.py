@@ -18,10 +18,11 @@ TRIM = 16
 LEVELS_PS = (-9, -9, -3, -3, -15, -15, 20, 20, 20, -30, -30, -55, -55, 55, 55)
 
 # The ring's period settles to 3e-5 by about 7.5 ns after its enable at tt and later at ss. The pre-run
-# checks the last two windows of PERIOD_WINDOW before the first edge and moves the edge later if they
-# differ by more than PERIOD_SETTLED, since 1e-4 would walk the edges 0.3 ps a cycle.
+# checks the last two windows of PERIOD_WINDOW before the first edge and moves the edge to a later one
+# if they differ by more than PERIOD_SETTLED, since 1e-4 would walk the edges 0.3 ps a cycle.
 FIRST_EDGE = 9.5e-9
-FIRST_EDGE_LATEST = 13.5e-9
+LATER_EDGES = (11.5e-9, 13.5e-9)
+FIRST_EDGE_LATEST = LATER_EDGES[-1]
 PERIOD_WINDOW = 1.0e-9
 PERIOD_SETTLED = 1e-4
 PRE_RUN_AFTER = 0.5e-9
@@ -270,28 +271,38 @@ def deck(bench, band, vctrl, edges, stop, trim=TRIM):
 
 # Runs
 
+def pre_run(bench, band, vctrl, edge):
+    """The deck with one reference edge, run to just past its sample."""
+    stop = edge + PRE_RUN_AFTER
+    raw, _ = bench.simulate("charge_pre_run", deck(bench, band, vctrl, [edge], stop), SAVED)
+    return raw
+
+
 def measure(bench, band, vctrl, levels_ps=LEVELS_PS):
     """Pre-run to the first sample, then the run of levels, and Q(e), its slope, td, gate and Kpd."""
     vdd = bench.vdd
     levels = [level * 1e-12 for level in levels_ps]
 
     # Find the ring's phase and the sample's delay with one edge, after the ring has settled
-    first_edge = FIRST_EDGE
-    while True:
-        stop = first_edge + PRE_RUN_AFTER
-        raw, _ = bench.simulate("charge_pre_run", deck(bench, band, vctrl, [first_edge], stop), SAVED)
+    raw = pre_run(bench, band, vctrl, FIRST_EDGE)
+    crossings = waveform.crossings(raw.time, diff(raw, "v(out_p)", "v(out_n)"), 0.0, "rise")
+    first_edge = pre_edge = FIRST_EDGE
+    if not period_settled(crossings, first_edge):
+        # Rerun once to the latest edge and take the earliest later one at which the period has settled
+        bench.say(f"ring still settling at {first_edge * 1e9:.1f} ns, so the pre-run goes on to "
+                  f"{FIRST_EDGE_LATEST * 1e9:.1f} ns")
+        pre_edge = FIRST_EDGE_LATEST
+        raw = pre_run(bench, band, vctrl, pre_edge)
         crossings = waveform.crossings(raw.time, diff(raw, "v(out_p)", "v(out_n)"), 0.0, "rise")
-        if period_settled(crossings, first_edge):
-            break
-        if first_edge + 2e-9 > FIRST_EDGE_LATEST:
-            raise MeasurementError(f"the ring's period is still moving at {first_edge * 1e9:.1f} ns")
-        bench.say(f"ring still settling at {first_edge * 1e9:.1f} ns, so the first edge moves 2 ns later")
-        first_edge += 2e-9
+        later = [edge for edge in LATER_EDGES if period_settled(crossings, edge)]
+        if not later:
+            raise MeasurementError(f"the ring's period is still moving at {FIRST_EDGE_LATEST * 1e9:.1f} ns")
+        first_edge = later[0]
     samples = waveform.crossings(raw.time, raw["v(sample)"], vdd / 2, "fall")
-    samples = samples[samples > first_edge]
+    samples = samples[samples > pre_edge]
     if not len(samples):
         raise MeasurementError("the pre-run's reference edge gave no sample")
-    sample_delay = samples[0] - first_edge
+    sample_delay = samples[0] - pre_edge
     edges, ring_hz = place_edges(crossings, sample_delay, levels + [levels[-1]], first_edge)
     bench.say(f"ring at {ring_hz / 1e9:.5f} GHz before the first edge, sample {sample_delay * 1e12:.1f} ps "
               f"after the reference")

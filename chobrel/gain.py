@@ -11,6 +11,7 @@ from chobrel import MeasurementError, charge, counting, filter_fit, model, wavef
 from chobrel.deck import COLD_STEP, EDGE, REFERENCE_HZ, SOURCE_OHMS, Bench
 
 TARGET_BANDWIDTH = 8e6
+COLD_START_OFFSETS = 16
 
 # Mid-preset sweep of every band in ascending order: one band step at a fixed control voltage moves the
 # frequency by about 2.5 % and settles to 1e-4 within 0.6 ns at tt
@@ -104,7 +105,7 @@ def trimmed_loop(curve, fit, ratio, kvco, trim):
     return model.LoopParameters(
         reference_hz=REFERENCE_HZ, ratio=ratio, kvco_hz_per_v=kvco, charge_slope=curve.slope * scale,
         r_ohm=fit.r_ohm, c1_farad=fit.c1_farad, c2_farad=fit.c2_farad, delay_s=curve.delay_s,
-        charge_curve=(curve.errors, curve.charges * scale))
+        charge_curve=(curve.errors, curve.charges * scale), curve_ratio=charge.RATIO)
 
 
 def worst_cases(cases, target=TARGET_BANDWIDTH):
@@ -285,11 +286,15 @@ def main():
     lock_times = []
     for ratio in bands:
         start = model.slowest_cold_start(tuning, vdd, ratio, base, fll_up, fll_down, narrow, wide,
-                                         measured_trim=charge.TRIM)
+                                         offsets=COLD_START_OFFSETS, measured_trim=charge.TRIM)
         if not start.locked:
-            raise MeasurementError(f"the cold start of N = {ratio} stops: {start.failure}")
+            raise MeasurementError(f"the cold start of N = {ratio} stops at every start offset: {start.failure}")
         lock_times.append(start.lock_time_s)
-        bench.say(f"N = {ratio}: cold start locks in {start.lock_time_s * 1e6:.3f} us, steps {start.steps}")
+        if start.attempts > 1:
+            bench.say(f"N = {ratio}: {start.failed_offsets} of {COLD_START_OFFSETS} start offsets end "
+                      f"'{start.first_failure}', so the logic starts again from bias")
+        bench.say(f"N = {ratio}: cold start locks in {start.lock_time_s * 1e6:.3f} us after {start.attempts} "
+                  f"attempt{'s' if start.attempts > 1 else ''}, last steps {start.steps}")
 
     margin, spread = worst_cases(cases)
     bench.say(f"least phase margin {margin.phase_margin_deg:.2f} deg at N = {margin.ratio}, delta {margin.delta_count}; "

@@ -21,7 +21,8 @@ class LoopParameters:
     charge_slope is dQ/de at the lock point in coulombs per second of timing
     error, per reference cycle. A late ring (e > 0) gives positive charge into
     vctrl. charge_curve, when given, is (errors in s, charges per cycle in C)
-    measured over at least +/-40 ps.
+    measured over at least +/-40 ps, at curve_ratio if that is given and at
+    ratio if not.
     """
 
     reference_hz: float
@@ -33,6 +34,8 @@ class LoopParameters:
     c2_farad: float
     delay_s: float
     charge_curve: tuple = None
+    curve_ratio: int = None
+    ratio_curve: tuple = field(default=None, init=False, repr=False, compare=False)
 
     def __post_init__(self):
         for name in ("reference_hz", "kvco_hz_per_v", "charge_slope", "r_ohm", "c1_farad", "c2_farad"):
@@ -41,8 +44,14 @@ class LoopParameters:
             raise MeasurementError(f"ratio is {self.ratio!r}")
         if not (_is_number(self.delay_s) and 0 <= self.delay_s < 1 / self.reference_hz):
             raise MeasurementError(f"delay of {self.delay_s} s is outside one reference period")
+        if self.curve_ratio is not None and not (
+                isinstance(self.curve_ratio, (int, np.integer)) and not isinstance(self.curve_ratio, bool)
+                and self.curve_ratio > 0):
+            raise MeasurementError(f"curve ratio is {self.curve_ratio!r}")
         if self.charge_curve is not None:
             object.__setattr__(self, "charge_curve", _check_curve(self.charge_curve))
+            measured = self.ratio if self.curve_ratio is None else self.curve_ratio
+            object.__setattr__(self, "ratio_curve", curve_at_ratio(self.charge_curve, measured, self.ratio))
 
     @property
     def ring_hz(self):
@@ -77,7 +86,7 @@ class LoopParameters:
         if self.charge_curve is None:
             return self.charge_slope * wrapped
 
-        errors, charges = self.charge_curve
+        errors, charges = self.ratio_curve
         half = period / 2
         inside = np.interp(wrapped, errors, charges)
         high = charges[-1] * np.clip((half - wrapped) / max(half - errors[-1], 1e-18), 0, 1)
@@ -112,6 +121,30 @@ def _check_curve(curve):
     if not charges[-1] > charges[0]:
         raise MeasurementError("charge curve falls with the timing error, so its sign is swapped")
     return errors, charges
+
+
+def curve_null(errors, charges):
+    """Error at which Q(e) crosses zero going up, by linear interpolation."""
+    rising = np.flatnonzero((charges[:-1] < 0) & (charges[1:] >= 0))
+    if len(rising) != 1:
+        raise MeasurementError(f"charge curve crosses zero going up {len(rising)} times, not once")
+    low = rising[0]
+    return errors[low] - charges[low] * (errors[low + 1] - errors[low]) / (charges[low + 1] - charges[low])
+
+
+def curve_at_ratio(curve, measured_ratio, ratio):
+    """Q(e) measured at one ratio, moved to another.
+
+    The held voltage follows the ring's phase and the gate lasts a fixed
+    number of ring periods, so about its null the curve stretches in both
+    error and charge by measured_ratio / ratio, and its slope stays.
+    """
+    errors, charges = curve
+    if measured_ratio == ratio:
+        return errors, charges
+    null = curve_null(errors, charges)
+    stretch = measured_ratio / ratio
+    return null + (errors - null) * stretch, charges * stretch
 
 
 # Continuous loop
@@ -202,7 +235,8 @@ def _system(parameters, current):
     ])
 
 
-def _propagator(parameters, duration, current=0.0):
+def propagator(parameters, duration, current=0.0):
+    """State transition over duration with a constant pump current."""
     return linalg.expm(_system(parameters, current) * duration)
 
 
@@ -218,8 +252,8 @@ def sampled_loop(parameters, initial_error_s, cycles, vctrl=0.0, c1_voltage=0.0)
     if not (_is_number(initial_error_s) and isinstance(cycles, int) and cycles > 0):
         raise MeasurementError(f"step of {initial_error_s} s over {cycles} cycles")
     period = 1 / parameters.reference_hz
-    before = _propagator(parameters, parameters.delay_s)
-    after = _propagator(parameters, period - parameters.delay_s)
+    before = propagator(parameters, parameters.delay_s)
+    after = propagator(parameters, period - parameters.delay_s)
     c2 = parameters.c2_farad
 
     errors = np.empty(cycles + 1)
@@ -386,7 +420,7 @@ class ColdStart:
     """The sequence's steps in reference cycles and the lock time.
 
     failure names the step that stopped the sequence, and lock_time_s is
-    infinite when lock was not reached.
+    infinite when lock was not reached. attempts counts the starts from bias.
     """
 
     locked: bool
@@ -400,8 +434,15 @@ class ColdStart:
     vctrl_range: tuple = ()
     loop: LoopParameters = None
     failure: str = None
+    attempts: int = 1
+    first_failure: str = None
+    failed_offsets: int = 0
     pull_in_errors: np.ndarray = field(default_factory=lambda: np.empty(0))
     capture_errors: np.ndarray = field(default_factory=lambda: np.empty(0))
+
+
+# Failures after which the logic stops instead of starting again
+NO_RETRY = ("search failed", "no lock voltage in the control range")
 
 
 class _Ring:
@@ -428,7 +469,7 @@ class _Ring:
     def propagate(self, duration, current):
         key = (duration, current)
         if key not in self.propagators:
-            self.propagators[key] = _propagator(self.loop, duration, current)
+            self.propagators[key] = propagator(self.loop, duration, current)
         return self.propagators[key] @ self.state
 
     @property
@@ -470,7 +511,7 @@ class _Ring:
         self.highest = max(self.highest, self.vctrl)
 
 
-def _pfd_pulse(offset, period, zone, up_current, down_current):
+def pfd_pulse(offset, period, zone, up_current, down_current):
     """Qualified helper pulse for a divided edge offset from its reference edge.
 
     The tri-state detector sees the offset within one reference period, and
@@ -513,7 +554,7 @@ def lock_voltage(frequency, band, vdd, ratio, reference_hz):
 
 def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s, wide_zone_s,
                measured_trim=16, t0=counting.T0, worst=True, phase=0.5, start_offset_s=None,
-               window_offset=0.5, confirm_windows=counting.CONFIRM_WINDOWS):
+               window_offset=0.5, confirm_windows=counting.CONFIRM_WINDOWS, quiet_windows=1):
     """Walk the start-up sequence from bias to lock.
 
     frequency(band, vctrl) is the ring's measured frequency. loop carries the
@@ -524,17 +565,21 @@ def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s,
     divided edge's offset from the reference when pull-in begins (half a
     reference period if not given).
 
-    confirm_windows sets the windows that confirm a qualified capture before
-    lock is asserted. The lock windows are read window_offset reference
-    periods after the reference edge. In lock the divided edge sits on the
-    reference edge, so windows read on that edge would see it on either side
-    and count 31 or 33.
+    Pull-in hands over to capture at the end of a window that counts within
+    1 of its length after the helper has been quiet for quiet_windows
+    windows. confirm_windows sets the windows that confirm a qualified
+    capture before lock is asserted. The lock windows are read
+    window_offset reference periods after the reference edge. In lock the
+    divided edge sits on the reference edge, so windows read on that edge
+    would see it on either side and count 31 or 33.
     """
     _check_positive("vdd", vdd)
     for name, value in (("fll_up_a", fll_up_a), ("fll_down_a", fll_down_a),
                         ("narrow_zone_s", narrow_zone_s), ("wide_zone_s", wide_zone_s)):
         _check_positive(name, value)
     counting.check_ratio(ratio)
+    if not (isinstance(quiet_windows, int) and quiet_windows >= 1):
+        raise MeasurementError(f"{quiet_windows!r} quiet windows before the hand-over")
     reference_hz = loop.reference_hz
     period = 1 / reference_hz
     steps = {"bias": counting.BIAS_STEP_CYCLES}
@@ -578,13 +623,14 @@ def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s,
             steps["pull_in"] = counting.PULL_IN_LIMIT_CYCLES
             return result("pull-in did not settle", pull_in_errors=np.array(pull_in),
                           vctrl_range=(ring.lowest, ring.highest), **found)
-        pulse = _pfd_pulse(ring.offset, period, narrow_zone_s, fll_up_a, fll_down_a)
+        pulse = pfd_pulse(ring.offset, period, narrow_zone_s, fll_up_a, fll_down_a)
         fired.append(pulse is not None)
         ring.cycle(pulse=pulse)
         pull_in.append(ring.offset)
         if len(fired) % window == 0:
             count = _window_count(np.array(pull_in) / period, len(fired) - window, window_offset)
-            if abs(count - window) <= 1 and not any(fired[-window:]):
+            quiet = quiet_windows * window
+            if abs(count - window) <= 1 and len(fired) >= quiet and not any(fired[-quiet:]):
                 break
     steps["pull_in"] = len(fired)
     found["pull_in_errors"] = np.array(pull_in)
@@ -599,7 +645,7 @@ def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s,
             break
         fired = False
         for k in range(window):
-            pulse = _pfd_pulse(ring.offset, period, wide_zone_s, fll_up_a, fll_down_a)
+            pulse = pfd_pulse(ring.offset, period, wide_zone_s, fll_up_a, fll_down_a)
             fired = fired or pulse is not None
             ring.cycle(pulse=pulse, charge=(trimmed.delay_s, float(trimmed.charge(ring.offset))))
             capture.append(ring.offset)
@@ -617,13 +663,30 @@ def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s,
 
 
 def slowest_cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s, wide_zone_s,
-                       offsets=16, **options):
+                       offsets=16, retry=True, **options):
     """The slowest cold start over pull-in start offsets spread over one reference period.
 
-    A run that does not lock is slower than any that does.
+    A run that does not lock is slower than any that does. With retry, an
+    attempt that fails after the search is followed, as in the logic, by a
+    second attempt from bias. Its pull-in start cannot be predicted, so it is
+    taken as the slowest of the offsets that lock, and a second failure is
+    not followed. The result then has attempts 2, the failure of the first
+    attempt in first_failure, and failed_offsets counts the offsets that
+    failed.
     """
     period = 1 / loop.reference_hz
     runs = [cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s, wide_zone_s,
                        start_offset_s=(k / offsets - 0.5) * period, **options)
             for k in range(offsets)]
-    return max(runs, key=lambda run: run.lock_time_s)
+    slowest = max(runs, key=lambda run: run.lock_time_s)
+    locked = [run for run in runs if run.locked]
+    failed = [run for run in runs if not run.locked]
+    if slowest.locked or not retry or not locked or slowest.failure in NO_RETRY:
+        return replace(slowest, failed_offsets=len(failed))
+
+    # Add the longest failed attempt ahead of the slowest one that locks
+    first = max(failed, key=lambda run: sum(run.steps.values()))
+    second = max(locked, key=lambda run: run.lock_time_s)
+    cycles = sum(first.steps.values()) + sum(second.steps.values())
+    return replace(second, lock_time_s=cycles / loop.reference_hz, attempts=2, first_failure=first.failure,
+                   failed_offsets=len(failed))

@@ -171,7 +171,7 @@ class Plant:
             return state
         key = (round(duration * 1e18), current)
         if key not in self.propagators:
-            self.propagators[key] = model._propagator(self.loop(ratio), duration, current)
+            self.propagators[key] = model.propagator(self.loop(ratio), duration, current)
         return self.propagators[key] @ state
 
     def frequency(self, band, vctrl):
@@ -221,7 +221,7 @@ class Plant:
         if self.divider_origin is not None and running:
             if reference:
                 offset = self.divided_offset(codes)
-                pulse = model._pfd_pulse(offset, self.period, zone, corner.fll_up_a, corner.fll_down_a)
+                pulse = model.pfd_pulse(offset, self.period, zone, corner.fll_up_a, corner.fll_down_a)
             else:
                 # Divided edges with no reference hold the detector down
                 pulse = (self.period, -corner.fll_down_a)

@@ -105,6 +105,7 @@ def test_trimmed_loop_scales_pump():
     assert half.charge_slope == pytest.approx(full.charge_slope / 2)
     assert half.charge(20e-12) == pytest.approx(full.charge(20e-12) / 2)
     assert full.r_ohm == 6.4e3 and full.delay_s == 0.7e-9
+    assert full.curve_ratio == charge.RATIO
 
 
 def test_measured_figures():

@@ -217,6 +217,37 @@ def test_pump_scales_with_trim():
     assert half.charge(30e-12) == pytest.approx(0.5 * parameters.charge(30e-12))
 
 
+@pytest.mark.parametrize("ratio", [12, 16])
+def test_curve_moves_with_ratio(ratio):
+    # A curve measured at N = 14 with its null at -10 ps, compressed to 0.5 fC
+    errors = np.linspace(-60e-12, 60e-12, 49)
+    measured = (errors, 0.5e-15 * np.tanh((errors + 10e-12) / 15e-12))
+    moved = loop(ratio=ratio, charge_curve=measured, curve_ratio=14)
+    stretch = 14 / ratio
+    print(f"N = {ratio}: charge at +40 ps {moved.charge(40e-12) * 1e15:.4f} fC, stretch {stretch:.4f}")
+
+    # Keep the null and the slope through it, and stretch the compression
+    assert abs(moved.charge(-10e-12)) < 1e-22
+    slope = (moved.charge(-9e-12) - moved.charge(-11e-12)) / 2e-12
+    assert slope == pytest.approx(0.5e-15 / 15e-12, rel=0.01)
+    expected = stretch * 0.5e-15 * np.tanh(50e-12 / stretch / 15e-12)
+    assert moved.charge(40e-12) == pytest.approx(expected, rel=1e-3)
+    assert moved.charge(-60e-12) == pytest.approx(-stretch * 0.5e-15 * np.tanh(50e-12 / stretch / 15e-12),
+                                                 rel=1e-3)
+
+    # Leave a curve measured at its own ratio alone
+    same = loop(ratio=ratio, charge_curve=measured)
+    assert same.charge(40e-12) == pytest.approx(0.5e-15 * np.tanh(50e-12 / 15e-12))
+
+
+def test_curve_with_two_nulls_cannot_move():
+    errors = np.linspace(-50e-12, 50e-12, 11)
+    charges = np.array([-3, -2, 1, 2, -1, 1, 2, 3, 4, 5, 6]) * 1e-16
+    assert loop(charge_curve=(errors, charges)).charge(0.0) == pytest.approx(-1e-16)
+    with pytest.raises(MeasurementError):
+        loop(ratio=12, charge_curve=(errors, charges), curve_ratio=14)
+
+
 @pytest.mark.parametrize("changes", [
     {"reference_hz": math.nan}, {"c1_farad": -18.6e-12}, {"c2_farad": 0.0}, {"r_ohm": math.inf},
     {"kvco_hz_per_v": -1.37e9}, {"charge_slope": -SLOPE}, {"ratio": 0}, {"ratio": 14.5},
@@ -228,6 +259,7 @@ def test_pump_scales_with_trim():
     {"charge_curve": (np.linspace(50e-12, -50e-12, 11), np.linspace(-1e-15, 1e-15, 11))},
     {"charge_curve": (np.linspace(-50e-12, 50e-12, 11), np.r_[np.linspace(-1e-15, 1e-15, 10), np.nan])},
     {"charge_curve": (np.linspace(-50e-12, 50e-12, 11),)},
+    {"curve_ratio": 0}, {"curve_ratio": 14.0}, {"curve_ratio": True},
 ])
 def test_bad_parameters_raise(changes):
     with pytest.raises(MeasurementError):
@@ -305,6 +337,68 @@ def test_slowest_cold_start_over_offsets():
     print(f"lock times {[round(time * 1e6, 3) for time in times]} us")
     assert times[0] < times[-1]
     assert slowest.lock_time_s == times[-1]
+
+
+def attempt(steps, failure=None):
+    cycles = sum(steps.values())
+    if failure:
+        return model.ColdStart(False, math.inf, steps, failure=failure)
+    return model.ColdStart(True, cycles / REFERENCE_HZ, steps)
+
+
+STEPS = {"bias": 64, "search": 860, "gain": 576}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_cold_start_retries_a_failed_attempt(monkeypatch, order):
+    runs = [attempt(STEPS | {"pull_in": 200, "capture": 256, "confirm": 384}),
+            attempt(STEPS | {"pull_in": 100, "capture": 192, "confirm": 0}, "fired in capture"),
+            attempt(STEPS | {"pull_in": 320, "capture": 256, "confirm": 384}),
+            attempt(STEPS | {"pull_in": 160, "capture": 64, "confirm": 0}, "fired in capture")][::order]
+    calls = iter(runs)
+    monkeypatch.setattr(model, "cold_start", lambda *args, **options: next(calls))
+    found = model.slowest_cold_start(bands(), 0.7, 14, loop(), 20e-6, 20e-6, 63e-12, 500e-12, offsets=4)
+
+    # The longest failed attempt, then the slowest that locks
+    cycles = (sum(STEPS.values()) + 100 + 192) + (sum(STEPS.values()) + 320 + 256 + 384)
+    print(f"two attempts: {found.lock_time_s * 1e6:.3f} us")
+    assert found.locked and found.attempts == 2 and found.failed_offsets == 2
+    assert found.first_failure == "fired in capture"
+    assert found.lock_time_s == pytest.approx(cycles / REFERENCE_HZ)
+    assert found.steps["pull_in"] == 320
+
+
+@pytest.mark.parametrize("failure", ["search failed", "no lock voltage in the control range"])
+def test_slowest_cold_start_does_not_retry_a_stop(monkeypatch, failure):
+    runs = iter([attempt(STEPS | {"pull_in": 200, "capture": 256, "confirm": 384}), attempt(STEPS, failure)])
+    monkeypatch.setattr(model, "cold_start", lambda *args, **options: next(runs))
+    found = model.slowest_cold_start(bands(), 0.7, 14, loop(), 20e-6, 20e-6, 63e-12, 500e-12, offsets=2)
+    assert not found.locked and found.failure == failure and found.failed_offsets == 1
+
+
+def test_slowest_cold_start_without_retry_or_any_lock(monkeypatch):
+    locked = attempt(STEPS | {"pull_in": 200, "capture": 256, "confirm": 384})
+    failed = attempt(STEPS | {"pull_in": 100, "capture": 192, "confirm": 0}, "fired in capture")
+    runs = iter([locked, failed, failed, failed])
+    monkeypatch.setattr(model, "cold_start", lambda *args, **options: next(runs))
+    arguments = (bands(), 0.7, 14, loop(), 20e-6, 20e-6, 63e-12, 500e-12)
+    assert not model.slowest_cold_start(*arguments, offsets=2, retry=False).locked
+    assert not model.slowest_cold_start(*arguments, offsets=2).locked
+
+
+def test_hand_over_waits_for_quiet_windows():
+    parameters = loop(charge_curve=compressed_curve())
+    for quiet in (1, 2):
+        started = model.cold_start(bands(), 0.7, 14, parameters, 20e-6, 20e-6, 63e-12, 500e-12,
+                                   start_offset_s=0.8e-9, quiet_windows=quiet)
+        fired = [abs(offset) % (1 / REFERENCE_HZ) > 63e-12 for offset in started.pull_in_errors[:-1]]
+        print(f"{quiet} quiet windows: pull-in {started.steps['pull_in']} cycles, last fired at "
+              f"{max(np.flatnonzero(fired), default=-1)}")
+        assert started.locked
+        assert started.steps["pull_in"] >= quiet * counting.LOCK_WINDOW_CYCLES
+        assert not any(fired[-quiet * counting.LOCK_WINDOW_CYCLES:])
+    with pytest.raises(MeasurementError):
+        model.cold_start(bands(), 0.7, 14, parameters, 20e-6, 20e-6, 63e-12, 500e-12, quiet_windows=0)
 
 
 # Listed miss: after pull-in the helper can leave a drift under 0.7 ps a cycle, which a dead sampler
