@@ -284,11 +284,14 @@ def main():
     # Walk the cold start of each ratio from the slowest pull-in start
     base = trimmed_loop(curve, fit, charge.RATIO, kvco, charge.TRIM)
     lock_times = []
+    never_locked = []
     for ratio in bands:
         start = model.slowest_cold_start(tuning, vdd, ratio, base, fll_up, fll_down, narrow, wide,
                                          offsets=COLD_START_OFFSETS, measured_trim=charge.TRIM)
         if not start.locked:
-            raise MeasurementError(f"the cold start of N = {ratio} stops at every start offset: {start.failure}")
+            bench.say(f"N = {ratio}: the cold start stops at every start offset: {start.failure}")
+            never_locked.append(ratio)
+            continue
         lock_times.append(start.lock_time_s)
         if start.attempts > 1:
             bench.say(f"N = {ratio}: {start.failed_offsets} of {COLD_START_OFFSETS} start offsets end "
@@ -299,13 +302,18 @@ def main():
     margin, spread = worst_cases(cases)
     bench.say(f"least phase margin {margin.phase_margin_deg:.2f} deg at N = {margin.ratio}, delta {margin.delta_count}; "
               f"bandwidth furthest from 8 MHz {spread.bandwidth_hz / 1e6:.3f} MHz at N = {spread.ratio}")
+    figures["cold_start_failed_ratios"] = len(never_locked)
     bench.print_figures(figures)
     for case in cases:
         print(f"bw_mhz = {case.bandwidth_hz / 1e6:.6g}", flush=True)
     for case in cases:
         print(f"pm_deg = {case.phase_margin_deg:.6g}", flush=True)
-    for lock_time in lock_times:
-        print(f"lock_time_us = {lock_time * 1e6:.6g}", flush=True)
+    # Leave out every lock time where a ratio never locks, so the cold start row has no figure to pass on
+    if never_locked:
+        bench.say(f"no lock_time_us is printed, because N = {', '.join(map(str, never_locked))} never locks")
+    else:
+        for lock_time in lock_times:
+            print(f"lock_time_us = {lock_time * 1e6:.6g}", flush=True)
     print(f"cpu_minutes = {bench.cpu_seconds / 60:.4g}", flush=True)
 
 
