@@ -53,18 +53,16 @@ The plot was drawn by `python -m chobrel.plot_tuning` from the tt run above (`ma
 
 | Figure | From | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| bandwidth after trim, N = 12 to 16, each gain count at its worst by one (`bw_mhz`) | model | 5.6 to 10.4 MHz | 7.81 to 8.33 MHz | stopped | stopped |
-| least phase margin after trim (`pm_deg`) | model | at least 50° | 58.7° | stopped | stopped |
-| cold start to lock, band search included, slowest start (`lock_time_us`) | model | at most 10 us | 8.20 to 8.41 us | stopped | stopped |
-| Kpd at the ring's crossing | schematic | | 1.132 V/rad | stopped | stopped |
-| pump gate in ring periods | schematic | | 3.96 | stopped | stopped |
-| td, the gate's centre after the sample | schematic | | 0.673 ns | stopped | stopped |
-| fll_pump current, up and down at mid-rail | schematic | | 18.3 uA, 19.3 uA | stopped | stopped |
-| pfd narrow and wide dead zones | schematic | | 63 to 65 ps, 508 ps | stopped | stopped |
-| filter R, C1, C2 fitted from .ac | schematic | | 6.400 kOhm, 18.603 pF, 1.440 pF | stopped | stopped |
-| CPU of the bench | | 5 min budget | 7.3 min | stopped | stopped |
+| bandwidth after trim, N = 12 to 16, each gain count at its worst by one (`bw_mhz`) | model | 5.6 to 10.4 MHz | 7.56 to 8.06 MHz | 7.00 to 7.46 MHz | 8.07 to 8.84 MHz |
+| least phase margin after trim (`pm_deg`) | model | at least 50° | 58.77° | 58.40° | 57.68° |
+| cold start to lock, band search included, slowest start (`lock_time_us`) | model | at most 10 us | 8.20 to 8.31 us | 8.09 to 14.48 us (misses) | 8.20 to 8.31 us |
+| Kpd at the ring's crossing | schematic | | 1.133 V/rad | 1.068 V/rad | 1.170 V/rad |
+| null of Q(e) and its slope there | schematic | | -10.0 ps, 0.0538 fC/ps | -13.2 ps, 0.0380 fC/ps | -5.9 ps, 0.0735 fC/ps |
+| td, the gate's centre after the sample | schematic | | 0.674 ns | 0.681 ns | 0.664 ns |
+| pfd narrow and wide dead zones, up and down | schematic | | 62.8/64.8 ps, 508.5/507.9 ps | 88.2/89.6 ps, 695.7/677.2 ps | 43.9/46.3 ps, 356.4/358.2 ps |
+| CPU of the bench | | 5 min budget | 3.42 min | 3.59 min | 5.16 min |
 
-At ss the bench stops in the model's cold start, where N = 12 ends lost in confirmation. At ff its pfd dead-zone run aborts with timestep too small at -40 °C.
+Each column comes from `signoff sim signoff/chobrel.toml gain --corner CORNER` on the tree of commit e8d7b69. At ss two of the sixteen start offsets at N = 14 and 16 hand over to capture with up to 5.2 ps a cycle of drift, the capture slips past the wide zone, and the logic starts again from bias, which gives 14.48 us (Cold start slips out of the wide zone at ss).
 
 ### Phase noise, model estimate, `noise` bench
 
