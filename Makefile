@@ -10,7 +10,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.spice)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(LEVELS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard xschem/asap7/*.sym) xschem/xschemrc
 
-.PHONY: all netlists venv test pytest signoff pending loop-tt loop-ff-whole osc-tt logic rtl-lint clean
+.PHONY: all netlists venv test pytest signoff pending loop-tt loop-ff-whole osc-tt capture-tt logic rtl-lint clean
 .SECONDARY:
 
 all: netlists venv
@@ -64,6 +64,10 @@ loop-ff-whole: all
 osc-tt: all
 	signoff sim signoff/chobrel.toml osc --corner tt
 	$(PY) -m chobrel.plot_tuning build/signoff/chobrel.sim.osc/spec/osc/tt doc/plots/tuning_tt.png
+
+# Start capture at the narrow zone's edges with the sampler's lock point swept over a ring period, at tt, outside CI
+capture-tt: all
+	signoff sim signoff/capture.toml capture --corner tt
 
 # Run the logic bench (cocotb cases around the plant and the reset test)
 logic: venv
