@@ -31,7 +31,7 @@ Review of the plan
      - A single dead zone lets the helper park up to 200 ps off, where the sampler pulls toward the next lock point and the two pumps fight.
      - serious
      - A two-level dead zone, narrow (40 to 100 ps) during pull-in and wide (300 to 800 ps) after capture.
-     - The ``pfd`` bench measures both zones at every corner, and the gain bench reads 63 to 65 ps and 508 ps at tt on the schematic. In the model, ``test_capture_stays_inside_the_wide_zone`` starts capture at plus and minus the narrow zone less 20 ps with the sampler's null at 16 points of a ring period, at N = 12 and 16 and drifts of 0 and 2 ps a cycle, and the edge stays within 300 ps. The loop bench counts qualified helper pulses after the start (``fired_events``) with the wide zone set, and read 0 at tt and ss in the whole sign-off run of its earlier form. The short transistor run of the capture sweep is not built yet. The slip at larger drift is F2.
+     - The ``pfd`` bench measures both zones at every corner, and the gain bench reads 63 to 65 ps and 508 ps at tt on the schematic. In the model, ``test_capture_stays_inside_the_wide_zone`` starts capture at plus and minus the narrow zone less 20 ps with the sampler's null at 16 points of a ring period, at N = 12 and 16 and drifts of 0 and 2 ps a cycle, and the edge stays within 300 ps. The loop bench counts qualified helper pulses after the start (``fired_events``) with the wide zone set, and read 0 at tt and ss in the whole sign-off run of its earlier form. ``make capture-tt`` runs the short transistor sweep of the schematic at tt and N = 14: starts at +42.8 ps and -44.8 ps (narrow zone less 20 ps) with the lock point at three places over a 238 ps ring period. No qualified helper pulse followed capture, and the divided edge came no further than 110.5 ps from its reference against a 508 ps wide zone (The capture sweep, in `doc/`). It does not cover N = 12, which only the model's test reaches. The slip at larger drift is F2.
    * - R4
      - With the helper holding the divided edge, every window counts 32 +/- 1 whatever the sampler does, so a dead sampler still asserts lock.
      - major
