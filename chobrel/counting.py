@@ -23,6 +23,10 @@ LOCK_WINDOWS = 8
 CONFIRM_WINDOWS = 12
 TRIM_RANGE = (1, 31)
 
+# Pull-in hands over only after the helper has been quiet this many windows. One window admits
+# more drift than the compressed sampler pump takes out before the divided edge slips at ss.
+QUIET_WINDOWS = 2
+
 # First cut: trim 16 at N = 14 for 1.372 GHz/V at 0.70 V (58.54 counts); the gain bench's bandwidth centring may move it
 T0 = 66.9
 

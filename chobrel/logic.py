@@ -17,6 +17,7 @@ TOPLEVEL = "chobrel_ctrl"
 TEST_MODULE = "ctrl_cases"
 SWEEP_MODULE = "sweep_cases"
 PACKAGE = "chobrel_pkg.sv"
+QUIET_VARIABLE = "CHOBREL_QUIET_WINDOWS"
 
 # Cases known to fail, with the reason. They are printed and counted apart from the failures.
 LISTED_MISSES = {
@@ -80,7 +81,7 @@ def reset_unknown_outputs(log_text):
     return int(found[0])
 
 
-def run_cases(folder, rtl=RTL, module=TEST_MODULE):
+def run_cases(folder, rtl=RTL, module=TEST_MODULE, environment=None):
     """Build the logic for cocotb, run every case of a test module and return their results."""
     from cocotb_tools.runner import get_runner
 
@@ -100,7 +101,7 @@ def run_cases(folder, rtl=RTL, module=TEST_MODULE):
         if path not in sys.path:
             sys.path.insert(0, path)
     runner.test(test_module=module, hdl_toplevel=TOPLEVEL, build_dir=build, test_dir=build,
-                results_xml=str(results), seed=1)
+                results_xml=str(results), seed=1, extra_env=environment or {})
     return case_results(results, expected_cases(TESTS / f"{module}.py"))
 
 
@@ -120,10 +121,18 @@ def run_reset(folder, rtl=RTL):
     return log
 
 
-def sweep(folder):
-    """Run the lock sweep of a dead and a working sampler over corners, ratios and lock points."""
-    say("lock sweep in cocotb around the plant")
-    run_cases(folder, module=SWEEP_MODULE)
+def sweep(folder, quiet_windows=None):
+    """Run the lock sweep of a dead and a working sampler over corners, ratios and lock points.
+
+    quiet_windows, when given, is written to CONTROL in place of its reset value.
+    """
+    environment = {}
+    if quiet_windows is None:
+        say("lock sweep in cocotb around the plant")
+    else:
+        say(f"lock sweep in cocotb around the plant, quiet windows {quiet_windows}")
+        environment[QUIET_VARIABLE] = str(quiet_windows)
+    run_cases(folder, module=SWEEP_MODULE, environment=environment)
 
     # Every generated run must have finished, not only the summary
     tree = ElementTree.parse(folder / "cocotb" / "results.xml")
@@ -134,14 +143,22 @@ def sweep(folder):
         raise MeasurementError(f"sweep runs stopped: {', '.join(failed) or 'no runs'}")
 
 
+def sweep_options(arguments):
+    """The quiet windows of `sweep [--quiet-windows N]`, or None for the reset value."""
+    if arguments == ["sweep"]:
+        return None
+    if len(arguments) == 3 and arguments[:2] == ["sweep", "--quiet-windows"] and arguments[2] in ("1", "2", "3"):
+        return int(arguments[2])
+    raise MeasurementError(f"unknown arguments {' '.join(arguments)}, "
+                           "only sweep and sweep --quiet-windows 1 to 3 are known")
+
+
 def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    if arguments == ["sweep"]:
-        sweep(folder / "sweep")
-        return
     if arguments:
-        raise MeasurementError(f"unknown arguments {' '.join(arguments)}, only sweep is known")
+        sweep(folder / "sweep", sweep_options(arguments))
+        return
 
     # Reset test
     say("reset test in Icarus")

@@ -554,7 +554,8 @@ def lock_voltage(frequency, band, vdd, ratio, reference_hz):
 
 def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s, wide_zone_s,
                measured_trim=16, t0=counting.T0, worst=True, phase=0.5, start_offset_s=None,
-               window_offset=0.5, confirm_windows=counting.CONFIRM_WINDOWS, quiet_windows=1):
+               window_offset=0.5, confirm_windows=counting.CONFIRM_WINDOWS,
+               quiet_windows=counting.QUIET_WINDOWS):
     """Walk the start-up sequence from bias to lock.
 
     frequency(band, vctrl) is the ring's measured frequency. loop carries the
@@ -567,11 +568,11 @@ def cold_start(frequency, vdd, ratio, loop, fll_up_a, fll_down_a, narrow_zone_s,
 
     Pull-in hands over to capture at the end of a window that counts within
     1 of its length after the helper has been quiet for quiet_windows
-    windows. confirm_windows sets the windows that confirm a qualified
-    capture before lock is asserted. The lock windows are read
-    window_offset reference periods after the reference edge. In lock the
-    divided edge sits on the reference edge, so windows read on that edge
-    would see it on either side and count 31 or 33.
+    windows, two in the logic. confirm_windows sets the windows that
+    confirm a qualified capture before lock is asserted. The lock windows
+    are read window_offset reference periods after the reference edge. In
+    lock the divided edge sits on the reference edge, so windows read on
+    that edge would see it on either side and count 31 or 33.
     """
     _check_positive("vdd", vdd)
     for name, value in (("fll_up_a", fll_up_a), ("fll_down_a", fll_down_a),

@@ -116,13 +116,18 @@ class Codes:
 
 @dataclass
 class Cycle:
-    """Clock edges of one reference period, as (time from the period's start in s, level)."""
+    """Clock edges of one reference period, as (time from the period's start in s, level).
+
+    pulsed is set when the helper's pulse passed its dead zone in the period,
+    whether or not fired was already set.
+    """
 
     count_clk: list
     div_clk: list
     fired: list
     vctrl: float
     offset_s: float
+    pulsed: bool = False
 
 
 class Plant:
@@ -272,7 +277,7 @@ class Plant:
             self.fired = True
             fired_edges.append((fired_at, 1))
 
-        return Cycle(count_edges, div_edges, fired_edges, self.vctrl, offset)
+        return Cycle(count_edges, div_edges, fired_edges, self.vctrl, offset, pulsed=fired_at is not None)
 
     def edges(self, origin, half_period, start, stop, rate, level_name):
         """Toggles of a divided clock that rises at origin + 2 k half_period ring cycles."""

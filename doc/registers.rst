@@ -62,7 +62,7 @@ The code, enable and preset outputs all come straight from flip-flops on ``ref_c
 Starting the PLL
 ----------------
 
-To start the PLL, write ``CONTROL`` with the ratio N in ``ratio`` and a one in ``start``. The logic takes ``ratio``, ``t0`` and ``retry`` as they stand at that write and runs the sequence below. Poll ``STATUS`` until ``lock`` or one of ``search_failed`` and ``start_failed`` is set. The cycle counts are reference cycles, as the RTL runs them.
+To start the PLL, write ``CONTROL`` with the ratio N in ``ratio`` and a one in ``start``. The logic takes ``ratio``, ``t0``, ``retry`` and ``quiet`` as they stand at that write and runs the sequence below. Poll ``STATUS`` until ``lock`` or one of ``search_failed`` and ``start_failed`` is set. The cycle counts are reference cycles, as the RTL runs them.
 
 .. list-table::
    :header-rows: 1
@@ -109,13 +109,15 @@ To start the PLL, write ``CONTROL`` with the ratio N in ``ratio`` and a one in `
      - ``lock`` is set, and the lock detector keeps watching.
      -
 
-In the bench, lock is asserted 2490 to 2590 reference cycles (8.3 to 8.6 us) after the start is written. The end-band check sets ``search_failed`` when the target N * 256 / 4 lies more than two counts below C_low or more than two counts above C_high, or when C_high is not above C_low. The search always takes the nearest band, so a target inside band 0 but below its middle still locks (case low_in_band0).
+In the bench, lock is asserted 2520 to 2760 reference cycles (8.40 to 9.20 us) after the start is written. The end-band check sets ``search_failed`` when the target N * 256 / 4 lies more than two counts below C_low or more than two counts above C_high, or when C_high is not above C_low. The search always takes the nearest band, so a target inside band 0 but below its middle still locks (case low_in_band0).
 
-Pull-in ends at the end of a 32-cycle window whose divided count is within 1 of 32, provided that ``fired`` has not been seen for the last 32 cycles. Each time ``fired`` is seen during pull-in the logic clears it again.
+Pull-in ends at the end of a 32-cycle window whose divided count is within 1 of 32, provided that ``fired`` has not been seen for the last ``quiet`` x 32 cycles (64 at reset). Each time ``fired`` is seen during pull-in the logic clears it again.
+
+Keep ``quiet`` at 2. With the narrow zone at ±Zn, a divided edge that crosses it from one side to the other without a helper pulse can still drift by 2 Zn / (``quiet`` x 32) a cycle when capture begins. With one window that is 5.6 ps a cycle at the ss value of 89.6 ps, more than the compressed sampler pump takes out before the divided edge slips past the wide zone, so ``fired`` ends the attempt and the retry takes the cold start past 10 us. Two windows admit 2.8 ps a cycle. The failure note "Cold start slips out of the wide zone at ss" gives the figures.
 
 Lock is decided on windows of 32 reference cycles. A window's count is the number of ``div_clk`` edges in it, read from the Gray counter. The first synchroniser stage samples on the falling edge of ``ref_clk``, because in lock the divided edge sits on the rising edge. During capture, a window is good when its count is within 1 of 32, the running drift (the sum of each window's count less 32) is within 1, and ``fired`` is clear. Any other window restarts the run and the drift. The capture qualifies after 8 good windows in a row that end with zero drift. It is then confirmed for 12 more windows with ``lock`` still low, so ``lock`` is set 20 windows (640 reference cycles) after capture begins, not after the 8 windows of the plan's capture step.
 
-The confirmation is kept because a dead sampler leaves the phase to the helper's small residual frequency error, which seldom carries the divided edge out of the wide zone within 8 windows. In the lock sweep below, lock was asserted with a dead sampler in 11 of 18 runs, and in 17 of them in a copy of the RTL without the confirmation. The confirmation costs 384 reference cycles (1.28 us). With a working sampler the sweep asserts lock 2445 to 2553 reference cycles (8.15 to 8.51 us) after the start is written, against 2061 to 2169 cycles without the confirmation, so the specification's 10 us still holds with 1.5 us to spare. No working capture left the wide zone in either form, so the capture slip does not decide the choice. A capture that slips during the confirmation ends the attempt instead of asserting a ``lock`` that is lost soon after. The remaining dead-sampler cases are described in the failure note "Lock asserted with a dead sampler", and three of them stay in the logic bench as listed misses.
+The confirmation is kept because a dead sampler leaves the phase to the helper's small residual frequency error, which seldom carries the divided edge out of the wide zone within 8 windows. With a hand-over after one quiet window, lock was asserted with a dead sampler in 11 of the 18 runs of the lock sweep below, and in 17 of them in a copy of the RTL without the confirmation. The two-window hand-over leaves the helper less drift, so lock is asserted in 15 of the 18. The confirmation costs 384 reference cycles (1.28 us). With a working sampler the sweep asserts lock 2472 to 2760 reference cycles (8.24 to 9.20 us) after the start is written, so the specification's 10 us holds with 0.8 us to spare. The slowest is ss with N = 16, whose pull-in lasts 514 of its 600 cycles because the helper overshoots the narrow zone once more before it stays quiet for two windows. No working capture left the wide zone, so the capture slip does not decide the choice. Note that the plant's sampler pump is linear and does not compress, so the sweep cannot show the slip of the ss cold start. A capture that slips during the confirmation ends the attempt instead of asserting a ``lock`` that is lost soon after. The remaining dead-sampler cases are described in the failure note "Lock asserted with a dead sampler", and three of them stay in the logic bench as listed misses.
 
 Once locked, ``fired``, a window that differs from 32 by 2 or more, or a running drift of 2 loses lock. The logic then sets ``loss_of_lock``, drops ``lock`` and starts again from ``bias``.
 
@@ -198,6 +200,10 @@ Every register is 32 bits wide at a word address. Bits not listed read zero.
      - ``retry``
      - 3
      - failed attempts before ``start_failed``, where 0 counts as 1
+   * - 24:23
+     - ``quiet``
+     - 2
+     - windows of 32 cycles for which the helper must stay quiet before pull-in hands over to capture, where 0 counts as 1
 
 ``STATUS``
 
@@ -281,6 +287,34 @@ The logic bench runs ``chobrel_ctrl`` in Icarus Verilog under cocotb, closed aro
 
 It prints a line for each case, ``failures`` and ``reset_unknown_outputs``. ``make rtl-lint`` synthesises the RTL with yosys.
 
-The lock sweep runs the same logic around the plant at tt, ss and ff with N = 12, 14 and 16. It starts 18 runs with the sampler's gain at zero (both signs of the pump's offset current) and 45 with a working sampler whose lock point lies 0, ±0.25 and ±0.45 ring periods from the divided edge. It prints a line for each run and then ``dead_runs_locked``, ``working_runs_not_held`` and the range of lock times. It is not part of sign-off. To run it, use::
+The lock sweep runs the same logic around the plant at tt, ss and ff with N = 12, 14 and 16. It starts 18 runs with the sampler's gain at zero (both signs of the pump's offset current) and 45 with a working sampler whose lock point lies 0, ±0.25 and ±0.45 ring periods from the divided edge. It prints a line for each run and each of its hand-overs, with the length of pull-in, the quiet periods before the hand-over, the divided edge's drift over the last window and its largest offset in capture. It then prints ``dead_runs_locked``, ``working_runs_not_held``, the range of lock times and the extremes of the hand-overs. It is not part of sign-off. To run it, use::
 
-    python -m chobrel.logic sweep The fault ``tests/faults/search_compare.patch`` inverts the search comparison, which makes the lock cases fail.
+    python -m chobrel.logic sweep
+
+Add ``--quiet-windows 1`` (or 3) to write that value to ``quiet`` instead of its reset value. The table gives the sweep's figures on the plant model with ``quiet`` at 1 and at its reset value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``quiet``
+     - Dead runs locked
+     - Working lock times (reference cycles)
+     - Least quiet periods
+     - Largest drift (ps a cycle)
+     - Largest offset in capture (ps)
+   * - 1
+     - 11 of 18
+     - 2436 to 2556
+     - 36
+     - 2.48
+     - 179
+   * - 2
+     - 15 of 18
+     - 2472 to 2760
+     - 68
+     - 2.47
+     - 212
+
+The plant counts a period as quiet when the helper's pulse did not pass the narrow zone, and it leaves out the last 4 periods of pull-in, which the logic cannot see when it decides the hand-over. Every lock case checks that at least ``quiet`` x 32 such periods came before each hand-over.
+
+The fault ``tests/faults/search_compare.patch`` inverts the search comparison, which makes the lock cases fail.

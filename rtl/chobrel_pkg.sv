@@ -40,9 +40,10 @@ package chobrel_pkg;
     localparam logic [4:0] RATIO_DEFAULT = 5'd14;
     localparam logic [9:0] T0_TENTHS_DEFAULT = 10'd669;
     localparam logic [2:0] RETRY_DEFAULT = 3'd3;
+    localparam logic [1:0] QUIET_WINDOWS_DEFAULT = 2'd2;
 
-    // Command word from the register block: start, stop, ratio, T0 in tenths, retry
-    localparam int COMMAND_WIDTH = 2 + 5 + 10 + 3;
+    // Command word from the register block: start, stop, ratio, T0 in tenths, retry, quiet windows
+    localparam int COMMAND_WIDTH = 2 + 5 + 10 + 3 + 2;
 
     // Status word to the register block
     localparam int STATUS_WIDTH = 4 + 4 + 5 + 5 + 4 * COUNT_WIDTH;

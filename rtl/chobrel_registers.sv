@@ -37,6 +37,7 @@ module chobrel_registers
     logic [4:0] ratio;
     logic [9:0] t0_tenths;
     logic [2:0] retry;
+    logic [1:0] quiet_windows;
     logic [5:1] irq_enable;
     logic       pending;
 
@@ -84,9 +85,10 @@ module chobrel_registers
             ratio <= RATIO_DEFAULT;
             t0_tenths <= T0_TENTHS_DEFAULT;
             retry <= RETRY_DEFAULT;
+            quiet_windows <= QUIET_WINDOWS_DEFAULT;
             irq_enable <= '0;
             pending <= 1'b0;
-            command <= {2'b00, RATIO_DEFAULT, T0_TENTHS_DEFAULT, RETRY_DEFAULT};
+            command <= {2'b00, RATIO_DEFAULT, T0_TENTHS_DEFAULT, RETRY_DEFAULT, QUIET_WINDOWS_DEFAULT};
             ratio_error <= 1'b0;
             reference_lost_flag <= 1'b0;
             loss_flag <= 1'b0;
@@ -102,9 +104,11 @@ module chobrel_registers
                     ratio <= written_ratio;
                     t0_tenths <= pwdata[19:10];
                     retry <= pwdata[22:20];
+                    quiet_windows <= pwdata[24:23];
                     if (pwdata[0] || pwdata[1]) begin
                         pending <= 1'b1;
-                        command <= {pwdata[0], pwdata[1], written_ratio, pwdata[19:10], pwdata[22:20]};
+                        command <= {pwdata[0], pwdata[1], written_ratio, pwdata[19:10], pwdata[22:20],
+                                    pwdata[24:23]};
                     end
                 end
             end
@@ -127,7 +131,7 @@ module chobrel_registers
         prdata = '0;
         if (read) begin
             case (paddr)
-                CONTROL: prdata = {9'b0, retry, t0_tenths, 1'b0, ratio, 4'b0};
+                CONTROL: prdata = {7'b0, quiet_windows, retry, t0_tenths, 1'b0, ratio, 4'b0};
                 STATUS: prdata = {20'b0, shown_state, 2'b0, ratio_error, loss_flag, reference_lost_flag,
                                   start_failed, search_failed, lock};
                 RESULT: prdata = {19'b0, trim, 3'b0, band};

@@ -44,9 +44,11 @@ module chobrel_sequencer
     logic [4:0] command_ratio;
     logic [9:0] command_t0;
     logic [2:0] command_retry;
+    logic [1:0] command_quiet;
     logic [4:0] ratio_n;
     logic [9:0] t0_tenths;
     logic [2:0] retry;
+    logic [1:0] quiet_windows;
 
     // Step state
     logic [9:0]  elapsed;
@@ -71,7 +73,8 @@ module chobrel_sequencer
     logic              reference_lost_seen;
     logic [1:0]        guard;
     logic              fired_window;
-    logic [5:0]        quiet;
+    logic [6:0]        quiet;
+    logic [6:0]        quiet_needed;
     logic              windows_valid;
     logic              window_done;
     logic [3:0]        good_windows;
@@ -100,7 +103,7 @@ module chobrel_sequencer
     logic                   band_fails;
     logic                   trial_fast;
 
-    assign {start_command, stop_command, command_ratio, command_t0, command_retry} = command;
+    assign {start_command, stop_command, command_ratio, command_t0, command_retry, command_quiet} = command;
     assign search_target = COUNT_WIDTH'(ratio_n) * COUNT_WIDTH'(SEARCH_CYCLES / 4);
     assign final_target = COUNT_WIDTH'(ratio_n) * COUNT_WIDTH'(FINAL_CYCLES / 4);
     assign band_distance = count_band > final_target ? count_band - final_target : final_target - count_band;
@@ -115,6 +118,7 @@ module chobrel_sequencer
                         || {1'b0, final_target} > {1'b0, count} + 2'd2;
 
     assign last_attempt = {1'b0, attempts} + 4'd1 >= {1'b0, retry};
+    assign quiet_needed = 7'(quiet_windows) * 7'(LOCK_WINDOW_CYCLES);
     assign window_done = cycle_done && windows_valid && !cycle_restart;
     assign difference = $signed({2'b0, cycle_count}) - 10'sd32;
     assign drift_next = drift + difference;
@@ -159,6 +163,7 @@ module chobrel_sequencer
             ratio <= 3'(RATIO_DEFAULT - 5'd12);
             t0_tenths <= T0_TENTHS_DEFAULT;
             retry <= RETRY_DEFAULT;
+            quiet_windows <= QUIET_WINDOWS_DEFAULT;
             elapsed <= '0;
             bit_index <= '0;
             chosen <= '0;
@@ -209,6 +214,7 @@ module chobrel_sequencer
                 ratio <= 3'(command_ratio - 5'd12);
                 t0_tenths <= command_t0;
                 retry <= command_retry == '0 ? 3'd1 : command_retry;
+                quiet_windows <= command_quiet == '0 ? 2'd1 : command_quiet;
                 attempts <= '0;
                 search_failed <= 1'b0;
                 start_failed <= 1'b0;
@@ -301,11 +307,13 @@ module chobrel_sequencer
                         fired_clear <= 1'b1;
                     end
 
-                    // Hand over once a window holds its count and the helper has been quiet
-                    // for a window's length. Fired is cleared each time it is seen.
+                    // Hand over once a window holds its count and the helper has been quiet for
+                    // quiet_windows windows. One quiet window admits a drift that the compressed
+                    // sampler pump cannot remove before the edge leaves the wide zone at ss.
+                    // Fired is cleared each time it is seen.
                     PULL_IN: begin
                         if (window_done && difference >= -10'sd1 && difference <= 10'sd1
-                            && quiet >= 6'(LOCK_WINDOW_CYCLES)) begin
+                            && quiet >= quiet_needed) begin
                             state <= CAPTURE;
                             elapsed <= '0;
                             cycle_restart <= 1'b1;

@@ -237,6 +237,14 @@ def test_sequence_fits_its_budget():
     assert confirmed / counting.REFERENCE_HZ < 10e-6
 
 
+def test_quiet_windows_bound_the_hand_over_drift():
+    # The gain bench's ss narrow zone of 89.6 ps, crossed from edge to edge within the quiet windows
+    admitted = 2 * 89.6e-12 / (counting.QUIET_WINDOWS * counting.LOCK_WINDOW_CYCLES)
+    print(f"drift admitted at the hand-over {admitted * 1e12:.2f} ps a cycle")
+    assert admitted < 3e-12
+    assert (counting.QUIET_WINDOWS + 1) * counting.LOCK_WINDOW_CYCLES < counting.PULL_IN_LIMIT_CYCLES
+
+
 def test_lock_after_eight_good_windows():
     assert counting.lock_window([32] * 8, [False] * 8, confirm_windows=0) == 7
     assert counting.lock_window([33, 31, 32, 32, 31, 33, 32, 32], [False] * 8, confirm_windows=0) == 7

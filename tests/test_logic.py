@@ -121,6 +121,21 @@ def test_rtl_synthesises_with_every_flop_reset(tmp_path):
     assert not unreset, f"flip-flops without an asynchronous reset: {unreset}"
 
 
+def test_package_matches_the_counting_rules():
+    print("cycle counts and the quiet windows in chobrel_pkg against chobrel.counting")
+    text = (logic.RTL / logic.PACKAGE).read_text()
+    found = {name: int(value) for name, value in
+             re.findall(r"localparam (?:int|logic \[\d+:0\]) (\w+) = (?:\d+'d)?(\d+);", text)}
+    expected = {name: getattr(counting, name) for name in (
+        "LOCK_WINDOW_CYCLES", "LOCK_WINDOWS", "CONFIRM_WINDOWS", "PULL_IN_LIMIT_CYCLES", "CAPTURE_LIMIT_CYCLES",
+        "SEARCH_CYCLES", "FINAL_CYCLES", "GAIN_CYCLES", "BAND_SETTLE_CYCLES")}
+    expected["QUIET_WINDOWS_DEFAULT"] = counting.QUIET_WINDOWS
+    expected["PRESET_SETTLE_CYCLES"] = counting.SETTLE_CYCLES
+    expected["BIAS_CYCLES"] = counting.BIAS_STEP_CYCLES
+    for name, value in expected.items():
+        assert found.get(name) == value, f"{name} is {found.get(name)} in the RTL and {value} in the rules"
+
+
 def test_listed_misses_are_counted_apart():
     print("a listed miss that fails is not a failure, any other failed case is")
     results = {"lock_tt_12": True, "sampler_slip": False, "sampler_gain_zero_tt_12": False,
@@ -135,3 +150,13 @@ def test_unknown_argument_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError, match="unknown arguments"):
         logic.main(["sweeps"])
+
+
+@pytest.mark.parametrize("arguments", [["sweep", "--quiet-windows"], ["sweep", "--quiet-windows", "0"],
+                                       ["sweep", "--quiet-windows", "4"], ["sweep", "--quiet", "2"]])
+def test_bad_sweep_options_fail(arguments):
+    print(f"sweep options {' '.join(arguments)}")
+    with pytest.raises(MeasurementError, match="unknown arguments"):
+        logic.sweep_options(arguments)
+    assert logic.sweep_options(["sweep"]) is None
+    assert logic.sweep_options(["sweep", "--quiet-windows", "1"]) == 1

@@ -401,6 +401,16 @@ def test_hand_over_waits_for_quiet_windows():
         model.cold_start(bands(), 0.7, 14, parameters, 20e-6, 20e-6, 63e-12, 500e-12, quiet_windows=0)
 
 
+def test_hand_over_follows_the_logic_by_default():
+    parameters = loop(charge_curve=compressed_curve())
+    arguments = (bands(), 0.7, 14, parameters, 20e-6, 20e-6, 63e-12, 500e-12)
+    default = model.cold_start(*arguments, start_offset_s=0.8e-9)
+    logic = model.cold_start(*arguments, start_offset_s=0.8e-9, quiet_windows=counting.QUIET_WINDOWS)
+    print(f"default hand-over after {default.steps['pull_in']} cycles of pull-in")
+    assert counting.QUIET_WINDOWS == 2
+    assert default.steps == logic.steps and default.lock_time_s == logic.lock_time_s
+
+
 # Listed miss: after pull-in the helper can leave a drift under 0.7 ps a cycle, which a dead sampler
 # does not carry out of a 500 ps wide zone within the lock and confirmation windows, so lock is asserted
 @pytest.mark.xfail(reason="listed miss: the lock rule cannot see a dead sampler at low residual drift",

@@ -158,8 +158,12 @@ def test_fired_is_sticky_and_cleared():
     step = model.step(codes)
     assert not model.fired and step.fired == [(0.0, 0)]
     codes.fired_clear = False
-    model.step(codes)
-    assert model.fired
+    step = model.step(codes)
+    assert model.fired and step.pulsed
+
+    # A pulse while fired is set makes no edge but still counts as a pulse
+    step = model.step(codes)
+    assert step.fired == [] and step.pulsed
 
 
 def test_reference_missing_pumps_down():

@@ -41,8 +41,32 @@ The table gives the model's cold starts at ss over 16 pull-in start offsets, wit
      - 0.87
      - 8.52
 
-The margin is thin at tt as well, where one start of N = 15 reaches 492 ps against the 508 ps wide zone. The logic must hand over only after the helper has been quiet for two windows (64 cycles), which admits 2.8 ps a cycle at 89.6 ps. With that rule every start locked at ss, no start went past 63 ps at tt, and the slowest lock moved from 8.31 to 8.63 us at both tt and ff. A narrow zone held to about 63 ps at ss also locked every start (8.63 us at most), but it leaves less margin against the drift. The logic is not changed yet, so the model keeps the one-window rule (`quiet_windows` of `chobrel.model.cold_start` is 1).
+The margin is thin at tt as well, where one start of N = 15 reaches 492 ps against the 508 ps wide zone. The logic must hand over only after the helper has been quiet for two windows (64 cycles), which admits 2.8 ps a cycle at 89.6 ps. With that rule every start locked at ss, no start went past 63 ps at tt, and the slowest lock moved from 8.31 to 8.63 us at both tt and ff. A narrow zone held to about 63 ps at ss also locked every start (8.63 us at most), but it leaves less margin against the drift.
 
-Until then the gain bench prints the cold start as the logic would run it. An attempt that fails is followed by a second one from bias, which takes the slowest start that locks, so N = 14 and 16 print about 14.5 us and the cold start row fails at ss. The bench still stops when no start locks.
+The logic now hands over after two quiet windows. The sequencer takes the number of windows from the ``quiet`` field of ``CONTROL``, whose reset value is 2, and the model's cold start takes ``chobrel.counting.QUIET_WINDOWS``, which is also 2, so the gain bench walks the cold start as the logic runs it. A failed attempt is still followed by a second one from bias, and the bench still stops when no start locks. At ss every one of the 16 start offsets locks on its first attempt at every ratio.
 
-Seen in ``signoff sim signoff/chobrel.toml gain --corner ss`` (and ``tt``, ``ff``) and in replays of their cold starts with ``chobrel.model.cold_start``, on the schematic.
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - Slowest lock (us)
+     - Its pull-in (cycles)
+   * - 12
+     - 8.63
+     - 448
+   * - 13
+     - 8.84
+     - 512
+   * - 14
+     - 8.52
+     - 416
+   * - 15
+     - 8.52
+     - 416
+   * - 16
+     - 8.52
+     - 416
+
+The cold start row reads 8.84 us against the 10 us limit. The closed-loop bandwidth stays between 7.00 and 7.46 MHz and the phase margin between 58.4 and 58.7 deg. Note that the pull-in of N = 13 uses 512 of its 600 cycles. In the logic bench's plant the slowest pull-in is 514 cycles, at ss with N = 16, where the helper overshoots the narrow zone once more before it stays quiet for two windows.
+
+Seen in ``signoff sim signoff/chobrel.toml gain --corner ss`` (and ``tt``, ``ff``) and in replays of their cold starts with ``chobrel.model.cold_start``, on the schematic. The fix was checked in ``signoff sim signoff/chobrel.toml gain --corner ss`` (model cold start on the schematic's figures) and with the logic bench and its lock sweep (``signoff sim signoff/chobrel.toml logic`` and ``python -m chobrel.logic sweep``, plant model).

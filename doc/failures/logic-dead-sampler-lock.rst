@@ -9,6 +9,8 @@ The qualified capture is now confirmed for 12 more windows with lock low, and a 
 
 The fix is partial. The logic bench's lock sweep (``python -m chobrel.logic sweep``, plant model) runs the dead sampler at tt, ss and ff, N = 12, 14 and 16, with both signs of the pump's offset current. Lock is still asserted in 11 of the 18 runs. In a copy of the RTL without the confirmation it was asserted in 17. The drift left by the helper over the first 200 cycles of capture ranged from -1.34 to +2.56 ps a cycle, and in the runs that still lock it was as small as 0.06 ps a cycle. Three of the missed runs stay in the logic bench as listed misses (sampler_gain_zero_tt_12, _ss_12 and _ff_14).
 
+Pull-in now hands over only after the helper has been quiet for two windows (see "Cold start slips out of the wide zone at ss"). The helper then leaves less drift, and lock is asserted in 15 of the 18 dead runs instead of 11. The four runs that change are ss with N = 14 and 16. With one quiet window every attempt handed over at 2.1 to 2.5 ps a cycle, the divided edge went out to 886 to 1008 ps against the 695 ps wide zone, and ``start_failed`` followed. With two, N = 16 hands over at 0.28 ps a cycle and locks at once. N = 14 still hands over at 2.47 ps a cycle on its first attempt, which fails, and its second attempt hands over at 0.32 ps a cycle and locks. A drift that large is one that a working sampler with a compressed pump cannot take out either, so it is not kept to catch a dead sampler. The three listed misses assert lock as before, with the divided edge out to 468 ps at tt (N = 12, 464 ps with one window) and 654 ps at ss (N = 12, 611 ps). At ff with N = 14 the first attempt reaches 362 ps against the 357 ps wide zone and fails, and the second locks, with either rule. These figures come from the lock sweep with ``quiet`` at 1 and 2, on the plant model.
+
 Why no handover test closes it
 ------------------------------
 

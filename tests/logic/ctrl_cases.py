@@ -2,6 +2,8 @@
 
 import math
 import os
+from collections import deque
+from dataclasses import dataclass
 from pathlib import Path
 
 import cocotb
@@ -31,8 +33,13 @@ STATES = ("idle", "bias", "search", "select", "gain_low", "gain_high", "trim", "
 
 T0_TENTHS = round(counting.T0 * 10)
 RETRY = 3
+QUIET_WINDOWS = counting.QUIET_WINDOWS
 PCLK_NS = 10
 POLL_CYCLES = 32
+
+# A pulse reaches the hand-over decision through fired's two synchroniser stages and the quiet
+# count, and the decision reaches the codes through their register
+BLIND_PERIODS = 4
 
 CODE_PORTS = ("en_bias", "en_ring", "en_divider", "en_prescaler", "en_fll", "en_pump", "wide",
               "fired_clear", "preset_low", "preset_mid", "preset_high")
@@ -46,8 +53,37 @@ def corner(name):
     return plant.load_corner(CASES / f"plant_{name}.json")
 
 
-def control_word(ratio, start=False, stop=False, t0_tenths=T0_TENTHS, retry=RETRY):
-    return int(start) | int(stop) << 1 | ratio << 4 | t0_tenths << 10 | retry << 20
+def control_word(ratio, start=False, stop=False, t0_tenths=T0_TENTHS, retry=RETRY, quiet_windows=None):
+    if quiet_windows is None:
+        quiet_windows = QUIET_WINDOWS
+    return int(start) | int(stop) << 1 | ratio << 4 | t0_tenths << 10 | retry << 20 | quiet_windows << 23
+
+
+CONTROL_RESET = control_word(14, quiet_windows=counting.QUIET_WINDOWS)
+
+
+@dataclass
+class HandOver:
+    """One hand-over from pull-in to capture, as the plant saw it.
+
+    pull_in counts the reference periods of pull-in, and quiet those at its
+    end in which the helper's pulse did not pass the narrow zone. The last
+    BLIND_PERIODS periods of pull-in are left out of quiet, because the
+    logic cannot have seen a pulse in them when it decided the hand-over.
+    drift is the divided edge's mean move a period over the last window,
+    and excursion is the edge's largest offset from the reference from
+    capture until lock or the end of the attempt.
+    """
+
+    cycle: int
+    pull_in: int
+    quiet: int
+    drift_s: float
+    excursion_s: float = 0.0
+
+    def describe(self):
+        return (f"hand-over after {self.pull_in} periods of pull-in, the last {self.quiet} quiet, "
+                f"drift {self.drift_s * 1e12:+.2f} ps a period, capture out to {self.excursion_s * 1e12:.0f} ps")
 
 
 class Harness:
@@ -63,6 +99,11 @@ class Harness:
         self.codes = plant.Codes()
         self.lock_cycle = None
         self.offset_s = 0.0
+        self.offsets = deque(maxlen=counting.LOCK_WINDOW_CYCLES + 1)
+        self.pull_in_start = None
+        self.pulses = []
+        self.capturing = False
+        self.hand_overs = []
 
     def read_codes(self):
         dut = self.dut
@@ -87,6 +128,7 @@ class Harness:
                 self.lock_cycle = self.cycle
             step = self.plant.step(self.codes, reference=self.reference)
             self.offset_s = step.offset_s
+            self.watch_hand_over(step, bool(int(dut.lock.value)))
 
             # Merge this period's edges
             events = []
@@ -106,6 +148,38 @@ class Harness:
                 signal.value = level
             await Timer(length - now, unit="ps")
             self.cycle += 1
+
+    def watch_hand_over(self, step, lock):
+        """Follow pull-in and capture from the codes and the helper's pulses."""
+        codes = self.codes
+        pull_in = codes.en_fll and not codes.en_pump
+        capture = codes.en_fll and codes.en_pump and not lock
+
+        # Take the hand-over on the first period with the sampler's pump on
+        if capture and self.pull_in_start is not None:
+            decided = self.cycle - BLIND_PERIODS
+            seen = [cycle for cycle in self.pulses if cycle < decided]
+            begin = seen[-1] + 1 if seen else self.pull_in_start
+            window = len(self.offsets) - 1
+            drift = (self.offsets[-1] - self.offsets[0]) / window if window > 0 else math.nan
+            self.hand_overs.append(HandOver(self.cycle, self.cycle - self.pull_in_start, decided - begin, drift))
+            self.capturing = True
+        self.capturing = self.capturing and capture
+        if self.capturing:
+            latest = self.hand_overs[-1]
+            latest.excursion_s = max(latest.excursion_s, abs(step.offset_s))
+
+        # Note the helper's pulses through pull-in
+        if not pull_in:
+            self.pull_in_start = None
+            return
+        if self.pull_in_start is None:
+            self.pull_in_start = self.cycle
+            self.pulses.clear()
+            self.offsets.clear()
+        self.offsets.append(step.offset_s)
+        if step.pulsed:
+            self.pulses.append(self.cycle)
 
     async def cycles(self, count):
         target = self.cycle + count
@@ -153,7 +227,7 @@ async def reset(dut):
     await Timer(50, unit="ns")
 
 
-async def bring_up(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ, **options):
+async def bring_up(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ, quiet_windows=None, **options):
     """Reset, start the clocks and the plant, and write start."""
     await reset(dut)
     cocotb.start_soon(Clock(dut.pclk, PCLK_NS, unit="ns").start())
@@ -161,7 +235,9 @@ async def bring_up(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ, 
     cocotb.start_soon(harness.run())
     bus = Bus(dut)
     await harness.cycles(4)
-    error = await bus.write(CONTROL, control_word(ratio, start=True))
+    control = await bus.read(CONTROL)
+    assert control == CONTROL_RESET, f"control reads 0x{control:08x} after reset, not 0x{CONTROL_RESET:08x}"
+    error = await bus.write(CONTROL, control_word(ratio, start=True, quiet_windows=quiet_windows))
     assert error == 0, f"start with ratio {ratio} was refused"
     harness.start_cycle = harness.cycle
     harness.lock_cycle = None
@@ -210,17 +286,32 @@ async def check_results(harness, bus, ratio):
     return band, trim, nearer_upper
 
 
-async def lock_case(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ, hold=512, **options):
+def check_hand_overs(harness, quiet_windows=None):
+    """Print each hand-over and check that the helper was quiet for the windows asked."""
+    windows = QUIET_WINDOWS if quiet_windows is None else max(quiet_windows, 1)
+    for hand_over in harness.hand_overs:
+        say(f"  {hand_over.describe()}")
+    assert harness.hand_overs, "no hand-over to capture was seen"
+    quiet = min(hand_over.quiet for hand_over in harness.hand_overs)
+    assert quiet >= windows * counting.LOCK_WINDOW_CYCLES, \
+        f"hand-over after {quiet} quiet periods, not {windows} windows"
+
+
+async def lock_case(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ, hold=512, quiet_windows=None,
+                    **options):
     name = f"lock {corner_name} N = {ratio}"
     if options.get("sampler_null_cycles"):
         name += f", sampler lock point {options['sampler_null_cycles']:+.2f} ring periods from the divided edge"
     if reference_hz != counting.REFERENCE_HZ:
         name += f", reference {reference_hz / 1e6:.2f} MHz"
+    if quiet_windows is not None:
+        name += f", {quiet_windows} quiet windows"
     say(f"case {name}: start")
-    harness, bus = await bring_up(dut, corner_name, ratio, reference_hz, **options)
+    harness, bus = await bring_up(dut, corner_name, ratio, reference_hz, quiet_windows, **options)
     status, done = await wait_status(harness, bus, lambda s: s & (LOCK | SEARCH_FAILED | START_FAILED), 8000)
     say(f"  after {harness.cycle - harness.start_cycle} reference cycles: {describe(status)}")
     assert done and status & LOCK, f"no lock: {describe(status)}"
+    check_hand_overs(harness, quiet_windows)
     cycles = harness.lock_cycle - harness.start_cycle
     say(f"  lock asserted {cycles} reference cycles after the start was written "
         f"({cycles / reference_hz * 1e6:.2f} us)")
@@ -327,6 +418,8 @@ async def dead_sampler_case(dut, corner_name, ratio, offset_sign):
         locked_seen |= bool(status & LOCK)
     say(f"  after {harness.cycle - harness.start_cycle} reference cycles: {describe(status)}, "
         f"lock seen {locked_seen}")
+    for hand_over in harness.hand_overs:
+        say(f"  {hand_over.describe()}")
     assert not locked_seen, "lock was asserted with no sampler gain"
     assert status & START_FAILED and not status & SEARCH_FAILED, f"no start_failed: {describe(status)}"
     say(f"case {name}: pass")
@@ -383,6 +476,16 @@ async def sampler_slip(dut):
     say(f"  relocked {bool(done)}: {describe(status)}")
     assert done, "no lock after the new search"
     say(f"case {name}: pass")
+
+
+@cocotb.test()
+async def quiet_windows_field(dut):
+    """The quiet windows written with start set the hand-over."""
+    harness, bus = await lock_case(dut, "tt", 14, hold=64, quiet_windows=3)
+    control = await bus.read(CONTROL)
+    say(f"  control 0x{control:08x}")
+    assert control >> 23 & 0x3 == 3, "the quiet windows field does not read back"
+    say("case quiet windows field at 3: pass")
 
 
 @cocotb.test()

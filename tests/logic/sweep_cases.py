@@ -1,8 +1,11 @@
 """Lock sweep around the plant."""
 
+import os
+
 import cocotb
 
 import ctrl_cases as cases
+from chobrel import logic
 
 CORNERS = ("tt", "ss", "ff")
 RATIOS = (12, 14, 16)
@@ -11,6 +14,10 @@ HOLD_CYCLES = 600
 
 # Sampler lock points from the divided edge in ring periods, up to the half period of R3
 NULLS = (0.0, 0.25, -0.25, 0.45, -0.45)
+
+# Write the quiet windows that chobrel.logic sweep was given, else the reset value
+if logic.QUIET_VARIABLE in os.environ:
+    cases.QUIET_WINDOWS = int(os.environ[logic.QUIET_VARIABLE])
 
 results = []
 
@@ -32,10 +39,13 @@ async def sweep_run(dut, corner_name, ratio, sampler_gain, offset_sign, null):
             break
 
     held = locked_at is not None and status & cases.LOCK and not status & cases.LOSS_OF_LOCK
-    results.append((sampler_gain, corner_name, ratio, offset_sign, null, locked_at, bool(held)))
+    hand_overs = harness.hand_overs
+    results.append((sampler_gain, corner_name, ratio, offset_sign, null, locked_at, bool(held), hand_overs))
     print(f"sweep gain {sampler_gain:g} {corner_name} N = {ratio} offset {offset_sign:+.0f} "
           f"lock point {null:+.2f}: lock at {locked_at}, held {bool(held)}, {cases.describe(status)}",
           flush=True)
+    for hand_over in hand_overs:
+        print(f"  {hand_over.describe()}", flush=True)
 
 
 def add(name, *arguments):
@@ -64,9 +74,20 @@ async def summary(dut):
     false_locks = [row for row in dead if row[5] is not None]
     missed = [row for row in working if not row[6]]
     times = [row[5] for row in working if row[6]]
+    print(f"quiet_windows = {cases.QUIET_WINDOWS}", flush=True)
     print(f"dead_runs = {len(dead)}", flush=True)
     print(f"dead_runs_locked = {len(false_locks)}", flush=True)
     print(f"working_runs = {len(working)}", flush=True)
     print(f"working_runs_not_held = {len(missed)}", flush=True)
     if times:
         print(f"working_lock_cycles = {min(times)} to {max(times)}", flush=True)
+
+    # Hand-overs of the working runs
+    hand_overs = [hand_over for row in working for hand_over in row[7]]
+    if hand_overs:
+        print(f"working_hand_overs = {len(hand_overs)}", flush=True)
+        print(f"working_least_quiet_periods = {min(item.quiet for item in hand_overs)}", flush=True)
+        print(f"working_largest_drift_ps = {max(abs(item.drift_s) for item in hand_overs) * 1e12:.2f}",
+              flush=True)
+        print(f"working_largest_excursion_ps = {max(item.excursion_s for item in hand_overs) * 1e12:.0f}",
+              flush=True)
