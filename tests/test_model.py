@@ -467,14 +467,13 @@ def test_capture_stays_inside_the_wide_zone(ratio, drift):
     assert worst < 300e-12
 
 
-# Listed miss: a quiet 32-cycle window inside a 63 ps zone admits up to about 4 ps a cycle of drift,
-# and at that drift at N = 16 the compressed pump slips ring cycles past an 800 ps wide zone
-@pytest.mark.xfail(reason="listed miss: capture slips past the wide zone at the drift the hand-over admits",
-                   strict=False)
-def test_capture_at_the_admitted_drift():
-    worst = worst_capture_excursion(16, 2 * 63e-12 / counting.LOCK_WINDOW_CYCLES)
-    print(f"N = 16: excursion {worst * 1e12:.0f} ps")
-    assert worst < 800e-12
+@pytest.mark.parametrize("ratio", [12, 16])
+def test_capture_at_the_admitted_drift(ratio):
+    # The hand-over waits for quiet windows, so a 63 ps zone admits 2 zones over their cycles of drift
+    drift = 2 * 63e-12 / (counting.LOCK_WINDOW_CYCLES * counting.QUIET_WINDOWS)
+    worst = worst_capture_excursion(ratio, drift)
+    print(f"N = {ratio}, drift {drift * 1e12:.2f} ps a cycle: excursion {worst * 1e12:.0f} ps")
+    assert worst < 300e-12
 
 
 def test_ring_jitter_of_a_first_order_loop():
