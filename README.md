@@ -99,13 +99,17 @@ The logic bench runs `chobrel_ctrl` in Icarus under cocotb, closed around the pl
 
 | Figure | Limit | Result |
 |---|---|---|
-| cases | | 16 |
+| cases | | 17 |
 | failures outside the listed misses (`failures`) | 0 | 0 |
 | listed misses (dead sampler, lock still asserted) | | 3 |
 | unknown outputs after reset (`reset_unknown_outputs`) | 0 | 0 |
-| CPU of the bench | | 0.73 min |
+| CPU of the bench | | 0.46 min |
 
-The logic's OpenROAD flow, its slack and routing rows, and the bring-up library in C are not built yet.
+These figures come from `signoff sim signoff/chobrel.toml logic` after the two-window hand-over went in. The search-comparison fault, applied to a copy, gives 11 failures. With the sampler's gain at zero the plant still locks in 15 of 18 runs of `python -m chobrel.logic sweep`, so lock detection cannot yet tell a dead sampler (Lock asserted with a dead sampler). The logic's OpenROAD flow, its slack and routing rows, and the bring-up library in C are not built yet.
+
+### Capture sweep, schematic, `make capture-tt`
+
+The short transistor run of the pfd, helper pump, sampler, pump, filter and oscillator starts capture at the narrow zone less 20 ps on either side, with the lock point at three places over one ring period, at tt and N = 14. No qualified helper pulse followed capture in any run, and the divided edge came no further than 110.5 ps from its reference against a 508 ps wide zone. The run took 23.2 CPU minutes and stays outside CI. The capture sweep in `doc/` gives each run.
 
 ### Blocks, schematic, block benches
 
@@ -160,6 +164,7 @@ Both commands build the netlists and a Python environment in `build/` first. `.c
 | `make osc-tt` | the osc bench at tt and the tuning curves of the bands in `doc/plots/tuning_tt.png` |
 | `make logic` | the logic bench, its cocotb cases around the plant and the reset test |
 | `make rtl-lint` | synthesises `chobrel_ctrl` with Yosys and checks the result |
+| `make capture-tt` | the capture sweep of the schematic at tt, outside CI |
 
 To work on one bench, you can run it alone at one corner, for example `signoff sim signoff/chobrel.toml gain --corner ss`. Each run empties `build/signoff/chobrel.sim.BENCH` first.
 
