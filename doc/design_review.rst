@@ -21,7 +21,7 @@ Review of the plan
      - Kvco from two counts of divided cycles over 128 reference cycles reads 2.67 counts at N = 16 and 0.5 GHz/V, so the trimmed gain is x1.33 or x0.67 and the bandwidth 10.6 or 5.5 MHz. The untrimmed gate moves it further and Kpd is never measured.
      - serious
      - The prescaler counts the ring divided by 4 over 256 cycles at each preset (at least 21 counts). The pump gate lasts k = 4 ring periods, so D = k/N is exact, and trim = round(T0 · N / ΔC). Presets and control range are fractions of vdd.
-     - The gain bench trims each ratio from 12 to 16 with each gain count at its worst by one and prints ``bw_mhz`` and ``pm_deg`` for both count differences, and ``kpd``. At tt the model gives 7.81 to 8.33 MHz and at least 58.7°, from a Kpd of 1.132 V/rad and a gate of 3.96 ring periods on the schematic. The bench gives no figure at ss and ff yet. The trim arithmetic is covered by ``test_first_cut_gives_trim_sixteen``, ``test_trim_scales_with_ratio`` and ``test_trim_rounds_half_up``, and the logic's divider by ``test_trim_divider_follows_the_rule``. The ``pulser`` bench measures the gate at every corner.
+     - The gain bench trims each ratio from 12 to 16 with each gain count at its worst by one and prints ``bw_mhz`` and ``pm_deg`` for both count differences, and ``kpd``. The model gives 7.56 to 8.06 MHz at tt, 7.00 to 7.46 MHz at ss and 8.07 to 8.84 MHz at ff, with at least 57.7°, from a Kpd of 1.068 to 1.170 V/rad on the schematic (``signoff sim signoff/chobrel.toml gain`` at each corner). The trim arithmetic is covered by ``test_first_cut_gives_trim_sixteen``, ``test_trim_scales_with_ratio`` and ``test_trim_rounds_half_up``, and the logic's divider by ``test_trim_divider_follows_the_rule``. The ``pulser`` bench measures the gate at every corner.
    * - R2
      - One divided count is 0.78 % against a 2.5 % band step, so lock lands at 9.4 % or 90.6 % of the control range at tt and outside it at ss and ff.
      - serious
@@ -46,7 +46,7 @@ Review of the plan
      - The model's R, C1 and C2 were typed in, so a planted filter fault could not move a model row.
      - major
      - The gain bench fits R, C1 and C2 from an .ac run of loop_filter at each corner.
-     - The gain bench fits the filter and hands the fit to the model's bandwidth and phase margin (6.400 kOhm, 18.603 pF and 1.440 pF at tt on the schematic). The ``filter`` bench checks the same values at every corner. The fault ``filter_resistor`` enters R ten times low and must fail ``phase_margin``. Its patch and entry exist, and it has not been run on a copy yet.
+     - The gain bench fits the filter and hands the fit to the model's bandwidth and phase margin (6.400 kOhm, 18.603 pF and 1.440 pF at tt on the schematic). The ``filter`` bench checks the same values at every corner. The fault ``filter_resistor`` enters R ten times low and must fail ``phase_margin``. Applied to a copy and run through the gain bench at tt, it fitted R at 0.640 kOhm and gave a phase margin of 9.35 to 9.66° and a bandwidth of 3.95 to 4.08 MHz, and the helper's pull-in never settled at N = 12. The gain bench then prints no lock time, so the cold start row has no figure and fails too.
    * - R7
      - A loop deck of about 450 devices over 0.45 us needs under 3 ms a point to finish in 25 minutes, and faults rerun long benches.
      - major
@@ -99,7 +99,7 @@ Review of the first transistor loop
      - The loop bench's trim leaves out N, so the loop gain is x1.167 at N = 12 and x0.875 at N = 16 against N = 14, which uses 29 % of the +/-25 % budget. Only N = 14 is run, so nothing shows it.
      - major
      - trim = round(T0 · N / ΔC) in bench, model and logic.
-     - ``chobrel.counting.trim_code`` carries N and serves the gain, loop and noise benches and the model, and the sequencer's divider takes the ratio. ``test_trim_scales_with_ratio`` checks N = 12 and 16 at 0.98, 1.372 and 1.97 GHz/V and shows that leaving N out misses by more than a trim step. The logic bench checks each trim that it reads against the rule. The gain bench gives 7.81 to 8.33 MHz over N = 12 to 16 at tt (model), with no figure yet at ss and ff.
+     - ``chobrel.counting.trim_code`` carries N and serves the gain, loop and noise benches and the model, and the sequencer's divider takes the ratio. ``test_trim_scales_with_ratio`` checks N = 12 and 16 at 0.98, 1.372 and 1.97 GHz/V and shows that leaving N out misses by more than a trim step. The logic bench checks each trim that it reads against the rule. The gain bench gives 7.56 to 8.06 MHz over N = 12 to 16 at tt, 7.00 to 7.46 MHz at ss and 8.07 to 8.84 MHz at ff (model).
    * - R10
      - With the gate shut, dump less vctrl is 35 mV at tt, 39.7 mV at ss and 30 mV at ff at 2/7 of vdd, because the follower's tail leaves saturation as vctrl falls. Each gate opening then moves an estimated 0.04 to 0.08 fC into vctrl, 1 to 1.5 ps of extra static phase offset. The pump benches switch the gate only at vdd/2.
      - minor
@@ -109,7 +109,7 @@ Review of the first transistor loop
      - Each pump mirror carries about 0.4 uA a side, an estimated pole near 0.9 ns against a 0.95 ns gate, so part of each gate's charge would follow the previous held value. That delay lies beyond the plan's td and lowers the phase margin, and a bench with a steady input cannot see it.
      - minor
      - The gain bench measures the charge of the cycle that follows a step in held value, and the model takes td from it.
-     - The gain bench holds each timing error for two cycles. At tt the first cycle after a step within 15 ps of the null delivers 1.14 of the settled charge on the schematic, so the pump overshoots rather than lags (Pump overshoots after a step in held value). The model has no lead, so it takes td as the gate's centre, 0.673 ns at tt, which understates the phase margin by about 1°. The 58.7° at tt includes it. The run has not been made at ss and ff.
+     - The gain bench holds each timing error for two cycles. At tt the first cycle after a step within 15 ps of the null delivers 1.14 of the settled charge on the schematic, so the pump overshoots rather than lags (Pump overshoots after a step in held value). The model has no lead, so it takes td as the gate's centre, 0.673 ns at tt, which understates the phase margin by about 1°. The margins of 58.8° at tt, 58.4° at ss and 57.7° at ff include it, with td of 0.674, 0.681 and 0.664 ns.
 
 Findings of later work
 ----------------------
@@ -127,12 +127,12 @@ Findings of later work
      - With the sampler's gain at zero, the helper's residual drift after the handover (0.23 to 2.8 ps a cycle in the model) does not carry the divided edge out of the 500 ps wide zone within the 8 lock windows, so ``fired`` stays clear, every window counts 32 and lock is asserted.
      - major
      - Partial. A qualified capture is confirmed for 12 more windows with lock low, and a loss during them is a failed attempt. This adds 1.28 us to the cold start. A drift below about 0.7 ps a cycle still goes unseen, and a handover test that only a working sampler passes is not designed (Lock asserted with a dead sampler, in the model and in the logic).
-     - The logic bench's plant asserted lock in 11 of 18 dead-sampler runs (tt, ss and ff, N = 12, 14 and 16, both signs of the pump's offset). ``sampler_gain_zero_tt_12``, ``sampler_gain_zero_ss_12`` and ``sampler_gain_zero_ff_14`` are kept as listed misses, and ``test_cold_start_with_a_dead_sampler_stays_unlocked`` is a listed miss in the model's tests.
+     - The logic bench's plant asserted lock in 11 of 18 dead-sampler runs with a one-window hand-over and in 15 of 18 with the present two-window hand-over (tt, ss and ff, N = 12, 14 and 16, both signs of the pump's offset). ``sampler_gain_zero_tt_12``, ``sampler_gain_zero_ss_12`` and ``sampler_gain_zero_ff_14`` are kept as listed misses, and ``test_cold_start_with_a_dead_sampler_stays_unlocked`` is a listed miss in the model's tests.
    * - F2
      - The pull-in hands over after one quiet 32-cycle window inside the 63 ps narrow zone, which admits up to about 4 ps a cycle of drift. The compressed pump gives at most about 0.8 fC a cycle, so at that drift the divided edge goes out to 862 ps at N = 16, past the wide zone. ``fired`` then ends the attempt, and the second attempt takes the cold start past 10 us.
      - major
-     - Not fixed. A handover after two quiet windows halves the admitted drift and, in a scratch copy of the model, moved the slowest lock at N = 16 from 7.03 to 7.35 us. It is not adopted (Capture slips at the drift the hand-over admits).
-     - ``test_capture_at_the_admitted_drift`` (N = 16, 3.9 ps a cycle, 849 ps) is a listed miss. At 2 ps a cycle ``test_capture_stays_inside_the_wide_zone`` passes with at most 257 ps.
+     - The pull-in now hands over after two quiet windows (the ``CONTROL.quiet`` field, reset value 2), which halves the admitted drift (Capture slips at the drift the hand-over admits, Cold start slips out of the wide zone at ss).
+     - ``test_capture_at_the_admitted_drift`` gives 256 ps at N = 12 and 216 ps at N = 16 at the admitted 1.97 ps a cycle, inside 300 ps. The gain bench's cold start at ss locks every start offset at every ratio in at most 8.84 us (model, ``signoff sim signoff/chobrel.toml gain --corner ss``), where one window had cost a retry and 14.48 us. The logic bench's ``quiet_windows_field`` case runs with the field at 3.
    * - F3
      - The lock windows were read on the reference edge, where the sampler puts the divided edge in lock. The first window counted 33, later ones 32, and the drift stayed at +1, so lock was asserted only at N = 14 and one start offset. In silicon the counts would be 31 or 33 at random.
      - serious
