@@ -139,7 +139,7 @@ Findings of later work
      - The model reads each window half a reference period after the reference edge (``window_offset``), and the sequencer's first synchroniser stage samples the Gray count on the falling edge of ``ref_clk`` (Lock windows read on the divided edge).
      - ``test_cold_start_locks_in_time`` locks at N = 12, 14 and 16 from three start offsets, and the logic bench's lock cases lock at tt, ss and ff, N = 12 and 16, with the sampler's null up to 0.45 ring periods from the divided edge.
    * - F4
-     - The noise bench's estimate of random jitter (model, from the schematic's sensitivities and BSIM-CMG's default device noise) is 21.2 ps at tt and 16.9 ps at ss against the specification's 4 ps. The ring alone gives -94.2 dBc/Hz at 1 MHz, inside its budget. The noise of bias and ring_control referred to vctrl sets the figure, because vctrl moves the starve nodes by only about 0.03 V/V.
+     - The noise bench's estimate of random jitter (model, from the schematic's sensitivities and BSIM-CMG's default device noise) is 19.4 ps at tt, 16.7 ps at ss and 17.8 ps at ff against the specification's 4 ps. The ring alone gives 0.54 to 0.87 ps of it. The noise of bias and ring_control at the starving gates sets the figure, because vctrl moves the starve nodes by only about 0.036 V/V while the ring follows the starving current almost in proportion.
      - serious
-     - Not fixed yet. Either the noise that ring_control and its bias current put on the starve nodes must come down, or the gain from vctrl to the starve nodes must rise.
-     - The noise bench prints ``rj_ps`` for each ratio and the worst ratio's share of each source (``bias_ps`` for this path). At ff it gives no figure yet, because the noise deck's operating point fails at -40 °C. The ``jitter`` row stands in the pending list.
+     - Not fixed in the cell. The fourth attempt, a 16 MOhm and 0.5 pF filter between bias_n and the fixed-share mirror with a bypass for the first 100 to 200 ns and a mirror chain 16 times wider, gives 2.86 ps at tt, 3.19 ps at ss and 2.74 ps at ff in a copy of the noise bench with later kicks, for about 1.2 mW more. It is kept as a candidate patch, because the gain and loop benches cannot yet measure a ring that settles over 50 ns (Random jitter set by the bias and ring_control, Benches that expect the ring settled within a few nanoseconds).
+     - The noise bench prints ``rj_ps`` for each ratio and the worst ratio's share of each source (``bias_ps`` for this path), and breaks that down by block and device. It converges at ff since its cold-corner ``.noise`` decks use gmin stepping (No operating point for the noise bench at ff). The ``jitter`` row stands in the pending list.

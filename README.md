@@ -68,11 +68,14 @@ Each column comes from `signoff sim signoff/chobrel.toml gain --corner CORNER` o
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| random jitter from 10 kHz to 150 MHz, worst ratio (`rj_ps`) | at most 4 ps | 21.2 ps | 16.9 ps | stopped |
-| free-running ring at 1 MHz from 4.2 GHz | -88 dBc/Hz budget | -94.2 dBc/Hz | not recorded | stopped |
-| CPU of the bench | | 4.43 min | 5.79 min | stopped |
+| random jitter from 10 kHz to 150 MHz, worst ratio (`rj_ps`) | at most 4 ps | 19.4 ps (N = 16) | 16.7 ps (N = 12) | 17.8 ps (N = 15) |
+| share of the bias source, from the bias block and ring_control | | 17.4 ps, 8.6 ps | 13.7 ps, 9.5 ps | 16.2 ps, 7.3 ps |
+| share of the ring itself | | 0.66 ps | 0.87 ps | 0.54 ps |
+| CPU of the bench | 5 min budget | 3.00 min | 3.18 min | 4.53 min |
 
-ngspice has no periodic noise analysis and its devices are silent in transient. The bench therefore estimates phase noise from the ring's impulse sensitivity (charge kicks in a schematic transient) and from `.noise` of the schematic at the cycle's bias points, with BSIM-CMG's default noise parameters because the kit's cards set none. The model then carries each source through the loop. The noise of bias and ring_control referred to vctrl sets the jitter, because vctrl moves the ring's starve nodes by only about 0.03 V/V. At ff the noise deck's operating point fails at -40 °C.
+Each column comes from `signoff sim signoff/chobrel.toml noise --corner CORNER`. ngspice has no periodic noise analysis and its devices are silent in transient. The bench therefore estimates phase noise from the ring's impulse sensitivity (charge kicks in a schematic transient) and from `.noise` of the schematic at the cycle's bias points, with BSIM-CMG's default noise parameters because the kit's cards set none. The model then carries each source through the loop. The noise of bias and ring_control at the starving gates sets the jitter, because vctrl moves the starve nodes by only about 0.036 V/V. A filtered bias with a start-up bypass brings the estimate to 2.74 to 3.19 ps in a copy of the bench, and is kept as a candidate outside the cell (Random jitter set by the bias and ring_control).
+
+![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 ### Locked loop, schematic, `loop` bench
 
