@@ -75,7 +75,9 @@ Each column comes from `signoff sim signoff/chobrel.toml gain --corner CORNER` o
 
 Each column comes from `signoff sim signoff/chobrel.toml noise --corner CORNER`. ngspice has no periodic noise analysis and its devices are silent in transient. The bench therefore estimates phase noise from the ring's impulse sensitivity (charge kicks in a schematic transient) and from `.noise` of the schematic at the cycle's bias points, with BSIM-CMG's default noise parameters because the kit's cards set none. The model then carries each source through the loop. The noise of bias and ring_control at the starving gates sets the jitter, because vctrl moves the starve nodes by only about 0.036 V/V. A filtered bias with a start-up bypass brings the estimate to 2.74 to 3.19 ps in a copy of the bench, and is kept as a candidate outside the cell (Random jitter set by the bias and ring_control).
 
-![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
+![Phase noise by source at tt, the worst corner](doc/plots/phase_noise_tt.png)
+
+The plot was drawn by `python -m chobrel.plot_noise` from the tt run above. The bias source lies under the total.
 
 ### Locked loop, schematic, `loop` bench
 
