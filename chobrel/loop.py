@@ -208,7 +208,10 @@ class Loop(Bench):
         """The settling run on behavioural oscillator and dividers, then ten transistor cycles from lock."""
         oscillator = two_run.oscillator_fit(found["raw"], self.vdd, found["frequency"], vctrl, kvco, FREQUENCY_WINDOW)
         self.say("behavioural ring: " + ", ".join(f"{name} {value:.5g}" for name, value in oscillator.items()))
-        top_text = two_run.settling_top((self.root / "build/netlist/chobrel_pll.spice").read_text(), oscillator)
+        divider = two_run.divider_fit(found["raw"], self.vdd, (FREQUENCY_WINDOW[0] - REFERENCE_PERIOD, PRE_RUN_STOP))
+        self.say(f"behavioural divider: edge {divider['edge_time'] * 1e12:.2f} ps from 20 to 80 %")
+        top_text = two_run.settling_top((self.root / "build/netlist/chobrel_pll.spice").read_text(), oscillator,
+                                        divider)
         top_path = self.folder / "settling_top.spice"
         top_path.write_text(f"* Settling top written by chobrel.two_run\n{top_text}")
         two_run.add_blocks(self, top_text)
@@ -234,7 +237,8 @@ class Loop(Bench):
         # Ten cycles on transistors alone, started just late of the lock point
         edge, offset = first_edge(found, lock_error + two_run.LOCK_OFFSET)
         raw, seconds, settle_pfd = self.main_run(band, trim, vctrl, edge, two_run.TRANSISTOR_CYCLES,
-                                                 two_run.GATE_WAIT, name="transistor_run")
+                                                 two_run.transistor_tail(found["sample_delay"]),
+                                                 name="transistor_run")
         ten = two_run.ten_cycles(raw, self.vdd, edge, lock_error, RATIO)
         np.savetxt(self.folder / "transistor_errors.txt", np.column_stack([ten.pop("samples"), ten.pop("errors")]),
                    header="transistor run: sampling instant (s), timing error (s), ring late positive")
@@ -400,7 +404,8 @@ def projected_two_run(spent, placed, found):
         + MAIN_RATE * placed["iterations_per_ns"] * (PRE_RUN_EDGE + MAIN_CYCLES * REFERENCE_PERIOD) * 1e9)
     transistor = found["devices"] * (
         found["operating_point_iterations"] + MAIN_RATE * found["iterations_per_ns"]
-        * (PRE_RUN_EDGE + two_run.TRANSISTOR_CYCLES * REFERENCE_PERIOD + two_run.GATE_WAIT) * 1e9)
+        * (PRE_RUN_EDGE + two_run.TRANSISTOR_CYCLES * REFERENCE_PERIOD
+           + two_run.transistor_tail(found["sample_delay"])) * 1e9)
     return (spent + settling + transistor) * DEVICE_ITERATION_SECONDS / 60
 
 

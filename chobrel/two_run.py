@@ -20,17 +20,18 @@ TRANSISTOR_CYCLES = 10
 LOCK_OFFSET = 5e-12
 TRANSISTOR_SPUR_PERIODS = 8
 GATE_WAIT = 2.5e-9
+TAIL_MARGIN = 0.1e-9
 
 
-def settling_top(top_text, oscillator):
+def settling_top(top_text, oscillator, divider):
     """The top level with the oscillator, divider and prescaler replaced by behavioural blocks."""
     header = re.search(r"(?im)^\.subckt\s+chobrel_pll\s", top_text)
     if not header or not re.search(r"(?im)^\.ends\b", top_text):
         raise MeasurementError("the top level netlist holds no chobrel_pll subcircuit")
-    parameters = " ".join(f"{name}={value:.9g}" for name, value in oscillator.items())
     text = re.sub(r"(?im)^\.subckt\s+chobrel_pll\s", f".subckt {SETTLING_TOP} ", top_text)
     text = re.sub(r"(?im)^\.ends\s+chobrel_pll\b", f".ends {SETTLING_TOP}", text)
-    for cell, replacement in (("vco", f"vco_behavioural {parameters}"), ("divider", "divider_behavioural"),
+    for cell, replacement in (("vco", f"vco_behavioural {parameters(oscillator)}"),
+                              ("divider", f"divider_behavioural {parameters(divider)}"),
                               ("prescaler", "prescaler_behavioural")):
         text, count = re.subn(rf"(?im)^(x\S+\s.*\s){cell}\s*$", rf"\g<1>{replacement}", text)
         if count != 1:
@@ -76,6 +77,36 @@ def oscillator_fit(raw, vdd, frequency, vctrl, kvco, window):
             "tap_lead": float(np.mean(leads))}
 
 
+def divider_fit(raw, vdd, window):
+    """Edge time of the transistor divider's output, 20 to 80 % of vdd, averaged over its rising and falling edges.
+
+    divider_behavioural shapes its output through two RC stages to this edge time, so
+    that the pfd's kit flip-flops see the transistor divider's slew.
+    """
+    time, output = raw.time, raw["v(div)"]
+    edges = {}
+    for direction, first, second in (("rise", 0.2, 0.8), ("fall", 0.8, 0.2)):
+        starts = waveform.crossings(time, output, first * vdd, direction)
+        ends = waveform.crossings(time, output, second * vdd, direction)
+        durations = []
+        for start in starts[(starts > window[0]) & (starts < window[1])]:
+            later = ends[ends > start]
+            if len(later) and later[0] < window[1]:
+                durations.append(later[0] - start)
+        edges[direction] = durations
+    if not edges["rise"] or not edges["fall"]:
+        raise MeasurementError("the divider gives no whole rising and falling edge in the window that the fit reads")
+    durations = np.array(edges["rise"] + edges["fall"])
+    if np.any(durations > REFERENCE_PERIOD / 4):
+        raise MeasurementError(f"divider edges of {durations.max() * 1e12:.0f} ps are not whole edges")
+    return {"edge_time": float(np.mean(durations))}
+
+
+def transistor_tail(sample_delay):
+    """Run time after the tenth reference cycle: the pulser's delay to the last sample, its gate and a margin."""
+    return sample_delay + GATE_WAIT + TAIL_MARGIN
+
+
 def ten_cycles(raw, vdd, edge, lock_error, ratio):
     """Counts, errors and the first correction of the transistor run started near lock.
 
@@ -110,6 +141,10 @@ def ten_cycles(raw, vdd, edge, lock_error, ratio):
             "transistor_first_offset_ps": offsets[0] * 1e12, "transistor_last_offset_ps": offsets[-1] * 1e12,
             "transistor_first_correction_mv": first * 1e3, "spur_dbc": spur.dbc, "power_mw": supply,
             "errors": errors, "samples": samples}
+
+
+def parameters(values):
+    return " ".join(f"{name}={value:.9g}" for name, value in values.items())
 
 
 def add_blocks(bench, top_text):

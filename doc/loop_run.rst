@@ -40,8 +40,8 @@ The specification allows the whole deck 30 CPU minutes a corner, and above that 
 
 Every ngspice run has one thread, trapezoidal integration, the KLU solver and a largest step of 1/50 of the ring period at 4.2 GHz (4.76 ps). Below 0 °C the largest step is 3 ps, since the kit's models lose convergence with longer steps. At ff (-40 °C) the whole deck therefore projects over 30 minutes, and the bench takes the two-run form:
 
-1. The settling run. The top level is written again with ``vco_behavioural``, ``divider_behavioural`` and ``prescaler_behavioural`` from ``benches/behavioural/blocks.spice`` in place of the oscillator, divider and prescaler, and every other block stays transistors. The behavioural ring is fitted to the last transistor pre-run at the corner: it runs at the pre-run's frequency at the lock voltage with the measured Kvco, its differential output has the measured slope at the crossing (Kpd) and peak, and its tap leads the crossing by the measured share of a period. The divider and prescaler models count the tap's edges. The run has its own pre-run for the edge placement and then runs 112 reference cycles from a 20 ps error, like the main run.
-2. The transistor run. The whole transistor deck starts at the lock voltage with the sample 5 ps late of the lock point that Q(e) gives and runs ten reference cycles. Each cycle must hold exactly 14 ring cycles, the first gate must raise vctrl, and the error must end closer to the lock point than it started.
+1. The settling run. The top level is written again with ``vco_behavioural``, ``divider_behavioural`` and ``prescaler_behavioural`` from ``benches/behavioural/blocks.spice`` in place of the oscillator, divider and prescaler, and every other block stays transistors. The behavioural ring is fitted to the last transistor pre-run at the corner: it runs at the pre-run's frequency at the lock voltage with the measured Kvco, its differential output has the measured slope at the crossing (Kpd) and peak, and its tap leads the crossing by the measured share of a period. The divider and prescaler models count the tap's edges, and the divider's output edge is shaped to the transistor divider's 20 to 80 % time in the same pre-run, so that the pfd's kit flip-flops see the slew of the block that the model replaces. The run has its own pre-run for the edge placement and then runs 112 reference cycles from a 20 ps error, like the main run.
+2. The transistor run. The whole transistor deck starts at the lock voltage with the sample 5 ps late of the lock point that Q(e) gives and runs ten reference cycles. It stops 2.6 ns after the eleventh sample, so that the gate of that sample has closed. Each cycle must hold exactly 14 ring cycles, the first gate must raise vctrl, and the error must end closer to the lock point than it started.
 
 In this form ``locked_cycles`` and ``step_error_pct`` come from the settling run, and ``locked_cycles`` reads 0 where the transistor run misses its count or the sign of its correction. ``spur_dbc`` and ``power_mw`` come from the last eight reference periods of the transistor run. The settling run's spur and power are printed as ``settling_spur_dbc`` and ``settling_power_mw`` for the record. The behavioural blocks cost as much as 48 transistors a Newton iteration, which the bench adds to its count, and it stops the corner where the two-run form projects over 30 minutes too.
 
@@ -79,3 +79,44 @@ Figures
      - the corner's device evaluations at the end, in CPU minutes
    * - ``cpu_minutes``
      - CPU time of every ngspice run of the corner
+
+Results
+-------
+
+Each row below comes from ``signoff sim signoff/chobrel.toml loop`` at the corner named, on the schematic (``step_error_pct`` compares the model with the schematic). The tt and ss rows ran together with ``--corner tt,ss``. Counted CPU minutes are device evaluations at 5.655 us each, and measured ones are ngspice's own CPU time on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Form
+     - ``locked_cycles``
+     - ``spur_dbc``
+     - ``power_mw``
+     - ``step_error_pct``
+     - CPU minutes, counted and measured
+   * - tt
+     - whole deck
+     - 111
+     - -69.8
+     - 3.20
+     - 17.3
+     - 22.1 and 20.5
+   * - ss
+     - whole deck
+     - 111
+     - -79.8
+     - 2.33
+     - 27.4, over the specification's 20
+     - 20.9 and 19.6
+   * - ff
+     - two runs
+     - 111 (settling run), with 10 of 10 transistor cycles at 14 and a correction of the right sign
+     - -53.9 (transistor run)
+     - 4.62 (transistor run)
+     - 15.1 (settling run)
+     - 26.1 and 20.6
+
+At ff the whole deck projects 33.4 CPU minutes, and the two-run form 27.6. The ff settling run's spur and power are -69.9 dBc and 0.24 mW, the latter without the behavioural ring, which draws nothing from vdd. ``make loop-ff-whole`` ran the whole deck at ff for comparison. It locked for 111 cycles, with a spur of -82.8 dBc, 4.62 mW and ``step_error_pct`` 19.3 %, in 32.3 counted and 30.5 measured CPU minutes. The settling run agrees better with the model (15.1 %) because its behavioural ring follows vctrl at once with the static Kvco, as the model's does.
+
+At tt and ss the transistor loop falls more slowly than the model at first and overshoots further (to -17.7 ps against -14.9 ps at tt, and -23.4 ps against -18.7 ps at ss). At ss it also settles to -15.4 ps, 2.2 ps early of the model's lock point. ``doc/plots/lock_tt.png`` shows the tt run with the model.

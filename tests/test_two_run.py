@@ -46,24 +46,24 @@ def free_ring(gain=1.6, clip=0.95, lead=0.18, stop=6e-9, edge=8):
 
 def test_settling_top_swaps_the_oscillator_and_dividers():
     print("the settling top places behavioural vco, divider and prescaler, and keeps the pulser")
-    text = two_run.settling_top(TOP, {"f0": 4.2e9, "kvco": 1.5e9})
+    text = two_run.settling_top(TOP, {"f0": 4.2e9, "kvco": 1.5e9}, {"edge_time": 9.6e-12})
     lines = text.splitlines()
     assert ".subckt chobrel_pll_settling vdd vss ref en_ring vctrl" in lines
     assert ".ends chobrel_pll_settling" in lines
     assert any(line.endswith("tap vco_behavioural f0=4.2e+09 kvco=1.5e+09") for line in lines)
-    assert any(line.endswith("div divider_behavioural") for line in lines)
+    assert any(line.endswith("div divider_behavioural edge_time=9.6e-12") for line in lines)
     assert any(line.endswith("count_clk prescaler_behavioural") for line in lines)
     assert any(line.endswith("gate_b ref_pulser") for line in lines)
 
 
 def test_settling_top_refuses_a_top_it_cannot_swap():
     with pytest.raises(MeasurementError):
-        two_run.settling_top(TOP.replace("chobrel_pll", "other_top"), {})
+        two_run.settling_top(TOP.replace("chobrel_pll", "other_top"), {}, {})
     with pytest.raises(MeasurementError):
-        two_run.settling_top(TOP.replace(" divider\n", " other_divider\n"), {})
+        two_run.settling_top(TOP.replace(" divider\n", " other_divider\n"), {}, {})
     doubled = TOP.replace("xpulser", "xvco2 vdd vss en_ring vctrl bias_n b0 b1 b2 b3 b4 p n t vco\nxpulser")
     with pytest.raises(MeasurementError):
-        two_run.settling_top(doubled, {})
+        two_run.settling_top(doubled, {}, {})
 
 
 def test_oscillator_fit_reads_the_behavioural_ring_back():
@@ -87,9 +87,52 @@ def test_oscillator_fit_fails_on_a_stopped_ring():
         two_run.oscillator_fit(raw, VDD, 1 / RING_PERIOD, 0.36, 1.5e9, (1e-9, 5e-9))
 
 
-def near_lock(errors, vctrl_step=2e-3, cycles=two_run.TRANSISTOR_CYCLES + 1, slip_at=None, start=50 * RING_PERIOD):
+def divided(rise, fall, stop=12e-9, period=REFERENCE_PERIOD):
+    """A divided clock with linear edges of the given 0 to 100 % times, rising at each period's start."""
+    time = np.arange(0, stop, STEP / 4)
+    within = np.mod(time, period)
+    rising = np.clip(within / rise, 0, 1)
+    falling = np.clip((within - period / 2) / fall, 0, 1)
+    return Raw(time, {"v(div)": VDD * (rising - falling)})
+
+
+def test_divider_fit_reads_the_edge_time():
+    print("linear edges of 10 and 15 ps, and of 15 and 10 ps, give 0.6 of their mean from 20 to 80 %")
+    for rise, fall in ((10e-12, 15e-12), (15e-12, 10e-12)):
+        fit = two_run.divider_fit(divided(rise, fall), VDD, (1e-9, 11e-9))
+        print(fit)
+        assert fit["edge_time"] == pytest.approx(0.6 * (rise + fall) / 2, rel=0.01)
+
+
+def test_divider_fit_fails_without_whole_edges():
+    print("a window that holds no falling edge, a flat divider, or a divider slower than a quarter period fails")
+    with pytest.raises(MeasurementError):
+        two_run.divider_fit(divided(10e-12, 10e-12), VDD, (3.0e-9, 4.5e-9))
+    flat = divided(10e-12, 10e-12)
+    flat.data["v(div)"] = np.zeros_like(flat.time)
+    with pytest.raises(MeasurementError):
+        two_run.divider_fit(flat, VDD, (1e-9, 11e-9))
+    with pytest.raises(MeasurementError):
+        two_run.divider_fit(divided(1.5e-9, 1.5e-9), VDD, (1e-9, 11e-9))
+
+
+def test_transistor_tail_covers_the_pulser_delay():
+    print("a run that ends at the tail after ten cycles holds the last gate, even 60 ps of pulser delay late")
+    lock = -10e-12
+    delay = 60e-12
+    errors = lock + 5e-12 * np.exp(-np.arange(11) / 20)
+    raw, start = near_lock(errors, stop_after=two_run.transistor_tail(delay) - delay)
+    assert raw.time[-1] >= start + two_run.TRANSISTOR_CYCLES * REFERENCE_PERIOD + two_run.GATE_WAIT
+    two_run.ten_cycles(raw, VDD, start - delay, lock, RATIO)
+    raw, start = near_lock(errors, stop_after=two_run.GATE_WAIT - delay)
+    with pytest.raises(MeasurementError):
+        two_run.ten_cycles(raw, VDD, start - delay, lock, RATIO)
+
+
+def near_lock(errors, vctrl_step=2e-3, cycles=two_run.TRANSISTOR_CYCLES + 1, slip_at=None, start=50 * RING_PERIOD,
+              stop_after=two_run.GATE_WAIT + 0.2e-9):
     """The ring's timing error at each reference instant, and vctrl stepping after each sample."""
-    stop = start + (cycles - 1) * REFERENCE_PERIOD + two_run.GATE_WAIT + 0.2e-9
+    stop = start + (cycles - 1) * REFERENCE_PERIOD + stop_after
     time = np.arange(0, stop, STEP)
     instants = start + REFERENCE_PERIOD * np.arange(cycles)
     delay = np.interp(time, instants, errors)

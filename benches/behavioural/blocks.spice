@@ -185,7 +185,7 @@ Bpreset_c1 c1_top vss i = (v(level_low,vss)*(v(c1_top,vss) - 5/14*v(vdd,vss))
 + + v(level_high,vss)*(v(c1_top,vss) - 9/14*v(vdd,vss)))/{rswitch}
 .ends
 
-.subckt divider_behavioural vdd vss en clk ratio0 ratio1 ratio2 div
+.subckt divider_behavioural vdd vss en clk ratio0 ratio1 ratio2 div params: edge_time=13p
 * Input loads
 Cen en vss {0.3f*cscale}
 Cclk clk vss {0.3f*cscale}
@@ -221,7 +221,18 @@ Bslave vss slave i = 2e11*(v(level_en,vss)*v(clk_high,vss)*(v(master,vss) - v(sl
 + - (1 - v(level_en,vss))*v(slave,vss))
 
 * High for the first half of the count
-Bdiv drive_div vss v = v(vdd,vss)*(0.5 + 0.5*tanh(20*(floor(v(ratio,vss)/2) - 0.5 - v(slave,vss))))
+Bhalf half vss v = 0.5 + 0.5*tanh(20*(floor(v(ratio,vss)/2) - 0.5 - v(slave,vss)))
+
+* Output edge of the transistor divider
+* The count steps in under a picosecond, shorter than the 3 ps step at
+* -40 C, and the pfd's kit flip-flops must see the transistor divider's
+* slew. Two RC stages, the second a hundredth of the first's load, give an
+* S-shaped edge of 2.17 RC from 20 to 80 %.
+Rshape1 half shape1 1k
+Cshape1 shape1 vss {edge_time/2.17/1k}
+Rshape2 shape1 shape2 100k
+Cshape2 shape2 vss {edge_time/2.17/100k}
+Bdiv drive_div vss v = v(vdd,vss)*v(shape2,vss)
 Rdiv drive_div div 300
 .ends
 

@@ -15,7 +15,7 @@ The models are fitted to the transistor blocks at tt, so that the all-behavioura
 | sampler | Switches of 2.8 kΩ onto 3 fF hold capacitors while sample is high. The switch turns off over a quarter of the supply, like a transmission gate. |
 | gm_pump | Current gm_unit × code × (hold_n - hold_p) into vctrl while gate is high, with gm_unit × 16 = 1.87 uA/V, so gm × D = 0.534 uA/V at code 16. |
 | loop_filter | R = 6.4 kΩ, C1 = 18.6 pF and C2 = 1.44 pF with rscale and cscale, and 1 kΩ preset switches to 5/14, 1/2 and 9/14 of vdd on both capacitor nodes. |
-| divider | Master and slave count of rising clk edges modulo 12 + ratio code. en low clears it, and the first rising div edge comes on the N-th clk edge after en rises. |
+| divider | Master and slave count of rising clk edges modulo 12 + ratio code. en low clears it, and the first rising div edge comes on the N-th clk edge after en rises. Two RC stages give div an edge of edge_time from 20 to 80 %, by default the transistor divider's 13 ps at tt. The loop bench's settling run sets the corner's own. The bring-up runs below were made with a 2 ps edge, which the loop does not see while the helper is silent. |
 | prescaler | The same count modulo 4, output low while disabled. |
 | pfd | Edge-set flip-flops with a 30 ps delayed reset. Only the part of an up or dn pulse beyond the dead zone (63 ps narrow, 508 ps with wide high) reaches the outputs, and any such pulse sets fired until fired_clear. |
 | fll_pump | 18 uA sourced on up and sunk on dn. |
@@ -26,6 +26,7 @@ The fitted values come from these schematic runs at tt:
 
 | value | model | run |
 |---|---|---|
+| div edge 12.9 to 13.1 ps from 20 to 80 % | divider edge_time | the pre-runs of `signoff sim signoff/chobrel.toml loop --corner tt` |
 | band 19 at 4.178 GHz at 0.350 V, Kvco 1.372 GHz/V between the outer presets, 4.19998 GHz at 0.367 V | vco f0, v0, Kvco, and the default `--band` and `--vlock` | `signoff sim signoff/chobrel.toml loop --corner tt` (band search and pre-runs) |
 | Kpd 1.14 V/rad, difference linear to 0.62 V and flat at 0.64 to 0.74 V, tap rising 43.8 ps (0.184 period) before the crossing | vco gain, clip and tap_lead | the same loop bench (`kpd_v_per_rad` 1.139), and a 12 ns scratch run of bias and vco with its sampler, output buffer and divider loads at 0.365 V in band 19 |
 | sample width 38.3 ps, closing edge 12 ps, gate 3.96 periods, gate middle 0.712 ns after the sample at 4.2 GHz | ref_pulser width, first, delay | `signoff sim signoff/chobrel.toml pulser --corner tt`, and a rerun of its deck that saved the edges |
