@@ -81,22 +81,20 @@ The plot was drawn by `python -m chobrel.plot_noise` from the tt run above. The 
 
 ### Locked loop, schematic, `loop` bench
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| form of the run | | whole deck | not run | two-run form (the whole deck projects 33.6 min) |
-| locked reference cycles at the end of the run (`locked_cycles`) | at least 20 | 111 | not run | not run |
-| larger reference spur on clk_out (`spur_dbc`) | at most -32 dBc | -70.53 dBc | not run | not run |
-| supply power of all analog blocks (`power_mw`) | at most 20 mW (tt) | 3.204 mW | not run | not run |
-| model against schematic on the 20 ps step (`step_error_pct`) | at most 20 % | 14.9 % | not run | not run |
-| CPU of the corner, counted from device evaluations | at most 30 min | 22.4 min | not run | not run |
+| Figure | Limit | tt | ss | ff | ff, outside CI |
+|---|---|---|---|---|---|
+| form of the run | | whole deck | whole deck | two-run form (the whole deck projects 33.4 min) | whole deck, `make loop-ff-whole` |
+| locked reference cycles at the end of the run (`locked_cycles`) | at least 20 | 111 | 111 | 111 (settling run); 10 of 10 transistor cycles with the right count and sign | 111 |
+| larger reference spur on clk_out (`spur_dbc`) | at most -32 dBc | -69.8 dBc | -79.8 dBc | -53.9 dBc (transistor run) | -82.8 dBc |
+| supply power of all analog blocks (`power_mw`) | at most 20 mW (tt) | 3.20 mW | 2.33 mW | 4.62 mW (transistor run) | 4.62 mW |
+| model against schematic on the 20 ps step (`step_error_pct`) | at most 20 % | 17.3 % | 27.4 % (misses) | 15.1 % (settling run) | 19.3 % |
+| CPU of the corner, counted from device evaluations / measured | at most 30 min | 22.1 / 20.5 min | 20.9 / 19.6 min | 26.1 / 20.6 min | 32.3 / 30.5 min |
 
-The loop bench runs the whole transistor loop at N = 14, started in lock with a 20 ps phase error, as described in The locked loop run in `doc/`. The tt column comes from a development run of the bench, not from `signoff sim`. Where the whole deck projects over 30 CPU minutes, the bench takes the specification's two-run form, a settling run on behavioural oscillator and dividers and ten reference cycles on transistors alone. At ff the settling run of that form last aborted with timestep too small at 163 ns. `make loop-ff-whole` runs the whole deck at ff outside CI.
-
-Before the bench searched and trimmed by the logic's counting rules and compared its step with the model, its whole deck locked 111 cycles at all three corners, with spurs of -80.5 dBc at ss (whole sign-off run in CI) and -85.9 dBc at ff (run outside CI). Those runs are not repeated on this tree.
+The loop bench runs the whole transistor loop at N = 14, started in lock with a 20 ps phase error, as described in The locked loop run in `doc/`. The tt and ss columns come from `signoff sim signoff/chobrel.toml loop --corner tt,ss` and the ff column from `--corner ff`, on the tree of commit ba761ff together with the loop bench's own changes, committed next (Loop bench: shape the behavioural divider's edge). The last column comes from `make loop-ff-whole`, outside CI. Where the whole deck projects over 30 CPU minutes, the bench takes the specification's two-run form: a settling run on a behavioural oscillator and dividers fitted to their transistor runs at the corner, and ten reference cycles on transistors alone, started in lock. At ss the transistor loop starts more slowly and overshoots further than the model, because in the loop the ring follows vctrl with about 0.83 of its static Kvco and about 2 ns late (Model and transistors apart at the slow corner).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot was drawn by `make loop-tt` with the bench's earlier form and is redrawn by the same target.
+The plot was drawn by `python -m chobrel.plot_lock` from the tt run above and shows the model's response over the transistor run. `make loop-tt` runs both.
 
 ### Control logic, `logic` bench
 
