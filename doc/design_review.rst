@@ -26,7 +26,7 @@ Review of the plan
      - One divided count is 0.78 % against a 2.5 % band step, so lock lands at 9.4 % or 90.6 % of the control range at tt and outside it at ss and ff.
      - serious
      - Counts of the ring divided by 4, a final choice between neighbours over 256 cycles, a ratiometric control range, and bands that tune at least 6 % with steps of at most 0.6 of the smallest range.
-     - The osc bench measures all 32 bands at 2/7, 1/2 and 5/7 of the corner's vdd, runs the logic's search with integer counts at the worst window phase for N = 12 to 16, and prints the overlap of each pair of neighbours and the lock voltage of each ratio. On the schematic the least overlap is 69.7 % at tt, 46.5 % at ss and 84.8 % at ff (bands 29 and 30), and the lock voltages lie between 32.3 % and 72.2 % of the control range over the three corners. The latest tt run stopped with timestep too small in the band sweep, so the tt figures come from the run before it. ``test_decision_on_a_boundary_takes_the_wrong_way_bound`` and ``test_worst_search_goes_wrong_on_a_boundary`` put a target on a decision boundary.
+     - The osc bench measures all 32 bands at 2/7, 1/2 and 5/7 of the corner's vdd, runs the logic's search with integer counts at the worst window phase for N = 12 to 16, and prints the overlap of each pair of neighbours and the lock voltage of each ratio. On the schematic the least overlap is 69.6 % at tt, 46.5 % at ss and 84.8 % at ff (bands 29 and 30), and the lock voltages lie between 32.3 % and 72.2 % of the control range over the three corners (``signoff sim signoff/chobrel.toml osc``). The band sweep at tt needed 1 aF on every node to run through (Band sweep aborted at tt on a static node). The ``band_bits`` fault, applied to a copy, read a least overlap of -128.7 % at tt. ``test_decision_on_a_boundary_takes_the_wrong_way_bound`` and ``test_worst_search_goes_wrong_on_a_boundary`` put a target on a decision boundary.
    * - R3
      - A single dead zone lets the helper park up to 200 ps off, where the sampler pulls toward the next lock point and the two pumps fight.
      - serious
@@ -51,7 +51,7 @@ Review of the plan
      - A loop deck of about 450 devices over 0.45 us needs under 3 ms a point to finish in 25 minutes, and faults rerun long benches.
      - major
      - Separate osc, gain, noise and loop benches, settling judged at 2 %, the CPU time printed by the loop bench, and the two-run form where a corner needs more than 25 minutes.
-     - The loop bench counts device evaluations, projects the corner's CPU time from them before the main run (``projected_cpu_minutes``) and takes the two-run form where the whole deck projects over 30 minutes. The tt development run counted 22.4 CPU minutes. At ff the whole deck projects 33.6 minutes, and the two-run form (27.95 minutes projected) aborted in its settling run with timestep too small at 163 ns. The short benches are over the plan's 5 CPU minutes a corner (osc 5.6 to 9.8, gain 7.3 at tt). A whole sign-off has not been timed on this tree.
+     - The loop bench counts device evaluations, projects the corner's CPU time from them before the main run (``projected_cpu_minutes``) and takes the two-run form where the whole deck projects over 30 minutes. The whole deck counted 22.1 CPU minutes at tt and 20.9 at ss. At ff it projects 33.4 minutes, so the bench takes the two-run form, which counted 26.1 minutes, and ``make loop-ff-whole`` runs the whole deck outside CI in 32.3. The osc bench takes 4.3, 3.8 and 6.4 CPU minutes at tt, ss and ff, and the gain bench 3.4, 3.6 and 5.2, so both are over the plan's 5 minutes at ff.
    * - minor
      - The first-cut filter gave 9.1 MHz, a ring at -85 dBc/Hz gave 1.8 ps, and a 2.2 fF hold capacitor gives 1.58 mV of kT/C noise at 125 °C.
      - minor
@@ -66,7 +66,7 @@ Review of the plan
      - ``step_error_pct`` divides the rms difference by the initial step, so a long run hides a loop gain that is off by two (12 % for a 67 % error).
      - major
      - The comparison divides the rms difference by the rms of the model's own response from its final error, which reads about 67 % in that case.
-     - The loop bench's ``step_error_pct`` uses that normalisation up to 20 cycles after settling, with ``test_step_error_normalises_by_the_response_not_the_run`` and ``test_step_error_reads_a_gain_of_half_over_twenty_percent``. ``chobrel.lock.step_error_vs_response_pct`` has its own test. The tt development run gave 14.9 % against the 20 % of ``model_agreement``. The comparison has not been run at ss and ff.
+     - The loop bench's ``step_error_pct`` uses that normalisation up to 20 cycles after settling, with ``test_step_error_normalises_by_the_response_not_the_run`` and ``test_step_error_reads_a_gain_of_half_over_twenty_percent``. ``chobrel.lock.step_error_vs_response_pct`` has its own test. ``signoff sim signoff/chobrel.toml loop`` gives 17.3 % at tt, 27.4 % at ss and 15.1 % at ff (two-run form) against the 20 % of ``model_agreement``, and the whole deck at ff gives 19.3 %. The miss at ss is open (Model and transistors apart at the slow corner).
    * - C3
      - Pull-in and capture have no time-out, so a reference that misses edges at handover leaves the sequencer waiting with lock and ``search_failed`` both low.
      - major
@@ -94,7 +94,7 @@ Review of the first transistor loop
      - The loop run starts 30 ps from the loop's own lock point, a held difference of 0.6 to 0.9 V, past the pump's 0.4 V linear range. At tt a ring 20 ps late gives 0.903 fC a cycle and 20 ps early 0.437 fC, an average slope of 0.64 of the small-signal one, which matches the 0.655 of the predicted gain that the transistor step fits. A linear model of the block gains disagrees with the transistors although both are right.
      - major
      - The model's step uses the charge per cycle against timing error, Q(e), measured at the corner over at least +/-40 ps. Bandwidth and phase margin use its slope at the lock point.
-     - The gain bench and the loop bench measure Q(e) on the schematic from -55 to +55 ps at trim 16. At tt the slope at the null is 1.05 of the block prediction and a ring 25 ps late gets 0.63 of it (Loop gain short in the 20 ps step). The loop bench compares its step with the model's Q(e) step in ``step_error_pct``, 14.9 % at tt in a development run and not run at ss and ff. ``test_compressed_pump_slows_the_step`` shows that the slope alone misses the 20 ps response.
+     - The gain bench and the loop bench measure Q(e) on the schematic from -55 to +55 ps at trim 16. At tt the slope at the null is 1.05 of the block prediction and a ring 25 ps late gets 0.63 of it (Loop gain short in the 20 ps step). The loop bench compares its step with the model's Q(e) step in ``step_error_pct``: 17.3 % at tt, 27.4 % at ss and 15.1 % at ff. ``test_compressed_pump_slows_the_step`` shows that the slope alone misses the 20 ps response.
    * - R9
      - The loop bench's trim leaves out N, so the loop gain is x1.167 at N = 12 and x0.875 at N = 16 against N = 14, which uses 29 % of the +/-25 % budget. Only N = 14 is run, so nothing shows it.
      - major
