@@ -41,7 +41,7 @@ Review of the plan
      - 40 °C at 300 ppm/°C uses the control range from a lock at 10 %, and a constant-gm current with an ideal resistor drifts about 2200 ppm/°C.
      - major
      - A CTAT share in ring_control, a drift measurement on the osc bench, and ramps sized from it.
-     - The osc bench prints ``drift_ppm_per_c``, the largest drift of the chosen bands at the mid preset over 20 °C toward the middle of the temperature range. On the schematic it is +231 ppm/°C at tt, +106 at ss and +58 at ff, inside the 300 ppm/°C budget. The bring-up library and its ramp cases are not built yet.
+     - The osc bench prints ``drift_ppm_per_c``, the largest drift of the chosen bands at the mid preset over 20 °C toward the middle of the temperature range. On the schematic it is +231 ppm/°C at tt, +106 at ss and +55 at ff, inside the 300 ppm/°C budget. The bring-up library and its ramp cases are not built yet.
    * - R6
      - The model's R, C1 and C2 were typed in, so a planted filter fault could not move a model row.
      - major
