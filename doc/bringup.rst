@@ -197,7 +197,9 @@ in 273 ns to -10.53 ps with an overshoot of 6.5 ps. Step 7 settled in 283 ns
 to -10.08 ps with an overshoot of 6.7 ps. The loop bench's error falls by 6 ps
 between its second and fourth cycles, when its helper pump is enabled, which
 step 7 does not show. Its error sequence fits a gain ratio of 0.775 with the
-same model, against 0.655 for step 7.
+same model, against 0.655 for step 7. The drop was the helper pump's enable
+disturbing bias_n, and it is gone since the pump's current path stays idle
+while disabled (Helper pump enable kicked the ring through the bias).
 
 The drop from 0.765 to 0.655 with the transistor ring is not explained yet.
 These were checked in scratch runs of the ring with its loads at a 4 ps step,
