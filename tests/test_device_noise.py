@@ -21,17 +21,22 @@ def write_sweeps(path, sweeps, devices=DEVICES):
     for white, coefficients, exponent in sweeps:
         flicker = np.array([coefficient / FREQUENCY ** exponent for coefficient in coefficients])
         total = white + flicker.sum(axis=0)
-        columns = [FREQUENCY, np.sqrt(total), *np.sqrt(flicker)]
-        text += ["Title: noise test", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
-                 f"No. Variables: {len(names)}", f"No. Points: {len(FREQUENCY)}", "Variables:"]
-        text += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
-        text.append("Values:")
-        for point in range(len(FREQUENCY)):
-            text.append(f" {point}\t{columns[0][point]:.12e}")
-            text += [f"\t{column[point]:.12e}" for column in columns[1:]]
-            text.append("")
+        text += sweep_lines(names, [FREQUENCY, np.sqrt(total), *np.sqrt(flicker)])
     path.write_text("\n".join(text) + "\n")
     return path
+
+
+def sweep_lines(names, columns):
+    """One noise sweep in ngspice's ASCII raw format."""
+    text = ["Title: noise test", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    text += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    text.append("Values:")
+    for point in range(len(columns[0])):
+        text.append(f" {point}\t{columns[0][point]:.12e}")
+        text += [f"\t{column[point]:.12e}" for column in columns[1:]]
+        text.append("")
+    return text
 
 
 def test_split_recovers_white_and_flicker(tmp_path):
@@ -88,15 +93,7 @@ def write_parts(path, parts, extra=0.0):
     """One noise sweep whose output is the devices' densities plus extra, each written as onoise_DEVICE."""
     names = ["frequency", device_noise.TOTAL] + [f"onoise_{device}" for device in DEVICES]
     total = sum(parts) + extra
-    columns = [FREQUENCY, np.sqrt(total), *np.sqrt(parts)]
-    text = ["Title: noise test", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
-            f"No. Variables: {len(names)}", f"No. Points: {len(FREQUENCY)}", "Variables:"]
-    text += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
-    text.append("Values:")
-    for point in range(len(FREQUENCY)):
-        text.append(f" {point}\t{columns[0][point]:.12e}")
-        text += [f"\t{column[point]:.12e}" for column in columns[1:]]
-        text.append("")
+    text = sweep_lines(names, [FREQUENCY, np.sqrt(total), *np.sqrt(parts)])
     path.write_text("\n".join(text) + "\n")
     return path
 
