@@ -134,7 +134,7 @@ The short transistor run of the pfd, helper pump, sampler, pump, filter and osci
 | divider ratio at code 2, 5.76 GHz clock | `divider` | 14 | 14 | 14 |
 | out_buffer duty error on 50 fF | `out_buffer` | 0.47 points | 0.11 points | 0.53 points |
 
-These figures were made by the block benches on the same cells and block decks as this tree. The buffer bench with ten mismatch seeds, which holds the stretch duty-cycle row, is not built yet.
+These figures were made by `signoff sim` runs of the block benches before the helper pump's idle path, the pump's mirror-loaded dump follower and the new `fll_kick` and `pump_zero_charge` rows went in. The whole sign-off on this tree reran every block bench and met every block row except the hold droop at ss (6.00 mV), with the pump's offset at most 21.7 nA, its zero-input charge at most 0.022 fC and the ring start at most 9.24 ns. The buffer bench with ten mismatch seeds, which holds the stretch duty-cycle row, is not built yet.
 
 ## Tools
 
