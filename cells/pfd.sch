@@ -4,246 +4,325 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -260 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 -240 0 0 {name=p2 lab=vss}
-C {ipin.sym} -200 -220 0 0 {name=p3 lab=ref}
-C {ipin.sym} -200 -200 0 0 {name=p4 lab=div}
-C {ipin.sym} -200 -180 0 0 {name=p5 lab=wide}
-C {ipin.sym} -200 -160 0 0 {name=p6 lab=fired_clear}
-C {opin.sym} -200 -140 0 0 {name=p7 lab=up}
-C {opin.sym} -200 -120 0 0 {name=p8 lab=dn}
-C {opin.sym} -200 -100 0 0 {name=p9 lab=fired}
-T {phase detector flops} -40 -60 0 0 0.3 0.3 {}
-C {asap7/DFFASRHQNx1_ASAP7_75t_L.sym} 0 68 0 0 {name=XU}
-C {lab_pin.sym} -60 8 0 0 {name=l1 lab=vss}
-C {lab_pin.sym} -60 28 0 0 {name=l2 lab=vdd}
-C {lab_pin.sym} -60 48 0 0 {name=l3 lab=ref}
-C {lab_pin.sym} -60 68 0 0 {name=l4 lab=vdd}
-C {lab_pin.sym} -60 88 0 0 {name=l5 lab=reset_n}
-C {lab_pin.sym} -60 108 0 0 {name=l6 lab=vdd}
-C {lab_pin.sym} 60 68 0 1 {name=l7 lab=up_raw_n}
-T {kit flop: 33 devices with its RC network} 90 58 0 0 0.2 0.2 {}
-C {asap7/DFFASRHQNx1_ASAP7_75t_L.sym} 0 272.0 0 0 {name=XD}
-C {lab_pin.sym} -60 212.0 0 0 {name=l8 lab=vss}
-C {lab_pin.sym} -60 232.0 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} -60 252.0 0 0 {name=l10 lab=div}
-C {lab_pin.sym} -60 272.0 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} -60 292.0 0 0 {name=l12 lab=reset_n}
-C {lab_pin.sym} -60 312.0 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 60 272.0 0 1 {name=l14 lab=down_raw_n}
-T {kit flop: 33 devices with its RC network} 90 262.0 0 0 0.2 0.2 {}
-T {delayed reset} 480 -60 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 520 68 0 0 {name=N1 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 540 98 0 1 {name=l15 lab=reset_stack}
-C {lab_pin.sym} 500 68 0 0 {name=l16 lab=up_raw_n}
-C {lab_pin.sym} 540 38 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 540 68 0 1 {name=l18 lab=vdd}
-T {1 fin: the kit's minimum} 610 58 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 520 238 0 0 {name=N2 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 540 268 0 1 {name=l19 lab=reset_early}
-C {lab_pin.sym} 500 238 0 0 {name=l20 lab=down_raw_n}
-C {lab_pin.sym} 540 208 0 1 {name=l21 lab=reset_stack}
-C {lab_pin.sym} 540 238 0 1 {name=l22 lab=vdd}
-T {1 fin: the kit's minimum} 610 228 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 520 408 0 0 {name=N3 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 540 378 0 1 {name=l23 lab=reset_early}
-C {lab_pin.sym} 500 408 0 0 {name=l24 lab=up_raw_n}
-C {lab_pin.sym} 540 438 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 540 408 0 1 {name=l26 lab=vss}
-T {1 fin: the kit's minimum} 610 398 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 520 578 0 0 {name=N4 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 540 548 0 1 {name=l27 lab=reset_early}
-C {lab_pin.sym} 500 578 0 0 {name=l28 lab=down_raw_n}
-C {lab_pin.sym} 540 608 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 540 578 0 1 {name=l30 lab=vss}
-T {1 fin: the kit's minimum} 610 568 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 520 748 0 0 {name=N5 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 540 778 0 1 {name=l31 lab=reset_n}
-C {lab_pin.sym} 500 748 0 0 {name=l32 lab=reset_early}
-C {lab_pin.sym} 540 718 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 540 748 0 1 {name=l34 lab=vdd}
-T {1 fin: slow enough for a full reset} 610 738 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 520 918 0 0 {name=N6 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 540 888 0 1 {name=l35 lab=reset_n}
-C {lab_pin.sym} 500 918 0 0 {name=l36 lab=reset_early}
-C {lab_pin.sym} 540 948 0 1 {name=l37 lab=vss}
-C {lab_pin.sym} 540 918 0 1 {name=l38 lab=vss}
-T {1 fin: drives both RESETN pins} 610 908 0 0 0.2 0.2 {}
-T {dead-zone ramp} 1000 -60 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 1040 68 0 0 {name=N7 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1060 98 0 1 {name=l39 lab=ramp_charge}
-C {lab_pin.sym} 1020 68 0 0 {name=l40 lab=up_raw_n}
-C {lab_pin.sym} 1060 38 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1060 68 0 1 {name=l42 lab=vdd}
-T {4 fins: small beside the 20 kOhm resistor} 1130 58 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1040 238 0 0 {name=N8 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1060 268 0 1 {name=l43 lab=ramp_charge}
-C {lab_pin.sym} 1020 238 0 0 {name=l44 lab=down_raw_n}
-C {lab_pin.sym} 1060 208 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 1060 238 0 1 {name=l46 lab=vdd}
-T {4 fins: same as the up side} 1130 228 0 0 0.2 0.2 {}
-C {asap7/res.sym} 1040 408 0 0 {name=R1 value="\{20k*rscale\}"}
-C {lab_pin.sym} 1040 378 0 1 {name=l47 lab=ramp_charge}
-C {lab_pin.sym} 1040 438 0 1 {name=l48 lab=ramp}
-T {20 kOhm: with 4.1 fF a 63 ps narrow zone} 1130 398 0 0 0.2 0.2 {}
-C {asap7/cap.sym} 1040 578 0 0 {name=C1 value="\{4.1f*cscale\}"}
-C {lab_pin.sym} 1040 548 0 1 {name=l49 lab=ramp}
-C {lab_pin.sym} 1040 608 0 1 {name=l50 lab=vss}
-T {4.1 fF: narrow zone, centred in 40 to 100 ps over corners} 1130 568 0 0 0.2 0.2 {}
-C {asap7/cap.sym} 1040 748 0 0 {name=C2 value="\{30.5f*cscale\}"}
-C {lab_pin.sym} 1040 718 0 1 {name=l51 lab=ramp}
-C {lab_pin.sym} 1040 778 0 1 {name=l52 lab=wide_plate}
-T {30.5 fF: wide zone, centred in 300 to 800 ps} 1130 738 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1040 918 0 0 {name=N9 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1060 888 0 1 {name=l53 lab=wide_plate}
-C {lab_pin.sym} 1020 918 0 0 {name=l54 lab=wide}
-C {lab_pin.sym} 1060 948 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 1060 918 0 1 {name=l56 lab=vss}
-T {4 fins: grounds the bottom plate, small beside the resistor} 1130 908 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1040 1088 0 0 {name=N10 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1060 1058 0 1 {name=l57 lab=ramp}
-C {lab_pin.sym} 1020 1088 0 0 {name=l58 lab=reset_early}
-C {lab_pin.sym} 1060 1118 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1060 1088 0 1 {name=l60 lab=vss}
-T {2 fins: drains the ramp during the reset} 1130 1078 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1040 1258 0 0 {name=N11 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1060 1228 0 1 {name=l61 lab=ramp}
-C {lab_pin.sym} 1020 1258 0 0 {name=l62 lab=up_raw_n}
-C {lab_pin.sym} 1060 1288 0 1 {name=l63 lab=idle_stack}
-C {lab_pin.sym} 1060 1258 0 1 {name=l64 lab=vss}
-T {2 fins: holds the ramp empty when idle} 1130 1248 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1040 1428 0 0 {name=N12 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1060 1398 0 1 {name=l65 lab=idle_stack}
-C {lab_pin.sym} 1020 1428 0 0 {name=l66 lab=down_raw_n}
-C {lab_pin.sym} 1060 1458 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 1060 1428 0 1 {name=l68 lab=vss}
-T {2 fins} 1130 1418 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1040 1598 0 0 {name=N13 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1060 1628 0 1 {name=l69 lab=ramp_n}
-C {lab_pin.sym} 1020 1598 0 0 {name=l70 lab=ramp}
-C {lab_pin.sym} 1060 1568 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 1060 1598 0 1 {name=l72 lab=vdd}
-T {2 fins: drives both output gates} 1130 1588 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1040 1768 0 0 {name=N14 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1060 1738 0 1 {name=l73 lab=ramp_n}
-C {lab_pin.sym} 1020 1768 0 0 {name=l74 lab=ramp}
-C {lab_pin.sym} 1060 1798 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1060 1768 0 1 {name=l76 lab=vss}
-T {2 fins} 1130 1758 0 0 0.2 0.2 {}
-T {qualified up} 1520 -60 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 1560 68 0 0 {name=N15 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1580 98 0 1 {name=l77 lab=up_stack1}
-C {lab_pin.sym} 1540 68 0 0 {name=l78 lab=up_raw_n}
-C {lab_pin.sym} 1580 38 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 1580 68 0 1 {name=l80 lab=vdd}
-T {3 fins: stacked pull-up rises in 15 ps} 1650 58 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1560 238 0 0 {name=N16 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1580 268 0 1 {name=l81 lab=up_stack2}
-C {lab_pin.sym} 1540 238 0 0 {name=l82 lab=reset_early}
-C {lab_pin.sym} 1580 208 0 1 {name=l83 lab=up_stack1}
-C {lab_pin.sym} 1580 238 0 1 {name=l84 lab=vdd}
-T {3 fins} 1650 228 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1560 408 0 0 {name=N17 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1580 438 0 1 {name=l85 lab=up}
-C {lab_pin.sym} 1540 408 0 0 {name=l86 lab=ramp_n}
-C {lab_pin.sym} 1580 378 0 1 {name=l87 lab=up_stack2}
-C {lab_pin.sym} 1580 408 0 1 {name=l88 lab=vdd}
-T {3 fins} 1650 398 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1560 578 0 0 {name=N18 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1580 548 0 1 {name=l89 lab=up}
-C {lab_pin.sym} 1540 578 0 0 {name=l90 lab=up_raw_n}
-C {lab_pin.sym} 1580 608 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 1580 578 0 1 {name=l92 lab=vss}
-T {1 fin: the kit's minimum} 1650 568 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1560 748 0 0 {name=N19 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1580 718 0 1 {name=l93 lab=up}
-C {lab_pin.sym} 1540 748 0 0 {name=l94 lab=reset_early}
-C {lab_pin.sym} 1580 778 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 1580 748 0 1 {name=l96 lab=vss}
-T {1 fin: ends the pulse with the late edge} 1650 738 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1560 918 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1580 888 0 1 {name=l97 lab=up}
-C {lab_pin.sym} 1540 918 0 0 {name=l98 lab=ramp_n}
-C {lab_pin.sym} 1580 948 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 1580 918 0 1 {name=l100 lab=vss}
-T {1 fin: the kit's minimum} 1650 908 0 0 0.2 0.2 {}
-T {qualified dn} 2040 -60 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 2080 68 0 0 {name=N21 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 2100 98 0 1 {name=l101 lab=down_stack1}
-C {lab_pin.sym} 2060 68 0 0 {name=l102 lab=down_raw_n}
-C {lab_pin.sym} 2100 38 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 2100 68 0 1 {name=l104 lab=vdd}
-T {3 fins: stacked pull-up rises in 15 ps} 2170 58 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2080 238 0 0 {name=N22 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 2100 268 0 1 {name=l105 lab=down_stack2}
-C {lab_pin.sym} 2060 238 0 0 {name=l106 lab=reset_early}
-C {lab_pin.sym} 2100 208 0 1 {name=l107 lab=down_stack1}
-C {lab_pin.sym} 2100 238 0 1 {name=l108 lab=vdd}
-T {3 fins} 2170 228 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2080 408 0 0 {name=N23 model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 2100 438 0 1 {name=l109 lab=dn}
-C {lab_pin.sym} 2060 408 0 0 {name=l110 lab=ramp_n}
-C {lab_pin.sym} 2100 378 0 1 {name=l111 lab=down_stack2}
-C {lab_pin.sym} 2100 408 0 1 {name=l112 lab=vdd}
-T {3 fins} 2170 398 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2080 578 0 0 {name=N24 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2100 548 0 1 {name=l113 lab=dn}
-C {lab_pin.sym} 2060 578 0 0 {name=l114 lab=down_raw_n}
-C {lab_pin.sym} 2100 608 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 2100 578 0 1 {name=l116 lab=vss}
-T {1 fin: the kit's minimum} 2170 568 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2080 748 0 0 {name=N25 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2100 718 0 1 {name=l117 lab=dn}
-C {lab_pin.sym} 2060 748 0 0 {name=l118 lab=reset_early}
-C {lab_pin.sym} 2100 778 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 2100 748 0 1 {name=l120 lab=vss}
-T {1 fin: ends the pulse with the late edge} 2170 738 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2080 918 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2100 888 0 1 {name=l121 lab=dn}
-C {lab_pin.sym} 2060 918 0 0 {name=l122 lab=ramp_n}
-C {lab_pin.sym} 2100 948 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 2100 918 0 1 {name=l124 lab=vss}
-T {1 fin: the kit's minimum} 2170 908 0 0 0.2 0.2 {}
-T {fired flag} 2560 -60 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 2600 68 0 0 {name=N27 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2620 98 0 1 {name=l125 lab=fired}
-C {lab_pin.sym} 2580 68 0 0 {name=l126 lab=fired_n}
-C {lab_pin.sym} 2620 38 0 1 {name=l127 lab=vdd}
-C {lab_pin.sym} 2620 68 0 1 {name=l128 lab=vdd}
-T {1 fin: raises fired within a short pulse} 2690 58 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2600 238 0 0 {name=N28 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2620 208 0 1 {name=l129 lab=fired}
-C {lab_pin.sym} 2580 238 0 0 {name=l130 lab=fired_n}
-C {lab_pin.sym} 2620 268 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 2620 238 0 1 {name=l132 lab=vss}
-T {1 fin: the kit's minimum} 2690 228 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2600 408 0 0 {name=N29 model=pmos_lvt l=60n nfin=1}
-C {lab_pin.sym} 2620 438 0 1 {name=l133 lab=fired_n}
-C {lab_pin.sym} 2580 408 0 0 {name=l134 lab=fired}
-C {lab_pin.sym} 2620 378 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 2620 408 0 1 {name=l136 lab=vdd}
-T {60 nm: weak, so up or dn overpowers it} 2690 398 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2600 578 0 0 {name=N30 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2620 548 0 1 {name=l137 lab=fired_n}
-C {lab_pin.sym} 2580 578 0 0 {name=l138 lab=fired}
-C {lab_pin.sym} 2620 608 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 2620 578 0 1 {name=l140 lab=vss}
-T {1 fin: the kit's minimum} 2690 568 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2600 748 0 0 {name=N31 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2620 718 0 1 {name=l141 lab=fired_n}
-C {lab_pin.sym} 2580 748 0 0 {name=l142 lab=up}
-C {lab_pin.sym} 2620 778 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 2620 748 0 1 {name=l144 lab=vss}
-T {2 fins: sets the flag} 2690 738 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2600 918 0 0 {name=N32 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2620 888 0 1 {name=l145 lab=fired_n}
-C {lab_pin.sym} 2580 918 0 0 {name=l146 lab=dn}
-C {lab_pin.sym} 2620 948 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 2620 918 0 1 {name=l148 lab=vss}
-T {2 fins: sets the flag} 2690 908 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2600 1088 0 0 {name=N33 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 2620 1058 0 1 {name=l149 lab=fired}
-C {lab_pin.sym} 2580 1088 0 0 {name=l150 lab=fired_clear}
-C {lab_pin.sym} 2620 1118 0 1 {name=l151 lab=vss}
-C {lab_pin.sym} 2620 1088 0 1 {name=l152 lab=vss}
-T {3 fins: overpowers the 1-fin pull-up, so clear wins} 2690 1078 0 0 0.2 0.2 {}
+C {iopin.sym} 0 0 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 0 1660 0 1 {name=p2 lab=vss}
+C {ipin.sym} 0 180 0 0 {name=p3 lab=ref}
+C {ipin.sym} 0 500 0 0 {name=p4 lab=div}
+C {ipin.sym} 0 800 0 0 {name=p5 lab=wide}
+C {ipin.sym} 0 1740 0 0 {name=p6 lab=fired_clear}
+C {opin.sym} 4470 1380 0 0 {name=p7 lab=up}
+C {opin.sym} 4470 1420 0 0 {name=p8 lab=dn}
+C {opin.sym} 4470 1300 0 0 {name=p9 lab=fired}
+T {phase detector flops} 60 -100 0 0 0.3 0.3 {}
+T {delayed reset} 520 -100 0 0 0.3 0.3 {}
+T {dead-zone ramp} 1660 -100 0 0 0.3 0.3 {}
+T {qualified up} 100 840 0 0 0.3 0.3 {}
+T {qualified dn} 1340 840 0 0 0.3 0.3 {}
+T {fired flag} 2680 840 0 0 0.3 0.3 {}
+C {asap7/DFFASRHQNx1_ASAP7_75t_L.sym} 300 200 0 0 {name=XU}
+T {kit flop: 33 devices
+with its RC network} 260 290 0 0 0.2 0.2 {}
+C {asap7/DFFASRHQNx1_ASAP7_75t_L.sym} 300 520 0 0 {name=XD}
+T {kit flop: 33 devices
+with its RC network} 260 610 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 620 100 0 0 {name=N1 model=pmos_lvt l=20n nfin=1}
+T {1 fin: the kit's minimum} 730 90 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 620 220 0 0 {name=N2 model=pmos_lvt l=20n nfin=1}
+T {1 fin: the kit's minimum} 730 210 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 620 600 0 0 {name=N3 model=nmos_lvt l=20n nfin=1}
+T {1 fin: the kit's minimum} 730 590 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1040 600 0 0 {name=N4 model=nmos_lvt l=20n nfin=1}
+T {1 fin: the kit's minimum} 1150 590 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1380 100 0 0 {name=N5 model=pmos_lvt l=20n nfin=1}
+T {1 fin: slow enough
+for a full reset} 1490 90 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1380 600 0 0 {name=N6 model=nmos_lvt l=20n nfin=1}
+T {1 fin: drives
+both RESETN pins} 1490 590 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1760 100 0 0 {name=N7 model=pmos_lvt l=20n nfin=4}
+T {4 fins: small beside
+the 20 kOhm resistor} 1870 90 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2180 100 0 0 {name=N8 model=pmos_lvt l=20n nfin=4}
+T {4 fins: same as the up side} 2290 90 0 0 0.2 0.2 {}
+C {asap7/res.sym} 1780 210 0 0 {name=R1 value="\{20k*rscale\}"}
+T {20 kOhm: with 4.1 fF
+a 63 ps narrow zone} 1880 200 0 0 0.2 0.2 {}
+C {asap7/cap.sym} 1780 400 0 0 {name=C1 value="\{4.1f*cscale\}"}
+T {4.1 fF: narrow zone, centred
+in 40 to 100 ps over corners} 1890 390 0 0 0.2 0.2 {}
+C {asap7/cap.sym} 2160 400 0 0 {name=C2 value="\{30.5f*cscale\}"}
+T {30.5 fF: wide zone,
+centred in 300 to 800 ps} 2270 390 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2140 560 0 0 {name=N9 model=nmos_lvt l=20n nfin=4}
+T {4 fins: grounds the
+bottom plate, small
+beside the resistor} 2250 550 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2560 560 0 0 {name=N10 model=nmos_lvt l=20n nfin=2}
+T {2 fins: drains the
+ramp during the reset} 2670 550 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2960 440 0 0 {name=N11 model=nmos_lvt l=20n nfin=2}
+T {2 fins: holds the
+ramp empty when idle} 3070 430 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2960 560 0 0 {name=N12 model=nmos_lvt l=20n nfin=2}
+T {2 fins} 3070 550 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3280 100 0 0 {name=N13 model=pmos_lvt l=20n nfin=2}
+T {2 fins: drives
+both output gates} 3390 130 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3280 600 0 0 {name=N14 model=nmos_lvt l=20n nfin=2}
+T {2 fins} 3390 590 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 300 1040 0 0 {name=N15 model=pmos_lvt l=20n nfin=3}
+T {3 fins: stacked
+pull-up rises in 15 ps} 410 1030 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 300 1140 0 0 {name=N16 model=pmos_lvt l=20n nfin=3}
+T {3 fins} 410 1130 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 300 1240 0 0 {name=N17 model=pmos_lvt l=20n nfin=3}
+T {3 fins} 410 1230 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 300 1540 0 0 {name=N18 model=nmos_lvt l=20n nfin=1}
+T {1 fin: the kit's minimum} 410 1530 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 740 1540 0 0 {name=N19 model=nmos_lvt l=20n nfin=1}
+T {1 fin: ends the pulse
+with the late edge} 850 1530 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1180 1540 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
+T {1 fin: the kit's minimum} 1290 1530 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1540 1040 0 0 {name=N21 model=pmos_lvt l=20n nfin=3}
+T {3 fins: stacked
+pull-up rises in 15 ps} 1650 1030 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1540 1140 0 0 {name=N22 model=pmos_lvt l=20n nfin=3}
+T {3 fins} 1650 1130 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1540 1240 0 0 {name=N23 model=pmos_lvt l=20n nfin=3}
+T {3 fins} 1650 1230 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1540 1540 0 0 {name=N24 model=nmos_lvt l=20n nfin=1}
+T {1 fin: the kit's minimum} 1650 1530 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1980 1540 0 0 {name=N25 model=nmos_lvt l=20n nfin=1}
+T {1 fin: ends the pulse
+with the late edge} 2090 1530 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2420 1540 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
+T {1 fin: the kit's minimum} 2530 1530 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3780 1040 0 0 {name=N27 model=pmos_lvt l=20n nfin=1}
+T {1 fin: raises fired
+within a short pulse} 3890 1030 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3780 1540 0 0 {name=N28 model=nmos_lvt l=20n nfin=1}
+T {1 fin: the
+kit's minimum} 3890 1530 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2780 1040 0 0 {name=N29 model=pmos_lvt l=60n nfin=1}
+T {60 nm: weak, so up
+or dn overpowers it} 2890 1030 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3480 1540 0 0 {name=N30 model=nmos_lvt l=20n nfin=1}
+T {1 fin: the
+kit's minimum} 3590 1530 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2780 1540 0 0 {name=N31 model=nmos_lvt l=20n nfin=2}
+T {2 fins: sets the flag} 2890 1530 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3120 1540 0 0 {name=N32 model=nmos_lvt l=20n nfin=2}
+T {2 fins: sets the flag} 3230 1530 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 4180 1540 0 0 {name=N33 model=nmos_lvt l=20n nfin=3}
+T {3 fins: overpowers
+the 1-fin pull-up,
+so clear wins} 4290 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 720 0 0 {name=l1 lab=vss}
+C {lab_pin.sym} 100 940 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 240 140 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 240 160 0 0 {name=l4 lab=vdd}
+C {lab_pin.sym} 240 200 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 240 240 0 0 {name=l6 lab=vdd}
+C {lab_pin.sym} 240 460 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 240 480 0 0 {name=l8 lab=vdd}
+C {lab_pin.sym} 240 520 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 240 560 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 640 220 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 640 130 0 1 {name=l12 lab=reset_stack}
+C {lab_wire.sym} 520 200 0 0 {name=l13 lab=up_raw_n}
+C {lab_wire.sym} 520 520 0 0 {name=l14 lab=down_raw_n}
+C {lab_pin.sym} 600 600 0 0 {name=l15 lab=up_raw_n}
+C {lab_pin.sym} 1020 600 0 0 {name=l16 lab=down_raw_n}
+C {lab_wire.sym} 1320 420 0 0 {name=l17 lab=reset_early}
+C {lab_wire.sym} 1320 360 0 0 {name=l18 lab=reset_n}
+C {lab_pin.sym} 1740 100 0 0 {name=l19 lab=up_raw_n}
+C {lab_pin.sym} 2160 100 0 0 {name=l20 lab=down_raw_n}
+C {lab_pin.sym} 1780 160 0 1 {name=l21 lab=ramp_charge}
+C {lab_pin.sym} 2160 430 0 1 {name=l22 lab=wide_plate}
+C {lab_pin.sym} 2540 560 0 0 {name=l23 lab=reset_early}
+C {lab_pin.sym} 2980 470 0 1 {name=l24 lab=idle_stack}
+C {lab_pin.sym} 2980 440 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 2940 440 0 0 {name=l26 lab=up_raw_n}
+C {lab_pin.sym} 2940 560 0 0 {name=l27 lab=down_raw_n}
+C {lab_wire.sym} 2060 300 0 0 {name=l28 lab=ramp}
+C {lab_pin.sym} 3300 360 0 1 {name=l29 lab=ramp_n}
+C {lab_pin.sym} 320 1140 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 320 1240 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 320 1070 0 1 {name=l32 lab=up_stack1}
+C {lab_pin.sym} 320 1170 0 1 {name=l33 lab=up_stack2}
+C {lab_pin.sym} 280 1040 0 0 {name=l34 lab=up_raw_n}
+C {lab_pin.sym} 280 1140 0 0 {name=l35 lab=reset_early}
+C {lab_pin.sym} 280 1240 0 0 {name=l36 lab=ramp_n}
+C {lab_pin.sym} 280 1540 0 0 {name=l37 lab=up_raw_n}
+C {lab_pin.sym} 720 1540 0 0 {name=l38 lab=reset_early}
+C {lab_pin.sym} 1160 1540 0 0 {name=l39 lab=ramp_n}
+C {lab_pin.sym} 1560 1140 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 1560 1240 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1560 1070 0 1 {name=l42 lab=down_stack1}
+C {lab_pin.sym} 1560 1170 0 1 {name=l43 lab=down_stack2}
+C {lab_pin.sym} 1520 1040 0 0 {name=l44 lab=down_raw_n}
+C {lab_pin.sym} 1520 1140 0 0 {name=l45 lab=reset_early}
+C {lab_pin.sym} 1520 1240 0 0 {name=l46 lab=ramp_n}
+C {lab_pin.sym} 1520 1540 0 0 {name=l47 lab=down_raw_n}
+C {lab_pin.sym} 1960 1540 0 0 {name=l48 lab=reset_early}
+C {lab_pin.sym} 2400 1540 0 0 {name=l49 lab=ramp_n}
+C {lab_pin.sym} 3100 1540 0 0 {name=l50 lab=dn}
+C {lab_pin.sym} 3460 1540 0 0 {name=l51 lab=fired}
+C {lab_wire.sym} 3720 1240 0 0 {name=l52 lab=fired_n}
+N 0 0 3370 0 {}
+N 100 720 3370 720 {}
+N 100 940 3870 940 {}
+N 0 1660 4270 1660 {}
+N 0 180 240 180 {}
+N 180 220 240 220 {}
+N 0 500 240 500 {}
+N 180 540 240 540 {}
+N 180 220 180 540 {}
+N 640 70 640 0 {}
+N 640 100 710 100 {}
+N 710 100 710 0 {}
+N 640 130 640 190 {}
+N 360 200 540 200 {}
+N 540 200 540 100 {}
+N 540 100 600 100 {}
+N 360 520 560 520 {}
+N 560 520 560 220 {}
+N 560 220 600 220 {}
+N 640 250 640 570 {}
+N 640 570 1060 570 {}
+N 640 630 640 720 {}
+N 640 600 710 600 {}
+N 710 600 710 720 {}
+N 1060 630 1060 720 {}
+N 1060 600 1130 600 {}
+N 1130 600 1130 720 {}
+N 1400 70 1400 0 {}
+N 1400 100 1470 100 {}
+N 1470 100 1470 0 {}
+N 1400 630 1400 720 {}
+N 1400 600 1470 600 {}
+N 1470 600 1470 720 {}
+N 1340 100 1340 600 {}
+N 1340 100 1360 100 {}
+N 1340 600 1360 600 {}
+N 640 420 1340 420 {}
+N 1400 130 1400 570 {}
+N 1400 360 180 360 {}
+N 1780 70 1780 0 {}
+N 1780 100 1850 100 {}
+N 1850 100 1850 0 {}
+N 2200 70 2200 0 {}
+N 2200 100 2270 100 {}
+N 2270 100 2270 0 {}
+N 1780 130 2200 130 {}
+N 1780 130 1780 180 {}
+N 1780 240 1780 300 {}
+N 1780 300 1780 370 {}
+N 1780 430 1780 720 {}
+N 2160 430 2160 530 {}
+N 2160 590 2160 720 {}
+N 2160 560 2230 560 {}
+N 2230 560 2230 720 {}
+N 0 800 2080 800 {}
+N 2080 800 2080 560 {}
+N 2080 560 2120 560 {}
+N 2580 590 2580 720 {}
+N 2580 560 2650 560 {}
+N 2650 560 2650 720 {}
+N 2980 470 2980 530 {}
+N 2980 590 2980 720 {}
+N 2980 560 3050 560 {}
+N 3050 560 3050 720 {}
+N 1780 300 2160 300 {}
+N 2160 300 2580 300 {}
+N 2580 300 2980 300 {}
+N 2980 300 3240 300 {}
+N 2160 300 2160 370 {}
+N 2580 300 2580 530 {}
+N 2980 300 2980 410 {}
+N 3300 70 3300 0 {}
+N 3300 100 3370 100 {}
+N 3370 100 3370 0 {}
+N 3300 630 3300 720 {}
+N 3300 600 3370 600 {}
+N 3370 600 3370 720 {}
+N 3240 100 3240 600 {}
+N 3240 100 3260 100 {}
+N 3240 600 3260 600 {}
+N 3300 130 3300 570 {}
+N 320 1010 320 940 {}
+N 320 1040 390 1040 {}
+N 390 1040 390 940 {}
+N 320 1070 320 1110 {}
+N 320 1170 320 1210 {}
+N 320 1270 320 1510 {}
+N 320 1510 760 1510 {}
+N 760 1510 1200 1510 {}
+N 320 1570 320 1660 {}
+N 320 1540 390 1540 {}
+N 390 1540 390 1660 {}
+N 760 1570 760 1660 {}
+N 760 1540 830 1540 {}
+N 830 1540 830 1660 {}
+N 1200 1570 1200 1660 {}
+N 1200 1540 1270 1540 {}
+N 1270 1540 1270 1660 {}
+N 320 1380 4470 1380 {}
+N 1560 1010 1560 940 {}
+N 1560 1040 1630 1040 {}
+N 1630 1040 1630 940 {}
+N 1560 1070 1560 1110 {}
+N 1560 1170 1560 1210 {}
+N 1560 1270 1560 1510 {}
+N 1560 1510 2000 1510 {}
+N 2000 1510 2440 1510 {}
+N 1560 1570 1560 1660 {}
+N 1560 1540 1630 1540 {}
+N 1630 1540 1630 1660 {}
+N 2000 1570 2000 1660 {}
+N 2000 1540 2070 1540 {}
+N 2070 1540 2070 1660 {}
+N 2440 1570 2440 1660 {}
+N 2440 1540 2510 1540 {}
+N 2510 1540 2510 1660 {}
+N 1560 1420 4470 1420 {}
+N 2800 1010 2800 940 {}
+N 2800 1040 2870 1040 {}
+N 2870 1040 2870 940 {}
+N 2800 1570 2800 1660 {}
+N 2800 1540 2870 1540 {}
+N 2870 1540 2870 1660 {}
+N 3140 1570 3140 1660 {}
+N 3140 1540 3210 1540 {}
+N 3210 1540 3210 1660 {}
+N 3500 1570 3500 1660 {}
+N 3500 1540 3570 1540 {}
+N 3570 1540 3570 1660 {}
+N 2800 1070 2800 1510 {}
+N 2800 1510 3140 1510 {}
+N 3140 1510 3500 1510 {}
+N 2740 1380 2740 1540 {}
+N 2740 1540 2760 1540 {}
+N 3800 1010 3800 940 {}
+N 3800 1040 3870 1040 {}
+N 3870 1040 3870 940 {}
+N 3800 1570 3800 1660 {}
+N 3800 1540 3870 1540 {}
+N 3870 1540 3870 1660 {}
+N 4200 1570 4200 1660 {}
+N 4200 1540 4270 1540 {}
+N 4270 1540 4270 1660 {}
+N 3800 1070 3800 1510 {}
+N 3800 1510 4200 1510 {}
+N 3740 1040 3740 1540 {}
+N 3740 1040 3760 1040 {}
+N 3740 1540 3760 1540 {}
+N 2800 1240 3740 1240 {}
+N 3800 1140 2740 1140 {}
+N 2740 1140 2740 1040 {}
+N 2740 1040 2760 1040 {}
+N 0 1740 4120 1740 {}
+N 4120 1740 4120 1540 {}
+N 4120 1540 4160 1540 {}
+N 3800 1300 4470 1300 {}

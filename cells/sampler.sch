@@ -4,83 +4,121 @@ K {}
 V {}
 S {}
 E {}
-T {Sampler} -300 -400 0 0 0.6 0.6 {}
-C {iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 -280 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 -260 0 0 {name=p3 lab=in_p}
-C {ipin.sym} -300 -240 0 0 {name=p4 lab=in_n}
-C {ipin.sym} -300 -220 0 0 {name=p5 lab=sample}
-C {ipin.sym} -300 -200 0 0 {name=p6 lab=sample_b}
-C {opin.sym} -300 -180 0 0 {name=p7 lab=hold_p}
-C {opin.sym} -300 -160 0 0 {name=p8 lab=hold_n}
-T {Sampling switches} 140 5 0 0 0.35 0.35 {}
-C {asap7/nfet.sym} 200 100 0 0 {name=N_switch_p_nfet model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 220 70 0 1 {name=l1 lab=in_p}
-C {lab_pin.sym} 220 130 0 1 {name=l2 lab=hold_p}
-C {lab_pin.sym} 220 100 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 180 100 0 0 {name=l4 lab=sample}
+T {Sampler} 0 -120 0 0 0.6 0.6 {}
+C {iopin.sym} 20 -20 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 20 10 0 1 {name=p2 lab=vss}
+C {ipin.sym} 0 130 0 0 {name=p3 lab=in_p}
+C {ipin.sym} 0 470 0 0 {name=p4 lab=in_n}
+C {ipin.sym} 0 300 0 0 {name=p5 lab=sample}
+C {ipin.sym} 0 100 0 0 {name=p6 lab=sample_b}
+C {opin.sym} 1530 130 0 0 {name=p7 lab=hold_p}
+C {opin.sym} 1530 470 0 0 {name=p8 lab=hold_n}
+N 320 170 320 130 {}
+N 320 130 580 130 {}
+N 580 130 580 170 {}
+N 320 230 320 270 {}
+N 320 270 580 270 {}
+N 580 270 580 230 {}
+N 0 130 320 130 {}
+N 320 200 390 200 {}
+N 580 200 510 200 {}
+N 280 200 260 200 {}
+N 260 200 260 300 {}
+N 620 200 660 200 {}
+N 660 200 660 100 {}
+N 780 170 780 130 {}
+N 780 130 1230 130 {}
+N 1230 130 1230 170 {}
+N 780 230 780 270 {}
+N 780 270 1230 270 {}
+N 1230 270 1230 230 {}
+N 1005 130 1005 270 {}
+N 580 270 780 270 {}
+N 780 200 850 200 {}
+N 1230 200 1160 200 {}
+N 740 200 720 200 {}
+N 720 200 720 100 {}
+N 1270 200 1310 200 {}
+N 1310 200 1310 300 {}
+N 1230 130 1410 130 {}
+N 1410 130 1530 130 {}
+N 320 430 320 470 {}
+N 320 470 580 470 {}
+N 580 470 580 430 {}
+N 320 370 320 330 {}
+N 320 330 580 330 {}
+N 580 330 580 370 {}
+N 0 470 320 470 {}
+N 320 400 390 400 {}
+N 580 400 510 400 {}
+N 280 400 260 400 {}
+N 260 400 260 300 {}
+N 620 400 660 400 {}
+N 660 400 660 500 {}
+N 780 430 780 470 {}
+N 780 470 1230 470 {}
+N 1230 470 1230 430 {}
+N 780 370 780 330 {}
+N 780 330 1230 330 {}
+N 1230 330 1230 370 {}
+N 1005 470 1005 330 {}
+N 580 330 780 330 {}
+N 780 400 850 400 {}
+N 1230 400 1160 400 {}
+N 740 400 720 400 {}
+N 720 400 720 500 {}
+N 1270 400 1310 400 {}
+N 1310 400 1310 300 {}
+N 1230 470 1410 470 {}
+N 1410 470 1530 470 {}
+N 0 100 720 100 {}
+N 0 300 1310 300 {}
+N 240 500 720 500 {}
+N 1410 190 1410 410 {}
+C {asap7/nfet.sym} 300 200 0 0 {name=N_switch_p_nfet model=nmos_lvt l=20n nfin=4}
+C {asap7/pfet.sym} 600 200 2 0 {name=N_switch_p_pfet model=pmos_lvt l=20n nfin=4}
+C {asap7/nfet.sym} 300 400 2 1 {name=N_switch_n_nfet model=nmos_lvt l=20n nfin=4}
+C {asap7/pfet.sym} 600 400 0 1 {name=N_switch_n_pfet model=pmos_lvt l=20n nfin=4}
+C {asap7/nfet.sym} 760 200 0 0 {name=N_dummy_p_nfet model=nmos_lvt l=20n nfin=2}
+C {asap7/pfet.sym} 1250 200 2 0 {name=N_dummy_p_pfet model=pmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 760 400 2 1 {name=N_dummy_n_nfet model=nmos_lvt l=20n nfin=2}
+C {asap7/pfet.sym} 1250 400 0 1 {name=N_dummy_n_pfet model=pmos_lvt l=20n nfin=2}
+C {asap7/cap.sym} 1410 160 0 0 {name=C_hold_p value="\{3f*cscale\}"}
+C {asap7/cap.sym} 1410 440 2 0 {name=C_hold_n value="\{3f*cscale\}"}
+C {lab_wire.sym} 390 200 0 0 {name=l1 lab=vss}
+C {lab_wire.sym} 510 200 2 0 {name=l2 lab=vdd}
+C {lab_wire.sym} 850 200 0 0 {name=l3 lab=vss}
+C {lab_wire.sym} 1160 200 2 0 {name=l4 lab=vdd}
+C {lab_wire.sym} 660 270 0 0 {name=l5 lab=hold_p}
+C {lab_wire.sym} 390 400 2 1 {name=l6 lab=vss}
+C {lab_wire.sym} 510 400 0 1 {name=l7 lab=vdd}
+C {lab_wire.sym} 850 400 2 1 {name=l8 lab=vss}
+C {lab_wire.sym} 1160 400 0 1 {name=l9 lab=vdd}
+C {lab_wire.sym} 660 330 0 0 {name=l10 lab=hold_n}
+C {lab_pin.sym} 240 500 0 0 {name=l11 lab=sample_b}
+C {lab_wire.sym} 1410 300 0 1 {name=l12 lab=vss}
 T {4 fins: with the pfet, 2.8 kOhm at
 mid-rail at ss, four time constants in
-the pulse} 140 148 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 660 100 0 0 {name=N_switch_p_pfet model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 680 130 0 1 {name=l5 lab=in_p}
-C {lab_pin.sym} 680 70 0 1 {name=l6 lab=hold_p}
-C {lab_pin.sym} 680 100 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 640 100 0 0 {name=l8 lab=sample_b}
+the pulse} 330 224 0 0 0.2 0.2 {}
 T {4 fins: matches the nfet so the injected
-charges cancel} 600 148 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1120 100 0 0 {name=N_switch_n_nfet model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1140 70 0 1 {name=l9 lab=in_n}
-C {lab_pin.sym} 1140 130 0 1 {name=l10 lab=hold_n}
-C {lab_pin.sym} 1140 100 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 1100 100 0 0 {name=l12 lab=sample}
+charges cancel} 570 154 0 1 0.2 0.2 {}
+T {2 fins: takes back half the channel
+charge of the 4-fin nfet} 790 224 0 0 0.2 0.2 {}
+T {2 fins: takes back half the channel
+charge of the 4-fin pfet} 1220 154 0 1 0.2 0.2 {}
+T {3 fF: 2.7 fF at the low spread, kT/C
+under 1.5 mV rms at 125 C} 1420 210 0 0 0.2 0.2 {}
 T {4 fins: with the pfet, 2.8 kOhm at
 mid-rail at ss, four time constants in
-the pulse} 1060 148 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1580 100 0 0 {name=N_switch_n_pfet model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1600 130 0 1 {name=l13 lab=in_n}
-C {lab_pin.sym} 1600 70 0 1 {name=l14 lab=hold_n}
-C {lab_pin.sym} 1600 100 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 1560 100 0 0 {name=l16 lab=sample_b}
+the pulse} 330 340 0 0 0.2 0.2 {}
 T {4 fins: matches the nfet so the injected
-charges cancel} 1520 148 0 0 0.2 0.2 {}
-T {Half-size dummies} 140 235 0 0 0.35 0.35 {}
-C {asap7/nfet.sym} 200 330 0 0 {name=N_dummy_p_nfet model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 220 300 0 1 {name=l17 lab=hold_p}
-C {lab_pin.sym} 220 360 0 1 {name=l18 lab=hold_p}
-C {lab_pin.sym} 220 330 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 180 330 0 0 {name=l20 lab=sample_b}
+charges cancel} 570 422 0 1 0.2 0.2 {}
 T {2 fins: takes back half the channel
-charge of the 4-fin nfet} 140 378 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 660 330 0 0 {name=N_dummy_p_pfet model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 680 360 0 1 {name=l21 lab=hold_p}
-C {lab_pin.sym} 680 300 0 1 {name=l22 lab=hold_p}
-C {lab_pin.sym} 680 330 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 640 330 0 0 {name=l24 lab=sample}
+charge of the 4-fin nfet} 790 352 0 0 0.2 0.2 {}
 T {2 fins: takes back half the channel
-charge of the 4-fin pfet} 600 378 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1120 330 0 0 {name=N_dummy_n_nfet model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1140 300 0 1 {name=l25 lab=hold_n}
-C {lab_pin.sym} 1140 360 0 1 {name=l26 lab=hold_n}
-C {lab_pin.sym} 1140 330 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 1100 330 0 0 {name=l28 lab=sample_b}
-T {2 fins: takes back half the channel
-charge of the 4-fin nfet} 1060 378 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1580 330 0 0 {name=N_dummy_n_pfet model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1600 360 0 1 {name=l29 lab=hold_n}
-C {lab_pin.sym} 1600 300 0 1 {name=l30 lab=hold_n}
-C {lab_pin.sym} 1600 330 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 1560 330 0 0 {name=l32 lab=sample}
-T {2 fins: takes back half the channel
-charge of the 4-fin pfet} 1520 378 0 0 0.2 0.2 {}
-T {Hold capacitors} 140 465 0 0 0.35 0.35 {}
-C {asap7/cap.sym} 200 560 0 0 {name=C_hold_p value="\{3f*cscale\}"}
-C {lab_pin.sym} 200 530 0 1 {name=l33 lab=hold_p}
-C {lab_pin.sym} 200 590 0 1 {name=l34 lab=vss}
+charge of the 4-fin pfet} 1220 422 0 1 0.2 0.2 {}
 T {3 fF: 2.7 fF at the low spread, kT/C
-under 1.5 mV rms at 125 C} 140 608 0 0 0.2 0.2 {}
-C {asap7/cap.sym} 660 560 0 0 {name=C_hold_n value="\{3f*cscale\}"}
-C {lab_pin.sym} 660 530 0 1 {name=l35 lab=hold_n}
-C {lab_pin.sym} 660 590 0 1 {name=l36 lab=vss}
-T {3 fF: 2.7 fF at the low spread, kT/C
-under 1.5 mV rms at 125 C} 600 608 0 0 0.2 0.2 {}
+under 1.5 mV rms at 125 C} 1420 366 0 0 0.2 0.2 {}
+T {Sampling switches} 280 50 0 0 0.35 0.35 {}
+T {Half-size dummies} 740 50 0 0 0.35 0.35 {}
+T {Hold capacitors} 1390 50 0 0 0.35 0.35 {}
