@@ -10,7 +10,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.spice)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(LEVELS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard xschem/asap7/*.sym) xschem/xschemrc
 
-.PHONY: all netlists venv test pytest signoff pending loop-tt loop-ff-whole osc-tt capture-tt logic rtl-lint clean
+.PHONY: all netlists venv test pytest signoff pending loop-tt loop-ff-whole osc-tt capture-tt wire-loads crossings logic rtl-lint schematic-png clean
 .SECONDARY:
 
 all: netlists venv
@@ -69,6 +69,31 @@ osc-tt: all
 capture-tt: all
 	signoff sim signoff/capture.toml capture --corner tt
 
+# Run the benches with nominal and doubled wire loads at every corner, outside CI, and report the change
+# signoff sim exits 1 where a row misses, so go on to the report, which fails where a run crashed or left a figure out
+WIRE_LOADS := cwire=0.15e-15,0.3e-15
+
+wire-loads: all
+	-signoff sim signoff/chobrel.toml osc gain noise loop --corner tt --at $(WIRE_LOADS) -j $(JOBS) --out build/wire_loads/tt
+	-signoff sim signoff/chobrel.toml osc gain noise --corner ss --at $(WIRE_LOADS) -j $(JOBS) --out build/wire_loads/ss
+	-signoff sim signoff/chobrel.toml osc gain noise --corner ff --at $(WIRE_LOADS) -j $(JOBS) --out build/wire_loads/ff
+	$(PY) -m chobrel.wire_loads build/wire_loads doc/wire_loads.rst doc/plots/wire_loads.png
+
+CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+BLOCK_BENCHES := vco_bands vco_start bias_start pulser pump pump_dc filter divider prescaler pfd fll_pump fll_kick out_buffer
+
+# Run every block bench once at the four crossing corners, outside CI, and write their table
+# Record the tree before the runs, because the cells can change while they run
+# signoff sim exits 1 where a row misses, so go on to the table, which fails where a bench gave no figure
+crossings: all
+	@mkdir -p build/crossings
+	git rev-parse --short HEAD > build/crossings/tree.txt
+	git status --porcelain -- cells spice benches/blocks tools/wireload.py >> build/crossings/tree.txt
+	-for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings.toml $(BLOCK_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner; \
+	done
+	$(PY) -m chobrel.crossings signoff/crossings.toml build/crossings doc/crossings.rst
+
 # Run the logic bench (cocotb cases around the plant and the reset test)
 logic: venv
 	$(PY) -m chobrel.logic
@@ -76,6 +101,10 @@ logic: venv
 # Synthesise the control logic with yosys to show that it maps
 rtl-lint:
 	yosys -q -p "read_slang rtl/chobrel_pkg.sv $(filter-out rtl/chobrel_pkg.sv,$(wildcard rtl/*.sv)) --top chobrel_ctrl; synth -top chobrel_ctrl; check -assert"
+
+# Draw the ring stage schematic for the datasheet
+schematic-png: venv
+	$(PY) tools/schematic_png.py cells/ring_stage.sch doc/plots/ring_stage.png
 
 clean:
 	rm -rf build
