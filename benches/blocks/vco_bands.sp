@@ -41,9 +41,9 @@ Nclock_n2 clock2 tap 0 0 nmos_lvt l=20n nfin=2
 Nclock_p3 clock3 tap vdd vdd pmos_lvt l=20n nfin=2
 Nclock_n3 clock3 tap 0 0 nmos_lvt l=20n nfin=2
 
-* Shunt every node with 1 TOhm, because the disabled ring's leakage-defined
-* nodes make its operating point diverge at ff
-.options method=trap rshunt=1e12
+* Shunt every node with 10 GOhm, because the disabled ring's leakage-defined
+* nodes make its operating point diverge at ff, and at ss and -40 C even 1 TOhm is too weak
+.options method=trap rshunt=1e10
 .tran 1p 30.2n 0 1p
 
 * Measure four periods near the end of each segment
