@@ -129,10 +129,10 @@ N 2200 1360 3460 1360 {}
 C {asap7/res.sym} 3460 800 0 0 {name=R_zero value="\{6.4k*rscale\}"}
 C {asap7/cap.sym} 3460 1110 0 0 {name=C_integrate value="\{18.6p*cscale\}"}
 C {asap7/cap.sym} 3180 900 0 0 {name=C_shunt value="\{1.44p*cscale\}"}
-C {asap7/res.sym} 2300 300 0 0 {name=R_ladder_top value="\{1140*rscale\}"}
+C {asap7/res.sym} 2300 300 0 0 {name=R_ladder_top value="\{1205*rscale\}"}
 C {asap7/res.sym} 2300 550 0 0 {name=R_ladder_high value="\{500*rscale\}"}
 C {asap7/res.sym} 2300 810 0 0 {name=R_ladder_low value="\{500*rscale\}"}
-C {asap7/res.sym} 2300 1050 0 0 {name=R_ladder_bottom value="\{1140*rscale\}"}
+C {asap7/res.sym} 2300 1050 0 0 {name=R_ladder_bottom value="\{1205*rscale\}"}
 C {asap7/pfet.sym} 300 260 0 0 {name=N_idle_a_pfet model=pmos_lvt l=20n nfin=1}
 C {asap7/pfet.sym} 300 160 0 0 {name=N_idle_b_pfet model=pmos_lvt l=20n nfin=1}
 C {asap7/pfet.sym} 300 60 0 0 {name=N_idle_c_pfet model=pmos_lvt l=20n nfin=1}
@@ -143,11 +143,11 @@ C {asap7/pfet.sym} 1140 60 0 0 {name=N_busy_pfet model=pmos_lvt l=20n nfin=1}
 C {asap7/nfet.sym} 1140 420 0 0 {name=N_busy_nfet model=nmos_lvt l=20n nfin=1}
 C {asap7/pfet.sym} 1540 60 0 0 {name=N_high_invert_pfet model=pmos_lvt l=20n nfin=1}
 C {asap7/nfet.sym} 1540 420 0 0 {name=N_high_invert_nfet model=nmos_lvt l=20n nfin=1}
-C {asap7/pfet.sym} 2280 60 0 0 {name=N_top_outer_pfet model=pmos_lvt l=20n nfin=128}
-C {asap7/pfet.sym} 2280 180 0 0 {name=N_top_inner_pfet model=pmos_lvt l=20n nfin=128}
+C {asap7/pfet.sym} 2280 60 0 0 {name=N_top_outer_pfet model=pmos_lvt l=20n nfin=384}
+C {asap7/pfet.sym} 2280 180 0 0 {name=N_top_inner_pfet model=pmos_lvt l=20n nfin=384}
 C {asap7/nfet.sym} 2580 180 0 0 {name=N_top_clamp_nfet model=nmos_lvt l=20n nfin=1}
-C {asap7/nfet.sym} 2280 1290 0 0 {name=N_bottom_outer_nfet model=nmos_lvt l=20n nfin=96}
-C {asap7/nfet.sym} 2280 1170 0 0 {name=N_bottom_inner_nfet model=nmos_lvt l=20n nfin=96}
+C {asap7/nfet.sym} 2280 1290 0 0 {name=N_bottom_outer_nfet model=nmos_lvt l=20n nfin=288}
+C {asap7/nfet.sym} 2280 1170 0 0 {name=N_bottom_inner_nfet model=nmos_lvt l=20n nfin=288}
 C {asap7/pfet.sym} 2580 1170 0 0 {name=N_bottom_clamp_pfet model=pmos_lvt l=20n nfin=1}
 C {asap7/nfet.sym} 2000 980 0 0 {name=N_low_c1_nfet model=nmos_slvt l=20n nfin=24}
 C {asap7/nfet.sym} 2700 1020 0 0 {name=N_low_vctrl_nfet model=nmos_slvt l=20n nfin=3}
@@ -213,19 +213,19 @@ T {1 fin: slow is fine} 1170 82 0 0 0.2 0.2 {}
 T {1 fin: the kit's minimum} 1170 442 0 0 0.2 0.2 {}
 T {1 fin: slow is fine} 1570 82 0 0 0.2 0.2 {}
 T {1 fin: the kit's minimum} 1570 442 0 0 0.2 0.2 {}
-T {128 fins: 55 Ohm, so the preset step
-stays within 2 % over corners} 2310 82 0 0 0.2 0.2 {}
-T {128 fins: second switch of the tee} 2310 202 0 0 0.2 0.2 {}
+T {384 fins: 18 Ohm at tt, so the switch spread
+moves the preset step by 1.4 % at most} 2310 82 0 0 0.2 0.2 {}
+T {384 fins: second switch of the tee} 2310 202 0 0 0.2 0.2 {}
 T {1 fin: holds the tee at vss when idle,
 so the ladder leaks nothing into vctrl} 2610 202 0 0 0.2 0.2 {}
-T {1140 Ohm: five units less the two series
-switches at tt} 2310 316 0 0 0.2 0.2 {}
+T {1205 Ohm: five units less the end switches,
+centres the step error over the corners} 2310 316 0 0 0.2 0.2 {}
 T {two units} 2310 566 0 0 0.2 0.2 {}
 T {two units} 2310 826 0 0 0.2 0.2 {}
-T {1140 Ohm: five units less the two series
-switches at tt} 2310 1066 0 0 0.2 0.2 {}
-T {96 fins: second switch of the tee} 2310 1192 0 0 0.2 0.2 {}
-T {96 fins: 55 Ohm, equal to the top at tt} 2310 1312 0 0 0.2 0.2 {}
+T {1205 Ohm: five units less the end switches,
+centres the step error over the corners} 2310 1066 0 0 0.2 0.2 {}
+T {288 fins: second switch of the tee} 2310 1192 0 0 0.2 0.2 {}
+T {288 fins: 18 Ohm, equal to the top at tt} 2310 1312 0 0 0.2 0.2 {}
 T {1 fin: holds the tee at vdd when idle} 2610 1192 0 0 0.2 0.2 {}
 T {36 fins slvt: 400 Ohm at ss} 2030 484 0 0 0.2 0.2 {}
 T {4 fins: C2 is 13 times smaller} 2730 524 0 0 0.2 0.2 {}
