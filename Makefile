@@ -90,7 +90,7 @@ crossings: all
 	git rev-parse --short HEAD > build/crossings/tree.txt
 	git status --porcelain -- cells spice benches/blocks tools/wireload.py >> build/crossings/tree.txt
 	-for corner in $(CROSSINGS); do \
-	  signoff sim signoff/crossings.toml $(BLOCK_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner; \
+	  signoff sim signoff/crossings.toml $(BLOCK_BENCHES) --corner $$corner -j $(JOBS) --out build/crossings/$$corner; \
 	done
 	$(PY) -m chobrel.crossings signoff/crossings.toml build/crossings doc/crossings.rst
 

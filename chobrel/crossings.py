@@ -311,7 +311,7 @@ def write_page(corners, benches, lines, differ, state, target):
         "::",
         "",
         f"   signoff sim signoff/crossings.toml {runs} \\",
-        "     --corner CROSSING -j 2 --out build/crossings/CROSSING",
+        "     --corner CROSSING -j $(JOBS) --out build/crossings/CROSSING",
         "",
         "The target fails when a bench gives no figure at a crossing. A missed row is listed and does not "
         "stop the target. A row that the limits bind to named corners only, such as a power budget stated at "
