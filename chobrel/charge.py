@@ -1,7 +1,7 @@
 """Detector and pump charge per reference cycle."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -34,6 +34,14 @@ SLOPE_SPAN = 12e-12
 # first cycle after a step; larger steps reach into the pump's compression
 STEP_SPAN = 15e-12
 
+# A first pass is placed again where its first edge lands more than PLACEMENT_TOLERANCE from its level or
+# where its settled points do not lie on both sides of the null. The pulser's delay moves with the phase of
+# the tap, which the pre-run samples at an arbitrary point, and with doubled wire loads at ss the edges land
+# 4 to 6 ps late. The levels are written for a null near EXPECTED_NULL, the tt null, and the second pass
+# moves them all by the difference from the null that the first pass found.
+EXPECTED_NULL = -10e-12
+PLACEMENT_TOLERANCE = 2e-12
+
 SAVED = ["v(out_p)", "v(out_n)", "v(sample)", "v(gate)", "v(hold_p)", "v(hold_n)", "i(vpump)"]
 
 
@@ -55,6 +63,18 @@ class ChargeCurve:
     ring_hz: float
     reference_period_s: float
     settled_error: float
+    passes: int = 1
+    first_miss_s: float = 0.0
+
+
+@dataclass
+class SecondPass:
+    """Levels and edge targets of a charge run placed again around the null of its first pass."""
+
+    null_s: float
+    misses: list
+    levels: list
+    targets: list
 
 
 # Waveform measurements
@@ -130,11 +150,7 @@ def settling_share(errors, charges, levels, curve, null, span=STEP_SPAN):
     errors, charges, levels = _cycles(errors, charges, levels)
     curve_errors, curve_charges = curve
     found, wanted = [], []
-    for k in range(2, len(levels)):
-        if levels[k] == levels[k - 1] or levels[k - 1] != levels[k - 2]:
-            continue
-        if abs(errors[k] - null) > span or abs(errors[k - 1] - null) > span:
-            continue
+    for k in near_steps(errors, levels, null, span):
         found.append(charges[k] - charges[k - 1])
         wanted.append(np.interp(errors[k], curve_errors, curve_charges) - charges[k - 1])
     found, wanted = np.array(found), np.array(wanted)
@@ -144,6 +160,13 @@ def settling_share(errors, charges, levels, curve, null, span=STEP_SPAN):
     if not 0 < share < 3:
         raise MeasurementError(f"the first cycle after a step delivers {share:.2f} of the step's charge")
     return share
+
+
+def near_steps(errors, levels, null, span=STEP_SPAN):
+    """Cycles that follow a step from a settled level, both of whose ends lie within span of the null."""
+    return [k for k in range(2, len(levels))
+            if levels[k] != levels[k - 1] and levels[k - 1] == levels[k - 2]
+            and abs(errors[k] - null) <= span and abs(errors[k - 1] - null) <= span]
 
 
 def charge_delay(share, gate_centre_s, reference_period_s):
@@ -181,6 +204,72 @@ def settled_error(errors, charges, levels):
                 raise MeasurementError("the step into the held level moves no charge")
             return float((charges[k] - charges[k - 1]) / step)
     raise MeasurementError("no level is held for three cycles")
+
+
+# Placement around the null
+
+def estimated_null(errors, charges, levels):
+    """Null of the settled Q(e), between the points where it crosses zero going up, or beyond its nearer end.
+
+    Where every settled charge has one sign, the line through the two points
+    at that end is carried on to zero.
+    """
+    curve_errors, curve_charges = settled_curve(errors, charges, levels)
+    if len(curve_errors) < 2:
+        raise MeasurementError("Q(e) has fewer than two settled errors")
+    rising = np.flatnonzero((curve_charges[:-1] < 0) & (curve_charges[1:] >= 0))
+    if len(rising) > 1:
+        raise MeasurementError(f"Q(e) crosses zero going up {len(rising)} times, not once")
+    if len(rising) == 1:
+        low = rising[0]
+    elif np.all(curve_charges >= 0):
+        low = 0
+    elif np.all(curve_charges < 0):
+        low = len(curve_errors) - 2
+    else:
+        raise MeasurementError("Q(e) falls through zero and never rises, so its sign is swapped")
+    errors_at, charges_at = curve_errors[low:low + 2], curve_charges[low:low + 2]
+    if not charges_at[1] > charges_at[0]:
+        raise MeasurementError(f"Q(e) does not rise between {errors_at[0] * 1e12:.1f} and "
+                               f"{errors_at[1] * 1e12:.1f} ps, so its null cannot be placed")
+    rate = (charges_at[1] - charges_at[0]) / (errors_at[1] - errors_at[0])
+    return float(errors_at[0] - charges_at[0] / rate)
+
+
+def placement_misses(errors, charges, levels, null, tolerance=PLACEMENT_TOLERANCE):
+    """What keeps a charge run's cycles from serving the null, one line each, none where they do."""
+    errors, charges, levels = _cycles(errors, charges, levels)
+    misses = []
+    first = errors[0] - levels[0]
+    if abs(first) > tolerance:
+        misses.append(f"the first edge lands {first * 1e12:+.1f} ps from its level")
+    settled = errors[[k for k in range(1, len(levels)) if levels[k] == levels[k - 1]]]
+    sides = (("below", (settled < null) & (settled >= null - SLOPE_SPAN)),
+             ("above", (settled > null) & (settled <= null + SLOPE_SPAN)))
+    for side, inside in sides:
+        if not np.any(inside):
+            misses.append(f"no settled point lies within {SLOPE_SPAN * 1e12:.0f} ps {side} the null")
+    if not near_steps(errors, levels, null):
+        misses.append(f"no step in held value lies within {STEP_SPAN * 1e12:.0f} ps of the null")
+    return misses
+
+
+def second_pass(errors, charges, levels, expected=EXPECTED_NULL, tolerance=PLACEMENT_TOLERANCE):
+    """The levels and edge targets of a second pass, or None where the first pass serves its null.
+
+    Every level moves by the first pass's null less expected. Each edge is
+    then aimed off its level by what its own cycle missed by in the first
+    pass, since the miss follows the sequence of levels.
+    """
+    errors, charges, levels = _cycles(errors, charges, levels)
+    null = estimated_null(errors, charges, levels)
+    misses = placement_misses(errors, charges, levels, null, tolerance)
+    if not misses:
+        return None
+    shift = null - expected
+    moved = [level + shift for level in levels]
+    targets = [level + shift - (error - level) for level, error in zip(levels, errors)]
+    return SecondPass(null_s=null, misses=misses, levels=moved, targets=targets)
 
 
 def _cycles(errors, charges, levels):
@@ -279,7 +368,11 @@ def pre_run(bench, band, vctrl, edge):
 
 
 def measure(bench, band, vctrl, levels_ps=LEVELS_PS):
-    """Pre-run to the first sample, then the run of levels, and Q(e), its slope, td, gate and Kpd."""
+    """Pre-run to the first sample, then the run of levels, and Q(e), its slope, td, gate and Kpd.
+
+    A first pass that does not serve its null is run once more, placed
+    around that null.
+    """
     vdd = bench.vdd
     levels = [level * 1e-12 for level in levels_ps]
 
@@ -303,28 +396,60 @@ def measure(bench, band, vctrl, levels_ps=LEVELS_PS):
     if not len(samples):
         raise MeasurementError("the pre-run's reference edge gave no sample")
     sample_delay = samples[0] - pre_edge
-    edges, ring_hz = place_edges(crossings, sample_delay, levels + [levels[-1]], first_edge)
-    bench.say(f"ring at {ring_hz / 1e9:.5f} GHz before the first edge, sample {sample_delay * 1e12:.1f} ps "
-              f"after the reference")
 
     # Run every level and one closing edge
+    raw, edges = level_run(bench, band, vctrl, crossings, sample_delay, levels, first_edge, "charge_run")
+    errors, charges = run_cycles(raw, vdd, len(levels), edges[0])[:2]
+    bench.say(f"first edge lands {(errors[0] - levels[0]) * 1e12:+.2f} ps from its level")
+
+    # Place the run again around the first pass's null where it does not serve that null
+    passes = 1
+    again = second_pass(errors, charges, levels)
+    if again is not None:
+        bench.say(f"first pass: {'; '.join(again.misses)}; its null lies at {again.null_s * 1e12:.1f} ps, "
+                  f"so every level moves by {(again.null_s - EXPECTED_NULL) * 1e12:+.1f} ps and each edge "
+                  f"by its own cycle's miss")
+        raw, edges = level_run(bench, band, vctrl, crossings, sample_delay, again.targets, first_edge,
+                               "charge_rerun")
+        levels, passes = again.levels, 2
+        errors, charges = run_cycles(raw, vdd, len(levels), edges[0])[:2]
+        bench.say(f"second pass: first edge lands {(errors[0] - levels[0]) * 1e12:+.2f} ps from its level, "
+                  f"every edge within {np.max(np.abs(errors - levels)) * 1e12:.2f} ps")
+        left = placement_misses(errors, charges, levels, estimated_null(errors, charges, levels))
+        if left:
+            bench.say(f"second pass: {'; '.join(left)}")
+    curve = analyse(raw, vdd, levels, edges[0])
+    return replace(curve, passes=passes, first_miss_s=float(errors[0] - levels[0]))
+
+
+def level_run(bench, band, vctrl, crossings, sample_delay, targets, first_edge, name):
+    """The deck with an edge aimed at each target error and one closing edge, run to past its sample."""
+    edges, ring_hz = place_edges(crossings, sample_delay, list(targets) + [targets[-1]], first_edge)
+    bench.say(f"{name}: ring at {ring_hz / 1e9:.5f} GHz before the first edge, sample {sample_delay * 1e12:.1f} ps "
+              f"after the reference")
     stop = edges[-1] + sample_delay + RUN_AFTER
-    raw, _ = bench.simulate("charge_run", deck(bench, band, vctrl, edges, stop), SAVED)
-    return analyse(raw, vdd, levels, edges[0])
+    raw, _ = bench.simulate(name, deck(bench, band, vctrl, edges, stop), SAVED)
+    return raw, edges
+
+
+def run_cycles(raw, vdd, count, first_edge):
+    """Each cycle's timing error and charge in a run of count levels, then its samples, ring crossings and period."""
+    time = raw.time
+    crossings = waveform.crossings(time, diff(raw, "v(out_p)", "v(out_n)"), 0.0, "rise")
+    samples = waveform.crossings(time, raw["v(sample)"], vdd / 2, "fall")
+    samples = samples[samples > first_edge - EDGE]
+    if len(samples) != count + 1:
+        raise MeasurementError(f"the charge run gives {len(samples)} samples for {count + 1} reference edges")
+    ring_period = float(np.median(np.diff(crossings[crossings > first_edge - 2e-9])))
+    errors = lock.edge_errors(crossings, samples[:-1], ring_period)
+    charges = cycle_charges(time, raw["i(vpump)"], samples)
+    return errors, charges, samples, crossings, ring_period
 
 
 def analyse(raw, vdd, levels, first_edge):
     """Q(e), its null and slope, the settling share, td, gate and Kpd from one charge run."""
     time = raw.time
-    differential = diff(raw, "v(out_p)", "v(out_n)")
-    crossings = waveform.crossings(time, differential, 0.0, "rise")
-    samples = waveform.crossings(time, raw["v(sample)"], vdd / 2, "fall")
-    samples = samples[samples > first_edge - EDGE]
-    if len(samples) != len(levels) + 1:
-        raise MeasurementError(f"the charge run gives {len(samples)} samples for {len(levels) + 1} reference edges")
-    ring_period = float(np.median(np.diff(crossings[crossings > first_edge - 2e-9])))
-    errors = lock.edge_errors(crossings, samples[:-1], ring_period)
-    charges = cycle_charges(time, raw["i(vpump)"], samples)
+    errors, charges, samples, crossings, ring_period = run_cycles(raw, vdd, len(levels), first_edge)
 
     # Gate length and centre, each from its own sample
     rises = waveform.crossings(time, raw["v(gate)"], vdd / 2, "rise")
@@ -340,6 +465,7 @@ def analyse(raw, vdd, levels, first_edge):
 
     # Kpd from the ring's slew at the crossings nearest each sample
     nearest = crossings[np.argmin(np.abs(crossings[None, :] - samples[:-1, None]), axis=1)]
+    differential = diff(raw, "v(out_p)", "v(out_n)")
     kpd = float(np.mean(waveform.slew_at(time, differential, nearest))) * ring_period / (2 * math.pi)
 
     curve = settled_curve(errors, charges, levels)

@@ -251,7 +251,8 @@ def main():
                 "charge_slope_fc_per_ps": curve.slope * 1e3, "charge_null_ps": curve.null_s * 1e12,
                 "first_cycle_share": curve.share, "large_step_share": curve.large_share,
                 "charge_centre_ns": curve.centre_s * 1e9, "gate_centre_ns": curve.gate_centre_s * 1e9,
-                "td_ns": curve.delay_s * 1e9, "second_cycle_change": curve.settled_error}
+                "td_ns": curve.delay_s * 1e9, "second_cycle_change": curve.settled_error,
+                "charge_passes": curve.passes, "first_edge_miss_ps": curve.first_miss_s * 1e12}
 
     # Measure the helper's pump and dead zones
     helper = fll_run(bench) | zone_run(bench)

@@ -51,8 +51,10 @@ NOISE_OPTIONS = "noopiter gminsteps=0 itl1=1000"
 # Below 0 C source stepping fails on the held ring at ff, and gmin stepping solves it
 COLD_NOISE_OPTIONS = "noopiter itl1=1000"
 
-# Levels of the charge run: enough settled points round the null for the slope, steps for td, one level held three times
-CHARGE_LEVELS_PS = (-15, -15, -9, -9, -3, -3, 12, 12, 12)
+# Levels of the charge run: enough settled points round the null for the slope, steps for td, one level held
+# three times. The last level reaches past the ss null, which lies near -13 ps and moves further out with
+# doubled wire loads, and comes last so that the levels before it keep their history.
+CHARGE_LEVELS_PS = (-15, -15, -9, -9, -3, -3, 12, 12, 12, -21, -21)
 
 # The reference's phase noise is a stated floor, not a measurement
 REFERENCE_FLOOR_DBC = -150.0
@@ -556,7 +558,9 @@ def main():
                 "gamma_rms": sensitivity.rms * charge_max, "gamma_dc": sensitivity.dc * charge_max,
                 "kicked_node_ff": capacitance * 1e15, "hold_ff": min(hold_capacitances) * 1e15,
                 "kpd_v_per_rad": curve.kpd_v_per_rad, "charge_slope_fc_per_ps": curve.slope * 1e3,
-                "delay_ps": curve.delay_s * 1e12, "pump_gm_ua_per_v": pump[choices[worst].trim][2] * 1e6,
+                "delay_ps": curve.delay_s * 1e12, "charge_null_ps": curve.null_s * 1e12,
+                "charge_passes": curve.passes, "first_edge_miss_ps": curve.first_miss_s * 1e12,
+                "pump_gm_ua_per_v": pump[choices[worst].trim][2] * 1e6,
                 "cpu_minutes": bench.cpu_seconds / 60}
     bench.print_figures(figures)
 

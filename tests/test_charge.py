@@ -268,3 +268,131 @@ def test_period_settled_sees_settling_ring():
     assert not charge.period_settled(speeding, 12e-9)
     period, _ = charge.ring_period(settled, 12e-9)
     assert period == pytest.approx(238e-12, rel=1e-9)
+
+
+def landing(targets, late=3.9e-12, drift=0.15e-12, pull=0.05):
+    """Errors at which edges aimed at targets land, with a pulser whose delay moves with the tap's phase.
+
+    Every edge lands late by late plus drift for each cycle, and by pull of
+    its own target, as the pulser's delay follows the phase that it samples.
+    """
+    targets = np.asarray(targets, dtype=float)
+    return targets + late + drift * np.arange(len(targets)) + pull * targets
+
+
+def lagging_charges(errors, null, share=1.14, slope=0.038e-15 / 1e-12):
+    """Charge of each cycle: share of the step in settled charge, the rest from the cycle before."""
+    settled = compressed(errors, null, slope)
+    before = np.concatenate(([settled[0]], settled[:-1]))
+    return before + share * (settled - before)
+
+
+def test_estimated_null_between_points():
+    print("reading the null between the settled points around it")
+    errors = landing(LEVELS, late=0, drift=0, pull=0)
+    charges = lagging_charges(errors, -10.5e-12, share=1.0)
+    found = charge.estimated_null(errors, charges, LEVELS)
+    assert found == pytest.approx(charge.null_and_slope(*charge.settled_curve(errors, charges, LEVELS))[0])
+    assert found == pytest.approx(-10.5e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("null", [-19e-12, 20e-12])
+def test_estimated_null_beyond_either_end(null):
+    print(f"carrying a straight Q(e) on to its null at {null * 1e12:.0f} ps beyond the settled points")
+    levels = [-15e-12, -15e-12, -9e-12, -9e-12, -3e-12, -3e-12, 12e-12, 12e-12]
+    errors = np.array(levels)
+    found = charge.estimated_null(errors, 3e-5 * (errors - null), levels)
+    assert found == pytest.approx(null, abs=1e-16)
+
+
+@pytest.mark.parametrize("case", ["swapped", "two_nulls", "flat_end", "one_point"])
+def test_estimated_null_bad_input(case):
+    print(f"refusing a curve that is {case}")
+    levels = [-15e-12, -15e-12, -9e-12, -9e-12, -3e-12, -3e-12, 12e-12, 12e-12]
+    errors = np.array(levels)
+    charges = 3e-5 * (errors + 10e-12)
+    if case == "swapped":
+        charges = -charges
+    elif case == "two_nulls":
+        charges = np.array([-1, -1, 1, 1, -1, -1, 1, 1]) * 1e-16
+    elif case == "flat_end":
+        charges = np.array([2, 2, 2, 2, 3, 3, 4, 4]) * 1e-16
+    elif case == "one_point":
+        levels = [levels[0]] * len(levels)
+        errors = np.array(levels)
+    with pytest.raises(MeasurementError):
+        charge.estimated_null(errors, charges, levels)
+
+
+def test_first_pass_kept_where_it_serves_the_null():
+    print("keeping a first pass that lands within 1 ps around a null at -10 ps")
+    errors = landing(LEVELS, late=0.5e-12, drift=0.05e-12, pull=0.01)
+    charges = lagging_charges(errors, -10e-12)
+    assert charge.second_pass(errors, charges, LEVELS) is None
+
+
+@pytest.mark.parametrize("case", ["first_edge", "below", "above", "steps"])
+def test_placement_misses_each_reason(case):
+    print(f"naming a first pass that misses by {case}")
+    levels = [-15e-12, -15e-12, -9e-12, -9e-12, -3e-12, -3e-12, 12e-12, 12e-12, 12e-12]
+    errors = np.array(levels)
+    null = -10e-12
+    wanted = {"first_edge": "first edge", "below": "below the null", "above": "above the null",
+              "steps": "no step"}[case]
+    if case == "first_edge":
+        errors[0] += 2.5e-12
+    elif case == "below":
+        null = -16e-12
+    elif case == "above":
+        null = -1e-12
+    elif case == "steps":
+        levels = [-30e-12, -30e-12, -14e-12, -14e-12, 30e-12, 30e-12, -6e-12, -6e-12]
+        errors = np.array(levels)
+    misses = charge.placement_misses(errors, np.zeros_like(errors), levels, null)
+    print(misses)
+    assert len(misses) == 1 and wanted in misses[0]
+
+
+@pytest.mark.parametrize("levels_ps", [charge.LEVELS_PS, (-15, -15, -9, -9, -3, -3, 12, 12, 12)],
+                         ids=["gain", "noise_to_15ps"])
+def test_second_pass_lands_around_the_null(levels_ps):
+    print("placing again a run whose edges land 4 to 6 ps late around a null at -14.3 ps")
+    null = -14.3e-12
+    levels = [level * 1e-12 for level in levels_ps]
+    errors = landing(levels)
+    charges = lagging_charges(errors, null)
+
+    # The first pass does not serve the null
+    again = charge.second_pass(errors, charges, levels)
+    assert again is not None
+    print(again.misses)
+    assert "first edge lands +" in again.misses[0]
+    assert again.null_s == pytest.approx(null, abs=1.5e-12)
+    shift = again.null_s - charge.EXPECTED_NULL
+    assert again.levels == pytest.approx([level + shift for level in levels], abs=1e-18)
+
+    # Aimed off by each cycle's own miss, the second pass lands on its levels, off only by the pull of
+    # the pulser's delay over the distance that each edge moved
+    moved = np.array(again.levels)
+    errors = landing(again.targets)
+    print("second pass misses (ps): " + ", ".join(f"{miss * 1e12:.2f}" for miss in errors - moved))
+    assert errors - moved == pytest.approx(0.05 * (np.array(again.targets) - levels), abs=1e-18)
+    assert np.max(np.abs(errors - moved)) < 1e-12
+    charges = lagging_charges(errors, null)
+    assert charge.placement_misses(errors, charges, again.levels, null) == []
+    curve = charge.settled_curve(errors, charges, again.levels)
+    found, slope = charge.null_and_slope(*curve)
+    assert found == pytest.approx(null, abs=0.3e-12)
+    assert slope == pytest.approx(0.038e-15 / 1e-12, rel=0.05)
+    assert charge.settling_share(errors, charges, again.levels, curve, found) == pytest.approx(1.14, rel=0.03)
+
+
+def test_second_pass_moves_early_edges_too():
+    print("placing again a run whose edges land 3 ps early around a null at -6 ps")
+    errors = landing(LEVELS, late=-3e-12, drift=-0.1e-12, pull=0.0)
+    charges = lagging_charges(errors, -6e-12)
+    again = charge.second_pass(errors, charges, LEVELS)
+    assert again is not None and "first edge lands -" in again.misses[0]
+    assert np.array(again.targets) - np.array(again.levels) == pytest.approx(
+        3e-12 + 0.1e-12 * np.arange(len(LEVELS)), abs=1e-18)
+    assert again.levels[0] - LEVELS[0] == pytest.approx(again.null_s + 10e-12, abs=1e-18)

@@ -136,3 +136,25 @@ def test_device_jitter_splits_the_bias_source():
     assert found["a"] == pytest.approx(whole * math.sqrt(0.75), rel=1e-9)
     assert found["b"] == pytest.approx(whole * 0.5, rel=1e-9)
     assert math.hypot(found["a"], found["b"]) == pytest.approx(whole, rel=1e-9)
+
+
+def test_charge_levels_reach_past_the_slow_null():
+    print("charge run landing 4 ps late around a null at -14.3 ps")
+    from chobrel import charge
+
+    def settled(levels_ps):
+        levels = [level * 1e-12 for level in levels_ps]
+        errors = np.array(levels) + 4e-12
+        return errors, 0.038e-15 / 1e-12 * 20e-12 * np.tanh((errors + 14.3e-12) / 20e-12), levels
+
+    errors, charges, levels = settled(noise.CHARGE_LEVELS_PS)
+    null, slope = charge.null_and_slope(*charge.settled_curve(errors, charges, levels))
+    assert null == pytest.approx(-14.3e-12, abs=0.5e-12)
+    # A tanh over +/-12 ps fits a line a little under its slope at the centre
+    assert slope == pytest.approx(0.038e-15 / 1e-12, rel=0.08)
+    assert charge.placement_misses(errors, charges, levels, null, tolerance=5e-12) == []
+
+    # The levels that stopped at -15 ps never reach the null
+    errors, charges, levels = settled((-15, -15, -9, -9, -3, -3, 12, 12, 12))
+    with pytest.raises(MeasurementError, match="0 times"):
+        charge.null_and_slope(*charge.settled_curve(errors, charges, levels))
