@@ -72,12 +72,16 @@ capture-tt: all
 # Run the benches with nominal and doubled wire loads at every corner, outside CI, and report the change
 # signoff sim exits 1 where a row misses, so go on to the report, which fails where a run crashed or left a figure out
 WIRE_LOADS := cwire=0.15e-15,0.3e-15
+WIRE_BENCHES_tt := osc gain noise loop
+WIRE_BENCHES_ss := osc gain noise
+WIRE_BENCHES_ff := osc gain noise
 
-wire-loads: all
-	-signoff sim signoff/chobrel.toml osc gain noise loop --corner tt --at $(WIRE_LOADS) -j $(JOBS) --out build/wire_loads/tt
-	-signoff sim signoff/chobrel.toml osc gain noise --corner ss --at $(WIRE_LOADS) -j $(JOBS) --out build/wire_loads/ss
-	-signoff sim signoff/chobrel.toml osc gain noise --corner ff --at $(WIRE_LOADS) -j $(JOBS) --out build/wire_loads/ff
+wire-loads: wire-loads-tt wire-loads-ss wire-loads-ff
 	$(PY) -m chobrel.wire_loads build/wire_loads doc/wire_loads.rst doc/plots/wire_loads.png
+
+# Run one corner's benches at both loads; make -j 3 runs the corners side by side
+wire-loads-%: all
+	-signoff sim signoff/chobrel.toml $(WIRE_BENCHES_$*) --corner $* --at $(WIRE_LOADS) -j $(JOBS) --out build/wire_loads/$*
 
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 BLOCK_BENCHES := vco_bands vco_start bias_start pulser pump pump_dc filter divider prescaler pfd fll_pump fll_kick out_buffer

@@ -207,6 +207,13 @@ def list_table(header, rows, widths=None):
     return lines + [""]
 
 
+def limits_min_range_high():
+    """The range row's lower bound on band 31's high end, in GHz."""
+    with open(LIMITS, "rb") as file:
+        rows = {row["name"]: row for row in tomllib.load(file)["spec"]}
+    return rows["range_high"]["min"]
+
+
 def meaning(figures, forms):
     """The paragraph on what the doubled loads mean for a layout."""
     sentences = []
@@ -238,11 +245,21 @@ def meaning(figures, forms):
     if forms["doubled"] is None:
         sentences.append("The loop run with doubled loads at tt left no timing errors, so it gives no lock.")
     shift = f", while doubled loads move band 31's high end by at most {high:.2f} % here" if high is not None else ""
+    margin_text = ""
+    index = figure_index("range_high")
+    tops = [(figures[index, corner, load], corner, load) for corner in BENCHES for load in LOADS
+            if figures[index, corner, load] is not None]
+    if tops:
+        top, corner, load = min(tops)
+        bound = limits_min_range_high()
+        margin_text = (f" Band 31's high end is lowest at {corner} with {load} loads, {top:.3f} GHz, which is "
+                       f"{(top / bound - 1) * 100:.1f} % above the {bound:g} GHz that the range asks for, so a "
+                       f"ring at 0.8 of its schematic would miss the range by this arithmetic.")
     sentences.append("An extracted ring runs at 0.45 to 0.8 of its bare schematic's frequency on this kit "
                      f"(Kit, simulator and sign-off notes, section Circuit lessons){shift}. These runs are "
                      "therefore a mild stand-in for a layout. They show how the figures move with more wire "
                      "capacitance on the schematic, and they cannot show that the range rows hold on an extracted "
-                     "ring, which must be judged on its own netlist.")
+                     "ring, which must be judged on its own netlist." + margin_text)
     return " ".join(sentences)
 
 
@@ -257,8 +274,9 @@ def report(runs, figures, forms, problems, limits, corners):
              f"benches with ``cwire`` at {LOADS['nominal'] * 1e15:g} fF (nominal) and "
              f"{LOADS['doubled'] * 1e15:g} fF (doubled) in the same call and compares the two.", "",
              "Running the study", "-----------------", "",
-             "Run ``make wire-loads`` outside CI. For each corner it makes the ``signoff sim`` call below with "
-             "``-j $(JOBS)`` cores, each into its own folder, then writes this page. Because ``signoff sim`` "
+             "Run ``make -j 3 wire-loads`` outside CI. For each corner it makes the ``signoff sim`` call below "
+             "with ``-j $(JOBS)`` cores, each into its own folder, the three corners side by side, then writes "
+             "this page. Because ``signoff sim`` "
              "exits 1 where a row misses its limit, the target goes on to the report after each call. The "
              "report module, and with it the target, fails where a run crashed or printed no figure that the "
              "tables need, and the tables show such a figure as missing.", ""]
