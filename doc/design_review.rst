@@ -143,3 +143,48 @@ Findings of later work
      - serious
      - Not fixed in the cell. The fourth attempt, a 16 MOhm and 0.5 pF filter between bias_n and the fixed-share mirror with a bypass for the first 100 to 200 ns and a mirror chain 16 times wider, gives 2.86 ps at tt, 3.19 ps at ss and 2.74 ps at ff in a copy of the noise bench with later kicks, for about 1.2 mW more. It is kept as a candidate patch, because the gain and loop benches cannot yet measure a ring that settles over 50 ns (Random jitter set by the bias and ring_control, Benches that expect the ring settled within a few nanoseconds).
      - The noise bench prints ``rj_ps`` for each ratio and the worst ratio's share of each source (``bias_ps`` for this path), and breaks that down by block and device. It converges at ff since its cold-corner ``.noise`` decks use gmin stepping (No operating point for the noise bench at ff). The ``jitter`` row stands in the pending list.
+
+Wire loads and crossings
+------------------------
+
+The doubled wire-load study (``make -j 3 wire-loads``, Doubled wire loads in ``doc/``) runs the osc, gain and noise benches at every corner, and the loop bench at tt, with ``cwire`` at 0.15 and 0.3 fF. The crossing study (``make crossings``, Block benches at the crossing corners in ``doc/``) runs every block bench once at ss and -40 °C (ss_cold), ff at 125 °C and 0.665 V (ff_hot_low), ss with passives at -20 % and -10 % (ss_passives_low) and ff with passives at +20 % and +10 % (ff_passives_high). W rows come from the first study and X rows from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - At ss_cold the ``vco_bands`` and ``vco_start`` decks found no operating point for the disabled ring, whose nodes are set only by leakage, so the ring's rows had no figure there.
+     - major
+     - Both decks shunt every node with 10 GΩ, as the osc bench's decks did (Ring decks without an operating point at ss and -40 °C).
+     - At ss_cold the ring meets every row on the schematic: band 0 low end 2.050 GHz, band 31 high end 5.191 GHz, tuning 10.30 % and 9.96 %, start 8.47 ns (``make crossings`` on e3ef7ed). The figures at tt, ss and ff agree with the 1 TΩ decks to four digits. The row ``vco_start_slow_cold`` runs the start at ss and -40 °C in every sign-off.
+   * - X2
+     - At ss_passives_low band 0 tunes 5.41 % and band 31 5.20 % against 6 %. The bias unit follows its resistor (12.0 uA against 9.3 uA at ss) and raises the fixed share of the starving current.
+     - serious
+     - Not fixed (Band tuning short with slow transistors and low passives). The osc bench there still meets range, overlap and lock voltage.
+     - ``vco_bands`` at ss_passives_low in ``make crossings``, schematic. The case stands in the pending list (``crossing_ring_tuning``). It cannot be a row with an ``at`` setting, because ``signoff`` refuses ``rscale`` on a deck that never names it.
+   * - X3
+     - The hold droop is worst with ff transistors at 125 °C and 0.665 V, 10.44 mV against 1 mV, and reads 6.54 mV at ss_passives_low.
+     - serious
+     - Not fixed, for the reason of the ss row (Hold droop worst with fast transistors at 125 °C).
+     - ``pump`` in ``make crossings`` on e3ef7ed, schematic. The row ``hold_droop_fast_hot`` runs the case in every sign-off and stands in the pending list.
+   * - X4
+     - At ff_hot_low the pump's gm at trim code 1 was 4.18 % above a sixteenth of code 16 against 4 %, because the 30 off trim fins leak into their legs.
+     - minor
+     - The trim switches are 60 nm long, which balances their leakage against the live switch's resistance (Trim error at code 1, fast and hot). Moving rvt switches to the legs' foot was tried and broke ``pump_sign_early`` at ss.
+     - ``pump_dc`` gives 0.95 % at ff_hot_low and at most 2.67 % over the corners and crossings, with every pump row that was met still met (``signoff sim`` of ``pump_dc pump`` at tt, ss, ff and the four crossings, then ``make crossings`` on e3ef7ed). The gain bench at tt gives 7.54 to 8.04 MHz and at least 58.77°.
+   * - X5
+     - The preset step read -5.36 % at ss_passives_low and +2.50 % at ff_passives_high against ±2 %, because the ladder's end switches and resistors spread the same way there. The step sets the gain count and so the trim.
+     - major
+     - The ladder's end switches have three times the fins and its end resistors are 1205 Ω (Preset step out of range at the passive crossings).
+     - The ``filter`` bench gives -1.32 % to +1.31 % over tt, ss, ff and the four crossings, with at most 4.57 nA of leakage and 144 ns of settling (``make crossings`` on e3ef7ed, and ``signoff sim signoff/chobrel.toml filter`` at each corner). It runs only in ``make crossings`` at the passive crossings, for the ``rscale`` reason of X2.
+   * - X6
+     - In the gain bench's cold start (model) at ss_passives_low, N = 13, 14 and 16 never lock and N = 12 and 15 take 15.9 to 16.1 us; at ff_hot_low N = 14 and 15 take 16.05 us, against 10 us. The helper loop's damping falls to about 0.32 and 0.40.
+     - serious
+     - Not fixed (Cold start past 10 us at the crossings). Restoring the band's tuning range (X2) is the likelier mend, since the helper pump's current is near its ceiling.
+     - The gain bench at ss_passives_low and ff_hot_low on the tree of 62a075b, run once outside the make target, model figures. The case stands in the pending list (``crossing_cold_start``).

@@ -168,12 +168,15 @@ Both commands build the netlists and a Python environment in `build/` first. `.c
 | `make logic` | the logic bench, its cocotb cases around the plant and the reset test |
 | `make rtl-lint` | synthesises `chobrel_ctrl` with Yosys and checks the result |
 | `make capture-tt` | the capture sweep of the schematic at tt, outside CI |
+| `make -j 3 wire-loads` | the osc, gain and noise benches at every corner and the loop bench at tt with nominal and doubled wire loads, outside CI, and `doc/wire_loads.rst` with its plot |
+| `make crossings` | every block bench at the four crossing corners, outside CI, and `doc/crossings.rst` |
+| `make schematic-png` | the ring stage's schematic as `doc/plots/ring_stage.png` |
 
 To work on one bench, you can run it alone at one corner, for example `signoff sim signoff/chobrel.toml gain --corner ss`. Each run empties `build/signoff/chobrel.sim.BENCH` first.
 
 ## How the design is built
 
-Each leaf is an xschem schematic in `cells/`, with the reason for each size beside the device. `vco` and the top level `chobrel_pll` are hand-written SPICE in `spice/`. `make netlists` netlists every leaf with xschem and adds one `{cwire*cscale}` capacitor to vss on every internal net (`tools/wireload.py`). Resistors and capacitors are written `{value*rscale}` and `{value*cscale}`, so the corners carry the passives' spread. Junction capacitance comes from the BSIM-CMG geometry of each device.
+Each leaf is an xschem schematic in `cells/`, drawn as a circuit with its stacks between the rails and its pins on the edges, and with the reason for each size beside the device. `vco` and the top level `chobrel_pll` are hand-written SPICE in `spice/`. `make netlists` netlists every leaf with xschem and adds one `{cwire*cscale}` capacitor to vss on every internal net (`tools/wireload.py`). Resistors and capacitors are written `{value*rscale}` and `{value*cscale}`, so the corners carry the passives' spread. Junction capacitance comes from the BSIM-CMG geometry of each device.
 
 | path | contents |
 |---|---|
