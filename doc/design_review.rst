@@ -188,3 +188,18 @@ The doubled wire-load study (``make -j 3 wire-loads``, Doubled wire loads in ``d
      - serious
      - Not fixed (Cold start past 10 us at the crossings). Restoring the band's tuning range (X2) is the likelier mend, since the helper pump's current is near its ceiling.
      - The gain bench at ss_passives_low and ff_hot_low on the tree of 62a075b, run once outside the make target, model figures. The case stands in the pending list (``crossing_cold_start``).
+   * - W1
+     - With doubled wire loads the phase-step response of the transistor loop at tt is 30.4 % of the step from the model's, against 20 % (16.8 % with nominal loads). The transistor loop starts more slowly and settles about 2 ps from the model's lock point, as at ss with nominal loads.
+     - major
+     - Not fixed (Model and transistors apart with doubled wire loads). The model needs the ring's dynamic Kvco in the loop, as the ss row does.
+     - ``loop`` bench at tt in ``make -j 3 wire-loads`` on a clean clone of 9fea9cf, whole transistor deck, 111 locked cycles at both loads. The case stands in the pending list (``wire_loads_model_agreement``).
+   * - W2
+     - With doubled wire loads at ss the gain and noise benches stopped, because the charge run placed its edges 4 to 6 ps late and its levels never reached the detector's null (about -13.6 ps).
+     - major
+     - A charge run whose first pass misses its null by more than 2 ps, or has no settled point on one side of it, is run once more around the null found, with each edge aimed off by its own miss. The noise bench's levels reach -21 ps (Charge runs miss the null with doubled wire loads).
+     - With doubled loads at ss the second pass lands within 0.3 ps, and the gain bench gives 7.41 to 8.37 MHz and 57.6°, the noise bench 18.27 ps (``make -j 3 wire-loads`` on 9fea9cf, model on the schematic's runs). At nominal loads no second pass runs, and the gain figures are unchanged. ``tests/test_charge.py`` places runs 4 to 6 ps late round a -14.3 ps null.
+   * - W3
+     - Band 31's high end is lowest at ss with doubled loads, 5.037 GHz, 4.9 % above 4.8 GHz (5.084 GHz and 5.9 % nominal). An extracted ring runs at 0.45 to 0.8 of its schematic, so the range would miss on a layout.
+     - serious
+     - Not fixed. The band plan needs margin at its top for extraction, for example a smaller bank unit or a lighter starve at the top codes.
+     - ``osc`` bench in ``make -j 3 wire-loads`` on 9fea9cf, schematic, and the arithmetic in Doubled wire loads. The case stands in the pending list (``band_plan_extraction``).
