@@ -208,24 +208,24 @@ C {asap7/nfet.sym} 1100 200 0 0 {name=N_tail_diode_nfet model=nmos_lvt l=200n nf
 C {asap7/nfet.sym} 3600 800 0 0 {name=N_foot_nfet model=nmos_rvt l=20n nfin=16}
 C {asap7/nfet.sym} 2160 320 0 0 {name=N_input_p_nfet model=nmos_slvt l=20n nfin=32}
 C {asap7/nfet.sym} 5080 320 0 1 {name=N_input_n_nfet model=nmos_slvt l=20n nfin=32}
-C {asap7/nfet.sym} 2320 480 0 0 {name=N_switch0_p_nfet model=nmos_lvt l=60n nfin=1}
-C {asap7/nfet.sym} 4920 480 0 1 {name=N_switch0_n_nfet model=nmos_lvt l=60n nfin=1}
+C {asap7/nfet.sym} 2320 480 0 0 {name=N_switch0_p_nfet model=nmos_lvt l=40n nfin=1}
+C {asap7/nfet.sym} 4920 480 0 1 {name=N_switch0_n_nfet model=nmos_lvt l=40n nfin=1}
 C {asap7/res.sym} 2340 620 0 0 {name=R_leg0_p value="\{7.76meg*rscale\}"}
 C {asap7/res.sym} 4900 620 0 1 {name=R_leg0_n value="\{7.76meg*rscale\}"}
-C {asap7/nfet.sym} 2590 480 0 0 {name=N_switch1_p_nfet model=nmos_lvt l=60n nfin=2}
-C {asap7/nfet.sym} 4650 480 0 1 {name=N_switch1_n_nfet model=nmos_lvt l=60n nfin=2}
+C {asap7/nfet.sym} 2590 480 0 0 {name=N_switch1_p_nfet model=nmos_lvt l=40n nfin=2}
+C {asap7/nfet.sym} 4650 480 0 1 {name=N_switch1_n_nfet model=nmos_lvt l=40n nfin=2}
 C {asap7/res.sym} 2610 620 0 0 {name=R_leg1_p value="\{3.88meg*rscale\}"}
 C {asap7/res.sym} 4630 620 0 1 {name=R_leg1_n value="\{3.88meg*rscale\}"}
-C {asap7/nfet.sym} 2860 480 0 0 {name=N_switch2_p_nfet model=nmos_lvt l=60n nfin=4}
-C {asap7/nfet.sym} 4380 480 0 1 {name=N_switch2_n_nfet model=nmos_lvt l=60n nfin=4}
+C {asap7/nfet.sym} 2860 480 0 0 {name=N_switch2_p_nfet model=nmos_lvt l=40n nfin=4}
+C {asap7/nfet.sym} 4380 480 0 1 {name=N_switch2_n_nfet model=nmos_lvt l=40n nfin=4}
 C {asap7/res.sym} 2880 620 0 0 {name=R_leg2_p value="\{1.94meg*rscale\}"}
 C {asap7/res.sym} 4360 620 0 1 {name=R_leg2_n value="\{1.94meg*rscale\}"}
-C {asap7/nfet.sym} 3130 480 0 0 {name=N_switch3_p_nfet model=nmos_lvt l=60n nfin=8}
-C {asap7/nfet.sym} 4110 480 0 1 {name=N_switch3_n_nfet model=nmos_lvt l=60n nfin=8}
+C {asap7/nfet.sym} 3130 480 0 0 {name=N_switch3_p_nfet model=nmos_lvt l=40n nfin=8}
+C {asap7/nfet.sym} 4110 480 0 1 {name=N_switch3_n_nfet model=nmos_lvt l=40n nfin=8}
 C {asap7/res.sym} 3150 620 0 0 {name=R_leg3_p value="\{970k*rscale\}"}
 C {asap7/res.sym} 4090 620 0 1 {name=R_leg3_n value="\{970k*rscale\}"}
-C {asap7/nfet.sym} 3400 480 0 0 {name=N_switch4_p_nfet model=nmos_lvt l=60n nfin=16}
-C {asap7/nfet.sym} 3840 480 0 1 {name=N_switch4_n_nfet model=nmos_lvt l=60n nfin=16}
+C {asap7/nfet.sym} 3400 480 0 0 {name=N_switch4_p_nfet model=nmos_lvt l=40n nfin=16}
+C {asap7/nfet.sym} 3840 480 0 1 {name=N_switch4_n_nfet model=nmos_lvt l=40n nfin=16}
 C {asap7/res.sym} 3420 620 0 0 {name=R_leg4_p value="\{485k*rscale\}"}
 C {asap7/res.sym} 3820 620 0 1 {name=R_leg4_n value="\{485k*rscale\}"}
 C {asap7/pfet.sym} 2160 180 0 0 {name=N_load_a_top_pfet model=pmos_slvt l=20n nfin=32}
@@ -345,37 +345,37 @@ T {2 fins, 40 nm: copies 5 uA into the tail
 diode} 1130 82 0 0 0.2 0.2 {}
 T {33 fins, 200 nm: moderate inversion, and
 the follower tail copies it four times} 1130 222 0 0 0.2 0.2 {}
-T {1 fin, 60 nm: a fixed share of the leg's
-resistor. At 125 C the off legs' leakage
-offsets the weak gate drive at low codes} 2350 512 0 0 0.2 0.2 {}
+T {1 fin, 40 nm: the on-resistance stays a
+fixed share of the leg's resistor, and the
+long channel holds off leakage at 125 C} 2350 512 0 0 0.2 0.2 {}
 T {7.76meg: 16 times the largest leg, so
 conductance and current follow the code} 2350 636 0 0 0.2 0.2 {}
 T {matches the other half} 4884 512 0 1 0.2 0.2 {}
 T {matches the other half} 4884 636 0 1 0.2 0.2 {}
-T {2 fins, 60 nm: a fixed share of the leg's
-resistor. At 125 C the off legs' leakage
-offsets the weak gate drive at low codes} 2620 512 0 0 0.2 0.2 {}
+T {2 fins, 40 nm: the on-resistance stays a
+fixed share of the leg's resistor, and the
+long channel holds off leakage at 125 C} 2620 512 0 0 0.2 0.2 {}
 T {3.88meg: 8 times the largest leg, so
 conductance and current follow the code} 2620 636 0 0 0.2 0.2 {}
 T {matches the other half} 4614 512 0 1 0.2 0.2 {}
 T {matches the other half} 4614 636 0 1 0.2 0.2 {}
-T {4 fins, 60 nm: a fixed share of the leg's
-resistor. At 125 C the off legs' leakage
-offsets the weak gate drive at low codes} 2890 512 0 0 0.2 0.2 {}
+T {4 fins, 40 nm: the on-resistance stays a
+fixed share of the leg's resistor, and the
+long channel holds off leakage at 125 C} 2890 512 0 0 0.2 0.2 {}
 T {1.94meg: 4 times the largest leg, so
 conductance and current follow the code} 2890 636 0 0 0.2 0.2 {}
 T {matches the other half} 4344 512 0 1 0.2 0.2 {}
 T {matches the other half} 4344 636 0 1 0.2 0.2 {}
-T {8 fins, 60 nm: a fixed share of the leg's
-resistor. At 125 C the off legs' leakage
-offsets the weak gate drive at low codes} 3160 512 0 0 0.2 0.2 {}
+T {8 fins, 40 nm: the on-resistance stays a
+fixed share of the leg's resistor, and the
+long channel holds off leakage at 125 C} 3160 512 0 0 0.2 0.2 {}
 T {970k: 2 times the largest leg, so
 conductance and current follow the code} 3160 636 0 0 0.2 0.2 {}
 T {matches the other half} 4074 512 0 1 0.2 0.2 {}
 T {matches the other half} 4074 636 0 1 0.2 0.2 {}
-T {16 fins, 60 nm: a fixed share of the leg's
-resistor. At 125 C the off legs' leakage
-offsets the weak gate drive at low codes} 3430 512 0 0 0.2 0.2 {}
+T {16 fins, 40 nm: the on-resistance stays a
+fixed share of the leg's resistor, and the
+long channel holds off leakage at 125 C} 3430 512 0 0 0.2 0.2 {}
 T {485k: with the input device's 1/gm of
 about 50k, gm is 1.87 uA/V at code 16,
 and each side carries 0.55 uA} 3430 636 0 0 0.2 0.2 {}

@@ -174,10 +174,10 @@ The doubled wire-load study (``make -j 3 wire-loads``, Doubled wire loads in ``d
      - Not fixed, for the reason of the ss row (Hold droop worst with fast transistors at 125 °C).
      - ``pump`` in ``make crossings`` on e3ef7ed, schematic. The row ``hold_droop_fast_hot`` runs the case in every sign-off and stands in the pending list.
    * - X4
-     - At ff_hot_low the pump's gm at trim code 1 was 4.18 % above a sixteenth of code 16 against 4 %, because the 30 off trim fins leak into their legs.
+     - At ff_hot_low the pump's gm at trim code 1 is 4.18 % above a sixteenth of code 16 against 4 %, because the 30 off trim fins leak into their legs.
      - minor
-     - The trim switches are 60 nm long, which balances their leakage against the live switch's resistance (Trim error at code 1, fast and hot). Moving rvt switches to the legs' foot was tried and broke ``pump_sign_early`` at ss.
-     - ``pump_dc`` gives 0.95 % at ff_hot_low and at most 2.67 % over the corners and crossings, with every pump row that was met still met (``signoff sim`` of ``pump_dc pump`` at tt, ss, ff and the four crossings, then ``make crossings`` on e3ef7ed). The gain bench at tt gives 7.54 to 8.04 MHz and at least 58.77°.
+     - Not fixed (Trim error at code 1, fast and hot). Trim switches at 60 nm balance the leakage against the live switch's resistance and gave 0.95 %, but the loop bench's charge pre-run at ff then found no operating point, so they were taken back. Rvt switches at the legs' foot broke ``pump_sign_early`` at ss.
+     - ``pump_dc`` in ``make crossings`` on e3ef7ed, schematic, with the 60 nm switches; the whole sign-off of a48a7d2 and ``signoff sim signoff/chobrel.toml loop --corner ff`` showed the stopped pre-run. The case stands in the pending list (``crossing_trim``).
    * - X5
      - The preset step read -5.36 % at ss_passives_low and +2.50 % at ff_passives_high against ±2 %, because the ladder's end switches and resistors spread the same way there. The step sets the gain count and so the trim.
      - major

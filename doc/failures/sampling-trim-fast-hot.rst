@@ -109,3 +109,8 @@ switches' figures from ``--out /work/runs/trim_attempt1_signoff``. The gain
 figures come from ``signoff sim signoff/chobrel.toml gain --corner tt -j 1
 --out /work/runs/trim_gain_tt``, against ``/work/runs/filter_gain_tt`` before
 the change. All figures are on the schematic.
+
+Taken back
+----------
+
+With the 60 nm switches, the loop bench at ff stopped in its charge pre-run: ngspice found no operating point for the deck with the ring disabled ("Transient op failed, timestep too small", after dynamic gmin, true gmin and source stepping had failed). The same deck with the switches at 40 nm finds it, and so does the gain bench's charge pre-run at ff with 60 nm (whole sign-off of a48a7d2, and ``signoff sim signoff/chobrel.toml loop --corner ff`` after it). The switches are back at 40 nm, so the trim error at ff_hot_low is again 4.18 %, and the case stands in the pending list. The 60 nm switches remain the mend once the loop deck's operating point at -40 °C is made robust to them.

@@ -131,7 +131,7 @@ No analog block has a layout yet, so the layout risk is judged with every wire l
 
 Every row that holds with nominal loads holds with doubled loads except the loop's agreement with the model at tt, which stands in the pending list. Doubled loads move band 31's top by less than 1 %, while an extracted ring runs at 0.45 to 0.8 of its schematic, so the 4.9 % margin at ss is too small for a layout. That margin is also on the pending list.
 
-The corners are closed. `make crossings` runs every block bench once at the crossings of the specification's ranges: ss at -40 °C, ff at 125 °C and 0.665 V, ss with passives at -20 % and -10 %, and ff with passives at +20 % and +10 %. It writes Block benches at the crossing corners in `doc/`, and took 10.2 minutes of wall time and 27.2 CPU minutes on a clean clone of e3ef7ed with four jobs. The ring's decks, the preset ladder and the pump's trim switches were mended for it. Two cases are kept as rows of every sign-off (`vco_start_slow_cold`, `hold_droop_fast_hot`). The band's tuning range and the cold start with low passives stand in the pending list with their figures, as does the hold droop. The review table gives each finding as W1 to W3 and X1 to X6.
+The corners are closed. `make crossings` runs every block bench once at the crossings of the specification's ranges: ss at -40 °C, ff at 125 °C and 0.665 V, ss with passives at -20 % and -10 %, and ff with passives at +20 % and +10 %. It writes Block benches at the crossing corners in `doc/`, and took 10.2 minutes of wall time and 27.2 CPU minutes on a clean clone of e3ef7ed with four jobs. The ring's decks and the preset ladder were mended for it. Two cases are kept as rows of every sign-off (`vco_start_slow_cold`, `hold_droop_fast_hot`). The band's tuning range and the cold start with low passives, the pump's trim error at code 1 with fast transistors at 125 °C and the hold droop stand in the pending list with their figures. The review table gives each finding as W1 to W3 and X1 to X6.
 
 ### Blocks, schematic, block benches
 
@@ -153,7 +153,7 @@ The corners are closed. `make crossings` runs every block bench once at the cros
 | divider ratio at code 2, 5.76 GHz clock | `divider` | 14 | 14 | 14 |
 | out_buffer duty error on 50 fF | `out_buffer` | 0.47 points | 0.11 points | 0.53 points |
 
-The loop filter's ladder end switches and the pump's trim switches were changed later for the crossings. Their own runs give a preset step of -0.04 to +0.66 % and a pump gm at trim 16 of 1.868, 1.506 and 2.384 uA/V at tt, ss and ff, with the droop at 0.21, 5.97 and 0.70 mV (`signoff sim signoff/chobrel.toml filter` and `pump_dc pump` at each corner). These figures were made by `signoff sim` runs of the block benches before the helper pump's idle path, the pump's mirror-loaded dump follower and the new `fll_kick` and `pump_zero_charge` rows went in. The whole sign-off on this tree reran every block bench and met every block row except the hold droop at ss (6.00 mV), with the pump's offset at most 21.7 nA, its zero-input charge at most 0.022 fC and the ring start at most 9.24 ns. The buffer bench with ten mismatch seeds, which holds the stretch duty-cycle row, is not built yet.
+The loop filter's ladder end switches were changed later for the crossings. Its own runs give a preset step of -0.04 to +0.66 % at tt, ss and ff (`signoff sim signoff/chobrel.toml filter` at each corner). These figures were made by `signoff sim` runs of the block benches before the helper pump's idle path, the pump's mirror-loaded dump follower and the new `fll_kick` and `pump_zero_charge` rows went in. The whole sign-off on this tree reran every block bench and met every block row except the hold droop at ss (6.00 mV), with the pump's offset at most 21.7 nA, its zero-input charge at most 0.022 fC and the ring start at most 9.24 ns. The buffer bench with ten mismatch seeds, which holds the stretch duty-cycle row, is not built yet.
 
 ## Tools
 
