@@ -167,17 +167,17 @@ The doubled wire-load study (``make -j 3 wire-loads``, Doubled wire loads in ``d
      - At ss_passives_low band 0 tunes 5.41 % and band 31 5.20 % against 6 %. The bias unit follows its resistor (12.0 uA against 9.3 uA at ss) and raises the fixed share of the starving current.
      - serious
      - Not fixed (Band tuning short with slow transistors and low passives). The osc bench there still meets range, overlap and lock voltage.
-     - ``vco_bands`` at ss_passives_low in ``make crossings``, schematic. The case stands in the pending list (``crossing_ring_tuning``). It cannot be a row with an ``at`` setting, because ``signoff`` refuses ``rscale`` on a deck that never names it.
+     - ``vco_bands`` at ss_passives_low in ``make crossings`` on 5c56288, schematic. The case stands in the pending list (``crossing_ring_tuning``). It cannot be a row with an ``at`` setting, because ``signoff`` refuses ``rscale`` on a deck that never names it.
    * - X3
-     - The hold droop is worst with ff transistors at 125 °C and 0.665 V, 10.44 mV against 1 mV, and reads 6.54 mV at ss_passives_low.
+     - The hold droop is worst with ff transistors at 125 °C and 0.665 V, 10.52 mV against 1 mV, and reads 6.58 mV at ss_passives_low.
      - serious
      - Not fixed, for the reason of the ss row (Hold droop worst with fast transistors at 125 °C).
-     - ``pump`` in ``make crossings`` on e3ef7ed, schematic. The row ``hold_droop_fast_hot`` runs the case in every sign-off and stands in the pending list.
+     - ``pump`` in ``make crossings`` on 5c56288, schematic. The row ``hold_droop_fast_hot`` runs the case in every sign-off and stands in the pending list.
    * - X4
      - At ff_hot_low the pump's gm at trim code 1 is 4.18 % above a sixteenth of code 16 against 4 %, because the 30 off trim fins leak into their legs.
      - minor
      - Not fixed (Trim error at code 1, fast and hot). Trim switches at 60 nm balance the leakage against the live switch's resistance and gave 0.95 %, but the loop bench's charge pre-run at ff then found no operating point, so they were taken back. Rvt switches at the legs' foot broke ``pump_sign_early`` at ss.
-     - ``pump_dc`` in ``make crossings`` on e3ef7ed, schematic, with the 60 nm switches; the whole sign-off of a48a7d2 and ``signoff sim signoff/chobrel.toml loop --corner ff`` showed the stopped pre-run. The case stands in the pending list (``crossing_trim``).
+     - ``pump_dc`` in ``make crossings`` on 5c56288 (4.18 %), schematic, and on e3ef7ed with the 60 nm switches (0.95 %); the whole sign-off of a48a7d2 and ``signoff sim signoff/chobrel.toml loop --corner ff`` showed the stopped pre-run. The case stands in the pending list (``crossing_trim``).
    * - X5
      - The preset step read -5.36 % at ss_passives_low and +2.50 % at ff_passives_high against ±2 %, because the ladder's end switches and resistors spread the same way there. The step sets the gain count and so the trim.
      - major

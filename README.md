@@ -131,7 +131,7 @@ No analog block has a layout yet, so the layout risk is judged with every wire l
 
 Every row that holds with nominal loads holds with doubled loads except the loop's agreement with the model at tt, which stands in the pending list. Doubled loads move band 31's top by less than 1 %, while an extracted ring runs at 0.45 to 0.8 of its schematic, so the 4.9 % margin at ss is too small for a layout. That margin is also on the pending list.
 
-The corners are closed. `make crossings` runs every block bench once at the crossings of the specification's ranges: ss at -40 °C, ff at 125 °C and 0.665 V, ss with passives at -20 % and -10 %, and ff with passives at +20 % and +10 %. It writes Block benches at the crossing corners in `doc/`, and took 10.2 minutes of wall time and 27.2 CPU minutes on a clean clone of e3ef7ed with four jobs. The ring's decks and the preset ladder were mended for it. Two cases are kept as rows of every sign-off (`vco_start_slow_cold`, `hold_droop_fast_hot`). The band's tuning range and the cold start with low passives, the pump's trim error at code 1 with fast transistors at 125 °C and the hold droop stand in the pending list with their figures. The review table gives each finding as W1 to W3 and X1 to X6.
+The corners are closed. `make crossings` runs every block bench once at the crossings of the specification's ranges: ss at -40 °C, ff at 125 °C and 0.665 V, ss with passives at -20 % and -10 %, and ff with passives at +20 % and +10 %. It writes Block benches at the crossing corners in `doc/`, and took 20.9 minutes of wall time and 32.6 CPU minutes on a clean clone of 5c56288 with two jobs, beside a whole sign-off. The ring's decks and the preset ladder were mended for it. Two cases are kept as rows of every sign-off (`vco_start_slow_cold`, `hold_droop_fast_hot`). The band's tuning range and the cold start with low passives, the pump's trim error at code 1 with fast transistors at 125 °C and the hold droop stand in the pending list with their figures. The review table gives each finding as W1 to W3 and X1 to X6.
 
 ### Blocks, schematic, block benches
 
