@@ -28,7 +28,7 @@ Chobrel is an integer-N sub-sampling PLL for the write and strobe clocks of a DR
 
 ## Results
 
-Each figure below names the bench that made it, run as `signoff sim signoff/chobrel.toml BENCH --corner CORNER`, and says whether it comes from the schematic netlists with wire loads or from the phase-domain model. Model figures take their parameters from the same bench's schematic runs at that corner. A cell reads "not run" where this tree has no run at that corner, and "stopped" where the bench ran and ended without the figure. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 % and +10 %) and ff (0.735 V, -40 °C, passives -20 % and -10 %). The whole sign-off, `.ci/run` on a clean clone of this tree with an empty HOME, ended SIGNOFF OPEN: every row and fault passed except those on the pending list (`signoff/pending`), which are jitter, model agreement at ss, hold droop at ss and the logic flow's three rows. It gave the same figures as the bench runs below, took 34.5 minutes of wall time on 8 cores and 136.5 CPU minutes in all, and its three faults were each caught.
+Each figure below names the bench that made it, run as `signoff sim signoff/chobrel.toml BENCH --corner CORNER`, and says whether it comes from the schematic netlists with wire loads or from the phase-domain model. Model figures take their parameters from the same bench's schematic runs at that corner. A cell reads "not run" where this tree has no run at that corner, and "stopped" where the bench ran and ended without the figure. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 % and +10 %) and ff (0.735 V, -40 °C, passives -20 % and -10 %). The whole sign-off, `.ci/run` on a clean clone of 5c56288 with an empty HOME, ended SIGNOFF OPEN: 80 of 87 rows and all three faults passed, and every row that failed is on the pending list (`signoff/pending`), which are jitter, model agreement at ss, hold droop at ss and at ff with 125 °C and 0.665 V, and the logic flow's three rows. It took 40.8 minutes of wall time on 8 cores and 157.8 CPU minutes, while `make crossings` ran beside it on two cores. The loop bench gave 111 locked cycles at every corner, a spur of -69.8, -79.8 and -53.9 dBc and a model agreement of 17.3, 27.3 and 15.1 % at tt, ss and ff.
 
 ### Oscillator, schematic, `osc` bench
 
