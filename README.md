@@ -116,7 +116,7 @@ The short transistor run of the pfd, helper pump, sampler, pump, filter and osci
 
 ### Wire loads and crossings, schematic and model
 
-No analog block has a layout yet, so the layout risk is judged with every wire load doubled. `make -j 3 wire-loads` runs the osc, gain and noise benches at every corner and the loop bench at tt with `cwire` at 0.15 fF and at 0.3 fF, and writes Doubled wire loads in `doc/`. On a clean clone of 9fea9cf it took 29.9 minutes of wall time and 115.1 CPU minutes.
+No analog block has a layout yet, so the layout risk is judged with every wire load doubled. `make -j 3 wire-loads` runs the osc, gain and noise benches at every corner and the loop bench at tt with `cwire` at 0.15 fF and at 0.3 fF, and writes Doubled wire loads in `doc/`. On a clean clone of 9fea9cf it took 29.9 minutes of wall time and 115.1 CPU minutes. That tree had the pump's trim switches at 60 nm, which were taken back afterwards (Trim error at code 1, fast and hot), so the study has not been rerun on the present pump.
 
 | Figure with doubled loads | Bench | tt | ss | ff |
 |---|---|---|---|---|
