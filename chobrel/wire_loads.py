@@ -207,14 +207,7 @@ def list_table(header, rows, widths=None):
     return lines + [""]
 
 
-def limits_min_range_high():
-    """The range row's lower bound on band 31's high end, in GHz."""
-    with open(LIMITS, "rb") as file:
-        rows = {row["name"]: row for row in tomllib.load(file)["spec"]}
-    return rows["range_high"]["min"]
-
-
-def meaning(figures, forms):
+def meaning(figures, forms, limits):
     """The paragraph on what the doubled loads mean for a layout."""
     sentences = []
     (bandwidth, lack_bandwidth), (margin, lack_margin) = (largest_change(figures, ("bandwidth",), True),
@@ -251,7 +244,7 @@ def meaning(figures, forms):
             if figures[index, corner, load] is not None]
     if tops:
         top, corner, load = min(tops)
-        bound = limits_min_range_high()
+        bound = limits["range_high"]["min"]
         margin_text = (f" Band 31's high end is lowest at {corner} with {load} loads, {top:.3f} GHz, which is "
                        f"{(top / bound - 1) * 100:.1f} % above the {bound:g} GHz that the range asks for, so a "
                        f"ring at 0.8 of its schematic would miss the range by this arithmetic.")
@@ -334,7 +327,7 @@ def report(runs, figures, forms, problems, limits, corners):
               ".. image:: plots/wire_loads.png", "   :alt: band ends at tt, nominal and doubled wire loads", ""]
 
     # Meaning and anything missing
-    lines += ["What it means for a layout", "--------------------------", "", meaning(figures, forms), ""]
+    lines += ["What it means for a layout", "--------------------------", "", meaning(figures, forms, limits), ""]
     if problems:
         lines += ["Missing", "-------", "", "The study is incomplete, so ``make wire-loads`` failed:", "",
                   *(f"- {problem}" for problem in problems), ""]
