@@ -10,7 +10,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.spice)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(LEVELS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard xschem/asap7/*.sym) xschem/xschemrc
 
-.PHONY: all netlists venv test pytest signoff pending loop-tt loop-ff-whole osc-tt capture-tt wire-loads crossings logic rtl-lint schematic-png clean
+.PHONY: all netlists venv test pytest signoff pending library bringup loop-tt loop-ff-whole osc-tt capture-tt wire-loads crossings logic rtl-lint schematic-png block-diagram datasheet clean
 .SECONDARY:
 
 all: netlists venv
@@ -48,7 +48,7 @@ pending:
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 
-test: pytest pending signoff
+test: pytest pending bringup signoff
 
 # Run the locked loop at the typical corner and plot its lock transient beside the model's
 # signoff sim exits 1 where a row misses, so go on to the plot, which fails where the run wrote no edge errors
@@ -102,6 +102,22 @@ crossings: all
 logic: venv
 	$(PY) -m chobrel.logic
 
+# Build the bring-up library with g++, as C++ so that one build serves C and C++ hosts
+LIBRARY := build/bringup/libchobrel_bringup.so
+
+library: $(LIBRARY)
+
+$(LIBRARY): $(wildcard bringup/*.c) bringup/chobrel_bringup.h
+	@mkdir -p $(@D)
+	g++ -x c++ -O2 -fPIC -shared -Wall -Wextra -Werror -o $@ $(filter %.c,$^)
+
+# Run the library's smoke test in C, then its cases in cocotb around the plant
+bringup: library venv
+	g++ -x c++ -O2 -Wall -Wextra -Werror -Ibringup -o build/bringup/smoke tests/bringup/smoke.c \
+	  -x none -Wl,-rpath,$(abspath build/bringup) -Lbuild/bringup -lchobrel_bringup
+	build/bringup/smoke
+	$(PY) -m chobrel.bringup
+
 # Synthesise the control logic with yosys to show that it maps
 rtl-lint:
 	yosys -q -p "read_slang rtl/chobrel_pkg.sv $(filter-out rtl/chobrel_pkg.sv,$(wildcard rtl/*.sv)) --top chobrel_ctrl; synth -top chobrel_ctrl; check -assert"
@@ -109,6 +125,18 @@ rtl-lint:
 # Draw the ring stage schematic for the datasheet
 schematic-png: venv
 	$(PY) tools/schematic_png.py cells/ring_stage.sch doc/plots/ring_stage.png
+
+# Draw the block diagram for the datasheet
+block-diagram: venv
+	$(PY) tools/block_diagram.py doc/plots/block_diagram.png
+
+# Write the datasheet's results table from a whole sign-off's figures, named by RUN
+# For example: make datasheet RUN="whole sign-off of 5c56288"
+DATASHEET_VALUES ?= build/signoff/chobrel/spec/values.csv
+
+datasheet: venv
+	@test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="whole sign-off of COMMIT"'; exit 1; }
+	$(PY) -m chobrel.datasheet $(DATASHEET_VALUES) doc/datasheet_table.rst --run "$(RUN)"
 
 clean:
 	rm -rf build

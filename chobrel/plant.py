@@ -137,7 +137,9 @@ class Plant:
     qualified pulse from the period's start, the sampler's charge at td. The
     ring's phase is kept in ring cycles, so the edges it hands to the logic
     are counted exactly. sampler_null_cycles places the sampler's lock point
-    after the divided edge, in ring cycles.
+    after the divided edge, in ring cycles. drift is a fractional change of
+    the ring's frequency at fixed codes, as a change of temperature gives,
+    and can be changed between periods.
     """
 
     def __init__(self, corner, reference_hz=counting.REFERENCE_HZ, sampler_gain=1.0,
@@ -148,6 +150,7 @@ class Plant:
         self.sampler_gain = sampler_gain
         self.sampler_null_cycles = sampler_null_cycles
         self.offset_sign = offset_sign
+        self.drift = 0.0
         self.vctrl = 0.0
         self.c1_voltage = 0.0
         self.theta = 0.0
@@ -180,7 +183,7 @@ class Plant:
         return self.propagators[key] @ state
 
     def frequency(self, band, vctrl):
-        return frequency(self.corner, band, vctrl)
+        return frequency(self.corner, band, vctrl) * (1 + self.drift)
 
     def slip(self, ring_cycles):
         """Move the ring's phase back by whole ring cycles, as a sampler slip does."""

@@ -179,3 +179,31 @@ def test_reference_missing_pumps_down():
         model.step(codes, reference=False)
     assert model.vctrl < before - 0.01
     assert model.fired
+
+
+def test_drift_scales_the_ring():
+    print("a frequency drift of +-3 % moves the counts and leaves the codes' frequency alone")
+    tt = corner()
+    codes = plant.Codes(band=16, ratio_code=2, en_bias=True, en_ring=True, en_divider=True,
+                        en_prescaler=True, preset_mid=True)
+    ring = plant.frequency(tt, 16, tt.presets_v[1])
+    counts = {}
+    for drift in (-0.03, 0.0, 0.03):
+        model = plant.Plant(tt)
+        model.drift = drift
+        run(model, codes, 100)
+        counts[drift], _ = run(model, codes, 64)
+        assert model.frequency(16, tt.presets_v[1]) == pytest.approx(ring * (1 + drift), rel=1e-12)
+        assert counts[drift] in counting.count_bounds(ring * (1 + drift), 64)
+    assert counts[-0.03] < counts[0.0] < counts[0.03]
+    assert plant.frequency(tt, 16, tt.presets_v[1]) == ring
+
+
+def test_no_drift_leaves_the_ring_as_it_was():
+    print("with drift left at zero the plant's ring is exactly the band model's")
+    tt = corner()
+    model = plant.Plant(tt)
+    assert model.drift == 0.0
+    for band in (0, 9, 31):
+        for vctrl in (0.1, 0.35, 0.6):
+            assert model.frequency(band, vctrl) == plant.frequency(tt, band, vctrl)
