@@ -1,0 +1,422 @@
+Chobrel datasheet
+=================
+
+Chobrel is an integer-N sub-sampling PLL that clocks the write and strobe timing of a DRAM PHY on ASAP7. It multiplies a 300 MHz reference by an integer N from 12 to 16 and delivers 3.6 to 4.8 GHz on ``clk_out``. It runs from one 0.7 V supply (0.665 to 0.735 V) between -40 and 125 °C.
+
+In normal operation you program N over APB and write a start command. The control logic then enables the analog blocks, picks one of 32 oscillator bands by counting the ring against the reference, measures the oscillator gain and sets the pump trim, and hands the loop to the sampler. Once locked, the reference samples the ring's differential output directly, so no divider sits in the locked path and the detector's gain is the ring's slew at the sampling instant. The logic keeps watching the lock and searches again by itself when the lock is lost.
+
+The pump's 5-bit current trim is set at every start from a gain count between two presets, so the loop bandwidth stays near 8 MHz over corners, bands and ratios. The ring has four current-starved stages and a 5-bit capacitor band bank, and its control range (2/7 to 5/7 of vdd) and presets are fractions of vdd. A frequency-locked helper, made of a TSPC divider and a PFD with a narrow and a wide dead zone, pulls the ring in and then stays silent. Any helper pulse after capture sets a sticky flag, which the logic reads as loss of lock. The APB register block runs on its own clock, so you can read the status even when the reference has stopped, and a watchdog reports a missing reference.
+
+Chobrel is a pre-layout design on the kit's predictive models. Resistors and capacitors are ideal elements with a corner spread, every local net carries an estimated 0.15 fF wire load, and no figure in this datasheet comes from an extracted layout.
+
+Block diagram
+-------------
+
+.. image:: plots/block_diagram.png
+   :alt: Chobrel block diagram
+
+The analog top level ``chobrel_pll`` contains the blocks in the frame, each a transistor schematic. ``chobrel_ctrl`` is the SystemVerilog control logic. The constant-gm bias feeds ``bias_n`` and ``bias_p`` to every block, which the diagram leaves out. The diagram is drawn by ``tools/block_diagram.py`` (``make block-diagram``), which fails when the blocks of the top level's netlist and those drawn differ.
+
+Pins
+----
+
+You connect the pins below. ``chobrel_pll`` holds the analog pins and ``chobrel_ctrl`` the logic pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 8 12 38
+
+   * - Pin
+     - Block
+     - Direction
+     - Domain
+     - Function
+   * - ``vdd``, ``vss``
+     - ``chobrel_pll``
+     - supply
+     -
+     - 0.7 V supply (0.665 to 0.735 V) and ground
+   * - ``ref``
+     - ``chobrel_pll``
+     - in
+     - reference
+     - 300 MHz reference. The benches drive it through 200 Ω with 30 ps edges.
+   * - ``clk_out``
+     - ``chobrel_pll``
+     - out
+     - ring
+     - N times the reference, full-swing CMOS for a 50 fF strobe load
+   * - ``pclk``, ``presetn``
+     - ``chobrel_ctrl``
+     - in
+     - ``pclk``
+     - APB clock, and the asynchronous reset of the whole logic, active low
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``
+     - ``chobrel_ctrl``
+     - in
+     - ``pclk``
+     - APB request
+   * - ``prdata[31:0]``, ``pready``, ``pslverr``
+     - ``chobrel_ctrl``
+     - out
+     - ``pclk``
+     - APB response. ``pready`` is always high.
+   * - ``lock``
+     - ``chobrel_ctrl``
+     - out
+     - ``pclk``
+     - locked, and the reference present
+   * - ``irq``
+     - ``chobrel_ctrl``
+     - out
+     - ``pclk``
+     - any status flag enabled in ``IRQ_ENABLE``
+
+The two blocks connect to each other by the pins below. Each of the four clocks and flags that ``chobrel_pll`` drives is loaded in the loop bench by one kit inverter (``INVx1_ASAP7_75t_R``), which stands for the logic's input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 8 12 24
+
+   * - ``chobrel_ctrl`` pin
+     - ``chobrel_pll`` pin
+     - Direction
+     - Domain
+     - Function
+   * - ``ref_clk``
+     - ``ref_buf``
+     - to logic
+     - reference
+     - buffered reference, clocks the sequencer
+   * - ``div_clk``
+     - ``div``
+     - to logic
+     - ``div_clk``
+     - ring divided by N, up to 700 MHz during the search
+   * - ``count_clk``
+     - ``count_clk``
+     - to logic
+     - ``count_clk``
+     - ring divided by 4, on only during the search and the gain count
+   * - ``fired``
+     - ``fired``
+     - to logic
+     - asynchronous
+     - the pfd's sticky flag, set by any pulse that passes its dead zone
+   * - ``band0`` to ``band4``
+     - ``band0`` to ``band4``
+     - to IP
+     - ``ref_clk``
+     - oscillator band, 0 is the slowest
+   * - ``trim0`` to ``trim4``
+     - ``trim0`` to ``trim4``
+     - to IP
+     - ``ref_clk``
+     - pump current trim
+   * - ``ratio0`` to ``ratio2``
+     - ``ratio0`` to ``ratio2``
+     - to IP
+     - ``ref_clk``
+     - divider ratio code, N - 12
+   * - ``en_bias``, ``en_ring``, ``en_divider``, ``en_prescaler``, ``en_fll``, ``en_pump``
+     - the same names
+     - to IP
+     - ``ref_clk``
+     - block enables
+   * - ``wide``, ``fired_clear``
+     - the same names
+     - to IP
+     - ``ref_clk``
+     - the pfd's wide dead zone, and the clear of ``fired``
+   * - ``preset_low``, ``preset_mid``, ``preset_high``
+     - the same names
+     - to IP
+     - ``ref_clk``
+     - loop filter presets at 5/14, 1/2 and 9/14 of vdd
+
+Every output of ``chobrel_ctrl`` comes from a flip-flop with an asynchronous reset, so it is known as soon as ``presetn`` falls, whether or not a clock runs. The document Control logic and registers, section Ports, gives the logic's ports and section Clock-domain crossings its synchronisers.
+
+Registers
+---------
+
+Every register is 32 bits wide at a word address, and bits not listed read zero. An access to another address returns ``pslverr``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 16 10 13 52
+
+   * - Offset
+     - Register
+     - Bits
+     - Field
+     - Function
+   * - 0x00
+     - ``CONTROL``
+     - 0
+     - ``start``
+     - write one to start the sequence with the fields of this write, reads zero
+   * -
+     -
+     - 1
+     - ``stop``
+     - write one to stop and disable every block, reads zero
+   * -
+     -
+     - 8:4
+     - ``ratio``
+     - N, from 12 to 16 (reset 14)
+   * -
+     -
+     - 19:10
+     - ``t0``
+     - T0 of the trim rule in tenths (reset 669)
+   * -
+     -
+     - 22:20
+     - ``retry``
+     - failed attempts before ``start_failed`` (reset 3)
+   * -
+     -
+     - 24:23
+     - ``quiet``
+     - quiet 32-cycle windows of the helper before capture (reset 2, keep it)
+   * - 0x04
+     - ``STATUS``
+     - 0
+     - ``lock``
+     - locked, and the reference present
+   * -
+     -
+     - 1
+     - ``search_failed``
+     - the end-band check failed and the sequence stopped
+   * -
+     -
+     - 2
+     - ``start_failed``
+     - ``retry`` attempts failed and the sequence stopped
+   * -
+     -
+     - 3
+     - ``ref_lost``
+     - the watchdog found the reference missing, write one to clear
+   * -
+     -
+     - 4
+     - ``loss_of_lock``
+     - lock was lost after it was set, write one to clear
+   * -
+     -
+     - 5
+     - ``ratio_error``
+     - a ratio outside 12 to 16 was refused, write one to clear
+   * -
+     -
+     - 11:8
+     - ``state``
+     - the sequencer's state, with the codes of the start sequence below
+   * - 0x08
+     - ``RESULT``
+     - 4:0, 12:8
+     - band, trim
+     - chosen band and pump trim
+   * - 0x0C
+     - ``GAIN_COUNTS``
+     - 11:0, 27:16
+     - C_low, C_high
+     - counts of the chosen band at the low and high presets
+   * - 0x10
+     - ``BAND_COUNTS``
+     - 11:0, 27:16
+     - chosen, above
+     - final counts of the chosen band and of the band above it
+   * - 0x14
+     - ``IRQ_ENABLE``
+     - 5:1
+     - enables
+     - which of ``STATUS`` bits 1 to 5 raise ``irq``
+
+A ``CONTROL`` write takes every field at once, so you should read ``CONTROL``, change ``ratio`` and set ``start``, and write the word back. A write whose ``ratio`` lies outside 12 to 16 is refused whole with ``pslverr`` and ``ratio_error``, and nothing changes. The status reaches ``pclk`` through a handshake, so a read can be a few reference cycles old. The document Control logic and registers, section Register map, gives the details.
+
+Start sequence
+--------------
+
+The sequencer runs on the reference and steps through the states below after a start. Each row gives the blocks that are enabled and the preset that holds the control voltage. The cycle counts are reference cycles as the RTL runs them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 24 10 32 14
+
+   * - State
+     - Code
+     - Enabled
+     - Preset
+     - Action
+     - Reference cycles
+   * - ``idle``
+     - 0
+     - none
+     - none
+     - waits for a start
+     -
+   * - ``bias``
+     - 1
+     - bias, ring, divider, prescaler
+     - mid
+     - lets the bias and ring settle
+     - 64
+   * - ``search``
+     - 2
+     - bias, ring, divider, prescaler
+     - mid
+     - successive approximation of band4 down to band0, each trial counted over 64 cycles
+     - 5 x 74
+   * - ``select``
+     - 3
+     - bias, ring, divider, prescaler
+     - mid
+     - counts the chosen band and the one above over 256 cycles each, and keeps the nearer
+     - 2 x 266
+   * - ``gain_low``, ``gain_high``
+     - 4, 5
+     - bias, ring, divider, prescaler
+     - low, then high
+     - counts the chosen band at each preset, after 32 cycles to settle
+     - 2 x 294
+   * - ``trim``
+     - 6
+     - bias, ring, divider
+     - mid
+     - checks the end bands and sets trim = round(T0 N / (C_high - C_low))
+     - up to 35
+   * - ``pull_in``
+     - 7
+     - bias, ring, divider, helper pump
+     - released
+     - the helper pulls the ring in with the narrow dead zone
+     - up to 600
+   * - ``capture``
+     - 8
+     - bias, ring, divider, helper pump, sampler pump
+     - released
+     - the sampler takes over with the wide dead zone, and 8 good windows of 32 cycles qualify the capture
+     - 256 to 300
+   * - ``confirm``
+     - 9
+     - as ``capture``
+     - released
+     - holds the qualified capture for 12 more windows with ``lock`` low
+     - 384
+   * - ``locked``
+     - 10
+     - as ``capture``
+     - released
+     - sets ``lock`` and keeps watching the windows and ``fired``
+     -
+   * - ``wait_reference``
+     - 11
+     - bias, ring, divider
+     - mid
+     - waits for the reference to return
+     -
+   * - ``search_failed``, ``start_failed``
+     - 12, 13
+     - none
+     - none
+     - stopped until the next start
+     -
+
+To start the PLL and wait for lock, follow these steps:
+
+1. Release ``presetn`` with ``pclk`` running and the reference present.
+2. Write ``IRQ_ENABLE`` if you want ``irq`` instead of polling.
+3. Read ``CONTROL``, set ``ratio`` to N and ``start`` to one, and write it back. For N = 14 with the reset values of the other fields the word is 0x013A74E1.
+4. Poll ``STATUS`` until ``lock``, ``search_failed`` or ``start_failed`` is set. The cold start row of the electrical characteristics gives the time to lock.
+5. Read ``RESULT`` for the chosen band and trim if you want to log them.
+
+Once locked, a window whose divided count differs from 32 by 2 or more, a running drift of 2 counts, or ``fired`` loses lock. The logic then sets ``loss_of_lock``, drops ``lock`` and starts again from ``bias`` by itself, so you only need to wait for ``lock`` again. A failed pull-in, capture or confirmation also starts again from ``bias``, and after ``retry`` failed attempts in a row the logic sets ``start_failed`` and stops with every block disabled. When the reference stops, the watchdog on the divided clock sets ``ref_lost``, ``lock`` falls, and ``state`` reads ``wait_reference``. The sequence starts again from ``bias`` when the reference returns. ``search_failed`` means that the end-band check found the target beyond the reach of band 0 or band 31, or no gain between the presets, which points to a wrong reference or ratio. Write a new start to clear it. A write of one to ``stop`` returns the logic to ``idle`` with every block disabled.
+
+Bring-up library
+----------------
+
+The bring-up library in C runs this sequence for you over your own bus, and its guide in ``doc/`` describes its calls.
+
+Electrical characteristics
+--------------------------
+
+The table below is generated by ``chobrel/datasheet.py`` (``make datasheet RUN="..."``) from the figures and limits of one whole sign-off, named in its title. Its first part holds the rows of the specification, and its second part the rows that the project adds for each block bench. The corners are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors
+     - Capacitors
+   * - tt
+     - typical
+     - 0.70 V
+     - 25 °C
+     - nominal
+     - nominal
+   * - ss
+     - slow
+     - 0.665 V
+     - 125 °C
+     - +20 %
+     - +10 %
+   * - ff
+     - fast
+     - 0.735 V
+     - -40 °C
+     - -20 %
+     - -10 %
+
+A few rows run at a crossing of these ranges, which the corner column names (for example ``ff temp=125 vdd=0.665``). Typical is the figure at tt, or the range of the tt figures where the row has one for each ratio. Worst is the least figure of a row with a lower limit, the greatest of a row with an upper limit, and the one farther from the middle of a row with both, with every corner where it occurs. From says whether the figure comes from the schematic, from the phase-domain model (whose parameters come from the same run's schematic benches at that corner) or from a model estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from .noise and the ring's impulse sensitivity, with BSIM-CMG's default noise parameters because the kit's cards set none. A row is marked open while the project's pending list holds it, and met otherwise, because the sign-off fails on any other miss. A row that the run did not measure is marked not measured, and the stretch row gates nothing.
+
+.. include:: datasheet_table.rst
+
+Figures
+-------
+
+.. image:: plots/tuning_tt.png
+   :alt: tuning curves of the 32 bands at tt
+
+The tuning curves give the frequency of every band against the control voltage at tt over the control range (2/7 to 5/7 of vdd), with the bands that the search chose for N = 12 to 16 in colour and the targets N x 300 MHz dotted. They come from the schematic, in the osc bench's run ``signoff sim signoff/chobrel.toml osc --corner tt,ss``, drawn by ``python -m chobrel.plot_tuning`` (``make osc-tt``) and committed with b1fbaf1. That run's band ends at tt match the whole sign-off of 5c56288 to four digits.
+
+.. image:: plots/lock_tt.png
+   :alt: lock transient at tt
+
+The lock transient shows the timing error at each reference edge and the control voltage after a 20 ps phase step at tt with N = 14. The points come from the schematic of the whole transistor loop and the line from the model with the charge curve Q(e) of the same run. The loop settles to its own lock point about 10 ps early of the ring's crossing, because the sampling switch opens before the middle of the sampling pulse. The run is ``signoff sim signoff/chobrel.toml loop --corner tt,ss`` on the tree of commit ba761ff with the loop bench's changes committed as 28bc98e, drawn by ``python -m chobrel.plot_lock`` (``make loop-tt``).
+
+.. image:: plots/phase_noise_tt.png
+   :alt: closed-loop phase noise by source at tt
+
+The phase noise plot gives the closed-loop phase noise at tt with N = 16, the worst ratio, split by source, with the integration band of 10 kHz to 150 MHz shaded. It is a model estimate from the noise bench's .noise and impulse sensitivity runs of the schematic, ``signoff sim signoff/chobrel.toml noise --corner tt``, drawn by ``python -m chobrel.plot_noise`` and committed with 49851ad. The bias source lies under the total and sets it.
+
+.. image:: plots/wire_loads.png
+   :alt: band ends at tt with nominal and doubled wire loads
+
+The wire-load plot gives both ends of every band's tuning range at tt with every wire load at 0.15 fF and at 0.3 fF, and the change of each. It comes from the schematic, in the osc bench's runs of ``make -j 3 wire-loads`` on a clean clone of commit 9fea9cf, which the document Doubled wire loads describes. That tree had the pump's 60 nm trim switches, which were taken back afterwards.
+
+Limitations and open items
+--------------------------
+
+The whole sign-off of 5c56288 met every row except the ones below, and the figures here come from that run. The generated table gives each with its corner.
+
+- Random jitter is 19.23 ps at tt, 16.41 ps at ss and 17.76 ps at ff against 4 ps (model estimate). The noise of the bias and ring_control at the ring's starving gates sets it. A filtered bias with a start-up bypass brings the estimate to 2.74 to 3.19 ps in a copy of the noise bench, but it is not in the cell, because the gain and loop benches cannot yet measure a ring that settles over 50 ns.
+- The model and the transistor loop disagree by 27.27 % at ss on the response to a 20 ps phase step, against 20 %. In the loop the ring follows the control voltage with about 0.83 of its static gain and about 2 ns late, and the model has no dynamic oscillator gain yet.
+- The held difference of the sampler droops by 6.00 mV over a reference period at ss against 1 mV, and by 10.52 mV with fast transistors at 125 °C and 0.665 V (schematic). The off sampling switches leak toward the ring when hot.
+- The logic's OpenROAD flow is not in that run, so its setup slack, hold slack and routing rows are not measured. The buffer bench with mismatch, which holds the stretch row on the duty cycle, is not in that run either.
+
+Other limits are not met at the crossings of the specification's ranges, outside the sign-off's corners. These figures come from ``make crossings`` on a clean clone of 5c56288 (schematic) and from the gain bench at the crossing corners on the tree of 62a075b (model).
+
+- With slow transistors and passives at -20 % and -10 %, band 0 tunes 5.41 % and band 31 5.20 % against 6 % (schematic). The osc bench there still meets range, overlap and lock voltage.
+- At the same crossing the model's cold start locks at N = 12 and 15 only after a restart, in 15.9 to 16.1 us, and never locks at N = 13, 14 and 16. With fast transistors at 125 °C and 0.665 V, N = 14 and 15 restart and lock in 16.05 us. The limit is 10 us.
+- With fast transistors at 125 °C and 0.665 V, trim code 1 is 4.18 % off a sixteenth of code 16 against 4 % (schematic).
+
+Lock detection cannot yet tell a dead sampler. With the sampler's gain at zero, lock is still asserted in 15 of 18 runs of the plant model (``python -m chobrel.logic sweep``). Band 31 at ss reaches 5.084 GHz on the schematic in the whole sign-off of 5c56288, and 5.037 GHz with doubled wire loads in the osc bench's run of ``make -j 3 wire-loads`` on 9fea9cf, only 4.9 % above 4.8 GHz, while an extracted ring runs at 0.45 to 0.8 of its schematic, so the range would miss on a layout. In the same study the model and the transistor loop disagree by 30.4 % at tt with doubled wire loads.
+
+The quadrature output for strobe centring is deferred by the specification and is not part of this IP yet.

@@ -1,0 +1,4 @@
+include = [
+  "signoff/chobrel.limits.toml",
+  "signoff/blocks.toml",
+]
