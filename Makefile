@@ -10,7 +10,7 @@ LEVELS := $(basename $(notdir $(wildcard spice/*.spice)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(LEVELS:%=build/netlist/%.spice)
 SYMBOLS := $(wildcard xschem/asap7/*.sym) xschem/xschemrc
 
-.PHONY: all netlists venv test pytest signoff pending library bringup loop-tt loop-ff-whole osc-tt capture-tt wire-loads crossings logic rtl-lint schematic-png block-diagram datasheet clean
+.PHONY: all netlists venv test pytest signoff pending library bringup loop-tt loop-ff-whole osc-tt capture-tt wire-loads crossings logic rtl-lint schematic-png block-diagram datasheet flow logic-layout-png clean
 .SECONDARY:
 
 all: netlists venv
@@ -137,6 +137,16 @@ DATASHEET_VALUES ?= build/signoff/chobrel/spec/values.csv
 datasheet: venv
 	@test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="whole sign-off of COMMIT"'; exit 1; }
 	$(PY) -m chobrel.datasheet $(DATASHEET_VALUES) doc/datasheet_table.rst --run "$(RUN)"
+
+# Run the flow bench by hand (the logic through the stock OpenROAD flow, and its timing)
+flow: venv
+	signoff sim signoff/chobrel.toml flow
+
+# Draw the routed logic from the flow bench's last run, with the klayout module of PYTHON_EXE
+FLOW_GDS ?= $(firstword $(wildcard build/signoff/chobrel.sim.flow/spec/flow/*/results/asap7/chobrel_ctrl/base/6_final.gds) build/flow/results/asap7/chobrel_ctrl/base/6_final.gds)
+
+logic-layout-png:
+	"$${PYTHON_EXE:?PYTHON_EXE is not set}" tools/logic_layout_png.py $(FLOW_GDS) doc/plots/logic_layout.png
 
 clean:
 	rm -rf build
