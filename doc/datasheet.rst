@@ -339,7 +339,26 @@ Once locked, a window whose divided count differs from 32 by 2 or more, a runnin
 Bring-up library
 ----------------
 
-The bring-up library in C runs this sequence for you over your own bus, and its guide in ``doc/`` describes its calls.
+The bring-up library in C (``bringup/chobrel_bringup.h``, built by ``make library``) runs this sequence for you over your own bus. You supply one read and one write function for 32-bit words, with a context pointer that the library passes back, so the same code serves your firmware and the testbench. Every call returns a status, a bad argument (a ratio outside 12 to 16 or a null pointer) is refused before any register is touched, and every wait is a count of status reads that you can set. The Bring-up library guide in ``doc/`` gives every call and status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Event
+     - What the library does
+   * - start (``chobrel_start``)
+     - clears the sticky flags, writes the ratio with ``start``, waits until the state shows that the logic took the start, then polls through search, trim, pull-in, capture and confirmation, and returns ``CHOBREL_OK`` once the state reads ``locked`` with ``lock`` set
+   * - failed band search
+     - returns ``CHOBREL_SEARCH_FAILED`` with the band and counts that the end-band check compared, and writes ``start`` once more when you ask for a retry
+   * - running (``chobrel_hold``)
+     - reads ``STATUS`` and returns at the first flag, taking a missing reference first, then loss of lock
+   * - loss of lock (``chobrel_relock``)
+     - clears ``loss_of_lock`` and follows the logic's own restart through a new band search to lock
+   * - lost reference (``chobrel_await_reference``)
+     - waits while the state reads ``wait_reference``, clears ``ref_lost`` once the watchdog sees the reference again, and follows the restart to lock
+
+``make bringup`` runs the library's C smoke test and its cocotb testcases, in which the library's register accesses drive the APB port of ``chobrel_ctrl`` in Icarus and the phase-domain model closes the loop at tt. In the run of ``make bringup`` on the tree of commit eab65ec, all 11 testcases passed: the reference lost mid-run, a temperature ramp that the control range absorbs and a steeper one that exhausts it (each from the lowest and the highest landing, in both directions), a failed band search with and without a retry, and bad arguments. The steep ramps lose lock, report it and lock again after a new band search.
 
 Electrical characteristics
 --------------------------

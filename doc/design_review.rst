@@ -41,7 +41,7 @@ Review of the plan
      - 40 °C at 300 ppm/°C uses the control range from a lock at 10 %, and a constant-gm current with an ideal resistor drifts about 2200 ppm/°C.
      - major
      - A CTAT share in ring_control, a drift measurement on the osc bench, and ramps sized from it.
-     - The osc bench prints ``drift_ppm_per_c``, the largest drift of the chosen bands at the mid preset over 20 °C toward the middle of the temperature range. On the schematic it is +231 ppm/°C at tt, +106 at ss and +55 at ff, inside the 300 ppm/°C budget. The bring-up library and its ramp cases are not built yet.
+     - The osc bench prints ``drift_ppm_per_c``, the largest drift of the chosen bands at the mid preset over 20 °C toward the middle of the temperature range. On the schematic it is +231 ppm/°C at tt, +106 at ss and +55 at ff, inside the 300 ppm/°C budget. ``chobrel.ramps`` sizes both ramps from these figures and the worst landings of the whole sign-off of 5c56288 (32.3 % of the control range at ff, 72.2 % at ss). The absorbed ramp moves the lock by 13.9 % of the control range, half the margin to the nearer edge (61.9 °C at the tt drift), and the steep one by 1.5 control ranges, which at the measured drift needs more than the -40 to 125 °C range and is applied to the plant as the equivalent frequency drift. ``make bringup`` runs both from the lowest and the highest landing, up and down, with the bring-up library driving ``chobrel_ctrl`` in Icarus around the plant at tt. The absorbed ramps held lock, and the steep ones lost it, were reported and locked again after a new band search (Bring-up library, in ``doc/``). The plant's ring keeps tuning past the control range, so the steep ramps lose lock only where vctrl reaches a rail, and no transistor bench covers the loop there.
    * - R6
      - The model's R, C1 and C2 were typed in, so a planted filter fault could not move a model row.
      - major
@@ -203,3 +203,43 @@ The doubled wire-load study (``make -j 3 wire-loads``, Doubled wire loads in ``d
      - serious
      - Not fixed. The band plan needs margin at its top for extraction, for example a smaller bank unit or a lighter starve at the top codes.
      - ``osc`` bench in ``make -j 3 wire-loads`` on 9fea9cf, schematic, and the arithmetic in Doubled wire loads. The case stands in the pending list (``band_plan_extraction``).
+
+Logic layout, bring-up library and output buffer
+------------------------------------------------
+
+The flow bench (``signoff sim signoff/chobrel.toml flow``, Logic flow in ``doc/``) places and routes ``chobrel_ctrl`` with the stock OpenROAD flow of the ASAP7 platform, and the buffer bench (``signoff sim signoff/chobrel.toml buffer``) runs the output buffer under mismatch. L rows come from the first and B rows from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The gated counter missed setup on the 0.45 ns ``count_clk`` by 290 ps at the slow Liberty, because its 12-bit increment mapped to a chain of half adders.
+     - major
+     - The counter counts in three 4-bit digits, each with a flag that is set while the digit is all ones, so no carry runs through more than one digit in a period (Gated counter too slow for count_clk).
+     - The flow bench gives 0.060 ns of setup slack at the slow corner and 0.028 ns of hold slack at the fast one, with no route violation (layout, tree of eab65ec). A random comparison of the old and new counters in Icarus over 26,155 cycles found no difference, and the logic bench still has no failure.
+   * - L2
+     - The flow bench takes 15.6 CPU minutes against the plan's 5, and its fault reruns it, so the whole sign-off passes its 160 CPU minutes.
+     - major
+     - Not fixed (Flow bench over its CPU budget). The detailed router needs about 3 CPU minutes a pass over the 566 flip-flops with asynchronous reset and their tie cells, and neither a lower density nor fewer routing layers shortened the passes.
+     - ``cpu_minutes`` of the flow bench in every sign-off. The case stands in the pending list (``flow_cpu``).
+   * - L3
+     - The planted floorplan fault, the core utilisation set past what routes, is not caught by ``logic_routing``: at 82 % the detailed router clears its violations in five passes and only setup fails, at 83 % it also converges, and from 84 % the flow stops in placement, which is no catch.
+     - major
+     - Not fixed. The stock router repairs what a dense floorplan leaves up to the utilisation at which placement fails, so utilisation alone gives no routing violation on this block (Logic flow, section Floorplan fault).
+     - Runs of the flow bench on patched copies at 82, 83, 84, 85 and 90 % (layout). The fault stays in the configuration, and the pending list holds it (``chobrel:faults:floorplan_utilisation``).
+   * - B1
+     - With the first-cut buffer the worst of ten mismatch seeds was 2.64 points from 50 % at tt against 2, because the ring's outputs slew at only about 15 mV/ps and the 2-fin input inverters turn their threshold offsets into edge time.
+     - minor
+     - The input inverters have 10 fins and the first cross-coupled pair 5, and the output pfet 36 fins centres the duty cycle on the ring's own edges (Buffer duty cycle under mismatch). The buffer draws 0.138 mW at tt.
+     - The buffer bench gives 0.93, 1.14 and 1.15 points at tt, ss and ff (schematic, tree of 368fd54). The osc bench at tt, ss and ff and the loop bench at ff still meet every row with the wider inputs.
+   * - B2
+     - The buffer bench's seeds move the ring from 2.98 to 5.91 GHz at fixed codes at tt (nominal 4.38 GHz), mostly through the bias's 2-fin mirror devices. A seed like seed 4 cannot reach 4.2 GHz in any band at the mid preset, so band search and trim hold only at the nominal bias.
+     - critical
+     - Not fixed (Ring frequency under mismatch). Larger and longer devices in the bias and ring_control would narrow the spread, as they would the bias noise that sets the jitter, and the osc and gain benches would need seeds of their own to show it.
+     - The buffer bench prints each seed's ring frequency (schematic, tree of 368fd54). The case stands in the pending list (``ring_frequency_mismatch``).

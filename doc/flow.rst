@@ -127,20 +127,4 @@ The flow's ``make lvs`` fails as installed, so the bench does not run it, and th
 Floorplan fault
 ---------------
 
-The fault ``floorplan_utilisation`` (``tests/faults/floorplan_utilisation.patch``) raises the core utilisation and the placement density together, because global placement stops when the density is below the utilisation. It is meant to fail ``logic_routing``, and it does not catch it yet.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Utilisation, density
-     - Result of the flow bench on a patched copy of the tree (layout)
-   * - 75 %, 0.80
-     - routed with no violation (``flow/run.sh`` alone)
-   * - 82 %, 0.97
-     - no overflow in global routing, 1217 violations after the first pass of the detailed router, 118, 122 and 3 after the next, and none after the fifth. Setup slack -0.061 ns at the slow corner, hold slack 0.029 ns at the fast corner, 4263 cells, 23.3 CPU minutes.
-   * - 85 %, 0.99
-     - detailed placement stops after the clock tree, once the hold buffers are in
-   * - 90 %, 0.95
-     - global placement stops, because the cells no longer fit the core
-
-The patch keeps 82 %, where the fault fails ``logic_setup_slack`` instead of its own row and costs more CPU time than the bench itself. Between 82 % and 85 % no value was tried.
+The fault ``floorplan_utilisation`` (``tests/faults/floorplan_utilisation.patch``) sets the core utilisation to 82 % with a placement density of 0.97, nearly twice the flow's own, and is aimed at ``logic_routing``. It is not caught. The detailed router clears what the dense floorplan leaves in five passes (1217, 118, 122, 3 and 0 violations), and only the setup slack fails (-0.061 ns at the slow corner). At 83 % and 0.98 the router also cleared its violations (1299, 147, 133, 12, 1, 1 and 0). At 84 % and 0.98 the flow stops in the legalisation after clock tree synthesis, at 85 % and 0.99 after it, and at 90 % and 0.95 in global placement, and a flow that stops is no catch. A run of the fault takes about 23 CPU minutes. The fault stays in the configuration as a miss, and the pending list holds it.

@@ -108,7 +108,38 @@ The logic bench runs `chobrel_ctrl` in Icarus under cocotb, closed around the pl
 | unknown outputs after reset (`reset_unknown_outputs`) | 0 | 0 |
 | CPU of the bench | | 0.46 min |
 
-These figures come from `signoff sim signoff/chobrel.toml logic` after the two-window hand-over went in. The search-comparison fault, applied to a copy, gives 11 failures. With the sampler's gain at zero the plant still locks in 15 of 18 runs of `python -m chobrel.logic sweep`, so lock detection cannot yet tell a dead sampler (Lock asserted with a dead sampler). The logic's OpenROAD flow, its slack and routing rows, and the bring-up library in C are not built yet.
+These figures come from `signoff sim signoff/chobrel.toml logic` after the two-window hand-over went in. The search-comparison fault, applied to a copy, gives 11 failures. With the sampler's gain at zero the plant still locks in 15 of 18 runs of `python -m chobrel.logic sweep`, so lock detection cannot yet tell a dead sampler (Lock asserted with a dead sampler). 
+### Logic layout, `flow` bench
+
+The flow bench runs `chobrel_ctrl` through the stock OpenROAD flow of the ASAP7 platform (`flow/`, Logic flow in `doc/`), then times the routed block at the slow and at the fast Liberty, one corner at a time, with a 5 % derate. The flow's `make lvs` fails as installed, so it is left out and the routed logic has no LVS.
+
+| Figure | Limit | Result |
+|---|---|---|
+| worst setup slack (`setup_slack_ns`), slow Liberty | at least 0 | 0.060 ns |
+| worst hold slack (`hold_slack_ns`), fast Liberty | at least 0 | 0.028 ns |
+| violations of the router's checker (`route_violations`) | 0 | 0 |
+| standard cells | | 4387 |
+| cell area | | 536.6 um2 |
+| CPU of the bench | | 15.6 min |
+
+These layout figures come from `signoff sim signoff/chobrel.toml flow` on the tree of commit eab65ec. The gated counter on the 0.45 ns `count_clk` had to count in 4-bit digits to meet setup at the slow corner (Gated counter too slow for count_clk). The bench takes three times the plan's 5 CPU minutes, because the detailed router needs about 3 CPU minutes a pass over the 566 flip-flops with asynchronous reset and their tie cells (Flow bench over its CPU budget).
+
+### Bring-up library, `make bringup`
+
+The bring-up library in C (`bringup/`, Bring-up library in `doc/`) programs the ratio, runs the start sequence, reads the lock status and handles a failed band search, a loss of lock and a missing reference, over a pair of bus functions that you supply. `make bringup` builds it with g++, runs its C smoke test against a scripted register block, and runs its cocotb testcases, in which the library's register accesses drive the APB port of `chobrel_ctrl` in Icarus and the plant closes the loop at tt. All 11 testcases passed in 0.67 CPU minutes on the tree of commit eab65ec: a reference lost mid-run, temperature ramps that the control range absorbs and steeper ones that exhaust it, each from the lowest and the highest landing in both directions, a failed search with and without a retry, and bad arguments, which change no register. The ramps are sized from the osc bench's drift and the worst landings of the whole sign-off of 5c56288 (R5 in the review table).
+
+### Output buffer under mismatch, schematic, `buffer` bench
+
+The buffer bench runs `out_buffer` on the loaded ring, in the band nearest 4.2 GHz at the mid preset, with its 50 fF strobe load, once with no mismatch and then with ten fixed seeds that draw `delvtrand` for every device with the plan's sigma (32 mV for one fin at 20 nm). The duty-cycle row is the specification's stretch row and gates nothing.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| worst seed's distance from 50 % (`duty_error_pct`) | 2 points | 0.93 | 1.14 | 1.15 |
+| duty cycle with no mismatch | | 50.01 % | 49.39 % | 50.27 % |
+| ring frequency over the seeds at fixed codes | | 2.98 to 5.91 GHz | 2.96 to 5.38 GHz | 3.35 to 6.41 GHz |
+| CPU of the bench | | 1.47 min | 1.28 min | 1.37 min |
+
+These figures come from `signoff sim signoff/chobrel.toml buffer` at each corner on the tree of commit 368fd54. The first cut missed by 2.64 points, so the input inverters were widened to 10 fins and the first cross-coupled pair to 5 (Buffer duty cycle under mismatch). The same seeds move the ring by a factor of two at fixed codes, mostly through the bias's 2-fin mirror devices, so the band plan and the trim hold only at the nominal bias (Ring frequency under mismatch). That stands in the pending list.
 
 ### Capture sweep, schematic, `make capture-tt`
 
@@ -151,13 +182,13 @@ The corners are closed. `make crossings` runs every block bench once at the cros
 | pfd narrow and wide dead zones (up side) | `pfd` | 63 ps, 509 ps | 88 ps, 695 ps | 44 ps, 357 ps |
 | fll_pump current, up and down at mid-rail | `fll_pump` | 18.3 uA, 19.3 uA | 16.4 uA, 18.6 uA | 19.2 uA, 19.7 uA |
 | divider ratio at code 2, 5.76 GHz clock | `divider` | 14 | 14 | 14 |
-| out_buffer duty error on 50 fF | `out_buffer` | 0.47 points | 0.11 points | 0.53 points |
+| out_buffer duty error on 50 fF, at 4.2 and 4.8 GHz | `out_buffer` | 0.05, 0.05 points | 0.63, 0.80 points | 0.28, 0.32 points |
 
-The loop filter's ladder end switches were changed later for the crossings. Its own runs give a preset step of -0.04 to +0.66 % at tt, ss and ff (`signoff sim signoff/chobrel.toml filter` at each corner). These figures were made by `signoff sim` runs of the block benches before the helper pump's idle path, the pump's mirror-loaded dump follower and the new `fll_kick` and `pump_zero_charge` rows went in. The whole sign-off on this tree reran every block bench and met every block row except the hold droop at ss (6.00 mV), with the pump's offset at most 21.7 nA, its zero-input charge at most 0.022 fC and the ring start at most 9.24 ns. The buffer bench with ten mismatch seeds, which holds the stretch duty-cycle row, is not built yet.
+The loop filter's ladder end switches were changed later for the crossings. Its own runs give a preset step of -0.04 to +0.66 % at tt, ss and ff (`signoff sim signoff/chobrel.toml filter` at each corner). These figures were made by `signoff sim` runs of the block benches before the helper pump's idle path, the pump's mirror-loaded dump follower and the new `fll_kick` and `pump_zero_charge` rows went in. The whole sign-off on this tree reran every block bench and met every block row except the hold droop at ss (6.00 mV), with the pump's offset at most 21.7 nA, its zero-input charge at most 0.022 fC and the ring start at most 9.24 ns. The out_buffer row was rerun at each corner after the buffer's inputs were widened.
 
 ## Tools
 
-The project needs the machine's ngspice 45 with the ASAP7 kit under `PDK_ROOT` (BSIM-CMG through OSDI), xschem, Icarus Verilog 13, Yosys with its built-in `read_slang`, GNU make, Python 3.11 and the sign-off command `signoff`. The Python packages, cocotb among them, are listed in `requirements.txt` and installed into `build/venv`. `signoff run signoff/chobrel.toml` judges the project's benches against the specification's locked limits. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` that something failed outside it.
+The project needs the machine's ngspice 45 with the ASAP7 kit under `PDK_ROOT` (BSIM-CMG through OSDI), xschem, Icarus Verilog 13, Yosys with its built-in `read_slang`, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, g++, GNU make, Python 3.11 and the sign-off command `signoff`. The Python packages, cocotb among them, are listed in `requirements.txt` and installed into `build/venv`. `signoff run signoff/chobrel.toml` judges the project's benches against the specification's locked limits. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` that something failed outside it.
 
 ## Set-up and commands
 
@@ -167,7 +198,7 @@ On a fresh machine, run the main job, the typical-corner loop run and its lock-t
 make loop-tt
 ```
 
-Run every test, as CI does (netlists, Python tests, the pending list and the whole sign-off):
+Run every test, as CI does (netlists, Python tests, the pending list, the bring-up library's testcases and the whole sign-off):
 
 ```
 make test
@@ -190,6 +221,12 @@ Both commands build the netlists and a Python environment in `build/` first. `.c
 | `make -j 3 wire-loads` | the osc, gain and noise benches at every corner and the loop bench at tt with nominal and doubled wire loads, outside CI, and `doc/wire_loads.rst` with its plot |
 | `make crossings` | every block bench at the four crossing corners, outside CI, and `doc/crossings.rst` |
 | `make schematic-png` | the ring stage's schematic as `doc/plots/ring_stage.png` |
+| `make library` | the bring-up library `build/bringup/libchobrel_bringup.so` |
+| `make bringup` | the library's C smoke test and its cocotb testcases around the plant |
+| `make flow` | the flow bench, the logic through the OpenROAD flow and its timing |
+| `make logic-layout-png` | the routed logic of the last flow run as `doc/plots/logic_layout.png` |
+| `make block-diagram` | the datasheet's block diagram `doc/plots/block_diagram.png` |
+| `make datasheet RUN="whole sign-off of COMMIT"` | the datasheet's results table `doc/datasheet_table.rst` from that run's `build/signoff/chobrel/spec/values.csv` |
 
 To work on one bench, you can run it alone at one corner, for example `signoff sim signoff/chobrel.toml gain --corner ss`. Each run empties `build/signoff/chobrel.sim.BENCH` first.
 
@@ -202,9 +239,11 @@ Each leaf is an xschem schematic in `cells/`, drawn as a circuit with its stacks
 | `cells/` | the twelve leaf schematics |
 | `spice/` | `vco` and `chobrel_pll` |
 | `rtl/` | the control logic `chobrel_ctrl` in SystemVerilog |
+| `flow/` | the logic's OpenROAD flow settings, SDC and timing script |
+| `bringup/` | the bring-up library in C and its header |
 | `benches/blocks/` | one short deck for each block, run by `signoff` at every corner |
 | `benches/behavioural/` | behavioural blocks and the bring-up loop, outside the IP |
-| `chobrel/` | the measurement code, the phase-domain model and the osc, gain, noise, loop and logic benches |
+| `chobrel/` | the measurement code, the phase-domain model, the osc, gain, noise, loop, buffer, logic and flow benches, and the runner of the library's testcases |
 | `tests/` | the Python tests, the logic's cocotb cases and reset test, the fault patches and the test inputs |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table, the guides, design failure notes and plots |
@@ -215,4 +254,4 @@ The loop was first closed on behavioural blocks in `benches/behavioural/`, which
 
 ## Design notes
 
-The Design review in `doc/` holds the review of the plan and of the first transistor loop, and the faults found later, each with the test or run that covers it. Control logic and registers in `doc/` describes the sequencer and its registers. Each design failure met on the way has a short note in `doc/failures/`, with its cause and fix.
+The datasheet in `doc/` is the IP's user guide: pins, registers, the start sequence, the bring-up library and the electrical characteristics from the last whole sign-off. The Design review in `doc/` holds the review of the plan and of the first transistor loop, and the faults found later, each with the test or run that covers it. Control logic and registers in `doc/` describes the sequencer and its registers. Each design failure met on the way has a short note in `doc/failures/`, with its cause and fix.
