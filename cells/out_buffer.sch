@@ -9,14 +9,14 @@ C {iopin.sym} -120 640 0 1 {name=p2 lab=vss}
 C {ipin.sym} -120 140 0 0 {name=p3 lab=in_p}
 C {ipin.sym} -120 500 0 0 {name=p4 lab=in_n}
 C {opin.sym} 1900 140 0 0 {name=p5 lab=out}
-C {asap7/pfet.sym} 80 80 0 0 {name=N1 model=pmos_lvt l=20n nfin=10}
-C {asap7/nfet.sym} 80 200 0 0 {name=N2 model=nmos_lvt l=20n nfin=10}
-C {asap7/pfet.sym} 80 440 0 0 {name=N3 model=pmos_lvt l=20n nfin=10}
-C {asap7/nfet.sym} 80 560 0 0 {name=N4 model=nmos_lvt l=20n nfin=10}
-C {asap7/pfet.sym} 400 440 0 0 {name=N5 model=pmos_lvt l=20n nfin=5}
-C {asap7/nfet.sym} 400 560 0 0 {name=N6 model=nmos_lvt l=20n nfin=5}
-C {asap7/pfet.sym} 400 80 0 0 {name=N7 model=pmos_lvt l=20n nfin=5}
-C {asap7/nfet.sym} 400 200 0 0 {name=N8 model=nmos_lvt l=20n nfin=5}
+C {asap7/pfet.sym} 80 80 0 0 {name=N1 model=pmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 80 200 0 0 {name=N2 model=nmos_lvt l=20n nfin=2}
+C {asap7/pfet.sym} 80 440 0 0 {name=N3 model=pmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 80 560 0 0 {name=N4 model=nmos_lvt l=20n nfin=2}
+C {asap7/pfet.sym} 400 440 0 0 {name=N5 model=pmos_lvt l=20n nfin=1}
+C {asap7/nfet.sym} 400 560 0 0 {name=N6 model=nmos_lvt l=20n nfin=1}
+C {asap7/pfet.sym} 400 80 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
+C {asap7/nfet.sym} 400 200 0 0 {name=N8 model=nmos_lvt l=20n nfin=1}
 C {asap7/pfet.sym} 720 80 0 0 {name=N9 model=pmos_lvt l=20n nfin=6}
 C {asap7/nfet.sym} 720 200 0 0 {name=N10 model=nmos_lvt l=20n nfin=6}
 C {asap7/pfet.sym} 720 440 0 0 {name=N11 model=pmos_lvt l=20n nfin=6}
@@ -27,7 +27,7 @@ C {asap7/pfet.sym} 1040 80 0 0 {name=N15 model=pmos_lvt l=20n nfin=3}
 C {asap7/nfet.sym} 1040 200 0 0 {name=N16 model=nmos_lvt l=20n nfin=3}
 C {asap7/pfet.sym} 1360 80 0 0 {name=N17 model=pmos_lvt l=20n nfin=12}
 C {asap7/nfet.sym} 1360 200 0 0 {name=N18 model=nmos_lvt l=20n nfin=12}
-C {asap7/pfet.sym} 1680 80 0 0 {name=N19 model=pmos_lvt l=20n nfin=36}
+C {asap7/pfet.sym} 1680 80 0 0 {name=N19 model=pmos_lvt l=20n nfin=38}
 C {asap7/nfet.sym} 1680 200 0 0 {name=N20 model=nmos_lvt l=20n nfin=32}
 N -120 0 1760 0 {}
 N -80 280 1760 280 {}
@@ -164,26 +164,24 @@ T {first cross-coupled pair} 360 -60 0 0 0.3 0.3 {}
 T {second stage} 680 -60 0 0 0.3 0.3 {}
 T {second cross-coupled pair} 1000 -60 0 0 0.3 0.3 {}
 T {driver} 1320 -60 0 0 0.3 0.3 {}
-T {10 fins: 10 mV sigma,
-0.7 ps on the ring's
-45 ps edge} 170 64 0 0 0.2 0.2 {}
-T {10 fins: this stage
-sets the duty error
-under mismatch} 170 184 0 0 0.2 0.2 {}
-T {10 fins: mirror of
+T {2 fins: light load
+on the ring} 170 64 0 0 0.2 0.2 {}
+T {2 fins: 23 mV
+sigma, 0.5 ps on a
+15 ps edge} 170 184 0 0 0.2 0.2 {}
+T {2 fins: mirror of
 the in_p side} 170 424 0 0 0.2 0.2 {}
-T {10 fins} 170 544 0 0 0.2 0.2 {}
-T {5 fins: half
+T {2 fins} 170 544 0 0 0.2 0.2 {}
+T {1 fin: half
 strength, ties the
 two edges together} 490 424 0 0 0.2 0.2 {}
-T {5 fins: half
-strength} 490 544 0 0 0.2 0.2 {}
-T {5 fins: half
-strength} 490 64 0 0 0.2 0.2 {}
-T {5 fins: half
-strength} 490 184 0 0 0.2 0.2 {}
-T {6 fins: fanout 2
-into the driver} 810 64 0 0 0.2 0.2 {}
+T {1 fin: the kit's
+minimum} 490 544 0 0 0.2 0.2 {}
+T {1 fin: the kit's
+minimum} 490 64 0 0 0.2 0.2 {}
+T {1 fin: the kit's
+minimum} 490 184 0 0 0.2 0.2 {}
+T {6 fins: fanout 3} 810 64 0 0 0.2 0.2 {}
 T {6 fins} 810 184 0 0 0.2 0.2 {}
 T {6 fins: same load
 as the in_p side} 810 424 0 0 0.2 0.2 {}
@@ -201,9 +199,9 @@ cancel} 1450 64 0 0 0.2 0.2 {}
 T {12 fins: fanout 3
 into the output
 stage} 1450 184 0 0 0.2 0.2 {}
-T {36 fins: centres the
-duty on the ring's
-own edges, tt} 1770 64 0 0 0.2 0.2 {}
+T {38 fins: full
+swing into 50 fF
+at 4.8 GHz, ss} 1770 64 0 0 0.2 0.2 {}
 T {32 fins: duty
-within 0.8 points
+within 0.6 points
 at every corner} 1770 184 0 0 0.2 0.2 {}

@@ -428,7 +428,8 @@ The whole sign-off of 5c56288 met every row except the ones below, and the figur
 - Random jitter is 19.23 ps at tt, 16.41 ps at ss and 17.76 ps at ff against 4 ps (model estimate). The noise of the bias and ring_control at the ring's starving gates sets it. A filtered bias with a start-up bypass brings the estimate to 2.74 to 3.19 ps in a copy of the noise bench, but it is not in the cell, because the gain and loop benches cannot yet measure a ring that settles over 50 ns.
 - The model and the transistor loop disagree by 27.27 % at ss on the response to a 20 ps phase step, against 20 %. In the loop the ring follows the control voltage with about 0.83 of its static gain and about 2 ns late, and the model has no dynamic oscillator gain yet.
 - The held difference of the sampler droops by 6.00 mV over a reference period at ss against 1 mV, and by 10.52 mV with fast transistors at 125 °C and 0.665 V (schematic). The off sampling switches leak toward the ring when hot.
-- The logic's OpenROAD flow is not in that run, so its setup slack, hold slack and routing rows are not measured. The buffer bench with mismatch, which holds the stretch row on the duty cycle, is not in that run either.
+- The planted floorplan fault of the logic's layout (core utilisation at 82 %) is not caught by the routing row, because the router clears its violations and only the setup slack fails (layout, flow bench on a patched copy).
+- With threshold mismatch drawn for every device, the ring runs at 2.98 to 5.91 GHz at fixed codes at tt over ten seeds, against 4.38 GHz with none (schematic, buffer bench). Band search and trim are designed for the nominal bias, so a die far out in that spread may find no band for its ratio.
 
 Other limits are not met at the crossings of the specification's ranges, outside the sign-off's corners. These figures come from ``make crossings`` on a clean clone of 5c56288 (schematic) and from the gain bench at the crossing corners on the tree of 62a075b (model).
 

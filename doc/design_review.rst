@@ -236,10 +236,10 @@ The flow bench (``signoff sim signoff/chobrel.toml flow``, Logic flow in ``doc/`
    * - B1
      - With the first-cut buffer the worst of ten mismatch seeds was 2.64 points from 50 % at tt against 2, because the ring's outputs slew at only about 15 mV/ps and the 2-fin input inverters turn their threshold offsets into edge time.
      - minor
-     - The input inverters have 10 fins and the first cross-coupled pair 5, and the output pfet 36 fins centres the duty cycle on the ring's own edges (Buffer duty cycle under mismatch). The buffer draws 0.138 mW at tt.
-     - The buffer bench gives 0.93, 1.14 and 1.15 points at tt, ss and ff (schematic, tree of 368fd54). The osc bench at tt, ss and ff and the loop bench at ff still meet every row with the wider inputs.
+     - Not fixed (Buffer duty cycle under mismatch). Input inverters of 10 fins, a first cross-coupled pair of 5 and a 36-fin output pfet gave 0.93, 1.14 and 1.15 points, but with that load on the ring the gain bench at ff and the loop bench at tt stopped at the bias's enable node in the whole sign-off of aa2ff4d, so the first cut is back.
+     - The buffer bench gives 2.64, 2.59 and 2.60 points at tt, ss and ff with the first cut (schematic, tree of aa2ff4d with the cell restored). The row is the stretch row and gates nothing, and the pending list holds it (``duty_cycle_stretch``).
    * - B2
      - The buffer bench's seeds move the ring from 2.98 to 5.91 GHz at fixed codes at tt (nominal 4.38 GHz), mostly through the bias's 2-fin mirror devices. A seed like seed 4 cannot reach 4.2 GHz in any band at the mid preset, so band search and trim hold only at the nominal bias.
      - critical
      - Not fixed (Ring frequency under mismatch). Larger and longer devices in the bias and ring_control would narrow the spread, as they would the bias noise that sets the jitter, and the osc and gain benches would need seeds of their own to show it.
-     - The buffer bench prints each seed's ring frequency (schematic, tree of 368fd54). The case stands in the pending list (``ring_frequency_mismatch``).
+     - The buffer bench prints each seed's ring frequency (schematic, trees of 368fd54 and aa2ff4d). The case stands in the pending list (``ring_frequency_mismatch``).

@@ -18,8 +18,8 @@ second cause is a systematic offset. The output stage had been centred on the
 block bench's 15 ps input edges, and on the ring's own 45 ps edges the
 undrawn deck read 50.44 % at tt.
 
-The input inverters now have 10 fins and the first cross-coupled pair 5, which
-cuts their threshold sigma to 10 and 14 mV. The output pfet has 36 fins, which
+The sizing that met the row gave the input inverters 10 fins and the first
+cross-coupled pair 5, which cuts their threshold sigma to 10 and 14 mV. It was taken back, for the reason given at the end. Its output pfet had 36 fins, which
 centres the undrawn duty cycle on the ring's edges at tt. Each bigger input
 adds about 1 fF of gate load to the ring's outputs, which already carry
 hundreds of fins of their own devices.
@@ -135,3 +135,8 @@ undrawn ring runs at 4.38 GHz. The duty cycle barely follows the frequency. In
 a trial run with the first-cut sizes in which each seed ran in another band,
 between 2.1 and 7.8 GHz, no seed's duty cycle moved by more than 0.25 points,
 so the bench keeps every seed in the nominal band.
+
+Taken back
+----------
+
+The whole sign-off of aa2ff4d, on a clean clone with the widened inputs, failed outside the pending list. The gain bench's charge pre-run at ff found no operating point, and the loop bench's gain step at tt stopped with ``Timestep too small`` at node ``xbias.en_b``, the same node at which the 12-fin inputs had stopped the osc bench at tt. The osc bench at tt, ss and ff and the loop bench at ff had met every row with the 10-fin inputs beforehand. The bias's enable node is on the edge of convergence, and the ring's heavier load tips it over in some decks, so the first-cut sizes are back in the cell until that node is made robust. With them the buffer bench gives 2.64, 2.59 and 2.60 points at tt, ss and ff (``signoff sim signoff/chobrel.toml buffer`` at each corner on the tree of aa2ff4d with the cell restored), and the stretch row stays missed.

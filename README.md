@@ -134,12 +134,12 @@ The buffer bench runs `out_buffer` on the loaded ring, in the band nearest 4.2 G
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| worst seed's distance from 50 % (`duty_error_pct`) | 2 points | 0.93 | 1.14 | 1.15 |
-| duty cycle with no mismatch | | 50.01 % | 49.39 % | 50.27 % |
-| ring frequency over the seeds at fixed codes | | 2.98 to 5.91 GHz | 2.96 to 5.38 GHz | 3.35 to 6.41 GHz |
-| CPU of the bench | | 1.47 min | 1.28 min | 1.37 min |
+| worst seed's distance from 50 % (`duty_error_pct`) | 2 points | 2.64 (misses) | 2.59 (misses) | 2.60 (misses) |
+| duty cycle with no mismatch | | 50.44 % | 50.10 % | 50.55 % |
+| ring frequency over the seeds at fixed codes | | 2.98 to 5.92 GHz | 2.85 to 5.20 GHz | 3.35 to 6.42 GHz |
+| CPU of the bench | | 1.18 min | 1.21 min | 1.23 min |
 
-These figures come from `signoff sim signoff/chobrel.toml buffer` at each corner on the tree of commit 368fd54. The first cut missed by 2.64 points, so the input inverters were widened to 10 fins and the first cross-coupled pair to 5 (Buffer duty cycle under mismatch). The same seeds move the ring by a factor of two at fixed codes, mostly through the bias's 2-fin mirror devices, so the band plan and the trim hold only at the nominal bias (Ring frequency under mismatch). That stands in the pending list.
+These figures come from `signoff sim signoff/chobrel.toml buffer` at each corner on the tree of commit aa2ff4d with the first-cut buffer. Input inverters of 10 fins and a first cross-coupled pair of 5 met the row (0.93, 1.14 and 1.15 points), but with the ring's heavier load the gain bench at ff and the loop bench at tt stopped at the bias's enable node in the whole sign-off, so the first cut is back in the cell and the stretch row stays missed (Buffer duty cycle under mismatch). The same seeds move the ring by a factor of two at fixed codes, mostly through the bias's 2-fin mirror devices, so the band plan and the trim hold only at the nominal bias (Ring frequency under mismatch). That stands in the pending list.
 
 ### Capture sweep, schematic, `make capture-tt`
 
@@ -182,9 +182,9 @@ The corners are closed. `make crossings` runs every block bench once at the cros
 | pfd narrow and wide dead zones (up side) | `pfd` | 63 ps, 509 ps | 88 ps, 695 ps | 44 ps, 357 ps |
 | fll_pump current, up and down at mid-rail | `fll_pump` | 18.3 uA, 19.3 uA | 16.4 uA, 18.6 uA | 19.2 uA, 19.7 uA |
 | divider ratio at code 2, 5.76 GHz clock | `divider` | 14 | 14 | 14 |
-| out_buffer duty error on 50 fF, at 4.2 and 4.8 GHz | `out_buffer` | 0.05, 0.05 points | 0.63, 0.80 points | 0.28, 0.32 points |
+| out_buffer duty error on 50 fF, at 4.2 and 4.8 GHz | `out_buffer` | 0.47, 0.54 points | 0.11 points | 0.53 points |
 
-The loop filter's ladder end switches were changed later for the crossings. Its own runs give a preset step of -0.04 to +0.66 % at tt, ss and ff (`signoff sim signoff/chobrel.toml filter` at each corner). These figures were made by `signoff sim` runs of the block benches before the helper pump's idle path, the pump's mirror-loaded dump follower and the new `fll_kick` and `pump_zero_charge` rows went in. The whole sign-off on this tree reran every block bench and met every block row except the hold droop at ss (6.00 mV), with the pump's offset at most 21.7 nA, its zero-input charge at most 0.022 fC and the ring start at most 9.24 ns. The out_buffer row was rerun at each corner after the buffer's inputs were widened.
+The loop filter's ladder end switches were changed later for the crossings. Its own runs give a preset step of -0.04 to +0.66 % at tt, ss and ff (`signoff sim signoff/chobrel.toml filter` at each corner). These figures were made by `signoff sim` runs of the block benches before the helper pump's idle path, the pump's mirror-loaded dump follower and the new `fll_kick` and `pump_zero_charge` rows went in. The whole sign-off on this tree reran every block bench and met every block row except the hold droop at ss (6.00 mV), with the pump's offset at most 21.7 nA, its zero-input charge at most 0.022 fC and the ring start at most 9.24 ns.
 
 ## Tools
 
