@@ -191,13 +191,16 @@ def typical_text(row):
 
 
 def read_pending(path, name):
-    """Rows of the specification that the pending list holds open, under NAME:spec:ROW keys."""
+    """Rows that the pending list holds open, under NAME:spec:ROW keys or, for a stretch row, ROW_stretch."""
     try:
         lines = path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasurementError(f"{path} cannot be read: {error}") from error
     keys = [line.split()[0] for line in lines if line.strip() and not line.startswith("#")]
-    return {key.split(":")[2] for key in keys if key.startswith(f"{name}:spec:") and len(key.split(":")) >= 3}
+    rows = {key.split(":")[2] for key in keys if key.startswith(f"{name}:spec:") and len(key.split(":")) >= 3}
+
+    # A stretch row fails nothing, so the project's own key, ROW_stretch, holds it open
+    return rows | {key[:-len("_stretch")] for key in keys if ":" not in key and key.endswith("_stretch")}
 
 
 def status_text(row, pending):

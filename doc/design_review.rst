@@ -51,7 +51,7 @@ Review of the plan
      - A loop deck of about 450 devices over 0.45 us needs under 3 ms a point to finish in 25 minutes, and faults rerun long benches.
      - major
      - Separate osc, gain, noise and loop benches, settling judged at 2 %, the CPU time printed by the loop bench, and the two-run form where a corner needs more than 25 minutes.
-     - The loop bench counts device evaluations, projects the corner's CPU time from them before the main run (``projected_cpu_minutes``) and takes the two-run form where the whole deck projects over 30 minutes. The whole deck counted 22.1 CPU minutes at tt and 20.9 at ss. At ff it projects 33.4 minutes, so the bench takes the two-run form, which counted 26.1 minutes, and ``make loop-ff-whole`` runs the whole deck outside CI in 32.3. In the whole sign-off on a clean clone, the loop bench took 17.9, 17.0 and 20.4 CPU minutes at tt, ss and ff, the osc bench 4.1, 3.7 and 6.1, the gain bench 3.3, 3.5 and 4.8 and the noise bench 2.9, 2.8 and 4.3, and the whole run 136.5 CPU minutes and 34.5 minutes of wall time on 8 cores. The osc bench is over the plan's 5 minutes at ff.
+     - The loop bench counts device evaluations, projects the corner's CPU time from them before the main run (``projected_cpu_minutes``) and takes the two-run form where the whole deck projects over 30 minutes. The whole deck counted 22.1 CPU minutes at tt and 20.9 at ss. At ff it projects 33.4 minutes, so the bench takes the two-run form, which counted 26.1 minutes, and ``make loop-ff-whole`` runs the whole deck outside CI in 32.3. In the whole sign-off on a clean clone, the loop bench took 17.9, 17.0 and 20.4 CPU minutes at tt, ss and ff, the osc bench 4.1, 3.7 and 6.1, the gain bench 3.3, 3.5 and 4.8 and the noise bench 2.9, 2.8 and 4.3, and the whole run 136.5 CPU minutes and 34.5 minutes of wall time on 8 cores. The osc bench is over the plan's 5 minutes at ff. The whole sign-off of 987397c, with the flow bench and its fault, took 215.5 CPU minutes and 56.3 minutes of wall time on 8 cores (L2).
    * - minor
      - The first-cut filter gave 9.1 MHz, a ring at -85 dBc/Hz gave 1.8 ps, and a 2.2 fF hold capacitor gives 1.58 mV of kT/C noise at 125 °C.
      - minor

@@ -249,3 +249,12 @@ def test_garbled_limit_fails(case):
     edit(path, "max = 1\n", 'max = "one"\n')
     with pytest.raises(MeasurementError, match="not a number"):
         generate(case)
+
+
+def test_stretch_row_open_by_its_own_key(case):
+    print("a stretch row is open while the pending list holds ROW_stretch, and met once it leaves")
+    pending = case / "signoff" / "pending"
+    edit(pending, "buffer_bench", "range_high_stretch  held open\nbuffer_bench")
+    assert cells(generate(case), "range_high")[-1] == "open"
+    edit(pending, "range_high_stretch  held open\n", "")
+    assert cells(generate(case), "range_high")[-1] == "met"

@@ -28,7 +28,7 @@ Chobrel is an integer-N sub-sampling PLL for the write and strobe clocks of a DR
 
 ## Results
 
-Each figure below names the bench that made it, run as `signoff sim signoff/chobrel.toml BENCH --corner CORNER`, and says whether it comes from the schematic netlists with wire loads or from the phase-domain model. Model figures take their parameters from the same bench's schematic runs at that corner. A cell reads "not run" where this tree has no run at that corner, and "stopped" where the bench ran and ended without the figure. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 % and +10 %) and ff (0.735 V, -40 °C, passives -20 % and -10 %). The whole sign-off, `.ci/run` on a clean clone of 5c56288 with an empty HOME, ended SIGNOFF OPEN: 80 of 87 rows and all three faults passed, and every row that failed is on the pending list (`signoff/pending`), which are jitter, model agreement at ss, hold droop at ss and at ff with 125 °C and 0.665 V, and the logic flow's three rows. It took 40.8 minutes of wall time on 8 cores and 157.8 CPU minutes, while `make crossings` ran beside it on two cores. The loop bench gave 111 locked cycles at every corner, a spur of -69.8, -79.8 and -53.9 dBc and a model agreement of 17.3, 27.3 and 15.1 % at tt, ss and ff.
+Each figure below names the bench that made it, run as `signoff sim signoff/chobrel.toml BENCH --corner CORNER`, and says whether it comes from the schematic netlists with wire loads or from the phase-domain model. Model figures take their parameters from the same bench's schematic runs at that corner. A cell reads "not run" where this tree has no run at that corner, and "stopped" where the bench ran and ended without the figure. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 % and +10 %) and ff (0.735 V, -40 °C, passives -20 % and -10 %). The whole sign-off, `.ci/run` on a clean clone of 987397c with an empty HOME, ended SIGNOFF OPEN: 83 of 87 rows passed, and the four that failed are on the pending list (`signoff/pending`), which are jitter, model agreement at ss, and hold droop at ss and at ff with 125 °C and 0.665 V. The search-comparison, filter-resistor and band-bit faults were caught, and the floorplan fault was not, which the pending list also holds. It took 56.3 minutes of wall time on 8 cores and 215.5 CPU minutes, over the 160 CPU minutes that a two-core machine allows in two hours (pending as `signoff_cpu`). The loop bench gave 111 locked cycles at every corner, a spur of -69.8, -79.8 and -53.9 dBc and a model agreement of 17.3, 27.3 and 15.1 % at tt, ss and ff. The logic's flow met its setup, hold and routing rows (0.060 ns, 0.028 ns and no violation), and the buffer bench's stretch row read 2.64 points at worst.
 
 ### Oscillator, schematic, `osc` bench
 
