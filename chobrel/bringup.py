@@ -44,29 +44,9 @@ def report_ramps(path=FIGURES):
 
 def run_cases(folder, library=LIBRARY):
     """Build the logic for cocotb, run the library's cases and return their results."""
-    from cocotb_tools.runner import get_runner
-
     if not library.is_file():
         raise MeasurementError(f"no bring-up library at {library}; build it with make library")
-
-    runner = get_runner("icarus")
-    build = folder / "cocotb"
-    runner.build(sources=logic.sources(), hdl_toplevel=logic.TOPLEVEL, build_args=["-g2012"], build_dir=build,
-                 always=True)
-    results = build / "results.xml"
-    results.unlink(missing_ok=True)
-
-    # Keep the plant's linear algebra on one thread
-    for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-        os.environ[name] = "1"
-
-    # The runner hands its own sys.path to the simulator as PYTHONPATH
-    for path in (str(ROOT), str(logic.TESTS), str(TESTS)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
-    runner.test(test_module=TEST_MODULE, hdl_toplevel=logic.TOPLEVEL, build_dir=build, test_dir=build,
-                results_xml=str(results), seed=1)
-    return logic.case_results(results, logic.expected_cases(TESTS / f"{TEST_MODULE}.py"))
+    return logic.run_cases(folder, module=TEST_MODULE, tests=TESTS)
 
 
 def main():
@@ -78,11 +58,7 @@ def main():
     began = time.process_time()
     results = run_cases(folder)
     failures, misses = logic.tally(results, LISTED_MISSES)
-    for name, passed in results.items():
-        note = ""
-        if name in LISTED_MISSES:
-            note = f" (listed miss: {LISTED_MISSES[name]})" if not passed else " (listed miss, now passes)"
-        print(f"case {name}: {'pass' if passed else 'fail'}{note}")
+    logic.print_cases(results, LISTED_MISSES)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime + time.process_time() - began

@@ -81,8 +81,8 @@ def reset_unknown_outputs(log_text):
     return int(found[0])
 
 
-def run_cases(folder, rtl=RTL, module=TEST_MODULE, environment=None):
-    """Build the logic for cocotb, run every case of a test module and return their results."""
+def run_cases(folder, rtl=RTL, module=TEST_MODULE, environment=None, tests=TESTS):
+    """Build the logic for cocotb, run every case of a test module in tests and return their results."""
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
@@ -97,12 +97,21 @@ def run_cases(folder, rtl=RTL, module=TEST_MODULE, environment=None):
         os.environ[name] = "1"
 
     # The runner hands its own sys.path to the simulator as PYTHONPATH
-    for path in (str(ROOT), str(TESTS)):
+    for path in (str(ROOT), str(TESTS), str(tests)):
         if path not in sys.path:
             sys.path.insert(0, path)
     runner.test(test_module=module, hdl_toplevel=TOPLEVEL, build_dir=build, test_dir=build,
                 results_xml=str(results), seed=1, extra_env=environment or {})
-    return case_results(results, expected_cases(TESTS / f"{module}.py"))
+    return case_results(results, expected_cases(tests / f"{module}.py"))
+
+
+def print_cases(results, listed):
+    """One line for each case, with the reason of a listed miss."""
+    for name, passed in results.items():
+        note = ""
+        if name in listed:
+            note = f" (listed miss: {listed[name]})" if not passed else " (listed miss, now passes)"
+        print(f"case {name}: {'pass' if passed else 'fail'}{note}")
 
 
 def run_reset(folder, rtl=RTL):
@@ -172,11 +181,7 @@ def main(arguments):
     say("cases in cocotb around the plant")
     results = run_cases(folder)
     failures, misses = tally(results)
-    for name, passed in results.items():
-        note = ""
-        if name in LISTED_MISSES:
-            note = f" (listed miss: {LISTED_MISSES[name]})" if not passed else " (listed miss, now passes)"
-        print(f"case {name}: {'pass' if passed else 'fail'}{note}")
+    print_cases(results, LISTED_MISSES)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cases = {len(results)}")
