@@ -12,6 +12,15 @@ from chobrel import MeasurementError, counting, model
 BANDS = counting.BANDS
 TRIM_MEASURED = 16
 
+# Fixed-line filter of ring_control, about 1 MOhm and 20 pF
+FILTER_TAU_S = 20e-6
+
+# The bypass charges the filter in about 60 ns, taken as the time to settle within 1 %
+BYPASS_TAU_S = 60e-9 / math.log(100)
+
+# The fixed lines carry about 7/8 of the starving current, and the ring's frequency follows that current
+FIXED_SHARE = 7 / 8
+
 NUMBERS = ("vdd", "preset_tau_s", "r_ohm", "c1_farad", "c2_farad", "charge_slope", "delay_s",
            "pump_offset_a", "gate_periods", "fll_up_a", "fll_down_a", "narrow_zone_s", "wide_zone_s",
            "trim_measured")
@@ -108,6 +117,7 @@ class Codes:
     preset_low: bool = False
     preset_mid: bool = False
     preset_high: bool = False
+    settle: bool = False
 
     @property
     def ratio(self):
@@ -130,6 +140,54 @@ class Cycle:
     pulsed: bool = False
 
 
+class SettleWatch:
+    """The settle output against the bias enable, one reference edge at a time.
+
+    settle must be high from the edge that enables the bias from off until
+    the bias step's cycles have passed, and low on every other edge, so a
+    restart with the bias held must leave it low. pulses holds each settle
+    pulse as [first edge, edges high so far], and misses each edge that
+    broke the rule.
+    """
+
+    def __init__(self, bias_cycles=counting.BIAS_STEP_CYCLES):
+        self.bias_cycles = bias_cycles
+        self.since_enable = None
+        self.high = False
+        self.cold_starts = []
+        self.pulses = []
+        self.held_cycles = 0
+        self.misses = []
+
+    def edge(self, cycle, codes):
+        # Count the edges since the bias came on
+        if not codes.en_bias:
+            self.since_enable = None
+        elif self.since_enable is None:
+            self.since_enable = 0
+            self.cold_starts.append(cycle)
+        else:
+            self.since_enable += 1
+        expected = self.since_enable is not None and self.since_enable < self.bias_cycles
+        if codes.en_bias and not expected:
+            self.held_cycles += 1
+
+        # Follow the pulses and note each edge off the rule
+        if codes.settle:
+            if not self.high:
+                self.pulses.append([cycle, 0])
+            self.pulses[-1][1] += 1
+        self.high = codes.settle
+        if codes.settle != expected:
+            if expected:
+                when = f"{self.since_enable} edges into the bias step"
+            elif self.since_enable is None:
+                when = "with the bias off"
+            else:
+                when = f"{self.since_enable} edges after the bias came on"
+            self.misses.append(f"settle {'low' if expected else 'high'} at edge {cycle}, {when}")
+
+
 class Plant:
     """Ring, dividers, helper, sampler and filter, one reference period at a time.
 
@@ -139,7 +197,9 @@ class Plant:
     are counted exactly. sampler_null_cycles places the sampler's lock point
     after the divided edge, in ring cycles. drift is a fractional change of
     the ring's frequency at fixed codes, as a change of temperature gives,
-    and can be changed between periods.
+    and can be changed between periods. fixed is the current of the ring's
+    fixed lines as a share of its settled value, which their filter holds
+    for about 20 us unless settle bypasses it.
     """
 
     def __init__(self, corner, reference_hz=counting.REFERENCE_HZ, sampler_gain=1.0,
@@ -151,6 +211,7 @@ class Plant:
         self.sampler_null_cycles = sampler_null_cycles
         self.offset_sign = offset_sign
         self.drift = 0.0
+        self.fixed = 0.0
         self.vctrl = 0.0
         self.c1_voltage = 0.0
         self.theta = 0.0
@@ -182,8 +243,23 @@ class Plant:
             self.propagators[key] = model.propagator(self.loop(ratio), duration, current)
         return self.propagators[key] @ state
 
-    def frequency(self, band, vctrl):
-        return frequency(self.corner, band, vctrl) * (1 + self.drift)
+    def frequency(self, band, vctrl, fixed=None):
+        """Ring frequency with the drift and the fixed lines' share, now or as given."""
+        fixed = self.fixed if fixed is None else fixed
+        return frequency(self.corner, band, vctrl) * (1 + self.drift) * (1 - FIXED_SHARE * (1 - fixed))
+
+    def charge_fixed(self, codes):
+        """Move the fixed lines' filter over one period and return their mean share in it.
+
+        The filter charges toward the settled current while the bias is on and
+        decays toward none while it is off, through the bypass while settle is high.
+        """
+        target = 1.0 if codes.en_bias else 0.0
+        tau = BYPASS_TAU_S if codes.settle else FILTER_TAU_S
+        decay = math.exp(-self.period / tau)
+        mean = target + (self.fixed - target) * tau / self.period * (1 - decay)
+        self.fixed = target + (self.fixed - target) * decay
+        return mean
 
     def slip(self, ring_cycles):
         """Move the ring's phase back by whole ring cycles, as a sampler slip does."""
@@ -248,14 +324,15 @@ class Plant:
                         + self.offset_sign * corner.pump_offset_a * gate)
             charge = (loop.delay_s, coulombs)
 
-        # Move the filter through the period
+        # Move the loop filter and the fixed lines' filter through the period
         integral = self.filter(codes, pump, charge)
         average = integral / self.period
+        fixed = self.charge_fixed(codes)
 
         # Advance the ring and place its edges
         count_edges, div_edges = [], []
         if running:
-            rate = self.frequency(codes.band, average)
+            rate = self.frequency(codes.band, average, fixed)
             start = self.theta
             stop = start + rate * self.period
             if self.prescaler_origin is not None:

@@ -32,8 +32,8 @@ set_input_delay {*}$outside -min 0 $apb_inputs
 set_output_delay {*}$outside -max 3000 $apb_outputs
 set_output_delay {*}$outside -min 0 $apb_outputs
 
-# Budget the codes, enables and presets against ref_clk
-set code_outputs [get_ports {band* trim* ratio* en_* wide fired_clear preset_*}]
+# Budget the codes, enables, bypass and presets against ref_clk
+set code_outputs [get_ports {band* trim* ratio* en_* settle wide fired_clear preset_*}]
 set outside [at_mean_arrival ref_clk]
 set_output_delay {*}$outside -max 1000 $code_outputs
 set_output_delay {*}$outside -min 0 $code_outputs

@@ -39,6 +39,7 @@ module chobrel_ctrl
     output logic        en_prescaler,
     output logic        en_fll,
     output logic        en_pump,
+    output logic        settle,
     output logic        wide,
     output logic        fired_clear,
     output logic        preset_low,
@@ -109,7 +110,7 @@ module chobrel_ctrl
         .gray(gray), .counting(counting), .counter(counter), .window(window),
         .band(band), .trim(trim), .ratio(ratio),
         .en_bias(en_bias), .en_ring(en_ring), .en_divider(en_divider), .en_prescaler(en_prescaler),
-        .en_fll(en_fll), .en_pump(en_pump), .wide(wide), .fired_clear(fired_clear),
+        .en_fll(en_fll), .en_pump(en_pump), .settle(settle), .wide(wide), .fired_clear(fired_clear),
         .preset_low(preset_low), .preset_mid(preset_mid), .preset_high(preset_high), .lock()
     );
 

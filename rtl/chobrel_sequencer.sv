@@ -28,6 +28,7 @@ module chobrel_sequencer
     output logic                     en_prescaler,
     output logic                     en_fll,
     output logic                     en_pump,
+    output logic                     settle,
     output logic                     wide,
     output logic                     fired_clear,
     output logic                     preset_low,
@@ -438,9 +439,15 @@ module chobrel_sequencer
         if (!reset_n) begin
             {en_bias, en_ring, en_divider, en_prescaler, en_fll, en_pump, wide,
              preset_low, preset_mid, preset_high, lock} <= '0;
+            settle <= 1'b0;
         end else begin
             {en_bias, en_ring, en_divider, en_prescaler, en_fll, en_pump, wide,
              preset_low, preset_mid, preset_high, lock} <= decoded;
+
+            // Bypass the fixed-line filters only through a bias step that finds the bias off.
+            // A restart with the bias held finds them settled, and a bypass would then step
+            // the fixed lines by the leakage drop across the filter resistor.
+            settle <= state == BIAS && (!en_bias || settle);
         end
     end
 

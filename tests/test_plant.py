@@ -15,6 +15,18 @@ def corner(name="tt"):
     return plant.load_corner(CASES / f"plant_{name}.json")
 
 
+def settled(model):
+    """The plant with its fixed lines settled, as after a bias step with settle high."""
+    model.fixed = 1.0
+    return model
+
+
+def running(band=16, **flags):
+    """Codes of the bias step at the mid preset."""
+    return plant.Codes(band=band, ratio_code=2, en_bias=True, en_ring=True, en_divider=True,
+                       en_prescaler=True, preset_mid=True, **flags)
+
+
 def run(model, codes, cycles):
     """Rising edges of count_clk and div_clk over some cycles."""
     count_edges = div_edges = 0
@@ -96,10 +108,9 @@ def test_counts_follow_the_ring():
     print("count_clk and div_clk edges at band 16 on the mid preset")
     tt = corner()
     model = plant.Plant(tt)
-    codes = plant.Codes(band=16, ratio_code=2, en_bias=True, en_ring=True, en_divider=True,
-                        en_prescaler=True, preset_mid=True)
-    run(model, codes, 100)
-    count_edges, div_edges = run(model, codes, 64)
+    run(model, running(settle=True), 64)
+    run(model, running(), 36)
+    count_edges, div_edges = run(model, running(), 64)
     ring = plant.frequency(tt, 16, tt.presets_v[1])
     assert count_edges in counting.count_bounds(ring, 64)
     divided = 64 * ring / (14 * counting.REFERENCE_HZ)
@@ -110,7 +121,7 @@ def test_helper_pulls_a_slow_ring_up():
     print("a slow ring makes the helper raise vctrl, a fast one lower it")
     tt = corner()
     for start, sign in ((0.30, 1), (0.40, -1)):
-        model = plant.Plant(tt)
+        model = settled(plant.Plant(tt))
         model.vctrl = model.c1_voltage = start
         band = 17
         codes = plant.Codes(band=band, ratio_code=2, en_bias=True, en_ring=True, en_divider=True)
@@ -189,7 +200,7 @@ def test_drift_scales_the_ring():
     ring = plant.frequency(tt, 16, tt.presets_v[1])
     counts = {}
     for drift in (-0.03, 0.0, 0.03):
-        model = plant.Plant(tt)
+        model = settled(plant.Plant(tt))
         model.drift = drift
         run(model, codes, 100)
         counts[drift], _ = run(model, codes, 64)
@@ -200,10 +211,83 @@ def test_drift_scales_the_ring():
 
 
 def test_no_drift_leaves_the_ring_as_it_was():
-    print("with drift left at zero the plant's ring is exactly the band model's")
+    print("with drift left at zero and the fixed lines settled the plant's ring is exactly the band model's")
     tt = corner()
-    model = plant.Plant(tt)
+    model = settled(plant.Plant(tt))
     assert model.drift == 0.0
     for band in (0, 9, 31):
         for vctrl in (0.1, 0.35, 0.6):
             assert model.frequency(band, vctrl) == plant.frequency(tt, band, vctrl)
+
+
+def test_bypass_settles_the_fixed_lines_in_the_bias_step():
+    print("a bias step with settle high leaves the ring on the band model, one with settle low at 1/8 of it")
+    tt = corner()
+    ring = plant.frequency(tt, 16, tt.presets_v[1])
+    bypassed = plant.Plant(tt)
+    run(bypassed, running(settle=True), counting.BIAS_STEP_CYCLES)
+    assert bypassed.fixed == pytest.approx(1.0, abs=1e-6)
+    count_edges, _ = run(bypassed, running(), 64)
+    assert count_edges in counting.count_bounds(ring, 64)
+
+    # Without the bypass the filter has charged by 1 - exp(-64 T / 20 us), about 1 %
+    filtered = plant.Plant(tt)
+    run(filtered, running(), counting.BIAS_STEP_CYCLES)
+    share = 1 - math.exp(-counting.BIAS_STEP_CYCLES / counting.REFERENCE_HZ / 20e-6)
+    assert filtered.fixed == pytest.approx(share, rel=1e-9)
+    assert 0.0105 < share < 0.0107
+    scale = 1 / 8 + 7 / 8 * share
+    assert filtered.frequency(16, tt.presets_v[1]) == pytest.approx(ring * scale, rel=1e-9)
+    count_edges, _ = run(filtered, running(), 64)
+    bounds = counting.count_bounds(ring, 64)
+    assert 0.13 * max(bounds) < count_edges < 0.15 * min(bounds)
+
+
+def test_fixed_lines_follow_the_filter_both_ways():
+    print("20 us of bias from off charges the fixed lines to 1 - 1/e, 20 us with it off discharges them to 1/e")
+    tt = corner()
+    cycles = round(20e-6 * counting.REFERENCE_HZ)
+    model = plant.Plant(tt)
+    run(model, running(), cycles)
+    assert model.fixed == pytest.approx(1 - math.exp(-1), rel=1e-6)
+    settled(model)
+    run(model, plant.Codes(), cycles)
+    assert model.fixed == pytest.approx(math.exp(-1), rel=1e-6)
+
+    # The bypass acts in both directions
+    run(model, plant.Codes(settle=True), 64)
+    assert model.fixed < 1e-6
+
+
+def watch(enables, settles, bias_cycles=4):
+    """A settle watch after the given levels, one reference edge each."""
+    found = plant.SettleWatch(bias_cycles)
+    for cycle, (enable, settle) in enumerate(zip(enables, settles)):
+        found.edge(cycle, plant.Codes(en_bias=bool(enable), settle=bool(settle)))
+    return found
+
+
+def test_settle_watch_passes_the_rule():
+    print("settle for the bias step of each cold start, low on the held restart between them")
+    enables = "0111111111100111111"
+    settles = "0111100000000111100"
+    found = watch(map(int, enables), map(int, settles))
+    assert found.misses == []
+    assert found.cold_starts == [1, 13]
+    assert found.pulses == [[1, 4], [13, 4]]
+    assert found.held_cycles == 6 + 2
+
+
+@pytest.mark.parametrize("settles, misses", [
+    ("0011110000", 2),
+    ("0111000000", 1),
+    ("0111110000", 1),
+    ("0000000000", 4),
+    ("1111100000", 1),
+    ("0111100100", 1),
+])
+def test_settle_watch_catches_each_slip(settles, misses):
+    print(f"settle {settles} against the bias step of edges 1 to 4")
+    found = watch(map(int, "0111111111"), map(int, settles))
+    assert len(found.misses) == misses
+    assert found.cold_starts == [1]

@@ -42,7 +42,7 @@ POLL_CYCLES = 32
 BLIND_PERIODS = 4
 
 CODE_PORTS = ("en_bias", "en_ring", "en_divider", "en_prescaler", "en_fll", "en_pump", "wide",
-              "fired_clear", "preset_low", "preset_mid", "preset_high")
+              "fired_clear", "preset_low", "preset_mid", "preset_high", "settle")
 
 
 def say(text):
@@ -104,6 +104,7 @@ class Harness:
         self.pulses = []
         self.capturing = False
         self.hand_overs = []
+        self.settle = plant.SettleWatch()
 
     def read_codes(self):
         dut = self.dut
@@ -124,6 +125,8 @@ class Harness:
                 dut.ref_clk.value = 1
             await ReadOnly()
             self.codes = self.read_codes()
+            if self.reference:
+                self.settle.edge(self.cycle, self.codes)
             if self.lock_cycle is None and int(dut.lock.value):
                 self.lock_cycle = self.cycle
             step = self.plant.step(self.codes, reference=self.reference)
@@ -239,7 +242,7 @@ async def bring_up(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ, 
     assert control == CONTROL_RESET, f"control reads 0x{control:08x} after reset, not 0x{CONTROL_RESET:08x}"
     error = await bus.write(CONTROL, control_word(ratio, start=True, quiet_windows=quiet_windows))
     assert error == 0, f"start with ratio {ratio} was refused"
-    harness.start_cycle = harness.cycle
+    harness.start_cycle = harness.written_cycle = harness.cycle
     harness.lock_cycle = None
     return harness, bus
 
@@ -297,6 +300,21 @@ def check_hand_overs(harness, quiet_windows=None):
         f"hand-over after {quiet} quiet periods, not {windows} windows"
 
 
+def check_settle(harness, cold_starts=1):
+    """Print the settle pulses and check them against the bias enables."""
+    watch = harness.settle
+    for first, length in watch.pulses:
+        say(f"  settle high for {length} reference cycles from cycle {first - harness.written_cycle} "
+            "after the start was written")
+    say(f"  settle low through the other {watch.held_cycles} reference cycles with the bias on")
+    for miss in watch.misses[:8]:
+        say(f"  {miss}")
+    assert not watch.misses, f"settle broke its rule on {len(watch.misses)} reference cycles"
+    assert len(watch.cold_starts) == cold_starts, \
+        f"{len(watch.cold_starts)} cold starts of the bias, not {cold_starts}"
+    assert len(watch.pulses) == cold_starts, f"{len(watch.pulses)} settle pulses for {cold_starts} cold starts"
+
+
 async def lock_case(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ, hold=512, quiet_windows=None,
                     **options):
     name = f"lock {corner_name} N = {ratio}"
@@ -330,6 +348,7 @@ async def lock_case(dut, corner_name, ratio, reference_hz=counting.REFERENCE_HZ,
     assert status & LOCK and not status & LOSS_OF_LOCK, f"lock not held: {describe(status)}"
     assert int(dut.lock.value) == 1, "lock port is low while the status reads lock"
     assert abs(ring / (ratio * reference_hz) - 1) < 1e-3, "ring is off its ratio in lock"
+    check_settle(harness)
     say(f"case {name}: pass")
     return harness, bus
 
@@ -378,6 +397,7 @@ async def search_failed_case(dut, ratio, reference_hz):
     assert done and status & SEARCH_FAILED and not status & LOCK, f"search did not fail: {describe(status)}"
     await harness.cycles(64)
     assert not harness.codes.en_ring and not harness.codes.en_pump, "the sequence did not stop"
+    check_settle(harness)
     say(f"case {name}: pass")
 
 
@@ -422,6 +442,7 @@ async def dead_sampler_case(dut, corner_name, ratio, offset_sign):
         say(f"  {hand_over.describe()}")
     assert not locked_seen, "lock was asserted with no sampler gain"
     assert status & START_FAILED and not status & SEARCH_FAILED, f"no start_failed: {describe(status)}"
+    check_settle(harness)
     say(f"case {name}: pass")
 
 
@@ -475,6 +496,7 @@ async def sampler_slip(dut):
     status, done = await wait_status(harness, bus, lambda s: s & LOCK, 20000)
     say(f"  relocked {bool(done)}: {describe(status)}")
     assert done, "no lock after the new search"
+    check_settle(harness)
     say(f"case {name}: pass")
 
 
@@ -510,6 +532,7 @@ async def ratio_out_of_range(dut):
         await bus.write(STATUS, RATIO_ERROR)
         status = await bus.read(STATUS)
         assert not status & RATIO_ERROR, "ratio_error did not clear"
+    check_settle(harness)
     say(f"case {name}: pass")
 
 
@@ -536,4 +559,5 @@ async def reference_lost(dut):
     say(f"  after {harness.cycle - harness.start_cycle} reference cycles: {describe(status)}")
     assert done, "no lock after the reference returned"
     assert not status & REFERENCE_LOST, "ref_lost set again with the reference present"
+    check_settle(harness)
     say(f"case {name}: pass")

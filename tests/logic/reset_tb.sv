@@ -21,7 +21,7 @@ module reset_tb;
     wire [4:0]  band;
     wire [4:0]  trim;
     wire [2:0]  ratio;
-    wire        en_bias, en_ring, en_divider, en_prescaler, en_fll, en_pump, wide, fired_clear;
+    wire        en_bias, en_ring, en_divider, en_prescaler, en_fll, en_pump, settle, wide, fired_clear;
     wire        preset_low, preset_mid, preset_high, lock, irq;
 
     chobrel_ctrl dut (
@@ -32,14 +32,14 @@ module reset_tb;
         .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]),
         .ratio0(ratio[0]), .ratio1(ratio[1]), .ratio2(ratio[2]),
         .en_bias(en_bias), .en_ring(en_ring), .en_divider(en_divider), .en_prescaler(en_prescaler),
-        .en_fll(en_fll), .en_pump(en_pump), .wide(wide), .fired_clear(fired_clear),
+        .en_fll(en_fll), .en_pump(en_pump), .settle(settle), .wide(wide), .fired_clear(fired_clear),
         .preset_low(preset_low), .preset_mid(preset_mid), .preset_high(preset_high),
         .lock(lock), .irq(irq)
     );
 
     // Every output, one bit per entry
-    wire [59:0] outputs = {prdata, pready, pslverr, band, trim, ratio,
-        en_bias, en_ring, en_divider, en_prescaler, en_fll, en_pump, wide, fired_clear,
+    wire [60:0] outputs = {prdata, pready, pslverr, band, trim, ratio,
+        en_bias, en_ring, en_divider, en_prescaler, en_fll, en_pump, settle, wide, fired_clear,
         preset_low, preset_mid, preset_high, lock, irq};
 
     logic [$bits(outputs)-1:0] unknown = '0;
