@@ -123,6 +123,11 @@ The two blocks connect to each other by the pins below. Each of the four clocks 
      - to IP
      - ``ref_clk``
      - block enables
+   * - ``settle``
+     - ``settle``
+     - to IP
+     - ``ref_clk``
+     - bypass of the oscillator's fixed-line filters, high only through the bias step of a cold start
    * - ``wide``, ``fired_clear``
      - the same names
      - to IP
@@ -263,7 +268,7 @@ The sequencer runs on the reference and steps through the states below after a s
      - 1
      - bias, ring, divider, prescaler
      - mid
-     - lets the bias and ring settle
+     - lets the bias and ring settle, with ``settle`` high when the bias was off before
      - 64
    * - ``search``
      - 2
@@ -333,6 +338,8 @@ To start the PLL and wait for lock, follow these steps:
 3. Read ``CONTROL``, set ``ratio`` to N and ``start`` to one, and write it back. For N = 14 with the reset values of the other fields the word is 0x013A74E1.
 4. Poll ``STATUS`` until ``lock``, ``search_failed`` or ``start_failed`` is set. The cold start row of the electrical characteristics gives the time to lock.
 5. Read ``RESULT`` for the chosen band and trim if you want to log them.
+
+A start from ``idle``, ``search_failed`` or ``start_failed``, or the first start after reset, enables the bias from off. ``settle`` is then high for the 64 cycles of the bias step, so that the oscillator's fixed-line filters charge in about 60 ns instead of about 20 us. A restart from any other state, whether the logic makes it or you write a start while the sequence runs, keeps the bias on and ``settle`` low, because the filters are already settled and a bypass would step the fixed lines by the leakage drop across the filter resistor.
 
 Once locked, a window whose divided count differs from 32 by 2 or more, a running drift of 2 counts, or ``fired`` loses lock. The logic then sets ``loss_of_lock``, drops ``lock`` and starts again from ``bias`` by itself, so you only need to wait for ``lock`` again. A failed pull-in, capture or confirmation also starts again from ``bias``, and after ``retry`` failed attempts in a row the logic sets ``start_failed`` and stops with every block disabled. When the reference stops, the watchdog on the divided clock sets ``ref_lost``, ``lock`` falls, and ``state`` reads ``wait_reference``. The sequence starts again from ``bias`` when the reference returns. ``search_failed`` means that the end-band check found the target beyond the reach of band 0 or band 31, or no gain between the presets, which points to a wrong reference or ratio. Write a new start to clear it. A write of one to ``stop`` returns the logic to ``idle`` with every block disabled.
 

@@ -44,6 +44,9 @@ Ports
    * - ``en_bias``, ``en_ring``, ``en_divider``, ``en_prescaler``, ``en_fll``, ``en_pump``
      - out
      - block enables
+   * - ``settle``
+     - out
+     - bypass of the oscillator's fixed-line filters, high only through the bias step of a cold start
    * - ``wide``, ``fired_clear``
      - out
      - the pfd's wide dead zone and the clear of its ``fired`` flag
@@ -57,7 +60,7 @@ Ports
      - out
      - any status flag whose bit is set in ``IRQ_ENABLE``
 
-The code, enable and preset outputs all come straight from flip-flops on ``ref_clk``.
+The code, enable, bypass and preset outputs all come straight from flip-flops on ``ref_clk``.
 
 Starting the PLL
 ----------------
@@ -74,7 +77,7 @@ To start the PLL, write ``CONTROL`` with the ratio N in ``ratio`` and a one in `
      - Reference cycles
    * - ``bias``
      - 1
-     - Enable bias, ring, divider and prescaler, with the mid preset.
+     - Enable bias, ring, divider and prescaler, with the mid preset. ``settle`` is high through this step when it finds the bias off.
      - 64
    * - ``search``
      - 2
@@ -109,7 +112,7 @@ To start the PLL, write ``CONTROL`` with the ratio N in ``ratio`` and a one in `
      - ``lock`` is set, and the lock detector keeps watching.
      -
 
-In the bench, lock is asserted 2520 to 2760 reference cycles (8.40 to 9.20 us) after the start is written. The end-band check sets ``search_failed`` when the target N * 256 / 4 lies more than two counts below C_low or more than two counts above C_high, or when C_high is not above C_low. The search always takes the nearest band, so a target inside band 0 but below its middle still locks (case low_in_band0).
+In the logic bench, lock is asserted 2520 to 2688 reference cycles (8.40 to 8.96 us) after the start is written at 300 MHz (``signoff sim signoff/chobrel.toml logic`` on the tree of 8803940, plant model). The end-band check sets ``search_failed`` when the target N * 256 / 4 lies more than two counts below C_low or more than two counts above C_high, or when C_high is not above C_low. The search always takes the nearest band, so a target inside band 0 but below its middle still locks (case low_in_band0).
 
 Pull-in ends at the end of a 32-cycle window whose divided count is within 1 of 32, provided that ``fired`` has not been seen for the last ``quiet`` x 32 cycles (64 at reset). Each time ``fired`` is seen during pull-in the logic clears it again.
 
@@ -117,9 +120,18 @@ Keep ``quiet`` at 2. With the narrow zone at ±Zn, a divided edge that crosses i
 
 Lock is decided on windows of 32 reference cycles. A window's count is the number of ``div_clk`` edges in it, read from the Gray counter. The first synchroniser stage samples on the falling edge of ``ref_clk``, because in lock the divided edge sits on the rising edge. During capture, a window is good when its count is within 1 of 32, the running drift (the sum of each window's count less 32) is within 1, and ``fired`` is clear. Any other window restarts the run and the drift. The capture qualifies after 8 good windows in a row that end with zero drift. It is then confirmed for 12 more windows with ``lock`` still low, so ``lock`` is set 20 windows (640 reference cycles) after capture begins, not after the 8 windows of the plan's capture step.
 
-The confirmation is kept because a dead sampler leaves the phase to the helper's small residual frequency error, which seldom carries the divided edge out of the wide zone within 8 windows. With a hand-over after one quiet window, lock was asserted with a dead sampler in 11 of the 18 runs of the lock sweep below, and in 17 of them in a copy of the RTL without the confirmation. The two-window hand-over leaves the helper less drift, so lock is asserted in 15 of the 18. The confirmation costs 384 reference cycles (1.28 us). With a working sampler the sweep asserts lock 2472 to 2760 reference cycles (8.24 to 9.20 us) after the start is written, so the specification's 10 us holds with 0.8 us to spare. The slowest is ss with N = 16, whose pull-in lasts 514 of its 600 cycles because the helper overshoots the narrow zone once more before it stays quiet for two windows. No working capture left the wide zone, so the capture slip does not decide the choice. Note that the plant's sampler pump is linear and does not compress, so the sweep cannot show the slip of the ss cold start. A capture that slips during the confirmation ends the attempt instead of asserting a ``lock`` that is lost soon after. The remaining dead-sampler cases are described in the failure note "Lock asserted with a dead sampler", and three of them stay in the logic bench as listed misses.
+The confirmation is kept because a dead sampler leaves the phase to the helper's small residual frequency error, which seldom carries the divided edge out of the wide zone within 8 windows. On the plant before it modelled the fixed-line filters, a hand-over after one quiet window let lock be asserted with a dead sampler in 11 of the 18 runs of the lock sweep below, and in 17 of them in a copy of the RTL without the confirmation. The two-window hand-over left the helper less drift, and lock was asserted in 15 of the 18. With the filters modelled, the ring runs slow over the first cycles of the bias step while the bypass charges them, which moves the divided edge's phase at the start of pull-in. Lock is then asserted in 13 of the 18 dead runs with one window and in 14 with two, so the count depends on where pull-in starts as much as on the hand-over rule. The confirmation costs 384 reference cycles (1.28 us). With a working sampler the sweep asserts lock 2520 to 2688 reference cycles (8.40 to 8.96 us) after the start is written, so the specification's 10 us holds with 1.04 us to spare. The slowest is tt with N = 12, whose pull-in lasts 450 of its 600 cycles. On the earlier plant the slowest was ss with N = 16 at 2760 cycles, whose pull-in lasted 514 cycles because the helper overshot the narrow zone once more before it stayed quiet for two windows. No working capture left the wide zone, so the capture slip does not decide the choice. Note that the plant's sampler pump is linear and does not compress, so the sweep cannot show the slip of the ss cold start. A capture that slips during the confirmation ends the attempt instead of asserting a ``lock`` that is lost soon after. The remaining dead-sampler cases are described in the failure note "Lock asserted with a dead sampler", and three of them stay in the logic bench as listed misses.
 
 Once locked, ``fired``, a window that differs from 32 by 2 or more, or a running drift of 2 loses lock. The logic then sets ``loss_of_lock``, drops ``lock`` and starts again from ``bias``.
+
+Bypass of the fixed-line filters
+--------------------------------
+
+The oscillator's fixed lines are driven through RC filters of about 1 MΩ and 20 pF, which take about 20 us to charge. ``settle`` closes a bypass across each filter resistor, so that the filters charge in about 60 ns. It is high for the 64 cycles of a bias step that finds the bias off, and low in every other state and cycle.
+
+The bias is off in reset, ``idle``, ``search_failed`` and ``start_failed``, so a start from any of them is a cold start and gets the bypass. Every other way into ``bias`` keeps the bias on: a failed attempt, a loss of lock, the return of a missing reference, and a start written while the sequence runs. ``wait_reference`` keeps the bias on as well. The filters are then settled, and ``settle`` stays low, because a bypass across a settled filter would step the fixed lines by the leakage drop across its resistor.
+
+``settle`` comes from a flip-flop on ``ref_clk`` with an asynchronous reset to low. It rises on the same edge as ``en_bias`` and falls 64 edges later, as the search begins. A start written during a cold bias step begins the step again with ``settle`` still high. If the reference stops during a cold bias step, the sequencer stands still with ``settle`` high until the reference returns, which only holds the bypass while the filters charge. The following restart from ``wait_reference`` keeps it low.
 
 Failures and special cases
 --------------------------
@@ -287,11 +299,13 @@ The logic bench runs ``chobrel_ctrl`` in Icarus Verilog under cocotb, closed aro
 
 It prints a line for each case, ``failures`` and ``reset_unknown_outputs``. ``make rtl-lint`` synthesises the RTL with yosys.
 
+The plant also models the fixed-line filters. With ``settle`` high they reach their final current within the bias step. After a cold bias enable with ``settle`` low they approach it with a time constant of 20 us, and the ring runs at about 1/8 of its frequency, because the fixed share carries 7/8 of the starving current. Every case except the three listed misses checks ``settle`` on each reference edge. It must be high from the edge that turns ``en_bias`` on until 64 edges have passed, and low on every other edge, and each case must show exactly one cold start. The restarts after a failed attempt (case sampler_gain_zero), after a loss of lock (case sampler_slip) and after a missing reference (case reference_lost) must therefore keep it low. In copies of the RTL run through the same cases, ``settle`` held low made all 14 cases outside the listed misses fail, the lock cases because the search counts a slow ring and ends in ``search_failed``. ``settle`` high on every bias step made those three restart cases fail.
+
 The lock sweep runs the same logic around the plant at tt, ss and ff with N = 12, 14 and 16. It starts 18 runs with the sampler's gain at zero (both signs of the pump's offset current) and 45 with a working sampler whose lock point lies 0, ±0.25 and ±0.45 ring periods from the divided edge. It prints a line for each run and each of its hand-overs, with the length of pull-in, the quiet periods before the hand-over, the divided edge's drift over the last window and its largest offset in capture. It then prints ``dead_runs_locked``, ``working_runs_not_held``, the range of lock times and the extremes of the hand-overs. It is not part of sign-off. To run it, use::
 
     python -m chobrel.logic sweep
 
-Add ``--quiet-windows 1`` (or 3) to write that value to ``quiet`` instead of its reset value. The table gives the sweep's figures on the plant model with ``quiet`` at 1 and at its reset value.
+Add ``--quiet-windows 1`` (or 3) to write that value to ``quiet`` instead of its reset value. The table gives the sweep's figures on the plant model with the fixed-line filters, with ``quiet`` at 1 and at its reset value (``python -m chobrel.logic sweep --quiet-windows 1`` and ``python -m chobrel.logic sweep`` on the tree of 8803940).
 
 .. list-table::
    :header-rows: 1
@@ -303,17 +317,17 @@ Add ``--quiet-windows 1`` (or 3) to write that value to ``quiet`` instead of its
      - Largest drift (ps a cycle)
      - Largest offset in capture (ps)
    * - 1
-     - 11 of 18
-     - 2436 to 2556
-     - 36
-     - 2.48
-     - 179
+     - 13 of 18
+     - 2460 to 2592
+     - 34
+     - 1.82
+     - 188
    * - 2
-     - 15 of 18
-     - 2472 to 2760
-     - 68
-     - 2.47
-     - 212
+     - 14 of 18
+     - 2520 to 2688
+     - 66
+     - 1.37
+     - 182
 
 The plant counts a period as quiet when the helper's pulse did not pass the narrow zone, and it leaves out the last 4 periods of pull-in, which the logic cannot see when it decides the hand-over. Every lock case checks that at least ``quiet`` x 32 such periods came before each hand-over.
 
