@@ -5,9 +5,10 @@ import sys
 
 import numpy as np
 
-from chobrel import MeasurementError, counting, duty, mismatch, waveform
+from chobrel import MeasurementError, counting, duty, waveform
 from chobrel.deck import (COLD_STEP, LEVELS, NOMINAL_RATIO, REFERENCE_HZ, Bench, diff, subcircuits,
                           window_frequency)
+from chobrel.draws import expand, sigma
 
 SEEDS = tuple(range(1, 11))
 TARGET_HZ = NOMINAL_RATIO * REFERENCE_HZ
@@ -60,7 +61,7 @@ class Buffer(Bench):
 
     def probe(self):
         """Threshold of each probed model with no offset and with one sigma of delvtrand."""
-        offset = mismatch.sigma(1, PROBE_LENGTH)
+        offset = sigma(1, PROBE_LENGTH)
         lines = ["vgate gate_n 0 0", "egate gate_p 0 gate_n 0 -1"]
         for model in PROBE_MODELS:
             sign = 1 if model.startswith("n") else -1
@@ -157,7 +158,7 @@ class Buffer(Bench):
         """One seed: every device of the deck with its own threshold offset."""
         generator = np.random.default_rng(seed)
         base = self.ring_deck(band, self.vctrl, RUN_STOP).splitlines()
-        copies, lines, draws = mismatch.expand(library, base, generator)
+        copies, lines, draws = expand(library, base, generator)
         cells = self.folder / f"seed{seed}_cells.spice"
         cells.write_text(f"* Drawn copies for seed {seed}\n{copies}")
         write_draws(self.folder / f"seed{seed}_draws.txt", draws)
