@@ -12,7 +12,7 @@ from chobrel.draws import expand
 from chobrel.waveform import as_series, crossings
 
 # Band, control voltage as a share of vdd, and run length of each setting. Band 0 runs 0.8 ns longer, so that
-# its window holds about three periods at the slowest seed.
+# its window holds 2.7 periods of the slowest seed at ss (1.37 GHz).
 SETTINGS = {"low": (0, counting.CONTROL_RANGE[0], 3.6e-9),
             "high": (counting.BANDS - 1, counting.CONTROL_RANGE[1], 2.8e-9),
             "fixed": (counting.BANDS // 2, counting.PRESETS[1], 2.8e-9)}
@@ -23,7 +23,7 @@ SETTINGS = {"low": (0, counting.CONTROL_RANGE[0], 3.6e-9),
 # nodes are held too.
 FREE_INSTANCES = ("xbias", "xvco")
 
-# Measure from 1.6 ns, because the ring speeds up by about 0.4 % over the first 3 ns while the free bias and
+# Measure from 1.6 ns, because the ring speeds up by about 0.5 % over the first 3 ns while the free bias and
 # starving nodes move from their static operating point to the running ring's. From 1.6 to 2.8 ns, seed 1 in
 # band 31 at tt reads 0.12 % below the last 2 ns of a 6 ns run.
 WINDOW_START = 1.6e-9
@@ -73,6 +73,7 @@ class Mismatch(Buffer):
         return settled_frequency(raw.time, output, WINDOW_START, stop, self.vdd), seconds
 
     def undrawn(self, setting):
+        """Ring frequency with no mismatch, run as a seed run is."""
         frequency, seconds = self.measure(f"undrawn_{setting}", setting, self.base(setting, SETTINGS[setting][2]))
         self.say(f"{setting}: {frequency / 1e9:.4f} GHz with no mismatch, {seconds:.1f} CPU s")
         return frequency
