@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from chobrel import MeasurementError, charge, counting, filter_fit, model, waveform
+from chobrel import MeasurementError, charge, counting, filter_fit, model, ring_poles, waveform
 from chobrel.deck import COLD_STEP, EDGE, REFERENCE_HZ, SOURCE_OHMS, Bench
 
 TARGET_BANDWIDTH = 8e6
@@ -99,13 +99,24 @@ def delta_counts(frequency_low, frequency_high):
     return high[0] - low[1], high[1] - low[0], low, high
 
 
-def trimmed_loop(curve, fit, ratio, kvco, trim):
+def trimmed_loop(curve, fit, ratio, kvco, trim, poles=()):
     """The model's loop for one ratio, with the pump's charge scaled from trim 16 to trim."""
     scale = trim / charge.TRIM
     return model.LoopParameters(
         reference_hz=REFERENCE_HZ, ratio=ratio, kvco_hz_per_v=kvco, charge_slope=curve.slope * scale,
         r_ohm=fit.r_ohm, c1_farad=fit.c1_farad, c2_farad=fit.c2_farad, delay_s=curve.delay_s,
-        charge_curve=(curve.errors, curve.charges * scale), curve_ratio=charge.RATIO)
+        charge_curve=(curve.errors, curve.charges * scale), curve_ratio=charge.RATIO, ring_poles_s=poles)
+
+
+def pole_figures(poles, frequencies, step_v):
+    """Printed figures of the ring's step: poles, fit, static gain and the shares of the step."""
+    figures = {"tau1_ns": poles.tau1_s * 1e9, "tau2_ns": poles.tau2_s * 1e9,
+               "pole_fit_residual_ps": poles.residual_s * 1e12, "pole_fit_misfit_pct": 100 * poles.misfit,
+               "step_kvco_ghz_per_v": (frequencies[1] - frequencies[0]) / step_v / 1e9,
+               "fitted_kvco_ghz_per_v": poles.frequency_step_hz / step_v / 1e9}
+    for time in (1e-9, 2e-9, 4e-9):
+        figures[f"step_share_{time * 1e9:.0f}ns"] = poles.share(time)
+    return figures
 
 
 def worst_cases(cases, target=TARGET_BANDWIDTH):
@@ -254,6 +265,17 @@ def main():
                 "td_ns": curve.delay_s * 1e9, "second_cycle_change": curve.settled_error,
                 "charge_passes": curve.passes, "first_edge_miss_ps": curve.first_miss_s * 1e12}
 
+    # Step vctrl at the lock point of N = 14 and fit the ring's poles
+    poles, step_frequencies = ring_poles.measure(bench, band, vctrl, vctrl + ring_poles.STEP_V)
+    ring = (poles.tau1_s, poles.tau2_s)
+    step = pole_figures(poles, step_frequencies, ring_poles.STEP_V)
+    bench.say(f"ring step in band {band} from {vctrl:.4f} V by {ring_poles.STEP_V * 1e3:.0f} mV: poles "
+              f"{poles.tau1_s * 1e9:.3f} and {poles.tau2_s * 1e9:.3f} ns over {poles.crossings} crossings, "
+              f"residual {poles.residual_s * 1e12:.3f} ps ({100 * poles.misfit:.2f} % of the lag), "
+              f"Kvco {step['step_kvco_ghz_per_v']:.3f} GHz/V, "
+              + ", ".join(f"{100 * step[f'step_share_{t}ns']:.1f} % at {t} ns" for t in (1, 2, 4)))
+    figures |= step
+
     # Measure the helper's pump and dead zones
     helper = fll_run(bench) | zone_run(bench)
     fll_up, fll_down = helper["up_ua_mid"] * 1e-6, helper["dn_ua_mid"] * 1e-6
@@ -275,7 +297,7 @@ def main():
                                            f"{count_low} and {count_high}")
         for delta in sorted({least, most}):
             trim = counting.trim_code(delta, ratio)
-            loop = trimmed_loop(curve, fit, ratio, kvco, trim)
+            loop = trimmed_loop(curve, fit, ratio, kvco, trim, ring)
             crossover, margin = model.crossover(loop)
             case = Case(ratio, band, delta, trim, model.bandwidth(loop), margin, crossover)
             cases.append(case)
@@ -283,7 +305,7 @@ def main():
                       f"bandwidth {case.bandwidth_hz / 1e6:.3f} MHz, phase margin {margin:.2f} deg")
 
     # Walk the cold start of each ratio from the slowest pull-in start
-    base = trimmed_loop(curve, fit, charge.RATIO, kvco, charge.TRIM)
+    base = trimmed_loop(curve, fit, charge.RATIO, kvco, charge.TRIM, ring)
     lock_times = []
     never_locked = []
     for ratio in bands:

@@ -22,7 +22,8 @@ class LoopParameters:
     error, per reference cycle. A late ring (e > 0) gives positive charge into
     vctrl. charge_curve, when given, is (errors in s, charges per cycle in C)
     measured over at least +/-40 ps, at curve_ratio if that is given and at
-    ratio if not.
+    ratio if not. ring_poles_s holds the time constants with which the ring's
+    frequency follows vctrl, Kvco / ((1 + s tau1)(1 + s tau2)).
     """
 
     reference_hz: float
@@ -35,6 +36,7 @@ class LoopParameters:
     delay_s: float
     charge_curve: tuple = None
     curve_ratio: int = None
+    ring_poles_s: tuple = ()
     ratio_curve: tuple = field(default=None, init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -48,6 +50,10 @@ class LoopParameters:
                 isinstance(self.curve_ratio, (int, np.integer)) and not isinstance(self.curve_ratio, bool)
                 and self.curve_ratio > 0):
             raise MeasurementError(f"curve ratio is {self.curve_ratio!r}")
+        poles = tuple(self.ring_poles_s)
+        if not all(_is_number(tau) and 0 <= tau < 1 / self.reference_hz for tau in poles):
+            raise MeasurementError(f"ring poles {poles!r} are not times within one reference period")
+        object.__setattr__(self, "ring_poles_s", tuple(float(tau) for tau in poles if tau > 0))
         if self.charge_curve is not None:
             object.__setattr__(self, "charge_curve", _check_curve(self.charge_curve))
             measured = self.ratio if self.curve_ratio is None else self.curve_ratio
@@ -155,19 +161,30 @@ def filter_impedance(parameters, s):
     return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
 
 
+def ring_response(parameters, s):
+    """1 / ((1 + s tau1)(1 + s tau2)), the ring's frequency per unit of Kvco dV."""
+    response = np.ones_like(s)
+    for tau in parameters.ring_poles_s:
+        response = response / (1 + s * tau)
+    return response
+
+
 def open_loop_gain(parameters, frequency_hz):
-    """G(jw) = Kpd gm D Z(jw) 2 pi Kvco / jw exp(-jw td), ring phase in radians."""
+    """G(jw) = Kpd gm D Z(jw) 2 pi Kvco / (jw (1 + jw tau1)(1 + jw tau2)) exp(-jw td), ring phase in radians."""
     s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
     return (parameters.current_per_radian * filter_impedance(parameters, s)
-            * parameters.kvco_rad / s * np.exp(-s * parameters.delay_s))
+            * parameters.kvco_rad * ring_response(parameters, s) / s * np.exp(-s * parameters.delay_s))
 
 
 def open_loop_phase_deg(parameters, frequency_hz):
-    """Phase of G, unwrapped: -180 + atan(w R C1) - atan(w R C1 C2 / (C1 + C2)) - w td."""
+    """Phase of G, unwrapped.
+
+    -180 + atan(w R C1) - atan(w R C1 C2 / (C1 + C2)) - atan(w tau1) - atan(w tau2) - w td.
+    """
     r, c1, c2 = parameters.r_ohm, parameters.c1_farad, parameters.c2_farad
     omega = 2 * math.pi * np.asarray(frequency_hz, dtype=float)
     radians = (np.arctan(omega * r * c1) - np.arctan(omega * r * c1 * c2 / (c1 + c2))
-               - omega * parameters.delay_s)
+               - sum(np.arctan(omega * tau) for tau in parameters.ring_poles_s) - omega * parameters.delay_s)
     return -180 + np.degrees(radians)
 
 
@@ -205,6 +222,8 @@ def open_loop_transfer(parameters, pade_order=4):
     r, c1, c2 = parameters.r_ohm, parameters.c1_farad, parameters.c2_farad
     gain = parameters.current_per_radian * parameters.kvco_rad / (c1 + c2)
     rational = control.tf([gain * r * c1, gain], [r * c1 * c2 / (c1 + c2), 1, 0, 0])
+    for tau in parameters.ring_poles_s:
+        rational = rational * control.tf([1], [tau, 1])
     delay = control.tf(*control.pade(parameters.delay_s, pade_order)) if parameters.delay_s > 0 else 1
     return rational * delay
 
@@ -223,16 +242,34 @@ class SampledRun:
 def _system(parameters, current):
     """State matrix with a constant pump current.
 
-    The state is the vctrl and C1 voltages from the lock voltage, the
-    integral of the vctrl deviation, and 1 for the current's column.
+    The state is the vctrl and C1 voltages from the lock voltage, the ring's
+    lagged copy of the vctrl deviation after each pole, the integral of the
+    last of them, and 1 for the current's column. Kvco times that integral is
+    the ring's phase gained in cycles.
     """
     r, c1, c2 = parameters.r_ohm, parameters.c1_farad, parameters.c2_farad
-    return np.array([
-        [-1 / (r * c2), 1 / (r * c2), 0, current / c2],
-        [1 / (r * c1), -1 / (r * c1), 0, 0],
-        [1, 0, 0, 0],
-        [0, 0, 0, 0],
-    ])
+    size = 4 + len(parameters.ring_poles_s)
+    matrix = np.zeros((size, size))
+    matrix[0, [0, 1, -1]] = -1 / (r * c2), 1 / (r * c2), current / c2
+    matrix[1, [0, 1]] = 1 / (r * c1), -1 / (r * c1)
+
+    # Chain the ring's poles behind vctrl
+    source = 0
+    for index, tau in enumerate(parameters.ring_poles_s, start=2):
+        matrix[index, [source, index]] = 1 / tau, -1 / tau
+        source = index
+    matrix[-2, source] = 1
+    return matrix
+
+
+def initial_state(parameters, vctrl, c1_voltage):
+    """State with both capacitors at their deviations and the ring settled on vctrl."""
+    return np.array([vctrl, c1_voltage, *[vctrl] * len(parameters.ring_poles_s), 0.0, 1.0])
+
+
+def ring_deviation(parameters, state):
+    """The vctrl deviation that the ring's frequency follows, after its poles."""
+    return state[1 + len(parameters.ring_poles_s)] if parameters.ring_poles_s else state[0]
 
 
 def propagator(parameters, duration, current=0.0):
@@ -244,10 +281,11 @@ def sampled_loop(parameters, initial_error_s, cycles, vctrl=0.0, c1_voltage=0.0)
     """Timing error at each reference edge, cycle by cycle.
 
     Each cycle the detector sees e_k and the pump delivers Q(e_k) into vctrl
-    at td after the sample. The filter is propagated exactly over the cycle,
-    and e_{k+1} = e_k - Kvco * integral(vctrl - v_lock) / f_ring, because a
-    faster ring arrives earlier. vctrl and c1_voltage start as deviations
-    from the lock voltage.
+    at td after the sample. The filter and the ring's poles are propagated
+    exactly over the cycle, and e_{k+1} = e_k - Kvco * integral(v_ring) / f_ring,
+    where v_ring is the vctrl deviation after the poles, because a faster
+    ring arrives earlier. vctrl and c1_voltage start as deviations from the
+    lock voltage, with the ring settled on vctrl.
     """
     if not (_is_number(initial_error_s) and isinstance(cycles, int) and cycles > 0):
         raise MeasurementError(f"step of {initial_error_s} s over {cycles} cycles")
@@ -258,13 +296,13 @@ def sampled_loop(parameters, initial_error_s, cycles, vctrl=0.0, c1_voltage=0.0)
 
     errors = np.empty(cycles + 1)
     errors[0] = initial_error_s
-    state = np.array([vctrl, c1_voltage, 0.0, 1.0])
+    state = initial_state(parameters, vctrl, c1_voltage)
     for k in range(cycles):
-        state[2] = 0.0
+        state[-2] = 0.0
         state = before @ state
         state[0] += parameters.charge(errors[k]) / c2
         state = after @ state
-        errors[k + 1] = errors[k] - parameters.kvco_hz_per_v * state[2] / parameters.ring_hz
+        errors[k + 1] = errors[k] - parameters.kvco_hz_per_v * state[-2] / parameters.ring_hz
     return SampledRun(errors, float(state[0]), float(state[1]))
 
 
@@ -294,9 +332,9 @@ def capture_excursion(parameters, start_offset_s, null_offset_s, drift_s_per_cyc
 # Noise to output phase (one-sided, rad^2/Hz at the ring)
 
 def _oscillator_path(parameters, frequency_hz):
-    """Output phase per volt at vctrl: 2 pi Kvco / s / (1 + G)."""
+    """Output phase per volt at vctrl: 2 pi Kvco / (s (1 + s tau1)(1 + s tau2)) / (1 + G)."""
     s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
-    return parameters.kvco_rad / s / (1 + open_loop_gain(parameters, frequency_hz))
+    return parameters.kvco_rad * ring_response(parameters, s) / s / (1 + open_loop_gain(parameters, frequency_hz))
 
 
 def ring_noise_transfer(parameters, frequency_hz):
@@ -316,7 +354,7 @@ def sampler_noise_transfer(parameters, frequency_hz, kpd_v_per_rad):
 
 
 def pump_noise_transfer(parameters, frequency_hz):
-    """|Z 2 pi Kvco / s / (1 + G)|^2 on the pump's output current noise in A^2/Hz."""
+    """|Z 2 pi Kvco / (s (1 + s tau1)(1 + s tau2)) / (1 + G)|^2 on the pump's output current noise in A^2/Hz."""
     s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
     return np.abs(filter_impedance(parameters, s) * _oscillator_path(parameters, frequency_hz)) ** 2
 
@@ -334,7 +372,7 @@ def resistor_noise(parameters, frequency_hz, temperature_k):
 
 
 def control_noise_transfer(parameters, frequency_hz):
-    """|2 pi Kvco / s / (1 + G)|^2 on noise at vctrl in V^2/Hz, such as the bias's."""
+    """|2 pi Kvco / (s (1 + s tau1)(1 + s tau2)) / (1 + G)|^2 on noise at vctrl in V^2/Hz, such as the bias's."""
     return np.abs(_oscillator_path(parameters, frequency_hz)) ** 2
 
 
@@ -451,8 +489,8 @@ class _Ring:
     offset is the divided edge's time from its reference edge, never wrapped,
     so that the windows can count slipped cycles. Over each cycle the ring's
     frequency offset is the table's secant slope from the lock voltage times
-    the vctrl deviation, which is exact at the lock point and at the cycle's
-    start.
+    the vctrl deviation after the ring's poles, which is exact at the lock
+    point and at the cycle's start.
     """
 
     def __init__(self, frequency, band, vctrl_lock, loop, vctrl):
@@ -461,7 +499,7 @@ class _Ring:
         self.vctrl_lock = vctrl_lock
         self.loop = loop
         self.period = 1 / loop.reference_hz
-        self.state = np.array([vctrl - vctrl_lock, vctrl - vctrl_lock, 0.0, 1.0])
+        self.state = initial_state(loop, vctrl - vctrl_lock, vctrl - vctrl_lock)
         self.offset = 0.0
         self.lowest = self.highest = vctrl
         self.propagators = {}
@@ -477,10 +515,10 @@ class _Ring:
         return self.vctrl_lock + self.state[0]
 
     def slope(self):
-        deviation = self.state[0]
+        deviation = ring_deviation(self.loop, self.state)
         if abs(deviation) < 1e-6:
             return self.loop.kvco_hz_per_v
-        return (self.frequency(self.band, self.vctrl) - self.loop.ring_hz) / deviation
+        return (self.frequency(self.band, self.vctrl_lock + deviation) - self.loop.ring_hz) / deviation
 
     def cycle(self, pulse=None, charge=None):
         """Advance one reference period.
@@ -497,7 +535,7 @@ class _Ring:
         events.sort(key=lambda event: event[0])
 
         current = pulse[1] if pulse is not None else 0.0
-        self.state[2] = 0.0
+        self.state[-2] = 0.0
         now = 0.0
         for time, kind in events:
             self.state = self.propagate(time - now, current)
@@ -506,7 +544,7 @@ class _Ring:
                 current = 0.0
             elif kind == "charge":
                 self.state[0] += charge[1] / self.loop.c2_farad
-        self.offset -= slope * self.state[2] / self.loop.ring_hz
+        self.offset -= slope * self.state[-2] / self.loop.ring_hz
         self.lowest = min(self.lowest, self.vctrl)
         self.highest = max(self.highest, self.vctrl)
 

@@ -6,7 +6,7 @@ import control
 import numpy as np
 import pytest
 
-from chobrel import MeasurementError, counting, model
+from chobrel import MeasurementError, counting, model, ring_poles
 
 RATIO = 14
 REFERENCE_HZ = 300e6
@@ -70,8 +70,25 @@ def test_delay_costs_margin():
     assert without - with_delay == pytest.approx(360 * frequency * 1e-9, rel=1e-6)
 
 
-def test_transfer_function_matches_the_gain():
-    parameters = loop()
+@pytest.mark.parametrize("poles", [(0.35e-9, 1.05e-9), (1.05e-9, 0.35e-9)])
+def test_ring_poles_cost_margin(poles):
+    frequency, without = model.crossover(loop())
+    moved, with_poles = model.crossover(loop(ring_poles_s=poles))
+    expected = sum(math.degrees(math.atan(2 * math.pi * frequency * tau)) for tau in poles)
+    print(f"poles cost {without - with_poles:.3f} degrees, atan sum {expected:.3f} at {frequency / 1e6:.3f} MHz")
+    assert without - with_poles == pytest.approx(expected, rel=0.03)
+    assert moved == pytest.approx(frequency, rel=0.01)
+
+
+def test_zero_poles_leave_the_loop_as_it_was():
+    assert model.crossover(loop(ring_poles_s=(0.0, 0.0))) == model.crossover(loop())
+    np.testing.assert_array_equal(model.step_response(loop(ring_poles_s=(0.0,)), 20e-12, 40),
+                                  model.step_response(loop(), 20e-12, 40))
+
+
+@pytest.mark.parametrize("poles", [(), (0.35e-9, 1.05e-9)])
+def test_transfer_function_matches_the_gain(poles):
+    parameters = loop(ring_poles_s=poles)
     transfer = model.open_loop_transfer(parameters)
     frequency = np.array([1e5, 1e6, 8e6, 3e7])
     ratio = transfer(2j * math.pi * frequency) / model.open_loop_gain(parameters, frequency)
@@ -202,6 +219,30 @@ def test_compressed_pump_slows_the_step():
     np.testing.assert_allclose(straight, linear, rtol=0, atol=1e-18)
 
 
+def test_ring_poles_delay_the_first_correction():
+    # The first charge lands at td, so without poles the ring follows vctrl over the rest of the cycle
+    poles = (0.35e-9, 1.05e-9)
+    plain = model.step_response(loop(), 20e-12, 200)
+    lagged = model.step_response(loop(ring_poles_s=poles), 20e-12, 200)
+    rest = 1 / REFERENCE_HZ - BUILT["delay_s"]
+    expected = float(ring_poles.excess_response(np.array(rest), *poles)) / rest
+    ratio = (20e-12 - lagged[1]) / (20e-12 - plain[1])
+    print(f"first correction with poles {ratio:.3f} of the one without, {expected:.3f} by hand")
+    assert ratio == pytest.approx(expected, rel=0.05)
+    assert np.all(lagged[1:6] > plain[1:6])
+    assert abs(lagged[-1]) < 1e-3 * 20e-12
+
+
+def test_continuous_poles_match_the_sampled_loop():
+    parameters = loop(charge_slope=SLOPE / 20, c1_farad=4 * 18.6e-12, c2_farad=4 * 1.44e-12, delay_s=0.0,
+                      ring_poles_s=(0.35e-9, 1.05e-9))
+    cycles = 600
+    sampled = model.step_response(parameters, 20e-12, cycles)
+    times = np.arange(cycles + 1) / REFERENCE_HZ
+    _, continuous = control.step_response(control.feedback(1, model.open_loop_transfer(parameters)), times)
+    np.testing.assert_allclose(sampled, 20e-12 * continuous, rtol=0, atol=0.01 * 20e-12)
+
+
 def test_charge_wraps_over_a_ring_period():
     parameters = loop(charge_curve=compressed_curve())
     period = 1 / RING_HZ
@@ -260,6 +301,7 @@ def test_curve_with_two_nulls_cannot_move():
     {"charge_curve": (np.linspace(-50e-12, 50e-12, 11), np.r_[np.linspace(-1e-15, 1e-15, 10), np.nan])},
     {"charge_curve": (np.linspace(-50e-12, 50e-12, 11),)},
     {"curve_ratio": 0}, {"curve_ratio": 14.0}, {"curve_ratio": True},
+    {"ring_poles_s": (-0.3e-9, 1e-9)}, {"ring_poles_s": (math.nan,)}, {"ring_poles_s": (4e-9,)},
 ])
 def test_bad_parameters_raise(changes):
     with pytest.raises(MeasurementError):
