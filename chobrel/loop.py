@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from chobrel import MeasurementError, charge, counting, filter_fit, lock, model, power, spectrum, two_run, waveform
+from chobrel import (MeasurementError, charge, counting, filter_fit, lock, model, power, ring_poles, spectrum,
+                     two_run, waveform)
 from chobrel.deck import (EDGE, LOGIC_LOAD, REFERENCE_HZ, REFERENCE_PERIOD, RING_ENABLE, SOURCE_OHMS,
                           STROBE_LOAD, Bench, diff, split_cpu)
 
@@ -22,6 +23,7 @@ PRE_RUN_STOP = PRE_RUN_EDGE + 0.6e-9
 FREQUENCY_WINDOW = (PRE_RUN_EDGE - 3.2e-9, PRE_RUN_EDGE - 0.2e-9)
 MAIN_CYCLES = 112
 SPUR_PERIODS = 16
+SPUR_PERIODS_LEAST = 4
 SETTLED_CYCLES = 20
 SETTLED_FRACTION = 0.02
 
@@ -93,18 +95,20 @@ class Loop(Bench):
         return trim, counts, curve
 
     def local_gain(self, band, curve):
-        """Oscillator gain across a span around the lock voltage that the preset curve gives."""
+        """Oscillator gain and poles from one vctrl step across a span around the lock voltage."""
         presets = [share * self.vdd for share in counting.PRESETS]
         guess = curve_voltage(presets, curve, RATIO * REFERENCE_HZ)
         low, high = guess - KVCO_SPAN, guess + KVCO_SPAN
-        frequencies = self.ring_segments([(band, low), (band, high)], settle=CONTROL_SETTLE, name="local_gain")
+        poles, frequencies = ring_poles.measure(self, band, low, high, name="local_gain")
         kvco = (frequencies[1] - frequencies[0]) / (high - low)
         if not kvco > 0:
             raise MeasurementError(f"band {band} does not tune up around {guess:.3f} V")
         vctrl = low + (RATIO * REFERENCE_HZ - frequencies[0]) / kvco
         self.say(f"band {band}: {frequencies[0] / 1e9:.5f} and {frequencies[1] / 1e9:.5f} GHz at "
-                 f"{low:.4f} and {high:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, lock near {vctrl:.4f} V")
-        return kvco, vctrl
+                 f"{low:.4f} and {high:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, lock near {vctrl:.4f} V, ring poles "
+                 f"{poles.tau1_s * 1e9:.3f} and {poles.tau2_s * 1e9:.3f} ns (residual {poles.residual_s * 1e12:.3f} ps, "
+                 f"{100 * poles.misfit:.2f} % of the lag)")
+        return kvco, vctrl, poles
 
     def loop_deck(self, band, trim, vctrl, start, stop, fll_on, clear_until, top="chobrel_pll", extra=()):
         """The whole loop: reference through its source impedance, static codes, preset filter."""
@@ -204,9 +208,10 @@ class Loop(Bench):
         figures["main_run_cpu_minutes"] = seconds / 60
         return figures
 
-    def two_runs(self, band, trim, vctrl, kvco, found, lock_error, projection):
+    def two_runs(self, band, trim, vctrl, kvco, poles, found, lock_error, projection):
         """The settling run on behavioural oscillator and dividers, then ten transistor cycles from lock."""
-        oscillator = two_run.oscillator_fit(found["raw"], self.vdd, found["frequency"], vctrl, kvco, FREQUENCY_WINDOW)
+        oscillator = two_run.oscillator_fit(found["raw"], self.vdd, found["frequency"], vctrl, kvco, FREQUENCY_WINDOW,
+                                            (poles.tau1_s, poles.tau2_s))
         self.say("behavioural ring: " + ", ".join(f"{name} {value:.5g}" for name, value in oscillator.items()))
         divider = two_run.divider_fit(found["raw"], self.vdd, (FREQUENCY_WINDOW[0] - REFERENCE_PERIOD, PRE_RUN_STOP))
         self.say(f"behavioural divider: edge {divider['edge_time'] * 1e12:.2f} ps from 20 to 80 %")
@@ -239,11 +244,21 @@ class Loop(Bench):
         raw, seconds, settle_pfd = self.main_run(band, trim, vctrl, edge, two_run.TRANSISTOR_CYCLES,
                                                  two_run.transistor_tail(found["sample_delay"]),
                                                  name="transistor_run")
-        ten = two_run.ten_cycles(raw, self.vdd, edge, lock_error, RATIO)
+        ten = two_run.ten_cycles(raw, self.vdd, edge, lock_error, RATIO, SETTLED_FRACTION)
         np.savetxt(self.folder / "transistor_errors.txt", np.column_stack([ten.pop("samples"), ten.pop("errors")]),
                    header="transistor run: sampling instant (s), timing error (s), ring late positive")
         figures |= ten
         figures["transistor_run_cpu_minutes"] = seconds / 60
+
+        # Take the spur from the settling run where the ten cycles have not settled
+        if "spur_dbc" not in ten:
+            self.say(f"the transistor run holds {ten['transistor_spur_periods']} whole reference periods after "
+                     f"settling, too few for the spur, so spur_dbc comes from the settling run's last "
+                     f"{figures['spur_periods']} settled periods (transistor pump, sampler and filter, "
+                     f"behavioural ring)")
+            figures["spur_dbc"] = figures["settling_spur_dbc"]
+        else:
+            self.say(f"spur_dbc comes from the transistor run's last {ten['transistor_spur_periods']} settled periods")
         figures["settling_locked_cycles"] = figures["locked_cycles"]
         if ten["transistor_cycles_at_ratio"] != two_run.TRANSISTOR_CYCLES or ten["transistor_correction_sign"] != 1:
             self.say("the transistor run misses the count or the sign of its correction, so lock is not shown")
@@ -355,10 +370,14 @@ def measure(raw, vdd, edge, settle_pfd):
     if after < SETTLED_CYCLES:
         raise MeasurementError(f"the run ends {after} cycles after settling to 2 %, fewer than {SETTLED_CYCLES}")
     window = (samples[-1] - SPUR_PERIODS * REFERENCE_PERIOD, samples[-1])
-    spur = spectrum.spur_dbc(time, raw["v(clk_out)"], REFERENCE_HZ, SPUR_PERIODS)
+    spur_periods = spectrum.settled_periods(time[-1], settled, REFERENCE_HZ, SPUR_PERIODS)
+    if spur_periods < SPUR_PERIODS_LEAST:
+        raise MeasurementError(f"the run holds {spur_periods} whole reference periods after settling, fewer than "
+                               f"{SPUR_PERIODS_LEAST} for the spur")
+    spur = spectrum.spur_dbc(time, raw["v(clk_out)"], REFERENCE_HZ, spur_periods, settled=settled)
     supply = power.average_power_mw(time, raw["i(vdd)"], vdd, *window)
     fired = waveform.crossings(time, raw["v(fired)"], vdd / 2, "rise")
-    return {"locked_cycles": locked, "spur_dbc": spur.dbc,
+    return {"locked_cycles": locked, "spur_dbc": spur.dbc, "spur_periods": spur_periods,
             "power_mw": supply, "fired_events": int(np.sum(fired > settle_pfd)),
             "initial_error_ps": errors[0] * 1e12, "final_error_ps": final * 1e12,
             "settle_ns": (settled - samples[0]) * 1e9, "settled_index": settled_index,
@@ -388,12 +407,12 @@ def model_response(parameters, first_error, cycles, vctrl_offset=0.0):
     return run.errors[:cycles], float(run.errors[-1])
 
 
-def loop_parameters(curve, fit, kvco, trim):
+def loop_parameters(curve, fit, kvco, trim, poles=()):
     """The model's loop from this bench's own runs, with the pump scaled from the charge run's trim."""
     parameters = model.LoopParameters(reference_hz=REFERENCE_HZ, ratio=RATIO, kvco_hz_per_v=kvco,
                                       charge_slope=curve.slope, r_ohm=fit.r_ohm, c1_farad=fit.c1_farad,
                                       c2_farad=fit.c2_farad, delay_s=curve.delay_s,
-                                      charge_curve=(curve.errors, curve.charges))
+                                      charge_curve=(curve.errors, curve.charges), ring_poles_s=poles)
     return parameters.scaled(trim / charge.TRIM)
 
 
@@ -422,17 +441,17 @@ def main():
     bench.say(f"search chose band {band} (decisions {[(d.trial, d.count, d.kept) for d in result.decisions]}, "
               f"final counts {result.final_counts})")
     trim, counts, curve = bench.gain_step(band, measured[band])
-    kvco, guess = bench.local_gain(band, curve)
+    kvco, guess, poles = bench.local_gain(band, curve)
     vctrl, found = bench.lock_voltage(band, trim, kvco, guess)
     print(f"cpu_seconds_per_ns = {found['cpu_per_ns']:.4g}", flush=True)
 
     # Measure the filter and the detector's charge for the model
     fit = filter_fit.measure(bench)
     charges = charge.measure(bench, band, vctrl)
-    parameters = loop_parameters(charges, fit, kvco, trim)
+    parameters = loop_parameters(charges, fit, kvco, trim, (poles.tau1_s, poles.tau2_s))
     bench.say(f"model: R {fit.r_ohm / 1e3:.3f} kOhm, C1 {fit.c1_farad * 1e12:.3f} pF, C2 {fit.c2_farad * 1e12:.3f} pF, "
               f"Q(e) null {charges.null_s * 1e12:.2f} ps, slope {charges.slope * 1e3:.4f} fC/ps at trim {charge.TRIM}, "
-              f"td {charges.delay_s * 1e9:.3f} ns")
+              f"td {charges.delay_s * 1e9:.3f} ns, ring poles {poles.tau1_s * 1e9:.3f} and {poles.tau2_s * 1e9:.3f} ns")
 
     # Choose the form by the whole deck's projected cost
     projected = projected_minutes(bench.device_iterations, found)
@@ -445,7 +464,7 @@ def main():
     else:
         bench.say(f"the whole deck would take {projected:.1f} CPU minutes by its device evaluations, over "
                   f"{CORNER_MINUTES}, so the two-run form serves")
-        figures = bench.two_runs(band, trim, vctrl, kvco, found, charges.null_s, projected_two_run)
+        figures = bench.two_runs(band, trim, vctrl, kvco, poles, found, charges.null_s, projected_two_run)
         run = "settling_run"
 
     # Run the model from the same first error
@@ -464,6 +483,8 @@ def main():
                 "filter_r_kohm": fit.r_ohm / 1e3, "filter_c1_pf": fit.c1_farad * 1e12,
                 "filter_c2_pf": fit.c2_farad * 1e12, "charge_null_ps": charges.null_s * 1e12,
                 "charge_slope_fc_per_ps": parameters.charge_slope * 1e3, "delay_ns": charges.delay_s * 1e9,
+                "tau1_ns": poles.tau1_s * 1e9, "tau2_ns": poles.tau2_s * 1e9,
+                "pole_fit_residual_ps": poles.residual_s * 1e12,
                 "model_final_error_ps": model_final * 1e12,
                 "cpu_minutes": bench.cpu_seconds / 60, "device_iterations": bench.device_iterations,
                 "counted_cpu_minutes": bench.device_iterations * DEVICE_ITERATION_SECONDS / 60}

@@ -19,12 +19,22 @@ class Spur(NamedTuple):
     side: str
 
 
-def spur_dbc(time, values, reference_frequency, periods):
+def settled_periods(end, settled, reference_frequency, most):
+    """Whole reference periods from the settled instant to the record's end, at most `most`."""
+    if not (np.isfinite(end) and np.isfinite(settled) and reference_frequency > 0 and most >= 2):
+        raise MeasurementError(f"record end {end}, settled instant {settled} or {most} periods are not usable")
+    return int(min(most, max(np.floor((end - settled) * reference_frequency + 1e-9), 0)))
+
+
+def spur_dbc(time, values, reference_frequency, periods, settled=None):
     """Return the larger reference sideband of the carrier as a Spur.
 
     The last `periods` whole reference periods are resampled uniformly and
     transformed with no window. In lock the record holds exactly N x periods
-    ring cycles, so the carrier and its sidebands each fall on one bin.
+    ring cycles, so the carrier and its sidebands each fall on one bin. A
+    window that would begin before the settled instant raises, because a
+    ring still settling leaks into the sideband bins by about
+    20 log10(df / f_ref) for a frequency offset df.
     """
     time, values = as_series(time, values)
     if not (reference_frequency > 0 and int(periods) == periods and periods >= 2):
@@ -37,6 +47,9 @@ def spur_dbc(time, values, reference_frequency, periods):
         raise MeasurementError(
             f"record holds {(time[-1] - time[0]) * reference_frequency:.2f} reference "
             f"periods, {periods} are asked")
+    if settled is not None and start < settled - 1e-15:
+        raise MeasurementError(
+            f"the window of {periods} periods begins {(settled - start) * 1e9:.3f} ns before the run settles")
 
     # Resample the record
     count = periods * POINTS_PER_REFERENCE_PERIOD

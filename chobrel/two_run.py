@@ -16,6 +16,9 @@ SETTLING_TOP = "chobrel_pll_settling"
 # against the whole deck at ff, run side by side), and the device count sees only the transistors
 BEHAVIOURAL_DEVICES = 48
 
+# A pole below 1 ps stands for none, because vco_behavioural divides by each
+SHORTEST_POLE = 1e-12
+
 TRANSISTOR_CYCLES = 10
 LOCK_OFFSET = 5e-12
 TRANSISTOR_SPUR_PERIODS = 8
@@ -39,15 +42,19 @@ def settling_top(top_text, oscillator, divider):
     return text
 
 
-def oscillator_fit(raw, vdd, frequency, vctrl, kvco, window):
+def oscillator_fit(raw, vdd, frequency, vctrl, kvco, window, poles=()):
     """Behavioural ring parameters from a transistor run in which the ring runs free.
 
     The differential output of vco_behavioural is vdd * gain * sin(phase),
     soft-clipped at vdd * clip, so the slope at its rising crossing is
     vdd * gain per radian and its peak vdd * gain / (1 + (gain / clip)^8)^(1/8).
     The tap is vdd (1 + tanh(edge sin(phase + 2 pi tap_lead))) / 2, whose slew
-    at vdd/2 is pi vdd edge / period.
+    at vdd/2 is pi vdd edge / period. The ring's frequency follows vctrl
+    through the poles given, measured by the ring's own step run.
     """
+    if len(poles) > 2 or not all(0 <= tau < REFERENCE_PERIOD for tau in poles):
+        raise MeasurementError(f"ring poles {poles!r} are not two times within a reference period")
+    taus = sorted(max(float(tau), SHORTEST_POLE) for tau in poles) + [SHORTEST_POLE] * (2 - len(poles))
     time = raw.time
     differential = diff(raw, "v(xdut.out_p)", "v(xdut.out_n)")
     crossings = waveform.crossings(time, differential, 0.0, "rise")
@@ -74,7 +81,7 @@ def oscillator_fit(raw, vdd, frequency, vctrl, kvco, window):
     if not leads:
         raise MeasurementError("no tap edge lies within a period ahead of a ring crossing")
     return {"f0": frequency, "kvco": kvco, "v0": vctrl, "gain": gain, "clip": clip, "edge": edge,
-            "tap_lead": float(np.mean(leads))}
+            "tap_lead": float(np.mean(leads)), "tau1": taus[0], "tau2": taus[1]}
 
 
 def divider_fit(raw, vdd, window):
@@ -107,11 +114,14 @@ def transistor_tail(sample_delay):
     return sample_delay + GATE_WAIT + TAIL_MARGIN
 
 
-def ten_cycles(raw, vdd, edge, lock_error, ratio):
+def ten_cycles(raw, vdd, edge, lock_error, ratio, settled_fraction=0.02):
     """Counts, errors and the first correction of the transistor run started near lock.
 
     The run starts LOCK_OFFSET late of the lock point, so the first gate must raise
-    vctrl and the error must come closer to the lock point by the last cycle.
+    vctrl and the error must come closer to the lock point by the last cycle. The
+    spur is read only over whole reference periods after the error has settled
+    within settled_fraction of its first offset from the last, and spur_dbc is
+    left out when fewer than two such periods remain.
     """
     time = raw.time
     ring_period = REFERENCE_PERIOD / ratio
@@ -135,12 +145,27 @@ def ten_cycles(raw, vdd, edge, lock_error, ratio):
     right_sign = bool(np.sign(first) == np.sign(offsets[0]) and approach)
 
     window = (time[-1] - TRANSISTOR_SPUR_PERIODS * REFERENCE_PERIOD, time[-1])
-    spur = spectrum.spur_dbc(time, raw["v(clk_out)"], REFERENCE_HZ, TRANSISTOR_SPUR_PERIODS)
     supply = power.average_power_mw(time, raw["i(vdd)"], vdd, *window)
-    return {"transistor_cycles_at_ratio": right_counts, "transistor_correction_sign": 1 if right_sign else -1,
-            "transistor_first_offset_ps": offsets[0] * 1e12, "transistor_last_offset_ps": offsets[-1] * 1e12,
-            "transistor_first_correction_mv": first * 1e3, "spur_dbc": spur.dbc, "power_mw": supply,
-            "errors": errors, "samples": samples}
+    found = {"transistor_cycles_at_ratio": right_counts, "transistor_correction_sign": 1 if right_sign else -1,
+             "transistor_first_offset_ps": offsets[0] * 1e12, "transistor_last_offset_ps": offsets[-1] * 1e12,
+             "transistor_first_correction_mv": first * 1e3, "power_mw": supply,
+             "errors": errors, "samples": samples}
+
+    # Read the spur over the settled cycles only
+    settled = settled_instant(samples, errors, settled_fraction)
+    periods = spectrum.settled_periods(time[-1], settled, REFERENCE_HZ, TRANSISTOR_SPUR_PERIODS)
+    found["transistor_spur_periods"] = periods
+    if periods >= 2:
+        found["spur_dbc"] = spectrum.spur_dbc(time, raw["v(clk_out)"], REFERENCE_HZ, periods, settled=settled).dbc
+    return found
+
+
+def settled_instant(samples, errors, fraction):
+    """First sampling instant from which the error stays within fraction of its first offset from the last."""
+    offsets = np.asarray(errors, dtype=float) - errors[-1]
+    if not np.any(offsets):
+        return float(samples[0])
+    return float(lock.settling_time(samples, offsets, fraction))
 
 
 def parameters(values):

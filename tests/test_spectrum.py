@@ -5,7 +5,7 @@ import pytest
 from scipy.special import jv
 
 from chobrel import MeasurementError
-from chobrel.spectrum import Spur, larger_sideband, spur_dbc
+from chobrel.spectrum import Spur, larger_sideband, settled_periods, spur_dbc
 
 REFERENCE = 300e6
 CARRIER = 14 * REFERENCE
@@ -84,3 +84,30 @@ def test_larger_sideband_in_both_orders():
     assert larger_sideband(-45.0, -38.0) == Spur(-38.0, "upper")
     assert larger_sideband(-38.0, -45.0) == Spur(-38.0, "lower")
     assert larger_sideband(-40.0, -40.0) == Spur(-40.0, "lower")
+
+
+def test_window_before_the_settled_instant_raises(time_grid):
+    time = time_grid(30 / REFERENCE)
+    values = np.sin(carrier_angle(time))
+    spur_dbc(time, values, REFERENCE, PERIODS, settled=time[-1] - PERIODS / REFERENCE)
+    with pytest.raises(MeasurementError, match="before the run settles"):
+        spur_dbc(time, values, REFERENCE, PERIODS, settled=time[-1] - (PERIODS - 0.5) / REFERENCE)
+
+
+def test_a_settling_ring_leaks_into_the_sidebands(time_grid):
+    # A frequency offset of df leaks about 20 log10(df / f_ref) into the sideband bins
+    time = time_grid(30 / REFERENCE)
+    values = np.sin(carrier_angle(time) + 2 * np.pi * 1e6 * time)
+    spur = spur_dbc(time, values, REFERENCE, PERIODS)
+    print(f"1 MHz off the bin: {spur.dbc:.1f} dBc")
+    assert spur.dbc == pytest.approx(20 * np.log10(1e6 / REFERENCE), abs=1.5)
+
+
+def test_settled_periods_count_whole_periods():
+    end = 40 / REFERENCE
+    assert settled_periods(end, end - 12.7 / REFERENCE, REFERENCE, 16) == 12
+    assert settled_periods(end, end - 30 / REFERENCE, REFERENCE, 16) == 16
+    assert settled_periods(end, end - 16 / REFERENCE, REFERENCE, 16) == 16
+    assert settled_periods(end, end + 1e-9, REFERENCE, 16) == 0
+    with pytest.raises(MeasurementError):
+        settled_periods(end, np.nan, REFERENCE, 16)

@@ -79,6 +79,16 @@ def test_oscillator_fit_reads_the_behavioural_ring_back():
         assert (fit["f0"], fit["v0"], fit["kvco"]) == (1 / RING_PERIOD, 0.36, 1.5e9)
 
 
+@pytest.mark.parametrize("poles, expected", [((0.35e-9, 1.05e-9), (0.35e-9, 1.05e-9)),
+                                             ((1.05e-9, 0.35e-9), (0.35e-9, 1.05e-9)),
+                                             ((0.0, 0.8e-9), (1e-12, 0.8e-9)), ((), (1e-12, 1e-12))])
+def test_oscillator_fit_carries_the_ring_poles(poles, expected):
+    fit = two_run.oscillator_fit(free_ring(), VDD, 1 / RING_PERIOD, 0.36, 1.5e9, (1e-9, 5e-9), poles)
+    assert (fit["tau1"], fit["tau2"]) == pytest.approx(expected)
+    with pytest.raises(MeasurementError):
+        two_run.oscillator_fit(free_ring(), VDD, 1 / RING_PERIOD, 0.36, 1.5e9, (1e-9, 5e-9), (-1e-9, 1e-9))
+
+
 def test_oscillator_fit_fails_on_a_stopped_ring():
     raw = free_ring()
     raw.data["v(xdut.out_p)"] = np.full_like(raw.time, VDD / 2)
@@ -164,6 +174,31 @@ def test_ten_cycles_sees_the_count_and_a_correction_toward_lock():
     assert found["transistor_last_offset_ps"] == pytest.approx(5 * np.exp(-0.5), abs=0.05)
     assert found["transistor_first_correction_mv"] > 0
     assert found["power_mw"] == pytest.approx(3e-3 * VDD * 1e3, rel=1e-6)
+
+    # A run still settling has no settled window for the spur
+    assert found["transistor_spur_periods"] < 2
+    assert "spur_dbc" not in found
+
+
+def test_ten_cycles_reads_the_spur_only_after_settling():
+    print("a run that settles by its fourth cycle reads the spur over the periods after it")
+    lock = -10e-12
+    errors = lock + 5e-12 * np.exp(-np.arange(11) / 0.5)
+    raw, start = near_lock(errors)
+    found = two_run.ten_cycles(raw, VDD, start - 1e-9, lock, RATIO)
+    settled = two_run.settled_instant(start + REFERENCE_PERIOD * np.arange(11), errors, 0.02)
+    expected = int(np.floor((raw.time[-1] - settled) / REFERENCE_PERIOD + 1e-9))
+    print(f"settled {settled * 1e9:.3f} ns, {found['transistor_spur_periods']} periods, {found['spur_dbc']:.1f} dBc")
+    assert found["transistor_spur_periods"] == min(expected, two_run.TRANSISTOR_SPUR_PERIODS) >= 2
+    assert found["spur_dbc"] < -60
+
+
+def test_settled_instant_in_both_directions():
+    samples = np.arange(11) * REFERENCE_PERIOD
+    for sign in (1, -1):
+        errors = -10e-12 + sign * 5e-12 * np.exp(-np.arange(11) / 0.8)
+        assert two_run.settled_instant(samples, errors, 0.02) == pytest.approx(samples[4])
+    assert two_run.settled_instant(samples, np.full(11, 3e-12), 0.02) == samples[0]
 
 
 def test_ten_cycles_sees_a_correction_of_the_wrong_sign():

@@ -19,7 +19,7 @@ Rp source_p bias_p 1k
 .ends
 
 .subckt vco_behavioural vdd vss en vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap
-+ params: f0=4.2g kvco=1.372g v0=0.367 gain=1.629 clip=0.97 edge=8 tap_lead=0.184
++ params: f0=4.2g kvco=1.372g v0=0.367 gain=1.629 clip=0.97 edge=8 tap_lead=0.184 tau1=1p tau2=1p
 * Input loads
 Cen en vss {0.3f*cscale}
 Cvctrl vctrl vss {0.3f*cscale}
@@ -33,6 +33,14 @@ Cband4 band4 vss {0.3f*cscale}
 * Input levels
 Blevel_en level_en vss v = (0.5 + 0.5*tanh({40/vdd}*v(en,vss) - 20))
 
+* Ring's two poles on vctrl
+* The transistor ring follows a vctrl step through two poles measured by the
+* ring step run. Each lag node holds volts on 1 F and starts at vctrl.
+Clag1 lag1 vss 1
+Blag1 vss lag1 i = (v(vctrl,vss) - v(lag1,vss))/{tau1}
+Clag2 lag2 vss 1
+Blag2 vss lag2 i = (v(lag1,vss) - v(lag2,vss))/{tau2}
+
 * Phase in cycles
 * State nodes like this one hold a count or a time on 1 F, so the voltage
 * reads directly in cycles, counts or nanoseconds, and a 1 TOhm leak gives the
@@ -40,7 +48,7 @@ Blevel_en level_en vss v = (0.5 + 0.5*tanh({40/vdd}*v(en,vss) - 20))
 * the phase starts at exactly zero.
 Cphase phase vss 1
 Rphase phase vss 1e12
-Bphase vss phase i = (time > 0)*v(level_en,vss)*({f0} + {kvco}*(v(vctrl,vss) - {v0}))
+Bphase vss phase i = (time > 0)*v(level_en,vss)*({f0} + {kvco}*(v(lag2,vss) - {v0}))
 Bwave wave vss v = sin(2*pi*v(phase,vss))
 
 * Differential output
