@@ -10,7 +10,7 @@ The bench first finds its own codes and control voltage for N = 14 with the logi
 
 1. Band search. The ring with its bias and its real loads (sampler, pulser, divider, prescaler, output buffer) runs through a list of (band, vctrl) segments in one run (``Bench.ring_segments``). The first run measures bands 16, 8 and 24 at the mid preset, which the first two decisions of the search always need. The bench then predicts the band from these frequencies and runs the other bands that the search counts on its way there, with 1.5 ns to settle and 1.5 ns to measure after each band step. ``counting.search`` makes its decisions on integer counts at the worst window phase. Where it asks for a band that no run has measured, the bench runs the missing bands and searches again, at most three times.
 2. Gain step. One run of the chosen band at the low and high presets (5/14 and 9/14 of vdd, 5 ns to settle after each step of vctrl) gives the ring's frequencies there. Their counts of ``count_clk`` over 256 reference cycles (``counting.window_count`` with the window's first edge half a count period after it opens) set the trim, trim = round(T0 N / (count_high - count_low)), as in the logic and the model.
-3. Oscillator gain. A parabola through the three preset points gives a first lock voltage, and one run at 10 mV either side of it gives Kvco at the lock voltage and a better guess.
+3. Oscillator gain and poles. A parabola through the three preset points gives a first lock voltage. One run holds vctrl 10 mV below it until 16 ns and then steps it to 10 mV above it through 200 Ω (``chobrel.ring_poles``). The ring's frequency over the last 1.5 ns before the step and before the end of the run gives Kvco at the lock voltage and a better guess, and the crossings after the step give the ring's two poles, as described below.
 4. Control voltage. Pre-runs of the whole loop hold vctrl at a trial value by an initial condition, with the pumps idle because the reference stays low until 14 ns. The ring's frequency is fitted between 10.8 and 13.8 ns, after its enable at 0.1 ns. A secant search moves vctrl until the ring runs at 14 x 300 MHz within 50 ppm. The ring in the loop runs about 300 ppm slower than in the ring runs at the same vctrl, so two pre-runs are usual.
 5. Model parameters. ``filter_fit`` fits R, C1 and C2 of ``loop_filter`` from an .ac run, and ``charge`` measures the detector and pump's charge per reference cycle against timing error, Q(e), over -55 to +55 ps with the ring held at the lock voltage, together with its null, its slope and the delay td. The charge run uses trim 16, and the model scales its charges by trim / 16.
 6. Phase. The last pre-run gives the ring's rising zero crossings of out_p - out_n before any pump has acted, the divider's edges, and the delays from the reference to the sampling instant and to ``ref_buf``. The first reference edge of the main run is placed so that the sample closes 20 ps ahead of a ring crossing (the ring is 20 ps late), choosing the crossing whose divided edge lies nearest the buffered reference. The pulser's delay moves by about 2 ps with the phase of the tap, so the first error lies within 3 ps of 20 ps, and the bench fails where it does not. The model starts from the measured first error, so no further run is spent on placing the edge.
@@ -22,10 +22,19 @@ The main run repeats the last pre-run with the reference moved to that edge and 
 
 The timing error e is the nearest rising crossing of out_p - out_n minus the sampling instant (the falling edge of ``sample`` at vdd/2), so a late ring is positive. The loop settles to its own lock point, which lies about 10 ps early of the nominal crossing because the switch opens before the 50 % point of ``sample``. Settling is therefore judged on e minus its mean over the last ten cycles.
 
+The ring's poles
+----------------
+
+The ring does not follow vctrl at once. Its starving lines carry the gates of the whole ring, so a step of vctrl reaches the ring's frequency through two poles, and the model carries Kvco / ((1 + s τ1)(1 + s τ2)) in place of Kvco. The poles are fitted to the excess phase of the ring after the step, not to its frequency cycle by cycle, which is far noisier. A line through the crossings from 11 ns to the step continues the steady ring, and each crossing after the step leads that line by
+
+lead(t) = (Δf / f) [t - τ1 - τ2 + (τ1² e^(-t/τ1) - τ2² e^(-t/τ2)) / (τ1 - τ2)]
+
+where t is the time from the step and Δf the final frequency step. Rising and falling crossings are each fitted against their own steady line, Δf is solved in closed form for each pair of poles, and the pair comes from least squares. τ1 is the faster pole. The fit refuses crossings that skip or double a period, a response that slows the ring, a record shorter than four times the slower pole, and a residual over 20 % of the lag τ1 + τ2. Nearly equal poles and a single pole (τ1 near zero) are fitted too. The gain bench runs the same step, 10 mV up from the lock voltage of N = 14, and prints the poles with the share of the step at 1, 2 and 4 ns.
+
 The model
 ---------
 
-The model's loop (``chobrel.model.LoopParameters``) is built from this bench's own runs at the corner: Kvco of the chosen band at its lock voltage, Q(e) with its slope and td from the charge run, R, C1 and C2 from the .ac fit, the trim and N. Its discrete step (``model.sampled_loop``) starts from the transistor run's first error, with both filter nodes offset by the pre-run's frequency error over Kvco, and gives the error at each reference edge. The agreement is
+The model's loop (``chobrel.model.LoopParameters``) is built from this bench's own runs at the corner: Kvco of the chosen band at its lock voltage and the ring's two poles from the step run, Q(e) with its slope and td from the charge run, R, C1 and C2 from the .ac fit, the trim and N. Its discrete step (``model.sampled_loop``) propagates the filter and the ring's poles exactly over each cycle. It starts from the transistor run's first error, with both filter nodes and the ring offset by the pre-run's frequency error over Kvco, and gives the error at each reference edge. The agreement is
 
 ``step_error_pct`` = 100 x rms(e_transistor - e_model) / rms(e_model - e_final)
 
@@ -40,10 +49,12 @@ The specification allows the whole deck 30 CPU minutes a corner, and above that 
 
 Every ngspice run has one thread, trapezoidal integration, the KLU solver and a largest step of 1/50 of the ring period at 4.2 GHz (4.76 ps). Below 0 °C the largest step is 3 ps, since the kit's models lose convergence with longer steps. At ff (-40 °C) the whole deck therefore projects over 30 minutes, and the bench takes the two-run form:
 
-1. The settling run. The top level is written again with ``vco_behavioural``, ``divider_behavioural`` and ``prescaler_behavioural`` from ``benches/behavioural/blocks.spice`` in place of the oscillator, divider and prescaler, and every other block stays transistors. The behavioural ring is fitted to the last transistor pre-run at the corner: it runs at the pre-run's frequency at the lock voltage with the measured Kvco, its differential output has the measured slope at the crossing (Kpd) and peak, and its tap leads the crossing by the measured share of a period. The divider and prescaler models count the tap's edges, and the divider's output edge is shaped to the transistor divider's 20 to 80 % time in the same pre-run, so that the pfd's kit flip-flops see the slew of the block that the model replaces. The run has its own pre-run for the edge placement and then runs 112 reference cycles from a 20 ps error, like the main run.
+1. The settling run. The top level is written again with ``vco_behavioural``, ``divider_behavioural`` and ``prescaler_behavioural`` from ``benches/behavioural/blocks.spice`` in place of the oscillator, divider and prescaler, and every other block stays transistors. The behavioural ring is fitted to the last transistor pre-run at the corner: it runs at the pre-run's frequency at the lock voltage with the measured Kvco, its differential output has the measured slope at the crossing (Kpd) and peak, and its tap leads the crossing by the measured share of a period. Its frequency follows vctrl through the two poles of the step run, so that the settling run and the model see the same ring. The divider and prescaler models count the tap's edges, and the divider's output edge is shaped to the transistor divider's 20 to 80 % time in the same pre-run, so that the pfd's kit flip-flops see the slew of the block that the model replaces. The run has its own pre-run for the edge placement and then runs 112 reference cycles from a 20 ps error, like the main run.
 2. The transistor run. The whole transistor deck starts at the lock voltage with the sample 5 ps late of the lock point that Q(e) gives and runs ten reference cycles. It stops 2.6 ns after the eleventh sample, so that the gate of that sample has closed. Each cycle must hold exactly 14 ring cycles, the first gate must raise vctrl, and the error must end closer to the lock point than it started.
 
-In this form ``locked_cycles`` and ``step_error_pct`` come from the settling run, and ``locked_cycles`` reads 0 where the transistor run misses its count or the sign of its correction. ``spur_dbc`` and ``power_mw`` come from the last eight reference periods of the transistor run. The settling run's spur and power are printed as ``settling_spur_dbc`` and ``settling_power_mw`` for the record. The behavioural blocks cost as much as 48 transistors a Newton iteration, which the bench adds to its count, and it stops the corner where the two-run form projects over 30 minutes too.
+In this form ``locked_cycles`` and ``step_error_pct`` come from the settling run, and ``locked_cycles`` reads 0 where the transistor run misses its count or the sign of its correction. ``power_mw`` comes from the last eight reference periods of the transistor run. The settling run's spur and power are printed as ``settling_spur_dbc`` and ``settling_power_mw``.
+
+The spur is read only over whole reference periods after the run has settled, because a ring that is still settling leaks into the sideband bins. A frequency offset Δf puts about 20 log10(Δf / 300 MHz) into them whatever the window's length, so a drift of 0.5 ps a cycle at 4.2 GHz already reads about -54 dBc. The settled instant is the first sample from which the error stays within 2 % of its first offset from the final error. The main run always holds the 16 settled periods, since the bench fails with fewer than 20 cycles after settling. The ten cycles of the transistor run, started 5 ps from the lock point, are still settling at their end and usually hold no settled period. The bench then says so, prints ``transistor_spur_periods``, and takes ``spur_dbc`` from the settling run's 16 settled periods, whose pump, sampler and filter are transistors and whose ring is behavioural. Where the transistor run holds two or more settled periods (at most eight), ``spur_dbc`` comes from them. The behavioural blocks cost as much as 48 transistors a Newton iteration, which the bench adds to its count, and it stops the corner where the two-run form projects over 30 minutes too.
 
 ``make loop-ff-whole`` runs the whole transistor deck at ff outside CI, by setting ``CHOBREL_LOOP_FORM=whole``, so that you can compare it with the two-run form.
 
@@ -60,7 +71,11 @@ Figures
    * - ``settle_ns``
      - time from the first sample until the error stays within 2 % of its initial step; the bench fails if fewer than 20 cycles follow
    * - ``spur_dbc``
-     - larger sideband at +/-300 MHz on ``clk_out`` (50 fF), by FFT over the last 16 reference periods (8 in the transistor run of the two-run form)
+     - larger sideband at +/-300 MHz on ``clk_out`` (50 fF), by FFT over the last 16 reference periods after settling; in the two-run form over the transistor run's settled periods, or the settling run's where the transistor run has fewer than two
+   * - ``spur_periods``, ``transistor_spur_periods``
+     - whole reference periods of the spur's window in the main or settling run, and settled periods of the transistor run
+   * - ``tau1_ns``, ``tau2_ns``, ``pole_fit_residual_ps``
+     - the ring's faster and slower pole from the step run, and the rms residual of the fit in crossing time
    * - ``power_mw``
      - supply power of every analog block over the same periods
    * - ``step_error_pct``

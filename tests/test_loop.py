@@ -55,6 +55,7 @@ def test_measure_reads_a_settling_loop():
     assert figures["settle_ns"] == pytest.approx(expected, abs=loop.REFERENCE_PERIOD * 1e9)
     assert figures["power_mw"] == pytest.approx(2.8, rel=1e-6)
     assert figures["spur_dbc"] < -60
+    assert figures["spur_periods"] == loop.SPUR_PERIODS
     assert figures["fired_events"] == 0
 
 
