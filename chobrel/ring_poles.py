@@ -30,7 +30,8 @@ class Poles:
 
     tau1_s is the faster pole and tau2_s the slower. frequency_step_hz is
     the fitted final frequency step, and misfit the rms residual of the
-    crossing times over the fitted lag (tau1 + tau2) of the excess phase.
+    crossing times over the lead that the lag tau1 + tau2 (or one ring
+    period, if longer) gives after the step.
     """
 
     tau1_s: float
@@ -161,8 +162,9 @@ def fit(times, leads, period):
     if times[-1] < SETTLED_POLES * tau2:
         raise MeasurementError(f"the record ends {times[-1] * 1e9:.2f} ns after the step, short of "
                                f"{SETTLED_POLES} times the slower pole of {tau2 * 1e9:.2f} ns")
+    # Judge the residual against a ring period where the lag is shorter, which the crossings cannot resolve
     rms = float(np.sqrt(np.mean((scale * shape - leads) ** 2)))
-    spread = scale * (tau1 + tau2)
+    spread = scale * max(tau1 + tau2, period)
     misfit = rms / spread if spread > 0 else math.inf
     if misfit > MAX_MISFIT:
         raise MeasurementError(f"two poles leave {100 * misfit:.1f} % of the lag unexplained, over "

@@ -94,7 +94,7 @@ Review of the first transistor loop
      - The loop run starts 30 ps from the loop's own lock point, a held difference of 0.6 to 0.9 V, past the pump's 0.4 V linear range. At tt a ring 20 ps late gives 0.903 fC a cycle and 20 ps early 0.437 fC, an average slope of 0.64 of the small-signal one, which matches the 0.655 of the predicted gain that the transistor step fits. A linear model of the block gains disagrees with the transistors although both are right.
      - major
      - The model's step uses the charge per cycle against timing error, Q(e), measured at the corner over at least +/-40 ps. Bandwidth and phase margin use its slope at the lock point.
-     - The gain bench and the loop bench measure Q(e) on the schematic from -55 to +55 ps at trim 16. At tt the slope at the null is 1.05 of the block prediction and a ring 25 ps late gets 0.63 of it (Loop gain short in the 20 ps step). The loop bench compares its step with the model's Q(e) step in ``step_error_pct``: 17.3 % at tt, 27.4 % at ss and 15.1 % at ff. ``test_compressed_pump_slows_the_step`` shows that the slope alone misses the 20 ps response.
+     - The gain bench and the loop bench measure Q(e) on the schematic from -55 to +55 ps at trim 16. At tt the slope at the null is 1.05 of the block prediction and a ring 25 ps late gets 0.63 of it (Loop gain short in the 20 ps step). The loop bench compares its step with the model's Q(e) step in ``step_error_pct``: 17.3 % at tt, 27.4 % at ss and 15.1 % at ff, and 25.6 % at ss once the model carries the ring's poles (R14). ``test_compressed_pump_slows_the_step`` shows that the slope alone misses the 20 ps response.
    * - R9
      - The loop bench's trim leaves out N, so the loop gain is x1.167 at N = 12 and x0.875 at N = 16 against N = 14, which uses 29 % of the +/-25 % budget. Only N = 14 is run, so nothing shows it.
      - major
@@ -110,6 +110,24 @@ Review of the first transistor loop
      - minor
      - The gain bench measures the charge of the cycle that follows a step in held value, and the model takes td from it.
      - The gain bench holds each timing error for two cycles. At tt the first cycle after a step within 15 ps of the null delivers 1.14 of the settled charge on the schematic, so the pump overshoots rather than lags (Pump overshoots after a step in held value). The model has no lead, so it takes td as the gate's centre, 0.673 ns at tt, which understates the phase margin by about 1°. The margins of 58.8° at tt, 58.4° at ss and 57.7° at ff include it, with td of 0.674, 0.681 and 0.664 ns.
+
+Review of the built specification
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R14
+     - ``step_error_pct`` read 27.3 % at ss against 20 %, and the miss was put down to the ring following vctrl with 0.83 of its static Kvco about 2 ns late. A +10 mV vctrl step at ss reaches 47 % of its frequency step at 1 ns, 96.5 % at 4 ns and all of it from 6 ns: two poles near 0.35 and 1.05 ns and no loss of gain, and a Kvco scaled to 0.83 still left 24.6 %.
+     - major
+     - The gain bench and the loop bench fit two poles to the ring's excess phase after a vctrl step (``chobrel.ring_poles``), and the model carries Kvco / ((1 + s τ1)(1 + s τ2)) in G(s) and in its step, with no scaling of Kvco. The settling run's behavioural ring carries the same poles.
+     - Schematic, ``signoff sim signoff/chobrel.toml gain`` at each corner: poles of 0.158 and 0.878 ns at tt, 0.158 and 1.288 ns at ss, 0.131 and 0.658 ns at ff, which cost 1.6 to 2.4° of phase margin (model). ``signoff sim signoff/chobrel.toml loop --corner ss``: 25.6 %, still over 20 %. The rest is mostly a 2.2 ps offset of the lock point, not traced (Model and transistors apart at the slow corner). ``tests/test_ring_poles.py`` recovers known poles in both orders, far apart, nearly equal and single, and refuses short or garbled crossings, and ``tests/test_model.py`` shows the margin falling by atan(ω τ1) + atan(ω τ2) and a step with poles lagging one without. The run at tt with doubled wire loads has not been made.
 
 Findings of later work
 ----------------------

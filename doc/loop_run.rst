@@ -29,7 +29,7 @@ The ring does not follow vctrl at once. Its starving lines carry the gates of th
 
 lead(t) = (Δf / f) [t - τ1 - τ2 + (τ1² e^(-t/τ1) - τ2² e^(-t/τ2)) / (τ1 - τ2)]
 
-where t is the time from the step and Δf the final frequency step. Rising and falling crossings are each fitted against their own steady line, Δf is solved in closed form for each pair of poles, and the pair comes from least squares. τ1 is the faster pole. The fit refuses crossings that skip or double a period, a response that slows the ring, a record shorter than four times the slower pole, and a residual over 20 % of the lag τ1 + τ2. Nearly equal poles and a single pole (τ1 near zero) are fitted too. The gain bench runs the same step, 10 mV up from the lock voltage of N = 14, and prints the poles with the share of the step at 1, 2 and 4 ns.
+where t is the time from the step and Δf the final frequency step. Rising and falling crossings are each fitted against their own steady line, Δf is solved in closed form for each pair of poles, and the pair comes from least squares. τ1 is the faster pole. The fit refuses crossings that skip or double a period, a response that slows the ring, a record shorter than four times the slower pole, and a residual over 20 % of the lead that the lag τ1 + τ2 gives, or that a ring period gives where the lag is shorter, since crossings a period apart cannot resolve poles of a few tens of picoseconds. Nearly equal poles and a single pole (τ1 near zero) are fitted too. The gain bench runs the same step, 10 mV up from the lock voltage of N = 14, and prints the poles with the share of the step at 1, 2 and 4 ns.
 
 The model
 ---------

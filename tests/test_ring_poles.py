@@ -58,6 +58,14 @@ def test_fit_recovers_poles_far_apart():
     assert poles.tau2_s == pytest.approx(0.9e-9, rel=0.05)
 
 
+def test_fit_of_poles_faster_than_a_ring_period():
+    # Tens of picoseconds lie below what crossings 240 ps apart resolve, so only their sum is held to
+    poles = fitted(0.01e-9, 0.03e-9, jitter=0.005e-12)
+    print(f"tau1 {poles.tau1_s * 1e12:.1f} ps, tau2 {poles.tau2_s * 1e12:.1f} ps, misfit {100 * poles.misfit:.2f} %")
+    assert poles.tau1_s + poles.tau2_s == pytest.approx(0.04e-9, abs=0.01e-9)
+    assert poles.frequency_step_hz == pytest.approx(STEP_HZ, rel=0.01)
+
+
 def test_fit_recovers_nearly_equal_poles():
     poles = fitted(0.6e-9, 0.6001e-9)
     print(f"tau1 {poles.tau1_s * 1e9:.4f} ns, tau2 {poles.tau2_s * 1e9:.4f} ns")

@@ -53,16 +53,18 @@ The plot was drawn by `python -m chobrel.plot_tuning` from the tt run above (`ma
 
 | Figure | From | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| bandwidth after trim, N = 12 to 16, each gain count at its worst by one (`bw_mhz`) | model | 5.6 to 10.4 MHz | 7.56 to 8.06 MHz | 7.00 to 7.46 MHz | 8.07 to 8.84 MHz |
-| least phase margin after trim (`pm_deg`) | model | at least 50° | 58.77° | 58.40° | 57.68° |
-| cold start to lock, band search included, slowest start (`lock_time_us`) | model | at most 10 us | 8.20 to 8.31 us | 8.09 to 14.48 us (misses) | 8.20 to 8.31 us |
+| bandwidth after trim, N = 12 to 16, each gain count at its worst by one (`bw_mhz`) | model | 5.6 to 10.4 MHz | 7.82 to 8.35 MHz | 7.29 to 7.78 MHz | 8.30 to 9.11 MHz |
+| least phase margin after trim (`pm_deg`) | model | at least 50° | 56.90° | 56.02° | 56.21° |
+| cold start to lock, band search included, slowest start (`lock_time_us`) | model | at most 10 us | 8.31 to 8.63 us | 8.52 to 8.84 us | 8.31 to 8.63 us |
+| ring's poles from a 10 mV vctrl step at the lock voltage of N = 14 (`tau1_ns`, `tau2_ns`) | schematic | | 0.158 and 0.878 ns | 0.158 and 1.288 ns | 0.131 and 0.658 ns |
+| share of that step at 1, 2 and 4 ns, by the fit | schematic | | 61.0, 87.5, 98.7 % | 47.6, 75.9, 94.9 % | 72.7, 94.0, 99.7 % |
 | Kpd at the ring's crossing | schematic | | 1.133 V/rad | 1.068 V/rad | 1.170 V/rad |
 | null of Q(e) and its slope there | schematic | | -10.0 ps, 0.0538 fC/ps | -13.2 ps, 0.0380 fC/ps | -5.9 ps, 0.0735 fC/ps |
 | td, the gate's centre after the sample | schematic | | 0.674 ns | 0.681 ns | 0.664 ns |
 | pfd narrow and wide dead zones, up and down | schematic | | 62.8/64.8 ps, 508.5/507.9 ps | 88.2/89.6 ps, 695.7/677.2 ps | 43.9/46.3 ps, 356.4/358.2 ps |
-| CPU of the bench | | 5 min budget | 3.42 min | 3.59 min | 5.16 min |
+| CPU of the bench | | 4 min plan | 3.46 min | 3.58 min | 5.09 min |
 
-Each column comes from `signoff sim signoff/chobrel.toml gain --corner CORNER` on the tree of commit e8d7b69. At ss two of the sixteen start offsets at N = 14 and 16 hand over to capture with up to 5.2 ps a cycle of drift, the capture slips past the wide zone, and the logic starts again from bias, which gives 14.48 us (Cold start slips out of the wide zone at ss).
+Each column comes from `signoff sim signoff/chobrel.toml gain --corner CORNER` on the tree of commit 155650a. The model carries the ring's two poles in G(s) and in its step. At N = 14 they cost 1.9° of phase margin at tt, 2.4° at ss and 1.6° at ff, and raise the closed-loop bandwidth by about 0.3 MHz through the lower damping (the same runs with the poles taken out of the model give 58.77° and 8.04 MHz at tt, 58.41° and 7.45 MHz at ss at trim 24, and 58.04° and 8.72 MHz at ff). The poles are fitted to the ring's excess phase after the step, as described in The locked loop run, with a residual of at most 0.012 ps in crossing time. At ff the bench runs with the 3 ps step that the kit needs below 0 °C and takes over its 4 minutes.
 
 ### Phase noise, model estimate, `noise` bench
 
@@ -85,12 +87,13 @@ The plot was drawn by `python -m chobrel.plot_noise` from the tt run above. The 
 |---|---|---|---|---|---|
 | form of the run | | whole deck | whole deck | two-run form (the whole deck projects 33.4 min) | whole deck, `make loop-ff-whole` |
 | locked reference cycles at the end of the run (`locked_cycles`) | at least 20 | 111 | 111 | 111 (settling run); 10 of 10 transistor cycles with the right count and sign | 111 |
-| larger reference spur on clk_out (`spur_dbc`) | at most -32 dBc | -69.8 dBc | -79.8 dBc | -53.9 dBc (transistor run) | -82.8 dBc |
+| larger reference spur on clk_out (`spur_dbc`) | at most -32 dBc | -69.8 dBc | -79.8 dBc | -53.9 dBc (transistor run, its start in the window) | -82.8 dBc |
 | supply power of all analog blocks (`power_mw`) | at most 20 mW (tt) | 3.20 mW | 2.33 mW | 4.62 mW (transistor run) | 4.62 mW |
 | model against schematic on the 20 ps step (`step_error_pct`) | at most 20 % | 17.3 % | 27.4 % (misses) | 15.1 % (settling run) | 19.3 % |
+| the same with the ring's poles in the model | at most 20 % | not run | 25.6 % (misses) | see below | not run |
 | CPU of the corner, counted from device evaluations / measured | at most 30 min | 22.1 / 20.5 min | 20.9 / 19.6 min | 26.1 / 20.6 min | 32.3 / 30.5 min |
 
-The loop bench runs the whole transistor loop at N = 14, started in lock with a 20 ps phase error, as described in The locked loop run in `doc/`. The tt and ss columns come from `signoff sim signoff/chobrel.toml loop --corner tt,ss` and the ff column from `--corner ff`, on the tree of commit ba761ff together with the loop bench's own changes, committed next (Loop bench: shape the behavioural divider's edge). The last column comes from `make loop-ff-whole`, outside CI. Where the whole deck projects over 30 CPU minutes, the bench takes the specification's two-run form: a settling run on a behavioural oscillator and dividers fitted to their transistor runs at the corner, and ten reference cycles on transistors alone, started in lock. At ss the transistor loop starts more slowly and overshoots further than the model, because in the loop the ring follows vctrl with about 0.83 of its static Kvco and about 2 ns late (Model and transistors apart at the slow corner).
+The loop bench runs the whole transistor loop at N = 14, started in lock with a 20 ps phase error, as described in The locked loop run in `doc/`. The tt and ss columns come from `signoff sim signoff/chobrel.toml loop --corner tt,ss` and the ff column from `--corner ff`, on the tree of commit ba761ff together with the loop bench's own changes, committed next (Loop bench: shape the behavioural divider's edge). The last column comes from `make loop-ff-whole`, outside CI. Where the whole deck projects over 30 CPU minutes, the bench takes the specification's two-run form: a settling run on a behavioural oscillator and dividers fitted to their transistor runs at the corner, and ten reference cycles on transistors alone, started in lock. At ss the transistor loop starts more slowly and overshoots further than the model. The ring follows vctrl through two poles (0.17 and 1.28 ns at ss), which the model now carries, and `signoff sim signoff/chobrel.toml loop --corner ss` on the tree of commit 7314736 gives 25.6 % with them (111 locked cycles, -79.8 dBc over 16 settled periods, 2.33 mW, 16.1 CPU minutes measured and 21.0 counted). The rest is mostly a static offset of the lock point, 2.2 ps early of the model's, which was not traced (Model and transistors apart at the slow corner). The spur is now read only over reference periods after the run has settled, since the -53.9 dBc at ff came from a window that held the transistor run's start.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
