@@ -127,7 +127,12 @@ Review of the built specification
      - ``step_error_pct`` read 27.3 % at ss against 20 %, and the miss was put down to the ring following vctrl with 0.83 of its static Kvco about 2 ns late. A +10 mV vctrl step at ss reaches 47 % of its frequency step at 1 ns, 96.5 % at 4 ns and all of it from 6 ns: two poles near 0.35 and 1.05 ns and no loss of gain, and a Kvco scaled to 0.83 still left 24.6 %.
      - major
      - The gain bench and the loop bench fit two poles to the ring's excess phase after a vctrl step (``chobrel.ring_poles``), and the model carries Kvco / ((1 + s τ1)(1 + s τ2)) in G(s) and in its step, with no scaling of Kvco. The settling run's behavioural ring carries the same poles.
-     - Schematic, ``signoff sim signoff/chobrel.toml gain`` at each corner: poles of 0.158 and 0.878 ns at tt, 0.158 and 1.288 ns at ss, 0.131 and 0.658 ns at ff, which cost 1.6 to 2.4° of phase margin (model). ``signoff sim signoff/chobrel.toml loop --corner ss``: 25.6 %, still over 20 %. The rest is mostly a 2.2 ps offset of the lock point, not traced (Model and transistors apart at the slow corner). ``tests/test_ring_poles.py`` recovers known poles in both orders, far apart, nearly equal and single, and refuses short or garbled crossings, and ``tests/test_model.py`` shows the margin falling by atan(ω τ1) + atan(ω τ2) and a step with poles lagging one without. The run at tt with doubled wire loads has not been made.
+     - Schematic, ``signoff sim signoff/chobrel.toml gain`` at each corner: poles of 0.158 and 0.878 ns at tt, 0.158 and 1.288 ns at ss, 0.131 and 0.658 ns at ff, which cost 1.6 to 2.4° of phase margin (model). ``signoff sim signoff/chobrel.toml loop --corner ss``: 25.6 %, still over 20 %, and ``--corner ff``: 14.9 % in the two-run form, whose behavioural ring carries the same poles. The rest is mostly a 2.2 ps offset of the lock point, not traced (Model and transistors apart at the slow corner). ``tests/test_ring_poles.py`` recovers known poles in both orders, far apart, nearly equal and single, and refuses short or garbled crossings, and ``tests/test_model.py`` shows the margin falling by atan(ω τ1) + atan(ω τ2) and a step with poles lagging one without. The run at tt with doubled wire loads has not been made.
+   * - Minor
+     - The ff spur of -53.9 dBc came from the ten-cycle transistor run of the two-run form with its start inside the FFT window. The whole ff deck gives -82.8 dBc.
+     - minor
+     - The spur is read only over whole reference periods after the error has settled within 2 % of its step. Where the transistor run holds fewer than two such periods, the bench says so and takes the spur from the settling run's settled periods.
+     - ``test_window_before_the_settled_instant_raises``, ``test_a_settling_ring_leaks_into_the_sidebands`` and ``test_ten_cycles_reads_the_spur_only_after_settling``. ``signoff sim signoff/chobrel.toml loop --corner ff``: the transistor run holds no settled period, and the settling run gives -69.5 dBc over 16 settled periods (transistor pump, sampler and filter, behavioural ring).
 
 Findings of later work
 ----------------------

@@ -98,7 +98,39 @@ Figures
 Results
 -------
 
-Each row below comes from ``signoff sim signoff/chobrel.toml loop`` at the corner named, on the schematic (``step_error_pct`` compares the model with the schematic). The tt and ss rows ran together with ``--corner tt,ss``. Counted CPU minutes are device evaluations at 5.655 us each, and measured ones are ngspice's own CPU time on a shared machine.
+With the ring's poles in the model and the spur read over settled periods, ``signoff sim signoff/chobrel.toml loop`` ran at ss and ff on the tree of commit 7314736. tt was not rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Form
+     - ``locked_cycles``
+     - ``spur_dbc``
+     - ``power_mw``
+     - ``step_error_pct``
+     - ``tau1_ns``, ``tau2_ns``
+     - CPU minutes, counted and measured
+   * - ss
+     - whole deck
+     - 111
+     - -79.8 (16 settled periods)
+     - 2.33
+     - 25.6, over the specification's 20
+     - 0.166, 1.283
+     - 21.0 and 16.1
+   * - ff
+     - two runs
+     - 111 (settling run), with 10 of 10 transistor cycles at 14 and a correction of the right sign
+     - -69.5 (settling run, 16 settled periods)
+     - 4.62 (transistor run)
+     - 14.9 (settling run)
+     - 0.133, 0.665
+     - 26.0 and 18.5
+
+At ss the poles take the figure from 27.5 % to 25.6 % on the same run, and the rest is mostly a 2.2 ps offset of the lock point (Model and transistors apart at the slow corner). At ff the transistor run starts 5.6 ps late of the lock point and ends 1.7 ps late, so it holds no settled reference period, and ``spur_dbc`` comes from the settling run. The settling run's behavioural ring carries the poles of the step run, and it settles 0.76 ps early of the model's null (-6.65 against -5.89 ps).
+
+The rows below come from earlier runs, before the model carried the ring's poles. Each comes from ``signoff sim signoff/chobrel.toml loop`` at the corner named, on the schematic (``step_error_pct`` compares the model with the schematic). The tt and ss rows ran together with ``--corner tt,ss``. Counted CPU minutes are device evaluations at 5.655 us each, and measured ones are ngspice's own CPU time on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +164,6 @@ Each row below comes from ``signoff sim signoff/chobrel.toml loop`` at the corne
      - 15.1 (settling run)
      - 26.1 and 20.6
 
-At ff the whole deck projects 33.4 CPU minutes, and the two-run form 27.6. The ff settling run's spur and power are -69.9 dBc and 0.24 mW, the latter without the behavioural ring, which draws nothing from vdd. ``make loop-ff-whole`` ran the whole deck at ff for comparison. It locked for 111 cycles, with a spur of -82.8 dBc, 4.62 mW and ``step_error_pct`` 19.3 %, in 32.3 counted and 30.5 measured CPU minutes. The settling run agrees better with the model (15.1 %) because its behavioural ring follows vctrl at once with the static Kvco, as the model's does.
+At ff the whole deck projects 33.4 CPU minutes, and the two-run form 27.6. The ff settling run's spur and power are -69.9 dBc and 0.24 mW, the latter without the behavioural ring, which draws nothing from vdd. The -53.9 dBc of the transistor run came from a window that held its start, where the ring was still settling. ``make loop-ff-whole`` ran the whole deck at ff for comparison. It locked for 111 cycles, with a spur of -82.8 dBc, 4.62 mW and ``step_error_pct`` 19.3 %, in 32.3 counted and 30.5 measured CPU minutes. The settling run agreed better with the model (15.1 %) because its behavioural ring, like the model's, then followed vctrl at once with the static Kvco.
 
 At tt and ss the transistor loop falls more slowly than the model at first and overshoots further (to -17.7 ps against -14.9 ps at tt, and -23.4 ps against -18.7 ps at ss). At ss it also settles to -15.4 ps, 2.2 ps early of the model's lock point. ``doc/plots/lock_tt.png`` shows the tt run with the model.

@@ -90,10 +90,11 @@ The plot was drawn by `python -m chobrel.plot_noise` from the tt run above. The 
 | larger reference spur on clk_out (`spur_dbc`) | at most -32 dBc | -69.8 dBc | -79.8 dBc | -53.9 dBc (transistor run, its start in the window) | -82.8 dBc |
 | supply power of all analog blocks (`power_mw`) | at most 20 mW (tt) | 3.20 mW | 2.33 mW | 4.62 mW (transistor run) | 4.62 mW |
 | model against schematic on the 20 ps step (`step_error_pct`) | at most 20 % | 17.3 % | 27.4 % (misses) | 15.1 % (settling run) | 19.3 % |
-| the same with the ring's poles in the model | at most 20 % | not run | 25.6 % (misses) | see below | not run |
+| the same with the ring's poles in the model | at most 20 % | not run | 25.6 % (misses) | 14.9 % (settling run, its ring with the same poles) | not run |
+| spur over settled periods only, with the poles | at most -32 dBc | not run | -79.8 dBc | -69.5 dBc (settling run; the transistor run holds no settled period) | not run |
 | CPU of the corner, counted from device evaluations / measured | at most 30 min | 22.1 / 20.5 min | 20.9 / 19.6 min | 26.1 / 20.6 min | 32.3 / 30.5 min |
 
-The loop bench runs the whole transistor loop at N = 14, started in lock with a 20 ps phase error, as described in The locked loop run in `doc/`. The tt and ss columns come from `signoff sim signoff/chobrel.toml loop --corner tt,ss` and the ff column from `--corner ff`, on the tree of commit ba761ff together with the loop bench's own changes, committed next (Loop bench: shape the behavioural divider's edge). The last column comes from `make loop-ff-whole`, outside CI. Where the whole deck projects over 30 CPU minutes, the bench takes the specification's two-run form: a settling run on a behavioural oscillator and dividers fitted to their transistor runs at the corner, and ten reference cycles on transistors alone, started in lock. At ss the transistor loop starts more slowly and overshoots further than the model. The ring follows vctrl through two poles (0.17 and 1.28 ns at ss), which the model now carries, and `signoff sim signoff/chobrel.toml loop --corner ss` on the tree of commit 7314736 gives 25.6 % with them (111 locked cycles, -79.8 dBc over 16 settled periods, 2.33 mW, 16.1 CPU minutes measured and 21.0 counted). The rest is mostly a static offset of the lock point, 2.2 ps early of the model's, which was not traced (Model and transistors apart at the slow corner). The spur is now read only over reference periods after the run has settled, since the -53.9 dBc at ff came from a window that held the transistor run's start.
+The loop bench runs the whole transistor loop at N = 14, started in lock with a 20 ps phase error, as described in The locked loop run in `doc/`. The tt and ss columns come from `signoff sim signoff/chobrel.toml loop --corner tt,ss` and the ff column from `--corner ff`, on the tree of commit ba761ff together with the loop bench's own changes, committed next (Loop bench: shape the behavioural divider's edge). The last column comes from `make loop-ff-whole`, outside CI. Where the whole deck projects over 30 CPU minutes, the bench takes the specification's two-run form: a settling run on a behavioural oscillator and dividers fitted to their transistor runs at the corner, and ten reference cycles on transistors alone, started in lock. At ss the transistor loop starts more slowly and overshoots further than the model. The ring follows vctrl through two poles (0.17 and 1.28 ns at ss), which the model now carries, and `signoff sim signoff/chobrel.toml loop --corner ss` on the tree of commit 7314736 gives 25.6 % with them (111 locked cycles, -79.8 dBc over 16 settled periods, 2.33 mW, 16.1 CPU minutes measured and 21.0 counted). The rest is mostly a static offset of the lock point, 2.2 ps early of the model's, which was not traced (Model and transistors apart at the slow corner). The spur is now read only over reference periods after the run has settled, since the -53.9 dBc at ff came from a window that held the transistor run's start. `signoff sim signoff/chobrel.toml loop --corner ff` on the same tree gives 14.9 % and -69.5 dBc from the settling run, with 10 of 10 transistor cycles at 14 and a correction of the right sign, in 18.5 CPU minutes measured and 26.0 counted.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
