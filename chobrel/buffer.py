@@ -13,10 +13,12 @@ from chobrel.draws import expand, sigma
 SEEDS = tuple(range(1, 11))
 TARGET_HZ = NOMINAL_RATIO * REFERENCE_HZ
 
-# Nominal runs of two bands fit the period against the band code, and each run leaves its last point
+# Nominal runs of two bands fit the period against the band code, and each run leaves its last point. They start
+# the ring with its enable edge from the operating point with en low, as every ring deck does, and read it over
+# the last 1.4 ns.
 FIRST_BANDS = (8, 24)
-NOMINAL_STOP = 2.0e-9
-NOMINAL_START = 0.6e-9
+NOMINAL_STOP = 5.0e-9
+NOMINAL_START = 3.6e-9
 RING_OFF_TARGET = 0.05
 
 # Seed runs: about ten cycles in the nominal band
@@ -33,10 +35,11 @@ PROBE_CURRENT = 1e-7
 PROBE_DRAIN = 0.05
 PROBE_TOLERANCE = 1e-3
 
-# The operating point with the ring enabled converges only with the ring's nodes held. The nominal runs hold
-# one rail pattern, which a ring has no rest in, and the seed runs hold every node of a nominal run's last
-# point, because with drawn thresholds the rail pattern alone leaves gmin and source stepping failing.
-KICK_NODES = ("xvco.ring1_p", "xvco.ring2_p", "out_p", "xvco.ring4_p")
+# The operating point with the ring enabled converges only with the ring's nodes held, so the seed runs hold
+# every node of a nominal run's last point. A rail pattern alone, which a ring has no rest in, leaves gmin and
+# source stepping failing with drawn thresholds, and with the split starving even with none at ss.
+RING_NODES = ("xvco.ring1_p", "xvco.ring1_n", "xvco.ring2_p", "xvco.ring2_n", "out_p", "out_n",
+              "xvco.ring4_p", "xvco.ring4_n")
 IC_PER_LINE = 8
 
 # Leave the bias and the starving gates free in the seed runs, so that each seed's operating point sets its own
@@ -115,13 +118,10 @@ class Buffer(Bench):
                 f".tran 1p {stop:.6e} 0 {self.step:.3e}"]
         return "\n".join(body)
 
-    def kick(self):
-        return {name: value for node in KICK_NODES for name, value in ((node, self.vdd), (node[:-1] + "n", 0.0))}
-
     def nominal(self, band):
         """Period and last point of a band with no mismatch, run once."""
         if band not in self.nominals:
-            raw, _ = self.run(f"nominal_band{band}", self.deck(band, NOMINAL_STOP, self.kick()), ["all"])
+            raw, _ = self.run(f"nominal_band{band}", self.ring_deck(band, self.vctrl, NOMINAL_STOP), ["all"])
             period = 1 / ring_frequency(raw, NOMINAL_START, NOMINAL_STOP)
 
             # Hold the circuit's own nodes, not the devices' inner ones

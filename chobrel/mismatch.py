@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from chobrel import MeasurementError, counting, tuning
-from chobrel.buffer import NOMINAL_START, NOMINAL_STOP, SEEDS, Buffer, ring_frequency, write_draws
+from chobrel.buffer import NOMINAL_START, NOMINAL_STOP, RING_NODES, SEEDS, Buffer, ring_frequency, write_draws
 from chobrel.deck import LEVELS, diff, subcircuits, window_frequency
 from chobrel.draws import expand
 from chobrel.waveform import as_series, crossings
@@ -52,13 +52,11 @@ class Mismatch(Buffer):
     def start(self, setting):
         """Nodes of the ring and its loads at the end of a run with no mismatch, run once a setting."""
         if setting not in self.starts:
-            band = SETTINGS[setting][0]
             lines = self.base(setting, NOMINAL_STOP)
-            raw, seconds = self.run(f"start_{setting}", self.deck(band, NOMINAL_STOP, self.kick(), lines=lines),
-                                    ["all"])
+            raw, seconds = self.run(f"start_{setting}", "\n".join(lines), ["all"])
             frequency = ring_frequency(raw, NOMINAL_START, NOMINAL_STOP)
             names = [name[2:-1] for name in raw.names[1:] if name.startswith("v(") and "#" not in name]
-            held = held_nodes(names, list(self.kick()), lines)
+            held = held_nodes(names, list(RING_NODES), lines)
             self.starts[setting] = {node: float(raw[f"v({node})"][-1]) for node in held}
             self.say(f"{setting}: start run at {frequency / 1e9:.4f} GHz, {len(self.starts[setting])} nodes held "
                      f"from it, {seconds:.1f} CPU s")
