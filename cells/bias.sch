@@ -9,6 +9,7 @@ C {iopin.sym} -140 520 0 1 {name=p2 lab=vss}
 C {ipin.sym} -140 210 0 0 {name=p3 lab=en}
 C {opin.sym} 1930 260 0 0 {name=p4 lab=bias_n}
 C {opin.sym} 1930 200 0 0 {name=p5 lab=bias_p}
+C {opin.sym} 1930 320 0 0 {name=p6 lab=bias_ring}
 C {asap7/pfet.sym} 40 80 0 0 {name=N1 model=pmos_lvt l=20n nfin=1}
 C {asap7/nfet.sym} 40 340 0 0 {name=N2 model=nmos_lvt l=20n nfin=1}
 C {asap7/nfet.sym} 1330 340 0 1 {name=N3 model=nmos_lvt l=40n nfin=2}
@@ -137,3 +138,27 @@ vdd while disabled} 1820 40 0 0 0.2 0.2 {}
 T {1 fin: kicks the
 core out of zero
 current} 1820 360 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2200 340 0 0 {name=N14 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 2220 310 0 1 {name=l101 lab=bias_ring}
+C {lab_pin.sym} 2180 340 0 0 {name=l102 lab=bias_n}
+C {lab_pin.sym} 2220 370 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 2220 340 0 1 {name=l104 lab=vss}
+T {unit nmos: 10 uA
+into the ring's diode} 2260 360 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2200 80 0 0 {name=N15 model=pmos_lvt l=320n nfin=32}
+C {lab_pin.sym} 2220 50 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 2180 80 0 0 {name=l106 lab=bias_ring}
+C {lab_pin.sym} 2220 110 0 1 {name=l107 lab=bias_ring}
+C {lab_pin.sym} 2220 80 0 1 {name=l108 lab=vdd}
+T {ring diode: long and wide,
+so ring_control mirrors it
+with little offset} 2260 40 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2500 80 0 0 {name=N16 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2520 50 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 2480 80 0 0 {name=l110 lab=en}
+C {lab_pin.sym} 2520 110 0 1 {name=l111 lab=bias_ring}
+C {lab_pin.sym} 2520 80 0 1 {name=l112 lab=vdd}
+T {holds bias_ring at
+vdd while disabled} 2560 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1870 320 0 0 {name=l113 lab=bias_ring}
+N 1870 320 1930 320 {}

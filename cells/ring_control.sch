@@ -4,156 +4,173 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 1 {name=p1 lab=vdd}
-C {iopin.sym} -200 440 0 1 {name=p2 lab=vss}
-C {ipin.sym} -200 220 0 0 {name=p3 lab=en}
-C {ipin.sym} -200 130 0 0 {name=p4 lab=vctrl}
-C {ipin.sym} -200 310 0 0 {name=p5 lab=bias_n}
-C {opin.sym} 2220 220 0 0 {name=p6 lab=starve_n}
-C {opin.sym} 2220 150 0 0 {name=p7 lab=starve_p}
-C {asap7/pfet.sym} -20 80 0 0 {name=N1 model=pmos_lvt l=20n nfin=1}
-C {asap7/nfet.sym} -20 360 0 0 {name=N2 model=nmos_lvt l=20n nfin=1}
-C {asap7/nfet.sym} 1160 220 0 0 {name=N3 model=nmos_lvt l=20n nfin=8}
-C {asap7/nfet.sym} 940 360 0 0 {name=N4 model=nmos_lvt l=40n nfin=6}
-C {asap7/nfet.sym} 280 360 0 0 {name=N5 model=nmos_lvt l=200n nfin=3}
-C {asap7/nfet.sym} 620 360 0 0 {name=N6 model=nmos_lvt l=450n nfin=2}
-C {asap7/pfet.sym} 620 80 0 0 {name=N7 model=pmos_lvt l=450n nfin=3}
-C {asap7/pfet.sym} 1400 80 0 1 {name=N8 model=pmos_lvt l=40n nfin=13}
-C {asap7/pfet.sym} 280 80 0 0 {name=N9 model=pmos_lvt l=20n nfin=2}
-C {asap7/pfet.sym} 1560 80 0 0 {name=N10 model=pmos_lvt l=40n nfin=13}
-C {asap7/nfet.sym} 1560 360 0 0 {name=N11 model=nmos_lvt l=40n nfin=13}
-C {asap7/nfet.sym} 1980 360 0 0 {name=N12 model=nmos_lvt l=20n nfin=2}
-C {asap7/cap.sym} 1780 360 0 0 {name=C1 value="\{100f*cscale\}"}
-C {asap7/cap.sym} 960 80 2 0 {name=C2 value="\{100f*cscale\}"}
-N -200 0 1640 0 {}
-N -200 440 2060 440 {}
-N -200 130 -160 130 {}
-N -200 310 -160 310 {}
-N 0 50 0 0 {}
-N 0 80 60 80 {}
-N 60 80 60 0 {}
-N 0 390 0 440 {}
-N 0 360 60 360 {}
-N 60 360 60 440 {}
-N -40 80 -40 220 {}
-N -40 220 -40 360 {}
-N -200 220 -40 220 {}
-N 0 110 0 330 {}
-N 300 50 300 0 {}
-N 300 80 360 80 {}
-N 360 80 360 0 {}
-N 300 390 300 440 {}
-N 300 360 360 360 {}
-N 360 360 360 440 {}
-N 260 80 260 220 {}
-N 260 220 260 360 {}
-N 260 220 240 220 {}
-N 300 110 300 150 {}
-N 300 330 300 290 {}
-N 640 50 640 0 {}
-N 640 80 700 80 {}
-N 700 80 700 0 {}
-N 640 390 640 440 {}
-N 640 360 700 360 {}
-N 700 360 700 440 {}
-N 600 80 580 80 {}
-N 600 360 580 360 {}
-N 640 110 640 150 {}
-N 640 330 640 290 {}
-N 960 50 960 0 {}
-N 960 110 960 150 {}
-N 960 390 960 440 {}
-N 960 360 1020 360 {}
-N 1020 360 1020 440 {}
-N 920 360 900 360 {}
-N 960 330 960 290 {}
-N 1180 190 1180 150 {}
-N 1180 250 1180 290 {}
-N 1180 220 1240 220 {}
-N 1240 220 1240 440 {}
-N 1140 220 1120 220 {}
-N 300 290 640 290 {}
-N 640 290 960 290 {}
-N 960 290 1180 290 {}
-N 1380 50 1380 0 {}
-N 1380 80 1320 80 {}
-N 1320 80 1320 0 {}
-N 1380 110 1380 150 {}
-N 300 150 640 150 {}
-N 640 150 960 150 {}
-N 960 150 1180 150 {}
-N 1180 150 1380 150 {}
-N 1580 50 1580 0 {}
-N 1580 80 1640 80 {}
-N 1640 80 1640 0 {}
-N 1580 390 1580 440 {}
-N 1580 360 1640 360 {}
-N 1640 360 1640 440 {}
-N 1420 80 1540 80 {}
-N 1440 80 1440 130 {}
-N 1440 130 1380 130 {}
-N 1580 110 1580 330 {}
-N 1540 360 1540 300 {}
-N 1540 300 1580 300 {}
-N 1780 390 1780 440 {}
-N 1780 330 1780 220 {}
-N 2000 390 2000 440 {}
-N 2000 360 2060 360 {}
-N 2060 360 2060 440 {}
-N 1960 360 1940 360 {}
-N 2000 330 2000 220 {}
-N 1580 220 1780 220 {}
-N 1780 220 2000 220 {}
-N 2000 220 2220 220 {}
-N 2160 150 2220 150 {}
-C {lab_pin.sym} -160 130 0 1 {name=l1 lab=vctrl}
-C {lab_pin.sym} -160 310 0 1 {name=l2 lab=bias_n}
-C {lab_wire.sym} 0 200 0 0 {name=l3 lab=en_b}
-C {lab_pin.sym} 240 220 0 0 {name=l4 lab=en}
-C {lab_pin.sym} 580 80 0 0 {name=l5 lab=vctrl}
-C {lab_pin.sym} 580 360 0 0 {name=l6 lab=vctrl}
-C {lab_pin.sym} 900 360 0 0 {name=l7 lab=bias_n}
-C {lab_pin.sym} 1120 220 0 0 {name=l8 lab=en}
-C {lab_wire.sym} 460 150 0 0 {name=l9 lab=starve_p}
-C {lab_wire.sym} 460 290 0 0 {name=l10 lab=sink}
-C {lab_pin.sym} 1940 360 0 0 {name=l11 lab=en_b}
-C {lab_pin.sym} 2160 150 0 0 {name=l12 lab=starve_p}
-T {1 fin: enable inverter} 70 50 0 0 0.2 0.2 {}
-T {1 fin: enable inverter} 70 380 0 0 0.2 0.2 {}
-T {stops the ring
-while disabled} 370 50 0 0 0.2 0.2 {}
-T {gate at vdd: CTAT
-share, 28 uA at
-tt, cancels the
-drift} 370 370 0 0 0.2 0.2 {}
-T {control share,
-shrinks with
-vctrl; 3:2 to N6
-keeps the sum
-linear} 710 40 0 0 0.2 0.2 {}
-T {control share,
-grows with vctrl} 710 380 0 0 0.2 0.2 {}
-T {holds starve_p
-against ring
-kickback} 1030 50 0 0 0.2 0.2 {}
-T {3 units: fixed
-share, 30 uA,
-rises with
-temperature} 1030 380 0 0 0.2 0.2 {}
-T {8 fins: small drop
-in series with the
-sinks} 1250 240 0 0 0.2 0.2 {}
-T {diode: 1/40 of the
-pmos starve
-devices} 1310 40 0 1 0.2 0.2 {}
-T {copies the
-reference current
-to the nmos side} 1650 50 0 0 0.2 0.2 {}
-T {diode: 1/40 of the
-nmos starve
-devices} 1650 380 0 0 0.2 0.2 {}
-T {holds starve_n
-against ring
-kickback} 1800 400 0 0 0.2 0.2 {}
-T {stops the ring
-while disabled} 2070 380 0 0 0.2 0.2 {}
+C {iopin.sym} -400 0 0 1 {name=p1 lab=vdd}
+N -400 0 -340 0 {}
+C {lab_pin.sym} -340 0 0 1 {name=l1 lab=vdd}
+C {iopin.sym} -400 80 0 1 {name=p2 lab=vss}
+N -400 80 -340 80 {}
+C {lab_pin.sym} -340 80 0 1 {name=l2 lab=vss}
+C {ipin.sym} -400 160 0 0 {name=p3 lab=en}
+N -400 160 -340 160 {}
+C {lab_pin.sym} -340 160 0 1 {name=l3 lab=en}
+C {ipin.sym} -400 240 0 0 {name=p4 lab=settle}
+N -400 240 -340 240 {}
+C {lab_pin.sym} -340 240 0 1 {name=l4 lab=settle}
+C {ipin.sym} -400 320 0 0 {name=p5 lab=vctrl}
+N -400 320 -340 320 {}
+C {lab_pin.sym} -340 320 0 1 {name=l5 lab=vctrl}
+C {ipin.sym} -400 400 0 0 {name=p6 lab=bias_ring}
+N -400 400 -340 400 {}
+C {lab_pin.sym} -340 400 0 1 {name=l6 lab=bias_ring}
+C {opin.sym} 2300 0 0 0 {name=p7 lab=fix_n}
+N 2240 0 2300 0 {}
+C {lab_pin.sym} 2240 0 0 0 {name=l7 lab=fix_n}
+C {opin.sym} 2300 80 0 0 {name=p8 lab=fix_p}
+N 2240 80 2300 80 {}
+C {lab_pin.sym} 2240 80 0 0 {name=l8 lab=fix_p}
+C {opin.sym} 2300 160 0 0 {name=p9 lab=tune_n}
+N 2240 160 2300 160 {}
+C {lab_pin.sym} 2240 160 0 0 {name=l9 lab=tune_n}
+C {opin.sym} 2300 240 0 0 {name=p10 lab=tune_p}
+N 2240 240 2300 240 {}
+C {lab_pin.sym} 2240 240 0 0 {name=l10 lab=tune_p}
+C {asap7/pfet.sym} 100 100 0 0 {name=N1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 120 70 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 80 100 0 0 {name=l12 lab=en}
+C {lab_pin.sym} 120 130 0 1 {name=l13 lab=en_b}
+C {lab_pin.sym} 120 100 0 1 {name=l14 lab=vdd}
+T {2 fins: enable inverter, drives N20} 190 60 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 520 100 0 0 {name=N2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 540 70 0 1 {name=l15 lab=en_b}
+C {lab_pin.sym} 500 100 0 0 {name=l16 lab=en}
+C {lab_pin.sym} 540 130 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 540 100 0 1 {name=l18 lab=vss}
+T {2 fins: enable inverter} 610 60 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 940 100 0 0 {name=N3 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 960 70 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 920 100 0 0 {name=l20 lab=settle}
+C {lab_pin.sym} 960 130 0 1 {name=l21 lab=settle_b}
+C {lab_pin.sym} 960 100 0 1 {name=l22 lab=vdd}
+T {2 fins: settle inverter, drives N9} 1030 60 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1360 100 0 0 {name=N4 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1380 70 0 1 {name=l23 lab=settle_b}
+C {lab_pin.sym} 1340 100 0 0 {name=l24 lab=settle}
+C {lab_pin.sym} 1380 130 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1380 100 0 1 {name=l26 lab=vss}
+T {2 fins: settle inverter} 1450 60 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1780 100 0 0 {name=N5 model=pmos_lvt l=320n nfin=32}
+C {lab_pin.sym} 1800 70 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 1760 100 0 0 {name=l28 lab=bias_ring}
+C {lab_pin.sym} 1800 130 0 1 {name=l29 lab=chain_n}
+C {lab_pin.sym} 1800 100 0 1 {name=l30 lab=vdd}
+T {reference share: same size as the bias's ring diode, 10 uA, long for matching} 1870 60 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 100 400 0 0 {name=N6 model=pmos_lvt l=600n nfin=2}
+C {lab_pin.sym} 120 370 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 80 400 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 120 430 0 1 {name=l33 lab=chain_n}
+C {lab_pin.sym} 120 400 0 1 {name=l34 lab=vdd}
+T {gate at vss: CTAT share, falls with temperature} 190 360 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 520 400 0 0 {name=N7 model=nmos_lvt l=320n nfin=16}
+C {lab_pin.sym} 540 370 0 1 {name=l35 lab=chain_n}
+C {lab_pin.sym} 500 400 0 0 {name=l36 lab=chain_n}
+C {lab_pin.sym} 540 430 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 540 400 0 1 {name=l38 lab=vss}
+T {chain diode: length of N10, carries the DC sum only} 610 360 0 0 0.2 0.2 {}
+C {asap7/res.sym} 940 400 0 0 {name=R1 value="\{1meg*rscale\}"}
+C {lab_pin.sym} 940 370 0 1 {name=l39 lab=chain_n}
+C {lab_pin.sym} 940 430 0 1 {name=l40 lab=filter_n}
+T {filter resistor: corner near 8 kHz with C1} 1030 360 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1360 400 0 0 {name=N8 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1380 370 0 1 {name=l41 lab=filter_n}
+C {lab_pin.sym} 1340 400 0 0 {name=l42 lab=settle}
+C {lab_pin.sym} 1380 430 0 1 {name=l43 lab=chain_n}
+C {lab_pin.sym} 1380 400 0 1 {name=l44 lab=vss}
+T {bypass while settle is high: charges C1 in tens of ns} 1450 360 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1780 400 0 0 {name=N9 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1800 370 0 1 {name=l45 lab=filter_n}
+C {lab_pin.sym} 1760 400 0 0 {name=l46 lab=settle_b}
+C {lab_pin.sym} 1800 430 0 1 {name=l47 lab=chain_n}
+C {lab_pin.sym} 1800 400 0 1 {name=l48 lab=vdd}
+T {bypass, pmos half} 1870 360 0 0 0.2 0.2 {}
+C {asap7/cap.sym} 100 700 0 0 {name=C1 value="\{20p*cscale\}"}
+C {lab_pin.sym} 100 670 0 1 {name=l49 lab=filter_n}
+C {lab_pin.sym} 100 730 0 1 {name=l50 lab=vss}
+T {filter capacitor} 190 660 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 520 700 0 0 {name=N10 model=nmos_lvt l=320n nfin=160}
+C {lab_pin.sym} 540 670 0 1 {name=l51 lab=fix_p}
+C {lab_pin.sym} 500 700 0 0 {name=l52 lab=filter_n}
+C {lab_pin.sym} 540 730 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 540 700 0 1 {name=l54 lab=vss}
+T {filtered mirror: 10 times N7, the only gate behind R1} 610 660 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 940 700 0 0 {name=N11 model=pmos_lvt l=40n nfin=32}
+C {lab_pin.sym} 960 670 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 920 700 0 0 {name=l56 lab=fix_p}
+C {lab_pin.sym} 960 730 0 1 {name=l57 lab=fix_p}
+C {lab_pin.sym} 960 700 0 1 {name=l58 lab=vdd}
+T {fix_p line diode: 40 nm like the ring's fixed pmos, carries their gate leakage} 1030 660 0 0 0.2 0.2 {}
+C {asap7/cap.sym} 1360 700 0 0 {name=C2 value="\{20p*cscale\}"}
+C {lab_pin.sym} 1360 670 0 1 {name=l59 lab=fix_p}
+C {lab_pin.sym} 1360 730 0 1 {name=l60 lab=vdd}
+T {holds fix_p against the ring's kickback} 1450 660 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1780 700 0 0 {name=N12 model=pmos_lvt l=40n nfin=32}
+C {lab_pin.sym} 1800 670 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1760 700 0 0 {name=l62 lab=fix_p}
+C {lab_pin.sym} 1800 730 0 1 {name=l63 lab=fix_n}
+C {lab_pin.sym} 1800 700 0 1 {name=l64 lab=vdd}
+T {copies the line current to the nmos side} 1870 660 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 100 1000 0 0 {name=N13 model=nmos_lvt l=40n nfin=32}
+C {lab_pin.sym} 120 970 0 1 {name=l65 lab=fix_n}
+C {lab_pin.sym} 80 1000 0 0 {name=l66 lab=fix_n}
+C {lab_pin.sym} 120 1030 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 120 1000 0 1 {name=l68 lab=vss}
+T {fix_n line diode: 40 nm like the ring's fixed nmos} 190 960 0 0 0.2 0.2 {}
+C {asap7/cap.sym} 520 1000 0 0 {name=C3 value="\{20p*cscale\}"}
+C {lab_pin.sym} 520 970 0 1 {name=l69 lab=fix_n}
+C {lab_pin.sym} 520 1030 0 1 {name=l70 lab=vss}
+T {holds fix_n against the ring's kickback} 610 960 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 940 1000 0 0 {name=N14 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 960 970 0 1 {name=l71 lab=tune_p}
+C {lab_pin.sym} 920 1000 0 0 {name=l72 lab=en}
+C {lab_pin.sym} 960 1030 0 1 {name=l73 lab=tune_drain}
+C {lab_pin.sym} 960 1000 0 1 {name=l74 lab=vss}
+T {tuning enable: as wide as N15} 1030 960 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1360 1000 0 0 {name=N15 model=nmos_slvt l=40n nfin=16}
+C {lab_pin.sym} 1380 970 0 1 {name=l75 lab=tune_drain}
+C {lab_pin.sym} 1340 1000 0 0 {name=l76 lab=vctrl}
+C {lab_pin.sym} 1380 1030 0 1 {name=l77 lab=tune_source}
+C {lab_pin.sym} 1380 1000 0 1 {name=l78 lab=vss}
+T {vctrl input: super-low threshold keeps it on at 2/7 of vdd} 1450 960 0 0 0.2 0.2 {}
+C {asap7/res.sym} 1780 1000 0 0 {name=R2 value="\{1.5k*rscale\}"}
+C {lab_pin.sym} 1780 970 0 1 {name=l79 lab=tune_source}
+C {lab_pin.sym} 1780 1030 0 1 {name=l80 lab=vss}
+T {degeneration: sets the gain from vctrl to the tuning lines} 1870 960 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 100 1300 0 0 {name=N16 model=pmos_lvt l=40n nfin=24}
+C {lab_pin.sym} 120 1270 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 80 1300 0 0 {name=l82 lab=tune_p}
+C {lab_pin.sym} 120 1330 0 1 {name=l83 lab=tune_p}
+C {lab_pin.sym} 120 1300 0 1 {name=l84 lab=vdd}
+T {tune_p line diode: 40 nm like the ring's tuning pmos} 190 1260 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 520 1300 0 0 {name=N17 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 540 1270 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 500 1300 0 0 {name=l86 lab=en}
+C {lab_pin.sym} 540 1330 0 1 {name=l87 lab=tune_p}
+C {lab_pin.sym} 540 1300 0 1 {name=l88 lab=vdd}
+T {turns the tuning pmos off while disabled} 610 1260 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 940 1300 0 0 {name=N18 model=pmos_lvt l=40n nfin=24}
+C {lab_pin.sym} 960 1270 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 920 1300 0 0 {name=l90 lab=tune_p}
+C {lab_pin.sym} 960 1330 0 1 {name=l91 lab=tune_n}
+C {lab_pin.sym} 960 1300 0 1 {name=l92 lab=vdd}
+T {copies the tuning current to the nmos side} 1030 1260 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1360 1300 0 0 {name=N19 model=nmos_lvt l=40n nfin=24}
+C {lab_pin.sym} 1380 1270 0 1 {name=l93 lab=tune_n}
+C {lab_pin.sym} 1340 1300 0 0 {name=l94 lab=tune_n}
+C {lab_pin.sym} 1380 1330 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1380 1300 0 1 {name=l96 lab=vss}
+T {tune_n line diode: 40 nm like the ring's tuning nmos} 1450 1260 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1780 1300 0 0 {name=N20 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1800 1270 0 1 {name=l97 lab=tune_n}
+C {lab_pin.sym} 1760 1300 0 0 {name=l98 lab=en_b}
+C {lab_pin.sym} 1800 1330 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 1800 1300 0 1 {name=l100 lab=vss}
+T {turns the tuning nmos off while disabled} 1870 1260 0 0 0.2 0.2 {}

@@ -40,7 +40,8 @@ IC_PER_LINE = 8
 
 # Leave the bias and the starving gates free in the seed runs, so that each seed's operating point sets its own
 # currents; they settle over several nanoseconds from any other start
-FREE_NODES = ("xbias.", "bias_n", "bias_p", "xvco.xcontrol.", "xvco.starve_n", "xvco.starve_p")
+FREE_NODES = ("xbias.", "bias_n", "bias_p", "bias_ring", "xvco.xcontrol.", "xvco.fix_n", "xvco.fix_p", "xvco.tune_n",
+              "xvco.tune_p")
 
 
 class Buffer(Bench):

@@ -335,8 +335,8 @@ def deck(bench, band, vctrl, edges, stop, trim=TRIM):
     """Bias, ring, pulser, sampler and pump, with vctrl and the pump's output held at vctrl."""
     ratio = RATIO - 12
     lines = ["vdd vdd 0 {vdd}",
-             "xbias vdd 0 vdd bias_n bias_p bias",
-             "xvco vdd 0 en_ring ring_control bias_n band0 band1 band2 band3 band4 out_p out_n tap vco",
+             "xbias vdd 0 vdd bias_n bias_p bias_ring bias",
+             "xvco vdd 0 en_ring 0 ring_control bias_ring band0 band1 band2 band3 band4 out_p out_n tap vco",
              "xpulser vdd 0 ref tap ref_buf sample sample_b gate gate_b ref_pulser",
              "xsampler vdd 0 out_p out_n sample sample_b hold_p hold_n sampler",
              "xpump vdd 0 en_pump hold_p hold_n gate gate_b bias_n trim0 trim1 trim2 trim3 trim4 pump_out gm_pump",

@@ -31,8 +31,8 @@ STROBE_LOAD = "50f"
 
 # Bias, oscillator and its output loads, as every ring deck places them
 RING_CORE = ("vdd vdd 0 {vdd}",
-             "xbias vdd 0 vdd bias_n bias_p bias",
-             "xvco vdd 0 en_ring vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap vco",
+             "xbias vdd 0 vdd bias_n bias_p bias_ring bias",
+             "xvco vdd 0 en_ring 0 vctrl bias_ring band0 band1 band2 band3 band4 out_p out_n tap vco",
              "xsampler vdd 0 out_p out_n 0 vdd hold_p hold_n sampler",
              "xbuffer vdd 0 out_p out_n clk_out out_buffer",
              f"cstrobe clk_out 0 {STROBE_LOAD}")

@@ -114,7 +114,7 @@ class Loop(Bench):
                  f"vref ref_source 0 pulse(0 {{vdd}} {start:.6e} {EDGE:.3e} {EDGE:.3e} "
                  f"{period / 2 - EDGE:.6e} {period:.6e})",
                  f"rref ref_source ref {SOURCE_OHMS}",
-                 "xdut vdd 0 ref en_bias en_ring en_divider en_prescaler en_fll en_pump"
+                 "xdut vdd 0 ref en_bias en_ring en_divider en_prescaler en_fll en_pump settle"
                  " band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4 ratio0 ratio1 ratio2"
                  " wide fired_clear preset_low preset_mid preset_high"
                  f" clk_out ref_buf div count_clk fired {top}",
@@ -128,6 +128,7 @@ class Loop(Bench):
                  *self.edge("en_divider", RING_ENABLE),
                  *self.level("en_prescaler", False),
                  *self.level("en_pump", True),
+                 *self.level("settle", False),
                  *self.edge("en_fll", fll_on),
                  *self.level("wide", True),
                  *self.edge("fired_clear", clear_until, rising=False),

@@ -74,8 +74,8 @@ def ring_copy(tag):
     def net(name):
         return f"{name}_{tag}"
 
-    return [f"xbias_{tag} vdd 0 vdd {net('bias_n')} {net('bias_p')} bias",
-            f"xvco_{tag} vdd 0 en_ring vctrl {net('bias_n')} band0 band1 band2 band3 band4 "
+    return [f"xbias_{tag} vdd 0 vdd {net('bias_n')} {net('bias_p')} {net('bias_ring')} bias",
+            f"xvco_{tag} vdd 0 en_ring 0 vctrl {net('bias_ring')} band0 band1 band2 band3 band4 "
             f"{net('out_p')} {net('out_n')} {net('tap')} vco",
             f"xsampler_{tag} vdd 0 {net('out_p')} {net('out_n')} 0 vdd {net('hold_p')} {net('hold_n')} sampler",
             f"xbuffer_{tag} vdd 0 {net('out_p')} {net('out_n')} {net('clk_out')} out_buffer",
@@ -385,7 +385,7 @@ class Noise(Bench):
         path = self.folder / "pump_noise_sweeps.raw"
         path.unlink(missing_ok=True)
         lines = ["vdd vdd 0 {vdd}",
-                 "xbias vdd 0 vdd bias_n bias_p bias",
+                 "xbias vdd 0 vdd bias_n bias_p bias_ring bias",
                  "xpump vdd 0 en hold_p hold_n gate gate_b bias_n trim0 trim1 trim2 trim3 trim4 vctrl gm_pump",
                  f"vhold_p hold_p 0 dc {level:.6f} ac 1",
                  f"vhold_n hold_n 0 dc {level:.6f}",

@@ -1,14 +1,14 @@
 * Chobrel PLL top level
-.subckt chobrel_pll vdd vss ref en_bias en_ring en_divider en_prescaler en_fll en_pump
+.subckt chobrel_pll vdd vss ref en_bias en_ring en_divider en_prescaler en_fll en_pump settle
 + band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4 ratio0 ratio1 ratio2
 + wide fired_clear preset_low preset_mid preset_high
 + clk_out ref_buf div count_clk fired
 
 * bias
-xbias vdd vss en_bias bias_n bias_p bias
+xbias vdd vss en_bias bias_n bias_p bias_ring bias
 
 * oscillator
-xvco vdd vss en_ring vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap vco
+xvco vdd vss en_ring settle vctrl bias_ring band0 band1 band2 band3 band4 out_p out_n tap vco
 
 * sampling path
 xpulser vdd vss ref tap ref_buf sample sample_b gate gate_b ref_pulser

@@ -13,7 +13,7 @@ STEP = 1e-12
 
 TOP = """* top
 .subckt chobrel_pll vdd vss ref en_ring vctrl
-xvco vdd vss en_ring vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap vco
+xvco vdd vss en_ring settle vctrl bias_ring band0 band1 band2 band3 band4 out_p out_n tap vco
 xpulser vdd vss ref tap ref_buf sample sample_b gate gate_b ref_pulser
 xdivider vdd vss en_divider tap ratio0 ratio1 ratio2 div divider
 xprescaler vdd vss en_prescaler tap count_clk prescaler
@@ -61,7 +61,7 @@ def test_settling_top_refuses_a_top_it_cannot_swap():
         two_run.settling_top(TOP.replace("chobrel_pll", "other_top"), {}, {})
     with pytest.raises(MeasurementError):
         two_run.settling_top(TOP.replace(" divider\n", " other_divider\n"), {}, {})
-    doubled = TOP.replace("xpulser", "xvco2 vdd vss en_ring vctrl bias_n b0 b1 b2 b3 b4 p n t vco\nxpulser")
+    doubled = TOP.replace("xpulser", "xvco2 vdd vss en_ring settle vctrl bias_ring b0 b1 b2 b3 b4 p n t vco\nxpulser")
     with pytest.raises(MeasurementError):
         two_run.settling_top(doubled, {}, {})
 

@@ -1,6 +1,6 @@
 * Chobrel behavioural blocks
 
-.subckt bias_behavioural vdd vss en bias_n bias_p params: vbn=0.369 vsg=0.41
+.subckt bias_behavioural vdd vss en bias_n bias_p bias_ring params: vbn=0.369 vsg=0.41 vsg_ring=0.34
 * Input loads
 Cen en vss {0.3f*cscale}
 
@@ -16,14 +16,17 @@ Bn source_n vss v = {vbn}*v(level_en,vss)
 Rn source_n bias_n 1k
 Bp source_p vss v = v(vdd,vss) - {vsg}*v(level_en,vss)
 Rp source_p bias_p 1k
+Bring source_ring vss v = v(vdd,vss) - {vsg_ring}*v(level_en,vss)
+Rring source_ring bias_ring 1k
 .ends
 
-.subckt vco_behavioural vdd vss en vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap
+.subckt vco_behavioural vdd vss en settle vctrl bias_ring band0 band1 band2 band3 band4 out_p out_n tap
 + params: f0=4.2g kvco=1.372g v0=0.367 gain=1.629 clip=0.97 edge=8 tap_lead=0.184
 * Input loads
 Cen en vss {0.3f*cscale}
+Csettle settle vss {0.3f*cscale}
 Cvctrl vctrl vss {0.3f*cscale}
-Cbias bias_n vss {0.3f*cscale}
+Cbias bias_ring vss {0.3f*cscale}
 Cband0 band0 vss {0.3f*cscale}
 Cband1 band1 vss {0.3f*cscale}
 Cband2 band2 vss {0.3f*cscale}

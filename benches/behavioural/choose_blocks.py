@@ -13,8 +13,8 @@ KIT_NETLISTS = pathlib.Path("/opt/pdk/asap7/netlist")
 KIT_CELL = re.compile(r"\b(\w+_ASAP7_75t_(R|L|SL))\s*$", re.M)
 
 PORTS = {
-    "bias": "en bias_n bias_p",
-    "vco": "en vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap",
+    "bias": "en bias_n bias_p bias_ring",
+    "vco": "en settle vctrl bias_ring band0 band1 band2 band3 band4 out_p out_n tap",
     "ref_pulser": "ref tap ref_buf sample sample_b gate gate_b",
     "sampler": "in_p in_n sample sample_b hold_p hold_n",
     "gm_pump": "en hold_p hold_n gate gate_b bias_n trim0 trim1 trim2 trim3 trim4 vctrl",

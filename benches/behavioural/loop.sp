@@ -41,8 +41,8 @@ Rband3 band3_source band3 1k
 Rband4 band4_source band4 1k
 
 * Blocks
-xbias vdd 0 high bias_n bias_p bias_selected
-xvco vdd 0 vco_en vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap vco_selected
+xbias vdd 0 high bias_n bias_p bias_ring bias_selected
+xvco vdd 0 vco_en 0 vctrl bias_ring band0 band1 band2 band3 band4 out_p out_n tap vco_selected
 xpulser vdd 0 ref tap ref_buf sample sample_b gate gate_b ref_pulser_selected
 xsampler vdd 0 out_p out_n sample sample_b hold_p hold_n sampler_selected
 xpump vdd 0 high hold_p hold_n gate gate_b bias_n low low low low high vctrl gm_pump_selected

@@ -3,12 +3,12 @@
 * Lock voltage and band of the ring
 .param vlock=0.367 band_code=19
 
-.subckt bias_selected vdd vss en bias_n bias_p
-xblock vdd vss en bias_n bias_p bias_behavioural
+.subckt bias_selected vdd vss en bias_n bias_p bias_ring
+xblock vdd vss en bias_n bias_p bias_ring bias_behavioural
 .ends
 
-.subckt vco_selected vdd vss en vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap
-xblock vdd vss en vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap vco_behavioural
+.subckt vco_selected vdd vss en settle vctrl bias_ring band0 band1 band2 band3 band4 out_p out_n tap
+xblock vdd vss en settle vctrl bias_ring band0 band1 band2 band3 band4 out_p out_n tap vco_behavioural
 .ends
 
 .subckt ref_pulser_selected vdd vss ref tap ref_buf sample sample_b gate gate_b

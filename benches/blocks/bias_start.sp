@@ -6,7 +6,7 @@ ven en_source 0 pwl(0 0 1n 0 1.02n {vdd})
 ren en_source en 1k
 
 * Place the bias
-Xbias vdd 0 en bias_n bias_p bias
+Xbias vdd 0 en bias_n bias_p bias_ring bias
 
 * Read the unit mirrors with their drains at half the supply
 vunit_n unit_n_drain 0 {vdd/2}

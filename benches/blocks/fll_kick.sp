@@ -22,8 +22,8 @@ rb1 vdd band1 500
 rb2 0 band2 500
 rb3 0 band3 500
 rb4 vdd band4 500
-xbias vdd 0 vdd bias_n bias_p bias
-xvco vdd 0 en_ring vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap vco
+xbias vdd 0 vdd bias_n bias_p bias_ring bias
+xvco vdd 0 en_ring 0 vctrl bias_ring band0 band1 band2 band3 band4 out_p out_n tap vco
 xfilter vdd 0 vctrl preset_low preset_mid preset_high loop_filter
 vmeter pump_out vctrl 0
 xfll vdd 0 en_fll up dn bias_n bias_p pump_out fll_pump

@@ -22,8 +22,8 @@ rb3 band_source band3 500
 rb4 band_source band4 500
 
 * Place the bias and the oscillator
-Xbias vdd 0 bias_en bias_n bias_p bias
-Xvco vdd_ring 0 en vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap vco
+Xbias vdd 0 bias_en bias_n bias_p bias_ring bias
+Xvco vdd_ring 0 en 0 vctrl bias_ring band0 band1 band2 band3 band4 out_p out_n tap vco
 
 * Load the outputs like the sampler and buffer
 Nbuffer_p1 buffer_p out_p vdd vdd pmos_lvt l=20n nfin=4

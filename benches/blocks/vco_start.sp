@@ -16,9 +16,13 @@ rb4 0 band4 500
 ven en_source 0 pwl(0 0 1n 0 1.02n {vdd})
 ren en_source en 1k
 
+* Hold settle high for the sequencer's bias step, 64 reference cycles
+vsettle settle_source 0 pwl(0 {vdd} 214n {vdd} 214.02n 0)
+rsettle settle_source settle 1k
+
 * Place the bias and the oscillator
-Xbias vdd 0 en bias_n bias_p bias
-Xvco vdd_ring 0 en vctrl bias_n band0 band1 band2 band3 band4 out_p out_n tap vco
+Xbias vdd 0 en bias_n bias_p bias_ring bias
+Xvco vdd_ring 0 en settle vctrl bias_ring band0 band1 band2 band3 band4 out_p out_n tap vco
 
 * Load the outputs like the sampler and buffer
 Nbuffer_p1 buffer_p out_p vdd vdd pmos_lvt l=20n nfin=4
