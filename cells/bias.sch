@@ -138,27 +138,75 @@ vdd while disabled} 1820 40 0 0 0.2 0.2 {}
 T {1 fin: kicks the
 core out of zero
 current} 1820 360 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2200 340 0 0 {name=N14 model=nmos_lvt l=40n nfin=2}
-C {lab_pin.sym} 2220 310 0 1 {name=l101 lab=bias_ring}
-C {lab_pin.sym} 2180 340 0 0 {name=l102 lab=bias_n}
-C {lab_pin.sym} 2220 370 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 2220 340 0 1 {name=l104 lab=vss}
-T {unit nmos: 10 uA
-into the ring's diode} 2260 360 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2200 80 0 0 {name=N15 model=pmos_lvt l=320n nfin=32}
-C {lab_pin.sym} 2220 50 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 2180 80 0 0 {name=l106 lab=bias_ring}
-C {lab_pin.sym} 2220 110 0 1 {name=l107 lab=bias_ring}
-C {lab_pin.sym} 2220 80 0 1 {name=l108 lab=vdd}
-T {ring diode: long and wide,
-so ring_control mirrors it
-with little offset} 2260 40 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2500 80 0 0 {name=N16 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2520 50 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 2480 80 0 0 {name=l110 lab=en}
-C {lab_pin.sym} 2520 110 0 1 {name=l111 lab=bias_ring}
-C {lab_pin.sym} 2520 80 0 1 {name=l112 lab=vdd}
-T {holds bias_ring at
-vdd while disabled} 2560 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1870 320 0 0 {name=l113 lab=bias_ring}
 N 1870 320 1930 320 {}
+C {asap7/nfet.sym} 2200 700 0 0 {name=N14 model=nmos_lvt l=320n nfin=32}
+C {lab_pin.sym} 2220 670 0 1 {name=l201 lab=ring_n}
+C {lab_pin.sym} 2180 700 0 0 {name=l202 lab=ring_n}
+C {lab_pin.sym} 2220 730 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 2220 700 0 1 {name=l204 lab=vss}
+T {ring core diode: 32 fins at 320 nm, 1.4 mV sigma} 2290 660 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2620 700 0 0 {name=N15 model=nmos_lvt l=320n nfin=512}
+C {lab_pin.sym} 2640 670 0 1 {name=l205 lab=bias_ring}
+C {lab_pin.sym} 2600 700 0 0 {name=l206 lab=ring_n}
+C {lab_pin.sym} 2640 730 0 1 {name=l207 lab=ring_degen}
+C {lab_pin.sym} 2640 700 0 1 {name=l208 lab=vss}
+T {K = 16 against N14, so I R is near 100 mV} 2710 660 0 0 0.2 0.2 {}
+C {asap7/res.sym} 3040 700 0 0 {name=R2 value="\{10k*rscale\}"}
+C {lab_pin.sym} 3040 670 0 1 {name=l209 lab=ring_degen}
+C {lab_pin.sym} 3040 730 0 1 {name=l210 lab=vss}
+T {sets 10 uA in the ring core} 3130 660 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3460 700 0 0 {name=N16 model=pmos_lvt l=320n nfin=64}
+C {lab_pin.sym} 3480 670 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 3440 700 0 0 {name=l212 lab=bias_ring}
+C {lab_pin.sym} 3480 730 0 1 {name=l213 lab=bias_ring}
+C {lab_pin.sym} 3480 700 0 1 {name=l214 lab=vdd}
+T {ring core pmos diode: long and wide, ring_control mirrors it} 3550 660 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2200 1000 0 0 {name=N17 model=pmos_lvt l=320n nfin=64}
+C {lab_pin.sym} 2220 970 0 1 {name=l215 lab=vdd}
+C {lab_pin.sym} 2180 1000 0 0 {name=l216 lab=bias_ring}
+C {lab_pin.sym} 2220 1030 0 1 {name=l217 lab=ring_n}
+C {lab_pin.sym} 2220 1000 0 1 {name=l218 lab=vdd}
+T {ring core pmos mirror, matched to N16} 2290 960 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2620 1000 0 0 {name=N18 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2640 970 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 2600 1000 0 0 {name=l220 lab=en}
+C {lab_pin.sym} 2640 1030 0 1 {name=l221 lab=bias_ring}
+C {lab_pin.sym} 2640 1000 0 1 {name=l222 lab=vdd}
+T {holds bias_ring at vdd while disabled} 2710 960 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3040 1000 0 0 {name=N19 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3060 970 0 1 {name=l223 lab=ring_n}
+C {lab_pin.sym} 3020 1000 0 0 {name=l224 lab=en_b}
+C {lab_pin.sym} 3060 1030 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 3060 1000 0 1 {name=l226 lab=vss}
+T {holds ring_n low while disabled} 3130 960 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3460 1000 0 0 {name=N20 model=pmos_lvt l=100n nfin=1}
+C {lab_pin.sym} 3480 970 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 3440 1000 0 0 {name=l228 lab=en_b}
+C {lab_pin.sym} 3480 1030 0 1 {name=l229 lab=ring_start_top}
+C {lab_pin.sym} 3480 1000 0 1 {name=l230 lab=vdd}
+T {long: weak start-up pull-up for the ring core} 3550 960 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2200 1300 0 0 {name=N21 model=pmos_lvt l=100n nfin=1}
+C {lab_pin.sym} 2220 1270 0 1 {name=l231 lab=ring_start_top}
+C {lab_pin.sym} 2180 1300 0 0 {name=l232 lab=ring_n}
+C {lab_pin.sym} 2220 1330 0 1 {name=l233 lab=ring_start}
+C {lab_pin.sym} 2220 1300 0 1 {name=l234 lab=vdd}
+T {long: pull-up fades as ring_n rises} 2290 1260 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2620 1300 0 0 {name=N22 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 2640 1270 0 1 {name=l235 lab=ring_start}
+C {lab_pin.sym} 2600 1300 0 0 {name=l236 lab=ring_n}
+C {lab_pin.sym} 2640 1330 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 2640 1300 0 1 {name=l238 lab=vss}
+T {pulls ring_start low once the ring core runs} 2710 1260 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3040 1300 0 0 {name=N23 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3060 1270 0 1 {name=l239 lab=ring_start}
+C {lab_pin.sym} 3020 1300 0 0 {name=l240 lab=en_b}
+C {lab_pin.sym} 3060 1330 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 3060 1300 0 1 {name=l242 lab=vss}
+T {holds ring_start low while disabled} 3130 1260 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3460 1300 0 0 {name=N24 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 3480 1270 0 1 {name=l243 lab=bias_ring}
+C {lab_pin.sym} 3440 1300 0 0 {name=l244 lab=ring_start}
+C {lab_pin.sym} 3480 1330 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 3480 1300 0 1 {name=l246 lab=vss}
+T {1 fin: kicks the ring core out of its zero state} 3550 1260 0 0 0.2 0.2 {}

@@ -58,72 +58,72 @@ C {lab_pin.sym} 1340 100 0 0 {name=l24 lab=settle}
 C {lab_pin.sym} 1380 130 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1380 100 0 1 {name=l26 lab=vss}
 T {2 fins: settle inverter} 1450 60 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1780 100 0 0 {name=N5 model=pmos_lvt l=320n nfin=32}
+C {asap7/pfet.sym} 1780 100 0 0 {name=N5 model=pmos_lvt l=320n nfin=512}
 C {lab_pin.sym} 1800 70 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1760 100 0 0 {name=l28 lab=bias_ring}
 C {lab_pin.sym} 1800 130 0 1 {name=l29 lab=chain_n}
 C {lab_pin.sym} 1800 100 0 1 {name=l30 lab=vdd}
-T {reference share: same size as the bias's ring diode, 10 uA, long for matching} 1870 60 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 100 400 0 0 {name=N6 model=pmos_lvt l=600n nfin=2}
+T {reference share: 8 times the ring core diode, 80 uA, so the chain charges C1 within the bias step} 1870 60 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 100 400 0 0 {name=N6 model=pmos_lvt l=600n nfin=8}
 C {lab_pin.sym} 120 370 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 80 400 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 120 430 0 1 {name=l33 lab=chain_n}
 C {lab_pin.sym} 120 400 0 1 {name=l34 lab=vdd}
-T {gate at vss: CTAT share, falls with temperature} 190 360 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 520 400 0 0 {name=N7 model=nmos_lvt l=320n nfin=16}
+T {gate at vss: CTAT share, 19 uA at tt, falls with temperature} 190 360 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 520 400 0 0 {name=N7 model=nmos_slvt l=320n nfin=123}
 C {lab_pin.sym} 540 370 0 1 {name=l35 lab=chain_n}
 C {lab_pin.sym} 500 400 0 0 {name=l36 lab=chain_n}
 C {lab_pin.sym} 540 430 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 540 400 0 1 {name=l38 lab=vss}
-T {chain diode: length of N10, carries the DC sum only} 610 360 0 0 0.2 0.2 {}
-C {asap7/res.sym} 940 400 0 0 {name=R1 value="\{1meg*rscale\}"}
+T {chain diode: same flavour and length as N10, 0.8 mV sigma} 610 360 0 0 0.2 0.2 {}
+C {asap7/res.sym} 940 400 0 0 {name=R1 value="\{500k*rscale\}"}
 C {lab_pin.sym} 940 370 0 1 {name=l39 lab=chain_n}
 C {lab_pin.sym} 940 430 0 1 {name=l40 lab=filter_n}
-T {filter resistor: corner near 8 kHz with C1} 1030 360 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1360 400 0 0 {name=N8 model=nmos_lvt l=20n nfin=2}
+T {filter resistor: corner near 16 kHz with C1, 50 pA across it is 25 uV} 1030 360 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1360 400 0 0 {name=N8 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1380 370 0 1 {name=l41 lab=filter_n}
 C {lab_pin.sym} 1340 400 0 0 {name=l42 lab=settle}
 C {lab_pin.sym} 1380 430 0 1 {name=l43 lab=chain_n}
 C {lab_pin.sym} 1380 400 0 1 {name=l44 lab=vss}
-T {bypass while settle is high: charges C1 in tens of ns} 1450 360 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1780 400 0 0 {name=N9 model=pmos_lvt l=20n nfin=2}
+T {bypass while settle is high: 8 fins leave the chain current as the only limit on charging C1} 1450 360 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1780 400 0 0 {name=N9 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1800 370 0 1 {name=l45 lab=filter_n}
 C {lab_pin.sym} 1760 400 0 0 {name=l46 lab=settle_b}
 C {lab_pin.sym} 1800 430 0 1 {name=l47 lab=chain_n}
 C {lab_pin.sym} 1800 400 0 1 {name=l48 lab=vdd}
-T {bypass, pmos half} 1870 360 0 0 0.2 0.2 {}
+T {bypass, pmos half; wider would leak more into filter_n} 1870 360 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 100 700 0 0 {name=C1 value="\{20p*cscale\}"}
 C {lab_pin.sym} 100 670 0 1 {name=l49 lab=filter_n}
 C {lab_pin.sym} 100 730 0 1 {name=l50 lab=vss}
-T {filter capacitor} 190 660 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 520 700 0 0 {name=N10 model=nmos_lvt l=320n nfin=160}
+T {filter capacitor: the chain charges it in about 60 ns} 190 660 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 520 700 0 0 {name=N10 model=nmos_slvt l=320n nfin=116}
 C {lab_pin.sym} 540 670 0 1 {name=l51 lab=fix_p}
 C {lab_pin.sym} 500 700 0 0 {name=l52 lab=filter_n}
 C {lab_pin.sym} 540 730 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 540 700 0 1 {name=l54 lab=vss}
-T {filtered mirror: 10 times N7, the only gate behind R1} 610 660 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 940 700 0 0 {name=N11 model=pmos_lvt l=40n nfin=32}
+T {filtered mirror, the only gate behind R1: super-low threshold and 116 fins keep its gate current under 50 pA at ff and 125 C} 610 660 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 940 700 0 0 {name=N11 model=pmos_lvt l=40n nfin=24}
 C {lab_pin.sym} 960 670 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 920 700 0 0 {name=l56 lab=fix_p}
 C {lab_pin.sym} 960 730 0 1 {name=l57 lab=fix_p}
 C {lab_pin.sym} 960 700 0 1 {name=l58 lab=vdd}
-T {fix_p line diode: 40 nm like the ring's fixed pmos, carries their gate leakage} 1030 660 0 0 0.2 0.2 {}
+T {fix_p line diode: 40 nm like the ring's fixed pmos, 1/150 of their fins, carries their gate leakage} 1030 660 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 1360 700 0 0 {name=C2 value="\{20p*cscale\}"}
 C {lab_pin.sym} 1360 670 0 1 {name=l59 lab=fix_p}
 C {lab_pin.sym} 1360 730 0 1 {name=l60 lab=vdd}
 T {holds fix_p against the ring's kickback} 1450 660 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1780 700 0 0 {name=N12 model=pmos_lvt l=40n nfin=32}
+C {asap7/pfet.sym} 1780 700 0 0 {name=N12 model=pmos_lvt l=320n nfin=162}
 C {lab_pin.sym} 1800 670 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1760 700 0 0 {name=l62 lab=fix_p}
 C {lab_pin.sym} 1800 730 0 1 {name=l63 lab=fix_n}
 C {lab_pin.sym} 1800 700 0 1 {name=l64 lab=vdd}
-T {copies the line current to the nmos side} 1870 660 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 100 1000 0 0 {name=N13 model=nmos_lvt l=40n nfin=32}
+T {copies the line current to the nmos side, long for matching} 1870 660 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 100 1000 0 0 {name=N13 model=nmos_lvt l=40n nfin=24}
 C {lab_pin.sym} 120 970 0 1 {name=l65 lab=fix_n}
 C {lab_pin.sym} 80 1000 0 0 {name=l66 lab=fix_n}
 C {lab_pin.sym} 120 1030 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 120 1000 0 1 {name=l68 lab=vss}
-T {fix_n line diode: 40 nm like the ring's fixed nmos} 190 960 0 0 0.2 0.2 {}
+T {fix_n line diode: 40 nm like the ring's fixed nmos, 1/150 of their fins} 190 960 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 520 1000 0 0 {name=C3 value="\{20p*cscale\}"}
 C {lab_pin.sym} 520 970 0 1 {name=l69 lab=fix_n}
 C {lab_pin.sym} 520 1030 0 1 {name=l70 lab=vss}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 1340 1000 0 0 {name=l76 lab=vctrl}
 C {lab_pin.sym} 1380 1030 0 1 {name=l77 lab=tune_source}
 C {lab_pin.sym} 1380 1000 0 1 {name=l78 lab=vss}
 T {vctrl input: super-low threshold keeps it on at 2/7 of vdd} 1450 960 0 0 0.2 0.2 {}
-C {asap7/res.sym} 1780 1000 0 0 {name=R2 value="\{1.5k*rscale\}"}
+C {asap7/res.sym} 1780 1000 0 0 {name=R2 value="\{1.4k*rscale\}"}
 C {lab_pin.sym} 1780 970 0 1 {name=l79 lab=tune_source}
 C {lab_pin.sym} 1780 1030 0 1 {name=l80 lab=vss}
 T {degeneration: sets the gain from vctrl to the tuning lines} 1870 960 0 0 0.2 0.2 {}

@@ -126,9 +126,15 @@ class Bench:
         return [f"v{name} {name}_source 0 pwl(0 {start} {at:.6e} {start} {at + EDGE:.6e} {end})",
                 f"r{name} {name}_source {name} 1k"]
 
-    def ring_deck(self, band, vctrl, stop):
-        """Bias, oscillator and the oscillator's loads, with the control voltage held by a source."""
-        lines = [*RING_CORE,
+    def ring_deck(self, band, vctrl, stop, settle=False, step=None):
+        """Bias, oscillator and the oscillator's loads, with the control voltage held by a source.
+
+        With settle True the fixed lines' filter is bypassed, as in the sequencer's bias step. The
+        largest time step is the bench's unless step is given.
+        """
+        core = [line.replace(" en_ring 0 vctrl ", " en_ring vdd vctrl ") if settle and line.startswith("xvco ") else line
+                for line in RING_CORE]
+        lines = [*core,
                  "xpulser vdd 0 0 tap ref_buf sample sample_b gate gate_b ref_pulser",
                  "xdivider vdd 0 en_ring tap 0 vdd 0 div divider",
                  "xprescaler vdd 0 0 tap count_clk prescaler",
@@ -137,7 +143,7 @@ class Bench:
                  f"vctrl vctrl 0 {vctrl:.6f}",
                  *self.codes("band", band, 5),
                  *self.edge("en_ring", RING_ENABLE),
-                 f".tran 1p {stop:.6e} 0 {self.step:.3e}"]
+                 f".tran 1p {stop:.6e} 0 {step or self.step:.3e}"]
         return "\n".join(lines)
 
     def ring_frequency(self, band, vctrl):

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from chobrel import MeasurementError, counting, tuning
-from chobrel.deck import REFERENCE_HZ, Bench
+from chobrel import MeasurementError, counting, tuning, waveform
+from chobrel.deck import COLD_STEP, REFERENCE_HZ, RING_RUN_STOP, Bench, window_frequency
 
 CURVE_FRACTIONS = (counting.CONTROL_RANGE[0], counting.PRESETS[0], counting.PRESETS[1], counting.PRESETS[2],
                    counting.CONTROL_RANGE[1])
@@ -19,6 +19,12 @@ BIT_SETTLE = 0.5e-9
 BITS_SETTLE = 1.5e-9
 CONTROL_SETTLE = 5.0e-9
 WINDOW = 0.9e-9
+
+# Band and control voltage of the runs with the fixed lines' filter bypassed and in use. Both runs take
+# the cold step, because with the bypass closed a 4 to 5 ps step collapses on the operating ring.
+SETTLE_BAND = 16
+SETTLE_FRACTION = counting.PRESETS[1]
+LINES = ("fix_n", "fix_p")
 
 
 def gray(index):
@@ -65,6 +71,20 @@ class Oscillator(Bench):
         segments = [(band, low) for band in ordered] + [(band, high) for band in reversed(ordered)]
         return self.sweep(segments, "curves")
 
+    def settle_runs(self):
+        """The ring at fixed codes with settle high and low: its frequency and the fixed lines' mean voltages."""
+        vctrl = SETTLE_FRACTION * self.vdd
+        found = {}
+        for settle in (False, True):
+            name = f"settle_{'high' if settle else 'low'}"
+            raw, _ = self.simulate(name, self.ring_deck(SETTLE_BAND, vctrl, RING_RUN_STOP, settle=settle, step=COLD_STEP),
+                                   ["v(out_p)", "v(out_n)", *(f"v(xvco.{line})" for line in LINES)])
+            frequency, lines = settle_figures(raw, RING_RUN_STOP - 2e-9, RING_RUN_STOP)
+            self.say(f"{name}: band {SETTLE_BAND} at {vctrl:.4f} V runs {frequency / 1e9:.6f} GHz, "
+                     + ", ".join(f"{line} {value:.6f} V" for line, value in lines.items()))
+            found[settle] = frequency, lines
+        return found[False], found[True]
+
     def drift(self, bands, temperature):
         """The chosen bands at the mid preset, at another temperature."""
         header = self.folder / "header_drift.spice"
@@ -78,6 +98,34 @@ class Oscillator(Bench):
             return self.sweep([(band, counting.PRESETS[1]) for band in sorted(bands)], "drift")
         finally:
             self.header = corner_header
+
+
+def settle_figures(raw, begin, end):
+    """Ring frequency from whole periods inside a window, and each fixed line's mean voltage there."""
+    output = raw["v(out_p)"] - raw["v(out_n)"]
+    rises = waveform.crossings(raw.time, output, 0.0, "rise")
+    falls = waveform.crossings(raw.time, output, 0.0, "fall")
+    frequency = window_frequency(rises, falls, begin, end)
+    if frequency is None:
+        raise MeasurementError(f"the ring does not run between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+    inside = (raw.time >= begin) & (raw.time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("no points of the fixed lines inside the window")
+    lines = {line: float(np.trapezoid(raw[f"v(xvco.{line})"][inside], raw.time[inside]) /
+                         (raw.time[inside][-1] - raw.time[inside][0])) for line in LINES}
+    return frequency, lines
+
+
+def settle_shifts(settle_low, settle_high):
+    """The larger fixed line shift in uV and the ring's frequency shift in percent, settle high against low."""
+    (low_frequency, low_lines), (high_frequency, high_lines) = settle_low, settle_high
+    if set(low_lines) != set(high_lines) or not low_lines:
+        raise MeasurementError("the settle runs read different fixed lines")
+    if not low_frequency > 0 or not high_frequency > 0:
+        raise MeasurementError("a settle run gives no ring frequency")
+    shifts = {line: abs(high_lines[line] - low_lines[line]) * 1e6 for line in low_lines}
+    line, shift = tuning.pick(shifts, "largest")
+    return line, shift, 100 * abs(high_frequency - low_frequency) / low_frequency
 
 
 def measured(table, band, fraction):
@@ -155,6 +203,10 @@ def main():
     drift_band, drift = tuning.pick(drifts, "largest")
     write_tables(bench.folder, table, set(chosen.values()), drift_table, other)
 
+    # Compare the fixed lines and the ring with the filter bypassed and in use
+    settle_line, line_shift, ring_shift = settle_shifts(*bench.settle_runs())
+    bench.say(f"settle high against low: {settle_line} moves {line_shift:.2f} uV, the ring {ring_shift:.4f} %")
+
     # Leave out the lock figures where a search fails, because those ratios never lock
     failed = [ratio for ratio, found in locks.items() if found["failed"]]
     figures = {"f_low_ghz": table[0, bottom] / 1e9, "f_high_ghz": table[counting.BANDS - 1, top] / 1e9,
@@ -172,6 +224,7 @@ def main():
     for ratio, found in locks.items():
         figures |= {f"band_n{ratio}": chosen[ratio], f"vctrl_lock_n{ratio}_pct": found["share"],
                     f"kvco_n{ratio}_ghz_per_v": found["kvco"] / 1e9}
+    figures |= {"settle_line_shift_uv": line_shift, "settle_ring_shift_pct": ring_shift}
     figures |= {"drift_ppm_per_c": drift, "drift_band": drift_band, "drift_temp_c": other,
                 "max_step_ps": bench.step * 1e12, "cpu_minutes": bench.cpu_seconds / 60}
     bench.print_figures(figures)

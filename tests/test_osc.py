@@ -1,5 +1,6 @@
 """Tests of the osc bench's segment plan, search and lock arithmetic."""
 
+import numpy as np
 import pytest
 
 from chobrel import MeasurementError, counting, osc
@@ -75,3 +76,61 @@ def test_missing_band_fails():
     del table[20, counting.PRESETS[1]]
     with pytest.raises(MeasurementError):
         osc.search_ratio(table, 16)
+
+
+class Raw:
+    def __init__(self, time, data):
+        self.time = time
+        self.data = data
+
+    def __getitem__(self, name):
+        if name not in self.data:
+            raise MeasurementError(f"no vector {name}")
+        return self.data[name]
+
+
+def settle_raw(frequency, fix_n, fix_p, stop=11e-9):
+    time = np.arange(0, stop, 0.5e-12)
+    wave = 0.3 * np.sin(2 * np.pi * frequency * time)
+    ripple = 1e-3 * np.sin(2 * np.pi * 2 * frequency * time)
+    return Raw(time, {"v(out_p)": 0.35 + wave, "v(out_n)": 0.35 - wave,
+                      "v(xvco.fix_n)": fix_n + ripple, "v(xvco.fix_p)": fix_p - ripple})
+
+
+def test_settle_figures_read_frequency_and_line_means():
+    print("a 4.2 GHz sine with rippled lines reads 4.2 GHz and the lines' mean voltages")
+    frequency, lines = osc.settle_figures(settle_raw(4.2e9, 0.36, 0.30), 9e-9, 11e-9)
+    assert frequency == pytest.approx(4.2e9, rel=2e-4)
+    assert lines["fix_n"] == pytest.approx(0.36, abs=2e-5)
+    assert lines["fix_p"] == pytest.approx(0.30, abs=2e-5)
+
+
+def test_settle_shifts_pick_the_larger_line_in_both_orders():
+    print("a 30 uV shift on fix_p and 10 uV on fix_n gives 30 uV, whichever line moves more; the ring shift is 0.1 %")
+    low = (4.2e9, {"fix_n": 0.36, "fix_p": 0.30})
+    high = (4.2042e9, {"fix_n": 0.36001, "fix_p": 0.30003})
+    line, shift, ring = osc.settle_shifts(low, high)
+    assert (line, shift) == ("fix_p", pytest.approx(30, rel=1e-3))
+    assert ring == pytest.approx(0.1, rel=1e-3)
+    high = (4.1958e9, {"fix_n": 0.35997, "fix_p": 0.30001})
+    line, shift, ring = osc.settle_shifts(low, high)
+    assert (line, shift) == ("fix_n", pytest.approx(30, rel=1e-3))
+    assert ring == pytest.approx(0.1, rel=1e-3)
+
+
+def test_settle_runs_fail_without_a_ring_or_a_line():
+    print("a stopped ring, a missing line vector or a window with no points must fail")
+    stopped = settle_raw(4.2e9, 0.36, 0.30)
+    stopped.data["v(out_p)"] = np.full_like(stopped.time, 0.7)
+    with pytest.raises(MeasurementError):
+        osc.settle_figures(stopped, 9e-9, 11e-9)
+    missing = settle_raw(4.2e9, 0.36, 0.30)
+    del missing.data["v(xvco.fix_p)"]
+    with pytest.raises(MeasurementError):
+        osc.settle_figures(missing, 9e-9, 11e-9)
+    with pytest.raises(MeasurementError):
+        osc.settle_figures(settle_raw(4.2e9, 0.36, 0.30, stop=5e-9), 9e-9, 11e-9)
+    with pytest.raises(MeasurementError):
+        osc.settle_shifts((4.2e9, {"fix_n": 0.36}), (4.2e9, {"fix_p": 0.30}))
+    with pytest.raises(MeasurementError):
+        osc.settle_shifts((0.0, {"fix_n": 0.36}), (4.2e9, {"fix_n": 0.36}))
