@@ -102,73 +102,73 @@ C {lab_pin.sym} 500 700 0 0 {name=l52 lab=filter_n}
 C {lab_pin.sym} 540 730 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 540 700 0 1 {name=l54 lab=vss}
 T {filtered mirror, the only gate behind R1: super-low threshold and 116 fins keep its gate current under 50 pA at ff and 125 C} 610 660 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 940 700 0 0 {name=N11 model=pmos_lvt l=40n nfin=24}
+C {asap7/pfet.sym} 940 700 0 0 {name=N11 model=pmos_lvt l=40n nfin=22}
 C {lab_pin.sym} 960 670 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 920 700 0 0 {name=l56 lab=fix_p}
 C {lab_pin.sym} 960 730 0 1 {name=l57 lab=fix_p}
 C {lab_pin.sym} 960 700 0 1 {name=l58 lab=vdd}
-T {fix_p line diode: 40 nm like the ring's fixed pmos, 1/150 of their fins, carries their gate leakage} 1030 660 0 0 0.2 0.2 {}
+T {fix_p line diode: 40 nm like the ring's fixed pmos, 1/165 of their fins, carries their gate leakage} 1030 660 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 1360 700 0 0 {name=C2 value="\{20p*cscale\}"}
 C {lab_pin.sym} 1360 670 0 1 {name=l59 lab=fix_p}
 C {lab_pin.sym} 1360 730 0 1 {name=l60 lab=vdd}
 T {holds fix_p against the ring's kickback} 1450 660 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1780 700 0 0 {name=N12 model=pmos_lvt l=320n nfin=162}
+C {asap7/pfet.sym} 1780 700 0 0 {name=N12 model=pmos_lvt l=320n nfin=148}
 C {lab_pin.sym} 1800 670 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1760 700 0 0 {name=l62 lab=fix_p}
 C {lab_pin.sym} 1800 730 0 1 {name=l63 lab=fix_n}
 C {lab_pin.sym} 1800 700 0 1 {name=l64 lab=vdd}
 T {copies the line current to the nmos side, long for matching} 1870 660 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 100 1000 0 0 {name=N13 model=nmos_lvt l=40n nfin=24}
+C {asap7/nfet.sym} 100 1000 0 0 {name=N13 model=nmos_lvt l=40n nfin=22}
 C {lab_pin.sym} 120 970 0 1 {name=l65 lab=fix_n}
 C {lab_pin.sym} 80 1000 0 0 {name=l66 lab=fix_n}
 C {lab_pin.sym} 120 1030 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 120 1000 0 1 {name=l68 lab=vss}
-T {fix_n line diode: 40 nm like the ring's fixed nmos, 1/150 of their fins} 190 960 0 0 0.2 0.2 {}
+T {fix_n line diode: 40 nm like the ring's fixed nmos, 1/165 of their fins} 190 960 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 520 1000 0 0 {name=C3 value="\{20p*cscale\}"}
 C {lab_pin.sym} 520 970 0 1 {name=l69 lab=fix_n}
 C {lab_pin.sym} 520 1030 0 1 {name=l70 lab=vss}
 T {holds fix_n against the ring's kickback} 610 960 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 940 1000 0 0 {name=N14 model=nmos_lvt l=20n nfin=16}
+C {asap7/nfet.sym} 940 1000 0 0 {name=N14 model=nmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 960 970 0 1 {name=l71 lab=tune_p}
 C {lab_pin.sym} 920 1000 0 0 {name=l72 lab=en}
 C {lab_pin.sym} 960 1030 0 1 {name=l73 lab=tune_drain}
 C {lab_pin.sym} 960 1000 0 1 {name=l74 lab=vss}
 T {tuning enable: as wide as N15} 1030 960 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1360 1000 0 0 {name=N15 model=nmos_slvt l=40n nfin=16}
+C {asap7/nfet.sym} 1360 1000 0 0 {name=N15 model=nmos_slvt l=40n nfin=48}
 C {lab_pin.sym} 1380 970 0 1 {name=l75 lab=tune_drain}
 C {lab_pin.sym} 1340 1000 0 0 {name=l76 lab=vctrl}
 C {lab_pin.sym} 1380 1030 0 1 {name=l77 lab=tune_source}
 C {lab_pin.sym} 1380 1000 0 1 {name=l78 lab=vss}
 T {vctrl input: super-low threshold keeps it on at 2/7 of vdd} 1450 960 0 0 0.2 0.2 {}
-C {asap7/res.sym} 1780 1000 0 0 {name=R2 value="\{1.4k*rscale\}"}
+C {asap7/res.sym} 1780 1000 0 0 {name=R2 value="\{467*rscale\}"}
 C {lab_pin.sym} 1780 970 0 1 {name=l79 lab=tune_source}
 C {lab_pin.sym} 1780 1030 0 1 {name=l80 lab=vss}
 T {degeneration: sets the gain from vctrl to the tuning lines} 1870 960 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 100 1300 0 0 {name=N16 model=pmos_lvt l=40n nfin=24}
+C {asap7/pfet.sym} 100 1300 0 0 {name=N16 model=pmos_lvt l=40n nfin=60}
 C {lab_pin.sym} 120 1270 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 80 1300 0 0 {name=l82 lab=tune_p}
 C {lab_pin.sym} 120 1330 0 1 {name=l83 lab=tune_p}
 C {lab_pin.sym} 120 1300 0 1 {name=l84 lab=vdd}
-T {tune_p line diode: 40 nm like the ring's tuning pmos} 190 1260 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 520 1300 0 0 {name=N17 model=pmos_lvt l=20n nfin=2}
+T {tune_p line diode: 40 nm like the ring's tuning pmos, 180 uA at tt for its white noise} 190 1260 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 520 1300 0 0 {name=N17 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 540 1270 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 500 1300 0 0 {name=l86 lab=en}
 C {lab_pin.sym} 540 1330 0 1 {name=l87 lab=tune_p}
 C {lab_pin.sym} 540 1300 0 1 {name=l88 lab=vdd}
 T {turns the tuning pmos off while disabled} 610 1260 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 940 1300 0 0 {name=N18 model=pmos_lvt l=40n nfin=24}
+C {asap7/pfet.sym} 940 1300 0 0 {name=N18 model=pmos_lvt l=40n nfin=60}
 C {lab_pin.sym} 960 1270 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 920 1300 0 0 {name=l90 lab=tune_p}
 C {lab_pin.sym} 960 1330 0 1 {name=l91 lab=tune_n}
 C {lab_pin.sym} 960 1300 0 1 {name=l92 lab=vdd}
 T {copies the tuning current to the nmos side} 1030 1260 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1360 1300 0 0 {name=N19 model=nmos_lvt l=40n nfin=24}
+C {asap7/nfet.sym} 1360 1300 0 0 {name=N19 model=nmos_lvt l=40n nfin=60}
 C {lab_pin.sym} 1380 1270 0 1 {name=l93 lab=tune_n}
 C {lab_pin.sym} 1340 1300 0 0 {name=l94 lab=tune_n}
 C {lab_pin.sym} 1380 1330 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1380 1300 0 1 {name=l96 lab=vss}
-T {tune_n line diode: 40 nm like the ring's tuning nmos} 1450 1260 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1780 1300 0 0 {name=N20 model=nmos_lvt l=20n nfin=2}
+T {tune_n line diode: 40 nm like the ring's tuning nmos, sized with N16} 1450 1260 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1780 1300 0 0 {name=N20 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1800 1270 0 1 {name=l97 lab=tune_n}
 C {lab_pin.sym} 1760 1300 0 0 {name=l98 lab=en_b}
 C {lab_pin.sym} 1800 1330 0 1 {name=l99 lab=vss}
