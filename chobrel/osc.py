@@ -101,18 +101,20 @@ class Oscillator(Bench):
 
 
 def settle_figures(raw, begin, end):
-    """Ring frequency from whole periods inside a window, and each fixed line's mean voltage there."""
+    """Ring frequency from whole periods inside a window, and each fixed line at the operating point.
+
+    The lines are read at the run's first point, the operating point with the ring disabled, because
+    after the ring's enable they take tens of nanoseconds to settle, longer than the run.
+    """
     output = raw["v(out_p)"] - raw["v(out_n)"]
     rises = waveform.crossings(raw.time, output, 0.0, "rise")
     falls = waveform.crossings(raw.time, output, 0.0, "fall")
     frequency = window_frequency(rises, falls, begin, end)
     if frequency is None:
         raise MeasurementError(f"the ring does not run between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
-    inside = (raw.time >= begin) & (raw.time <= end)
-    if np.count_nonzero(inside) < 2:
-        raise MeasurementError("no points of the fixed lines inside the window")
-    lines = {line: float(np.trapezoid(raw[f"v(xvco.{line})"][inside], raw.time[inside]) /
-                         (raw.time[inside][-1] - raw.time[inside][0])) for line in LINES}
+    if not len(raw.time) or raw.time[0] != 0:
+        raise MeasurementError("the run does not start at its operating point")
+    lines = {line: float(raw[f"v(xvco.{line})"][0]) for line in LINES}
     return frequency, lines
 
 

@@ -93,16 +93,17 @@ def settle_raw(frequency, fix_n, fix_p, stop=11e-9):
     time = np.arange(0, stop, 0.5e-12)
     wave = 0.3 * np.sin(2 * np.pi * frequency * time)
     ripple = 1e-3 * np.sin(2 * np.pi * 2 * frequency * time)
+    settling = 2e-3 * (1 - np.exp(-time / 20e-9))
     return Raw(time, {"v(out_p)": 0.35 + wave, "v(out_n)": 0.35 - wave,
-                      "v(xvco.fix_n)": fix_n + ripple, "v(xvco.fix_p)": fix_p - ripple})
+                      "v(xvco.fix_n)": fix_n + ripple + settling, "v(xvco.fix_p)": fix_p - ripple - settling})
 
 
-def test_settle_figures_read_frequency_and_line_means():
-    print("a 4.2 GHz sine with rippled lines reads 4.2 GHz and the lines' mean voltages")
+def test_settle_figures_read_frequency_and_operating_point_lines():
+    print("a 4.2 GHz sine with rippled lines reads 4.2 GHz and the lines' voltages at the operating point")
     frequency, lines = osc.settle_figures(settle_raw(4.2e9, 0.36, 0.30), 9e-9, 11e-9)
     assert frequency == pytest.approx(4.2e9, rel=2e-4)
-    assert lines["fix_n"] == pytest.approx(0.36, abs=2e-5)
-    assert lines["fix_p"] == pytest.approx(0.30, abs=2e-5)
+    assert lines["fix_n"] == pytest.approx(0.36, abs=1e-9)
+    assert lines["fix_p"] == pytest.approx(0.30, abs=1e-9)
 
 
 def test_settle_shifts_pick_the_larger_line_in_both_orders():
@@ -130,6 +131,10 @@ def test_settle_runs_fail_without_a_ring_or_a_line():
         osc.settle_figures(missing, 9e-9, 11e-9)
     with pytest.raises(MeasurementError):
         osc.settle_figures(settle_raw(4.2e9, 0.36, 0.30, stop=5e-9), 9e-9, 11e-9)
+    late = settle_raw(4.2e9, 0.36, 0.30)
+    late.time = late.time + 1e-12
+    with pytest.raises(MeasurementError):
+        osc.settle_figures(late, 9e-9, 11e-9)
     with pytest.raises(MeasurementError):
         osc.settle_shifts((4.2e9, {"fix_n": 0.36}), (4.2e9, {"fix_p": 0.30}))
     with pytest.raises(MeasurementError):
