@@ -50,8 +50,8 @@ Nclock_n3 clock3 tap 0 0 nmos_lvt l=20n nfin=2
 set num_threads=1
 
 * Run past the bias step, when settle falls and the filters take over, and read the final period there.
-* The step is 3 ps, because with the bypass closed a 4 or 5 ps step collapses at tt after 40 to 110 ns.
-tran 3p 230n 0 3p
+* The step is 2 ps, because with the bypass closed a 3 ps step collapses at ff and 4 or 5 ps at tt.
+tran 2p 230n 0 2p
 
 * Find the enable edge and the final period
 let half_supply = v(vdd)[0]/2

@@ -11,8 +11,10 @@ same way. With settle held low the same deck ran through at 5 ps, so the
 collapse comes with the closed bypass, whose devices sit at zero drain
 voltage.
 
-The deck takes a 3 ps step, which ran through at tt (190 CPU seconds), and
-gives vctrl the loop filter's 1.44 pF shunt capacitor. The osc bench runs
-both of its settle runs at the same 3 ps step.
+A 3 ps step ran through at tt and ss (190 CPU seconds at tt) but stopped at
+ff after 34 ns. The deck takes a 2 ps step, which ran through at ff (292 CPU
+seconds), and gives vctrl the loop filter's 1.44 pF shunt capacitor. The osc
+bench runs both of its 11 ns settle runs at the 3 ps cold step.
 
-Seen in scratch copies of ``benches/blocks/vco_start.sp`` at tt, ss and ff.
+Seen in scratch copies of ``benches/blocks/vco_start.sp`` at tt, ss and ff, and in
+``signoff sim signoff/chobrel.toml vco_start --corner ff`` at 3 ps.
