@@ -112,18 +112,18 @@ C {asap7/cap.sym} 1360 700 0 0 {name=C2 value="\{20p*cscale\}"}
 C {lab_pin.sym} 1360 670 0 1 {name=l59 lab=fix_p}
 C {lab_pin.sym} 1360 730 0 1 {name=l60 lab=vdd}
 T {holds fix_p against the ring's kickback} 1450 660 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1780 700 0 0 {name=N12 model=pmos_lvt l=320n nfin=148}
+C {asap7/pfet.sym} 1780 700 0 0 {name=N12 model=pmos_lvt l=40n nfin=44}
 C {lab_pin.sym} 1800 670 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1760 700 0 0 {name=l62 lab=fix_p}
 C {lab_pin.sym} 1800 730 0 1 {name=l63 lab=fix_n}
 C {lab_pin.sym} 1800 700 0 1 {name=l64 lab=vdd}
-T {copies the line current to the nmos side, long for matching} 1870 660 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 100 1000 0 0 {name=N13 model=nmos_lvt l=40n nfin=22}
+T {copies the line current to the nmos side at 40 nm, so it follows fix_p as the ring's pmos do; twice N11 for matching} 1870 660 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 100 1000 0 0 {name=N13 model=nmos_lvt l=40n nfin=44}
 C {lab_pin.sym} 120 970 0 1 {name=l65 lab=fix_n}
 C {lab_pin.sym} 80 1000 0 0 {name=l66 lab=fix_n}
 C {lab_pin.sym} 120 1030 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 120 1000 0 1 {name=l68 lab=vss}
-T {fix_n line diode: 40 nm like the ring's fixed nmos, 1/165 of their fins} 190 960 0 0 0.2 0.2 {}
+T {fix_n line diode: 40 nm like the ring's fixed nmos, 1/83 of their fins} 190 960 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 520 1000 0 0 {name=C3 value="\{20p*cscale\}"}
 C {lab_pin.sym} 520 970 0 1 {name=l69 lab=fix_n}
 C {lab_pin.sym} 520 1030 0 1 {name=l70 lab=vss}

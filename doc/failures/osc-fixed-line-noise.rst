@@ -6,11 +6,12 @@ rails, as the filter resistor cannot carry the ring's gate current. In a
 ``.noise`` run of bias and vco at tt (band 0, vctrl at vdd/2, ring enabled
 and static) fix_p carries 5.6 nV/sqrt(Hz) at 1 MHz, 4.6 at 3.2 MHz and 3.1 at
 10 MHz, and fix_n about the same. At ss the figures are 7.7, 6.1 and
-3.2 nV/sqrt(Hz). Each line moves the ring about 17 times as much as vctrl
+3.2 nV/sqrt(Hz). Each line moves the ring an estimated 17 times as much as vctrl
 does (half of the 1.3 % per mV of the whole starving gate, seven eighths of
 it on the fixed part, against a Kvco near 1.4 GHz/V), so referred to vctrl
-they are 50 to 100 nV/sqrt(Hz) near the loop bandwidth, against about
-5.5 nV/sqrt(Hz) for the whole control path.
+they are about 50 to 100 nV/sqrt(Hz) near the loop bandwidth, against about
+5.5 nV/sqrt(Hz) for the whole control path. The noise bench, which reads the
+ring's sensitivity to each line, gives the jitter this makes.
 
 Above the filter's 16 kHz corner the noise comes from the line diodes N11
 and N13, the filtered mirror N10 and the copy N12, whose current noise the
