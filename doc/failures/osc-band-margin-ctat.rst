@@ -18,7 +18,7 @@ K = 16, I R near 100 mV), whose current is 11.0 uA at ss, 9.9 uA at tt and
 9.8 uA at ff, with the CTAT share cut to about a fifth of the chain. In
 scratch band runs with this chain band 0 at the bottom reads 2.82 GHz at ff
 and band 31 at the top 5.40 GHz at ss. The drift at fixed codes rises with
-the smaller CTAT share, which the osc bench reports.
+the smaller CTAT share (Drift at fixed codes from the ring core).
 
 Seen in ``signoff sim signoff/chobrel.toml vco_bands`` at ss and ff on the
 first cut, and in scratch copies of the same deck at tt, ss and ff.
