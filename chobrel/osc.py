@@ -23,6 +23,10 @@ WINDOW = 0.9e-9
 # Band and control voltage of the runs with the fixed lines' filter bypassed and in use. Both runs take
 # the cold step, because with the bypass closed a 4 to 5 ps step collapses on the operating ring.
 SETTLE_BAND = 16
+
+# The benches' 10 GOhm node shunts draw 30 pA from the filter node, as much as its own gate current, and
+# would read as a 50 to 100 uV line shift, so the settle runs shunt with 1 TOhm (0.3 pA)
+SETTLE_SHUNT = ".options rshunt=1e12"
 SETTLE_FRACTION = counting.PRESETS[1]
 LINES = ("fix_n", "fix_p")
 
@@ -72,12 +76,13 @@ class Oscillator(Bench):
         return self.sweep(segments, "curves")
 
     def settle_runs(self):
-        """The ring at fixed codes with settle high and low: its frequency and the fixed lines' mean voltages."""
+        """The ring at fixed codes with settle high and low: its frequency and the fixed lines at the operating point."""
         vctrl = SETTLE_FRACTION * self.vdd
         found = {}
         for settle in (False, True):
             name = f"settle_{'high' if settle else 'low'}"
-            raw, _ = self.simulate(name, self.ring_deck(SETTLE_BAND, vctrl, RING_RUN_STOP, settle=settle, step=COLD_STEP),
+            deck = self.ring_deck(SETTLE_BAND, vctrl, RING_RUN_STOP, settle=settle, step=COLD_STEP)
+            raw, _ = self.simulate(name, f"{SETTLE_SHUNT}\n{deck}",
                                    ["v(out_p)", "v(out_n)", *(f"v(xvco.{line})" for line in LINES)])
             frequency, lines = settle_figures(raw, RING_RUN_STOP - 2e-9, RING_RUN_STOP)
             self.say(f"{name}: band {SETTLE_BAND} at {vctrl:.4f} V runs {frequency / 1e9:.6f} GHz, "
