@@ -25,8 +25,9 @@ WINDOW = 0.9e-9
 SETTLE_BAND = 16
 
 # The benches' 10 GOhm node shunts draw 30 pA from the filter node, as much as its own gate current, and
-# would read as a 50 to 100 uV line shift, so the settle runs shunt with 1 TOhm (0.3 pA)
-SETTLE_SHUNT = ".options rshunt=1e12"
+# would read as a 50 to 100 uV line shift, so the settle runs shunt with 100 GOhm (3 pA). With 1 TOhm the
+# operating point fails at ff with the bypass closed.
+SETTLE_SHUNT = ".options rshunt=1e11"
 SETTLE_FRACTION = counting.PRESETS[1]
 LINES = ("fix_n", "fix_p")
 
