@@ -9,7 +9,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from chobrel import MeasurementError, charge, counting, device_noise, filter_fit, isf, model, waveform
-from chobrel.deck import LOGIC_LOAD, REFERENCE_HZ, RING_CORE, STROBE_LOAD, Bench, diff
+from chobrel.deck import (EDGE, LOGIC_LOAD, REFERENCE_HZ, RING_CORE, RING_ENABLE, STROBE_LOAD, Bench, diff,
+                          window_frequency)
 
 BOLTZMANN = 1.380649e-23
 RING_RATIO = 14
@@ -19,7 +20,7 @@ MEASURED_TRIM = charge.TRIM
 BAND_PROBES = (0, 16, 31)
 SEGMENT_SETTLE = 1.2e-9
 SEGMENT_WINDOW = 1.0e-9
-SEGMENT_START = 7e-9
+SEGMENT_START = 4e-9
 
 # Charge kicks: 24 kicks of 2 fC into ring1_p, three ring cycles apart, each a step later in phase
 KICKS = 24
@@ -27,23 +28,54 @@ KICK_SPACING = 3
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 4e-12
 KICK_EDGE = 1e-12
-KICK_START = 6e-9
+KICK_START = 3e-9
 KICK_NODE = "ring1_p"
 
-# The two stopped rings at ff and -40 C leave the kicked run with no operating point, so the
-# supply ramps up from zero and the ring is enabled once it has settled
-SUPPLY_RAMP = 0.1e-9
-KICK_ENABLE = 0.2e-9
+# The fixed lines' filter settles over about 20 us, so the kicked run starts from the operating point
+# with settle low. The stage enable kicks the fixed lines, which recover over tens of nanoseconds. Both
+# rings drift alike, and the sensitivity scales with the period, so 0.2 % of drift before the first kick
+# moves it by at most as much.
+SETTLED_CYCLES = 4
+SETTLED_TOLERANCE = 2e-3
 
 # Bias points over one cycle and the noise sweep read at them
 BIAS_POINTS = 16
 RING_NODES = ("ring1_p", "ring1_n", "ring2_p", "ring2_n", "out_p", "out_n", "ring4_p", "ring4_n")
-STARVE_NODES = ("starve_n", "starve_p")
+LINE_NODES = ("fix_n", "fix_p", "tune_n", "tune_p")
 NOISE_SWEEP = "dec 1 1e3 1e9"
 WHITE_HZ = 1e9
 FLICKER_HZ = 1e4
 CONTROL_SWEEP = "dec 5 1e3 1e9"
 CONTROL_KINDS = "nr"
+GAIN_HZ = 1e4
+
+# Line sensitivities: all four lines held at their levels in the quiet ring, then each stepped by
+# +/- LINE_STEP in turn; Kvco from vctrl stepped by +/- CONTROL_STEP with the lines free
+LINE_STEP = 5e-3
+LINE_START = 2.0e-9
+LINE_SETTLE = 0.5e-9
+LINE_WINDOW = 1.0e-9
+CONTROL_STEP = 10e-3
+CONTROL_START = 3.0e-9
+CONTROL_SETTLE = 1.2e-9
+CONTROL_WINDOW = 1.2e-9
+
+# The ring held on its four lines must run within this share of the free ring
+HELD_TOLERANCE = 2e-3
+# The weights times each line's gain from vctrl must give Kvco within this share
+REFERRAL_TOLERANCE = 0.05
+# Operating point of the noise decks against the ring run
+BIAS_TOLERANCE = 0.01
+LINE_TOLERANCE = 0.005
+
+# Groups of ring_control's noisy devices by the node that each drives; a resistor on the filter node is
+# the line filter. A device on any other node stops the bench, so that a new device is placed by hand.
+FILTER_NODE = "filter_n"
+DRIVEN_GROUPS = {"chain_n": "fixed_chain", "settle_b": "fixed_chain", FILTER_NODE: "fixed_chain",
+                 "fix_n": "line_drivers", "fix_p": "line_drivers",
+                 "tune_n": "tuning_chain", "tune_p": "tuning_chain", "tune_drain": "tuning_chain",
+                 "tune_source": "tuning_chain", "en_b": "tuning_chain"}
+RAILS = ("vdd", "vss")
 
 # The noise decks find their operating point by source stepping, which converges where the
 # default gmin stepping takes ten times the iterations; KLU is left out because it breaks .noise
@@ -60,7 +92,8 @@ CHARGE_LEVELS_PS = (-15, -15, -9, -9, -3, -3, 12, 12, 12, -21, -21)
 REFERENCE_FLOOR_DBC = -150.0
 
 GRID = np.logspace(3, 9, 601)
-SOURCES = ("ring", "resistor", "pump", "sampler", "bias", "reference")
+CONTROL_SOURCES = ("bias", "fixed_chain", "line_filter", "line_drivers", "tuning_chain")
+SOURCES = ("ring", "resistor", "pump", "sampler", *CONTROL_SOURCES, "reference")
 
 
 def top_node(node, tag=""):
@@ -177,6 +210,111 @@ def worst_ratio(jitter):
     return max(sorted(jitter), key=lambda ratio: jitter[ratio])
 
 
+def settled_drift(crossings, before, cycles=SETTLED_CYCLES):
+    """Relative change of the period from the cycles just before a time to the last cycles of the run."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or not np.all(np.isfinite(crossings)) or np.any(np.diff(crossings) <= 0):
+        raise MeasurementError("crossings must be finite and in time order")
+    early = crossings[crossings < before]
+    if len(early) < cycles + 1 or len(crossings) - len(early) < cycles + 1:
+        raise MeasurementError(f"fewer than {cycles} whole cycles before {before * 1e9:.3f} ns or after it")
+    period = (early[-1] - early[-1 - cycles]) / cycles
+    final = (crossings[-1] - crossings[-1 - cycles]) / cycles
+    return float(period / final - 1)
+
+
+def line_slope(levels, frequencies):
+    """Frequency per volt of one line, a straight line fitted through held levels and the ring's frequency."""
+    levels, frequencies = np.asarray(levels, dtype=float), np.asarray(frequencies, dtype=float)
+    if levels.ndim != 1 or levels.shape != frequencies.shape or len(levels) < 2:
+        raise MeasurementError("a line slope needs matching levels and frequencies, two or more")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
+        raise MeasurementError("line levels and frequencies must be finite and the frequencies positive")
+    if np.ptp(levels) < 1e-6:
+        raise MeasurementError("the line levels span under 1 uV")
+    return float(np.polyfit(levels, frequencies, 1)[0])
+
+
+def line_weights(slopes, kvco):
+    """Each line's weight in the sum referred to vctrl: its own slope over the ring's Kvco."""
+    if not (isinstance(kvco, float) and math.isfinite(kvco) and kvco > 0):
+        raise MeasurementError(f"Kvco is {kvco}")
+    if set(slopes) != set(LINE_NODES):
+        raise MeasurementError(f"line slopes for {sorted(slopes)}, not for {sorted(LINE_NODES)}")
+    for line, slope in slopes.items():
+        if not (isinstance(slope, float) and math.isfinite(slope)):
+            raise MeasurementError(f"the slope of {line} is {slope}")
+    return {line: slopes[line] / kvco for line in LINE_NODES}
+
+
+def weighted_sum_source(weights, node="control_sum"):
+    """A noiseless source whose voltage is the weighted sum of the four lines at the vco level."""
+    terms = " + ".join(f"({weights[line]:.9e})*v({top_node(line)})" for line in LINE_NODES)
+    return f"bcontrol {node} 0 v = {terms}"
+
+
+def referred_gain(weights, gains):
+    """Gain from vctrl to the weighted sum, from each line's gain, which is 1 when the slopes give Kvco."""
+    if set(gains) != set(weights):
+        raise MeasurementError(f"line gains for {sorted(gains)}, weights for {sorted(weights)}")
+    total = 0.0
+    for line, weight in weights.items():
+        gain = gains[line]
+        if not (isinstance(gain, float) and math.isfinite(gain)):
+            raise MeasurementError(f"the gain of {line} from vctrl is {gain}")
+        total += weight * gain
+    return total
+
+
+def control_groups(lines):
+    """Group of each noisy device of ring_control, by lower-case instance name."""
+    groups = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        name, kind = words[0].lower(), words[0][0].lower()
+        if kind == "r":
+            nodes = [node for node in words[1:3] if node not in RAILS]
+            if FILTER_NODE in nodes:
+                groups[name] = "line_filter"
+                continue
+        elif kind == "n":
+            nodes = words[1:2]
+        else:
+            continue
+        found = {DRIVEN_GROUPS.get(node) for node in nodes}
+        if None in found or len(found) != 1:
+            raise MeasurementError(f"ring_control's {words[0]} drives {', '.join(nodes) or 'a rail'}, "
+                                   f"which no noise group holds")
+        groups[name] = found.pop()
+    if set(groups.values()) != set(CONTROL_SOURCES) - {"bias"}:
+        raise MeasurementError(f"ring_control's devices fill the groups {sorted(set(groups.values()))}")
+    return groups
+
+
+def device_group(device, groups):
+    """Noise group of a device vector name such as n.xvco.xcontrol.n11 or r.xbias.r1."""
+    parts = device.split(".")
+    if len(parts) < 3:
+        raise MeasurementError(f"cannot place the device '{device}'")
+    if parts[1] == "xbias":
+        return "bias"
+    if parts[1:3] == ["xvco", "xcontrol"] and parts[-1] in groups:
+        return groups[parts[-1]]
+    raise MeasurementError(f"the device '{device}' is in no noise group")
+
+
+def group_densities(density, shares, groups):
+    """The control noise split by group, from each device's share of its power."""
+    found = {name: np.zeros_like(density) for name in CONTROL_SOURCES}
+    for device, share in shares.items():
+        found[device_group(device, groups)] += share * density
+    if np.any(sum(found.values()) > density * (1 + 1e-3)):
+        raise MeasurementError("the groups add up to more than the control noise")
+    return found
+
+
 @dataclass
 class BandChoice:
     ratio: int
@@ -264,11 +402,11 @@ class Noise(Bench):
         period = 1 / (choice.ratio * REFERENCE_HZ)
         times = kick_times(period)
         stop = times[-1] + (KICK_SPACING + 2.5) * period
-        lines = [f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})", *ring_copy("quiet"), *ring_copy("kicked"),
+        lines = ["vdd vdd 0 {vdd}", *ring_copy("quiet"), *ring_copy("kicked"),
                  f"vctrl vctrl 0 {choice.vctrl:.6f}", *self.codes("band", choice.band, 5),
-                 *self.edge("en_ring", KICK_ENABLE), kick_source(times, top_node(KICK_NODE, "kicked")),
+                 *self.edge("en_ring", RING_ENABLE), kick_source(times, top_node(KICK_NODE, "kicked")),
                  f".tran 1p {stop:.6e} 0 {self.step:.3e}"]
-        saved = [f"v({top_node(node, 'quiet')})" for node in RING_NODES + STARVE_NODES]
+        saved = [f"v({top_node(node, 'quiet')})" for node in RING_NODES + LINE_NODES]
         saved += ["v(out_p_kicked)", "v(out_n_kicked)", f"v({top_node(KICK_NODE, 'kicked')})", "v(bias_n_quiet)"]
         raw, _ = self.simulate("kicks", "\n".join(lines), saved)
         return raw, times
@@ -298,13 +436,61 @@ class Noise(Bench):
         start, stop = quiet[-2], quiet[-1]
         instants = start + np.arange(BIAS_POINTS) * (stop - start) / BIAS_POINTS
         values = {node: np.interp(instants, raw.time, raw[f"v({top_node(node, 'quiet')})"])
-                  for node in RING_NODES + STARVE_NODES}
+                  for node in RING_NODES + LINE_NODES}
         window = (raw.time >= start - (stop - start)) & (raw.time <= stop)
         reference = raw[f"v({top_node(KICK_NODE, 'quiet')})"][window]
         delays = {node: isf.node_delay(raw.time[window], reference,
                                        raw[f"v({top_node(node, 'quiet')})"][window], stop - start)
                   for node in RING_NODES}
         return np.arange(BIAS_POINTS) / BIAS_POINTS, values, delays
+
+    # Line sensitivities
+
+    def line_run(self, choice, levels):
+        """Ring frequency with the four lines held at their levels, and each line's slope from +/- LINE_STEP."""
+        steps = [(None, 0.0)] + [(line, sign * LINE_STEP) for line in LINE_NODES for sign in (1, -1)]
+        starts = LINE_START + np.arange(len(steps)) * (LINE_SETTLE + LINE_WINDOW)
+        stop = starts[-1] + LINE_SETTLE + LINE_WINDOW
+        lines = [line for line in self.ring_deck(choice.band, choice.vctrl, stop).splitlines()
+                 if not line.startswith(".tran")]
+        for line in LINE_NODES:
+            points = ["0", f"{levels[line]:.6f}"]
+            for at, (stepped, step) in zip(starts[1:], steps[1:]):
+                level = levels[line] + (step if stepped == line else 0.0)
+                points += [f"{at - EDGE:.6e}", points[-1], f"{at:.6e}", f"{level:.6f}"]
+            lines.append(f"vhold_{line} {top_node(line)} 0 pwl({' '.join(points)})")
+        lines.append(f".tran 1p {stop:.6e} 0 {self.step:.3e}")
+        raw, _ = self.simulate("line_run", "\n".join(lines), ["v(out_p)", "v(out_n)"])
+        frequencies = self.window_frequencies(raw, starts, LINE_SETTLE, LINE_WINDOW)
+        slopes = {}
+        for index, line in enumerate(LINE_NODES):
+            levels_held = [levels[line], levels[line] + LINE_STEP, levels[line] - LINE_STEP]
+            found = [frequencies[0], frequencies[1 + 2 * index], frequencies[2 + 2 * index]]
+            slopes[line] = line_slope(levels_held, found)
+        return frequencies[0], slopes
+
+    def kvco_run(self, choice):
+        """Slope of the ring's frequency against vctrl stepped up, down and up again, the lines free.
+
+        The stage enable leaves the fixed lines recovering for tens of nanoseconds, and the third step
+        cancels the linear part of that drift.
+        """
+        levels = [choice.vctrl + CONTROL_STEP, choice.vctrl - CONTROL_STEP, choice.vctrl + CONTROL_STEP]
+        frequencies = self.ring_segments([(choice.band, level) for level in levels], settle=CONTROL_SETTLE,
+                                         window=CONTROL_WINDOW, start=CONTROL_START, name="kvco_run")
+        return line_slope(levels, frequencies)
+
+    def window_frequencies(self, raw, starts, settle, window):
+        output = diff(raw, "v(out_p)", "v(out_n)")
+        rises = waveform.crossings(raw.time, output, 0.0, "rise")
+        falls = waveform.crossings(raw.time, output, 0.0, "fall")
+        found = []
+        for start in starts:
+            frequency = window_frequency(rises, falls, start + settle, start + settle + window)
+            if frequency is None:
+                raise MeasurementError(f"the ring does not run from {start * 1e9:.2f} ns in the line run")
+            found.append(frequency)
+        return found
 
     # Device noise
 
@@ -323,7 +509,7 @@ class Noise(Bench):
         devices = self.devices("xvco", "vco")
         path = self.folder / "ring_noise_sweeps.raw"
         path.unlink(missing_ok=True)
-        held = {node: values[node][0] for node in RING_NODES + STARVE_NODES}
+        held = {node: values[node][0] for node in RING_NODES + LINE_NODES}
         control = [".control", "set appendwrite"]
         for point in range(BIAS_POINTS):
             control += [f"alter vhold_{node} dc = {values[node][point]:.6f}" for node in held]
@@ -345,39 +531,42 @@ class Noise(Bench):
                                                                                      FLICKER_HZ)
         return white, flicker
 
-    def control_noise(self, choice, values, bias_n):
-        """Noise of bias and ring_control referred to vctrl, the larger of the two starve nodes', and each device's share."""
+    def control_noise(self, choice, values, bias_n, weights):
+        """Noise of bias and ring_control at the lines' weighted sum referred to vctrl, each device's share,
+        and each line's gain from vctrl."""
         held = {node: values[node][0] for node in RING_NODES}
         devices = self.devices("xbias", "bias", CONTROL_KINDS) + self.devices("xvco.xcontrol", "ring_control",
                                                                               CONTROL_KINDS)
+        lines = [f"v({top_node(line)})" for line in LINE_NODES]
         path = self.folder / "control_noise_sweeps.raw"
         path.unlink(missing_ok=True)
         control = [".control", "set appendwrite", "op",
-                   f"write {path.name} v(bias_n) v(xvco.starve_n) v(xvco.starve_p)", "destroy all"]
-        for node in STARVE_NODES:
-            control += [f"noise v(xvco.{node}) vctrl {CONTROL_SWEEP} 1", "setplot noise1",
-                        f"write {path.name} frequency {device_noise.TOTAL} {device_noise.INPUT} "
-                        + " ".join(f"onoise_{device}" for device in devices), "destroy all"]
-        control += ["rusage all", ".endc"]
-        self.simulate("control_noise", "\n".join(self.noise_lines(choice, held) + control), ["all"],
-                      options=self.noise_options(), raw_file=False)
+                   f"write {path.name} v(bias_n) {' '.join(lines)}", "destroy all",
+                   f"ac lin 1 {GAIN_HZ:.3e} {GAIN_HZ:.3e}", f"write {path.name} {' '.join(lines)}", "destroy all",
+                   f"noise v(control_sum) vctrl {CONTROL_SWEEP} 1", "setplot noise1",
+                   f"write {path.name} frequency {device_noise.TOTAL} {device_noise.INPUT} "
+                   + " ".join(f"onoise_{device}" for device in devices), "destroy all",
+                   "rusage all", ".endc"]
+        body = self.noise_lines(choice, held) + [weighted_sum_source(weights)] + control
+        self.simulate("control_noise", "\n".join(body), ["all"], options=self.noise_options(), raw_file=False)
         plots = list(device_noise.rawfile.read_all(path))
         if len(plots) != 3:
-            raise MeasurementError(f"{path}: {len(plots)} plots, expected an operating point and two sweeps")
-        point, sweeps = plots[0], plots[1:]
+            raise MeasurementError(f"{path}: {len(plots)} plots, expected an operating point, a gain and a sweep")
+        point, gain, sweep = plots
 
-        # Check the bias and the starving voltages against the ring run
-        for name, wanted in (("v(bias_n)", bias_n), ("v(xvco.starve_n)", values["starve_n"].mean()),
-                             ("v(xvco.starve_p)", values["starve_p"].mean())):
+        # Check the bias and the lines against the ring run
+        wanted = {"v(bias_n)": (bias_n, BIAS_TOLERANCE)}
+        wanted |= {f"v({top_node(line)})": (values[line].mean(), LINE_TOLERANCE) for line in LINE_NODES}
+        for name, (level, tolerance) in wanted.items():
             found = float(np.real(point[name][0]))
-            if abs(found - wanted) > 0.01:
+            if abs(found - level) > tolerance:
                 raise MeasurementError(f"{name} is {found:.4f} V at the noise run's operating point "
-                                       f"against {wanted:.4f} V in the ring run")
-        frequency = np.real(sweeps[0]["frequency"])
-        densities = np.array([np.real(plot[device_noise.INPUT]) ** 2 for plot in sweeps])
-        larger = np.argmax(densities, axis=0)
-        shares = device_noise.shares(sweeps, devices)[larger, :, np.arange(len(frequency))].T
-        return frequency, densities.max(axis=0), dict(zip(devices, shares))
+                                       f"against {level:.4f} V in the ring run")
+        gains = {line: float(np.real(gain[f"v({top_node(line)})"][0])) for line in LINE_NODES}
+        frequency = np.real(sweep["frequency"])
+        density = np.real(sweep[device_noise.INPUT]) ** 2
+        shares = device_noise.shares([sweep], devices)[0]
+        return frequency, density, dict(zip(devices, shares)), gains
 
     def pump_noise(self, level, vctrl, trims):
         """Output current noise of gm_pump with its gate open, at each trim code, into vctrl held by a source."""
@@ -425,17 +614,19 @@ class Noise(Bench):
 
 
 def source_densities(loop, frequency, ring, ring_scale, pump, hold_variance, kpd, control, temperature):
-    """Closed-loop phase noise of each source at the ring, one-sided rad^2/Hz."""
-    return {
+    """Closed-loop phase noise of each source at the ring, one-sided rad^2/Hz; control holds each group's
+    noise referred to vctrl."""
+    found = {
         "ring": ring.psd(frequency) * ring_scale * model.ring_noise_transfer(loop, frequency),
         "resistor": model.resistor_noise(loop, frequency, temperature),
         "pump": pump * model.pump_noise_transfer(loop, frequency),
         "sampler": sampled_density(hold_variance, loop.reference_hz, frequency)
         * model.sampler_noise_transfer(loop, frequency, kpd),
-        "bias": control * model.control_noise_transfer(loop, frequency),
-        "reference": model.phase_psd_from_dbc(np.full_like(frequency, REFERENCE_FLOOR_DBC))
-        * model.reference_noise_transfer(loop, frequency),
     }
+    found |= {name: control[name] * model.control_noise_transfer(loop, frequency) for name in CONTROL_SOURCES}
+    found["reference"] = (model.phase_psd_from_dbc(np.full_like(frequency, REFERENCE_FLOOR_DBC))
+                          * model.reference_noise_transfer(loop, frequency))
+    return found
 
 
 def device_jitter(loop, frequency, control, shares):
@@ -445,14 +636,12 @@ def device_jitter(loop, frequency, control, shares):
             for device, share in shares.items()}
 
 
-def group_jitter(jitter):
-    """Devices' jitter summed in power by the block that holds them (bias, ring_control)."""
-    groups = {}
-    for device, value in jitter.items():
-        block = device.split(".")[-2]
-        name = {"xbias": "bias", "xcontrol": "ring_control"}.get(block, block)
-        groups[name] = groups.get(name, 0.0) + value ** 2
-    return {name: math.sqrt(power) for name, power in groups.items()}
+def largest(jitter, count):
+    """The count largest entries, largest first; a tie keeps the earlier name."""
+    for name, value in jitter.items():
+        if not (isinstance(value, float) and math.isfinite(value) and value >= 0):
+            raise MeasurementError(f"jitter of {name} is {value}")
+    return sorted(jitter.items(), key=lambda item: (-item[1], item[0]))[:count]
 
 
 def main():
@@ -485,6 +674,11 @@ def main():
     charge_max = capacitance * bench.vdd
     bench.say(f"ring at {ring_hz / 1e9:.5f} GHz ({(ring_hz / (RING_RATIO * REFERENCE_HZ) - 1) * 1e6:.0f} ppm "
               f"from N = {RING_RATIO}), kicked node {capacitance * 1e15:.1f} fF")
+    drift = settled_drift(waveform.crossings(raw.time, diff(raw, "v(out_p_quiet)", "v(out_n_quiet)"), 0.0, "rise"),
+                          times[0])
+    bench.say(f"quiet ring's period before the first kick {drift * 1e6:+.0f} ppm from its last cycles")
+    if abs(drift) > SETTLED_TOLERANCE:
+        raise MeasurementError(f"the ring has not settled before the first kick ({drift * 1e6:+.0f} ppm)")
     np.savetxt(bench.folder / "sensitivity.txt", np.column_stack([sensitivity.phases, sensitivity.values]),
                header="phase after the rising crossing (cycles), phase advance per charge (rad/C)")
 
@@ -496,7 +690,34 @@ def main():
     white, flicker = bench.ring_noise(ring_choice, values)
     nodes = [isf.NodeNoise(phases, delays[node], white[index], flicker[index]) for index, node in enumerate(RING_NODES)]
     ring = isf.phase_noise(sensitivity, nodes)
-    control_frequency, control_density, control_shares = bench.control_noise(ring_choice, values, bias_n)
+
+    # Measure each line's frequency slope and Kvco at the lock point
+    levels = {line: float(values[line].mean()) for line in LINE_NODES}
+    kvco = bench.kvco_run(ring_choice)
+    held_hz, slopes = bench.line_run(ring_choice, levels)
+    bench.say(f"Kvco {kvco / 1e9:.4f} GHz/V at {ring_choice.vctrl:.4f} V; lines held at "
+              + ", ".join(f"{line} {levels[line]:.4f} V" for line in LINE_NODES))
+    bench.say("line slopes " + ", ".join(f"{line} {slopes[line] / 1e9:.3f}" for line in LINE_NODES) + " GHz/V")
+    held_error = held_hz / ring_hz - 1
+    bench.say(f"ring with its lines held {held_error * 1e6:+.0f} ppm from the quiet ring")
+    if abs(held_error) > HELD_TOLERANCE:
+        raise MeasurementError(f"the ring held on its lines runs {held_error * 1e6:+.0f} ppm from the quiet ring")
+    weights = line_weights(slopes, kvco)
+
+    # Refer the lines' weighted sum to vctrl and split it by group
+    control_frequency, control_density, control_shares, gains = bench.control_noise(ring_choice, values, bias_n,
+                                                                                     weights)
+    gain = referred_gain(weights, gains)
+    bench.say("lines from vctrl " + ", ".join(f"{line} {gains[line]:.4f}" for line in LINE_NODES)
+              + f" V/V; weighted sum {gain:.4f} V/V, of which the tuning lines "
+              + f"{referred_gain({line: weights[line] for line in LINE_NODES[2:]}, {line: gains[line] for line in LINE_NODES[2:]}):.4f}")
+    if abs(gain - 1) > REFERRAL_TOLERANCE:
+        raise MeasurementError(f"the line slopes give {gain * kvco / 1e9:.4f} GHz/V against Kvco "
+                               f"{kvco / 1e9:.4f} GHz/V measured directly")
+    groups = control_groups(bench.subcircuits["ring_control"])
+    control = group_densities(device_noise.interpolate(control_frequency, control_density, GRID),
+                              {device: device_noise.interpolate_share(control_frequency, share, GRID)
+                               for device, share in control_shares.items()}, groups)
 
     # Measure the detector and pump's charge per cycle
     curve = charge.measure(bench, ring_choice.band, ring_choice.vctrl, CHARGE_LEVELS_PS)
@@ -515,8 +736,7 @@ def main():
         duty = curve.gate_periods / ratio
         densities = source_densities(loop, GRID, ring, (ratio * REFERENCE_HZ / ring_hz) ** 2,
                                      gated_density(white_pump, flicker_pump, duty, GRID), hold_variance,
-                                     curve.kpd_v_per_rad,
-                                     device_noise.interpolate(control_frequency, control_density, GRID), temperature)
+                                     curve.kpd_v_per_rad, control, temperature)
         total = sum(densities.values())
         jitter[ratio] = model.integrated_jitter(GRID, total, loop.ring_hz) * 1e12
         shares[ratio] = {name: model.integrated_jitter(GRID, density, loop.ring_hz) * 1e12
@@ -526,22 +746,22 @@ def main():
                   + ", ".join(f"{name} {value:.3f}" for name, value in shares[ratio].items()))
     worst = worst_ratio(jitter)
 
-    # Name the devices that set the bias source at the worst ratio
+    # Name the devices that set the control path at the worst ratio
     densities, total, loop = curves_at[worst]
-    control = device_noise.interpolate(control_frequency, control_density, GRID)
-    by_device = device_jitter(loop, GRID, control,
+    by_device = device_jitter(loop, GRID, device_noise.interpolate(control_frequency, control_density, GRID),
                               {device: device_noise.interpolate_share(control_frequency, share, GRID)
                                for device, share in control_shares.items()})
-    by_group = group_jitter(by_device)
-    ranked = sorted(shares[worst].items(), key=lambda item: -item[1])
-    bench.say(f"N = {worst}, largest sources: " + ", ".join(f"{name} {value:.3f} ps" for name, value in ranked[:3]))
-    bench.say("bias source by block: " + ", ".join(f"{name} {value:.3f} ps" for name, value in by_group.items()))
-    for device, value in sorted(by_device.items(), key=lambda item: -item[1])[:10]:
-        bench.say(f"  {device} {value:.3f} ps")
+    ranked = largest(shares[worst], 3)
+    bench.say(f"N = {worst}, largest sources: " + ", ".join(f"{name} {value:.3f} ps" for name, value in ranked))
+    bench.say("control path by group: " + ", ".join(f"{name} {shares[worst][name]:.3f} ps"
+                                                     for name in CONTROL_SOURCES))
+    for device, value in largest(by_device, 10):
+        bench.say(f"  {device} ({device_group(device, groups)}) {value:.3f} ps")
 
     # Write the worst ratio's curves for the plot
     columns = [GRID, ring.dbc(GRID) + 20 * math.log10(worst * REFERENCE_HZ / ring_hz)]
-    columns += [10 * np.log10(densities[name] / 2) for name in SOURCES] + [10 * np.log10(total / 2)]
+    columns += [10 * np.log10(np.maximum(densities[name], 1e-40) / 2) for name in SOURCES]
+    columns += [10 * np.log10(total / 2)]
     np.savetxt(bench.folder / "phase_noise.txt", np.column_stack(columns),
                header=f"N = {worst}, {bench.corner}; offset (Hz), free-running ring, then closed loop "
                       f"{', '.join(SOURCES)}, total; L(f) in dBc/Hz, model estimate")
@@ -551,7 +771,9 @@ def main():
         print(f"rj_ps = {jitter[ratio]:.4f}", flush=True)
     figures = {"worst_ratio": worst, "rj_worst_ps": jitter[worst]}
     figures |= {f"{name}_ps": value for name, value in shares[worst].items()}
-    figures |= {f"bias_from_{name}_ps": value for name, value in by_group.items()}
+    figures |= {f"weight_{line}": weights[line] for line in LINE_NODES}
+    figures |= {"kvco_ghz_per_v": kvco / 1e9, "referred_gain": gain, "settled_drift_ppm": drift * 1e6,
+                "held_error_ppm": held_error * 1e6}
     figures |= {f"rj_n{ratio}_ps": jitter[ratio] for ratio in counting.RATIOS}
     figures |= {"ring_pn_1mhz_dbc": float(ring.dbc(1e6) + 20 * math.log10(RING_RATIO * REFERENCE_HZ / ring_hz)),
                 "ring_ghz": ring_hz / 1e9, "ring_flicker_corner_khz": ring.corner_hz / 1e3,

@@ -44,7 +44,7 @@ def main():
     offset = curves[:, 0]
     axes.semilogx(offset, curves[:, 1], ":", color="gray", linewidth=1, label="ring, free-running")
     for index, name in enumerate(SOURCES):
-        axes.semilogx(offset, curves[:, index + 2], linewidth=1, label=name)
+        axes.semilogx(offset, curves[:, index + 2], linewidth=1, label=name.replace("_", " "))
     axes.semilogx(offset, curves[:, -1], "k", linewidth=1.8, label="total")
     axes.axvspan(10e3, 150e6, color="0.93", zorder=0)
     axes.set_ylim(max(curves[:, 2:].min(), -190), curves[:, 1:].max() + 5)

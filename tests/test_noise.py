@@ -116,11 +116,148 @@ def test_kick_source_carries_its_charge():
     assert len(times) == noise.KICKS and np.all(np.diff(times) > 3 / 4.2e9)
 
 
-def test_group_jitter_adds_in_power():
-    print("device jitter summed by block")
-    found = noise.group_jitter({"n.xbias.n3": 3.0, "n.xbias.n5": 4.0, "n.xvco.xcontrol.n11": 1.0,
-                                "r.xvco.xcontrol.r1": 1.0})
-    assert found == pytest.approx({"bias": 5.0, "ring_control": math.sqrt(2)})
+RING_CONTROL = """N1 en_b en vdd vdd pmos_lvt l=20n nfin=2
+N5 chain_n bias_ring vdd vdd pmos_lvt l=320n nfin=32
+N7 chain_n chain_n vss vss nmos_lvt l=320n nfin=16
+R1 chain_n filter_n {1meg*rscale}
+N8 filter_n settle chain_n vss nmos_lvt l=20n nfin=2
+C1 filter_n vss {20p*cscale}
+N10 fix_p filter_n vss vss nmos_lvt l=320n nfin=160
+N11 fix_p fix_p vdd vdd pmos_lvt l=40n nfin=32
+N13 fix_n fix_n vss vss nmos_lvt l=40n nfin=32
+N15 tune_drain vctrl tune_source vss nmos_slvt l=40n nfin=16
+R2 tune_source vss {1.5k*rscale}
+N16 tune_p tune_p vdd vdd pmos_lvt l=40n nfin=24""".splitlines()
+
+
+def test_control_groups_follow_the_driven_node():
+    print("ring_control's devices grouped by the node each drives")
+    groups = noise.control_groups(RING_CONTROL)
+    assert groups == {"n1": "tuning_chain", "n5": "fixed_chain", "n7": "fixed_chain", "r1": "line_filter",
+                      "n8": "fixed_chain", "n10": "line_drivers", "n11": "line_drivers", "n13": "line_drivers",
+                      "n15": "tuning_chain", "r2": "tuning_chain", "n16": "tuning_chain"}
+    assert noise.device_group("n.xvco.xcontrol.n11", groups) == "line_drivers"
+    assert noise.device_group("r.xbias.r1", groups) == "bias"
+    assert noise.device_group("r.xvco.xcontrol.r1", groups) == "line_filter"
+
+
+@pytest.mark.parametrize("lines, message", [
+    (RING_CONTROL + ["N30 stray_node fix_p vdd vdd pmos_lvt l=40n nfin=2"], "no noise group"),
+    (RING_CONTROL + ["R3 vdd vss 1k"], "no noise group"),
+    (RING_CONTROL + ["R3 chain_n tune_p 1k"], "no noise group"),
+    ([line for line in RING_CONTROL if not line.startswith("R1")], "fill the groups"),
+])
+def test_control_groups_refuse_an_unknown_device(lines, message):
+    with pytest.raises(MeasurementError, match=message):
+        noise.control_groups(lines)
+
+
+def test_device_group_refuses_other_blocks():
+    groups = noise.control_groups(RING_CONTROL)
+    for device in ("n.xvco.xstage1.n1", "n.xvco.xcontrol.n99", "n11"):
+        with pytest.raises(MeasurementError):
+            noise.device_group(device, groups)
+
+
+def test_group_densities_split_the_control_noise():
+    print("control noise split 0.5, 0.3, 0.2 over three devices in two groups")
+    groups = noise.control_groups(RING_CONTROL)
+    density = np.array([4e-12, 1e-14])
+    shares = {"n.xbias.n3": np.array([0.5, 0.1]), "r.xvco.xcontrol.r1": np.array([0.3, 0.6]),
+              "n.xvco.xcontrol.n11": np.array([0.2, 0.3])}
+    found = noise.group_densities(density, shares, groups)
+    assert set(found) == set(noise.CONTROL_SOURCES)
+    assert found["bias"] == pytest.approx([2e-12, 1e-15])
+    assert found["line_filter"] == pytest.approx([1.2e-12, 6e-15])
+    assert found["line_drivers"] == pytest.approx([0.8e-12, 3e-15])
+    assert np.all(found["fixed_chain"] == 0) and np.all(found["tuning_chain"] == 0)
+    shares["n.xvco.xcontrol.n13"] = np.array([0.2, 0.0])
+    with pytest.raises(MeasurementError, match="more than"):
+        noise.group_densities(density, shares, groups)
+
+
+def test_line_slope_fits_held_levels():
+    print("ring at 4.2 GHz with 15 GHz/V on a line, held at 0.30 V and +/- 3 mV")
+    levels = [0.30, 0.303, 0.297]
+    frequencies = [4.2e9 + 15e9 * (level - 0.30) + 2e11 * (level - 0.30) ** 2 for level in levels]
+    assert noise.line_slope(levels, frequencies) == pytest.approx(15e9, rel=1e-3)
+    falling = [4.2e9 - 2.1e9 * (level - 0.30) for level in levels]
+    assert noise.line_slope(levels, falling) == pytest.approx(-2.1e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("levels, frequencies, message", [
+    ([0.3, 0.3, 0.3], [4.2e9, 4.2e9, 4.2e9], "span"),
+    ([0.3], [4.2e9], "two or more"),
+    ([0.3, 0.303], [4.2e9, 4.2e9, 4.1e9], "two or more"),
+    ([0.3, float("nan")], [4.2e9, 4.2e9], "finite"),
+    ([0.3, 0.303], [4.2e9, 0.0], "positive"),
+])
+def test_line_slope_refuses_garbled_runs(levels, frequencies, message):
+    with pytest.raises(MeasurementError, match=message):
+        noise.line_slope(levels, frequencies)
+
+
+def test_weighted_referral_gives_kvco():
+    print("tuning lines at 0.3 and -0.3 V/V from vctrl, fixed lines still: the weights give Kvco")
+    slopes = {"fix_n": 14.0e9, "fix_p": -13.0e9, "tune_n": 2.3e9, "tune_p": -2.1e9}
+    kvco = 0.3 * 2.3e9 + 0.3 * 2.1e9
+    weights = noise.line_weights(slopes, kvco)
+    assert weights["fix_n"] == pytest.approx(14.0e9 / kvco)
+    assert weights["tune_p"] == pytest.approx(-2.1e9 / kvco)
+    gains = {"fix_n": 0.0, "fix_p": 0.0, "tune_n": 0.3, "tune_p": -0.3}
+    assert noise.referred_gain(weights, gains) == pytest.approx(1.0, rel=1e-12)
+    # A swapped sign on one tuning line leaves almost nothing
+    assert noise.referred_gain(weights, gains | {"tune_p": 0.3}) == pytest.approx(0.06 / 1.32, rel=1e-9)
+    # Twice the slopes give twice the gain
+    assert noise.referred_gain(noise.line_weights({line: 2 * slope for line, slope in slopes.items()}, kvco),
+                               gains) == pytest.approx(2.0)
+    source = noise.weighted_sum_source(weights)
+    assert source.startswith("bcontrol control_sum 0 v = ")
+    for line in noise.LINE_NODES:
+        assert f"v(xvco.{line})" in source
+
+
+@pytest.mark.parametrize("slopes, kvco, message", [
+    ({"fix_n": 1.0, "fix_p": 1.0, "tune_n": 1.0}, 1e9, "not for"),
+    ({"fix_n": 1.0, "fix_p": 1.0, "tune_n": 1.0, "tune_p": float("inf")}, 1e9, "slope of tune_p"),
+    ({"fix_n": 1.0, "fix_p": 1.0, "tune_n": 1.0, "tune_p": 1.0}, 0.0, "Kvco"),
+    ({"fix_n": 1.0, "fix_p": 1.0, "tune_n": 1.0, "tune_p": 1.0}, -1e9, "Kvco"),
+])
+def test_line_weights_refuse_garbled_slopes(slopes, kvco, message):
+    with pytest.raises(MeasurementError, match=message):
+        noise.line_weights(slopes, kvco)
+
+
+def test_referred_gain_refuses_missing_lines():
+    weights = {line: 1.0 for line in noise.LINE_NODES}
+    with pytest.raises(MeasurementError, match="line gains"):
+        noise.referred_gain(weights, {"fix_n": 0.0})
+    with pytest.raises(MeasurementError, match="gain of tune_n"):
+        noise.referred_gain(weights, {line: float("nan") if line == "tune_n" else 0.0 for line in noise.LINE_NODES})
+
+
+def test_settled_drift():
+    print("a ring whose period falls 0.1 % over its first nanoseconds")
+    period = 238e-12
+    steady = np.cumsum(np.full(60, period))
+    assert noise.settled_drift(steady, steady[30]) == pytest.approx(0.0, abs=1e-9)
+    slowing = np.cumsum(period * (1 + 1e-3 * np.exp(-np.arange(60) / 5)))
+    drift = noise.settled_drift(slowing, slowing[10])
+    assert 1e-4 < drift < 3e-4
+    with pytest.raises(MeasurementError, match="fewer than"):
+        noise.settled_drift(steady, steady[2])
+    with pytest.raises(MeasurementError, match="time order"):
+        noise.settled_drift(steady[::-1], steady[30])
+
+
+def test_largest_in_both_orders():
+    print("largest sources with unequal jitter, both orders")
+    assert noise.largest({"bias": 0.2, "line_filter": 0.4, "ring": 0.7}, 2) == [("ring", 0.7), ("line_filter", 0.4)]
+    assert noise.largest({"ring": 0.4, "line_filter": 0.7, "bias": 0.2}, 2) == [("line_filter", 0.7), ("ring", 0.4)]
+    assert noise.largest({"b": 0.5, "a": 0.5}, 1) == [("a", 0.5)]
+    for bad in ({"ring": float("nan")}, {"ring": -0.1}, {"ring": None}):
+        with pytest.raises(MeasurementError):
+            noise.largest(bad, 1)
 
 
 def test_device_jitter_splits_the_bias_source():

@@ -1,0 +1,48 @@
+Ring drifting after the stage enable
+====================================
+
+With the split starving devices, the noise bench starts its kicked run from
+the operating point, with the bias running, ``settle`` low and the fixed
+lines' filter at its settled value, and enables the ring 0.1 ns into the run.
+The bench checks that the quiet ring's period over the four cycles before the
+first kick agrees with its last cycles. With a limit of 300 ppm the check
+failed at tt, and with 1000 ppm it failed at ff.
+
+============ ========================= ========================= ==================
+corner       period before the kick    period 13 ns after enable settled within
+             (6 ns after enable)
+============ ========================= ========================= ==================
+tt           -685 ppm                  -274 ppm                  about 20 ns
+ss           -194 ppm                  not read                  not read
+ff           -1364 ppm                 -463 ppm                  about 25 ns
+============ ========================= ========================= ==================
+
+The cause is the stage enable, not the filter. When ``en`` rises, the
+starving paths of the four stages switch on, and the charge that their 3640
+fins of gate take from each fixed line moves ``fix_p`` by about -0.2 mV and
+``fix_n`` by about +0.2 mV at tt and ff. Each line is held only by its
+diode (``fix_p`` by N11, ``fix_n`` by N13) against its 20 pF decoupling
+capacitor, which gives a time constant near 8 ns at tt and ff. With about
+21 GHz/V on ``fix_n`` and -14 GHz/V on ``fix_p`` at tt, the ring runs
+about 700 ppm fast for the first few nanoseconds and returns over 20 to
+25 ns. The quiet ring's last cycles still move by about 40 ppm at ff after
+24 ns.
+
+The bench now allows 0.2 % of drift before the first kick. The kicked and
+the quiet ring drift alike, so their difference, from which the impulse
+sensitivity comes, does not see the drift, and the sensitivity scales with
+the period by at most 0.2 %. Kvco is measured with vctrl stepped up, down
+and up again, which cancels the linear part of the drift, and the ring held
+on its four lines is compared with the quiet ring at the end of the kicked
+run, not with a free ring read during the drift. The kicks start 3 ns after
+the enable, where they started 6 ns after a supply ramp before.
+
+The drift is a property of the design and not only of the bench. A loop that
+relocks after ``en`` falls and rises sees a frequency step of up to 0.14 %
+that decays over about 25 ns, and any bench that expects the period steady to
+1e-4 within about 10 ns of the enable can stop on it. A faster line driver or
+a smaller step of gate charge at the enable removes it.
+
+Seen in ``signoff sim signoff/chobrel.toml noise --corner tt`` and
+``--corner ff`` on the oscillator's first split-starving cut (commit 2422f55),
+in the quiet ring's crossings and the lines of ``kicks.raw``.
