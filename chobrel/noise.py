@@ -33,7 +33,7 @@ KICK_NODE = "ring1_p"
 
 # The fixed lines' filter settles over about 20 us, so the kicked run starts from the operating point
 # with settle low. The stage enable kicks the fixed lines, which recover over tens of nanoseconds. Both
-# rings drift alike, and the sensitivity scales with the period, so 0.2 % of drift before the first kick
+# rings drift alike, and the sensitivity scales with the period, so 0.2 % of drift over the kicks
 # moves it by at most as much.
 SETTLED_CYCLES = 4
 SETTLED_TOLERANCE = 2e-3
@@ -210,17 +210,17 @@ def worst_ratio(jitter):
     return max(sorted(jitter), key=lambda ratio: jitter[ratio])
 
 
-def settled_drift(crossings, before, cycles=SETTLED_CYCLES):
-    """Relative change of the period from the cycles just before a time to the last cycles of the run."""
+def settled_drift(crossings, start, cycles=SETTLED_CYCLES):
+    """Largest relative change of the period, over any run of cycles from a time on, from the run's last cycles."""
     crossings = np.asarray(crossings, dtype=float)
     if crossings.ndim != 1 or not np.all(np.isfinite(crossings)) or np.any(np.diff(crossings) <= 0):
         raise MeasurementError("crossings must be finite and in time order")
-    early = crossings[crossings < before]
-    if len(early) < cycles + 1 or len(crossings) - len(early) < cycles + 1:
-        raise MeasurementError(f"fewer than {cycles} whole cycles before {before * 1e9:.3f} ns or after it")
-    period = (early[-1] - early[-1 - cycles]) / cycles
-    final = (crossings[-1] - crossings[-1 - cycles]) / cycles
-    return float(period / final - 1)
+    later = crossings[crossings >= start]
+    if len(later) < 2 * cycles + 1:
+        raise MeasurementError(f"fewer than {2 * cycles} whole cycles after {start * 1e9:.3f} ns")
+    periods = (later[cycles:] - later[:-cycles]) / cycles
+    drift = periods / periods[-1] - 1
+    return float(drift[np.argmax(np.abs(drift))])
 
 
 def line_slope(levels, frequencies):
@@ -676,9 +676,9 @@ def main():
               f"from N = {RING_RATIO}), kicked node {capacitance * 1e15:.1f} fF")
     drift = settled_drift(waveform.crossings(raw.time, diff(raw, "v(out_p_quiet)", "v(out_n_quiet)"), 0.0, "rise"),
                           times[0])
-    bench.say(f"quiet ring's period before the first kick {drift * 1e6:+.0f} ppm from its last cycles")
+    bench.say(f"quiet ring's period over the kicks at most {drift * 1e6:+.0f} ppm from its last cycles")
     if abs(drift) > SETTLED_TOLERANCE:
-        raise MeasurementError(f"the ring has not settled before the first kick ({drift * 1e6:+.0f} ppm)")
+        raise MeasurementError(f"the ring drifts by {drift * 1e6:+.0f} ppm over the kicks")
     np.savetxt(bench.folder / "sensitivity.txt", np.column_stack([sensitivity.phases, sensitivity.values]),
                header="phase after the rising crossing (cycles), phase advance per charge (rad/C)")
 

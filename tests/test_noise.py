@@ -236,16 +236,22 @@ def test_referred_gain_refuses_missing_lines():
         noise.referred_gain(weights, {line: float("nan") if line == "tune_n" else 0.0 for line in noise.LINE_NODES})
 
 
-def test_settled_drift():
-    print("a ring whose period falls 0.1 % over its first nanoseconds")
+def test_settled_drift_picks_the_worst_excursion():
+    print("a ring 0.1 % fast after its enable, then 0.05 % slow, and the reverse")
     period = 238e-12
     steady = np.cumsum(np.full(60, period))
-    assert noise.settled_drift(steady, steady[30]) == pytest.approx(0.0, abs=1e-9)
-    slowing = np.cumsum(period * (1 + 1e-3 * np.exp(-np.arange(60) / 5)))
-    drift = noise.settled_drift(slowing, slowing[10])
-    assert 1e-4 < drift < 3e-4
+    assert noise.settled_drift(steady, steady[10]) == pytest.approx(0.0, abs=1e-9)
+    excursion = np.zeros(60)
+    excursion[15:20], excursion[35:40] = -1e-3, 0.5e-3
+    fast_first = np.cumsum(period * (1 + excursion))
+    assert noise.settled_drift(fast_first, fast_first[10]) == pytest.approx(-1e-3, rel=1e-6)
+    excursion[15:20], excursion[35:40] = 0.5e-3, -1e-3
+    slow_last = np.cumsum(period * (1 + excursion))
+    assert noise.settled_drift(slow_last, slow_last[10]) == pytest.approx(-1e-3, rel=1e-6)
+    # An excursion before the start does not count
+    assert noise.settled_drift(slow_last, slow_last[41]) == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(MeasurementError, match="fewer than"):
-        noise.settled_drift(steady, steady[2])
+        noise.settled_drift(steady, steady[55])
     with pytest.raises(MeasurementError, match="time order"):
         noise.settled_drift(steady[::-1], steady[30])
 
