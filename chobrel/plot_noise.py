@@ -13,6 +13,10 @@ import numpy as np
 from chobrel import MeasurementError
 from chobrel.noise import SOURCES
 
+# Gray is left out, since the free-running ring is drawn in it
+COLORS = ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple", "tab:brown", "tab:pink", "tab:olive",
+          "tab:cyan", "navy", "darkgoldenrod")
+
 
 def read_curves(path):
     """Offsets, the free-running ring and the closed-loop curves, with the ratio and corner from the header."""
@@ -44,7 +48,8 @@ def main():
     offset = curves[:, 0]
     axes.semilogx(offset, curves[:, 1], ":", color="gray", linewidth=1, label="ring, free-running")
     for index, name in enumerate(SOURCES):
-        axes.semilogx(offset, curves[:, index + 2], linewidth=1, label=name.replace("_", " "))
+        axes.semilogx(offset, curves[:, index + 2], linewidth=1, color=COLORS[index % len(COLORS)],
+                      label=name.replace("_", " "))
     axes.semilogx(offset, curves[:, -1], "k", linewidth=1.8, label="total")
     axes.axvspan(10e3, 150e6, color="0.93", zorder=0)
     axes.set_ylim(max(curves[:, 2:].min(), -190), curves[:, 1:].max() + 5)

@@ -72,3 +72,14 @@ ff     2.74      0.58       2.65       0.34           R1 1.77, N11 1.13, N10 1.0
 The bias block itself now gives 0.14 to 0.17 ps. On the candidate cell the noise bench as it stands gives 2.88 ps at ff (``signoff sim signoff/chobrel.toml noise --corner ff``) and no figure at tt and ss. The jitter row stays pending with the figures of the present cell until the candidate and the benches that measure it are in.
 
 Seen in the noise bench at tt, ss and ff and in scratch ``.noise`` and start-up runs of bias and vco at tt, ss and ff. The figures of attempts 3b and 4 come from ``signoff sim signoff/chobrel.toml noise --corner tt``, ``--corner ss`` and ``--corner ff`` in the copy described above, and the start times from ``signoff sim signoff/chobrel.toml vco_start``.
+
+Outcome
+-------
+
+The candidate was not taken. The oscillator now splits each starving device
+into a fixed part on filtered lines and a tuning part driven from vctrl
+alone, and the noise bench refers the control path through each line's own
+frequency slope. On that tree (commit 3f6b503) ``signoff sim
+signoff/chobrel.toml noise`` gives 3.25 ps at tt, 2.26 ps at ss and 3.91 ps
+at ff, and the fixed-line drivers of ring_control set most of it (Fixed-line
+diodes set the control-path noise).
