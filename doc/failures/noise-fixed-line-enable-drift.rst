@@ -17,6 +17,7 @@ first cut (2422f55), tt       -782 ppm    -677 ppm    -274 ppm     about 20 ns
 first cut (2422f55), ss       -419 ppm    -271 ppm    -65 ppm      about 15 ns
 first cut (2422f55), ff       -1435 ppm   -1424 ppm   -463 ppm     about 25 ns
 second cut (40386a1), tt      -653 ppm    -923 ppm    -228 ppm     about 20 ns
+third cut (94e09e0), ff       -1577 ppm   -1450 ppm   -443 ppm     about 20 ns
 ============================= =========== =========== ============ ==============
 
 The cause is the stage enable, not the filter. When ``en`` rises, the
@@ -42,14 +43,20 @@ run, not with a free ring read during the drift. The kicks start 3 ns after
 the enable, where they started 6 ns after a supply ramp before.
 
 The drift is a property of the design and not only of the bench. A loop that
-relocks after ``en`` falls and rises sees a frequency step of up to 0.14 %
+relocks after ``en`` falls and rises sees a frequency step of up to 0.16 %
 that decays over about 25 ns, and any bench that expects the period steady to
 1e-4 within about 10 ns of the enable can stop on it. The charge pre-run of
 the noise bench at ff found the ring still settling at 9.5 ns and ran on to
-13.5 ns, which doubles its CPU. A faster line driver or a smaller step of
-gate charge at the enable removes it.
+13.5 ns, which doubles its CPU. On the third cut, where ``fix_n`` is fed by
+a 40 nm copy and a 44-fin diode, the pre-run at ff still saw the period grow
+by 108 ppm over the nanosecond before 13.5 ns, against the 1e-4 it needs,
+and the noise bench stopped with "the ring's period is still moving at
+13.5 ns". The gain and loop benches place their charge curves through the
+same pre-run. A faster line driver or a smaller step of gate charge at the
+enable removes the drift, and this is not fixed in the cells.
 
 Seen in ``signoff sim signoff/chobrel.toml noise --corner tt``, ``--corner ss``
 and ``--corner ff`` on the oscillator's first split-starving cut (commit
-2422f55) and at tt on the second cut (commit 40386a1), in the quiet ring's
-crossings and the lines of ``kicks.raw``.
+2422f55), at tt on the second cut (commit 40386a1) and at ff on the third
+(commit 94e09e0, merged as 026a168), in the quiet ring's crossings and the
+lines of ``kicks.raw`` and in the crossings of ``charge_pre_run.raw``.

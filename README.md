@@ -66,27 +66,27 @@ Each column comes from `signoff sim signoff/chobrel.toml gain --corner CORNER` o
 
 ### Phase noise, model estimate, `noise` bench
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| random jitter from 10 kHz to 150 MHz, worst ratio (`rj_ps`) | at most 4 ps | 3.25 ps (N = 13) | 2.26 ps (N = 14) | 3.91 ps (N = 12) |
-| share of the fixed-line drivers (`line_drivers_ps`) | | 3.10 ps | 2.07 ps | 3.74 ps |
-| share of the fixed lines' filter resistor (`line_filter_ps`) | | 0.47 ps | 0.27 ps | 0.73 ps |
-| share of the tuning chain (`tuning_chain_ps`) | | 0.29 ps | 0.24 ps | 0.31 ps |
-| share of the bias block and the fixed chain (`bias_ps`, `fixed_chain_ps`) | | 0.08 ps, 0.02 ps | 0.05 ps, 0.01 ps | 0.12 ps, 0.03 ps |
-| share of the ring itself (`ring_ps`) | | 0.70 ps | 0.76 ps | 0.65 ps |
-| share of the loop filter resistor (`resistor_ps`) | | 0.38 ps | 0.31 ps | 0.40 ps |
-| Kvco at N = 14, measured directly, and the lines' weighted gain from vctrl | | 1.873 GHz/V, 0.998 | 1.177 GHz/V, 0.996 | 2.340 GHz/V, 1.000 |
-| CPU of the bench | 4 min budget | 4.25 min | 4.38 min | 6.28 min |
+| Figure | Limit | tt | ss | ff | ff, tree of 3f6b503 |
+|---|---|---|---|---|---|
+| random jitter from 10 kHz to 150 MHz, worst ratio (`rj_ps`) | at most 4 ps | 3.34 ps (N = 12) | 2.50 ps (N = 13) | stopped | 3.91 ps (N = 12) |
+| share of the fixed-line drivers (`line_drivers_ps`) | | 3.17 ps | 2.31 ps | stopped | 3.74 ps |
+| share of the fixed lines' filter resistor (`line_filter_ps`) | | 0.51 ps | 0.30 ps | stopped | 0.73 ps |
+| share of the tuning chain (`tuning_chain_ps`) | | 0.32 ps | 0.28 ps | stopped | 0.31 ps |
+| share of the bias block and the fixed chain (`bias_ps`, `fixed_chain_ps`) | | 0.09 ps, 0.02 ps | 0.06 ps, 0.01 ps | stopped | 0.12 ps, 0.03 ps |
+| share of the ring itself (`ring_ps`) | | 0.73 ps | 0.77 ps | stopped | 0.65 ps |
+| share of the loop filter resistor (`resistor_ps`) | | 0.40 ps | 0.33 ps | stopped | 0.40 ps |
+| Kvco at N = 14, measured directly, and the lines' weighted gain from vctrl | | 1.875 GHz/V, 0.992 | 1.097 GHz/V, 0.993 | 2.479 GHz/V, 0.999 | 2.340 GHz/V, 1.000 |
+| CPU of the bench | 4 min budget | 3.84 min | 4.52 min | 4.25 min to the stop | 6.28 min |
 
-Each column comes from `signoff sim signoff/chobrel.toml noise --corner CORNER` on the tree of commit 3f6b503, the oscillator's second cut. ngspice has no periodic noise analysis and its devices are silent in transient. The bench therefore estimates phase noise from the ring's impulse sensitivity (charge kicks in a schematic transient started from the operating point) and from `.noise` of the schematic at the cycle's bias points, with BSIM-CMG's default noise parameters because the kit's cards set none. The model then carries each source through the loop.
+The tt, ss and ff columns come from `signoff sim signoff/chobrel.toml noise --corner CORNER` on the tree of commit 026a168, the oscillator's third cut, and the last column from the same command at ff on the tree of commit 3f6b503, the second cut. At ff on the third cut the bench stopped in the charge run's pre-run, because the ring's period still grew by 108 ppm a nanosecond 13.5 ns after the enable (Ring drifting after the stage enable). ngspice has no periodic noise analysis and its devices are silent in transient. The bench therefore estimates phase noise from the ring's impulse sensitivity (charge kicks in a schematic transient started from the operating point) and from `.noise` of the schematic at the cycle's bias points, with BSIM-CMG's default noise parameters because the kit's cards set none. The model then carries each source through the loop.
 
 The control path reaches the ring through four lines, `fix_n`, `fix_p`, `tune_n` and `tune_p`. Short ring runs measure each line's own frequency slope with the line held by a source at its level and 5 mV either side, and Kvco with vctrl stepped by 10 mV and the lines free. A noiseless source sums the four line voltages, each weighted by its slope over Kvco, and `.noise` of that sum with vctrl as input gives the control noise referred to vctrl. The lines' shared sources are therefore counted once, with their correlation, and each device's share comes from the same sweep. The weighted sum's gain from vctrl must be 1 within 5 %, which checks the slopes against Kvco. The fixed lines do not move with vctrl, so the tuning lines give all of it. The devices are grouped as the bias block, the fixed chain ahead of the filter, the filter resistor, the fixed-line drivers (the filtered mirror N10, the diodes N11 and N13 and the copy N12) and the tuning chain, and each group is a source of its own in the model.
 
-The fixed-line drivers set the jitter at every corner, led by N10 (1.27 to 2.37 ps) and N11 (1.17 to 2.26 ps), against 0.5 ps for all of bias and ring_control in the budget (Fixed-line diodes set the control-path noise). The bench takes 3.8 to 4.4 CPU minutes at tt and ss, depending on the machine's load (the same tt run took 3.78 and 4.25), and 6.28 at ff, where the charge run and its pre-run take 2.0 minutes, so it is over its budget at ff. The stage enable leaves the ring up to 0.14 % fast for about 25 ns, which the bench allows for (Ring drifting after the stage enable).
+The fixed-line drivers set the jitter at every corner, led by N10 (1.48 ps at ss to 2.08 ps at tt on the third cut, 2.37 ps at ff on the second) and N11 (1.35 to 1.94 ps, and 2.26 ps), against 0.5 ps for all of bias and ring_control in the budget (Fixed-line diodes set the control-path noise). The bench takes 3.8 to 4.5 CPU minutes at tt and ss, depending on the machine's load (two runs of the same tt deck on the second cut took 3.78 and 4.25 minutes), and 6.28 at ff, where the charge run and its pre-run take 2.0 minutes, so it is over its budget at ss and ff. The stage enable leaves the ring up to 0.16 % fast for about 20 ns, which the kicked run allows for and the charge run's pre-run at ff does not (Ring drifting after the stage enable).
 
-![Phase noise by source at ff, the worst corner](doc/plots/phase_noise_ff.png)
+![Phase noise by source at ff on the second cut, the worst corner measured](doc/plots/phase_noise_ff.png)
 
-The plot was drawn by `python -m chobrel.plot_noise` from the ff run above, and `doc/plots/phase_noise_tt.png` from the tt run. The fixed-line drivers and, below 300 kHz, the filter resistor lie under the total.
+The plot was drawn by `python -m chobrel.plot_noise` from the ff run on the tree of 3f6b503, and `doc/plots/phase_noise_tt.png` from the tt run on the tree of 026a168. The fixed-line drivers and, below 300 kHz, the filter resistor lie under the total.
 
 ### Locked loop, schematic, `loop` bench
 
