@@ -1,6 +1,7 @@
 """Detector and pump charge per reference cycle."""
 
 import math
+import re
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -16,6 +17,11 @@ TRIM = 16
 # levels near the lock point come first, and +20 ps is held for a third cycle to show that the second one
 # has settled.
 LEVELS_PS = (-9, -9, -3, -3, -15, -15, 20, 20, 20, -30, -30, -55, -55, 55, 55)
+
+# A loop started 20 ps late overshoots to about 10 ps early of its null, where the pump compresses. These
+# levels follow the others and only fill Q(e) between -30 and -15 ps, while the slope and the first
+# cycle's share still come from the cycles before them, so that bandwidth and td keep their meaning.
+CURVE_LEVELS_PS = (-25, -25, -20, -20)
 
 # The ring's period settles to 3e-5 by about 7.5 ns after its enable at tt and later at ss. The pre-run
 # checks the last two windows of PERIOD_WINDOW before the first edge and moves the edge to a later one
@@ -41,6 +47,14 @@ STEP_SPAN = 15e-12
 # moves them all by the difference from the null that the first pass found.
 EXPECTED_NULL = -10e-12
 PLACEMENT_TOLERANCE = 2e-12
+
+# The loop's top level puts one wire load on each net between its blocks, which a deck of the bare blocks
+# leaves out. The charge deck copies those of its own nets, since the sample's and the ring's loads move the
+# sampling instant against the ring's crossing, and so the null.
+TOP_NETLIST = "build/netlist/chobrel_pll.spice"
+TOP_WIRE = re.compile(r"^Cwire_(\w+)\s+(\w+)\s+vss\s+(\{[^}\s]+\})\s*$", re.I)
+WIRED_NETS = ("bias_n", "bias_p", "out_p", "out_n", "tap", "sample", "sample_b", "gate", "gate_b",
+              "hold_p", "hold_n")
 
 SAVED = ["v(out_p)", "v(out_n)", "v(sample)", "v(gate)", "v(hold_p)", "v(hold_n)", "i(vpump)"]
 
@@ -332,8 +346,9 @@ def reference_source(edges, stop):
 
 
 def deck(bench, band, vctrl, edges, stop, trim=TRIM):
-    """Bias, ring, pulser, sampler and pump, with vctrl and the pump's output held at vctrl."""
+    """Bias, ring, pulser, sampler and pump with the top level's wire loads, vctrl and the pump's output held."""
     ratio = RATIO - 12
+    wires = top_wire_loads((bench.root / TOP_NETLIST).read_text())
     lines = ["vdd vdd 0 {vdd}",
              "xbias vdd 0 vdd bias_n bias_p bias",
              "xvco vdd 0 en_ring ring_control bias_n band0 band1 band2 band3 band4 out_p out_n tap vco",
@@ -346,6 +361,7 @@ def deck(bench, band, vctrl, edges, stop, trim=TRIM):
              "xprescaler vdd 0 0 tap count_clk prescaler",
              f"xload_div 0 vdd div div_load {LOGIC_LOAD}",
              f"xload_ref 0 vdd ref_buf ref_load {LOGIC_LOAD}",
+             *wires,
              f"vcontrol ring_control 0 {vctrl:.6f}",
              f"vpump pump_out 0 {vctrl:.6f}",
              *reference_source(edges, stop),
@@ -358,6 +374,25 @@ def deck(bench, band, vctrl, edges, stop, trim=TRIM):
     return "\n".join(lines)
 
 
+def top_wire_loads(text, nets=WIRED_NETS):
+    """The top level's wire load on each of nets, as capacitors to ground for a deck of the bare blocks."""
+    body = re.search(r"^\.subckt\s+chobrel_pll\b(.*?)^\.ends\b", text, re.I | re.M | re.S)
+    if body is None:
+        raise MeasurementError("the top netlist holds no chobrel_pll subcircuit")
+    loads = {}
+    for line in body.group(1).splitlines():
+        if not line.lower().startswith("cwire_"):
+            continue
+        found = TOP_WIRE.match(line.strip())
+        if found is None or found.group(1) != found.group(2):
+            raise MeasurementError(f"top wire load not understood: '{line.strip()}'")
+        loads[found.group(2)] = found.group(3)
+    missing = [net for net in nets if net not in loads]
+    if missing:
+        raise MeasurementError(f"the top netlist has no wire load on {', '.join(missing)}")
+    return [f"Cwire_{net} {net} 0 {loads[net]}" for net in nets]
+
+
 # Runs
 
 def pre_run(bench, band, vctrl, edge):
@@ -367,14 +402,16 @@ def pre_run(bench, band, vctrl, edge):
     return raw
 
 
-def measure(bench, band, vctrl, levels_ps=LEVELS_PS):
+def measure(bench, band, vctrl, levels_ps=LEVELS_PS, curve_levels_ps=()):
     """Pre-run to the first sample, then the run of levels, and Q(e), its slope, td, gate and Kpd.
 
-    A first pass that does not serve its null is run once more, placed
-    around that null.
+    curve_levels_ps follow levels_ps and add points to Q(e) alone. A first
+    pass that does not serve its null is run once more, placed around that
+    null.
     """
     vdd = bench.vdd
-    levels = [level * 1e-12 for level in levels_ps]
+    levels = [level * 1e-12 for level in (*levels_ps, *curve_levels_ps)]
+    small_signal = len(levels_ps)
 
     # Find the ring's phase and the sample's delay with one edge, after the ring has settled
     raw = pre_run(bench, band, vctrl, FIRST_EDGE)
@@ -418,7 +455,7 @@ def measure(bench, band, vctrl, levels_ps=LEVELS_PS):
         left = placement_misses(errors, charges, levels, estimated_null(errors, charges, levels))
         if left:
             bench.say(f"second pass: {'; '.join(left)}")
-    curve = analyse(raw, vdd, levels, edges[0])
+    curve = analyse(raw, vdd, levels, edges[0], small_signal)
     return replace(curve, passes=passes, first_miss_s=float(errors[0] - levels[0]))
 
 
@@ -446,16 +483,21 @@ def run_cycles(raw, vdd, count, first_edge):
     return errors, charges, samples, crossings, ring_period
 
 
-def analyse(raw, vdd, levels, first_edge):
-    """Q(e), its null and slope, the settling share, td, gate and Kpd from one charge run."""
+def analyse(raw, vdd, levels, first_edge, small_signal=None):
+    """Q(e), its null and slope, the settling share, td, gate and Kpd from one charge run.
+
+    Q(e) and its null come from every cycle, and the rest from the first
+    small_signal cycles, or from all where it is None.
+    """
     time = raw.time
     errors, charges, samples, crossings, ring_period = run_cycles(raw, vdd, len(levels), first_edge)
 
     # Gate length and centre, each from its own sample
+    head = slice(0, small_signal)
     rises = waveform.crossings(time, raw["v(gate)"], vdd / 2, "rise")
     falls = waveform.crossings(time, raw["v(gate)"], vdd / 2, "fall")
     lengths, centres = [], []
-    for start, end in zip(samples[:-1], samples[1:]):
+    for start, end in zip(samples[:-1][head], samples[1:][head]):
         rise = rises[(rises > start) & (rises < end)]
         fall = falls[(falls > start) & (falls < end)]
         if len(rise) != 1 or len(fall) != 1 or not fall[0] > rise[0]:
@@ -464,15 +506,18 @@ def analyse(raw, vdd, levels, first_edge):
         centres.append((rise[0] + fall[0]) / 2 - start)
 
     # Kpd from the ring's slew at the crossings nearest each sample
-    nearest = crossings[np.argmin(np.abs(crossings[None, :] - samples[:-1, None]), axis=1)]
+    nearest = crossings[np.argmin(np.abs(crossings[None, :] - samples[:-1][head, None]), axis=1)]
     differential = diff(raw, "v(out_p)", "v(out_n)")
     kpd = float(np.mean(waveform.slew_at(time, differential, nearest))) * ring_period / (2 * math.pi)
 
     curve = settled_curve(errors, charges, levels)
-    null, slope = null_and_slope(*curve)
-    share = settling_share(errors, charges, levels, curve, null)
-    large_share = settling_share(errors, charges, levels, curve, null, span=math.inf)
-    reference_period = float(np.mean(np.diff(samples)))
+    null = null_and_slope(*curve)[0]
+    errors, charges, levels = errors[head], charges[head], levels[head]
+    small = settled_curve(errors, charges, levels)
+    slope = null_and_slope(*small)[1]
+    share = settling_share(errors, charges, levels, small, null)
+    large_share = settling_share(errors, charges, levels, small, null, span=math.inf)
+    reference_period = float(np.mean(np.diff(samples[:len(lengths) + 1])))
     gate_centre = float(np.mean(centres))
     return ChargeCurve(errors=curve[0], charges=curve[1], null_s=null, slope=slope, share=share,
                        large_share=large_share,

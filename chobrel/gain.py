@@ -255,7 +255,7 @@ def main():
 
     # Measure Q(e) at the lock point of N = 14
     band, (vctrl, kvco) = bands[charge.RATIO], locks[charge.RATIO]
-    curve = charge.measure(bench, band, vctrl)
+    curve = charge.measure(bench, band, vctrl, curve_levels_ps=charge.CURVE_LEVELS_PS)
     bench.say("Q(e): " + ", ".join(f"{error * 1e12:.1f} ps {amount * 1e15:.3f} fC"
                                    for error, amount in zip(curve.errors, curve.charges)))
     figures |= {"kpd": curve.kpd_v_per_rad, "gate_periods": curve.gate_periods,

@@ -447,7 +447,7 @@ def main():
 
     # Measure the filter and the detector's charge for the model
     fit = filter_fit.measure(bench)
-    charges = charge.measure(bench, band, vctrl)
+    charges = charge.measure(bench, band, vctrl, curve_levels_ps=charge.CURVE_LEVELS_PS)
     parameters = loop_parameters(charges, fit, kvco, trim, (poles.tau1_s, poles.tau2_s))
     bench.say(f"model: R {fit.r_ohm / 1e3:.3f} kOhm, C1 {fit.c1_farad * 1e12:.3f} pF, C2 {fit.c2_farad * 1e12:.3f} pF, "
               f"Q(e) null {charges.null_s * 1e12:.2f} ps, slope {charges.slope * 1e3:.4f} fC/ps at trim {charge.TRIM}, "

@@ -1,5 +1,7 @@
 """Tests of the detector and pump charge measurements."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -396,3 +398,55 @@ def test_second_pass_moves_early_edges_too():
     assert np.array(again.targets) - np.array(again.levels) == pytest.approx(
         3e-12 + 0.1e-12 * np.arange(len(LEVELS)), abs=1e-18)
     assert again.levels[0] - LEVELS[0] == pytest.approx(again.null_s + 10e-12, abs=1e-18)
+
+
+TOP = """* Wire loads added by tools/wireload.py to spice/chobrel_pll.spice
+.subckt chobrel_pll vdd vss ref
+xpump vdd vss en hold_p hold_n gate gate_b bias_n t0 t1 t2 t3 t4 vctrl gm_pump
+Cwire_bias_n bias_n vss {cwire*cscale}
+Cwire_hold_p hold_p vss {cwire*cscale}
+Cwire_hold_n hold_n vss {2*cwire*cscale}
+Cwire_gate gate vss {cwire*cscale}
+.ends chobrel_pll
+.subckt other vdd vss
+Cwire_sample sample vss {cwire*cscale}
+.ends other
+"""
+
+
+def test_top_wire_loads_known():
+    print("copying the top level's wire loads onto the charge deck's nets")
+    lines = charge.top_wire_loads(TOP, nets=("hold_n", "hold_p", "gate"))
+    assert lines == ["Cwire_hold_n hold_n 0 {2*cwire*cscale}", "Cwire_hold_p hold_p 0 {cwire*cscale}",
+                     "Cwire_gate gate 0 {cwire*cscale}"]
+
+
+def test_top_wire_loads_on_the_top_level():
+    print("reading every wire load that the charge deck needs from the annotated top level")
+    import importlib.util
+    root = Path(__file__).resolve().parents[1]
+    spec = importlib.util.spec_from_file_location("wireload", root / "tools/wireload.py")
+    wireload = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(wireload)
+    top = wireload.annotate((root / "spice/chobrel_pll.spice").read_text())
+    lines = charge.top_wire_loads(top)
+    assert [line.split()[1] for line in lines] == list(charge.WIRED_NETS)
+    assert all(line.split()[2:] == ["0", "{cwire*cscale}"] for line in lines)
+
+
+@pytest.mark.parametrize("case", ["missing_net", "other_subckt", "garbled", "no_top", "empty"])
+def test_top_wire_loads_bad_input(case):
+    print(f"refusing a top netlist with {case}")
+    text, nets = TOP, ("hold_p", "hold_n")
+    if case == "missing_net":
+        nets = ("hold_p", "tap")
+    elif case == "other_subckt":
+        nets = ("sample",)
+    elif case == "garbled":
+        text = TOP.replace("Cwire_hold_p hold_p vss", "Cwire_hold_p hold_n vss")
+    elif case == "no_top":
+        text = TOP.replace("chobrel_pll", "chobrel_top")
+    elif case == "empty":
+        text = ""
+    with pytest.raises(MeasurementError):
+        charge.top_wire_loads(text, nets=nets)
