@@ -44,6 +44,7 @@ LOCK_PPM = 50
 
 SAVED = ["v(xdut.out_p)", "v(xdut.out_n)", "v(xdut.sample)", "v(xdut.vctrl)", "v(ref_buf)", "v(div)",
          "v(clk_out)", "v(fired)", "v(ref)", "i(vdd)"]
+FILTER_SAVED = ["v(xdut.xfilter.c1_top)"]
 
 
 class Unmeasured(Exception):
@@ -195,7 +196,7 @@ class Loop(Bench):
         stop = edge + cycles * REFERENCE_PERIOD + tail
         settle_pfd = edge + 2 * REFERENCE_PERIOD + 0.5e-9
         deck = self.loop_deck(band, trim, vctrl, edge, stop, settle_pfd, settle_pfd, **top)
-        raw, seconds = self.simulate(name, deck, SAVED)
+        raw, seconds = self.simulate(name, deck, SAVED + FILTER_SAVED)
         return raw, seconds, settle_pfd
 
     def whole_deck(self, band, trim, vctrl, found):
@@ -381,7 +382,21 @@ def measure(raw, vdd, edge, settle_pfd):
             "power_mw": supply, "fired_events": int(np.sum(fired > settle_pfd)),
             "initial_error_ps": errors[0] * 1e12, "final_error_ps": final * 1e12,
             "settle_ns": (settled - samples[0]) * 1e9, "settled_index": settled_index,
-            "errors": errors, "samples": samples}
+            "errors": errors, "samples": samples,
+            "filter_voltages": (np.interp(samples, time, raw["v(xdut.vctrl)"]),
+                                np.interp(samples, time, raw["v(xdut.xfilter.c1_top)"]))}
+
+
+def filter_charges(vctrl, c1_voltage, c1_farad, c2_farad):
+    """Charge into the loop filter over each cycle, from vctrl and the C1 node at successive samples."""
+    vctrl, c1_voltage = np.asarray(vctrl, dtype=float), np.asarray(c1_voltage, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != c1_voltage.shape or len(vctrl) < 2:
+        raise MeasurementError(f"{vctrl.shape} vctrl and {c1_voltage.shape} C1 samples")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(c1_voltage))):
+        raise MeasurementError("filter voltages hold non-finite values")
+    if not (c1_farad > 0 and c2_farad > 0):
+        raise MeasurementError(f"C1 {c1_farad} F and C2 {c2_farad} F")
+    return c2_farad * np.diff(vctrl) + c1_farad * np.diff(c1_voltage)
 
 
 def step_error_pct(transistor_errors, model_errors, model_final, settled_index):
@@ -474,6 +489,14 @@ def main():
     figures["step_error_pct"] = step_error_pct(errors, predicted, model_final, figures.pop("settled_index"))
     np.savetxt(bench.folder / "edge_errors.txt", np.column_stack([samples, errors, predicted]),
                header=f"{run}: sampling instant (s), timing error (s), model's timing error (s), ring late positive")
+
+    # Compare the charge that each cycle moved into the filter with Q(e) at the cycle's error
+    moved = filter_charges(*figures.pop("filter_voltages"), fit.c1_farad, fit.c2_farad)
+    expected = parameters.charge(errors[:-1])
+    np.savetxt(bench.folder / "cycle_charges.txt", np.column_stack([samples[:-1], errors[:-1], moved, expected]),
+               header=f"{run}: sampling instant (s), timing error (s), charge into the filter over the cycle (C), "
+                      f"Q(e) at the run's trim (C)")
+    figures["lock_charge_offset_fc"] = float(np.mean(moved[-10:] - expected[-10:])) * 1e15
     if abs(errors[0] - INITIAL_ERROR) > INITIAL_ERROR_TOLERANCE:
         raise MeasurementError(f"the first error is {errors[0] * 1e12:.2f} ps, not {INITIAL_ERROR * 1e12:.0f} ps")
 

@@ -32,7 +32,9 @@ class Synthetic:
             fired[self.time > moment] = VDD
         self.data = {"v(xdut.out_p)": VDD / 2 + differential / 2, "v(xdut.out_n)": VDD / 2 - differential / 2,
                      "v(xdut.sample)": sample, "v(clk_out)": VDD / 2 + VDD / 2 * np.tanh(4 * np.sin(phase)),
-                     "v(fired)": fired, "i(vdd)": np.full_like(self.time, supply_amperes)}
+                     "v(fired)": fired, "i(vdd)": np.full_like(self.time, supply_amperes),
+                     "v(xdut.vctrl)": np.full_like(self.time, 0.4),
+                     "v(xdut.xfilter.c1_top)": np.full_like(self.time, 0.4)}
         self.start = start
 
     def __getitem__(self, name):
@@ -281,3 +283,36 @@ def test_projection_counts_the_main_run():
     expected = (2e6 + 400 * main) * loop.DEVICE_ITERATION_SECONDS / 60
     assert loop.projected_minutes(2e6, found) == pytest.approx(expected)
     assert loop.projected_minutes(2e6, found | {"iterations_per_ns": 1800.0}) > loop.projected_minutes(2e6, found)
+
+
+def test_filter_charges_known():
+    print("reading the charge into the filter from vctrl and the C1 node")
+    c1, c2 = 20e-12, 1.5e-12
+    vctrl = np.array([0.400, 0.401, 0.4005, 0.4005])
+    c1_voltage = np.array([0.400, 0.4001, 0.4003, 0.4002])
+    found = loop.filter_charges(vctrl, c1_voltage, c1, c2)
+    wanted = [1.5e-12 * 1e-3 + 20e-12 * 1e-4, -1.5e-12 * 5e-4 + 20e-12 * 2e-4, -20e-12 * 1e-4]
+    assert found == pytest.approx(wanted, rel=1e-9, abs=1e-22)
+
+
+def test_filter_charges_swapped_capacitors_differ():
+    print("telling C1 from C2")
+    vctrl, c1_voltage = np.array([0.0, 1e-3]), np.array([0.0, 0.0])
+    assert loop.filter_charges(vctrl, c1_voltage, 20e-12, 1.5e-12)[0] == pytest.approx(1.5e-15)
+    assert loop.filter_charges(vctrl, c1_voltage, 1.5e-12, 20e-12)[0] == pytest.approx(20e-15)
+
+
+@pytest.mark.parametrize("case", ["short", "unequal", "nan", "no_c2"])
+def test_filter_charges_bad_input(case):
+    print(f"refusing filter voltages that are {case}")
+    vctrl, c1_voltage, c2 = np.zeros(4), np.zeros(4), 1.5e-12
+    if case == "short":
+        vctrl, c1_voltage = vctrl[:1], c1_voltage[:1]
+    elif case == "unequal":
+        c1_voltage = c1_voltage[:3]
+    elif case == "nan":
+        vctrl[2] = np.nan
+    elif case == "no_c2":
+        c2 = 0.0
+    with pytest.raises(MeasurementError):
+        loop.filter_charges(vctrl, c1_voltage, 20e-12, c2)
