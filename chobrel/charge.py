@@ -510,13 +510,7 @@ def analyse(raw, vdd, levels, first_edge, small_signal=None):
     differential = diff(raw, "v(out_p)", "v(out_n)")
     kpd = float(np.mean(waveform.slew_at(time, differential, nearest))) * ring_period / (2 * math.pi)
 
-    curve = settled_curve(errors, charges, levels)
-    null = null_and_slope(*curve)[0]
-    errors, charges, levels = errors[head], charges[head], levels[head]
-    small = settled_curve(errors, charges, levels)
-    slope = null_and_slope(*small)[1]
-    share = settling_share(errors, charges, levels, small, null)
-    large_share = settling_share(errors, charges, levels, small, null, span=math.inf)
+    curve, null, slope, share, large_share, settled = curve_figures(errors, charges, levels, small_signal)
     reference_period = float(np.mean(np.diff(samples[:len(lengths) + 1])))
     gate_centre = float(np.mean(centres))
     return ChargeCurve(errors=curve[0], charges=curve[1], null_s=null, slope=slope, share=share,
@@ -524,5 +518,23 @@ def analyse(raw, vdd, levels, first_edge, small_signal=None):
                        centre_s=charge_delay(share, gate_centre, reference_period),
                        delay_s=model_delay(share, gate_centre, reference_period),
                        gate_periods=float(np.mean(lengths)), gate_centre_s=gate_centre, kpd_v_per_rad=kpd,
-                       ring_hz=1 / ring_period, reference_period_s=reference_period,
-                       settled_error=settled_error(errors, charges, levels))
+                       ring_hz=1 / ring_period, reference_period_s=reference_period, settled_error=settled)
+
+
+def curve_figures(errors, charges, levels, small_signal=None):
+    """Q(e) and its null from every cycle, then slope, shares and settled error from the first small_signal.
+
+    Returns the curve, null, slope, share, large-step share and settled error.
+    """
+    errors, charges, levels = _cycles(errors, charges, levels)
+    if small_signal is not None and not 3 <= small_signal <= len(levels):
+        raise MeasurementError(f"{small_signal} small-signal cycles of {len(levels)}")
+    curve = settled_curve(errors, charges, levels)
+    null = null_and_slope(*curve)[0]
+    head = slice(0, small_signal)
+    errors, charges, levels = errors[head], charges[head], levels[head]
+    small = settled_curve(errors, charges, levels)
+    slope = null_and_slope(*small)[1]
+    share = settling_share(errors, charges, levels, small, null)
+    large_share = settling_share(errors, charges, levels, small, null, span=math.inf)
+    return curve, null, slope, share, large_share, settled_error(errors, charges, levels)

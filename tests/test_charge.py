@@ -450,3 +450,31 @@ def test_top_wire_loads_bad_input(case):
         text = ""
     with pytest.raises(MeasurementError):
         charge.top_wire_loads(text, nets=nets)
+
+
+def test_curve_levels_fill_the_curve_alone():
+    print("adding the curve levels to Q(e) while slope, share and settled error keep to the first levels")
+    null = -13e-12
+    first = [level * 1e-12 for level in charge.LEVELS_PS]
+    levels = first + [level * 1e-12 for level in charge.CURVE_LEVELS_PS]
+    errors = np.array(levels)
+    charges = lagging_charges(errors, null)
+    alone = charge.curve_figures(errors[:len(first)], charges[:len(first)], first)
+    both = charge.curve_figures(errors, charges, levels, len(first))
+    assert both[2:] == pytest.approx(alone[2:], rel=1e-12)
+    assert both[1] == pytest.approx(alone[1], abs=1e-18)
+    assert set(np.round(np.array(charge.CURVE_LEVELS_PS) * 1e-12, 15)) <= set(np.round(both[0][0], 15))
+    assert len(both[0][0]) == len(alone[0][0]) + 2
+    assert both[0][1][np.argmin(np.abs(both[0][0] + 20e-12))] == pytest.approx(
+        float(compressed([-20e-12], null, 0.038e-15 / 1e-12)[0]), rel=1e-9)
+
+    # Taken over every cycle, the slope would reach into the compressed point at -20 ps
+    assert abs(charge.curve_figures(errors, charges, levels)[2] / both[2] - 1) > 0.005
+
+
+@pytest.mark.parametrize("small_signal", [2, 20])
+def test_curve_figures_bad_split(small_signal):
+    print(f"refusing {small_signal} small-signal cycles")
+    errors = np.array(LEVELS)
+    with pytest.raises(MeasurementError):
+        charge.curve_figures(errors, lagging_charges(errors, -10e-12), LEVELS, small_signal)
