@@ -12,7 +12,7 @@ The bench first finds its own codes and control voltage for N = 14 with the logi
 2. Gain step. One run of the chosen band at the low and high presets (5/14 and 9/14 of vdd, 5 ns to settle after each step of vctrl) gives the ring's frequencies there. Their counts of ``count_clk`` over 256 reference cycles (``counting.window_count`` with the window's first edge half a count period after it opens) set the trim, trim = round(T0 N / (count_high - count_low)), as in the logic and the model.
 3. Oscillator gain and poles. A parabola through the three preset points gives a first lock voltage. One run holds vctrl 10 mV below it until 16 ns and then steps it to 10 mV above it through 200 Ω (``chobrel.ring_poles``). The ring's frequency over the last 1.5 ns before the step and before the end of the run gives Kvco at the lock voltage and a better guess, and the crossings after the step give the ring's two poles, as described below.
 4. Control voltage. Pre-runs of the whole loop hold vctrl at a trial value by an initial condition, with the pumps idle because the reference stays low until 14 ns. The ring's frequency is fitted between 10.8 and 13.8 ns, after its enable at 0.1 ns. A secant search moves vctrl until the ring runs at 14 x 300 MHz within 50 ppm. The ring in the loop runs about 300 ppm slower than in the ring runs at the same vctrl, so two pre-runs are usual.
-5. Model parameters. ``filter_fit`` fits R, C1 and C2 of ``loop_filter`` from an .ac run, and ``charge`` measures the detector and pump's charge per reference cycle against timing error, Q(e), over -55 to +55 ps with the ring held at the lock voltage, together with its null, its slope and the delay td. The charge run uses trim 16, and the model scales its charges by trim / 16.
+5. Model parameters. ``filter_fit`` fits R, C1 and C2 of ``loop_filter`` from an .ac run, and ``charge`` measures the detector and pump's charge per reference cycle against timing error, Q(e), over -55 to +55 ps with the ring held at the lock voltage, together with its null, its slope and the delay td. The charge run uses trim 16, and the model scales its charges by trim / 16. Its deck places the bias, ring, pulser, sampler and pump as separate blocks, so it copies the top level's wire load onto each net between them (``bias_n``, ``bias_p``, ``out_p``, ``out_n``, ``tap``, ``sample``, ``sample_b``, ``gate``, ``gate_b``, ``hold_p`` and ``hold_n``) from the annotated top netlist. Without them the null lies about 1.5 ps late of the loop's lock point at ss. Two levels at -25 and -20 ps follow the others and add points to Q(e) where the loop overshoots. The slope, the first cycle's share and td come from the levels before them.
 6. Phase. The last pre-run gives the ring's rising zero crossings of out_p - out_n before any pump has acted, the divider's edges, and the delays from the reference to the sampling instant and to ``ref_buf``. The first reference edge of the main run is placed so that the sample closes 20 ps ahead of a ring crossing (the ring is 20 ps late), choosing the crossing whose divided edge lies nearest the buffered reference. The pulser's delay moves by about 2 ps with the phase of the tap, so the first error lies within 3 ps of 20 ps, and the bench fails where it does not. The model starts from the measured first error, so no further run is spent on placing the edge.
 
 The main run
@@ -40,7 +40,7 @@ The model's loop (``chobrel.model.LoopParameters``) is built from this bench's o
 
 over the cycles from the first sample until 20 cycles after the transistor error has settled to 2 %, where e_final is the error the model settles to. A model with half the loop gain reads over 20 % against a full-gain response (``tests/test_loop.py``), and a longer run after settling does not lower the figure.
 
-The bench writes ``edge_errors.txt`` in its run folder, with each sampling instant, the transistor error and the model's error. ``make loop-tt`` runs the bench at tt and draws ``doc/plots/lock_tt.png`` from that file and the main run's control voltage.
+The bench writes ``edge_errors.txt`` in its run folder, with each sampling instant, the transistor error and the model's error. It also writes ``cycle_charges.txt``, with the charge that each cycle of the main (or settling) run moved into the loop filter, read from vctrl and the C1 node at successive samples with the fitted C1 and C2, beside Q(e) at the cycle's error and the run's trim. ``lock_charge_offset_fc`` is their mean difference over the last ten cycles, which reads near zero where the charge run's null is the loop's lock point. The model does not use these charges. ``make loop-tt`` runs the bench at tt and draws ``doc/plots/lock_tt.png`` from that file and the main run's control voltage.
 
 Run time and the two-run form
 -----------------------------
@@ -88,6 +88,8 @@ Figures
      - the model's parameters, the slope at the trim of the run
    * - ``transistor_cycles_at_ratio``, ``transistor_correction_sign``
      - two-run form only: cycles of the transistor run that hold 14 ring cycles, and +1 where its correction has the right sign
+   * - ``lock_charge_offset_fc``
+     - charge moved into the filter less Q(e) at the same error, mean of the last ten cycles
    * - ``projected_cpu_minutes``
      - the corner's whole CPU time in the whole-deck form, projected from device evaluations before the main run
    * - ``counted_cpu_minutes``
@@ -97,6 +99,8 @@ Figures
 
 Results
 -------
+
+With the charge run's deck carrying the top level's wire loads and Q(e) filled between -30 and -15 ps, ``signoff sim signoff/chobrel.toml loop --corner ss`` ran on the tree of commit be3caf4. It locked for 111 cycles, with a spur of -79.8 dBc over 16 settled periods, 2.33 mW and ``step_error_pct`` 18.1 %, under the specification's 20 %. Q(e)'s null read -14.66 ps and the run ended at -15.39 ps, both loop and model still moving, and ``lock_charge_offset_fc`` read -0.001 fC. It took 21.4 counted and 16.6 measured CPU minutes. tt and ff were not rerun, and the rows below at those corners come from the charge run without the wire loads.
 
 With the ring's poles in the model and the spur read over settled periods, ``signoff sim signoff/chobrel.toml loop`` ran at ss and ff on the tree of commit 7314736. tt was not rerun.
 
