@@ -25,9 +25,11 @@ CURVE_LEVELS_PS = (-25, -25, -20, -20)
 
 # The ring's period settles to 3e-5 by about 7.5 ns after its enable at tt and later at ss. The pre-run
 # checks the last two windows of PERIOD_WINDOW before the first edge and moves the edge to a later one
-# if they differ by more than PERIOD_SETTLED, since 1e-4 would walk the edges 0.3 ps a cycle.
+# if they differ by more than PERIOD_SETTLED, since 1e-4 would walk the edges 0.3 ps a cycle. The stage
+# enable kicks the fixed lines by about 0.2 mV, and at ff they take about 20 ns to recover, so the latest
+# edges lie past that.
 FIRST_EDGE = 9.5e-9
-LATER_EDGES = (11.5e-9, 13.5e-9)
+LATER_EDGES = (11.5e-9, 13.5e-9, 17.5e-9, 21.5e-9)
 FIRST_EDGE_LATEST = LATER_EDGES[-1]
 PERIOD_WINDOW = 1.0e-9
 PERIOD_SETTLED = 1e-4
