@@ -25,9 +25,17 @@ CURVE_LEVELS_PS = (-25, -25, -20, -20)
 
 # The ring's period settles to 3e-5 by about 7.5 ns after its enable at tt and later at ss. The pre-run
 # checks the last two windows of PERIOD_WINDOW before the first edge and moves the edge to a later one
-# if they differ by more than PERIOD_SETTLED, since 1e-4 would walk the edges 0.3 ps a cycle. The stage
-# enable kicks the fixed lines by about 0.2 mV, and at ff they take about 20 ns to recover, so the latest
-# edges lie past that.
+# if they differ by more than PERIOD_SETTLED, since 1e-4 would walk the edges 0.3 ps a cycle.
+#
+# A slower drift follows. Once the ring runs, the gate current of its 3640 fixed fins a line changes with
+# their drains, and the fixed lines move by 0.12 to 0.19 mV to their running values through the line
+# diodes and their 20 pF, with 13 ns at ff and about 22 ns at tt (an ff, tt and ss run of the charge deck
+# to 60 ns, bench log of ef5b820). The ring slows by 4e-4 to 1.8e-3 over it, which a constant period
+# would turn into a walk of 12 to 62 ps over the run's 19 cycles. Waiting out five of those time constants
+# would double the run, so the edges are placed from the period before the first edge, and a first pass
+# whose edges walk off their levels by more than EDGE_TOLERANCE is placed again, each edge aimed off by
+# its own miss, as for a pulser delay that moves the null. The drift is the same in both passes, since
+# the deck and its start are the same.
 FIRST_EDGE = 9.5e-9
 LATER_EDGES = (11.5e-9, 13.5e-9, 17.5e-9, 21.5e-9)
 FIRST_EDGE_LATEST = LATER_EDGES[-1]
@@ -49,6 +57,7 @@ STEP_SPAN = 15e-12
 # moves them all by the difference from the null that the first pass found.
 EXPECTED_NULL = -10e-12
 PLACEMENT_TOLERANCE = 2e-12
+EDGE_TOLERANCE = 5e-12
 
 # The loop's top level puts one wire load on each net between its blocks, which a deck of the bare blocks
 # leaves out. The charge deck copies those of its own nets, since the sample's and the ring's loads move the
@@ -259,6 +268,11 @@ def placement_misses(errors, charges, levels, null, tolerance=PLACEMENT_TOLERANC
     first = errors[0] - levels[0]
     if abs(first) > tolerance:
         misses.append(f"the first edge lands {first * 1e12:+.1f} ps from its level")
+    walk = errors - np.asarray(levels, dtype=float)
+    worst = int(np.argmax(np.abs(walk)))
+    if abs(walk[worst]) > EDGE_TOLERANCE:
+        misses.append(f"edge {worst + 1} lands {walk[worst] * 1e12:+.1f} ps from its level, past "
+                      f"{EDGE_TOLERANCE * 1e12:.0f} ps")
     settled = errors[[k for k in range(1, len(levels)) if levels[k] == levels[k - 1]]]
     sides = (("below", (settled < null) & (settled >= null - SLOPE_SPAN)),
              ("above", (settled > null) & (settled <= null + SLOPE_SPAN)))

@@ -10,7 +10,10 @@ from chobrel import MeasurementError, waveform
 from chobrel.deck import EDGE, SOURCE_OHMS, diff, window_frequency
 
 # Step run: the ring is steady from STEADY_FROM, vctrl steps at STEP_AT through the source resistance,
-# and each frequency is read over the last WINDOW before the step and before the run's end
+# and each frequency is read over the last WINDOW of the stepped run and of the same run held. The fixed
+# lines are still moving to their running values then (a slowing of about 5e-5 a ns at tt and ff, as in
+# the charge run), which a line through the steady crossings would carry on as a fall of 1 to 2 ps
+# against a lag of 4 ps, so the leads are taken against the held run
 STEADY_FROM = 11e-9
 STEP_AT = 16e-9
 STOP = 22.5e-9
@@ -22,6 +25,8 @@ MIN_RESPONSE_CROSSINGS = 12
 SETTLED_POLES = 4
 MAX_MISFIT = 0.2
 EQUAL_POLES = 1e-4
+# A held run's crossing matches the stepped run's within this share of a period before the step
+REFERENCE_MATCH = 0.01
 
 
 @dataclass(frozen=True)
@@ -76,20 +81,18 @@ def excess_response(t, tau1, tau2):
     return t - tau1 - tau2 + _divided_difference(_decay_area, tau1, tau2, t)
 
 
-def excess_phase(crossings, step_time, steady_from):
+def excess_phase(crossings, step_time, steady_from, reference=None):
     """Lead of each crossing after the step on the steady ring, in seconds.
 
-    A line through the crossings from steady_from to the step continues the
-    steady ring. A crossing that comes before that line's has gained phase,
-    and its lead times the ring frequency is the excess phase in cycles.
-    Returns the crossings' times from the step, their leads and the steady
-    ring's period.
+    Without a reference, a line through the crossings from steady_from to
+    the step continues the steady ring. With one, the crossings of the same
+    deck with vctrl held continue it, crossing for crossing, so that the
+    ring's own slow drift after its enable cancels. A crossing that comes
+    before the one it is matched with has gained phase, and its lead times
+    the ring frequency is the excess phase in cycles. Returns the crossings'
+    times from the step, their leads and the steady ring's period.
     """
-    crossings = np.asarray(crossings, dtype=float)
-    if crossings.ndim != 1 or not np.all(np.isfinite(crossings)):
-        raise MeasurementError("crossings must be a series of finite times")
-    if np.any(np.diff(crossings) <= 0):
-        raise MeasurementError("crossings do not rise")
+    crossings = _series(crossings)
     steady = crossings[(crossings >= steady_from) & (crossings < step_time)]
     after = crossings[crossings > step_time]
     if len(steady) < MIN_STEADY_CROSSINGS:
@@ -103,9 +106,37 @@ def excess_phase(crossings, step_time, steady_from):
     if np.any(np.abs(intervals / period - 1) > 0.25):
         raise MeasurementError("a crossing is missing or doubled, so the crossings are not one per ring period")
 
-    # Continue the steady ring past the step
-    count = np.arange(len(steady), len(steady) + len(after))
-    return after - step_time, start + count * period - after, period
+    if reference is None:
+        # Continue the steady ring past the step
+        count = np.arange(len(steady), len(steady) + len(after))
+        return after - step_time, start + count * period - after, period
+
+    # Match the held run crossing for crossing from the first steady one
+    reference = _series(reference)
+    held_first = int(np.argmin(np.abs(reference - steady[0])))
+    if abs(reference[held_first] - steady[0]) > REFERENCE_MATCH * period:
+        raise MeasurementError(f"the held run has no crossing within {REFERENCE_MATCH:.2f} of a period of the "
+                               f"stepped run's at {steady[0] * 1e9:.3f} ns")
+    matched = reference[held_first:]
+    # The stepped ring gains under a period by the end, so the held run may hold one crossing fewer
+    after = after[:max(len(matched) - len(steady), 0)]
+    if len(after) < MIN_RESPONSE_CROSSINGS:
+        raise MeasurementError(f"{len(after)} crossings after the step have a match in the held run, fewer than "
+                               f"{MIN_RESPONSE_CROSSINGS}")
+    before = matched[:len(steady)] - steady
+    if np.max(np.abs(before)) > REFERENCE_MATCH * period:
+        raise MeasurementError(f"before the step the held run moves up to {np.max(np.abs(before)) * 1e12:.2f} ps "
+                               f"from the stepped run, so they are not the same ring")
+    return after - step_time, matched[len(steady):len(steady) + len(after)] - after, period
+
+
+def _series(crossings):
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or not np.all(np.isfinite(crossings)):
+        raise MeasurementError("crossings must be a series of finite times")
+    if np.any(np.diff(crossings) <= 0):
+        raise MeasurementError("crossings do not rise")
+    return crossings
 
 
 def fit(times, leads, period):
@@ -173,11 +204,15 @@ def fit(times, leads, period):
     return Poles(tau1, tau2, float(scale * ring_hz), float(ring_hz), rms, float(misfit), len(times))
 
 
-def measure_crossings(rises, falls, step_time, steady_from=STEADY_FROM):
-    """Poles from the rising and falling crossings, each against its own steady ring."""
+def measure_crossings(rises, falls, step_time, steady_from=STEADY_FROM, held=None):
+    """Poles from the rising and falling crossings, each against its own steady ring.
+
+    held gives the rising and falling crossings of the same deck with vctrl
+    held, against which each lead is taken where it is given.
+    """
     times, leads, periods = [], [], []
-    for crossings in (rises, falls):
-        after, lead, period = excess_phase(crossings, step_time, steady_from)
+    for crossings, reference in zip((rises, falls), held or (None, None)):
+        after, lead, period = excess_phase(crossings, step_time, steady_from, reference)
         times.append(after)
         leads.append(lead)
         periods.append(period)
@@ -197,15 +232,22 @@ def step_deck(bench, band, before, after):
 
 
 def measure(bench, band, before, after, name="ring_step"):
-    """Run the step and return the poles and the ring's frequency before and after it."""
+    """Run the step and the same deck held, and return the poles and the ring's frequency at each voltage.
+
+    Both frequencies are read over the last WINDOW of their runs, so that
+    the ring's drift after its enable falls out of the step as it does out
+    of the leads.
+    """
     if not after > before:
         raise MeasurementError(f"the step from {before:.4f} to {after:.4f} V does not rise")
-    raw, _ = bench.simulate(name, step_deck(bench, band, before, after), ["v(out_p)", "v(out_n)"])
-    output = diff(raw, "v(out_p)", "v(out_n)")
-    rises = waveform.crossings(raw.time, output, 0.0, "rise")
-    falls = waveform.crossings(raw.time, output, 0.0, "fall")
-    frequencies = [window_frequency(rises, falls, STEP_AT - EDGE - WINDOW, STEP_AT - EDGE),
-                   window_frequency(rises, falls, STOP - WINDOW, STOP)]
+    runs = []
+    for run, to in ((name, after), (f"{name}_held", before)):
+        raw, _ = bench.simulate(run, step_deck(bench, band, before, to), ["v(out_p)", "v(out_n)"])
+        output = diff(raw, "v(out_p)", "v(out_n)")
+        runs.append((waveform.crossings(raw.time, output, 0.0, "rise"),
+                     waveform.crossings(raw.time, output, 0.0, "fall")))
+    (rises, falls), held = runs
+    frequencies = [window_frequency(*held, STOP - WINDOW, STOP), window_frequency(rises, falls, STOP - WINDOW, STOP)]
     if None in frequencies:
         raise MeasurementError(f"the ring does not run in band {band} around {before:.3f} V")
-    return measure_crossings(rises, falls, STEP_AT), frequencies
+    return measure_crossings(rises, falls, STEP_AT, held=held), frequencies

@@ -122,3 +122,39 @@ def test_a_response_without_two_poles_fails():
     alternating = leads + 2e-12 * (-1) ** np.arange(len(leads))
     with pytest.raises(MeasurementError, match="unexplained"):
         ring_poles.fit(times, alternating, period)
+
+
+def drifting_crossings(tau1, tau2, step_hz, half=False, drift=1.8e-3, settle=22e-9):
+    """Crossings of a ring that slows by drift with a time constant of settle after its enable, as the fixed
+    lines move to their running values, and follows a step through two poles."""
+    time = np.arange(0.0, ring_poles.STOP, 0.05e-12)
+    cycles = (RING_HZ * (time - drift * settle * (1 - np.exp(-time / settle)))
+              + step_hz * ring_poles.excess_response(time - STEP_AT, tau1, tau2))
+    targets = np.arange(np.ceil(cycles[0]), np.floor(cycles[-1])) + (0.5 if half else 0.0)
+    return np.interp(targets[targets < cycles[-1]], cycles, time)
+
+
+def test_held_run_takes_out_the_drift_after_the_enable():
+    print("fitting 0.16 and 0.88 ns on a ring that slows 1.8e-3 with 22 ns after its enable")
+    stepped = [drifting_crossings(0.16e-9, 0.88e-9, STEP_HZ, half) for half in (False, True)]
+    held = [drifting_crossings(0.16e-9, 0.88e-9, 0.0, half) for half in (False, True)]
+    poles = ring_poles.measure_crossings(*stepped, STEP_AT, held=held)
+    print(f"against the held run: {poles.tau1_s * 1e9:.3f} and {poles.tau2_s * 1e9:.3f} ns")
+    assert poles.tau1_s == pytest.approx(0.16e-9, rel=0.05)
+    assert poles.tau2_s == pytest.approx(0.88e-9, rel=0.03)
+    assert poles.frequency_step_hz == pytest.approx(STEP_HZ, rel=0.01)
+    # A line through the steady crossings carries the drift on and misreads the poles
+    try:
+        alone = ring_poles.measure_crossings(*stepped, STEP_AT)
+        print(f"against a line: {alone.tau1_s * 1e9:.3f} and {alone.tau2_s * 1e9:.3f} ns")
+        assert abs(alone.tau2_s / 0.88e-9 - 1) > 0.1
+    except MeasurementError as error:
+        print(f"against a line: {error}")
+
+
+def test_held_run_of_another_ring_fails():
+    print("refusing a held run whose crossings before the step are not the stepped run's")
+    stepped = [ring_crossings(0.16e-9, 0.88e-9, half=half) for half in (False, True)]
+    held = [ring_crossings(0.16e-9, 0.88e-9, step_hz=0.0, half=half) + 3e-12 for half in (False, True)]
+    with pytest.raises(MeasurementError, match="not the same ring|no crossing within"):
+        ring_poles.measure_crossings(*stepped, STEP_AT, held=held)
