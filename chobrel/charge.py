@@ -37,6 +37,19 @@ CURVE_LEVELS_PS = (-25, -25, -20, -20)
 # its own miss, as for a pulser delay that moves the null. The drift is the same in both passes, since
 # the deck and its start are the same.
 FIRST_EDGE = 9.5e-9
+
+# The drift is the stage enable's. When en rises, the starving devices' drains leave the rails and their
+# channel charge moves the fixed lines by about +0.2 mV (fix_n) and -0.23 mV (fix_p) at ff within 0.4 ns;
+# the lines then return over tens of nanoseconds to the values that the enabled ring's operating point
+# gives (355.129 and 335.947 mV at ff, against 355.133 and 335.943 mV after 58 ns of running). So the
+# decks hold each line at the operating point, by .ic, at its running value less the kick that the
+# enable gives it, and the ring starts as it does on the chip, from its enable edge, with its lines where
+# they would be after a long run. settled_lines measures both: an operating point with en high, and the
+# lines' mean over KICK_WINDOW after the enable of a short run from the usual operating point. Where
+# either run fails, the bench says so, the lines start from the disabled ring's operating point, and the
+# second pass takes up the drift.
+KICK_WINDOW = (0.6e-9, 1.6e-9)
+LINES = ("fix_n", "fix_p")
 LATER_EDGES = (11.5e-9, 13.5e-9, 17.5e-9, 21.5e-9)
 FIRST_EDGE_LATEST = LATER_EDGES[-1]
 PERIOD_WINDOW = 1.0e-9
@@ -361,8 +374,12 @@ def reference_source(edges, stop):
     return lines
 
 
-def deck(bench, band, vctrl, edges, stop, trim=TRIM):
-    """Bias, ring, pulser, sampler and pump with the top level's wire loads, vctrl and the pump's output held."""
+def deck(bench, band, vctrl, edges, stop, trim=TRIM, lines=None):
+    """Bias, ring, pulser, sampler and pump with the top level's wire loads, vctrl and the pump's output held.
+
+    lines, from settled_lines, sets the fixed lines at the operating point.
+    """
+    held = line_conditions(lines)
     ratio = RATIO - 12
     wires = top_wire_loads((bench.root / TOP_NETLIST).read_text())
     lines = ["vdd vdd 0 {vdd}",
@@ -386,6 +403,7 @@ def deck(bench, band, vctrl, edges, stop, trim=TRIM):
              *bench.codes("ratio", ratio, 3),
              *bench.level("en_pump", True),
              *bench.edge("en_ring", RING_ENABLE),
+             *held,
              f".tran 1p {stop:.6e} 0 {bench.step:.3e}"]
     return "\n".join(lines)
 
@@ -411,10 +429,42 @@ def top_wire_loads(text, nets=WIRED_NETS):
 
 # Runs
 
-def pre_run(bench, band, vctrl, edge):
+def line_conditions(lines, ring="xvco"):
+    """.ic lines that hold the fixed lines at the operating point, none where lines is None."""
+    if lines is None:
+        return []
+    return [".ic " + " ".join(f"v({ring}.{name})={lines[name]:.7f}" for name in LINES)]
+
+
+def settled_lines(bench, band, vctrl):
+    """The fixed lines' running values less the enable's kick, by name, or None where a run fails."""
+    ring = [line for line in bench.ring_deck(band, vctrl, RING_ENABLE + KICK_WINDOW[1]).splitlines()]
+    saved = [f"v(xvco.{name})" for name in LINES]
+    try:
+        enabled = [line for line in ring if not line.startswith((".tran", "ven_ring"))]
+        enabled[-1:-1] = ["ven_ring en_ring_source 0 {vdd}"]
+        raw, _ = bench.simulate("lines_running", "\n".join(enabled + [".op"]), saved)
+        running = {name: float(raw[f"v(xvco.{name})"][0]) for name in LINES}
+        raw, _ = bench.simulate("lines_kick", "\n".join(ring), saved)
+    except MeasurementError as error:
+        bench.say(f"the fixed lines' running values could not be measured ({error}), so they start from the "
+                  f"disabled ring's operating point")
+        return None
+    window = (raw.time >= RING_ENABLE + KICK_WINDOW[0]) & (raw.time <= RING_ENABLE + KICK_WINDOW[1])
+    if not np.any(window):
+        raise MeasurementError("the kick run holds no point after the enable")
+    kicks = {name: float(np.mean(raw[f"v(xvco.{name})"][window]) - raw[f"v(xvco.{name})"][0]) for name in LINES}
+    lines = {name: running[name] - kicks[name] for name in LINES}
+    bench.say("fixed lines held at " + ", ".join(
+        f"{name} {lines[name] * 1e3:.3f} mV (running {running[name] * 1e3:.3f} mV, kick {kicks[name] * 1e6:+.1f} uV)"
+        for name in LINES))
+    return lines
+
+
+def pre_run(bench, band, vctrl, edge, lines=None):
     """The deck with one reference edge, run to just past its sample."""
     stop = edge + PRE_RUN_AFTER
-    raw, _ = bench.simulate("charge_pre_run", deck(bench, band, vctrl, [edge], stop), SAVED)
+    raw, _ = bench.simulate("charge_pre_run", deck(bench, band, vctrl, [edge], stop, lines=lines), SAVED)
     return raw
 
 
@@ -430,7 +480,8 @@ def measure(bench, band, vctrl, levels_ps=LEVELS_PS, curve_levels_ps=()):
     small_signal = len(levels_ps)
 
     # Find the ring's phase and the sample's delay with one edge, after the ring has settled
-    raw = pre_run(bench, band, vctrl, FIRST_EDGE)
+    lines = settled_lines(bench, band, vctrl)
+    raw = pre_run(bench, band, vctrl, FIRST_EDGE, lines)
     crossings = waveform.crossings(raw.time, diff(raw, "v(out_p)", "v(out_n)"), 0.0, "rise")
     first_edge = pre_edge = FIRST_EDGE
     if not period_settled(crossings, first_edge):
@@ -438,7 +489,7 @@ def measure(bench, band, vctrl, levels_ps=LEVELS_PS, curve_levels_ps=()):
         bench.say(f"ring still settling at {first_edge * 1e9:.1f} ns, so the pre-run goes on to "
                   f"{FIRST_EDGE_LATEST * 1e9:.1f} ns")
         pre_edge = FIRST_EDGE_LATEST
-        raw = pre_run(bench, band, vctrl, pre_edge)
+        raw = pre_run(bench, band, vctrl, pre_edge, lines)
         crossings = waveform.crossings(raw.time, diff(raw, "v(out_p)", "v(out_n)"), 0.0, "rise")
         later = [edge for edge in LATER_EDGES if period_settled(crossings, edge)]
         if not later:
@@ -451,7 +502,7 @@ def measure(bench, band, vctrl, levels_ps=LEVELS_PS, curve_levels_ps=()):
     sample_delay = samples[0] - pre_edge
 
     # Run every level and one closing edge
-    raw, edges = level_run(bench, band, vctrl, crossings, sample_delay, levels, first_edge, "charge_run")
+    raw, edges = level_run(bench, band, vctrl, crossings, sample_delay, levels, first_edge, "charge_run", lines)
     errors, charges = run_cycles(raw, vdd, len(levels), edges[0])[:2]
     bench.say(f"first edge lands {(errors[0] - levels[0]) * 1e12:+.2f} ps from its level")
 
@@ -463,7 +514,7 @@ def measure(bench, band, vctrl, levels_ps=LEVELS_PS, curve_levels_ps=()):
                   f"so every level moves by {(again.null_s - EXPECTED_NULL) * 1e12:+.1f} ps and each edge "
                   f"by its own cycle's miss")
         raw, edges = level_run(bench, band, vctrl, crossings, sample_delay, again.targets, first_edge,
-                               "charge_rerun")
+                               "charge_rerun", lines)
         levels, passes = again.levels, 2
         errors, charges = run_cycles(raw, vdd, len(levels), edges[0])[:2]
         bench.say(f"second pass: first edge lands {(errors[0] - levels[0]) * 1e12:+.2f} ps from its level, "
@@ -475,13 +526,13 @@ def measure(bench, band, vctrl, levels_ps=LEVELS_PS, curve_levels_ps=()):
     return replace(curve, passes=passes, first_miss_s=float(errors[0] - levels[0]))
 
 
-def level_run(bench, band, vctrl, crossings, sample_delay, targets, first_edge, name):
+def level_run(bench, band, vctrl, crossings, sample_delay, targets, first_edge, name, lines=None):
     """The deck with an edge aimed at each target error and one closing edge, run to past its sample."""
     edges, ring_hz = place_edges(crossings, sample_delay, list(targets) + [targets[-1]], first_edge)
     bench.say(f"{name}: ring at {ring_hz / 1e9:.5f} GHz before the first edge, sample {sample_delay * 1e12:.1f} ps "
               f"after the reference")
     stop = edges[-1] + sample_delay + RUN_AFTER
-    raw, _ = bench.simulate(name, deck(bench, band, vctrl, edges, stop), SAVED)
+    raw, _ = bench.simulate(name, deck(bench, band, vctrl, edges, stop, lines=lines), SAVED)
     return raw, edges
 
 

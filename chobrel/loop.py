@@ -7,7 +7,7 @@ import numpy as np
 
 from chobrel import (MeasurementError, charge, counting, filter_fit, lock, model, power, ring_poles, spectrum,
                      two_run, waveform)
-from chobrel.deck import (EDGE, LOGIC_LOAD, REFERENCE_HZ, REFERENCE_PERIOD, RING_ENABLE, SOURCE_OHMS,
+from chobrel.deck import (EDGE, LOGIC_LOAD, MAX_STEP, REFERENCE_HZ, REFERENCE_PERIOD, RING_ENABLE, SOURCE_OHMS,
                           STROBE_LOAD, Bench, diff, split_cpu)
 
 RATIO = 14
@@ -57,6 +57,11 @@ class Unmeasured(Exception):
 
 class Loop(Bench):
     """The whole transistor loop, started in lock with a phase error."""
+
+    # The whole deck's fixed lines start where a long run leaves them, as in the charge run
+    # (chobrel.charge.settled_lines), since a ring started with the disabled ring's lines slows by 4e-4 to
+    # 1.8e-3 over some 50 ns, which the loop would correct as part of its step
+    lines = None
 
     name = "loop"
 
@@ -111,8 +116,11 @@ class Loop(Bench):
                  f"{100 * poles.misfit:.2f} % of the lag)")
         return kvco, vctrl, poles
 
-    def loop_deck(self, band, trim, vctrl, start, stop, fll_on, clear_until, top="chobrel_pll", extra=()):
-        """The whole loop: reference through its source impedance, static codes, preset filter."""
+    def loop_deck(self, band, trim, vctrl, start, stop, fll_on, clear_until, top="chobrel_pll", extra=(), step=None):
+        """The whole loop: reference through its source impedance, static codes, preset filter.
+
+        The largest time step is the bench's unless step is given.
+        """
         period = REFERENCE_PERIOD
         lines = [*extra,
                  "vdd vdd 0 {vdd}",
@@ -141,7 +149,8 @@ class Loop(Bench):
                  *self.level("preset_mid", False),
                  *self.level("preset_high", False),
                  f".ic v(xdut.vctrl)={vctrl:.6f}",
-                 f".tran 1p {stop:.6e} 0 {self.step:.3e}"]
+                 *(charge.line_conditions(self.lines, ring="xdut.xvco") if top == "chobrel_pll" else []),
+                 f".tran 1p {stop:.6e} 0 {step or self.step:.3e}"]
         return "\n".join(lines)
 
     def pre_run(self, band, trim, vctrl, name="pre_run", **top):
@@ -222,7 +231,10 @@ class Loop(Bench):
         top_path = self.folder / "settling_top.spice"
         top_path.write_text(f"* Settling top written by chobrel.two_run\n{top_text}")
         two_run.add_blocks(self, top_text)
-        settling = {"top": two_run.SETTLING_TOP, "extra": two_run.includes(top_path)}
+        # The settling deck holds no transistor divider, whose fastest edges need COLD_STEP below 0 C, so it
+        # runs at the largest step of the other corners; at ff and -40 C its pre-run converged with it, in
+        # 13489 iterations against 17391 at COLD_STEP (the settling pre-run of the tree of 4d3494f)
+        settling = {"top": two_run.SETTLING_TOP, "extra": two_run.includes(top_path), "step": MAX_STEP}
 
         # Settling run from the placed first edge
         placed = self.pre_run(band, trim, vctrl, name="settling_pre_run", **settling)
@@ -458,6 +470,7 @@ def main():
               f"final counts {result.final_counts})")
     trim, counts, curve = bench.gain_step(band, measured[band])
     kvco, guess, poles = bench.local_gain(band, curve)
+    bench.lines = charge.settled_lines(bench, band, guess)
     vctrl, found = bench.lock_voltage(band, trim, kvco, guess)
     print(f"cpu_seconds_per_ns = {found['cpu_per_ns']:.4g}", flush=True)
 

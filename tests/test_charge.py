@@ -478,3 +478,10 @@ def test_curve_figures_bad_split(small_signal):
     errors = np.array(LEVELS)
     with pytest.raises(MeasurementError):
         charge.curve_figures(errors, lagging_charges(errors, -10e-12), LEVELS, small_signal)
+
+
+def test_line_conditions_hold_both_fixed_lines():
+    print("holding the fixed lines at their settled values at the operating point")
+    assert charge.line_conditions(None) == []
+    assert charge.line_conditions({"fix_n": 0.3551288, "fix_p": 0.3359469}, ring="xdut.xvco") == [
+        ".ic v(xdut.xvco.fix_n)=0.3551288 v(xdut.xvco.fix_p)=0.3359469"]

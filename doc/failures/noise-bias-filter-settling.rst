@@ -52,8 +52,10 @@ edge to 25.5 ns, with its latest at 35.5 ns (``FIRST_EDGE``,
 ``FIRST_EDGE_LATEST``), lets the noise bench run through at tt, ss and ff,
 in 5.9, 5.7 and 11.3 CPU minutes, where it took about 3 at tt before. The
 figures of the random jitter note come from a copy of the tree with those
-three constants changed. The benches themselves are not changed, and the candidate is not in the
-cell (``doc/candidates/ring_control_bias_filter.patch``).
+three constants changed. The benches themselves are not changed, and the candidate never went into the
+cell. Its patch was kept in ``doc/candidates/`` until the split-starving ring_control, whose filter sits on a
+small mirror's gate with its own bypass during the sequencer's bias step, replaced it; the patch was then
+removed.
 
 Seen in ``signoff sim signoff/chobrel.toml noise`` at tt, ss and ff on
 attempts 3b and 4, in the same command at tt on attempt 3b with only the kicks

@@ -57,7 +57,7 @@ Attempt 3b misses the row at ss, where ring_control's mirror chain still sets mo
 Candidate design
 ----------------
 
-Attempt 4 is not in the cell. It is kept as ``doc/candidates/ring_control_bias_filter.patch``, with the longer start-up deck it needs, because the gain and loop benches cannot measure it yet and the noise and start-up benches would take about 20 CPU minutes more over the three corners (Benches that expect the ring settled within a few nanoseconds). Its bias_n reaches the fixed-share device N4 through 16 MOhm and 0.5 pF (a corner near 20 kHz), and a transmission gate bypasses the resistor for about 150 ns after en rises (145 ns at tt, 197 ns at ss and 103 ns at ff), timed by a one-shot from 440 kOhm and 0.5 pF. Every device of the mirror chain and both starve capacitors are 16 times the unfiltered cell's, so N4 carries 466 uA and the CTAT device N5 454 uA at tt. The cell draws 1.29 mW at tt against 0.08 mW before (operating point with vctrl at 0.35 V). The candidate start-up deck gives 56.3 ns at tt, 73.0 ns at ss and 36.8 ns at ff against 213 ns.
+Attempt 4 never went into the cell. It was kept as a patch in ``doc/candidates/``, with the longer start-up deck it needs, until the split-starving ring_control replaced it, because the gain and loop benches cannot measure it yet and the noise and start-up benches would take about 20 CPU minutes more over the three corners (Benches that expect the ring settled within a few nanoseconds). Its bias_n reaches the fixed-share device N4 through 16 MOhm and 0.5 pF (a corner near 20 kHz), and a transmission gate bypasses the resistor for about 150 ns after en rises (145 ns at tt, 197 ns at ss and 103 ns at ff), timed by a one-shot from 440 kOhm and 0.5 pF. Every device of the mirror chain and both starve capacitors are 16 times the unfiltered cell's, so N4 carries 466 uA and the CTAT device N5 454 uA at tt. The cell draws 1.29 mW at tt against 0.08 mW before (operating point with vctrl at 0.35 V). The candidate start-up deck gives 56.3 ns at tt, 73.0 ns at ss and 36.8 ns at ff against 213 ns.
 
 The noise bench copy gives, at the worst ratio (N = 12 at every corner):
 
