@@ -70,7 +70,9 @@ STEP_SPAN = 15e-12
 # moves them all by the difference from the null that the first pass found.
 EXPECTED_NULL = -10e-12
 PLACEMENT_TOLERANCE = 2e-12
-EDGE_TOLERANCE = 5e-12
+# A walk of 10 ps over 19 cycles moves an edge 0.5 ps a cycle, under the 2 ps that PLACEMENT_TOLERANCE
+# allows the first edge, and leaves the +/-55 ps levels outside the +/-40 ps that the gain bench needs
+EDGE_TOLERANCE = 10e-12
 
 # The loop's top level puts one wire load on each net between its blocks, which a deck of the bare blocks
 # leaves out. The charge deck copies those of its own nets, since the sample's and the ring's loads move the
@@ -437,28 +439,40 @@ def line_conditions(lines, ring="xvco"):
 
 
 def settled_lines(bench, band, vctrl):
-    """The fixed lines' running values less the enable's kick, by name, or None where a run fails."""
-    ring = [line for line in bench.ring_deck(band, vctrl, RING_ENABLE + KICK_WINDOW[1]).splitlines()]
+    """The fixed lines' running values less the enable's kick, by name, or None where no deck serves.
+
+    Each deck is tried in turn, the charge deck with no reference edge first and the loaded ring's deck
+    second, since an operating point with the ring enabled sits on its unstable balance and Newton's
+    method finds it in one and not the other at some corners (at ff the ring's deck found none).
+    """
+    stop = RING_ENABLE + KICK_WINDOW[1]
     saved = [f"v(xvco.{name})" for name in LINES]
-    try:
+    failures = []
+    for kind, kick_deck in (("charge deck", deck(bench, band, vctrl, [], stop)),
+                            ("ring deck", bench.ring_deck(band, vctrl, stop))):
+        ring = kick_deck.splitlines()
         enabled = [line for line in ring if not line.startswith((".tran", "ven_ring"))]
-        enabled[-1:-1] = ["ven_ring en_ring_source 0 {vdd}"]
-        raw, _ = bench.simulate("lines_running", "\n".join(enabled + [".op"]), saved)
-        running = {name: float(raw[f"v(xvco.{name})"][0]) for name in LINES}
-        raw, _ = bench.simulate("lines_kick", "\n".join(ring), saved)
-    except MeasurementError as error:
-        bench.say(f"the fixed lines' running values could not be measured ({error}), so they start from the "
-                  f"disabled ring's operating point")
-        return None
-    window = (raw.time >= RING_ENABLE + KICK_WINDOW[0]) & (raw.time <= RING_ENABLE + KICK_WINDOW[1])
-    if not np.any(window):
-        raise MeasurementError("the kick run holds no point after the enable")
-    kicks = {name: float(np.mean(raw[f"v(xvco.{name})"][window]) - raw[f"v(xvco.{name})"][0]) for name in LINES}
-    lines = {name: running[name] - kicks[name] for name in LINES}
-    bench.say("fixed lines held at " + ", ".join(
-        f"{name} {lines[name] * 1e3:.3f} mV (running {running[name] * 1e3:.3f} mV, kick {kicks[name] * 1e6:+.1f} uV)"
-        for name in LINES))
-    return lines
+        enabled.append("ven_ring en_ring_source 0 {vdd}")
+        try:
+            raw, _ = bench.simulate("lines_running", "\n".join(enabled + [".op"]), saved)
+            running = {name: float(raw[f"v(xvco.{name})"][0]) for name in LINES}
+            raw, _ = bench.simulate("lines_kick", kick_deck, saved)
+        except MeasurementError as error:
+            failures.append(f"{kind}: {error}")
+            continue
+        window = (raw.time >= RING_ENABLE + KICK_WINDOW[0]) & (raw.time <= RING_ENABLE + KICK_WINDOW[1])
+        if not np.any(window):
+            raise MeasurementError("the kick run holds no point after the enable")
+        kicks = {name: float(np.mean(raw[f"v(xvco.{name})"][window]) - raw[f"v(xvco.{name})"][0])
+                 for name in LINES}
+        lines = {name: running[name] - kicks[name] for name in LINES}
+        bench.say(f"fixed lines held at " + ", ".join(
+            f"{name} {lines[name] * 1e3:.3f} mV (running {running[name] * 1e3:.3f} mV, kick "
+            f"{kicks[name] * 1e6:+.1f} uV)" for name in LINES) + f", from the {kind}")
+        return lines
+    bench.say(f"the fixed lines' running values could not be measured ({'; '.join(failures)}), so they start "
+              f"from the disabled ring's operating point")
+    return None
 
 
 def pre_run(bench, band, vctrl, edge, lines=None):
@@ -468,19 +482,21 @@ def pre_run(bench, band, vctrl, edge, lines=None):
     return raw
 
 
-def measure(bench, band, vctrl, levels_ps=LEVELS_PS, curve_levels_ps=()):
+def measure(bench, band, vctrl, levels_ps=LEVELS_PS, curve_levels_ps=(), lines=None, measure_lines=True):
     """Pre-run to the first sample, then the run of levels, and Q(e), its slope, td, gate and Kpd.
 
     curve_levels_ps follow levels_ps and add points to Q(e) alone. A first
     pass that does not serve its null is run once more, placed around that
-    null.
+    null. The fixed lines are measured with settled_lines unless
+    measure_lines is False, when lines serves as they are.
     """
     vdd = bench.vdd
     levels = [level * 1e-12 for level in (*levels_ps, *curve_levels_ps)]
     small_signal = len(levels_ps)
 
     # Find the ring's phase and the sample's delay with one edge, after the ring has settled
-    lines = settled_lines(bench, band, vctrl)
+    if measure_lines:
+        lines = settled_lines(bench, band, vctrl)
     raw = pre_run(bench, band, vctrl, FIRST_EDGE, lines)
     crossings = waveform.crossings(raw.time, diff(raw, "v(out_p)", "v(out_n)"), 0.0, "rise")
     first_edge = pre_edge = FIRST_EDGE

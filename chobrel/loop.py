@@ -7,7 +7,7 @@ import numpy as np
 
 from chobrel import (MeasurementError, charge, counting, filter_fit, lock, model, power, ring_poles, spectrum,
                      two_run, waveform)
-from chobrel.deck import (EDGE, LOGIC_LOAD, MAX_STEP, REFERENCE_HZ, REFERENCE_PERIOD, RING_ENABLE, SOURCE_OHMS,
+from chobrel.deck import (EDGE, LOGIC_LOAD, REFERENCE_HZ, REFERENCE_PERIOD, RING_ENABLE, SOURCE_OHMS,
                           STROBE_LOAD, Bench, diff, split_cpu)
 
 RATIO = 14
@@ -105,7 +105,8 @@ class Loop(Bench):
         presets = [share * self.vdd for share in counting.PRESETS]
         guess = curve_voltage(presets, curve, RATIO * REFERENCE_HZ)
         low, high = guess - KVCO_SPAN, guess + KVCO_SPAN
-        poles, frequencies = ring_poles.measure(self, band, low, high, name="local_gain")
+        self.lines = charge.settled_lines(self, band, guess)
+        poles, frequencies = ring_poles.measure(self, band, low, high, name="local_gain", fixed_lines=self.lines)
         kvco = (frequencies[1] - frequencies[0]) / (high - low)
         if not kvco > 0:
             raise MeasurementError(f"band {band} does not tune up around {guess:.3f} V")
@@ -231,10 +232,7 @@ class Loop(Bench):
         top_path = self.folder / "settling_top.spice"
         top_path.write_text(f"* Settling top written by chobrel.two_run\n{top_text}")
         two_run.add_blocks(self, top_text)
-        # The settling deck holds no transistor divider, whose fastest edges need COLD_STEP below 0 C, so it
-        # runs at the largest step of the other corners; at ff and -40 C its pre-run converged with it, in
-        # 13489 iterations against 17391 at COLD_STEP (the settling pre-run of the tree of 4d3494f)
-        settling = {"top": two_run.SETTLING_TOP, "extra": two_run.includes(top_path), "step": MAX_STEP}
+        settling = {"top": two_run.SETTLING_TOP, "extra": two_run.includes(top_path)}
 
         # Settling run from the placed first edge
         placed = self.pre_run(band, trim, vctrl, name="settling_pre_run", **settling)
@@ -470,13 +468,13 @@ def main():
               f"final counts {result.final_counts})")
     trim, counts, curve = bench.gain_step(band, measured[band])
     kvco, guess, poles = bench.local_gain(band, curve)
-    bench.lines = charge.settled_lines(bench, band, guess)
     vctrl, found = bench.lock_voltage(band, trim, kvco, guess)
     print(f"cpu_seconds_per_ns = {found['cpu_per_ns']:.4g}", flush=True)
 
     # Measure the filter and the detector's charge for the model
     fit = filter_fit.measure(bench)
-    charges = charge.measure(bench, band, vctrl, curve_levels_ps=charge.CURVE_LEVELS_PS)
+    charges = charge.measure(bench, band, vctrl, curve_levels_ps=charge.CURVE_LEVELS_PS, lines=bench.lines,
+                             measure_lines=False)
     parameters = loop_parameters(charges, fit, kvco, trim, (poles.tau1_s, poles.tau2_s))
     bench.say(f"model: R {fit.r_ohm / 1e3:.3f} kOhm, C1 {fit.c1_farad * 1e12:.3f} pF, C2 {fit.c2_farad * 1e12:.3f} pF, "
               f"Q(e) null {charges.null_s * 1e12:.2f} ps, slope {charges.slope * 1e3:.4f} fC/ps at trim {charge.TRIM}, "

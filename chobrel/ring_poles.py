@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize
 
-from chobrel import MeasurementError, waveform
+from chobrel import MeasurementError, charge, waveform
 from chobrel.deck import EDGE, SOURCE_OHMS, diff, window_frequency
 
 # Step run: the ring is steady from STEADY_FROM, vctrl steps at STEP_AT through the source resistance,
@@ -221,9 +221,13 @@ def measure_crossings(rises, falls, step_time, steady_from=STEADY_FROM, held=Non
     return fit(times[order], leads[order], float(np.mean(periods)))
 
 
-def step_deck(bench, band, before, after):
-    """The loaded ring with vctrl stepping from before to after through the source resistance."""
+def step_deck(bench, band, before, after, fixed_lines=None):
+    """The loaded ring with vctrl stepping from before to after through the source resistance.
+
+    fixed_lines, from chobrel.charge.settled_lines, holds the fixed lines at the operating point.
+    """
     lines = [line for line in bench.ring_deck(band, before, STOP).splitlines() if not line.startswith("vctrl ")]
+    lines[-1:-1] = charge.line_conditions(fixed_lines)
     start = STEP_AT - EDGE / 2
     lines.insert(-1, f"vstep vctrl_source 0 pwl(0 {before:.6f} {start:.6e} {before:.6f} "
                      f"{start + EDGE:.6e} {after:.6f})")
@@ -231,23 +235,33 @@ def step_deck(bench, band, before, after):
     return "\n".join(lines)
 
 
-def measure(bench, band, before, after, name="ring_step"):
-    """Run the step and the same deck held, and return the poles and the ring's frequency at each voltage.
+def measure(bench, band, before, after, name="ring_step", fixed_lines=None):
+    """Run the step, and the same deck held, and return the poles and the ring's frequency at each voltage.
 
-    Both frequencies are read over the last WINDOW of their runs, so that
-    the ring's drift after its enable falls out of the step as it does out
-    of the leads.
+    Without fixed_lines, the fixed lines start from the disabled ring's operating point and drift after
+    the enable, so the leads are taken against the held run and both frequencies are read over the last
+    WINDOW of their runs. With fixed_lines they start where a long run leaves them, the ring holds its
+    period, and the step run alone serves: the leads are taken against the line through the steady
+    crossings, and the frequencies over the WINDOW before the step and before the run's end.
     """
     if not after > before:
         raise MeasurementError(f"the step from {before:.4f} to {after:.4f} V does not rise")
     runs = []
-    for run, to in ((name, after), (f"{name}_held", before)):
-        raw, _ = bench.simulate(run, step_deck(bench, band, before, to), ["v(out_p)", "v(out_n)"])
+    plan = [(name, after)] if fixed_lines is not None else [(name, after), (f"{name}_held", before)]
+    for run, to in plan:
+        raw, _ = bench.simulate(run, step_deck(bench, band, before, to, fixed_lines), ["v(out_p)", "v(out_n)"])
         output = diff(raw, "v(out_p)", "v(out_n)")
         runs.append((waveform.crossings(raw.time, output, 0.0, "rise"),
                      waveform.crossings(raw.time, output, 0.0, "fall")))
-    (rises, falls), held = runs
-    frequencies = [window_frequency(*held, STOP - WINDOW, STOP), window_frequency(rises, falls, STOP - WINDOW, STOP)]
+    rises, falls = runs[0]
+    if fixed_lines is not None:
+        held = None
+        frequencies = [window_frequency(rises, falls, STEP_AT - EDGE - WINDOW, STEP_AT - EDGE),
+                       window_frequency(rises, falls, STOP - WINDOW, STOP)]
+    else:
+        held = runs[1]
+        frequencies = [window_frequency(*held, STOP - WINDOW, STOP),
+                       window_frequency(rises, falls, STOP - WINDOW, STOP)]
     if None in frequencies:
         raise MeasurementError(f"the ring does not run in band {band} around {before:.3f} V")
     return measure_crossings(rises, falls, STEP_AT, held=held), frequencies

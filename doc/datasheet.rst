@@ -445,6 +445,6 @@ Other limits are not met at the crossings of the specification's ranges, outside
 - At the same crossing the model's cold start locks at N = 12 and 15 only after a restart, in 15.9 to 16.1 us, and never locks at N = 13, 14 and 16. With fast transistors at 125 °C and 0.665 V, N = 14 and 15 restart and lock in 16.05 us. The limit is 10 us.
 - With fast transistors at 125 °C and 0.665 V, trim code 1 is 4.18 % off a sixteenth of code 16 against 4 % (schematic).
 
-Lock detection cannot yet tell a dead sampler. With the sampler's gain at zero, lock is still asserted in 15 of 18 runs of the plant model (``python -m chobrel.logic sweep``). Band 31 at ss reaches 5.084 GHz on the schematic in the whole sign-off of 987397c, and 5.037 GHz with doubled wire loads in the osc bench's run of ``make -j 3 wire-loads`` on 9fea9cf, only 4.9 % above 4.8 GHz, while an extracted ring runs at 0.45 to 0.8 of its schematic, so the range would miss on a layout. In the same study the model and the transistor loop disagree by 30.4 % at tt with doubled wire loads.
+Lock detection cannot yet tell a dead sampler. With the sampler's gain at zero, lock is still asserted in 14 of 18 runs of the plant model (``python -m chobrel.logic sweep`` on the tree of 5f15bb3). Band 31 at ss reaches 5.084 GHz on the schematic in the whole sign-off of 987397c, and 5.037 GHz with doubled wire loads in the osc bench's run of ``make -j 3 wire-loads`` on 9fea9cf, only 4.9 % above 4.8 GHz, while an extracted ring runs at 0.45 to 0.8 of its schematic, so the range would miss on a layout. In the same study the model and the transistor loop disagree by 30.4 % at tt with doubled wire loads.
 
 The quadrature output for strobe centring is deferred by the specification and is not part of this IP yet.

@@ -128,6 +128,26 @@ Review of the built specification
      - major
      - The gain bench and the loop bench fit two poles to the ring's excess phase after a vctrl step (``chobrel.ring_poles``), and the model carries Kvco / ((1 + s τ1)(1 + s τ2)) in G(s) and in its step, with no scaling of Kvco. The settling run's behavioural ring carries the same poles.
      - Schematic, ``signoff sim signoff/chobrel.toml gain`` at each corner: poles of 0.158 and 0.878 ns at tt, 0.158 and 1.288 ns at ss, 0.131 and 0.658 ns at ff, which cost 1.6 to 2.4° of phase margin (model). ``signoff sim signoff/chobrel.toml loop --corner ss``: 25.6 %, still over 20 %, and ``--corner ff``: 14.9 % in the two-run form, whose behavioural ring carries the same poles. The rest is mostly a 2.2 ps offset of the lock point, not traced (Model and transistors apart at the slow corner). ``tests/test_ring_poles.py`` recovers known poles in both orders, far apart, nearly equal and single, and refuses short or garbled crossings, and ``tests/test_model.py`` shows the margin falling by atan(ω τ1) + atan(ω τ2) and a step with poles lagging one without. The run at tt with doubled wire loads has not been made.
+   * - R12
+     - Random jitter read 19.4 ps at tt, 16.7 ps at ss and 17.8 ps at ff against 4 ps. The ring's frequency was set by current that vctrl hardly moved: of 58 uA in the starving diode at tt, 1.7 uA came from vctrl, so noise on the starve nodes counted 26 to 41 times more than on vctrl.
+     - critical
+     - Each starving device of ring_stage is split into 455 fixed fins on ``fix_n`` and ``fix_p`` and 65 tuning fins on ``tune_n`` and ``tune_p``. ring_control drives the fixed lines from a 100 uA fixed chain whose RC filter (500 kOhm, 20 pF) sits on the gate of a small mirror, with a bypass closed while ``settle`` is high, and a last diode with 20 pF drives each line. A tuning chain that only vctrl moves drives the tuning lines (0.37 and -0.56 V/V at ss). ``chobrel_ctrl`` raises ``settle`` for the cold bias step.
+     - Noise bench (model estimate from the schematic), ``signoff sim signoff/chobrel.toml noise``: 3.31 ps at tt (N = 12) and 2.43 ps at ss (N = 13) on the tree of 5f15bb3, 3.70 ps at ff (N = 14) on the tree of 4d3494f, so the jitter row is met at every corner. The fixed-line drivers give 3.14, 2.25 and 3.53 ps of it, the fixed lines' filter 0.50, 0.29 and 0.69 ps, the tuning chain 0.32, 0.28 and 0.31 ps, the bias and fixed chain under 0.11 ps, against the plan's 0.5 ps for bias and ring_control and its 1.2 ps target, so ``fixed_line_noise`` stays in the pending list. The logic bench checks ``settle`` on every reference edge, and ``vco_start`` runs the real start, bypass included, at every corner The README gives the jitter by source at each corner.
+   * - R13
+     - At fixed codes and tt, ten seeds ran the ring from 2.98 to 5.92 GHz, because every starving current was mirrored from the bias's 2-fin devices; band 31 at ss had 5.9 % of margin.
+     - critical
+     - The fixed chain and the new ring core of the bias (``bias_ring``, K = 16 at 320 nm) carry DC only and take length and fins instead of current, and the band plan keeps 10 % of margin at both ends at every corner with no mismatch.
+     - Mismatch bench (schematic), ``signoff sim signoff/chobrel.toml mismatch``, ten fixed delvtrand seeds on every device: band 0 at the bottom reaches at most 2.75 GHz at tt and 3.24 GHz at ff and band 31 at the top at least 5.69 GHz at tt and 5.96 GHz at ff (tree of 4d3494f), and 2.43 and 5.38 GHz at ss (tree of dbb38b6, the same ring cells), so both locked range rows are met. The ring's sigma at fixed codes is 4.8 % at tt, 2.7 % at ss and 6.7 % at ff against the plan's 3 %. The osc bench gives 2.525 and 5.937 GHz at tt, 2.269 and 5.461 GHz at ss and 2.884 and 6.367 GHz at ff with no mismatch (tree of 89fc6e6).
+   * - R17
+     - Each fixed line drives about 3640 fins of gate, whose tunnelling current of 0.14 to 5.5 nA would drop millivolts across a filter resistor on the ring's gates and arrive 26 us after ``settle`` falls.
+     - critical
+     - The filter sits on the gate of a small mirror (N10, 116 fins at 320 nm), never on the ring's gates, and the lines are driven by diode-connected mirrors with 20 pF each.
+     - Osc bench (schematic), rows ``settle_line_shift_uv`` and ``settle_ring_shift_pct``, operating points with ``settle`` high and low: the lines move 17.5, 45.5 and 9.4 uV and the ring 0.012, 0.017 and 0.010 % at tt, ss and ff (tree of 89fc6e6), and 27.6 uV and 0.0124 % at the fast-hot crossing (the bench's own settle runs on the crossing's header, Drift run stops at the fast-hot crossing). The filter node draws about 43 pA at ff and 125 °C (Gate current of the filtered mirror across the filter resistor). Bias and ring_control draw 0.514 mW together at tt (operating point, tree of 89fc6e6). Holding the lines also showed that the stage enable kicks them by about +0.2 and -0.23 mV, which the benches now take up (Charge run walking off its levels after the ring's enable), and which stays open as ``enable_line_kick``.
+   * - R21
+     - Without an enable in ring_stage, the ring could be stopped only through its starving lines, which either left it running at 2.6 of its 3.0 mW or dumped about 7 pC from each line.
+     - major
+     - Each starving path of ring_stage has a series enable (N30, N32, N34 and N36, 520 fins at 20 nm), so the ring stops while its lines stay driven.
+     - The enables are in the cell and every ring deck starts the ring through them. The standby deck (2 us of standby, the lines within 50 uV on waking, the frequency within 0.1 % 100 ns later) belongs to the standby mode, which is not built; the enable's kick of about 0.2 mV on the lines (``enable_line_kick``) would miss its 50 uV as the cell stands.
    * - Minor
      - The ff spur of -53.9 dBc came from the ten-cycle transistor run of the two-run form with its start inside the FFT window. The whole ff deck gives -82.8 dBc.
      - minor

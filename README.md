@@ -121,7 +121,7 @@ The logic bench runs `chobrel_ctrl` in Icarus under cocotb, closed around the pl
 | unknown outputs after reset (`reset_unknown_outputs`) | 0 | 0 |
 | CPU of the bench | | 0.46 min |
 
-These figures come from `signoff sim signoff/chobrel.toml logic` after the two-window hand-over went in. The search-comparison fault, applied to a copy, gives 11 failures. With the sampler's gain at zero the plant still locks in 15 of 18 runs of `python -m chobrel.logic sweep`, so lock detection cannot yet tell a dead sampler (Lock asserted with a dead sampler). 
+These figures come from `signoff sim signoff/chobrel.toml logic` after the two-window hand-over went in. The search-comparison fault, applied to a copy, gives 11 failures. With the sampler's gain at zero the plant still locks in 14 of 18 runs of `python -m chobrel.logic sweep` (tree of 5f15bb3), so lock detection cannot yet tell a dead sampler (Lock asserted with a dead sampler). 
 ### Logic layout, `flow` bench
 
 The flow bench runs `chobrel_ctrl` through the stock OpenROAD flow of the ASAP7 platform (`flow/`, Logic flow in `doc/`), then times the routed block at the slow and at the fast Liberty, one corner at a time, with a 5 % derate. The flow's `make lvs` fails as installed, so it is left out and the routed logic has no LVS.
