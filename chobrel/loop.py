@@ -40,10 +40,7 @@ BAND_SETTLE = 1.5e-9
 CONTROL_SETTLE = 5e-9
 KVCO_SPAN = 0.01
 WINDOW_PHASE = 0.5
-# The control voltage search stops within LOCK_PPM of N times the reference. The model starts from the
-# same offset (its vctrl_offset), so the step's comparison does not depend on it, and at ff each pre-run
-# of the whole deck costs a CPU minute
-LOCK_PPM = 150
+LOCK_PPM = 50
 
 SAVED = ["v(xdut.out_p)", "v(xdut.out_n)", "v(xdut.sample)", "v(xdut.vctrl)", "v(ref_buf)", "v(div)",
          "v(clk_out)", "v(fired)", "v(ref)", "i(vdd)"]

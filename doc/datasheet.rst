@@ -5,9 +5,9 @@ Chobrel is an integer-N sub-sampling PLL that clocks the write and strobe timing
 
 In normal operation you program N over APB and write a start command. The control logic then enables the analog blocks, picks one of 32 oscillator bands by counting the ring against the reference, measures the oscillator gain and sets the pump trim, and hands the loop to the sampler. Once locked, the reference samples the ring's differential output directly, so no divider sits in the locked path and the detector's gain is the ring's slew at the sampling instant. The logic keeps watching the lock and searches again by itself when the lock is lost.
 
-The pump's 5-bit current trim is set at every start from a gain count between two presets, so the loop bandwidth stays near 8 MHz over corners, bands and ratios. The ring has four current-starved stages and a 5-bit capacitor band bank, and its control range (2/7 to 5/7 of vdd) and presets are fractions of vdd. A frequency-locked helper, made of a TSPC divider and a PFD with a narrow and a wide dead zone, pulls the ring in and then stays silent. Any helper pulse after capture sets a sticky flag, which the logic reads as loss of lock. The APB register block runs on its own clock, so you can read the status even when the reference has stopped, and a watchdog reports a missing reference.
+The pump's 5-bit current trim is set at every start from a gain count between two presets, so the loop bandwidth stays near 8 MHz over corners, bands and ratios. The ring has four current-starved stages and a 5-bit capacitor band bank. Each starving device is split into 455 fixed fins and 65 tuning fins, each part with a series enable. The fixed part carries most of the current from the fixed lines, which ring_control drives from a filtered chain on the bias, and only the tuning part follows the control voltage. The fixed chain's filter is bypassed while ``settle`` is high in the bias step of a cold start. The control range (2/7 to 5/7 of vdd) and the presets are fractions of vdd. A frequency-locked helper, made of a TSPC divider and a PFD with a narrow and a wide dead zone, pulls the ring in and then stays silent. Any helper pulse after capture sets a sticky flag, which the logic reads as loss of lock. The APB register block runs on its own clock, so you can read the status even when the reference has stopped, and a watchdog reports a missing reference.
 
-The control logic is placed and routed with the stock OpenROAD flow of the ASAP7 platform: 4387 standard cells in 536.6 um² (layout, flow bench, ``signoff sim signoff/chobrel.toml flow`` on eab65ec). The analog blocks have no layout yet. Chobrel is otherwise a pre-layout design on the kit's predictive models. Resistors and capacitors are ideal elements with a corner spread, every local net carries an estimated 0.15 fF wire load, and no figure in this datasheet comes from an extracted layout.
+The control logic is placed and routed with the stock OpenROAD flow of the ASAP7 platform. It takes 4321 standard cells in 527.78 um² and meets timing with 0.032 ns of setup slack and 0.030 ns of hold slack, with no routing violation (layout, flow bench, ``signoff sim signoff/chobrel.toml flow`` on c94398b). The analog blocks have no layout yet. Chobrel is otherwise a pre-layout design on the kit's predictive models. Resistors and capacitors are ideal elements with a corner spread, every local net carries an estimated 0.15 fF wire load, and no figure in this datasheet comes from an extracted layout.
 
 Block diagram
 -------------
@@ -15,7 +15,7 @@ Block diagram
 .. image:: plots/block_diagram.png
    :alt: Chobrel block diagram
 
-The analog top level ``chobrel_pll`` contains the blocks in the frame, each a transistor schematic. ``chobrel_ctrl`` is the SystemVerilog control logic. The constant-gm bias feeds ``bias_n`` and ``bias_p`` to every block, which the diagram leaves out. The diagram is drawn by ``tools/block_diagram.py`` (``make block-diagram``), which fails when the blocks of the top level's netlist and those drawn differ.
+The analog top level ``chobrel_pll`` contains the blocks in the frame, each a transistor schematic. ``chobrel_ctrl`` is the SystemVerilog control logic. The constant-gm bias feeds ``bias_n`` and ``bias_p`` to every block, and its ring core feeds ``bias_ring`` to ring_control, which the diagram leaves out. The diagram is drawn by ``tools/block_diagram.py`` (``make block-diagram``), which fails when the blocks of the top level's netlist and those drawn differ.
 
 Pins
 ----
@@ -410,41 +410,47 @@ Figures
 .. image:: plots/tuning_tt.png
    :alt: tuning curves of the 32 bands at tt
 
-The tuning curves give the frequency of every band against the control voltage at tt over the control range (2/7 to 5/7 of vdd), with the bands that the search chose for N = 12 to 16 in colour and the targets N x 300 MHz dotted. They come from the schematic, in the osc bench's run ``signoff sim signoff/chobrel.toml osc --corner tt,ss``, drawn by ``python -m chobrel.plot_tuning`` (``make osc-tt``) and committed with b1fbaf1. That run's band ends at tt match the whole sign-off of 5c56288 to four digits.
+The tuning curves give the frequency of every band against the control voltage at tt over the control range (2/7 to 5/7 of vdd), with the bands that the search chose for N = 12 to 16 in colour and the targets N x 300 MHz dotted. They come from the schematic, in the osc bench's run ``signoff sim signoff/chobrel.toml osc --corner tt,ss``, drawn by ``python -m chobrel.plot_tuning`` (``make osc-tt``) and committed with b1fbaf1. They show the first ring and have not been redrawn for the split-starving ring, whose band ends at tt are 2.525 and 5.937 GHz (osc bench on the tree of 89fc6e6).
 
 .. image:: plots/lock_tt.png
    :alt: lock transient at tt
 
-The lock transient shows the timing error at each reference edge and the control voltage after a 20 ps phase step at tt with N = 14. The points come from the schematic of the whole transistor loop and the line from the model with the charge curve Q(e) of the same run. The loop settles to its own lock point about 10 ps early of the ring's crossing, because the sampling switch opens before the middle of the sampling pulse. The run is ``signoff sim signoff/chobrel.toml loop --corner tt,ss`` on the tree of commit ba761ff with the loop bench's changes committed as 28bc98e, drawn by ``python -m chobrel.plot_lock`` (``make loop-tt``).
+The lock transient shows the timing error at each reference edge and the control voltage after a 20 ps phase step at tt with N = 14. The points come from the schematic of the whole transistor loop and the line from the model with the charge curve Q(e) of the same run. The loop settles to its own lock point about 10 ps early of the ring's crossing, because the sampling switch opens before the middle of the sampling pulse. The run is ``signoff sim signoff/chobrel.toml loop --corner tt,ss`` on the tree of commit ba761ff with the loop bench's changes committed as 28bc98e, drawn by ``python -m chobrel.plot_lock`` (``make loop-tt``). It shows the first ring and has not been redrawn for the split-starving ring.
 
 .. image:: plots/phase_noise_tt.png
    :alt: closed-loop phase noise by source at tt
 
-The phase noise plot gives the closed-loop phase noise at tt with N = 16, the worst ratio, split by source, with the integration band of 10 kHz to 150 MHz shaded. It is a model estimate from the noise bench's .noise and impulse sensitivity runs of the schematic, ``signoff sim signoff/chobrel.toml noise --corner tt``, drawn by ``python -m chobrel.plot_noise`` and committed with 49851ad. The bias source lies under the total and sets it.
+The phase noise plot gives the closed-loop phase noise at tt with N = 12, the worst ratio there, split by source, with the integration band of 10 kHz to 150 MHz shaded. It is a model estimate from the noise bench's .noise and impulse sensitivity runs of the schematic, ``signoff sim signoff/chobrel.toml noise --corner tt`` on the tree of 026a168, drawn by ``python -m chobrel.plot_noise``. That tree has the oscillator cells of the split-starving ring but ran before the benches held the fixed lines after the ring's enable. The fixed-line drivers lie just under the total and set it. ``plots/phase_noise_ff.png`` gives the same at ff from the tree of 3f6b503, with an earlier sizing of the fixed-line drivers N12 and N13.
 
 .. image:: plots/wire_loads.png
    :alt: band ends at tt with nominal and doubled wire loads
 
-The wire-load plot gives both ends of every band's tuning range at tt with every wire load at 0.15 fF and at 0.3 fF, and the change of each. It comes from the schematic, in the osc bench's runs of ``make -j 3 wire-loads`` on a clean clone of commit 9fea9cf, which the document Doubled wire loads describes. That tree had the pump's 60 nm trim switches, which were taken back afterwards.
+The wire-load plot gives both ends of every band's tuning range at tt with every wire load at 0.15 fF and at 0.3 fF, and the change of each. It comes from the schematic, in the osc bench's runs of ``make -j 3 wire-loads`` on a clean clone of commit 9fea9cf, which the document Doubled wire loads describes. That tree had the first ring and the pump's 60 nm trim switches, which were taken back afterwards.
 
 Limitations and open items
 --------------------------
 
-The whole sign-off of 987397c met every row except the ones below, and the figures here come from that run unless named otherwise. The generated table gives each with its corner.
+The generated results table comes from the whole sign-off of 987397c, on the first ring. The last whole sign-off, of 204c23c on the split-starving ring, failed, and its misses head the list below. The other figures here name their runs.
 
-- Random jitter is 19.23 ps at tt, 16.41 ps at ss and 17.76 ps at ff against 4 ps (model estimate). The noise of the bias and ring_control at the ring's starving gates sets it. A filtered bias with a start-up bypass brings the estimate to 2.74 to 3.19 ps in a copy of the noise bench, but it is not in the cell, because the gain and loop benches cannot yet measure a ring that settles over 50 ns.
-- The model and the transistor loop disagree by 27.27 % at ss on the response to a 20 ps phase step, against 20 %. In the loop the ring follows the control voltage with about 0.83 of its static gain and about 2 ns late, and the model has no dynamic oscillator gain yet.
+- The model's cold start at ss and N = 16 takes 15.12 us against 10 us, because one of 16 pull-in start offsets ends with the pfd firing in capture and the logic starts again (model, whole sign-off of 204c23c). The other ratios and corners lock within 8.20 to 8.73 us.
+- The loop bench at ff projects 30.9 CPU minutes in its two-run form, over its 30, and stops, so lock, spur, power and model agreement have no figure at ff on this tree. The whole sign-off of 204c23c, whose control voltage search stopped within 150 ppm, gave 9.9 % of model agreement and -73.2 dBc at ff, but its ten transistor cycles corrected with the wrong sign.
 - The held difference of the sampler droops by 6.00 mV over a reference period at ss against 1 mV, and by 10.52 mV with fast transistors at 125 °C and 0.665 V (schematic). The off sampling switches leak toward the ring when hot.
 - The planted floorplan fault of the logic's layout (core utilisation at 82 %) is not caught by the routing row, because the router clears its violations and only the setup slack fails (layout, flow bench on a patched copy).
-- The output buffer's duty cycle under mismatch, the specification's stretch row, is 2.64 points from 50 % at worst against 2 (schematic, buffer bench). Wider inputs met it but stopped two other benches at the bias's enable node, so they were taken back.
-- With threshold mismatch drawn for every device, the ring runs at 2.98 to 5.91 GHz at fixed codes at tt over ten seeds, against 4.38 GHz with none (schematic, buffer bench). Band search and trim are designed for the nominal bias, so a die far out in that spread may find no band for its ratio.
 
-Other limits are not met at the crossings of the specification's ranges, outside the sign-off's corners. These figures come from ``make crossings`` on a clean clone of 5c56288 (schematic) and from the gain bench at the crossing corners on the tree of 62a075b (model).
+The items below stay open, although every row of the specification that covers them is met.
 
-- With slow transistors and passives at -20 % and -10 %, band 0 tunes 5.41 % and band 31 5.20 % against 6 % (schematic). The osc bench there still meets range, overlap and lock voltage.
-- At the same crossing the model's cold start locks at N = 12 and 15 only after a restart, in 15.9 to 16.1 us, and never locks at N = 13, 14 and 16. With fast transistors at 125 °C and 0.665 V, N = 14 and 15 restart and lock in 16.05 us. The limit is 10 us.
-- With fast transistors at 125 °C and 0.665 V, trim code 1 is 4.18 % off a sixteenth of code 16 against 4 % (schematic).
+- Random jitter is 3.31 ps at tt, 2.43 ps at ss and 3.70 ps at ff against 4 ps (model estimate, noise bench on the tree of 5f15bb3 at tt and ss and of 4d3494f at ff). The fixed-line drivers of ring_control give 3.14, 2.25 and 3.53 ps of it, against 0.5 ps that the plan allows all of bias and ring_control, so the totals stay above the plan's 1.2 ps target.
+- At fixed codes the ring drifts +1337 ppm/°C at tt, +730 ppm/°C at ss and +1397 ppm/°C at ff against the plan's 300 ppm/°C (schematic, osc bench on the tree of 89fc6e6), because the current of the bias's ring core rises with temperature. After lock the control range therefore absorbs a smaller change of temperature than planned, and the bring-up library's temperature ramps are still sized from the first ring's drift.
+- When the ring's enable rises, it kicks ``fix_n`` by about +0.2 mV and ``fix_p`` by about -0.23 mV, and the lines take some 50 ns to return, so the ring runs up to 0.2 % off frequency for that time (schematic, charge deck at tt, ss and ff on the tree of ef5b820). The benches start the ring with the lines held where a long run leaves them. A wake from standby within 50 uV of the lines' values is not designed.
+- Under threshold mismatch drawn for every device, ten fixed seeds keep both range rows met. Band 0 at the bottom of the control range reaches at most 2.746 GHz at tt, 2.43 GHz at ss and 3.238 GHz at ff, and band 31 at the top at least 5.686, 5.38 and 5.957 GHz (schematic, mismatch bench on the tree of ef5b820 at tt and ff, and at ss on the tree of dbb38b6 with the earlier fixed-line drivers). In band 16 at vdd/2 the ring's sigma over the seeds is 4.82 % at tt, 2.7 % at ss and 6.74 % at ff against the plan's 3 %, set by the offsets of the fixed lines' diodes. Band overlap and trim under mismatch were not run.
 
-Lock detection cannot yet tell a dead sampler. With the sampler's gain at zero, lock is still asserted in 14 of 18 runs of the plant model (``python -m chobrel.logic sweep`` on the tree of 5f15bb3). Band 31 at ss reaches 5.084 GHz on the schematic in the whole sign-off of 987397c, and 5.037 GHz with doubled wire loads in the osc bench's run of ``make -j 3 wire-loads`` on 9fea9cf, only 4.9 % above 4.8 GHz, while an extracted ring runs at 0.45 to 0.8 of its schematic, so the range would miss on a layout. In the same study the model and the transistor loop disagree by 30.4 % at tt with doubled wire loads.
+The studies with doubled wire loads and at the crossings of the specification's ranges have not been rerun on the split-starving oscillator, so the figures below describe the first ring. They come from ``make crossings`` on a clean clone of 5c56288 (schematic), from the gain bench at the crossing corners on the tree of 62a075b (model) and from ``make -j 3 wire-loads`` on a clean clone of 9fea9cf.
+
+- With slow transistors and passives at -20 % and -10 %, band 0 tuned 5.41 % and band 31 5.20 % against 6 % (schematic). The osc bench there still met range, overlap and lock voltage.
+- At the same crossing the model's cold start locked at N = 12 and 15 only after a restart, in 15.9 to 16.1 us, and never locked at N = 13, 14 and 16. With fast transistors at 125 °C and 0.665 V, N = 14 and 15 restarted and locked in 16.05 us. The limit is 10 us.
+- With fast transistors at 125 °C and 0.665 V, trim code 1 was 4.18 % off a sixteenth of code 16 against 4 % (schematic).
+- With every wire load doubled, the model and the transistor loop disagreed by 30.4 % at tt on the response to a 20 ps phase step, against 20 % (schematic and model, loop bench).
+
+Lock detection cannot yet tell a dead sampler. With the sampler's gain at zero, lock is still asserted in 14 of 18 runs of the plant model (``python -m chobrel.logic sweep`` on the tree of 5f15bb3). Band 31 at ss reaches 5.461 GHz on the schematic (osc bench on the tree of 89fc6e6), while an extracted ring runs at 0.45 to 0.8 of its schematic, so the range would still miss on a layout.
 
 The quadrature output for strobe centring is deferred by the specification and is not part of this IP yet.

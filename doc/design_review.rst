@@ -132,12 +132,12 @@ Review of the built specification
      - Random jitter read 19.4 ps at tt, 16.7 ps at ss and 17.8 ps at ff against 4 ps. The ring's frequency was set by current that vctrl hardly moved: of 58 uA in the starving diode at tt, 1.7 uA came from vctrl, so noise on the starve nodes counted 26 to 41 times more than on vctrl.
      - critical
      - Each starving device of ring_stage is split into 455 fixed fins on ``fix_n`` and ``fix_p`` and 65 tuning fins on ``tune_n`` and ``tune_p``. ring_control drives the fixed lines from a 100 uA fixed chain whose RC filter (500 kOhm, 20 pF) sits on the gate of a small mirror, with a bypass closed while ``settle`` is high, and a last diode with 20 pF drives each line. A tuning chain that only vctrl moves drives the tuning lines (0.37 and -0.56 V/V at ss). ``chobrel_ctrl`` raises ``settle`` for the cold bias step.
-     - Noise bench (model estimate from the schematic), ``signoff sim signoff/chobrel.toml noise``: 3.31 ps at tt (N = 12) and 2.43 ps at ss (N = 13) on the tree of 5f15bb3, 3.70 ps at ff (N = 14) on the tree of 4d3494f, so the jitter row is met at every corner. The fixed-line drivers give 3.14, 2.25 and 3.53 ps of it, the fixed lines' filter 0.50, 0.29 and 0.69 ps, the tuning chain 0.32, 0.28 and 0.31 ps, the bias and fixed chain under 0.11 ps, against the plan's 0.5 ps for bias and ring_control and its 1.2 ps target, so ``fixed_line_noise`` stays in the pending list. The logic bench checks ``settle`` on every reference edge, and ``vco_start`` runs the real start, bypass included, at every corner The README gives the jitter by source at each corner.
+     - Noise bench (model estimate from the schematic), ``signoff sim signoff/chobrel.toml noise``: 3.31 ps at tt (N = 12) and 2.43 ps at ss (N = 13) on the tree of 5f15bb3, 3.70 ps at ff (N = 14) on the tree of 4d3494f, so the jitter row is met at every corner. The fixed-line drivers give 3.14, 2.25 and 3.53 ps of it, the fixed lines' filter 0.50, 0.29 and 0.69 ps, the tuning chain 0.32, 0.28 and 0.31 ps, the bias and fixed chain under 0.11 ps, against the plan's 0.5 ps for bias and ring_control and its 1.2 ps target, so ``fixed_line_noise`` stays in the pending list. The logic bench checks ``settle`` on every reference edge, and ``vco_start`` runs the real start, bypass included, at every corner. The README gives the jitter by source at each corner.
    * - R13
      - At fixed codes and tt, ten seeds ran the ring from 2.98 to 5.92 GHz, because every starving current was mirrored from the bias's 2-fin devices; band 31 at ss had 5.9 % of margin.
      - critical
      - The fixed chain and the new ring core of the bias (``bias_ring``, K = 16 at 320 nm) carry DC only and take length and fins instead of current, and the band plan keeps 10 % of margin at both ends at every corner with no mismatch.
-     - Mismatch bench (schematic), ``signoff sim signoff/chobrel.toml mismatch``, ten fixed delvtrand seeds on every device: band 0 at the bottom reaches at most 2.75 GHz at tt and 3.24 GHz at ff and band 31 at the top at least 5.69 GHz at tt and 5.96 GHz at ff (tree of 4d3494f), and 2.43 and 5.38 GHz at ss (tree of dbb38b6, the same ring cells), so both locked range rows are met. The ring's sigma at fixed codes is 4.8 % at tt, 2.7 % at ss and 6.7 % at ff against the plan's 3 %. The osc bench gives 2.525 and 5.937 GHz at tt, 2.269 and 5.461 GHz at ss and 2.884 and 6.367 GHz at ff with no mismatch (tree of 89fc6e6).
+     - Mismatch bench (schematic), ``signoff sim signoff/chobrel.toml mismatch``, ten fixed delvtrand seeds on every device: band 0 at the bottom reaches at most 2.75 GHz at tt and 3.24 GHz at ff and band 31 at the top at least 5.69 GHz at tt and 5.96 GHz at ff (tree of ef5b820), and 2.43 and 5.38 GHz at ss (tree of dbb38b6, the same ring cells), so both locked range rows are met. The ring's sigma at fixed codes is 4.8 % at tt, 2.7 % at ss and 6.7 % at ff against the plan's 3 %. The osc bench gives 2.525 and 5.937 GHz at tt, 2.269 and 5.461 GHz at ss and 2.884 and 6.367 GHz at ff with no mismatch (tree of 89fc6e6).
    * - R17
      - Each fixed line drives about 3640 fins of gate, whose tunnelling current of 0.14 to 5.5 nA would drop millivolts across a filter resistor on the ring's gates and arrive 26 us after ``settle`` falls.
      - critical

@@ -23,91 +23,95 @@ Chobrel is an integer-N sub-sampling PLL for the write and strobe clocks of a DR
             +----------+                                                       |
             | fll_pump |-------------------------------------------------------+
             +----------+
-   bias: bias_n, bias_p to every block
+   bias: bias_n, bias_p to every block, bias_ring to ring_control
 ```
 
 ## Results
 
-Each figure below names the bench that made it, run as `signoff sim signoff/chobrel.toml BENCH --corner CORNER`, and says whether it comes from the schematic netlists with wire loads or from the phase-domain model. Model figures take their parameters from the same bench's schematic runs at that corner. A cell reads "not run" where this tree has no run at that corner, and "stopped" where the bench ran and ended without the figure. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 % and +10 %) and ff (0.735 V, -40 °C, passives -20 % and -10 %). The whole sign-off, `.ci/run` on a clean clone of 987397c with an empty HOME, ended SIGNOFF OPEN: 83 of 87 rows passed, and the four that failed are on the pending list (`signoff/pending`), which are jitter, model agreement at ss, and hold droop at ss and at ff with 125 °C and 0.665 V. The search-comparison, filter-resistor and band-bit faults were caught, and the floorplan fault was not, which the pending list also holds. It took 56.3 minutes of wall time on 8 cores and 215.5 CPU minutes, over the 160 CPU minutes that a two-core machine allows in two hours (pending as `signoff_cpu`). The loop bench gave 111 locked cycles at every corner, a spur of -69.8, -79.8 and -53.9 dBc and a model agreement of 17.3, 27.3 and 15.1 % at tt, ss and ff. The logic's flow met its setup, hold and routing rows (0.060 ns, 0.028 ns and no violation), and the buffer bench's stretch row read 2.64 points at worst.
+Each figure below names the bench that made it, run as `signoff sim signoff/chobrel.toml BENCH --corner CORNER`, and says whether it comes from the schematic netlists with wire loads or from the phase-domain model. Model figures take their parameters from the same bench's schematic runs at that corner. A cell reads "not run" where this tree has no run at that corner, and "stopped" where the bench ran and ended without the figure. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 % and +10 %) and ff (0.735 V, -40 °C, passives -20 % and -10 %). The last whole sign-off, `.ci/run` on a clean clone of 204c23c with an empty HOME, ended SIGNOFF FAIL. Of 91 spec items 83 passed. The two hold-droop rows failed as the pending list holds. Three failures are not on it. The model's cold start at ss and N = 16 restarted after the pfd fired in capture and took 15.12 us against 10 us (Cold start at ss and N = 16 restarts on the split-starving ring). The loop bench at tt ended 17 cycles after settling, short of the 20 it needs, and at ff its ten transistor cycles corrected with the wrong sign, both because that tree let the control voltage search stop within 150 ppm; the search is back at 50 ppm, where the ff corner projects 30.9 CPU minutes against the bench's 30 and stops (Loop bench over its CPU guard at ff on the split-starving ring). Jitter (3.31, 2.43 and 3.70 ps), the mismatch range rows, the settle rows and model agreement at ss (14.0 %) and ff (9.9 %) were met in that run. The sign-off before it that passed, on 987397c, took 56.3 minutes of wall time on 8 cores and 215.5 CPU minutes (pending as `signoff_cpu`).
+
 
 ### Oscillator, schematic, `osc` bench
 
+The ring is the split-starving oscillator. Each starving device of `ring_stage` is split into 455 fixed fins on `fix_n` and `fix_p` and 65 tuning fins on `tune_n` and `tune_p`, with a series enable in each path. `ring_control` drives the fixed lines from a 100 uA fixed chain through line diodes with 20 pF each. The chain is filtered by 500 kOhm and 20 pF on the gate of a small mirror, and the filter is bypassed while `settle` is high during the cold bias step. A tuning chain that only vctrl moves drives the tuning lines. The fixed chain takes its current from `bias_ring`, the output of a ring core of long devices in the bias block.
+
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| band 0 at the bottom of the control range (`f_low_ghz`) | at most 3.6 GHz | 2.751 GHz | 2.164 GHz | 3.409 GHz |
-| band 31 at the top of the control range (`f_high_ghz`) | at least 4.8 GHz | 6.073 GHz | 5.084 GHz | 7.014 GHz |
-| least overlap of neighbouring bands, bands 29 and 30 (`overlap_min_pct`) | at least 30 % | 69.6 % | 46.5 % | 84.8 % |
-| lock voltage after the search over N = 12 to 16, share of the control range | 10 to 90 % | 47.2 to 63.5 % | 49.8 to 72.2 % | 32.3 to 55.2 % |
-| bands chosen for N = 12, 13, 14, 15, 16 | | 12, 16, 19, 22, 24 | 21, 24, 26, 28, 30 | 0, 4, 9, 13, 16 |
-| Kvco at the lock voltages | | 1.19 to 1.59 GHz/V | 0.88 to 1.13 GHz/V | 1.72 to 2.22 GHz/V |
-| drift at fixed codes over 20 °C (`drift_ppm_per_c`) | 300 ppm/°C budget | +231 ppm/°C | +106 ppm/°C | +55 ppm/°C |
-| CPU of the bench | 5 min budget | 4.28 min | 3.81 min | 6.40 min |
+| band 0 at the bottom of the control range (`f_low_ghz`) | at most 3.6 GHz | 2.525 GHz | 2.269 GHz | 2.884 GHz |
+| band 31 at the top of the control range (`f_high_ghz`) | at least 4.8 GHz | 5.937 GHz | 5.461 GHz | 6.367 GHz |
+| least overlap of neighbouring bands (`overlap_min_pct`) | at least 30 % | 69.7 % | 42.9 % | 82.2 % |
+| lock voltage after the search over N = 12 to 16, share of the control range | 10 to 90 % | 43.0 to 55.4 % | 41.7 to 63.8 % | 44.9 to 49.2 % |
+| Kvco at the lock voltages | | 1.54 to 1.99 GHz/V | 0.95 to 1.16 GHz/V | 2.01 to 2.61 GHz/V |
+| move of the fixed lines between `settle` high and low (`settle_line_shift_uv`) | at most 50 uV | 17.5 uV | 45.5 uV | 9.4 uV |
+| move of the ring's frequency between `settle` high and low (`settle_ring_shift_pct`) | at most 0.1 % | 0.012 % | 0.017 % | 0.010 % |
+| drift at fixed codes over 20 °C (`drift_ppm_per_c`) | 300 ppm/°C budget | +1337 ppm/°C | +730 ppm/°C | +1397 ppm/°C |
+| CPU of the bench | 5 min budget | 5.2 min | 4.8 min | 7.4 min |
 
-The tt and ss columns come from one run, `signoff sim signoff/chobrel.toml osc --corner tt,ss`, and the ff column from `--corner ff`. With the 4.76 ps step that the benches use at 0 °C and above, the ring reads 0.2 to 0.3 % slow at tt, so you should read the tt lock voltages as 2 to 3 points of the control range high (Ring frequency read low by the largest time step).
+Each column comes from `signoff sim signoff/chobrel.toml osc --corner CORNER` on the tree of 89fc6e6. The settle rows compare operating points of the loaded ring in band 16 at vdd/2. With fast transistors at 125 °C and 0.665 V the settle runs alone give 27.6 uV and 0.0124 %, and the drift run stops there (Drift run stops at the fast-hot crossing). The drift comes from the ring core's PTAT current, and a larger CTAT share in `ring_control` loses the band margin at ff, so the drift stands in the pending list as `ring_drift` (Drift at fixed codes from the ring core). At tt the bias and `ring_control` draw 0.514 mW together (operating point with vctrl at vdd/2, tree of 89fc6e6). The bench is over its 5 CPU minutes at tt and ff, most at ff, where the kit needs a 3 ps step below 0 °C.
 
-![Tuning curves at tt](doc/plots/tuning_tt.png)
+![Tuning curves of the first ring at tt](doc/plots/tuning_tt.png)
 
-The plot was drawn by `python -m chobrel.plot_tuning` from the tt run above (`make osc-tt` runs both).
+The plot shows the first ring. It was drawn by `python -m chobrel.plot_tuning` from the osc bench's run at tt on the tree of b1fbaf1 and has not been redrawn for the split-starving ring. `make osc-tt` runs the bench at tt and draws the plot again.
 
 ### Loop gain, `gain` bench
 
 | Figure | From | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| bandwidth after trim, N = 12 to 16, each gain count at its worst by one (`bw_mhz`) | model | 5.6 to 10.4 MHz | 7.82 to 8.35 MHz | 7.29 to 7.78 MHz | 8.30 to 9.11 MHz |
-| least phase margin after trim (`pm_deg`) | model | at least 50° | 56.90° | 56.02° | 56.21° |
-| cold start to lock, band search included, slowest start (`lock_time_us`) | model | at most 10 us | 8.31 to 8.63 us | 8.52 to 8.84 us | 8.31 to 8.63 us |
-| ring's poles from a 10 mV vctrl step at the lock voltage of N = 14 (`tau1_ns`, `tau2_ns`) | schematic | | 0.158 and 0.878 ns | 0.158 and 1.288 ns | 0.131 and 0.658 ns |
-| share of that step at 1, 2 and 4 ns, by the fit | schematic | | 61.0, 87.5, 98.7 % | 47.6, 75.9, 94.9 % | 72.7, 94.0, 99.7 % |
-| Kpd at the ring's crossing | schematic | | 1.133 V/rad | 1.068 V/rad | 1.170 V/rad |
-| null of Q(e) and its slope there | schematic | | -10.0 ps, 0.0538 fC/ps | -13.2 ps, 0.0380 fC/ps | -5.9 ps, 0.0735 fC/ps |
-| td, the gate's centre after the sample | schematic | | 0.674 ns | 0.681 ns | 0.664 ns |
-| pfd narrow and wide dead zones, up and down | schematic | | 62.8/64.8 ps, 508.5/507.9 ps | 88.2/89.6 ps, 695.7/677.2 ps | 43.9/46.3 ps, 356.4/358.2 ps |
-| CPU of the bench | | 4 min plan | 3.46 min | 3.58 min | 5.09 min |
+| bandwidth after trim, N = 12 to 16, each gain count at its worst by one (`bw_mhz`) | model | 5.6 to 10.4 MHz | 7.61 to 8.45 MHz | 6.85 to 8.10 MHz | 6.98 to 7.07 MHz |
+| least phase margin after trim (`pm_deg`) | model | at least 50° | 58.63° | 57.83° | 56.55° |
+| cold start to lock, band search included (`lock_time_us`) | model | at most 10 us | 8.31 to 8.52 us | 8.20 to 15.12 us (misses: N = 16 restarts) | 8.31 to 8.41 us |
+| Kvco at the lock voltages of N = 12 to 16 | schematic | | 1.54 to 1.99 GHz/V | 0.95 to 1.15 GHz/V | 1.97 to 2.61 GHz/V |
+| ring's poles from a 10 mV vctrl step at the lock voltage of N = 14 (`tau1_ns`, `tau2_ns`) | schematic | | 0.009 and 0.022 ns | 0.005 and 0.039 ns | 0.003 and 0.026 ns |
+| Kpd at the ring's crossing | schematic | | 1.064 V/rad | 1.055 V/rad | 1.045 V/rad |
+| null of Q(e) and its slope there | schematic | | -11.4 ps, 0.0538 fC/ps | -15.6 ps, 0.0413 fC/ps | -7.2 ps, 0.0606 fC/ps |
+| td, the gate's centre after the sample | schematic | | 0.675 ns | 0.684 ns | 0.671 ns |
+| CPU of the bench | | 4 min plan | 8.48 min | 8.30 min | 10.98 min |
 
-Each column comes from `signoff sim signoff/chobrel.toml gain --corner CORNER` on the tree of commit 155650a. The model carries the ring's two poles in G(s) and in its step. At N = 14 they cost 1.9° of phase margin at tt, 2.4° at ss and 1.6° at ff, and raise the closed-loop bandwidth by about 0.3 MHz through the lower damping (the same runs with the poles taken out of the model give 58.77° and 8.04 MHz at tt, 58.41° and 7.45 MHz at ss at trim 24, and 58.04° and 8.72 MHz at ff). The poles are fitted to the ring's excess phase after the step, as described in The locked loop run, with a residual of at most 0.012 ps in crossing time. At ff the bench runs with the 3 ps step that the kit needs below 0 °C and takes over its 4 minutes.
+The tt column comes from `signoff sim signoff/chobrel.toml gain --corner tt` on the tree of 4d3494f, the ss column from the whole sign-off of 204c23c, and the ff column from `--corner ff` on the tree of 7e88750. Before that sign-off the bench had not been run at ss on the split-starving ring. The model carries the ring's two poles in G(s) and in its step. They are fitted to the ring's excess phase after the step against a run with vctrl held, as described in The locked loop run. The split-starving ring's poles lie below 40 ps, against 0.16 and 0.9 to 1.3 ns for the first ring. On the tree of 4d3494f the charge run is placed where its edges walk off their levels and the ring step is taken against a run with vctrl held. On the tree of 7e88750 both start with the fixed lines held where a long run leaves them, as the loop bench below describes. The bench takes more than twice its planned 4 CPU minutes.
 
 ### Phase noise, model estimate, `noise` bench
 
-| Figure | Limit | tt | ss | ff | ff, tree of 3f6b503 |
-|---|---|---|---|---|---|
-| random jitter from 10 kHz to 150 MHz, worst ratio (`rj_ps`) | at most 4 ps | 3.34 ps (N = 12) | 2.50 ps (N = 13) | stopped | 3.91 ps (N = 12) |
-| share of the fixed-line drivers (`line_drivers_ps`) | | 3.17 ps | 2.31 ps | stopped | 3.74 ps |
-| share of the fixed lines' filter resistor (`line_filter_ps`) | | 0.51 ps | 0.30 ps | stopped | 0.73 ps |
-| share of the tuning chain (`tuning_chain_ps`) | | 0.32 ps | 0.28 ps | stopped | 0.31 ps |
-| share of the bias block and the fixed chain (`bias_ps`, `fixed_chain_ps`) | | 0.09 ps, 0.02 ps | 0.06 ps, 0.01 ps | stopped | 0.12 ps, 0.03 ps |
-| share of the ring itself (`ring_ps`) | | 0.73 ps | 0.77 ps | stopped | 0.65 ps |
-| share of the loop filter resistor (`resistor_ps`) | | 0.40 ps | 0.33 ps | stopped | 0.40 ps |
-| Kvco at N = 14, measured directly, and the lines' weighted gain from vctrl | | 1.875 GHz/V, 0.992 | 1.097 GHz/V, 0.993 | 2.479 GHz/V, 0.999 | 2.340 GHz/V, 1.000 |
-| CPU of the bench | 4 min budget | 3.84 min | 4.52 min | 4.25 min to the stop | 6.28 min |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| random jitter from 10 kHz to 150 MHz, worst ratio (`rj_ps`) | at most 4 ps | 3.31 ps (N = 12) | 2.43 ps (N = 13) | 3.70 ps (N = 14) |
+| share of the fixed-line drivers (`line_drivers_ps`) | | 3.14 ps | 2.25 ps | 3.53 ps |
+| share of the fixed lines' filter resistor (`line_filter_ps`) | | 0.50 ps | 0.29 ps | 0.69 ps |
+| share of the tuning chain (`tuning_chain_ps`) | | 0.32 ps | 0.28 ps | 0.31 ps |
+| share of the bias block and the fixed chain (`bias_ps`, `fixed_chain_ps`) | | 0.09 ps, 0.02 ps | 0.05 ps, 0.01 ps | 0.11 ps, 0.03 ps |
+| share of the ring itself (`ring_ps`) | | 0.72 ps | 0.76 ps | 0.67 ps |
+| share of the loop filter resistor (`resistor_ps`) | | 0.40 ps | 0.32 ps | 0.41 ps |
+| Kvco at N = 14, measured directly, and the lines' weighted gain from vctrl | | 1.875 GHz/V, 0.992 | 1.097 GHz/V, 0.993 | 2.479 GHz/V, 0.999 |
+| CPU of the bench | 4 min budget | 4.60 min | 5.74 min | 9.82 min |
 
-The tt, ss and ff columns come from `signoff sim signoff/chobrel.toml noise --corner CORNER` on the tree of commit 026a168, the oscillator's third cut, and the last column from the same command at ff on the tree of commit 3f6b503, the second cut. At ff on the third cut the bench stopped in the charge run's pre-run, because the ring's period still grew by 108 ppm a nanosecond 13.5 ns after the enable (Ring drifting after the stage enable). ngspice has no periodic noise analysis and its devices are silent in transient. The bench therefore estimates phase noise from the ring's impulse sensitivity (charge kicks in a schematic transient started from the operating point) and from `.noise` of the schematic at the cycle's bias points, with BSIM-CMG's default noise parameters because the kit's cards set none. The model then carries each source through the loop.
+The tt and ss columns come from `signoff sim signoff/chobrel.toml noise --corner tt` and `--corner ss` on the tree of 5f15bb3, and the ff column from `--corner ff` on the tree of 4d3494f. The tt and ss runs start the charge run with the fixed lines held where a long run leaves them, and the ff run places its edges where they walk off their levels instead. The jitter row is met at every corner. ngspice has no periodic noise analysis and its devices are silent in transient. The bench therefore estimates phase noise from the ring's impulse sensitivity (charge kicks in a schematic transient started from the operating point) and from `.noise` of the schematic at the cycle's bias points, with BSIM-CMG's default noise parameters because the kit's cards set none. The model then carries each source through the loop.
 
 The control path reaches the ring through four lines, `fix_n`, `fix_p`, `tune_n` and `tune_p`. Short ring runs measure each line's own frequency slope with the line held by a source at its level and 5 mV either side, and Kvco with vctrl stepped by 10 mV and the lines free. A noiseless source sums the four line voltages, each weighted by its slope over Kvco, and `.noise` of that sum with vctrl as input gives the control noise referred to vctrl. The lines' shared sources are therefore counted once, with their correlation, and each device's share comes from the same sweep. The weighted sum's gain from vctrl must be 1 within 5 %, which checks the slopes against Kvco. The fixed lines do not move with vctrl, so the tuning lines give all of it. The devices are grouped as the bias block, the fixed chain ahead of the filter, the filter resistor, the fixed-line drivers (the filtered mirror N10, the diodes N11 and N13 and the copy N12) and the tuning chain, and each group is a source of its own in the model.
 
-The fixed-line drivers set the jitter at every corner, led by N10 (1.48 ps at ss to 2.08 ps at tt on the third cut, 2.37 ps at ff on the second) and N11 (1.35 to 1.94 ps, and 2.26 ps), against 0.5 ps for all of bias and ring_control in the budget (Fixed-line diodes set the control-path noise). The bench takes 3.8 to 4.5 CPU minutes at tt and ss, depending on the machine's load (two runs of the same tt deck on the second cut took 3.78 and 4.25 minutes), and 6.28 at ff, where the charge run and its pre-run take 2.0 minutes, so it is over its budget at ss and ff. The stage enable leaves the ring up to 0.16 % fast for about 20 ns, which the kicked run allows for and the charge run's pre-run at ff does not (Ring drifting after the stage enable).
+The fixed-line drivers set the jitter at every corner, against 0.5 ps that the plan gives all of bias and `ring_control`, and the totals stay above the plan's 1.2 ps target (Fixed-line diodes set the control-path noise). Their pole lies near 10 MHz, and a lower one needs capacitors of nanofarads, which could not charge within the bias step. This stands in the pending list as `fixed_line_noise`. The bench is over its 4 CPU minutes at every corner.
 
-![Phase noise by source at ff on the second cut, the worst corner measured](doc/plots/phase_noise_ff.png)
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The plot was drawn by `python -m chobrel.plot_noise` from the ff run on the tree of 3f6b503, and `doc/plots/phase_noise_tt.png` from the tt run on the tree of 026a168. The fixed-line drivers and, below 300 kHz, the filter resistor lie under the total.
+The plot was drawn by `python -m chobrel.plot_noise` from `signoff sim signoff/chobrel.toml noise --corner tt` on the tree of 026a168, which has the oscillator cells of the runs above but ran before the benches held the fixed lines after the enable. `doc/plots/phase_noise_ff.png` comes from the ff run on the tree of 3f6b503, with an earlier sizing of the fixed-line drivers N12 and N13. Neither plot has been redrawn from the runs in the table. The fixed-line drivers lie just under the total.
 
 ### Locked loop, schematic, `loop` bench
 
-| Figure | Limit | tt | ss | ff | ff, outside CI |
-|---|---|---|---|---|---|
-| form of the run | | whole deck | whole deck | two-run form (the whole deck projects 33.4 min) | whole deck, `make loop-ff-whole` |
-| locked reference cycles at the end of the run (`locked_cycles`) | at least 20 | 111 | 111 | 111 (settling run); 10 of 10 transistor cycles with the right count and sign | 111 |
-| larger reference spur on clk_out (`spur_dbc`) | at most -32 dBc | -69.8 dBc | -79.8 dBc | -53.9 dBc (transistor run, its start in the window) | -82.8 dBc |
-| supply power of all analog blocks (`power_mw`) | at most 20 mW (tt) | 3.20 mW | 2.33 mW | 4.62 mW (transistor run) | 4.62 mW |
-| model against schematic on the 20 ps step (`step_error_pct`) | at most 20 % | 17.3 % | 27.4 % (misses) | 15.1 % (settling run) | 19.3 % |
-| the same with the ring's poles in the model | at most 20 % | not run | 25.6 % (misses) | 14.9 % (settling run, its ring with the same poles) | not run |
-| spur over settled periods only, with the poles | at most -32 dBc | not run | -79.8 dBc | -69.5 dBc (settling run; the transistor run holds no settled period) | not run |
-| CPU of the corner, counted from device evaluations / measured | at most 30 min | 22.1 / 20.5 min | 20.9 / 19.6 min | 26.1 / 20.6 min | 32.3 / 30.5 min |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| form of the run | | two-run form (the whole deck projects 31.1 CPU min) | whole deck | two-run form (the whole deck projects 38.6 CPU min), search within 150 ppm |
+| locked reference cycles at the end of the run (`locked_cycles`) | at least 20 | 111 (settling run); 10 of 10 transistor cycles with the right count and a correction of the right sign | 111 | 0: the ten transistor cycles corrected with the wrong sign |
+| larger reference spur on clk_out, over 16 settled periods (`spur_dbc`) | at most -32 dBc | -54.2 dBc (settling run, since the transistor run holds no settled period) | -86.2 dBc | -73.2 dBc (settling run) |
+| supply power of all analog blocks (`power_mw`) | at most 20 mW (tt) | 3.52 mW (transistor run) | 2.82 mW | 4.69 mW (transistor run) |
+| model against schematic on the 20 ps step (`step_error_pct`) | at most 20 % | 5.60 % (settling run) | 14.49 % | 9.91 % (settling run) |
+| ring's poles fitted by the run | | 0.017 and 0.017 ns | 0.006 and 0.038 ns | 0.000 and 0.024 ns |
+| CPU of the corner, counted from device evaluations / measured | at most 30 min | 24.6 / 19.3 min | 26.9 / 22.4 min | 28.3 / 26.2 min |
 
-The loop bench runs the whole transistor loop at N = 14, started in lock with a 20 ps phase error, as described in The locked loop run in `doc/`. The tt and ss columns come from `signoff sim signoff/chobrel.toml loop --corner tt,ss` and the ff column from `--corner ff`, on the tree of commit ba761ff together with the loop bench's own changes, committed next (Loop bench: shape the behavioural divider's edge). The last column comes from `make loop-ff-whole`, outside CI. Where the whole deck projects over 30 CPU minutes, the bench takes the specification's two-run form: a settling run on a behavioural oscillator and dividers fitted to their transistor runs at the corner, and ten reference cycles on transistors alone, started in lock. At ss the transistor loop starts more slowly and overshoots further than the model. The ring follows vctrl through two poles (0.17 and 1.28 ns at ss), which the model now carries, and `signoff sim signoff/chobrel.toml loop --corner ss` on the tree of commit 7314736 gives 25.6 % with them (111 locked cycles, -79.8 dBc over 16 settled periods, 2.33 mW, 16.1 CPU minutes measured and 21.0 counted). The rest is mostly a static offset of the lock point, 2.2 ps early of the model's, which was not traced (Model and transistors apart at the slow corner). The spur is now read only over reference periods after the run has settled, since the -53.9 dBc at ff came from a window that held the transistor run's start. `signoff sim signoff/chobrel.toml loop --corner ff` on the same tree gives 14.9 % and -69.5 dBc from the settling run, with 10 of 10 transistor cycles at 14 and a correction of the right sign, in 18.5 CPU minutes measured and 26.0 counted.
+The loop bench runs the whole transistor loop at N = 14, started in lock with a 20 ps phase error, as described in The locked loop run in `doc/`. The tt column comes from `signoff sim signoff/chobrel.toml loop --corner tt` and the ss column from `--corner ss`, both on the tree of 5f15bb3. The ff column comes from the whole sign-off of 204c23c, whose control voltage search stopped within 150 ppm to keep the corner under its 30 CPU minutes. The ring then ran 128 ppm slow in the ten transistor cycles, which walked their edge later than the loop corrected it, so lock is not shown at ff there. With the search back at 50 ppm the corner projects 30.9 minutes and stops (Loop bench over its CPU guard at ff on the split-starving ring). At tt the whole deck projects over 30 CPU minutes, so the bench takes the specification's two-run form: a settling run on a behavioural oscillator and dividers fitted to their transistor runs at the corner, and ten reference cycles on transistors alone, started in lock. The model agreement is met at both corners, at ss for the first time.
 
-![Lock transient at tt](doc/plots/lock_tt.png)
+When the stage enable rises, it kicks `fix_n` by about +0.2 mV and `fix_p` by about -0.23 mV, and the lines take some 50 ns to return. The ring's period drifted over that time, so the charge run's edges walked off their levels and the whole deck saw a slow frequency step inside its phase step, which it read as model disagreement (Charge run walking off its levels after the ring's enable). The charge and loop decks of these runs therefore hold the fixed lines by `.ic` where a long run leaves them, at their running value less the enable's kick, which `chobrel.charge.settled_lines` measures. The loop bench's ring step holds them too from the tree of 7e88750 on, after these runs. The kick itself stays open as `enable_line_kick`.
 
-The plot was drawn by `python -m chobrel.plot_lock` from the tt run above and shows the model's response over the transistor run. `make loop-tt` runs both.
+![Lock transient of the first ring at tt](doc/plots/lock_tt.png)
+
+The plot shows the first ring. It was drawn by `python -m chobrel.plot_lock` from the loop bench's run at tt on the tree of ba761ff and has not been redrawn for the split-starving ring. `make loop-tt` runs the bench at tt and draws the plot again.
 
 ### Control logic, `logic` bench
 
@@ -121,25 +125,26 @@ The logic bench runs `chobrel_ctrl` in Icarus under cocotb, closed around the pl
 | unknown outputs after reset (`reset_unknown_outputs`) | 0 | 0 |
 | CPU of the bench | | 0.46 min |
 
-These figures come from `signoff sim signoff/chobrel.toml logic` after the two-window hand-over went in. The search-comparison fault, applied to a copy, gives 11 failures. With the sampler's gain at zero the plant still locks in 14 of 18 runs of `python -m chobrel.logic sweep` (tree of 5f15bb3), so lock detection cannot yet tell a dead sampler (Lock asserted with a dead sampler). 
+These figures come from `signoff sim signoff/chobrel.toml logic` after the two-window hand-over went in. The search-comparison fault, applied to a copy, gives 11 failures. With the sampler's gain at zero the plant still locks in 14 of 18 runs of `python -m chobrel.logic sweep` (tree of 5f15bb3), so lock detection cannot yet tell a dead sampler (Lock asserted with a dead sampler).
+
 ### Logic layout, `flow` bench
 
 The flow bench runs `chobrel_ctrl` through the stock OpenROAD flow of the ASAP7 platform (`flow/`, Logic flow in `doc/`), then times the routed block at the slow and at the fast Liberty, one corner at a time, with a 5 % derate. The flow's `make lvs` fails as installed, so it is left out and the routed logic has no LVS.
 
 | Figure | Limit | Result |
 |---|---|---|
-| worst setup slack (`setup_slack_ns`), slow Liberty | at least 0 | 0.060 ns |
-| worst hold slack (`hold_slack_ns`), fast Liberty | at least 0 | 0.028 ns |
+| worst setup slack (`setup_slack_ns`), slow Liberty | at least 0 | 0.032 ns |
+| worst hold slack (`hold_slack_ns`), fast Liberty | at least 0 | 0.030 ns |
 | violations of the router's checker (`route_violations`) | 0 | 0 |
-| standard cells | | 4387 |
-| cell area | | 536.6 um2 |
-| CPU of the bench | | 15.6 min |
+| standard cells | | 4321 |
+| cell area | | 527.78 um2 |
+| CPU of the bench | | 11.18 min |
 
-These layout figures come from `signoff sim signoff/chobrel.toml flow` on the tree of commit eab65ec. The gated counter on the 0.45 ns `count_clk` had to count in 4-bit digits to meet setup at the slow corner (Gated counter too slow for count_clk). The bench takes three times the plan's 5 CPU minutes, because the detailed router needs about 3 CPU minutes a pass over the 566 flip-flops with asynchronous reset and their tie cells (Flow bench over its CPU budget).
+These layout figures come from `signoff sim signoff/chobrel.toml flow` on the tree of commit c94398b, which has the `settle` output. The gated counter on the 0.45 ns `count_clk` had to count in 4-bit digits to meet setup at the slow corner (Gated counter too slow for count_clk). The bench takes more than twice the plan's 5 CPU minutes, because the detailed router needs about 3 CPU minutes a pass over the flip-flops with asynchronous reset and their tie cells (Flow bench over its CPU budget).
 
 ### Bring-up library, `make bringup`
 
-The bring-up library in C (`bringup/`, Bring-up library in `doc/`) programs the ratio, runs the start sequence, reads the lock status and handles a failed band search, a loss of lock and a missing reference, over a pair of bus functions that you supply. `make bringup` builds it with g++, runs its C smoke test against a scripted register block, and runs its cocotb testcases, in which the library's register accesses drive the APB port of `chobrel_ctrl` in Icarus and the plant closes the loop at tt. All 11 testcases passed in 0.67 CPU minutes on the tree of commit eab65ec: a reference lost mid-run, temperature ramps that the control range absorbs and steeper ones that exhaust it, each from the lowest and the highest landing in both directions, a failed search with and without a retry, and bad arguments, which change no register. The ramps are sized from the osc bench's drift and the worst landings of the whole sign-off of 5c56288 (R5 in the review table).
+The bring-up library in C (`bringup/`, Bring-up library in `doc/`) programs the ratio, runs the start sequence, reads the lock status and handles a failed band search, a loss of lock and a missing reference, over a pair of bus functions that you supply. `make bringup` builds it with g++, runs its C smoke test against a scripted register block, and runs its cocotb testcases, in which the library's register accesses drive the APB port of `chobrel_ctrl` in Icarus and the plant closes the loop at tt. All 11 testcases passed in 0.67 CPU minutes on the tree of commit eab65ec: a reference lost mid-run, temperature ramps that the control range absorbs and steeper ones that exhaust it, each from the lowest and the highest landing in both directions, a failed search with and without a retry, and bad arguments, which change no register. The ramps are sized from the first ring's drift in the osc bench and the worst landings of the whole sign-off of 5c56288 (R5 in the review table), and have not been resized for the split-starving ring's drift.
 
 ### Output buffer under mismatch, schematic, `buffer` bench
 
@@ -147,18 +152,32 @@ The buffer bench runs `out_buffer` on the loaded ring, in the band nearest 4.2 G
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| worst seed's distance from 50 % (`duty_error_pct`) | 2 points | 2.64 (misses) | 2.59 (misses) | 2.60 (misses) |
-| duty cycle with no mismatch | | 50.44 % | 50.10 % | 50.55 % |
-| ring frequency over the seeds at fixed codes | | 2.98 to 5.92 GHz | 2.85 to 5.20 GHz | 3.35 to 6.42 GHz |
-| CPU of the bench | | 1.18 min | 1.21 min | 1.23 min |
+| worst seed's distance from 50 % (`duty_error_pct`) | 2 points | 1.26 points (seed 9) | 1.60 points (seed 4) | 1.29 points (seed 7) |
+| duty cycle with no mismatch | | 50.42 % | 50.08 % | 50.57 % |
+| band, and the ring with no mismatch | | band 21, 4.180 GHz | band 24, 4.183 GHz | band 17, 4.230 GHz |
+| ring frequency over the seeds in that band | | 3.96 to 4.51 GHz | 4.07 to 4.36 GHz | 3.91 to 4.70 GHz |
 
-These figures come from `signoff sim signoff/chobrel.toml buffer` at each corner on the tree of commit aa2ff4d with the first-cut buffer. Input inverters of 10 fins and a first cross-coupled pair of 5 met the row (0.93, 1.14 and 1.15 points), but with the ring's heavier load the gain bench at ff and the loop bench at tt stopped at the bias's enable node in the whole sign-off, so the first cut is back in the cell and the stretch row stays missed (Buffer duty cycle under mismatch). The same seeds move the ring by a factor of two at fixed codes, mostly through the bias's 2-fin mirror devices, so the band plan and the trim hold only at the nominal bias (Ring frequency under mismatch). That stands in the pending list.
+The tt column comes from `signoff sim signoff/chobrel.toml buffer --corner tt` and the ss and ff columns from `--corner ss,ff`, on the tree of ef5b820 with the first-cut buffer. With the split-starving ring the stretch row is met at every corner. The same buffer missed it on the first ring (Buffer duty cycle under mismatch).
+
+### Oscillator range under mismatch, schematic, `mismatch` bench
+
+The mismatch bench runs the loaded ring of the buffer bench under the same ten fixed seeds, with `delvtrand` drawn for every device, at both ends of the band plan and at fixed codes. The bias and `vco` keep all their nodes free, so that each seed sets its own currents.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| band 0 at the bottom of the control range, fastest seed (`range_low_mismatch`) | at most 3.6 GHz | 2.746 GHz | 2.43 GHz | 3.238 GHz |
+| band 31 at the top of the control range, slowest seed (`range_high_mismatch`) | at least 4.8 GHz | 5.686 GHz | 5.38 GHz | 5.957 GHz |
+| ring's sigma over the seeds in band 16 at vdd/2 (`sigma_pct`) | 3 % plan target | 4.82 % | 2.7 % | 6.74 % |
+
+The tt and ff columns come from `signoff sim signoff/chobrel.toml mismatch --corner tt` and `--corner ff` on the tree of ef5b820. The ss column comes from `--corner ss` on the tree of dbb38b6, which has the present `ring_stage` but the earlier fixed-line drivers N12 and N13 in `ring_control`. Both range rows are met at every corner, so each seed still covers 3.6 to 4.8 GHz between band 0 and band 31. In band 16 at vdd/2 the ring runs at 3.700 GHz with no mismatch and at 3.506 to 3.997 GHz over the seeds at tt, and at 4.148 GHz and 3.832 to 4.613 GHz at ff. The first ring spread from 2.98 to 5.92 GHz at tt (Ring frequency under mismatch). The sigma is above the plan's 3 % at tt and ff, because the seeds follow the offsets of the fixed lines' diodes (Ring spread under mismatch above its 3 % target). Band overlap and the trim under mismatch were not run.
 
 ### Capture sweep, schematic, `make capture-tt`
 
 The short transistor run of the pfd, helper pump, sampler, pump, filter and oscillator starts capture at the narrow zone less 20 ps on either side, with the lock point at three places over one ring period, at tt and N = 14. No qualified helper pulse followed capture in any run, and the divided edge came no further than 110.5 ps from its reference against a 508 ps wide zone. The run took 23.2 CPU minutes and stays outside CI. The capture sweep in `doc/` gives each run.
 
 ### Wire loads and crossings, schematic and model
+
+The figures in this section describe the first ring. Neither `make -j 3 wire-loads` nor `make crossings` has been rerun on the split-starving oscillator, which stands in the pending list as `not_run_on_merge`.
 
 No analog block has a layout yet, so the layout risk is judged with every wire load doubled. `make -j 3 wire-loads` runs the osc, gain and noise benches at every corner and the loop bench at tt with `cwire` at 0.15 fF and at 0.3 fF, and writes Doubled wire loads in `doc/`. On a clean clone of 9fea9cf it took 29.9 minutes of wall time and 115.1 CPU minutes. That tree had the pump's trim switches at 60 nm, which were taken back afterwards (Trim error at code 1, fast and hot), so the study has not been rerun on the present pump.
 
@@ -181,10 +200,10 @@ The corners are closed. `make crossings` runs every block bench once at the cros
 
 | Figure | Bench | tt | ss | ff |
 |---|---|---|---|---|
-| band 0 at the low end of the control range | `vco_bands` | 2.749 GHz | 2.161 GHz | 3.405 GHz |
-| band 31 at the high end of the control range | `vco_bands` | 6.082 GHz | 5.085 GHz | 7.013 GHz |
-| ring power | `vco_bands` | 3.08 mW | 2.15 mW | 4.65 mW |
-| ring start from disabled, to 1 % of the final period | `vco_start` | 6.7 ns | 9.2 ns | 5.1 ns |
+| band 0 at the low end of the control range | `vco_bands` | 2.523 GHz | 2.267 GHz | 2.880 GHz |
+| band 31 at the high end of the control range | `vco_bands` | 5.940 GHz | 5.465 GHz | 6.356 GHz |
+| tuning of band 0 and band 31 over the control range | `vco_bands` | 12.7 %, 11.6 % | 7.4 %, 6.7 % | 17.4 %, 16.3 % |
+| ring start from disabled, bias and filter bypass included, to 1 % of the final period | `vco_start` | 173.2 ns | 208.2 ns | 109.1 ns |
 | bias unit current and settling | `bias_start` | 10.2 uA, 5.4 ns | 9.3 uA, 7.2 ns | 10.9 uA, 3.5 ns |
 | sampling pulse width | `pulser` | 38 ps | 52 ps | 30 ps |
 | pump gate in ring periods | `pulser` | 3.95 to 3.97 | 3.93 to 3.96 | 3.96 to 3.97 |
@@ -197,7 +216,7 @@ The corners are closed. `make crossings` runs every block bench once at the cros
 | divider ratio at code 2, 5.76 GHz clock | `divider` | 14 | 14 | 14 |
 | out_buffer duty error on 50 fF, at 4.2 and 4.8 GHz | `out_buffer` | 0.47, 0.54 points | 0.11 points | 0.53 points |
 
-The loop filter's ladder end switches were changed later for the crossings. Its own runs give a preset step of -0.04 to +0.66 % at tt, ss and ff (`signoff sim signoff/chobrel.toml filter` at each corner). These figures were made by `signoff sim` runs of the block benches before the helper pump's idle path, the pump's mirror-loaded dump follower and the new `fll_kick` and `pump_zero_charge` rows went in. The whole sign-off on this tree reran every block bench and met every block row except the hold droop at ss (6.00 mV), with the pump's offset at most 21.7 nA, its zero-input charge at most 0.022 fC and the ring start at most 9.24 ns.
+The loop filter's ladder end switches were changed later for the crossings. Its own runs give a preset step of -0.04 to +0.66 % at tt, ss and ff (`signoff sim signoff/chobrel.toml filter` at each corner). The ring rows come from `signoff sim signoff/chobrel.toml vco_bands` at each corner on the tree of 89fc6e6 and from `signoff sim signoff/chobrel.toml vco_start` at each corner on the cells of 7395e8c, which are those of the split-starving ring. The other figures were made by `signoff sim` runs of the block benches before the helper pump's idle path, the pump's mirror-loaded dump follower and the new `fll_kick` and `pump_zero_charge` rows went in. The whole sign-off of 987397c reran every block bench and met every block row except the hold droop at ss (6.00 mV), with the pump's offset at most 21.7 nA and its zero-input charge at most 0.022 fC.
 
 ## Tools
 
