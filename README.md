@@ -28,7 +28,7 @@ Chobrel is an integer-N sub-sampling PLL for the write and strobe clocks of a DR
 
 ## Results
 
-Each figure below names the bench that made it, run as `signoff sim signoff/chobrel.toml BENCH --corner CORNER`, and says whether it comes from the schematic netlists with wire loads or from the phase-domain model. Model figures take their parameters from the same bench's schematic runs at that corner. A cell reads "not run" where this tree has no run at that corner, and "stopped" where the bench ran and ended without the figure. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 % and +10 %) and ff (0.735 V, -40 °C, passives -20 % and -10 %). The last whole sign-off, `.ci/run` on a clean clone of 204c23c with an empty HOME, ended SIGNOFF FAIL. Of 91 spec items 83 passed. The two hold-droop rows failed as the pending list holds. Three failures are not on it. The model's cold start at ss and N = 16 restarted after the pfd fired in capture and took 15.12 us against 10 us (Cold start at ss and N = 16 restarts on the split-starving ring). The loop bench at tt ended 17 cycles after settling, short of the 20 it needs, and at ff its ten transistor cycles corrected with the wrong sign, both because that tree let the control voltage search stop within 150 ppm; the search is back at 50 ppm, where the ff corner projects 30.9 CPU minutes against the bench's 30 and stops (Loop bench over its CPU guard at ff on the split-starving ring). Jitter (3.31, 2.43 and 3.70 ps), the mismatch range rows, the settle rows and model agreement at ss (14.0 %) and ff (9.9 %) were met in that run. The filter-resistor, search-comparison and band-bit faults were caught there, and the floorplan fault was not, as the pending list holds. The run took 57.1 minutes of wall time on 8 cores and 295.6 CPU minutes (`/usr/bin/time -v`), against the 160 CPU minutes that a two-core machine allows in two hours (pending as `signoff_cpu`); the split-starving ring's decks cost more a simulated nanosecond than the first ring's.
+Each figure below names the bench that made it, run as `signoff sim signoff/chobrel.toml BENCH --corner CORNER`, and says whether it comes from the schematic netlists with wire loads or from the phase-domain model. Model figures take their parameters from the same bench's schematic runs at that corner. A cell reads "not run" where this tree has no run at that corner, and "stopped" where the bench ran and ended without the figure. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 % and +10 %) and ff (0.735 V, -40 °C, passives -20 % and -10 %). The last whole sign-off, `.ci/run` on a clean clone of 204c23c with an empty HOME, ended SIGNOFF FAIL. Of 91 spec items 83 passed. The two hold-droop rows failed as the pending list holds. Three failures are not on it. The model's cold start at ss and N = 16 restarted after the pfd fired in capture and took 15.12 us against 10 us (Cold start at ss and N = 16 restarts on the split-starving ring). The loop bench at tt took the whole-deck form with the fixed lines held and settled only 17 cycles before the run's end, short of the 20 it needs (on 5f15bb3 it had taken the two-run form and met its rows), which is not traced. At ff its ten transistor cycles corrected with the wrong sign, because that tree let the control voltage search stop within 150 ppm; the search is back at 50 ppm, where the ff corner projects 30.9 CPU minutes against the bench's 30 and stops (Loop bench over its CPU guard at ff on the split-starving ring). Jitter (3.31, 2.43 and 3.70 ps), the mismatch range rows, the settle rows and model agreement at ss (14.0 %) and ff (9.9 %) were met in that run. The filter-resistor, search-comparison and band-bit faults were caught there, and the floorplan fault was not, as the pending list holds. The run took 57.1 minutes of wall time on 8 cores and 295.6 CPU minutes (`/usr/bin/time -v`), against the 160 CPU minutes that a two-core machine allows in two hours (pending as `signoff_cpu`); the split-starving ring's decks cost more a simulated nanosecond than the first ring's.
 
 
 ### Oscillator, schematic, `osc` bench
