@@ -26,20 +26,10 @@ CURVE_LEVELS_PS = (-25, -25, -20, -20)
 # The ring's period settles to 3e-5 by about 7.5 ns after its enable at tt and later at ss. The pre-run
 # checks the last two windows of PERIOD_WINDOW before the first edge and moves the edge to a later one
 # if they differ by more than PERIOD_SETTLED, since 1e-4 would walk the edges 0.3 ps a cycle.
-#
-# A slower drift follows. Once the ring runs, the gate current of its 3640 fixed fins a line changes with
-# their drains, and the fixed lines move by 0.12 to 0.19 mV to their running values through the line
-# diodes and their 20 pF, with 13 ns at ff and about 22 ns at tt (an ff, tt and ss run of the charge deck
-# to 60 ns, bench log of ef5b820). The ring slows by 4e-4 to 1.8e-3 over it, which a constant period
-# would turn into a walk of 12 to 62 ps over the run's 19 cycles. Waiting out five of those time constants
-# would double the run, so the edges are placed from the period before the first edge, and a first pass
-# whose edges walk off their levels by more than EDGE_TOLERANCE is placed again, each edge aimed off by
-# its own miss, as for a pulser delay that moves the null. The drift is the same in both passes, since
-# the deck and its start are the same.
 FIRST_EDGE = 9.5e-9
 
-# The drift is the stage enable's. When en rises, the starving devices' drains leave the rails and their
-# channel charge moves the fixed lines by about +0.2 mV (fix_n) and -0.23 mV (fix_p) at ff within 0.4 ns;
+# A slower drift follows, from the stage enable. When en rises, the starving devices' drains leave the
+# rails and their channel charge moves the fixed lines by about +0.2 mV (fix_n) and -0.23 mV (fix_p) at ff within 0.4 ns;
 # the lines then return over tens of nanoseconds to the values that the enabled ring's operating point
 # gives (355.129 and 335.947 mV at ff, against 355.133 and 335.943 mV after 58 ns of running). So the
 # decks hold each line at the operating point, by .ic, at its running value less the kick that the
@@ -47,7 +37,9 @@ FIRST_EDGE = 9.5e-9
 # they would be after a long run. settled_lines measures both: an operating point with en high, and the
 # lines' mean over KICK_WINDOW after the enable of a short run from the usual operating point. Where
 # either run fails, the bench says so, the lines start from the disabled ring's operating point, and the
-# second pass takes up the drift.
+# ring slows by 4e-4 to 1.8e-3 over some 50 ns, which walks a constant period's edges by 12 to 62 ps over
+# the run's 19 cycles. A first pass whose edges walk off their levels by more than EDGE_TOLERANCE is
+# then placed again, each edge aimed off by its own miss; the drift repeats, since the deck is the same.
 KICK_WINDOW = (0.6e-9, 1.6e-9)
 LINES = ("fix_n", "fix_p")
 LATER_EDGES = (11.5e-9, 13.5e-9, 17.5e-9, 21.5e-9)

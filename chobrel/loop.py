@@ -117,11 +117,8 @@ class Loop(Bench):
                  f"{100 * poles.misfit:.2f} % of the lag)")
         return kvco, vctrl, poles
 
-    def loop_deck(self, band, trim, vctrl, start, stop, fll_on, clear_until, top="chobrel_pll", extra=(), step=None):
-        """The whole loop: reference through its source impedance, static codes, preset filter.
-
-        The largest time step is the bench's unless step is given.
-        """
+    def loop_deck(self, band, trim, vctrl, start, stop, fll_on, clear_until, top="chobrel_pll", extra=()):
+        """The whole loop: reference through its source impedance, static codes, preset filter."""
         period = REFERENCE_PERIOD
         lines = [*extra,
                  "vdd vdd 0 {vdd}",
@@ -151,7 +148,7 @@ class Loop(Bench):
                  *self.level("preset_high", False),
                  f".ic v(xdut.vctrl)={vctrl:.6f}",
                  *(charge.line_conditions(self.lines, ring="xdut.xvco") if top == "chobrel_pll" else []),
-                 f".tran 1p {stop:.6e} 0 {step or self.step:.3e}"]
+                 f".tran 1p {stop:.6e} 0 {self.step:.3e}"]
         return "\n".join(lines)
 
     def pre_run(self, band, trim, vctrl, name="pre_run", **top):

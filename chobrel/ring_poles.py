@@ -9,11 +9,10 @@ from scipy import optimize
 from chobrel import MeasurementError, charge, waveform
 from chobrel.deck import EDGE, SOURCE_OHMS, diff, window_frequency
 
-# Step run: the ring is steady from STEADY_FROM, vctrl steps at STEP_AT through the source resistance,
-# and each frequency is read over the last WINDOW of the stepped run and of the same run held. The fixed
-# lines are still moving to their running values then (a slowing of about 5e-5 a ns at tt and ff, as in
-# the charge run), which a line through the steady crossings would carry on as a fall of 1 to 2 ps
-# against a lag of 4 ps, so the leads are taken against the held run
+# Step run: the ring is steady from STEADY_FROM and vctrl steps at STEP_AT through the source resistance.
+# Where the fixed lines start from the disabled ring's operating point they still move after the enable
+# (a slowing of about 5e-5 a ns at tt and ff), which a line through the steady crossings would carry on as
+# a fall of 1 to 2 ps against a lag of 4 ps, so the leads are then taken against a held run
 STEADY_FROM = 11e-9
 STEP_AT = 16e-9
 STOP = 22.5e-9
