@@ -23,9 +23,12 @@ LOCK_WINDOWS = 8
 CONFIRM_WINDOWS = 12
 TRIM_RANGE = (1, 31)
 
-# Pull-in hands over only after the helper has been quiet this many windows. One window admits
-# more drift than the compressed sampler pump takes out before the divided edge slips at ss.
-QUIET_WINDOWS = 2
+# Pull-in hands over only after the helper has been quiet this many windows. A divided edge that crosses
+# the narrow zone without a helper pulse drifts at most 2 Zn / (windows x 32) a cycle when capture begins.
+# One window admitted more drift than the compressed sampler pump takes out before the edge slips at ss on
+# the first ring, and two windows (2.8 ps a cycle at the ss zone of 89.6 ps) still let one start offset of
+# N = 16 slip out of the wide zone at ss on the split-starving ring; three admit 1.87 ps a cycle.
+QUIET_WINDOWS = 3
 
 # First cut: trim 16 at N = 14 for 1.372 GHz/V at 0.70 V (58.54 counts); the gain bench's bandwidth centring may move it
 T0 = 66.9

@@ -1,6 +1,7 @@
 """Loop gain bench."""
 
 import math
+import pickle
 import re
 import sys
 from dataclasses import dataclass
@@ -306,6 +307,13 @@ def main():
 
     # Walk the cold start of each ratio from the slowest pull-in start
     base = trimmed_loop(curve, fit, charge.RATIO, kvco, charge.TRIM, ring)
+
+    # Keep the cold start's inputs, so that a start can be walked again from them without the runs
+    # (Tuning(vdd, middle, presets) rebuilds the ring's frequencies)
+    with open(bench.folder / "cold_start_inputs.pickle", "wb") as stored:
+        pickle.dump({"middle": middle, "presets": presets, "vdd": vdd, "bands": bands, "loop": base, "fll_up_a": fll_up,
+                     "fll_down_a": fll_down, "narrow_zone_s": narrow, "wide_zone_s": wide,
+                     "measured_trim": charge.TRIM, "offsets": COLD_START_OFFSETS}, stored)
     lock_times = []
     never_locked = []
     for ratio in bands:

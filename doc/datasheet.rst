@@ -184,7 +184,7 @@ Every register is 32 bits wide at a word address, and bits not listed read zero.
      -
      - 24:23
      - ``quiet``
-     - quiet 32-cycle windows of the helper before capture (reset 2, keep it)
+     - quiet 32-cycle windows of the helper before capture (reset 3, keep it)
    * - 0x04
      - ``STATUS``
      - 0
@@ -335,7 +335,7 @@ To start the PLL and wait for lock, follow these steps:
 
 1. Release ``presetn`` with ``pclk`` running and the reference present.
 2. Write ``IRQ_ENABLE`` if you want ``irq`` instead of polling.
-3. Read ``CONTROL``, set ``ratio`` to N and ``start`` to one, and write it back. For N = 14 with the reset values of the other fields the word is 0x013A74E1.
+3. Read ``CONTROL``, set ``ratio`` to N and ``start`` to one, and write it back. For N = 14 with the reset values of the other fields the word is 0x01BA74E1.
 4. Poll ``STATUS`` until ``lock``, ``search_failed`` or ``start_failed`` is set. The cold start row of the electrical characteristics gives the time to lock.
 5. Read ``RESULT`` for the chosen band and trim if you want to log them.
 
@@ -452,6 +452,6 @@ The studies with doubled wire loads and at the crossings of the specification's 
 - With fast transistors at 125 °C and 0.665 V, trim code 1 was 4.18 % off a sixteenth of code 16 against 4 % (schematic).
 - With every wire load doubled, the model and the transistor loop disagreed by 30.4 % at tt on the response to a 20 ps phase step, against 20 % (schematic and model, loop bench).
 
-Lock detection cannot yet tell a dead sampler. With the sampler's gain at zero, lock is still asserted in 14 of 18 runs of the plant model (``python -m chobrel.logic sweep`` on the tree of 5f15bb3). Band 31 at ss reaches 5.461 GHz on the schematic (osc bench on the tree of 89fc6e6), while an extracted ring runs at 0.45 to 0.8 of its schematic, so the range would still miss on a layout.
+Lock detection cannot yet tell a dead sampler. With the sampler's gain at zero, lock is still asserted in 13 of 18 runs of the plant model (``python -m chobrel.logic sweep`` on the tree of QUIETTREE). Band 31 at ss reaches 5.461 GHz on the schematic (osc bench on the tree of 89fc6e6), while an extracted ring runs at 0.45 to 0.8 of its schematic, so the range would still miss on a layout.
 
 The quadrature output for strobe centring is deferred by the specification and is not part of this IP yet.

@@ -112,15 +112,15 @@ To start the PLL, write ``CONTROL`` with the ratio N in ``ratio`` and a one in `
      - ``lock`` is set, and the lock detector keeps watching.
      -
 
-In the logic bench, lock is asserted 2520 to 2688 reference cycles (8.40 to 8.96 us) after the start is written at 300 MHz (``signoff sim signoff/chobrel.toml logic`` on the tree of 8803940, plant model). The end-band check sets ``search_failed`` when the target N * 256 / 4 lies more than two counts below C_low or more than two counts above C_high, or when C_high is not above C_low. The search always takes the nearest band, so a target inside band 0 but below its middle still locks (case low_in_band0).
+In the lock sweep, lock is asserted 2556 to 2724 reference cycles (8.52 to 9.08 us) after the start is written at 300 MHz with ``quiet`` at its reset value of 3 (``python -m chobrel.logic sweep`` on the tree of QUIETTREE, plant model). The end-band check sets ``search_failed`` when the target N * 256 / 4 lies more than two counts below C_low or more than two counts above C_high, or when C_high is not above C_low. The search always takes the nearest band, so a target inside band 0 but below its middle still locks (case low_in_band0).
 
-Pull-in ends at the end of a 32-cycle window whose divided count is within 1 of 32, provided that ``fired`` has not been seen for the last ``quiet`` x 32 cycles (64 at reset). Each time ``fired`` is seen during pull-in the logic clears it again.
+Pull-in ends at the end of a 32-cycle window whose divided count is within 1 of 32, provided that ``fired`` has not been seen for the last ``quiet`` x 32 cycles (96 at reset). Each time ``fired`` is seen during pull-in the logic clears it again.
 
-Keep ``quiet`` at 2. With the narrow zone at ±Zn, a divided edge that crosses it from one side to the other without a helper pulse can still drift by 2 Zn / (``quiet`` x 32) a cycle when capture begins. With one window that is 5.6 ps a cycle at the ss value of 89.6 ps, more than the compressed sampler pump takes out before the divided edge slips past the wide zone, so ``fired`` ends the attempt and the retry takes the cold start past 10 us. Two windows admit 2.8 ps a cycle. The failure note "Cold start slips out of the wide zone at ss" gives the figures.
+Keep ``quiet`` at 3. With the narrow zone at ±Zn, a divided edge that crosses it from one side to the other without a helper pulse can still drift by 2 Zn / (``quiet`` x 32) a cycle when capture begins. With one window that is 5.6 ps a cycle at the ss value of 89.6 ps, more than the compressed sampler pump takes out before the divided edge slips past the wide zone, so ``fired`` ends the attempt and the retry takes the cold start past 10 us. Two windows admit 2.8 ps a cycle, which served the first ring, but on the split-starving ring one of 16 start offsets of N = 16 at ss still crossed the zone at about 2.7 ps a cycle and slipped past the wide zone in capture, so the model's cold start took 15.12 us. Three windows admit 1.87 ps a cycle, and the model then locks every start offset of every ratio at tt, ss and ff in at most 9.05 us. The failure notes "Cold start slips out of the wide zone at ss" and "Cold start at ss and N = 16 restarts on the split-starving ring" give the figures.
 
 Lock is decided on windows of 32 reference cycles. A window's count is the number of ``div_clk`` edges in it, read from the Gray counter. The first synchroniser stage samples on the falling edge of ``ref_clk``, because in lock the divided edge sits on the rising edge. During capture, a window is good when its count is within 1 of 32, the running drift (the sum of each window's count less 32) is within 1, and ``fired`` is clear. Any other window restarts the run and the drift. The capture qualifies after 8 good windows in a row that end with zero drift. It is then confirmed for 12 more windows with ``lock`` still low, so ``lock`` is set 20 windows (640 reference cycles) after capture begins, not after the 8 windows of the plan's capture step.
 
-The confirmation is kept because a dead sampler leaves the phase to the helper's small residual frequency error, which seldom carries the divided edge out of the wide zone within 8 windows. On the plant before it modelled the fixed-line filters, a hand-over after one quiet window let lock be asserted with a dead sampler in 11 of the 18 runs of the lock sweep below, and in 17 of them in a copy of the RTL without the confirmation. The two-window hand-over left the helper less drift, and lock was asserted in 15 of the 18. With the filters modelled, the ring runs slow over the first cycles of the bias step while the bypass charges them, which moves the divided edge's phase at the start of pull-in. Lock is then asserted in 13 of the 18 dead runs with one window and in 14 with two, so the count depends on where pull-in starts as much as on the hand-over rule. The confirmation costs 384 reference cycles (1.28 us). With a working sampler the sweep asserts lock 2520 to 2688 reference cycles (8.40 to 8.96 us) after the start is written, so the specification's 10 us holds with 1.04 us to spare. The slowest is tt with N = 12, whose pull-in lasts 450 of its 600 cycles. On the earlier plant the slowest was ss with N = 16 at 2760 cycles, whose pull-in lasted 514 cycles because the helper overshot the narrow zone once more before it stayed quiet for two windows. No working capture left the wide zone, so the capture slip does not decide the choice. Note that the plant's sampler pump is linear and does not compress, so the sweep cannot show the slip of the ss cold start. A capture that slips during the confirmation ends the attempt instead of asserting a ``lock`` that is lost soon after. The remaining dead-sampler cases are described in the failure note "Lock asserted with a dead sampler", and three of them stay in the logic bench as listed misses.
+The confirmation is kept because a dead sampler leaves the phase to the helper's small residual frequency error, which seldom carries the divided edge out of the wide zone within 8 windows. On the plant before it modelled the fixed-line filters, a hand-over after one quiet window let lock be asserted with a dead sampler in 11 of the 18 runs of the lock sweep below, and in 17 of them in a copy of the RTL without the confirmation. The two-window hand-over left the helper less drift, and lock was asserted in 15 of the 18. With the filters modelled, the ring runs slow over the first cycles of the bias step while the bypass charges them, which moves the divided edge's phase at the start of pull-in. Lock is then asserted in 13 of the 18 dead runs with one window, in 14 with two and in 13 with three, so the count depends on where pull-in starts as much as on the hand-over rule. The confirmation costs 384 reference cycles (1.28 us). With a working sampler and three windows the sweep asserts lock 2556 to 2724 reference cycles (8.52 to 9.08 us) after the start is written, so the specification's 10 us holds with 0.92 us to spare. With two windows it was 2520 to 2688 cycles, the slowest tt with N = 12, whose pull-in lasted 450 of its 600 cycles. On the earlier plant the slowest was ss with N = 16 at 2760 cycles, whose pull-in lasted 514 cycles because the helper overshot the narrow zone once more before it stayed quiet for two windows. No working capture left the wide zone, so the capture slip does not decide the choice. Note that the plant's sampler pump is linear and does not compress, so the sweep cannot show the slip of the ss cold start. A capture that slips during the confirmation ends the attempt instead of asserting a ``lock`` that is lost soon after. The remaining dead-sampler cases are described in the failure note "Lock asserted with a dead sampler", and three of them stay in the logic bench as listed misses.
 
 Once locked, ``fired``, a window that differs from 32 by 2 or more, or a running drift of 2 loses lock. The logic then sets ``loss_of_lock``, drops ``lock`` and starts again from ``bias``.
 
@@ -214,7 +214,7 @@ Every register is 32 bits wide at a word address. Bits not listed read zero.
      - failed attempts before ``start_failed``, where 0 counts as 1
    * - 24:23
      - ``quiet``
-     - 2
+     - 3
      - windows of 32 cycles for which the helper must stay quiet before pull-in hands over to capture, where 0 counts as 1
 
 ``STATUS``
@@ -305,7 +305,7 @@ The lock sweep runs the same logic around the plant at tt, ss and ff with N = 12
 
     python -m chobrel.logic sweep
 
-Add ``--quiet-windows 1`` (or 3) to write that value to ``quiet`` instead of its reset value. The table gives the sweep's figures on the plant model with the fixed-line filters, with ``quiet`` at 1 and at its reset value (``python -m chobrel.logic sweep --quiet-windows 1`` and ``python -m chobrel.logic sweep`` on the tree of 8803940).
+Add ``--quiet-windows 1`` (or 2) to write that value to ``quiet`` instead of its reset value. The table gives the sweep's figures on the plant model with the fixed-line filters, with ``quiet`` at 1 and 2 (``python -m chobrel.logic sweep --quiet-windows 1`` and ``python -m chobrel.logic sweep`` on the tree of 8803940, when 2 was the reset value) and at 3 (``python -m chobrel.logic sweep`` on the tree of QUIETTREE).
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +328,12 @@ Add ``--quiet-windows 1`` (or 3) to write that value to ``quiet`` instead of its
      - 66
      - 1.37
      - 182
+   * - 3
+     - 13 of 18
+     - 2556 to 2724
+     - 98
+     - 1.37
+     - 184
 
 The plant counts a period as quiet when the helper's pulse did not pass the narrow zone, and it leaves out the last 4 periods of pull-in, which the logic cannot see when it decides the hand-over. Every lock case checks that at least ``quiet`` x 32 such periods came before each hand-over.
 

@@ -40,7 +40,7 @@ package chobrel_pkg;
     localparam logic [4:0] RATIO_DEFAULT = 5'd14;
     localparam logic [9:0] T0_TENTHS_DEFAULT = 10'd669;
     localparam logic [2:0] RETRY_DEFAULT = 3'd3;
-    localparam logic [1:0] QUIET_WINDOWS_DEFAULT = 2'd2;
+    localparam logic [1:0] QUIET_WINDOWS_DEFAULT = 2'd3;
 
     // Command word from the register block: start, stop, ratio, T0 in tenths, retry, quiet windows
     localparam int COMMAND_WIDTH = 2 + 5 + 10 + 3 + 2;

@@ -449,7 +449,7 @@ def test_hand_over_follows_the_logic_by_default():
     default = model.cold_start(*arguments, start_offset_s=0.8e-9)
     logic = model.cold_start(*arguments, start_offset_s=0.8e-9, quiet_windows=counting.QUIET_WINDOWS)
     print(f"default hand-over after {default.steps['pull_in']} cycles of pull-in")
-    assert counting.QUIET_WINDOWS == 2
+    assert counting.QUIET_WINDOWS == 3
     assert default.steps == logic.steps and default.lock_time_s == logic.lock_time_s
 
 

@@ -503,11 +503,11 @@ async def sampler_slip(dut):
 @cocotb.test()
 async def quiet_windows_field(dut):
     """The quiet windows written with start set the hand-over."""
-    harness, bus = await lock_case(dut, "tt", 14, hold=64, quiet_windows=3)
+    harness, bus = await lock_case(dut, "tt", 14, hold=64, quiet_windows=2)
     control = await bus.read(CONTROL)
     say(f"  control 0x{control:08x}")
-    assert control >> 23 & 0x3 == 3, "the quiet windows field does not read back"
-    say("case quiet windows field at 3: pass")
+    assert control >> 23 & 0x3 == 2, "the quiet windows field does not read back"
+    say("case quiet windows field at 2: pass")
 
 
 @cocotb.test()

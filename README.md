@@ -123,9 +123,9 @@ The logic bench runs `chobrel_ctrl` in Icarus under cocotb, closed around the pl
 | failures outside the listed misses (`failures`) | 0 | 0 |
 | listed misses (dead sampler, lock still asserted) | | 3 |
 | unknown outputs after reset (`reset_unknown_outputs`) | 0 | 0 |
-| CPU of the bench | | 0.46 min |
+| CPU of the bench | | 0.47 min |
 
-These figures come from `signoff sim signoff/chobrel.toml logic` after the two-window hand-over went in. The search-comparison fault, applied to a copy, gives 11 failures. With the sampler's gain at zero the plant still locks in 14 of 18 runs of `python -m chobrel.logic sweep` (tree of 5f15bb3), so lock detection cannot yet tell a dead sampler (Lock asserted with a dead sampler).
+These figures come from `signoff sim signoff/chobrel.toml logic` on the tree of QUIETTREE, with the three-window hand-over. The search-comparison fault, applied to a copy, gives 11 failures. With the sampler's gain at zero the plant still locks in 13 of 18 runs of `python -m chobrel.logic sweep` (tree of QUIETTREE, three-window hand-over), so lock detection cannot yet tell a dead sampler (Lock asserted with a dead sampler).
 
 ### Logic layout, `flow` bench
 
