@@ -452,6 +452,6 @@ The studies with doubled wire loads and at the crossings of the specification's 
 - With fast transistors at 125 °C and 0.665 V, trim code 1 was 4.18 % off a sixteenth of code 16 against 4 % (schematic).
 - With every wire load doubled, the model and the transistor loop disagreed by 30.4 % at tt on the response to a 20 ps phase step, against 20 % (schematic and model, loop bench).
 
-Lock detection cannot yet tell a dead sampler. With the sampler's gain at zero, lock is still asserted in 13 of 18 runs of the plant model (``python -m chobrel.logic sweep`` on the tree of QUIETTREE). Band 31 at ss reaches 5.461 GHz on the schematic (osc bench on the tree of 89fc6e6), while an extracted ring runs at 0.45 to 0.8 of its schematic, so the range would still miss on a layout.
+Lock detection cannot yet tell a dead sampler. With the sampler's gain at zero, lock is still asserted in 13 of 18 runs of the plant model (``python -m chobrel.logic sweep`` on the tree of 6cd84a6). Band 31 at ss reaches 5.461 GHz on the schematic (osc bench on the tree of 89fc6e6), while an extracted ring runs at 0.45 to 0.8 of its schematic, so the range would still miss on a layout.
 
 The quadrature output for strobe centring is deferred by the specification and is not part of this IP yet.

@@ -174,8 +174,8 @@ Findings of later work
    * - F2
      - The pull-in hands over after one quiet 32-cycle window inside the 63 ps narrow zone, which admits up to about 4 ps a cycle of drift. The compressed pump gives at most about 0.8 fC a cycle, so at that drift the divided edge goes out to 862 ps at N = 16, past the wide zone. ``fired`` then ends the attempt, and the second attempt takes the cold start past 10 us.
      - major
-     - The pull-in now hands over after two quiet windows (the ``CONTROL.quiet`` field, reset value 2), which halves the admitted drift (Capture slips at the drift the hand-over admits, Cold start slips out of the wide zone at ss).
-     - ``test_capture_at_the_admitted_drift`` gives 256 ps at N = 12 and 216 ps at N = 16 at the admitted 1.97 ps a cycle, inside 300 ps. The gain bench's cold start at ss locks every start offset at every ratio in at most 8.84 us (model, ``signoff sim signoff/chobrel.toml gain --corner ss``), where one window had cost a retry and 14.48 us. The logic bench's ``quiet_windows_field`` case runs with the field at 3.
+     - The pull-in hands over after two quiet windows (the ``CONTROL.quiet`` field), which halves the admitted drift (Capture slips at the drift the hand-over admits, Cold start slips out of the wide zone at ss). On the split-starving ring two windows let one start offset of N = 16 at ss slip, and the reset value is now 3, a third of the first drift (Cold start at ss and N = 16 restarts on the split-starving ring).
+     - ``test_capture_at_the_admitted_drift`` gives 256 ps at N = 12 and 216 ps at N = 16 at the admitted 1.97 ps a cycle, inside 300 ps. The gain bench's cold start at ss locks every start offset at every ratio in at most 8.84 us (model, ``signoff sim signoff/chobrel.toml gain --corner ss``), where one window had cost a retry and 14.48 us. The logic bench's ``quiet_windows_field`` case runs with the field at 2. With three windows the gain bench's inputs at tt, ss and ff (tree of 9b3ca97), walked again in the model, lock every start offset of every ratio in at most 9.05 us (ss, N = 12), where two windows took 15.12 us at ss and N = 16.
    * - F3
      - The lock windows were read on the reference edge, where the sampler puts the divided edge in lock. The first window counted 33, later ones 32, and the drift stayed at +1, so lock was asserted only at N = 14 and one start offset. In silicon the counts would be 31 or 33 at random.
      - serious

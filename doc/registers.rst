@@ -112,7 +112,7 @@ To start the PLL, write ``CONTROL`` with the ratio N in ``ratio`` and a one in `
      - ``lock`` is set, and the lock detector keeps watching.
      -
 
-In the lock sweep, lock is asserted 2556 to 2724 reference cycles (8.52 to 9.08 us) after the start is written at 300 MHz with ``quiet`` at its reset value of 3 (``python -m chobrel.logic sweep`` on the tree of QUIETTREE, plant model). The end-band check sets ``search_failed`` when the target N * 256 / 4 lies more than two counts below C_low or more than two counts above C_high, or when C_high is not above C_low. The search always takes the nearest band, so a target inside band 0 but below its middle still locks (case low_in_band0).
+In the lock sweep, lock is asserted 2556 to 2724 reference cycles (8.52 to 9.08 us) after the start is written at 300 MHz with ``quiet`` at its reset value of 3 (``python -m chobrel.logic sweep`` on the tree of 6cd84a6, plant model). The end-band check sets ``search_failed`` when the target N * 256 / 4 lies more than two counts below C_low or more than two counts above C_high, or when C_high is not above C_low. The search always takes the nearest band, so a target inside band 0 but below its middle still locks (case low_in_band0).
 
 Pull-in ends at the end of a 32-cycle window whose divided count is within 1 of 32, provided that ``fired`` has not been seen for the last ``quiet`` x 32 cycles (96 at reset). Each time ``fired`` is seen during pull-in the logic clears it again.
 
@@ -305,7 +305,7 @@ The lock sweep runs the same logic around the plant at tt, ss and ff with N = 12
 
     python -m chobrel.logic sweep
 
-Add ``--quiet-windows 1`` (or 2) to write that value to ``quiet`` instead of its reset value. The table gives the sweep's figures on the plant model with the fixed-line filters, with ``quiet`` at 1 and 2 (``python -m chobrel.logic sweep --quiet-windows 1`` and ``python -m chobrel.logic sweep`` on the tree of 8803940, when 2 was the reset value) and at 3 (``python -m chobrel.logic sweep`` on the tree of QUIETTREE).
+Add ``--quiet-windows 1`` (or 2) to write that value to ``quiet`` instead of its reset value. The table gives the sweep's figures on the plant model with the fixed-line filters, with ``quiet`` at 1 and 2 (``python -m chobrel.logic sweep --quiet-windows 1`` and ``python -m chobrel.logic sweep`` on the tree of 8803940, when 2 was the reset value) and at 3 (``python -m chobrel.logic sweep`` on the tree of 6cd84a6).
 
 .. list-table::
    :header-rows: 1

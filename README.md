@@ -125,7 +125,7 @@ The logic bench runs `chobrel_ctrl` in Icarus under cocotb, closed around the pl
 | unknown outputs after reset (`reset_unknown_outputs`) | 0 | 0 |
 | CPU of the bench | | 0.47 min |
 
-These figures come from `signoff sim signoff/chobrel.toml logic` on the tree of QUIETTREE, with the three-window hand-over. The search-comparison fault, applied to a copy, gives 11 failures. With the sampler's gain at zero the plant still locks in 13 of 18 runs of `python -m chobrel.logic sweep` (tree of QUIETTREE, three-window hand-over), so lock detection cannot yet tell a dead sampler (Lock asserted with a dead sampler).
+These figures come from `signoff sim signoff/chobrel.toml logic` on the tree of 6cd84a6, with the three-window hand-over. The search-comparison fault, applied to a copy, gives 11 failures. With the sampler's gain at zero the plant still locks in 13 of 18 runs of `python -m chobrel.logic sweep` (tree of 6cd84a6, three-window hand-over), so lock detection cannot yet tell a dead sampler (Lock asserted with a dead sampler).
 
 ### Logic layout, `flow` bench
 
