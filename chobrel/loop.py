@@ -27,11 +27,32 @@ SPUR_PERIODS_LEAST = 4
 SETTLED_CYCLES = 20
 SETTLED_FRACTION = 0.02
 
+# The loop's zero lies some six times below its bandwidth, so a 20 ps step overshoots by about a fifth and
+# returns with the filter's R C1 (about 35 cycles); at tt the model settles to 2 % 87 cycles after the first
+# edge and the whole transistor deck 94 (tree of 9b3ca97), so 112 cycles left it 17 after settling. The
+# main run is therefore sized from the model's own settling at the bench's measured loop: at least
+# MAIN_CYCLES, and long enough that the model ends SETTLED_CYCLES + a margin after settling. The whole
+# deck's margin stands for its ring's slower tail, which still drifts by tens of ppm after the enable: an
+# exponential fitted to that tt run's tail (35 cycles) leaves it 19, 20 and 23 cycles after settling at 120,
+# 128 and 136 cycles, where the model, settling earlier and judged the same way, holds 36 at 127. The
+# settling run's behavioural ring follows the model's: at 127 cycles it settled at cycle 92 at tt and ss
+# where the model settles at 91 (tree of 6cd84a6 with TAIL_MARGIN for both), so its margin is smaller.
+# A run ends on these counts, so a loop that settles early runs fewer cycles than MAIN_CYCLES, down to
+# SHORTEST_CYCLES, with the same settled cycles for the spur and the agreement; LONGEST_CYCLES bounds both.
+TAIL_MARGIN = 24
+SETTLING_TAIL_MARGIN = 4
+SHORTEST_CYCLES = 80
+LONGEST_CYCLES = 160
+
 # The whole deck may take 30 CPU minutes a corner on one core. The bench projects it from counts of
 # device evaluations, since CPU time on a shared machine varies by a factor of two for the same run.
 CORNER_MINUTES = 30
 DEVICE_ITERATION_SECONDS = 5.655e-6
 MAIN_RATE = 1.1
+# The two-run form's runs take the iterations per nanosecond of their own pre-runs within a few per cent:
+# 1.024, 1.022 and 1.026 times for the settling run at tt, ss and ff, and 1.002 and 1.005 for the transistor
+# run at tt and ss (tree of 6cd84a6), so their projection carries 1.05 in place of MAIN_RATE
+TWO_RUN_RATE = 1.05
 
 # Ring runs: the first two levels of the search, band steps, and control voltage steps
 FIRST_BANDS = (16, 8, 24)
@@ -207,17 +228,17 @@ class Loop(Bench):
         raw, seconds = self.simulate(name, deck, SAVED + FILTER_SAVED)
         return raw, seconds, settle_pfd
 
-    def whole_deck(self, band, trim, vctrl, found):
+    def whole_deck(self, band, trim, vctrl, found, cycles=MAIN_CYCLES):
         """The main run of the whole transistor loop from the placed first edge."""
         edge, offset = first_edge(found)
         self.say(f"first reference edge at {edge * 1e9:.4f} ns, divided edge {offset * 1e12:.0f} ps "
                  f"from the buffered reference")
-        raw, seconds, settle_pfd = self.main_run(band, trim, vctrl, edge)
+        raw, seconds, settle_pfd = self.main_run(band, trim, vctrl, edge, cycles)
         figures = measure(raw, self.vdd, edge, settle_pfd)
         figures["main_run_cpu_minutes"] = seconds / 60
         return figures
 
-    def two_runs(self, band, trim, vctrl, kvco, poles, found, lock_error, projection):
+    def two_runs(self, band, trim, vctrl, kvco, poles, found, lock_error, projection, cycles=MAIN_CYCLES):
         """The settling run on behavioural oscillator and dividers, then ten transistor cycles from lock."""
         oscillator = two_run.oscillator_fit(found["raw"], self.vdd, found["frequency"], vctrl, kvco, FREQUENCY_WINDOW,
                                             (poles.tau1_s, poles.tau2_s))
@@ -234,14 +255,14 @@ class Loop(Bench):
         # Settling run from the placed first edge
         placed = self.pre_run(band, trim, vctrl, name="settling_pre_run", **settling)
         self.device_iterations += self.last_iterations[0] * two_run.BEHAVIOURAL_DEVICES
-        projected = projection(self.device_iterations, placed, found)
+        projected = projection(self.device_iterations, placed, found, cycles)
         print(f"projected_two_run_cpu_minutes = {projected:.4g}", flush=True)
         if projected > CORNER_MINUTES:
             raise MeasurementError(f"the two-run form would take {projected:.1f} CPU minutes by its device "
                                    f"evaluations, over {CORNER_MINUTES}")
         edge, offset = first_edge(placed)
         self.say(f"settling run: first edge at {edge * 1e9:.4f} ns, divided edge {offset * 1e12:.0f} ps away")
-        raw, seconds, settle_pfd = self.main_run(band, trim, vctrl, edge, name="settling_run", **settling)
+        raw, seconds, settle_pfd = self.main_run(band, trim, vctrl, edge, cycles, name="settling_run", **settling)
         self.device_iterations += self.last_iterations[0] * two_run.BEHAVIOURAL_DEVICES
         figures = measure(raw, self.vdd, edge, settle_pfd)
         figures["settling_run_cpu_minutes"] = seconds / 60
@@ -339,10 +360,10 @@ def curve_voltage(presets, frequencies, target):
     return float(min(inside, key=lambda root: abs(root - presets[1])))
 
 
-def projected_minutes(spent, found):
+def projected_minutes(spent, found, cycles=MAIN_CYCLES):
     """CPU minutes of the whole corner: device evaluations spent, then the main run."""
     main = found["operating_point_iterations"] + \
-        MAIN_RATE * found["iterations_per_ns"] * (PRE_RUN_EDGE + MAIN_CYCLES * REFERENCE_PERIOD) * 1e9
+        MAIN_RATE * found["iterations_per_ns"] * (PRE_RUN_EDGE + cycles * REFERENCE_PERIOD) * 1e9
     return (spent + found["devices"] * main) * DEVICE_ITERATION_SECONDS / 60
 
 
@@ -423,6 +444,30 @@ def step_error_pct(transistor_errors, model_errors, model_final, settled_index):
     return 100 * np.sqrt(np.mean((transistor[:stop] - predicted[:stop]) ** 2)) / response
 
 
+def settled_after(errors):
+    """Cycles that a run of these errors holds after settling to SETTLED_FRACTION of its final error."""
+    errors = np.asarray(errors, dtype=float)
+    final = float(np.mean(errors[-10:]))
+    cycles = np.arange(len(errors), dtype=float)
+    settled = lock.settling_time(cycles, errors - final, SETTLED_FRACTION)
+    return len(errors) - 1 - int(np.searchsorted(cycles, settled))
+
+
+def main_cycles(parameters, first_error, vctrl_offset=0.0, margin=TAIL_MARGIN):
+    """Reference cycles of the main run: the fewest from SHORTEST_CYCLES whose model run ends SETTLED_CYCLES +
+    margin cycles after settling."""
+    run = model.sampled_loop(parameters, first_error, LONGEST_CYCLES, vctrl=vctrl_offset, c1_voltage=vctrl_offset)
+    for cycles in range(SHORTEST_CYCLES, LONGEST_CYCLES + 1):
+        try:
+            after = settled_after(run.errors[:cycles])
+        except MeasurementError:
+            continue
+        if after >= SETTLED_CYCLES + margin:
+            return cycles
+    raise MeasurementError(f"the model does not settle {SETTLED_CYCLES + margin} cycles before the end of "
+                           f"{LONGEST_CYCLES} cycles")
+
+
 def model_response(parameters, first_error, cycles, vctrl_offset=0.0):
     """The model's errors at the same sampling instants, and the error it settles to."""
     run = model.sampled_loop(parameters, first_error, max(cycles, 4 * MAIN_CYCLES),
@@ -439,13 +484,13 @@ def loop_parameters(curve, fit, kvco, trim, poles=()):
     return parameters.scaled(trim / charge.TRIM)
 
 
-def projected_two_run(spent, placed, found):
+def projected_two_run(spent, placed, found, cycles=MAIN_CYCLES):
     """CPU minutes of the corner in the two-run form, from the settling pre-run and the transistor pre-run."""
     settling = (placed["devices"] + two_run.BEHAVIOURAL_DEVICES) * (
         placed["operating_point_iterations"]
-        + MAIN_RATE * placed["iterations_per_ns"] * (PRE_RUN_EDGE + MAIN_CYCLES * REFERENCE_PERIOD) * 1e9)
+        + TWO_RUN_RATE * placed["iterations_per_ns"] * (PRE_RUN_EDGE + cycles * REFERENCE_PERIOD) * 1e9)
     transistor = found["devices"] * (
-        found["operating_point_iterations"] + MAIN_RATE * found["iterations_per_ns"]
+        found["operating_point_iterations"] + TWO_RUN_RATE * found["iterations_per_ns"]
         * (PRE_RUN_EDGE + two_run.TRANSISTOR_CYCLES * REFERENCE_PERIOD
            + two_run.transistor_tail(found["sample_delay"])) * 1e9)
     return (spent + settling + transistor) * DEVICE_ITERATION_SECONDS / 60
@@ -477,23 +522,28 @@ def main():
               f"Q(e) null {charges.null_s * 1e12:.2f} ps, slope {charges.slope * 1e3:.4f} fC/ps at trim {charge.TRIM}, "
               f"td {charges.delay_s * 1e9:.3f} ns, ring poles {poles.tau1_s * 1e9:.3f} and {poles.tau2_s * 1e9:.3f} ns")
 
-    # Choose the form by the whole deck's projected cost
-    projected = projected_minutes(bench.device_iterations, found)
+    # Size the main run from the model's settling, then choose the form by the whole deck's projected cost
+    offset = (found["frequency"] - RATIO * REFERENCE_HZ) / kvco
+    cycles = main_cycles(parameters, INITIAL_ERROR, offset)
+    settling_cycles = main_cycles(parameters, INITIAL_ERROR, offset, SETTLING_TAIL_MARGIN)
+    print(f"main_cycles = {cycles}", flush=True)
+    projected = projected_minutes(bench.device_iterations, found, cycles)
     print(f"loop_devices = {found['devices']}", flush=True)
     print(f"projected_cpu_minutes = {projected:.4g}", flush=True)
     if projected <= CORNER_MINUTES or form == "whole":
         bench.say("whole transistor deck")
-        figures = bench.whole_deck(band, trim, vctrl, found)
+        figures = bench.whole_deck(band, trim, vctrl, found, cycles)
         run = "main_run"
     else:
         bench.say(f"the whole deck would take {projected:.1f} CPU minutes by its device evaluations, over "
                   f"{CORNER_MINUTES}, so the two-run form serves")
-        figures = bench.two_runs(band, trim, vctrl, kvco, poles, found, charges.null_s, projected_two_run)
+        print(f"settling_cycles = {settling_cycles}", flush=True)
+        figures = bench.two_runs(band, trim, vctrl, kvco, poles, found, charges.null_s, projected_two_run,
+                                 settling_cycles)
         run = "settling_run"
 
     # Run the model from the same first error
     errors, samples = figures.pop("errors"), figures.pop("samples")
-    offset = (found["frequency"] - RATIO * REFERENCE_HZ) / kvco
     predicted, model_final = model_response(parameters, float(errors[0]), len(errors), offset)
     figures["step_error_pct"] = step_error_pct(errors, predicted, model_final, figures.pop("settled_index"))
     np.savetxt(bench.folder / "edge_errors.txt", np.column_stack([samples, errors, predicted]),
@@ -521,6 +571,12 @@ def main():
                 "cpu_minutes": bench.cpu_seconds / 60, "device_iterations": bench.device_iterations,
                 "counted_cpu_minutes": bench.device_iterations * DEVICE_ITERATION_SECONDS / 60}
     bench.print_figures(figures)
+
+    # The projection chose the form; the corner's own count must hold the limit too, unless the whole deck was
+    # asked for outside CI
+    if form == "auto" and figures["counted_cpu_minutes"] > CORNER_MINUTES:
+        raise MeasurementError(f"the corner took {figures['counted_cpu_minutes']:.1f} CPU minutes by its device "
+                               f"evaluations, over {CORNER_MINUTES}")
 
 
 if __name__ == "__main__":

@@ -8,17 +8,17 @@ Set-up runs
 
 The bench first finds its own codes and control voltage for N = 14 with the logic's rules in ``chobrel.counting``, as the start-up sequence would.
 
-1. Band search. The ring with its bias and its real loads (sampler, pulser, divider, prescaler, output buffer) runs through a list of (band, vctrl) segments in one run (``Bench.ring_segments``). The first run measures bands 16, 8 and 24 at the mid preset, which the first two decisions of the search always need. The bench then predicts the band from these frequencies and runs the other bands that the search counts on its way there, with 1.5 ns to settle and 1.5 ns to measure after each band step. ``counting.search`` makes its decisions on integer counts at the worst window phase. Where it asks for a band that no run has measured, the bench runs the missing bands and searches again, at most three times.
-2. Gain step. One run of the chosen band at the low and high presets (5/14 and 9/14 of vdd, 5 ns to settle after each step of vctrl) gives the ring's frequencies there. Their counts of ``count_clk`` over 256 reference cycles (``counting.window_count`` with the window's first edge half a count period after it opens) set the trim, trim = round(T0 N / (count_high - count_low)), as in the logic and the model.
+1. Band search. The ring with its bias and its real loads (sampler, pulser, divider, prescaler, output buffer) runs through a list of (band, vctrl) segments in one run (``Bench.ring_segments``). The first run measures bands 16, 8 and 24 at the mid preset, which the first two decisions of the search always need. The bench then predicts the band from these frequencies and runs the other bands that the search counts on its way there, with 1.5 ns to settle and 1.5 ns to measure after each band step. The fixed lines are held where a long run leaves them (``charge.settled_lines`` on band 16 at the mid preset, as in the charge run below), so the first segment starts 4 ns after the enable, where the ring already runs within about 1e-4 of its later period; with the lines left to recover from the enable's kick the ring was still up to 1.8e-3 off at 9.5 to 11 ns. Where the lines cannot be measured, the runs start at 9.5 ns as before. ``counting.search`` makes its decisions on integer counts at the worst window phase. Where it asks for a band that no run has measured, the bench runs the missing bands and searches again, at most three times.
+2. Gain step. One run of the chosen band at the low and high presets (5/14 and 9/14 of vdd, 5 ns to settle after each step of vctrl, the lines held as in the search) gives the ring's frequencies there. Their counts of ``count_clk`` over 256 reference cycles (``counting.window_count`` with the window's first edge half a count period after it opens) set the trim, trim = round(T0 N / (count_high - count_low)), as in the logic and the model.
 3. Oscillator gain and poles. A parabola through the three preset points gives a first lock voltage. One run holds vctrl 10 mV below it until 16 ns and then steps it to 10 mV above it through 200 Ω (``chobrel.ring_poles``). The ring's frequency over the last 1.5 ns before the step and before the end of the run gives Kvco at the lock voltage and a better guess, and the crossings after the step give the ring's two poles, as described below.
-4. Control voltage. Pre-runs of the whole loop hold vctrl at a trial value by an initial condition, with the pumps idle because the reference stays low until 14 ns. The ring's frequency is fitted between 10.8 and 13.8 ns, after its enable at 0.1 ns. A secant search moves vctrl until the ring runs at 14 x 300 MHz within 50 ppm. The ring in the loop runs about 300 ppm slower than in the ring runs at the same vctrl, so two pre-runs are usual.
+4. Control voltage. Pre-runs of the whole loop hold vctrl at a trial value by an initial condition, with the pumps idle because the reference stays low until 14 ns. The ring's frequency is fitted between 10.8 and 13.8 ns, after its enable at 0.1 ns. A secant search moves vctrl until the ring runs at 14 x 300 MHz within 50 ppm. The ring in the loop runs 130 to 210 ppm slower than in the ring's own deck at the same vctrl (tree of 9b3ca97), so two pre-runs are usual. The same step on the charge run's deck, which carries the top level's wire loads, put the first pre-run 114 ppm the other way at ff (tree of 6cd84a6), so the ring's own deck is kept.
 5. Model parameters. ``filter_fit`` fits R, C1 and C2 of ``loop_filter`` from an .ac run, and ``charge`` measures the detector and pump's charge per reference cycle against timing error, Q(e), over -55 to +55 ps with the ring held at the lock voltage, together with its null, its slope and the delay td. The charge run uses trim 16, and the model scales its charges by trim / 16. Its deck places the bias, ring, pulser, sampler and pump as separate blocks, so it copies the top level's wire load onto each net between them (``bias_n``, ``bias_p``, ``out_p``, ``out_n``, ``tap``, ``sample``, ``sample_b``, ``gate``, ``gate_b``, ``hold_p`` and ``hold_n``) from the annotated top netlist. Without them the null lies about 1.5 ps late of the loop's lock point at ss. Two levels at -25 and -20 ps follow the others and add points to Q(e) where the loop overshoots. The slope, the first cycle's share and td come from the levels before them.
 6. Phase. The last pre-run gives the ring's rising zero crossings of out_p - out_n before any pump has acted, the divider's edges, and the delays from the reference to the sampling instant and to ``ref_buf``. The first reference edge of the main run is placed so that the sample closes 20 ps ahead of a ring crossing (the ring is 20 ps late), choosing the crossing whose divided edge lies nearest the buffered reference. The pulser's delay moves by about 2 ps with the phase of the tap, so the first error lies within 3 ps of 20 ps, and the bench fails where it does not. The model starts from the measured first error, so no further run is spent on placing the edge.
 
 The main run
 ------------
 
-The main run repeats the last pre-run with the reference moved to that edge and runs for 112 reference cycles. The helper pump is enabled and ``fired_clear`` is released 0.5 ns after the second reference edge, when the pfd has seen both inputs. The wide dead zone is selected throughout.
+The main run repeats the last pre-run with the reference moved to that edge and runs for as many reference cycles as the model needs (``main_cycles``, from 80 to 160). The loop's zero lies some six times below its bandwidth, so the 20 ps step overshoots by about a fifth and comes back with the filter's R C1, some 35 cycles. At tt on the tree of 9b3ca97 the model settled to 2 % 87 cycles after the first edge and the whole transistor deck 94, so a run of 112 cycles ended 17 cycles after settling, short of the 20 that the spur and the agreement need, and the bench failed. The bench now runs the model from the first error and the pre-run's frequency offset before it chooses the form, and takes the fewest cycles from 80 after which the model's run holds 20 + 24 cycles past settling; the 24 stand for the whole deck's slower tail, since its ring still drifts by tens of ppm after the enable. An exponential fitted to the tail of that tt run left it 19, 20 and 23 cycles after settling at 120, 128 and 136 cycles. The cycles are printed as ``main_cycles`` and enter the projected cost. The two-run form's settling run takes the same rule with a margin of 4 (``settling_cycles``), since its behavioural ring follows the model's: at 127 cycles it settled at cycle 92 at tt and ss, where the model settles at 91. The helper pump is enabled and ``fired_clear`` is released 0.5 ns after the second reference edge, when the pfd has seen both inputs. The wide dead zone is selected throughout.
 
 The timing error e is the nearest rising crossing of out_p - out_n minus the sampling instant (the falling edge of ``sample`` at vdd/2), so a late ring is positive. The loop settles to its own lock point, which lies about 10 ps early of the nominal crossing because the switch opens before the 50 % point of ``sample``. Settling is therefore judged on e minus its mean over the last ten cycles.
 
@@ -45,11 +45,11 @@ The bench writes ``edge_errors.txt`` in its run folder, with each sampling insta
 Run time and the two-run form
 -----------------------------
 
-The specification allows the whole deck 30 CPU minutes a corner, and above that its two-run form serves. The bench counts what each run costs as Newton iterations times the transistors that the deck places, from ngspice's own account, because CPU time on a shared machine varies by a factor of two for the same run. One device evaluation is taken as 5.655 us of CPU, which the main run of the schematic loop at tt (474 transistors, 373,722 iterations) took in 1002 s. Before the main run, the bench projects the corner's whole cost from the counts spent so far and a main run at 1.1 times the last pre-run's iterations per nanosecond.
+The specification allows the whole deck 30 CPU minutes a corner, and above that its two-run form serves. The bench counts what each run costs as Newton iterations times the transistors that the deck places, from ngspice's own account, because CPU time on a shared machine varies by a factor of two for the same run. One device evaluation is taken as 5.655 us of CPU, which the main run of the schematic loop at tt (474 transistors, 373,722 iterations) took in 1002 s. Before the main run, the bench projects the corner's whole cost from the counts spent so far and a main run at 1.1 times the last pre-run's iterations per nanosecond. The two-run form's runs take their own pre-runs' rate within a few per cent (1.022 to 1.026 times for the settling run and 1.002 to 1.005 for the transistor run, tree of 6cd84a6), so its projection carries 1.05. At the end the bench holds the corner's own count to the same 30 minutes, and fails where it is over.
 
 Every ngspice run has one thread, trapezoidal integration, the KLU solver and a largest step of 1/50 of the ring period at 4.2 GHz (4.76 ps). Below 0 °C the largest step is 3 ps, since the kit's models lose convergence with longer steps. At ff (-40 °C) the whole deck therefore projects over 30 minutes, and the bench takes the two-run form:
 
-1. The settling run. The top level is written again with ``vco_behavioural``, ``divider_behavioural`` and ``prescaler_behavioural`` from ``benches/behavioural/blocks.spice`` in place of the oscillator, divider and prescaler, and every other block stays transistors. The behavioural ring is fitted to the last transistor pre-run at the corner: it runs at the pre-run's frequency at the lock voltage with the measured Kvco, its differential output has the measured slope at the crossing (Kpd) and peak, and its tap leads the crossing by the measured share of a period. Its frequency follows vctrl through the two poles of the step run, so that the settling run and the model see the same ring. The divider and prescaler models count the tap's edges, and the divider's output edge is shaped to the transistor divider's 20 to 80 % time in the same pre-run, so that the pfd's kit flip-flops see the slew of the block that the model replaces. The run has its own pre-run for the edge placement and then runs 112 reference cycles from a 20 ps error, like the main run.
+1. The settling run. The top level is written again with ``vco_behavioural``, ``divider_behavioural`` and ``prescaler_behavioural`` from ``benches/behavioural/blocks.spice`` in place of the oscillator, divider and prescaler, and every other block stays transistors. The behavioural ring is fitted to the last transistor pre-run at the corner: it runs at the pre-run's frequency at the lock voltage with the measured Kvco, its differential output has the measured slope at the crossing (Kpd) and peak, and its tap leads the crossing by the measured share of a period. Its frequency follows vctrl through the two poles of the step run, so that the settling run and the model see the same ring. The divider and prescaler models count the tap's edges, and the divider's output edge is shaped to the transistor divider's 20 to 80 % time in the same pre-run, so that the pfd's kit flip-flops see the slew of the block that the model replaces. The run has its own pre-run for the edge placement and then runs ``settling_cycles`` reference cycles from a 20 ps error, like the main run.
 2. The transistor run. The whole transistor deck starts at the lock voltage with the sample 5 ps late of the lock point that Q(e) gives and runs ten reference cycles. It stops 2.6 ns after the eleventh sample, so that the gate of that sample has closed. Each cycle must hold exactly 14 ring cycles, the first gate must raise vctrl, and the error must end closer to the lock point than it started.
 
 In this form ``locked_cycles`` and ``step_error_pct`` come from the settling run, and ``locked_cycles`` reads 0 where the transistor run misses its count or the sign of its correction. ``power_mw`` comes from the last eight reference periods of the transistor run. The settling run's spur and power are printed as ``settling_spur_dbc`` and ``settling_power_mw``.

@@ -316,3 +316,39 @@ def test_filter_charges_bad_input(case):
         c2 = 0.0
     with pytest.raises(MeasurementError):
         loop.filter_charges(vctrl, c1_voltage, 20e-12, c2)
+
+
+def test_settled_after_counts_from_the_final_error():
+    print("a step that decays by a tenth a cycle settles to 2 % of its start, as read from the last ten errors")
+    errors = 20e-12 * 0.9 ** np.arange(112)
+    settled = int(np.ceil(np.log(0.02) / np.log(0.9)))
+    assert loop.settled_after(errors) == 111 - settled
+    with pytest.raises(MeasurementError):
+        loop.settled_after(20e-12 * np.linspace(1, -1, 112))
+
+
+def test_main_cycles_cover_the_model_settling_and_the_margin():
+    print("a slow-tailed loop gets a longer main run than a quick one")
+    quick = loop.main_cycles(loop_parameters(2.0), 20e-12)
+    assert loop.SHORTEST_CYCLES <= quick < loop.MAIN_CYCLES
+    slow = loop_parameters()
+    cycles = loop.main_cycles(slow, 20e-12)
+    run = model.sampled_loop(slow, 20e-12, cycles).errors[:cycles]
+    print(f"{cycles} cycles, {loop.settled_after(run)} after settling")
+    assert cycles > loop.MAIN_CYCLES
+    assert loop.settled_after(run) >= loop.SETTLED_CYCLES + loop.TAIL_MARGIN
+    shorter = model.sampled_loop(slow, 20e-12, cycles - 1).errors[:cycles - 1]
+    assert loop.settled_after(shorter) < loop.SETTLED_CYCLES + loop.TAIL_MARGIN
+
+
+def test_main_cycles_refuse_a_loop_that_never_settles():
+    with pytest.raises(MeasurementError):
+        loop.main_cycles(loop_parameters(0.5), 20e-12)
+
+
+def test_a_smaller_margin_never_asks_for_more_cycles():
+    parameters = loop_parameters()
+    whole = loop.main_cycles(parameters, 20e-12)
+    settling = loop.main_cycles(parameters, 20e-12, margin=loop.SETTLING_TAIL_MARGIN)
+    print(f"{whole} cycles with the whole deck's margin, {settling} with the settling run's")
+    assert loop.SHORTEST_CYCLES <= settling <= whole
