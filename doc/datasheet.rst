@@ -430,11 +430,8 @@ The wire-load plot gives both ends of every band's tuning range at tt with every
 Limitations and open items
 --------------------------
 
-The generated results table comes from the whole sign-off of 987397c, on the first ring. The last whole sign-off, of 204c23c on the split-starving ring, failed, and its misses head the list below. The other figures here name their runs.
+The generated results table comes from the whole sign-off of 5d8a939, on the split-starving ring, where every row was met except the two rows of the sampler's droop below, which the pending list holds with the floorplan fault. The other figures here name their runs.
 
-- The model's cold start at ss and N = 16 takes 15.12 us against 10 us, because one of 16 pull-in start offsets ends with the pfd firing in capture and the logic starts again (model, whole sign-off of 204c23c). The other ratios and corners lock within 8.20 to 8.73 us.
-- The loop bench at tt, in its whole-deck form with the fixed lines held, settles only 17 reference cycles before the run's end, short of the 20 it needs, so it gives no figure there (whole sign-off of 204c23c). This is not traced.
-- The loop bench at ff projects 30.9 CPU minutes in its two-run form, over its 30, and stops, so lock, spur, power and model agreement have no figure at ff on this tree. The whole sign-off of 204c23c, whose control voltage search stopped within 150 ppm, gave 9.9 % of model agreement and -73.2 dBc at ff, but its ten transistor cycles corrected with the wrong sign.
 - The held difference of the sampler droops by 6.00 mV over a reference period at ss against 1 mV, and by 10.52 mV with fast transistors at 125 °C and 0.665 V (schematic). The off sampling switches leak toward the ring when hot.
 - The planted floorplan fault of the logic's layout (core utilisation at 82 %) is not caught by the routing row, because the router clears its violations and only the setup slack fails (layout, flow bench on a patched copy).
 

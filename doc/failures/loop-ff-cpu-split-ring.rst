@@ -68,3 +68,11 @@ Fix
   whole deck's 1.1, and the bench now holds the corner's own count to 30
   minutes at its end as well, so the limit on what the corner spends stays
   where it was.
+
+Result
+------
+
+In the whole sign-off of 5d8a939 the ff corner projected 28.67 minutes in
+its two-run form, ran its settling run for 102 cycles and counted 27.9
+minutes (28.5 measured). The ten transistor cycles held 14 ring cycles each
+and corrected with the right sign, and the model agreed within 7.81 %.

@@ -34,3 +34,12 @@ run, whose behavioural ring follows the model within a cycle (settled at
 cycle 92 at tt and ss where the model settles at 91), takes a margin of 4. The cycles enter the
 projected cost, so at tt the whole deck can project over 30 minutes and
 the two-run form then serves, as the specification allows.
+
+Result
+------
+
+In the whole sign-off of 5d8a939 the whole deck projected 32.0, 32.5 and
+42.5 CPU minutes at tt, ss and ff for 138, 141 and 123 cycles, so all three
+corners took the two-run form. Their settling runs of 107, 102 and 102
+cycles settled 85, 78 and 79 cycles after the first edge, 21 to 23 cycles
+before their ends, and the model agreed within 6.05, 7.32 and 7.81 %.

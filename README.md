@@ -28,7 +28,7 @@ Chobrel is an integer-N sub-sampling PLL for the write and strobe clocks of a DR
 
 ## Results
 
-Each figure below names the bench that made it, run as `signoff sim signoff/chobrel.toml BENCH --corner CORNER`, and says whether it comes from the schematic netlists with wire loads or from the phase-domain model. Model figures take their parameters from the same bench's schematic runs at that corner. A cell reads "not run" where this tree has no run at that corner, and "stopped" where the bench ran and ended without the figure. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 % and +10 %) and ff (0.735 V, -40 °C, passives -20 % and -10 %). The last whole sign-off, `.ci/run` on a clean clone of 204c23c with an empty HOME, ended SIGNOFF FAIL. Of 91 spec items 83 passed. The two hold-droop rows failed as the pending list holds. Three failures are not on it. The model's cold start at ss and N = 16 restarted after the pfd fired in capture and took 15.12 us against 10 us (Cold start at ss and N = 16 restarts on the split-starving ring). The loop bench at tt took the whole-deck form with the fixed lines held and settled only 17 cycles before the run's end, short of the 20 it needs (on 5f15bb3 it had taken the two-run form and met its rows), which is not traced. At ff its ten transistor cycles corrected with the wrong sign, because that tree let the control voltage search stop within 150 ppm; the search is back at 50 ppm, where the ff corner projects 30.9 CPU minutes against the bench's 30 and stops (Loop bench over its CPU guard at ff on the split-starving ring). Jitter (3.31, 2.43 and 3.70 ps), the mismatch range rows, the settle rows and model agreement at ss (14.0 %) and ff (9.9 %) were met in that run. The filter-resistor, search-comparison and band-bit faults were caught there, and the floorplan fault was not, as the pending list holds. The run took 57.1 minutes of wall time on 8 cores and 295.6 CPU minutes (`/usr/bin/time -v`), against the 160 CPU minutes that a two-core machine allows in two hours (pending as `signoff_cpu`); the split-starving ring's decks cost more a simulated nanosecond than the first ring's.
+Each figure below names the bench that made it, run as `signoff sim signoff/chobrel.toml BENCH --corner CORNER`, and says whether it comes from the schematic netlists with wire loads or from the phase-domain model. Model figures take their parameters from the same bench's schematic runs at that corner. A cell reads "not run" where this tree has no run at that corner, and "stopped" where the bench ran and ended without the figure. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 % and +10 %) and ff (0.735 V, -40 °C, passives -20 % and -10 %). The last whole sign-off, `.ci/run` on a clean clone of 5d8a939 with an empty HOME, ended SIGNOFF OPEN with exit code 0. Of 91 spec items 89 passed, and the two hold-droop rows failed as the pending list holds. Three of the four faults were caught; the floorplan fault, which is on the pending list, was not. The run took 62.8 minutes of wall time on 8 cores and 299.4 CPU minutes (`/usr/bin/time -v`), with one loop bench run beside it for its first 18 minutes. Only a last line of SIGNOFF PASS is a sign-off.
 
 
 ### Oscillator, schematic, `osc` bench
@@ -57,17 +57,17 @@ The plot shows the first ring. It was drawn by `python -m chobrel.plot_tuning` f
 
 | Figure | From | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| bandwidth after trim, N = 12 to 16, each gain count at its worst by one (`bw_mhz`) | model | 5.6 to 10.4 MHz | 7.61 to 8.45 MHz | 6.85 to 8.10 MHz | 6.98 to 7.07 MHz |
-| least phase margin after trim (`pm_deg`) | model | at least 50° | 58.63° | 57.83° | 56.55° |
-| cold start to lock, band search included (`lock_time_us`) | model | at most 10 us | 8.31 to 8.52 us | 8.20 to 15.12 us (misses: N = 16 restarts) | 8.31 to 8.41 us |
+| bandwidth after trim, N = 12 to 16, each gain count at its worst by one (`bw_mhz`) | model | 5.6 to 10.4 MHz | 6.56 to 7.27 MHz | 6.85 to 8.10 MHz | 6.97 to 7.07 MHz |
+| least phase margin after trim (`pm_deg`) | model | at least 50° | 58.52° | 57.83° | 56.55° |
+| cold start to lock, band search included (`lock_time_us`), slowest of 16 start offsets | model | at most 10 us | 8.41 to 8.73 us | 8.63 to 9.05 us | 8.41 to 8.84 us |
 | Kvco at the lock voltages of N = 12 to 16 | schematic | | 1.54 to 1.99 GHz/V | 0.95 to 1.15 GHz/V | 1.97 to 2.61 GHz/V |
 | ring's poles from a 10 mV vctrl step at the lock voltage of N = 14 (`tau1_ns`, `tau2_ns`) | schematic | | 0.009 and 0.022 ns | 0.005 and 0.039 ns | 0.003 and 0.026 ns |
-| Kpd at the ring's crossing | schematic | | 1.064 V/rad | 1.055 V/rad | 1.045 V/rad |
-| null of Q(e) and its slope there | schematic | | -11.4 ps, 0.0538 fC/ps | -15.6 ps, 0.0413 fC/ps | -7.2 ps, 0.0606 fC/ps |
-| td, the gate's centre after the sample | schematic | | 0.675 ns | 0.684 ns | 0.671 ns |
-| CPU of the bench | | 4 min plan | 8.48 min | 8.30 min | 10.98 min |
+| Kpd at the ring's crossing | schematic | | 1.063 V/rad | 1.055 V/rad | 1.047 V/rad |
+| null of Q(e) and its slope there | schematic | | -11.3 ps, 0.0462 fC/ps | -15.6 ps, 0.0413 fC/ps | -7.3 ps, 0.0606 fC/ps |
+| td, the gate's centre after the sample | schematic | | 0.681 ns | 0.684 ns | 0.672 ns |
+| CPU of the bench | | 4 min plan | 7.75 min | 9.44 min | 10.84 min |
 
-The tt column comes from `signoff sim signoff/chobrel.toml gain --corner tt` on the tree of 4d3494f, the ss column from the whole sign-off of 204c23c, and the ff column from `--corner ff` on the tree of 7e88750. Before that sign-off the bench had not been run at ss on the split-starving ring. The model carries the ring's two poles in G(s) and in its step. They are fitted to the ring's excess phase after the step against a run with vctrl held, as described in The locked loop run. The split-starving ring's poles lie below 40 ps, against 0.16 and 0.9 to 1.3 ns for the first ring. On the tree of 4d3494f the charge run is placed where its edges walk off their levels and the ring step is taken against a run with vctrl held. On the tree of 7e88750 both start with the fixed lines held where a long run leaves them, as the loop bench below describes. The bench takes more than twice its planned 4 CPU minutes.
+Every column comes from the whole sign-off of 5d8a939 (`.ci/run` on a clean clone). The pull-in now hands over to capture after three quiet windows of the helper (the reset value of `CONTROL.quiet`). With two, one of 16 start offsets of N = 16 at ss crossed the narrow zone at about 2.7 ps a cycle, slipped past the wide zone in capture and restarted, so the cold start took 15.12 us there in the whole sign-off of 204c23c (Cold start at ss and N = 16 restarts on the split-starving ring). The model carries the ring's two poles in G(s) and in its step. They are fitted to the ring's excess phase after the step against a run with vctrl held, as described in The locked loop run. The split-starving ring's poles lie below 40 ps, against 0.16 and 0.9 to 1.3 ns for the first ring. The charge run and the ring step start with the fixed lines held where a long run leaves them, as the loop bench below describes. The bench takes more than twice its planned 4 CPU minutes.
 
 ### Phase noise, model estimate, `noise` bench
 
@@ -97,17 +97,18 @@ The plot was drawn by `python -m chobrel.plot_noise` from `signoff sim signoff/c
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| form of the run | | two-run form (the whole deck projects 31.1 CPU min) | whole deck | two-run form (the whole deck projects 38.6 CPU min), search within 150 ppm |
-| locked reference cycles at the end of the run (`locked_cycles`) | at least 20 | 111 (settling run); 10 of 10 transistor cycles with the right count and a correction of the right sign | 111 | 0: the ten transistor cycles corrected with the wrong sign |
-| larger reference spur on clk_out, over 16 settled periods (`spur_dbc`) | at most -32 dBc | -54.2 dBc (settling run, since the transistor run holds no settled period) | -86.2 dBc | -73.2 dBc (settling run) |
-| supply power of all analog blocks (`power_mw`) | at most 20 mW (tt) | 3.52 mW (transistor run) | 2.82 mW | 4.69 mW (transistor run) |
-| model against schematic on the 20 ps step (`step_error_pct`) | at most 20 % | 5.60 % (settling run) | 14.49 % | 9.91 % (settling run) |
-| ring's poles fitted by the run | | 0.017 and 0.017 ns | 0.006 and 0.038 ns | 0.000 and 0.024 ns |
-| CPU of the corner, counted from device evaluations / measured | at most 30 min | 24.6 / 19.3 min | 26.9 / 22.4 min | 28.3 / 26.2 min |
+| form of the run | | two-run form (the whole deck projects 32.0 CPU min for its 138 cycles) | two-run form (32.5 CPU min for 141 cycles) | two-run form (42.5 CPU min for 123 cycles) |
+| reference cycles of the settling run (`settling_cycles`) | | 107 | 102 | 102 |
+| locked reference cycles at the end of the run (`locked_cycles`) | at least 20 | 106 (settling run); 10 of 10 transistor cycles with the right count and a correction of the right sign | 101; 10 of 10 | 101; 10 of 10 |
+| larger reference spur on clk_out, over 16 settled periods (`spur_dbc`) | at most -32 dBc | -55.1 dBc (settling run, since the transistor run holds no settled period) | -57.4 dBc (settling run) | -71.9 dBc (settling run) |
+| supply power of all analog blocks (`power_mw`) | at most 20 mW (tt) | 3.52 mW (transistor run) | 2.82 mW | 4.69 mW |
+| model against schematic on the 20 ps step (`step_error_pct`) | at most 20 % | 6.05 % (settling run) | 7.32 % | 7.81 % |
+| ring's poles fitted by the run | | 0.018 and 0.018 ns | 0.007 and 0.030 ns | 0.000 and 0.024 ns |
+| CPU of the corner, counted from device evaluations / measured | at most 30 min | 20.6 / 21.2 min | 21.5 / 21.6 min | 27.9 / 28.5 min |
 
-The loop bench runs the whole transistor loop at N = 14, started in lock with a 20 ps phase error, as described in The locked loop run in `doc/`. The tt column comes from `signoff sim signoff/chobrel.toml loop --corner tt` and the ss column from `--corner ss`, both on the tree of 5f15bb3. The ff column comes from the whole sign-off of 204c23c, whose control voltage search stopped within 150 ppm to keep the corner under its 30 CPU minutes. The ring then ran 128 ppm slow in the ten transistor cycles, which walked their edge later than the loop corrected it, so lock is not shown at ff there. With the search back at 50 ppm the corner projects 30.9 minutes and stops (Loop bench over its CPU guard at ff on the split-starving ring). At tt the whole deck projects over 30 CPU minutes, so the bench takes the specification's two-run form: a settling run on a behavioural oscillator and dividers fitted to their transistor runs at the corner, and ten reference cycles on transistors alone, started in lock. The model agreement is met at both corners, at ss for the first time.
+The loop bench runs the whole transistor loop at N = 14, started in lock with a 20 ps phase error, as described in The locked loop run in `doc/`. Every column comes from the whole sign-off of 5d8a939. The 20 ps step overshoots by about a fifth and returns with the filter's R C1, some 35 reference cycles, so the bench sizes its runs from the model's settling at the corner: the whole deck for 20 + 24 cycles after the model settles, and the settling run of the two-run form for 20 + 4, since its behavioural ring follows the model within a cycle or two (Loop at tt settles too late for its run). The whole deck then projects over 30 CPU minutes at every corner, and the bench takes the specification's two-run form: a settling run on a behavioural oscillator and dividers fitted to their transistor runs at the corner, and ten reference cycles on transistors alone, started in lock. In the whole sign-off of 204c23c the whole deck at tt, run for 112 cycles, settled only 17 cycles before its end and gave no figure, and ff projected over its 30 minutes (Loop bench over its CPU guard at ff on the split-starving ring). The two-run form's projection now takes its runs' measured rate, and the bench holds each corner's own count to 30 minutes at its end.
 
-When the stage enable rises, it kicks `fix_n` by about +0.2 mV and `fix_p` by about -0.23 mV, and the lines take some 50 ns to return. The ring's period drifted over that time, so the charge run's edges walked off their levels and the whole deck saw a slow frequency step inside its phase step, which it read as model disagreement (Charge run walking off its levels after the ring's enable). The charge and loop decks of these runs therefore hold the fixed lines by `.ic` where a long run leaves them, at their running value less the enable's kick, which `chobrel.charge.settled_lines` measures. The loop bench's ring step holds them too from the tree of 7e88750 on, after these runs. The kick itself stays open as `enable_line_kick`.
+When the stage enable rises, it kicks `fix_n` by about +0.2 mV and `fix_p` by about -0.23 mV, and the lines take some 50 ns to return. The ring's period drifted over that time, so the charge run's edges walked off their levels and the whole deck saw a slow frequency step inside its phase step, which it read as model disagreement (Charge run walking off its levels after the ring's enable). The charge and loop decks and the loop bench's ring step therefore hold the fixed lines by `.ic` where a long run leaves them, at their running value less the enable's kick, which `chobrel.charge.settled_lines` measures. The kick itself stays open as `enable_line_kick`.
 
 ![Lock transient of the first ring at tt](doc/plots/lock_tt.png)
 
