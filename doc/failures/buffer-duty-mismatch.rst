@@ -140,3 +140,19 @@ Taken back
 ----------
 
 The whole sign-off of aa2ff4d, on a clean clone with the widened inputs, failed outside the pending list. The gain bench's charge pre-run at ff found no operating point, and the loop bench's gain step at tt stopped with ``Timestep too small`` at node ``xbias.en_b``, the same node at which the 12-fin inputs had stopped the osc bench at tt. The osc bench at tt, ss and ff and the loop bench at ff had met every row with the 10-fin inputs beforehand. The bias's enable node is on the edge of convergence, and the ring's heavier load tips it over in some decks, so the first-cut sizes are back in the cell until that node is made robust. With them the buffer bench gives 2.64, 2.59 and 2.60 points at tt, ss and ff (``signoff sim signoff/chobrel.toml buffer`` at each corner on the tree of aa2ff4d with the cell restored), and the stretch row stays missed.
+
+Tried again on the split-starving ring
+--------------------------------------
+
+The widened inputs (10 fins, the cross-coupled devices at 5 and the output
+pfet at 36) were tried again on a scratch copy of 59307de, with the bias and
+ring_control of the split-starving ring. The buffer bench at tt gave 0.71
+points against 1.26 with the first cut, and the gain bench at ff met every
+row (cold start at most 8.84 us, phase margin at least 56.44°), where it had
+stopped before. The loop bench at tt passed its gain step and its pre-runs,
+but its settling run stopped with ``Timestep too small`` at node ``ref`` at
+118 ns (``signoff sim signoff/chobrel.toml buffer``, ``gain`` and ``loop``,
+one corner each). So the first cut stays in the cell: with it the stretch row
+is met at every corner (1.26, 1.60 and 1.29 points in the whole sign-off of
+5d8a939), and the wider inputs wait for a reference input that converges
+under their load. The osc, noise and mismatch benches were not run with them.
