@@ -425,7 +425,7 @@ The phase noise plot gives the closed-loop phase noise at tt with N = 12, the wo
 .. image:: plots/wire_loads.png
    :alt: band ends at tt with nominal and doubled wire loads
 
-The wire-load plot gives both ends of every band's tuning range at tt with every wire load at 0.15 fF and at 0.3 fF, and the change of each. It comes from the schematic, in the osc bench's runs of ``make -j 3 wire-loads`` on a clean clone of commit 9fea9cf, which the document Doubled wire loads describes. That tree had the first ring and the pump's 60 nm trim switches, which were taken back afterwards.
+The wire-load plot gives both ends of every band's tuning range at tt with every wire load at 0.15 fF and at 0.3 fF, and the change of each. It comes from the schematic, in the osc bench's runs of ``make -j 3 wire-loads`` on a clean clone of commit 59307de, which the document Doubled wire loads describes.
 
 Limitations and open items
 --------------------------
@@ -442,13 +442,14 @@ The items below stay open, although every row of the specification that covers t
 - When the ring's enable rises, it kicks ``fix_n`` by about +0.2 mV and ``fix_p`` by about -0.23 mV, and the lines take some 50 ns to return, so the ring runs up to 0.2 % off frequency for that time (schematic, charge deck at tt, ss and ff on the tree of ef5b820). The benches start the ring with the lines held where a long run leaves them. A wake from standby within 50 uV of the lines' values is not designed.
 - Under threshold mismatch drawn for every device, ten fixed seeds keep both range rows met. Band 0 at the bottom of the control range reaches at most 2.746 GHz at tt, 2.43 GHz at ss and 3.238 GHz at ff, and band 31 at the top at least 5.686, 5.38 and 5.957 GHz (schematic, mismatch bench on the tree of ef5b820 at tt and ff, and at ss on the tree of dbb38b6 with the earlier fixed-line drivers). In band 16 at vdd/2 the ring's sigma over the seeds is 4.82 % at tt, 2.7 % at ss and 6.74 % at ff against the plan's 3 %, set by the offsets of the fixed lines' diodes. Band overlap and trim under mismatch were not run.
 
-The studies with doubled wire loads and at the crossings of the specification's ranges have not been rerun on the split-starving oscillator, so the figures below describe the first ring. They come from ``make crossings`` on a clean clone of 5c56288 (schematic), from the gain bench at the crossing corners on the tree of 62a075b (model) and from ``make -j 3 wire-loads`` on a clean clone of 9fea9cf.
+The studies at the crossings of the specification's ranges and with doubled wire loads were rerun on the split-starving oscillator: ``make crossings`` and ``make -j 3 wire-loads`` on a clean clone of 59307de (schematic, and model where marked). The model's cold start at the crossings comes from the gain bench at the crossing corners on the tree of 62a075b, with the first ring, and was not rerun.
 
-- With slow transistors and passives at -20 % and -10 %, band 0 tuned 5.41 % and band 31 5.20 % against 6 % (schematic). The osc bench there still met range, overlap and lock voltage.
-- At the same crossing the model's cold start locked at N = 12 and 15 only after a restart, in 15.9 to 16.1 us, and never locked at N = 13, 14 and 16. With fast transistors at 125 °C and 0.665 V, N = 14 and 15 restarted and locked in 16.05 us. The limit is 10 us.
+- With slow transistors and passives at -20 % and -10 %, band 0 tuned 5.13 % and band 31 4.72 % against 6 % (schematic).
+- With slow transistors at -40 °C, the bias block's start-up bench found no operating point, so the bias settling has no figure there (schematic). It settled in 7.9 ns with the first ring's bias. This is not traced.
 - With fast transistors at 125 °C and 0.665 V, trim code 1 was 4.18 % off a sixteenth of code 16 against 4 % (schematic).
-- With every wire load doubled, the model and the transistor loop disagreed by 30.4 % at tt on the response to a 20 ps phase step, against 20 % (schematic and model, loop bench).
+- On the first ring, at the low-passive crossing, the model's cold start locked at N = 12 and 15 only after a restart, in 15.9 to 16.1 us, and never locked at N = 13, 14 and 16. With fast transistors at 125 °C and 0.665 V, N = 14 and 15 restarted and locked in 16.05 us. The limit is 10 us.
+- With every wire load doubled, every row that holds with nominal loads still holds, and the model and the transistor loop agree within 5.6 % at tt (schematic and model, loop bench).
 
-Lock detection cannot yet tell a dead sampler. With the sampler's gain at zero, lock is still asserted in 13 of 18 runs of the plant model (``python -m chobrel.logic sweep`` on the tree of 6cd84a6). Band 31 at ss reaches 5.461 GHz on the schematic (osc bench on the tree of 89fc6e6), while an extracted ring runs at 0.45 to 0.8 of its schematic, so the range would still miss on a layout.
+Lock detection cannot yet tell a dead sampler. With the sampler's gain at zero, lock is still asserted in 13 of 18 runs of the plant model (``python -m chobrel.logic sweep`` on the tree of 6cd84a6). Band 31 at ss reaches 5.461 GHz on the schematic and 5.409 GHz with doubled wire loads (osc bench, make -j 3 wire-loads on 59307de), while an extracted ring runs at 0.45 to 0.8 of its schematic, so the range would still miss on a layout.
 
 The quadrature output for strobe centring is deferred by the specification and is not part of this IP yet.

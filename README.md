@@ -178,24 +178,22 @@ The short transistor run of the pfd, helper pump, sampler, pump, filter and osci
 
 ### Wire loads and crossings, schematic and model
 
-The figures in this section describe the first ring. Neither `make -j 3 wire-loads` nor `make crossings` has been rerun on the split-starving oscillator, which stands in the pending list as `not_run_on_merge`.
-
-No analog block has a layout yet, so the layout risk is judged with every wire load doubled. `make -j 3 wire-loads` runs the osc, gain and noise benches at every corner and the loop bench at tt with `cwire` at 0.15 fF and at 0.3 fF, and writes Doubled wire loads in `doc/`. On a clean clone of 9fea9cf it took 29.9 minutes of wall time and 115.1 CPU minutes. That tree had the pump's trim switches at 60 nm, which were taken back afterwards (Trim error at code 1, fast and hot), so the study has not been rerun on the present pump.
+No analog block has a layout yet, so the layout risk is judged with every wire load doubled. `make -j 3 wire-loads` runs the osc, gain and noise benches at every corner and the loop bench at tt with `cwire` at 0.15 fF and at 0.3 fF, and writes Doubled wire loads in `doc/`. The figures below come from its run on a clean clone of 59307de (`make -j 3 wire-loads JOBS=2`, beside `make crossings`, about 45 minutes of wall time); each bench's CPU minutes are in that document.
 
 | Figure with doubled loads | Bench | tt | ss | ff |
 |---|---|---|---|---|
-| band 31 at the high end of the control range, schematic | `osc` | 6.028 GHz (-0.75 %) | 5.037 GHz (-0.94 %) | 6.974 GHz (-0.56 %) |
-| least band overlap, schematic | `osc` | 69.6 % | 46.4 % | 84.5 % |
-| lock voltage, share of the control range, schematic | `osc` | 40.9 to 58.6 % | 27.1 to 69.2 % | 32.5 to 50.1 % |
-| bandwidth, model | `gain` | 7.60 to 7.75 MHz | 7.41 to 8.37 MHz | 7.49 to 8.32 MHz |
-| least phase margin, model | `gain` | 58.8° | 57.6° | 57.2° |
-| random jitter, model estimate | `noise` | 19.68 ps | 18.27 ps | 18.41 ps |
-| locked cycles, spur and power, schematic | `loop` | 111, -88.3 dBc, 3.22 mW | | |
-| phase-step response against the model, schematic | `loop` | 30.4 % (misses 20 %) | | |
+| band 31 at the high end of the control range, schematic | `osc` | 5.890 GHz (-0.78 %) | 5.409 GHz (-0.96 %) | 6.329 GHz (-0.60 %) |
+| least band overlap, schematic | `osc` | 70.1 % | 43.5 % | 82.3 % |
+| lock voltage, share of the control range, schematic | `osc` | 45.1 to 57.4 % | 47.7 to 71.8 % | 46.7 to 54.9 % |
+| bandwidth, model | `gain` | 7.28 to 8.07 MHz | 6.85 to 8.71 MHz | 7.16 to 7.28 MHz |
+| least phase margin, model | `gain` | 58.7° | 57.2° | 56.8° |
+| random jitter, model estimate | `noise` | 3.32 ps | 2.55 ps | 3.64 ps |
+| locked cycles, spur and power, schematic | `loop` | 104, -53.3 dBc, 3.55 mW | | |
+| phase-step response against the model, schematic | `loop` | 5.6 % | | |
 
-Every row that holds with nominal loads holds with doubled loads except the loop's agreement with the model at tt, which stands in the pending list. Doubled loads move band 31's top by less than 1 %, while an extracted ring runs at 0.45 to 0.8 of its schematic, so the 4.9 % margin at ss is too small for a layout. That margin is also on the pending list.
+Every row that holds with nominal loads holds with doubled loads, the loop's agreement with the model at tt included (30.4 % on the first ring's study of 9fea9cf, now 5.6 %). Doubled loads move band 31's top by less than 1 %, while an extracted ring runs at 0.45 to 0.8 of its schematic, so band 31's 12.7 % margin at ss is too small for a layout. That margin stays on the pending list.
 
-The corners are closed. `make crossings` runs every block bench once at the crossings of the specification's ranges: ss at -40 °C, ff at 125 °C and 0.665 V, ss with passives at -20 % and -10 %, and ff with passives at +20 % and +10 %. It writes Block benches at the crossing corners in `doc/`, and took 20.9 minutes of wall time and 32.6 CPU minutes on a clean clone of 5c56288 with two jobs, beside a whole sign-off. The ring's decks and the preset ladder were mended for it. Two cases are kept as rows of every sign-off (`vco_start_slow_cold`, `hold_droop_fast_hot`). The band's tuning range and the cold start with low passives, the pump's trim error at code 1 with fast transistors at 125 °C and the hold droop stand in the pending list with their figures. The review table gives each finding as W1 to W3 and X1 to X6.
+The corners are closed. `make crossings` runs every block bench once at the crossings of the specification's ranges: ss at -40 °C, ff at 125 °C and 0.665 V, ss with passives at -20 % and -10 %, and ff with passives at +20 % and +10 %. It writes Block benches at the crossing corners in `doc/`. On a clean clone of 59307de (`make crossings JOBS=2`, beside the wire-load study) 47 of its 52 bench runs met every row that binds them. `vco_bands` with ss transistors and low passives tuned band 0 by 5.13 % and band 31 by 4.72 % against 6 %, the pump's trim code 1 with fast transistors at 125 °C and 0.665 V was 4.18 % off against 4 %, and the hold droop missed at both hot crossings, as before. `bias_start` with ss transistors at -40 °C found no operating point, where the first ring's bias settled in 7.9 ns, so the target ended with an error after writing its report. Two cases are kept as rows of every sign-off (`vco_start_slow_cold`, `hold_droop_fast_hot`). The crossings' findings stand in the pending list with their figures, and the review table gives each finding as W1 to W3 and X1 to X6. The model's cold start at the crossings comes from the gain bench, which `make crossings` does not run, and was not rerun on the split-starving ring.
 
 ### Blocks, schematic, block benches
 
