@@ -234,8 +234,8 @@ The doubled wire-load study (``make -j 3 wire-loads``, Doubled wire loads in ``d
    * - W1
      - With doubled wire loads the phase-step response of the transistor loop at tt is 30.4 % of the step from the model's, against 20 % (16.8 % with nominal loads). The transistor loop starts more slowly and settles about 2 ps from the model's lock point, as at ss with nominal loads.
      - major
-     - Not fixed (Model and transistors apart with doubled wire loads). The model needs the ring's dynamic Kvco in the loop, as the ss row does.
-     - ``loop`` bench at tt in ``make -j 3 wire-loads`` on a clean clone of 9fea9cf, whole transistor deck, 111 locked cycles at both loads. The case stands in the pending list (``wire_loads_model_agreement``).
+     - Fixed on the split-starving ring: the model carries the ring's two poles (R14), the benches hold the fixed lines after the enable, and the loop bench sizes its runs from the model's settling (Model and transistors apart with doubled wire loads, Loop at tt settles too late for its run).
+     - ``loop`` bench at tt in ``make -j 3 wire-loads`` on a clean clone of 59307de, two-run form: 6.0 % with nominal and 5.6 % with doubled loads, 106 and 104 locked cycles (30.4 % on 9fea9cf with the first ring).
    * - W2
      - With doubled wire loads at ss the gain and noise benches stopped, because the charge run placed its edges 4 to 6 ps late and its levels never reached the detector's null (about -13.6 ps).
      - major
