@@ -440,7 +440,7 @@ The items below stay open, although every row of the specification that covers t
 - Random jitter is 3.31 ps at tt, 2.43 ps at ss and 3.70 ps at ff against 4 ps (model estimate, noise bench on the tree of 5f15bb3 at tt and ss and of 4d3494f at ff). The fixed-line drivers of ring_control give 3.14, 2.25 and 3.53 ps of it, against 0.5 ps that the plan allows all of bias and ring_control, so the totals stay above the plan's 1.2 ps target.
 - At fixed codes the ring drifts +1337 ppm/°C at tt, +730 ppm/°C at ss and +1397 ppm/°C at ff against the plan's 300 ppm/°C (schematic, osc bench on the tree of 89fc6e6), because the current of the bias's ring core rises with temperature. After lock the control range therefore absorbs a smaller change of temperature than planned, and the bring-up library's temperature ramps are still sized from the first ring's drift.
 - When the ring's enable rises, it kicks ``fix_n`` by about +0.2 mV and ``fix_p`` by about -0.23 mV, and the lines take some 50 ns to return, so the ring runs up to 0.2 % off frequency for that time (schematic, charge deck at tt, ss and ff on the tree of ef5b820). The benches start the ring with the lines held where a long run leaves them. A wake from standby within 50 uV of the lines' values is not designed.
-- Under threshold mismatch drawn for every device, ten fixed seeds keep both range rows met. Band 0 at the bottom of the control range reaches at most 2.746 GHz at tt, 2.43 GHz at ss and 3.238 GHz at ff, and band 31 at the top at least 5.686, 5.38 and 5.957 GHz (schematic, mismatch bench on the tree of ef5b820 at tt and ff, and at ss on the tree of dbb38b6 with the earlier fixed-line drivers). In band 16 at vdd/2 the ring's sigma over the seeds is 4.82 % at tt, 2.7 % at ss and 6.74 % at ff against the plan's 3 %, set by the offsets of the fixed lines' diodes. Band overlap and trim under mismatch were not run.
+- Under threshold mismatch drawn for every device, ten fixed seeds keep both range rows met. Band 0 at the bottom of the control range reaches at most 2.746 GHz at tt, 2.376 GHz at ss and 3.238 GHz at ff, and band 31 at the top at least 5.686, 5.351 and 5.957 GHz (schematic, mismatch bench in the whole sign-off of 5d8a939). In band 16 at vdd/2 the ring's sigma over the seeds is 4.82 % at tt, 2.47 % at ss and 6.74 % at ff against the plan's 3 %, set by the offsets of the fixed lines' diodes. Band overlap and trim under mismatch were not run.
 
 The studies at the crossings of the specification's ranges and with doubled wire loads were rerun on the split-starving oscillator: ``make crossings`` and ``make -j 3 wire-loads`` on a clean clone of 59307de (schematic, and model where marked). The model's cold start at the crossings comes from the gain bench at the crossing corners on the tree of 62a075b, with the first ring, and was not rerun.
 
