@@ -170,7 +170,7 @@ The mismatch bench runs the loaded ring of the buffer bench under the same ten f
 | band 31 at the top of the control range, slowest seed (`range_high_mismatch`) | at least 4.8 GHz | 5.686 GHz | 5.351 GHz | 5.957 GHz |
 | ring's sigma over the seeds in band 16 at vdd/2 (`sigma_pct`) | 3 % plan target | 4.82 % | 2.47 % | 6.74 % |
 
-Every column comes from the whole sign-off of 5d8a939; the tt and ff columns repeat `signoff sim signoff/chobrel.toml mismatch --corner tt` and `--corner ff` on the tree of ef5b820. The bench took 5.98, 5.31 and 6.04 CPU minutes, over the 4 a corner that it is held to, which stands in the pending list as `mismatch_cpu`. Both range rows are met at every corner, so each seed still covers 3.6 to 4.8 GHz between band 0 and band 31. In band 16 at vdd/2 the ring runs at 3.700 GHz with no mismatch and at 3.506 to 3.997 GHz over the seeds at tt, and at 4.148 GHz and 3.832 to 4.613 GHz at ff. The first ring spread from 2.98 to 5.92 GHz at tt (Ring frequency under mismatch). The sigma is above the plan's 3 % at tt and ff, because the seeds follow the offsets of the fixed lines' diodes (Ring spread under mismatch above its 3 % target). Band overlap and the trim under mismatch were not run.
+Every column comes from the whole sign-off of 5d8a939; the tt and ff columns repeat `signoff sim signoff/chobrel.toml mismatch --corner tt` and `--corner ff` on the tree of ef5b820. The bench took 5.98, 5.31 and 6.04 CPU minutes, over the plan's 4 a corner, which stands in the pending list as `mismatch_cpu`. Both range rows are met at every corner, so each seed still covers 3.6 to 4.8 GHz between band 0 and band 31. In band 16 at vdd/2 the ring runs at 3.700 GHz with no mismatch and at 3.506 to 3.997 GHz over the seeds at tt, and at 4.148 GHz and 3.832 to 4.613 GHz at ff. The first ring spread from 2.98 to 5.92 GHz at tt (Ring frequency under mismatch). The sigma is above the plan's 3 % at tt and ff, because the seeds follow the offsets of the fixed lines' diodes (Ring spread under mismatch above its 3 % target). Band overlap and the trim under mismatch were not run.
 
 ### Capture sweep, schematic, `make capture-tt`
 
