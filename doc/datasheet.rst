@@ -420,7 +420,7 @@ The lock transient shows the timing error at each reference edge and the control
 .. image:: plots/phase_noise_tt.png
    :alt: closed-loop phase noise by source at tt
 
-The phase noise plot gives the closed-loop phase noise at tt with N = 12, the worst ratio there, split by source, with the integration band of 10 kHz to 150 MHz shaded. It is a model estimate from the noise bench's .noise and impulse sensitivity runs of the schematic, ``signoff sim signoff/chobrel.toml noise --corner tt`` on the tree of 026a168, drawn by ``python -m chobrel.plot_noise``. That tree has the oscillator cells of the split-starving ring but ran before the benches held the fixed lines after the ring's enable. The fixed-line drivers lie just under the total and set it. ``plots/phase_noise_ff.png`` gives the same at ff from the tree of 3f6b503, with an earlier sizing of the fixed-line drivers N12 and N13.
+The phase noise plot gives the closed-loop phase noise at tt with N = 12, the worst ratio there, split by source, with the integration band of 10 kHz to 150 MHz shaded. It is a model estimate from the noise bench's .noise and impulse sensitivity runs of the schematic in the whole sign-off of 5d8a939, drawn by ``python -m chobrel.plot_noise``. The fixed-line drivers lie just under the total and set it. ``plots/phase_noise_ff.png`` gives the same at ff, the corner with the most jitter, for N = 14, its worst ratio, from the same sign-off.
 
 .. image:: plots/wire_loads.png
    :alt: band ends at tt with nominal and doubled wire loads

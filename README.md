@@ -91,7 +91,7 @@ The fixed-line drivers set the jitter at every corner, against 0.5 ps that the p
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The plot was drawn by `python -m chobrel.plot_noise` from `signoff sim signoff/chobrel.toml noise --corner tt` on the tree of 026a168, which has the oscillator cells of the runs above but ran before the benches held the fixed lines after the enable. `doc/plots/phase_noise_ff.png` comes from the ff run on the tree of 3f6b503, with an earlier sizing of the fixed-line drivers N12 and N13. Neither plot has been redrawn from the runs in the table. The fixed-line drivers lie just under the total.
+The plot was drawn by `python -m chobrel.plot_noise` from the noise bench's run at tt in the whole sign-off of 5d8a939, and `doc/plots/phase_noise_ff.png` from its run at ff, the corner with the most jitter. The fixed-line drivers lie just under the total.
 
 ### Locked loop, schematic, `loop` bench
 
