@@ -415,7 +415,7 @@ The tuning curves give the frequency of every band against the control voltage a
 .. image:: plots/lock_tt.png
    :alt: lock transient at tt
 
-The lock transient shows the timing error at each reference edge and the control voltage after a 20 ps phase step at tt with N = 14. The points come from the schematic of the whole transistor loop and the line from the model with the charge curve Q(e) of the same run. The loop settles to its own lock point about 10 ps early of the ring's crossing, because the sampling switch opens before the middle of the sampling pulse. The run is ``signoff sim signoff/chobrel.toml loop --corner tt,ss`` on the tree of commit ba761ff with the loop bench's changes committed as 28bc98e, drawn by ``python -m chobrel.plot_lock`` (``make loop-tt``). It shows the first ring and has not been redrawn for the split-starving ring.
+The lock transient shows the timing error at each reference edge and the control voltage after a 20 ps phase step at tt with N = 14. The points come from the settling run of the loop bench's two-run form, whose pump, sampler, pulser and filter are transistors and whose ring and dividers are behavioural, and the line from the model with the charge curve Q(e) of the same bench. The loop settles to its own lock point about 11 ps early of the ring's crossing, because the sampling switch opens before the middle of the sampling pulse. The run is the loop bench at tt in the whole sign-off of 5d8a939, drawn by ``python -m chobrel.plot_lock`` (``make loop-tt``).
 
 .. image:: plots/phase_noise_tt.png
    :alt: closed-loop phase noise by source at tt

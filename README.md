@@ -112,7 +112,7 @@ When the stage enable rises, it kicks `fix_n` by about +0.2 mV and `fix_p` by ab
 
 ![Lock transient of the first ring at tt](doc/plots/lock_tt.png)
 
-The plot shows the first ring. It was drawn by `python -m chobrel.plot_lock` from the loop bench's run at tt on the tree of ba761ff and has not been redrawn for the split-starving ring. `make loop-tt` runs the bench at tt and draws the plot again.
+The plot was drawn by `python -m chobrel.plot_lock` from the loop bench's run at tt in the whole sign-off of 5d8a939: the settling run of the two-run form, on transistors with a behavioural ring and dividers, beside the model from the same first error. `make loop-tt` runs the bench at tt and draws the plot again.
 
 ### Control logic, `logic` bench
 
