@@ -110,7 +110,7 @@ The loop bench runs the whole transistor loop at N = 14, started in lock with a 
 
 When the stage enable rises, it kicks `fix_n` by about +0.2 mV and `fix_p` by about -0.23 mV, and the lines take some 50 ns to return. The ring's period drifted over that time, so the charge run's edges walked off their levels and the whole deck saw a slow frequency step inside its phase step, which it read as model disagreement (Charge run walking off its levels after the ring's enable). The charge and loop decks and the loop bench's ring step therefore hold the fixed lines by `.ic` where a long run leaves them, at their running value less the enable's kick, which `chobrel.charge.settled_lines` measures. The kick itself stays open as `enable_line_kick`.
 
-![Lock transient of the first ring at tt](doc/plots/lock_tt.png)
+![Lock transient at tt](doc/plots/lock_tt.png)
 
 The plot was drawn by `python -m chobrel.plot_lock` from the loop bench's run at tt in the whole sign-off of 5d8a939: the settling run of the two-run form, on transistors with a behavioural ring and dividers, beside the model from the same first error. `make loop-tt` runs the bench at tt and draws the plot again.
 
