@@ -45,7 +45,7 @@ The ring is the split-starving oscillator. Each starving device of `ring_stage` 
 | move of the fixed lines between `settle` high and low (`settle_line_shift_uv`) | at most 50 uV | 17.5 uV | 45.5 uV | 9.4 uV |
 | move of the ring's frequency between `settle` high and low (`settle_ring_shift_pct`) | at most 0.1 % | 0.012 % | 0.017 % | 0.010 % |
 | drift at fixed codes over 20 °C (`drift_ppm_per_c`) | 300 ppm/°C budget | +1337 ppm/°C | +730 ppm/°C | +1397 ppm/°C |
-| CPU of the bench | 5 min budget | 5.2 min | 4.8 min | 7.4 min |
+| CPU of the bench, whole sign-off of 5d8a939 | 5 min budget | 7.94 min | 7.56 min | 11.43 min |
 
 Each column comes from `signoff sim signoff/chobrel.toml osc --corner CORNER` on the tree of 89fc6e6. The settle rows compare operating points of the loaded ring in band 16 at vdd/2. With fast transistors at 125 °C and 0.665 V the settle runs alone give 27.6 uV and 0.0124 %, and the drift run stops there (Drift run stops at the fast-hot crossing). The drift comes from the ring core's PTAT current, and a larger CTAT share in `ring_control` loses the band margin at ff, so the drift stands in the pending list as `ring_drift` (Drift at fixed codes from the ring core). At tt the bias and `ring_control` draw 0.514 mW together (operating point with vctrl at vdd/2, tree of 89fc6e6). The bench is over its 5 CPU minutes at tt and ff, most at ff, where the kit needs a 3 ps step below 0 °C.
 
@@ -81,7 +81,7 @@ Every column comes from the whole sign-off of 5d8a939 (`.ci/run` on a clean clon
 | share of the ring itself (`ring_ps`) | | 0.72 ps | 0.76 ps | 0.67 ps |
 | share of the loop filter resistor (`resistor_ps`) | | 0.40 ps | 0.32 ps | 0.41 ps |
 | Kvco at N = 14, measured directly, and the lines' weighted gain from vctrl | | 1.875 GHz/V, 0.992 | 1.097 GHz/V, 0.993 | 2.479 GHz/V, 0.999 |
-| CPU of the bench | 4 min budget | 4.60 min | 5.74 min | 9.82 min |
+| CPU of the bench, whole sign-off of 5d8a939 | 4 min budget | 6.17 min | 7.23 min | 12.74 min |
 
 The tt and ss columns come from `signoff sim signoff/chobrel.toml noise --corner tt` and `--corner ss` on the tree of 5f15bb3, and the ff column from `--corner ff` on the tree of 4d3494f. The tt and ss runs start the charge run with the fixed lines held where a long run leaves them, and the ff run places its edges where they walk off their levels instead. The jitter row is met at every corner. ngspice has no periodic noise analysis and its devices are silent in transient. The bench therefore estimates phase noise from the ring's impulse sensitivity (charge kicks in a schematic transient started from the operating point) and from `.noise` of the schematic at the cycle's bias points, with BSIM-CMG's default noise parameters because the kit's cards set none. The model then carries each source through the loop.
 
