@@ -30,13 +30,14 @@ SETTLED_FRACTION = 0.02
 # The loop's zero lies some six times below its bandwidth, so a 20 ps step overshoots by about a fifth and
 # returns with the filter's R C1 (about 35 cycles); at tt the model settles to 2 % 87 cycles after the first
 # edge and the whole transistor deck 94 (tree of 9b3ca97), so 112 cycles left it 17 after settling. The
-# main run is therefore sized from the model's own settling at the bench's measured loop: at least
-# MAIN_CYCLES, and long enough that the model ends SETTLED_CYCLES + a margin after settling. The whole
+# main run is therefore sized from the model's own settling at the bench's measured loop: the fewest cycles
+# after which the model ends SETTLED_CYCLES + a margin after settling. The whole
 # deck's margin stands for its ring's slower tail, which still drifts by tens of ppm after the enable: an
 # exponential fitted to that tt run's tail (35 cycles) leaves it 19, 20 and 23 cycles after settling at 120,
 # 128 and 136 cycles, where the model, settling earlier and judged the same way, holds 36 at 127. The
 # settling run's behavioural ring follows the model's: at 127 cycles it settled at cycle 92 at tt and ss
-# where the model settles at 91 (tree of 6cd84a6 with TAIL_MARGIN for both), so its margin is smaller.
+# where the model settles at 91 (loop bench on 5624dbb with this sizing at a margin of 16 for both runs,
+# before the margins were split), so its margin is smaller.
 # A run ends on these counts, so a loop that settles early runs fewer cycles than MAIN_CYCLES, down to
 # SHORTEST_CYCLES, with the same settled cycles for the spur and the agreement; LONGEST_CYCLES bounds both.
 TAIL_MARGIN = 24
@@ -51,7 +52,7 @@ DEVICE_ITERATION_SECONDS = 5.655e-6
 MAIN_RATE = 1.1
 # The two-run form's runs take the iterations per nanosecond of their own pre-runs within a few per cent:
 # 1.024, 1.022 and 1.026 times for the settling run at tt, ss and ff, and 1.002 and 1.005 for the transistor
-# run at tt and ss (tree of 6cd84a6), so their projection carries 1.05 in place of MAIN_RATE
+# run at tt and ss (the same runs on 5624dbb), so their projection carries 1.05 in place of MAIN_RATE
 TWO_RUN_RATE = 1.05
 
 # Ring runs: the first two levels of the search, band steps, and control voltage steps
@@ -393,9 +394,7 @@ def measure(raw, vdd, edge, settle_pfd):
     errors = lock.edge_errors(ring, samples, RING_PERIOD)
     counts = lock.cycle_counts(ring, samples)
     locked = lock.locked_cycles(counts, errors[1:], RATIO, RING_PERIOD)
-    final = float(np.mean(errors[-10:]))
-    settled = lock.settling_time(samples, errors - final, SETTLED_FRACTION)
-    settled_index = int(np.searchsorted(samples, settled))
+    final, settled, settled_index = settling(samples, errors)
     after = len(samples) - 1 - settled_index
     if after < SETTLED_CYCLES:
         raise MeasurementError(f"the run ends {after} cycles after settling to 2 %, fewer than {SETTLED_CYCLES}")
@@ -444,13 +443,18 @@ def step_error_pct(transistor_errors, model_errors, model_final, settled_index):
     return 100 * np.sqrt(np.mean((transistor[:stop] - predicted[:stop]) ** 2)) / response
 
 
-def settled_after(errors):
-    """Cycles that a run of these errors holds after settling to SETTLED_FRACTION of its final error."""
+def settling(times, errors):
+    """The final error (the mean of the last ten), the instant of settling to SETTLED_FRACTION of the first
+    offset from it, and the index of that instant in times."""
     errors = np.asarray(errors, dtype=float)
     final = float(np.mean(errors[-10:]))
-    cycles = np.arange(len(errors), dtype=float)
-    settled = lock.settling_time(cycles, errors - final, SETTLED_FRACTION)
-    return len(errors) - 1 - int(np.searchsorted(cycles, settled))
+    settled = lock.settling_time(times, errors - final, SETTLED_FRACTION)
+    return final, settled, int(np.searchsorted(times, settled))
+
+
+def settled_after(errors):
+    """Cycles that a run of these errors holds after settling, judged as measure judges a run."""
+    return len(errors) - 1 - settling(np.arange(len(errors), dtype=float), errors)[2]
 
 
 def main_cycles(parameters, first_error, vctrl_offset=0.0, margin=TAIL_MARGIN):

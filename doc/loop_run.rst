@@ -11,7 +11,7 @@ The bench first finds its own codes and control voltage for N = 14 with the logi
 1. Band search. The ring with its bias and its real loads (sampler, pulser, divider, prescaler, output buffer) runs through a list of (band, vctrl) segments in one run (``Bench.ring_segments``). The first run measures bands 16, 8 and 24 at the mid preset, which the first two decisions of the search always need. The bench then predicts the band from these frequencies and runs the other bands that the search counts on its way there, with 1.5 ns to settle and 1.5 ns to measure after each band step. The fixed lines are held where a long run leaves them (``charge.settled_lines`` on band 16 at the mid preset, as in the charge run below), so the first segment starts 4 ns after the enable, where the ring already runs within about 1e-4 of its later period; with the lines left to recover from the enable's kick the ring was still up to 1.8e-3 off at 9.5 to 11 ns. Where the lines cannot be measured, the runs start at 9.5 ns as before. ``counting.search`` makes its decisions on integer counts at the worst window phase. Where it asks for a band that no run has measured, the bench runs the missing bands and searches again, at most three times.
 2. Gain step. One run of the chosen band at the low and high presets (5/14 and 9/14 of vdd, 5 ns to settle after each step of vctrl, the lines held as in the search) gives the ring's frequencies there. Their counts of ``count_clk`` over 256 reference cycles (``counting.window_count`` with the window's first edge half a count period after it opens) set the trim, trim = round(T0 N / (count_high - count_low)), as in the logic and the model.
 3. Oscillator gain and poles. A parabola through the three preset points gives a first lock voltage. One run holds vctrl 10 mV below it until 16 ns and then steps it to 10 mV above it through 200 Ω (``chobrel.ring_poles``). The ring's frequency over the last 1.5 ns before the step and before the end of the run gives Kvco at the lock voltage and a better guess, and the crossings after the step give the ring's two poles, as described below.
-4. Control voltage. Pre-runs of the whole loop hold vctrl at a trial value by an initial condition, with the pumps idle because the reference stays low until 14 ns. The ring's frequency is fitted between 10.8 and 13.8 ns, after its enable at 0.1 ns. A secant search moves vctrl until the ring runs at 14 x 300 MHz within 50 ppm. The ring in the loop runs 130 to 210 ppm slower than in the ring's own deck at the same vctrl (tree of 9b3ca97), so two pre-runs are usual. The same step on the charge run's deck, which carries the top level's wire loads, put the first pre-run 114 ppm the other way at ff (tree of 6cd84a6), so the ring's own deck is kept.
+4. Control voltage. Pre-runs of the whole loop hold vctrl at a trial value by an initial condition, with the pumps idle because the reference stays low until 14 ns. The ring's frequency is fitted between 10.8 and 13.8 ns, after its enable at 0.1 ns. A secant search moves vctrl until the ring runs at 14 x 300 MHz within 50 ppm. The ring in the loop runs 130 to 210 ppm slower than in the ring's own deck at the same vctrl (tree of 9b3ca97), so two pre-runs are usual. The same step on the charge run's deck, which carries the top level's wire loads, put the first pre-run 114 ppm the other way at ff (a trial on 5624dbb, taken back), so the ring's own deck is kept.
 5. Model parameters. ``filter_fit`` fits R, C1 and C2 of ``loop_filter`` from an .ac run, and ``charge`` measures the detector and pump's charge per reference cycle against timing error, Q(e), over -55 to +55 ps with the ring held at the lock voltage, together with its null, its slope and the delay td. The charge run uses trim 16, and the model scales its charges by trim / 16. Its deck places the bias, ring, pulser, sampler and pump as separate blocks, so it copies the top level's wire load onto each net between them (``bias_n``, ``bias_p``, ``out_p``, ``out_n``, ``tap``, ``sample``, ``sample_b``, ``gate``, ``gate_b``, ``hold_p`` and ``hold_n``) from the annotated top netlist. Without them the null lies about 1.5 ps late of the loop's lock point at ss. Two levels at -25 and -20 ps follow the others and add points to Q(e) where the loop overshoots. The slope, the first cycle's share and td come from the levels before them.
 6. Phase. The last pre-run gives the ring's rising zero crossings of out_p - out_n before any pump has acted, the divider's edges, and the delays from the reference to the sampling instant and to ``ref_buf``. The first reference edge of the main run is placed so that the sample closes 20 ps ahead of a ring crossing (the ring is 20 ps late), choosing the crossing whose divided edge lies nearest the buffered reference. The pulser's delay moves by about 2 ps with the phase of the tap, so the first error lies within 3 ps of 20 ps, and the bench fails where it does not. The model starts from the measured first error, so no further run is spent on placing the edge.
 
@@ -45,7 +45,7 @@ The bench writes ``edge_errors.txt`` in its run folder, with each sampling insta
 Run time and the two-run form
 -----------------------------
 
-The specification allows the whole deck 30 CPU minutes a corner, and above that its two-run form serves. The bench counts what each run costs as Newton iterations times the transistors that the deck places, from ngspice's own account, because CPU time on a shared machine varies by a factor of two for the same run. One device evaluation is taken as 5.655 us of CPU, which the main run of the schematic loop at tt (474 transistors, 373,722 iterations) took in 1002 s. Before the main run, the bench projects the corner's whole cost from the counts spent so far and a main run at 1.1 times the last pre-run's iterations per nanosecond. The two-run form's runs take their own pre-runs' rate within a few per cent (1.022 to 1.026 times for the settling run and 1.002 to 1.005 for the transistor run, tree of 6cd84a6), so its projection carries 1.05. At the end the bench holds the corner's own count to the same 30 minutes, and fails where it is over.
+The specification allows the whole deck 30 CPU minutes a corner, and above that its two-run form serves. The bench counts what each run costs as Newton iterations times the transistors that the deck places, from ngspice's own account, because CPU time on a shared machine varies by a factor of two for the same run. One device evaluation is taken as 5.655 us of CPU, which the main run of the schematic loop at tt (474 transistors, 373,722 iterations) took in 1002 s. Before the main run, the bench projects the corner's whole cost from the counts spent so far and a main run at 1.1 times the last pre-run's iterations per nanosecond. The two-run form's runs take their own pre-runs' rate within a few per cent (1.022 to 1.026 times for the settling run and 1.002 to 1.005 for the transistor run, loop bench on 5624dbb with the run sizing of 5d8a939 at one margin), so its projection carries 1.05. At the end the bench holds the corner's own count to the same 30 minutes, and fails where it is over.
 
 Every ngspice run has one thread, trapezoidal integration, the KLU solver and a largest step of 1/50 of the ring period at 4.2 GHz (4.76 ps). Below 0 °C the largest step is 3 ps, since the kit's models lose convergence with longer steps. At ff (-40 °C) the whole deck therefore projects over 30 minutes, and the bench takes the two-run form:
 

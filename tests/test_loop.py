@@ -341,7 +341,7 @@ def test_main_cycles_cover_the_model_settling_and_the_margin():
     assert loop.settled_after(shorter) < loop.SETTLED_CYCLES + loop.TAIL_MARGIN
 
 
-def test_main_cycles_refuse_a_loop_that_never_settles():
+def test_main_cycles_refuse_a_loop_too_slow_for_the_longest_run():
     with pytest.raises(MeasurementError):
         loop.main_cycles(loop_parameters(0.5), 20e-12)
 

@@ -56,7 +56,7 @@ Fix
   prediction (band 16, by interpolation or a parabola through bands 8, 16
   and 24, and the search run on those frequencies) missed the chosen band
   17, so the gain step still ran and the longer search run cost 0.59
-  minutes more (30.59 minutes projected, tree of 6cd84a6 with the change);
+  minutes more (30.59 minutes projected, 5624dbb with the trial);
   it was taken back.
 - The settling run takes the model's settling with a margin of 4 cycles,
   and a run ends on that count from 80 cycles up, in place of at least
