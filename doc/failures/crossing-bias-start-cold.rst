@@ -9,9 +9,8 @@ there. With the first ring's bias the same crossing settled in 7.88 ns
 (``make crossings`` on 5c56288), and the sign-off corners (tt, ss at 125 °C,
 ff at -40 °C) still give a figure.
 
-Cause: not traced. The bias block of the split-starving ring is the only
-cell in that deck that changed between the two runs. Only the one run
-above was made.
+Cause: not traced. Which change between 5c56288 and 59307de moved the
+operating point was not looked for; only the one run above was made.
 
 Fix: none yet. The case stands in the pending list as
 ``crossing_bias_start``; a nodeset or a start-up path that gives Newton's
